@@ -1,0 +1,90 @@
+# ------------------------------------------------------------------------------
+# spice.py    ngspice runs for the command benches
+# ------------------------------------------------------------------------------
+"""Writes a deck around the corner's header and cells, runs ngspice in batch
+mode and reads back the columns that the deck wrote with wrdata."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+
+ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
+                   r"unable to open input file|no such command|too (few|many) parameters", re.I | re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Corner
+# ------------------------------------------------------------------------------
+
+class Corner:
+    """The corner that signoff hands a command bench through its environment."""
+
+    def __init__(self, environ=None):
+        environ = os.environ if environ is None else environ
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER")
+                   if not environ.get(name)]
+        if missing:
+            raise SimulationError("not started by signoff: " + ", ".join(missing) + " unset "
+                                  "(run it as 'signoff sim signoff/pll.toml BENCH --corner tt')")
+        self.name = environ["SIGNOFF_CORNER"]
+        self.header = Path(environ["SIGNOFF_HEADER"])
+        self.netlist = Path(environ["SIGNOFF_NETLIST"])
+        self.folder = Path(environ["SIGNOFF_DIR"])
+        self.temp = float(environ.get("SIGNOFF_TEMP", "27"))
+        self.vdd = float(environ.get("SIGNOFF_VDD", "1.2"))
+        self.vcc = float(environ.get("SIGNOFF_VCC", "2.5"))
+        self.seed = environ.get("SIGNOFF_SEED", "")
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def deck(corner, title, body, parents=()):
+    """A whole deck: title, the corner's header and cells, parent netlists, body."""
+    lines = [f"* {title}", f".include {corner.header}", f".include {corner.netlist}"]
+    lines += [f".include {ROOT / parent}" for parent in parents]
+    return "\n".join(lines) + "\n" + body.strip("\n") + "\n.end\n"
+
+
+def run(corner, name, text):
+    """Run one deck in the corner's folder; returns the log. Fails on any ngspice error."""
+    path = corner.folder / f"{name}.sp"
+    log = corner.folder / f"{name}.log"
+    path.write_text(text)
+    done = subprocess.run(["ngspice", "-b", path.name, "-o", log.name], cwd=corner.folder,
+                          stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    output = log.read_text(errors="replace") if log.exists() else ""
+    problem = ERROR.search(output)
+    if done.returncode != 0 or problem:
+        where = problem.group(0).strip() if problem else f"exit {done.returncode}"
+        raise SimulationError(f"ngspice failed on {path} ({where}); see {log}")
+    return output
+
+
+def measures(log):
+    """The values of .meas lines in a log, by name; a failed measure is left out."""
+    found = {}
+    for name, value in re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+0-9.eE]+)", log):
+        found[name.lower()] = float(value)
+    return found
+
+
+def columns(path, count):
+    """wrdata output as arrays: time, then the count vectors written after it."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path} was not written")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * count:
+        raise SimulationError(f"{path} has {data.shape[1]} columns, expected {2 * count}")
+    return [data[:, 0]] + [data[:, 2 * k + 1] for k in range(count)]
