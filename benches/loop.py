@@ -2,6 +2,7 @@
 # loop.py    whole transistor loop, 20 ps phase step at 9.92 GHz
 # ------------------------------------------------------------------------------
 
+import re
 import sys
 import time
 
@@ -16,15 +17,16 @@ N = 31
 F_TARGET = N * F_REF
 STEP = 20e-12
 T_MAX = 2e-12                      # about 50 steps a VCO cycle
-T_REQ = 0.3e-9
-T_FIRST_EDGE = 1.0e-9
+T_REQ = 0.1e-9
+T_FIRST_EDGE = 0.2e-9
 EDGE = 30e-12
-BAND_GUESS = 15
-BAND_STEP_HZ = 60e6
+BAND_GUESS = {"tt": 12, "ss_125": 8, "ff_m40": 17}   # from the bank ends of each corner
+VI_GUESS = 0.57
+BAND_STEP_HZ = 65e6
 PRESET_PPM = 200
 CALIBRATION_RUNS = 6
-SETTLE = 3e-9
-WINDOW = 8e-9
+SETTLE = 2e-9
+WINDOW = 4e-9
 CYCLES = 40
 PARENTS = ["circuits/synth.spice", "circuits/divchain.spice"]
 PROBES = ["v(ref)", "v(xs.ref_pfd)", "v(xs.fb)", "v(xs.start)", "v(xs.clk_p)", "v(xs.clk_n)",
@@ -45,7 +47,37 @@ def reference_pwl(rising, high, stop):
     return " ".join(f"{t:.6e} {v:g}" for t, v in points)
 
 
-def body(corner, band, vi, rising, stop, pumps):
+# ------------------------------------------------------------------------------
+# Divider state at the operating point
+# ------------------------------------------------------------------------------
+# The whole deck finds no operating point unaided: Newton, gmin and source
+# stepping and the transient operating point all end in NaN inside the divider
+# chain, which sits in reset with most of its pairs off. The chain and cml2cmos
+# alone, held in reset, do converge. Their node voltages are given to the whole
+# deck as .ic, which holds them during the operating point and lets them go at
+# the first step. The chain is in reset until the restart, so the release
+# moves nothing that matters.
+
+def divider_state(corner):
+    if "circuits/divchain.spice" not in parents(corner):
+        return []
+    lines = ["vcc vcc 0 {vcc}", "vdd vdd 0 {vdd}", "vclkp clk_p 0 1.6", "vclkn clk_n 0 1.6"]
+    lines += [f"v{name} {name} 0 {{vdd}}" for name in ("p0", "p1", "p2", "p3", "rst")]
+    lines += [f"i{k} vcc ib{k} 100u" for k in range(1, 6)]
+    lines += ["xdiv clk_p clk_n p0 p1 p2 p3 rst fb_p fb_n ib1 ib2 ib3 ib4 vcc 0 divchain",
+              "xcml fb_p fb_n fb ib5 vcc vdd 0 cml2cmos",
+              ".control", "op", "print all", ".endc"]
+    text = spice.deck(corner, f"divider operating point at {corner.name}", "\n".join(lines), parents(corner))
+    log = spice.run(corner, "divider_op", text)
+    state = {}
+    for name, value in re.findall(r"(?m)^(xdiv\.[^\s#=]+|xcml\.[^\s#=]+)\s*=\s*([-+0-9.eE]+)\s*$", log):
+        state[name.lower()] = float(value)
+    if len(state) < 50:
+        raise spice.SimulationError(f"the divider operating point gave only {len(state)} node voltages")
+    return [f".ic v(xs.{name})={value:.6g}" for name, value in sorted(state.items())]
+
+
+def body(corner, band, vi, rising, stop, pumps, state):
     bits = [(band >> k) & 1 for k in range(5)]
     trim = [(16 >> k) & 1 for k in range(5)]
     logic = {f"b{k}": bits[k] for k in range(5)} | {f"t{k}": trim[k] for k in range(5)}
@@ -60,7 +92,7 @@ def body(corner, band, vi, rising, stop, pumps):
               "", "* LO load", "rlo lo_p lo_n 100", "",
               "xs ref en_bias en_rf en_vco en_out en_cp hold precharge req t0 t1 t2 t3 t4",
               "+ b0 b1 b2 b3 b4 n0 lo_p lo_n vp vi low high early fbclk clk80 vcc vdd 0 synth",
-              f".ic v(vi)={vi:.6f}", "",
+              f".ic v(vi)={vi:.6f}", *state, "",
               ".control", f"tran 1p {stop:.4e} 0 {T_MAX:.1e}",
               "wrdata trace.txt " + " ".join(PROBES), ".endc"]
     return "\n".join(lines)
@@ -74,7 +106,10 @@ def parents(corner):
 
 
 def run(corner, name, band, vi, rising, stop, pumps):
-    text = spice.deck(corner, f"loop {name} at {corner.name}", body(corner, band, vi, rising, stop, pumps),
+    if not hasattr(corner, "divider_state"):
+        corner.divider_state = divider_state(corner)
+    text = spice.deck(corner, f"loop {name} at {corner.name}", body(corner, band, vi, rising, stop, pumps,
+                                                                      corner.divider_state),
                       parents(corner))
     spice.run(corner, name, text)
     trace = spice.columns(corner.folder / "trace.txt", len(PROBES))
@@ -88,7 +123,7 @@ def run(corner, name, band, vi, rising, stop, pumps):
 
 def free_running(corner, name, band, vi):
     """Open-loop frequency after the restart, and the edges the closed run will share."""
-    stop = T_FIRST_EDGE + 4 * T_REF + SETTLE + WINDOW
+    stop = T_FIRST_EDGE + 3 * T_REF + SETTLE + WINDOW
     rising = T_FIRST_EDGE + T_REF * np.arange(int(stop / T_REF) + 1)
     trace = run(corner, name, band, vi, rising, stop, pumps=False)
     t = trace["t"]
@@ -105,7 +140,7 @@ def free_running(corner, name, band, vi):
 
 def preset(corner):
     """Band and vi at which the deck, at its own step, runs within PRESET_PPM of 9.92 GHz."""
-    band, vi, runs = BAND_GUESS, 0.6, []
+    band, vi, runs = BAND_GUESS.get(corner.name, 12), VI_GUESS, []
     for count in range(CALIBRATION_RUNS):
         result = free_running(corner, f"preset{count}", band, vi)
         runs.append((band, vi, result))

@@ -1,0 +1,137 @@
+* ------------------------------------------------------------------------------
+* div23_hs.spice    first 2/3 divider cell, HBT CML
+* ------------------------------------------------------------------------------
+
+.subckt div23_hs clk_p clk_n min_p min_n p rst mout_p mout_n out_p out_n ibias vcc vss
+
+* ------------------------------------------------------------------------------
+* Bias
+* ------------------------------------------------------------------------------
+xmref ibias ibias vss vss sg13_lv_nmos w=4.00u l=0.5u ng=1   $ takes ibias (100 uA) at about 0.65 V
+
+* ------------------------------------------------------------------------------
+* Prescaler latches
+* ------------------------------------------------------------------------------
+
+* L1, nor of q2 and q4
+xrl1p vcc q1p   vss rppd w=2u         l=4.40u   $ 300 mV swing at 0.5 mA
+xrl1n vcc q1n   vss rppd w=2u         l=4.40u   $ 300 mV swing at 0.5 mA
+xqc1a ud1 ckp   t1  vss  npn13G2      Nx=1
+xqc1b uh1 ckn   t1  vss  npn13G2      Nx=1
+xqd10 q1p q2p   ud1 vss  npn13G2      Nx=1
+xqd11 q1p q4p   ud1 vss  npn13G2      Nx=1
+xqd12 q1n vref  ud1 vss  npn13G2      Nx=1
+xqh1p q1n q1p   uh1 vss  npn13G2      Nx=1
+xqh1n q1p q1n   uh1 vss  npn13G2      Nx=1
+xqf1  uf1 frc   t1  vss  npn13G2      Nx=2   $ twice the clock pair, wins in reset
+xqu1  q1p vcc   uf1 vss  npn13G2      Nx=1
+xmt1  t1  ibias vss vss  sg13_lv_nmos w=20.00u l=0.5u ng=4   $ 0.5 mA tail
+
+* L2, output latch
+xrl2p vcc q2p   vss rppd w=2u         l=4.40u   $ 300 mV swing at 0.5 mA
+xrl2n vcc q2n   vss rppd w=2u         l=4.40u   $ 300 mV swing at 0.5 mA
+xqc2a ud2 ckn   t2  vss  npn13G2      Nx=1
+xqc2b uh2 ckp   t2  vss  npn13G2      Nx=1
+xqd20 q2n q1p   ud2 vss  npn13G2      Nx=1
+xqd21 q2p q1n   ud2 vss  npn13G2      Nx=1
+xqh2p q2n q2p   uh2 vss  npn13G2      Nx=1
+xqh2n q2p q2n   uh2 vss  npn13G2      Nx=1
+xqf2  uf2 frc   t2  vss  npn13G2      Nx=2   $ twice the clock pair, wins in reset
+xqu2  q2p vcc   uf2 vss  npn13G2      Nx=1
+xmt2  t2  ibias vss vss  sg13_lv_nmos w=20.00u l=0.5u ng=4   $ 0.5 mA tail
+
+* ------------------------------------------------------------------------------
+* End-of-cycle latches
+* ------------------------------------------------------------------------------
+
+* L3, min and q2
+* Only min_n is used, against vref, because a differential min would need a third level.
+xrl3p vcc    mout_p vss rppd w=2u         l=4.40u   $ 300 mV swing at 0.5 mA
+xrl3n vcc    mout_n vss rppd w=2u         l=4.40u   $ 300 mV swing at 0.5 mA
+xqc3a ud3    ckp    t3  vss  npn13G2      Nx=1
+xqc3b uh3    ckn    t3  vss  npn13G2      Nx=1
+xqd30 mout_p min_n  ud3 vss  npn13G2      Nx=1
+xqd31 mout_p q2n    ud3 vss  npn13G2      Nx=1
+xqd32 mout_n vref   ud3 vss  npn13G2      Nx=1
+xqh3p mout_n mout_p uh3 vss  npn13G2      Nx=1
+xqh3n mout_p mout_n uh3 vss  npn13G2      Nx=1
+xqf3  uf3    frc    t3  vss  npn13G2      Nx=2   $ twice the clock pair, wins in reset
+xqu3  mout_p vcc    uf3 vss  npn13G2      Nx=1
+xmt3  t3     ibias  vss vss  sg13_lv_nmos w=20.00u l=0.5u ng=4   $ 0.5 mA tail
+
+* L4, swallow
+xrl4p vcc q4p    vss rppd w=2u         l=4.40u   $ 300 mV swing at 0.5 mA
+xrl4n vcc q4n    vss rppd w=2u         l=4.40u   $ 300 mV swing at 0.5 mA
+xqc4a ud4 ckn    t4  vss  npn13G2      Nx=1
+xqc4b uh4 ckp    t4  vss  npn13G2      Nx=1
+xqd40 q4n mout_p ud4 vss  npn13G2      Nx=1
+xqd41 q4p mout_n ud4 vss  npn13G2      Nx=1
+xqh4p q4n q4p    uh4 vss  npn13G2      Nx=1
+xqh4n q4p q4n    uh4 vss  npn13G2      Nx=1
+xqf4  uf4 frcp   t4  vss  npn13G2      Nx=2   $ twice the clock pair, wins in reset
+xqu4  q4p vcc    uf4 vss  npn13G2      Nx=1
+xmt4  t4  ibias  vss vss  sg13_lv_nmos w=20.00u l=0.5u ng=4   $ 0.5 mA tail
+
+* ------------------------------------------------------------------------------
+* Gate reference
+* ------------------------------------------------------------------------------
+xrvrp q2p  vref vss      rppd w=1u l=38.64u   $ common mode of q2, 3 % load
+xrvrn q2n  vref vss      rppd w=1u l=38.64u   $ common mode of q2, 3 % load
+xcvr  vref vcc  cap_cmim w=8u l=8u   $ 0.1 pF, holds vref through a transition
+
+* ------------------------------------------------------------------------------
+* Outputs
+* ------------------------------------------------------------------------------
+xqop  vcc    q2p   out_p      vss  npn13G2      Nx=1
+xrsop out_p  nsp   vss        rppd w=1u         l=6.05u   $ keeps the NMOS drain below 1.2 V
+xmsop nsp    ibias vss        vss  sg13_lv_nmos w=16.00u l=0.5u ng=3   $ 0.4 mA follower
+xqon  vcc    q2n   out_n      vss  npn13G2      Nx=1
+xrson out_n  nsn   vss        rppd w=1u         l=6.05u   $ keeps the NMOS drain below 1.2 V
+xmson nsn    ibias vss        vss  sg13_lv_nmos w=16.00u l=0.5u ng=3   $ 0.4 mA follower
+xcwp  out_p  vss   cparasitic c=5f   $ wire to the next cell
+xcwn  out_n  vss   cparasitic c=5f   $ wire to the next cell
+xcmp  mout_p vss   cparasitic c=5f   $ wire to the previous cell
+xcmn  mout_n vss   cparasitic c=5f   $ wire to the previous cell
+
+* ------------------------------------------------------------------------------
+* Clock bias
+* ------------------------------------------------------------------------------
+xqcb  vcc   vcc   vcd      vss   npn13G2      Nx=1
+xrcb1 vcd   vcb   vss      rppd  w=1u         l=26.96u   $ vcb = vcc - Vbe - 0.35 V
+xmcb  vcb   ibias vss      vss   sg13_lv_nmos w=2.00u  l=0.5u ng=1   $ 50 uA
+xcacp clk_p ckp   cap_cmim w=14u l=14u   $ 0.3 pF coupling from the VCO follower
+xcacn clk_n ckn   cap_cmim w=14u l=14u   $ 0.3 pF coupling from the VCO follower
+xrbcp vcb   ckp   vss      rppd  w=1u         l=19.18u   $ corner of 100 MHz with 0.3 pF
+xrbcn vcb   ckn   vss      rppd  w=1u         l=19.18u   $ corner of 100 MHz with 0.3 pF
+
+* ------------------------------------------------------------------------------
+* Reset and modulus control
+* ------------------------------------------------------------------------------
+xrs1    vcc  sw   vss  rppd w=1u         l=65.88u   $ about 90 uA into the diode
+xqsd    sw   sw   e_sd vss  npn13G2      Nx=1
+xrsd    e_sd vss  vss  rppd w=1u         l=9.46u   $ matches the pull-down sources
+xmrst   sw   rst  vss  vss  sg13_lv_nmos w=2u      l=0.13u   $ clamps sw while rst is high
+xqk1    frc  vcb  x1   vss  npn13G2      Nx=1
+xqs1    x1   sw   e_s1 vss  npn13G2      Nx=1
+xrs1e   e_s1 vss  vss  rppd w=1u         l=9.46u   $ 90 uA pulls frc down 1 V
+xrfrca  vcc  frc  vss  rppd w=1u         l=54.20u   $ frc high at 0.76 vcc
+xrfrcb  frc  vss  vss  rppd w=1u         l=170.93u   $ frc high at 0.76 vcc
+xqk2    frcp vcb  x2   vss  npn13G2      Nx=1
+xqs2    x2   sw   e_s2 vss  npn13G2      Nx=1
+xrs2e   e_s2 y2   vss  rppd w=1u         l=9.46u   $ 90 uA pulls frcp down 1 V
+xmp     y2   p    vss  vss  sg13_lv_nmos w=2u      l=0.13u   $ p = 0 keeps L4 forced
+xrfrcpa vcc  frcp vss  rppd w=1u         l=54.20u   $ frcp high at 0.76 vcc
+xrfrcpb frcp vss  vss  rppd w=1u         l=170.93u   $ frcp high at 0.76 vcc
+
+* ------------------------------------------------------------------------------
+* Operating point
+* ------------------------------------------------------------------------------
+* Supply current 3.4 mA at tt with ibias (four 0.5 mA latch tails, two 0.4 mA
+* followers, 0.5 mA of bias and control), 3.2 mA at ss_125, 3.6 mA at ff_m40.
+* Divides by 2 and 3 from 8.9 to 14 GHz at ss_125 and ff_m40 (cell alone).
+* Least latch tail for 11.5 GHz at ss_125 is 0.25 mA, so the tails carry 2x margin.
+* Vce stays below 1.6 V at every corner, highest in the clock pair.
+* clk level: AC-coupled, self-biased at vcc - Vbe - 0.35 V, 0.4 to 0.6 V p-p.
+* frc: 0.76 vcc in reset, about 0.95 V in operation (tt).
+
+.ends div23_hs
