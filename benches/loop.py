@@ -20,8 +20,8 @@ T_MAX = 2e-12                      # about 50 steps a VCO cycle
 T_REQ = 0.1e-9
 T_FIRST_EDGE = 0.2e-9
 EDGE = 30e-12
-BAND_GUESS = {"tt": 12, "ss_125": 8, "ff_m40": 17}   # from the bank ends of each corner
-VI_GUESS = 0.57
+# first band and vi of the preset search, from the bank ends of each corner
+GUESS = {"tt": (12, 0.591), "ss_125": (8, 0.57), "ff_m40": (17, 0.57)}
 BAND_STEP_HZ = 65e6
 PRESET_PPM = 200
 CALIBRATION_RUNS = 6
@@ -140,7 +140,7 @@ def free_running(corner, name, band, vi):
 
 def preset(corner):
     """Band and vi at which the deck, at its own step, runs within PRESET_PPM of 9.92 GHz."""
-    band, vi, runs = BAND_GUESS.get(corner.name, 12), VI_GUESS, []
+    (band, vi), runs = GUESS.get(corner.name, (12, 0.6)), []
     for count in range(CALIBRATION_RUNS):
         result = free_running(corner, f"preset{count}", band, vi)
         runs.append((band, vi, result))
@@ -175,7 +175,9 @@ def closed_loop(corner, band, vi, open_run):
     starts = open_run["rising"]
     paired = [edge - starts[starts < edge][-1] for edge in open_run["ref_pfd"][:4]]
     delay = float(np.median(paired))
-    earliest = release_edge + T_REF / 2 + STEP + 0.5e-9
+    # The first shifted edge comes at least a whole period after the release
+    # edge, so the reference cycle that holds the release is never shortened.
+    earliest = release_edge + T_REF + STEP + delay
     fb = open_run["fb"][open_run["fb"] > earliest]
     if fb.size == 0:
         raise MeasureError("no fb edge after the restart in the open-loop run")

@@ -93,3 +93,76 @@ column also says whether that run exists yet.
        followers, AC-coupled LO buffer.
      - vco bench at ff_m40 (divider_range), operating points in each block's
        comments. Covered now.
+
+2 Cases from a second reading of the plan
+=========================================
+
+A second reading of the plan, without simulation, raised the six cases below.
+Each held for the plan as it stood. The table gives the case, what was done and
+where it is covered. Cases whose part is not built yet stand in
+signoff/pending under the key given, with the rule that the part must follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Id
+     - Case
+     - Action
+     - Covered by
+   * - S1
+     - On wake the retiming flip-flop enables the PFD at the instant the same
+       reference edge reaches it through the matched path. If the PFD counts
+       that edge, up stays high until the first feedback edge and the loop runs
+       a whole reference cycle out.
+     - restart raises pfd_en on the falling reference edge that follows the
+       release, so the first edge compared is always the next rising one.
+     - The loop bench releases the oscillator, divider and PFD through the
+       restart cell on transistors at every corner. Its row wake_first_error
+       holds the first compared error to the planned 20 ps step.
+   * - S2
+     - Four 2/3 cells divide by 16 to 31 only, so N plus an offset wraps at
+       31, and an offset set by the 80 MHz logic lasts about four divider
+       cycles instead of one.
+     - Not built yet. The first count must be N minus the offset, applied from
+       reset by a cell clocked by the divider output and removed after one
+       output cycle.
+     - pending key restart_modulus_offset.
+   * - S3
+     - The restart trim is taken only at a channel calibration. A 60 C warm-up
+       after calibration moves the restart latency by about 20 ps, and relock
+       grows to about 535 ns.
+     - Not built yet. The PFD reference path must hold a replica of the
+       divider and cml2cmos delay, and the trim must be updated from early at
+       each wake.
+     - pending key relock_trim_temperature, with a relock case trimmed at
+       -40 C and woken at 125 C.
+   * - S4
+     - The relock budget counts only hold leakage as restart frequency error.
+       Tail current and varactor bias restart about 55 ns before they must be
+       settled, and a 3 mV residue on the integral varactor bias is 150 ppm.
+     - Not built yet. A restart bench (bias, VCO, divider, pumps and hold
+       switch on transistors through standby and wake at each corner) must
+       feed its frequency and phase transient to the relock model. The pump
+       bench found the hold node leaking 1.4 to 58 nA at ss_125 in standby,
+       because the dump buffer that bootstraps the hold switch loses its bias
+       with en_rf.
+     - pending keys restart_bench and hold_leakage_standby.
+   * - S5
+     - One count in a 64-cycle window is 155 MHz, so a dead pump or PFD with
+       the VCO 5 MHz off still declares lock in 3.2 us and loses it only after
+       25 us.
+     - Not built yet. The logic must take lock from a phase detector that
+       flags up or dn pulses wider than the reset pulse by a set margin, with
+       a run of unflagged reference cycles required in ACQUIRE and WAKE.
+     - pending key lock_detector_phase.
+   * - S6
+     - The 4.5 ps static offset holds only at mid-range. With vi near 0.72 V
+       and 3 % mismatch the offset reaches about 19.5 ps, and the arbiter
+       trims to zero skew instead of the lock point.
+     - Not built yet. The pump bench measures the static offset with 3 %
+       mismatch (9.3 ps at tt, 15.2 ps at ss_125, schematic), already above
+       the 4.5 ps budget because the reset pulse is about 220 ps. Relock must
+       be run with vi at both ends of its locked range and the mismatch in
+       the worse sign, and the trim must aim at the settled offset.
+     - pending keys relock_offset_range and pfd_reset_pulse.
