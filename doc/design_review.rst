@@ -118,8 +118,11 @@ signoff/pending under the key given, with the rule that the part must follow.
      - restart raises pfd_en on the falling reference edge that follows the
        release, so the first edge compared is always the next rising one.
      - The loop bench releases the oscillator, divider and PFD through the
-       restart cell on transistors at every corner. Its row wake_first_error
-       holds the first compared error to the planned 20 ps step.
+       restart cell on transistors at every corner, and its row
+       wake_first_error holds the first compared error to the planned 20 ps
+       step. The first run missed that row by a fault of the same kind in the
+       bench's own reference stimulus (doc/notes/loop-first-compare.rst), so
+       the case is fixed in the circuit and still open in the bench.
    * - S2
      - Four 2/3 cells divide by 16 to 31 only, so N plus an offset wraps at
        31, and an offset set by the 80 MHz logic lasts about four divider

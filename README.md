@@ -18,7 +18,32 @@ beclocksynth is an integer-N LO synthesizer for the IHP SG13G2 SiGe BiCMOS proce
 
 ## 2 Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (first-cut transistor blocks with estimated wire loads), measured by the bench named in the row during the first whole `signoff run signoff/pll.toml`, run by .ci/run on a clean clone of commit 57d83f4. No layout is drawn yet, so nothing is extracted, and the model rows wait for the z-domain model. A corner marked "no value" is a bench that stopped there. Every row that is not met at every corner stands in signoff/pending with its reason, and doc/notes holds a note on each failure. The loop is not locked yet: its stimulus let the first divider edge after the restart reach the enabled PFD (doc/notes/loop-first-compare.rst), so the run at tt started 40 ps and a whole dn pulse off and had not settled by cycle 40.
+
+| Row | Limit | tt | ss_125 | ff_m40 | Bench |
+|---|---|---|---|---|---|
+| lock_tt, lock (err_ratio) | at most 0.5 | 1.96 | no value | no value | loop |
+| wake_first_error (ps) | 15 to 25 | 40.0 | no value | no value | loop |
+| preset residual (ppm) | within 200 | +26 | +77 | +177 | loop |
+| coverage_9600 (vi, % of range) | 20 to 80 | 54.0 (band 17) | no value | no value | vco |
+| coverage_9920 (vi, % of range) | 20 to 80 | 42.7 (band 12) | no value | no value | vco |
+| band_overlap (%) | at least 30 | 48.5 | no value | no value | vco |
+| divider_range (bands miscounted) | 0 | 0 | no value | no value | vco |
+| lo_swing (mV pp differential) | at least 300 | 600 | no value | no value | vco |
+| spur (dBc) | at most -40 | -52.3 | -48.6 | no value | pump |
+| pump_range (droop, %) | at most 10 | 0.36 | 0.67 | no value | pump |
+| pump_mismatch (%, 10 samples) | within 3 at 3 sigma | 9 of 10 samples within 1.1 | | | pump |
+| model_agreement, bandwidth, phase_margin, jitter, cold_lock, relock, power, logic, flow | | not built | | | |
+
+The benches also print the gains that the loop is designed from. At tt the vco bench gives Kvp = 284 MHz/V and Kvi = 506 MHz/V at 9.92 GHz, with a mean band step of 65.9 MHz, at 100 steps a VCO cycle (the trapezoidal rule then reads about 260 ppm low). The pump bench gives Ip = 1.02 mA, Ii = 306 uA and a static offset of 9.3 ps with 3 % mismatch at tt (15.2 ps at ss_125).
+
+The wall time of each bench at each corner in that run, on 8 cores shared by all benches, is given below. The loop exceeds 30 minutes a corner, so the split that the specification allows (a settling run on behavioural oscillator and dividers fitted to their benches, beside ten reference cycles on transistors started in lock) is planned for it. It is not built yet.
+
+| Bench | tt | ss_125 | ff_m40 |
+|---|---|---|---|
+| loop | 65.0 min | 33 min, stopped | 47 min, stopped |
+| vco | 18.6 min | 3.6 min, stopped | 2.0 min, stopped |
+| pump | 4.4 min | 4.5 min | 3.9 min, stopped |
 
 ## 3 Use
 
