@@ -8,9 +8,8 @@ The whole transistor loop (14 blocks, about 900 devices, a 2 ps largest step)
 ran 65.0 minutes at tt in the CI run of commit 57d83f4, on 8 cores shared with
 the other benches. One open-loop preset run of 15.6 ns took about 6 minutes,
 and the closed run of 40 reference cycles (about 140 ns) the rest. ss_125 and
-ff_m40 needed three preset runs each. Device evaluation takes about 80 % of
-the time (ngspice rusage on a 3 ns cut of the deck), mostly the PSP MOS of the
-restart, PFD, pumps and logic dividers.
+ff_m40 needed three preset runs each. Device evaluation took 79 % of the
+transient time in ngspice's rusage of a 3 ns cut of the deck.
 
 Cause
 -----
