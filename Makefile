@@ -19,10 +19,7 @@ setup:
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-# The pending list is printed whatever the verdict.
-test:
-	@status=0; $(MAKE) --no-print-directory unit signoff || status=$$?; \
-	$(MAKE) --no-print-directory pending; exit $$status
+test: unit signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -53,7 +53,7 @@ The main job sets up the Python packages and runs the whole transistor loop at t
 make setup && make loop
 ```
 
-The tests are the unit tests of the measurement code, then `signoff run` on every configuration in signoff/, then the list of open items:
+The tests are the unit tests of the measurement code, then `signoff run` on every configuration in signoff/. CI prints the list of open items after them, which `make pending` prints too:
 
 ```
 make test
