@@ -40,8 +40,10 @@ PROBES = ["v(ref)", "v(xs.ref_pfd)", "v(xs.fb)", "v(xs.start)", "v(xs.clk_p)", "
 def reference_pwl(rising, high, stop):
     """PWL points of a square reference with the given rising edges."""
     points = [(0.0, 0.0)]
-    for start in rising:
-        fall = start + T_REF / 2
+    for start, following in zip(rising, list(rising[1:]) + [None]):
+        # A stretched cycle keeps its high phase long, so the falling edge that
+        # enables the PFD always comes half a period before the compared edge.
+        fall = start + T_REF / 2 if following is None else max(start + T_REF / 2, following - T_REF / 2)
         points += [(start, 0.0), (start + EDGE, high), (fall, high), (fall + EDGE, 0.0)]
     points.append((stop, 0.0 if points[-1][1] == 0.0 else high))
     return " ".join(f"{t:.6e} {v:g}" for t, v in points)

@@ -121,8 +121,9 @@ signoff/pending under the key given, with the rule that the part must follow.
        restart cell on transistors at every corner, and its row
        wake_first_error holds the first compared error to the planned 20 ps
        step. The first run missed that row by a fault of the same kind in the
-       bench's own reference stimulus (doc/notes/loop-first-compare.rst), so
-       the case is fixed in the circuit and still open in the bench.
+       bench's own reference stimulus (doc/notes/loop-first-compare.rst). With
+       the stimulus mended, a rerun at tt read 20.6 ps. The row stays open at
+       ss_125 and ff_m40, where the loop bench gives no value yet.
    * - S2
      - Four 2/3 cells divide by 16 to 31 only, so N plus an offset wraps at
        31, and an offset set by the 80 MHz logic lasts about four divider

@@ -26,12 +26,19 @@ high phase.
 Fix
 ---
 
-The falling edge of a stretched reference cycle must be placed half a period
-before the next rising edge, so that pfd_en rises after the divider edge that
-is not compared and half a period before the compared one. This is the wake
-sequence of the design itself: the first edge compared must come from the
-first whole reference cycle after pfd_en. The change is to the bench stimulus
-only (reference_pwl in benches/loop.py). It is not committed yet, because the
-whole sign-off run that would judge it takes longer than was left, so
-lock_tt, lock and wake_first_error stand in signoff/pending with the figures
-of the run above.
+The falling edge of a stretched reference cycle is placed half a period before
+the next rising edge (reference_pwl in benches/loop.py), so that pfd_en rises
+after the divider edge that is not compared and half a period before the
+compared one. This is the wake sequence of the design itself: the first edge
+compared comes from the first whole reference cycle after pfd_en. The change
+is to the bench stimulus only. In a rerun of the loop bench at tt with the
+corrected stimulus, outside CI, on the cells and header of the CI run of
+57d83f4 (schematic), the first error was 20.6 ps and err_ratio 0.94, with a
+mean error of 18.4 ps over cycles 36 to 40 (45 min).
+
+The error then stayed between 18 and 21.6 ps for all 42 cycles and fell by
+only about 0.1 ps a cycle, where the designed loop would take off about 11 %
+a cycle. Either the lock point of the transistor loop sits near +20 ps at the
+PFD inputs, or its gain is far below design. The first run shows that the
+pumps do act, so the next step is to measure the static offset of the whole
+loop at lock and the vp step per compared picosecond. lock_tt stays unmet.

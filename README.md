@@ -18,12 +18,12 @@ beclocksynth is an integer-N LO synthesizer for the IHP SG13G2 SiGe BiCMOS proce
 
 ## 2 Results
 
-Every figure below is from the schematic (first-cut transistor blocks with estimated wire loads), measured by the bench named in the row during the first whole `signoff run signoff/pll.toml`, run by .ci/run on a clean clone of commit 57d83f4. No layout is drawn yet, so nothing is extracted, and the model rows wait for the z-domain model. A corner marked "no value" is a bench that stopped there. Every row that is not met at every corner stands in signoff/pending with its reason, and doc/notes holds a note on each failure. The loop is not locked yet: its stimulus let the first divider edge after the restart reach the enabled PFD (doc/notes/loop-first-compare.rst), so the run at tt started 40 ps and a whole dn pulse off and had not settled by cycle 40.
+Every figure below is from the schematic (first-cut transistor blocks with estimated wire loads), measured by the bench named in the row during the first whole `signoff run signoff/pll.toml`, run by .ci/run on a clean clone of commit 57d83f4. No layout is drawn yet, so nothing is extracted, and the model rows wait for the z-domain model. A corner marked "no value" is a bench that stopped there. Every row that is not met at every corner stands in signoff/pending with its reason, and doc/notes holds a note on each failure. In that run the loop bench's stimulus let the first divider edge after the restart reach the enabled PFD (doc/notes/loop-first-compare.rst), so the tt run started 40 ps and a whole dn pulse off. The figures marked rerun come from a rerun of the loop bench at tt with the corrected stimulus, outside CI, on the cells and header of the CI run of 57d83f4 (schematic), with that stimulus mended.
 
 | Row | Limit | tt | ss_125 | ff_m40 | Bench |
 |---|---|---|---|---|---|
-| lock_tt, lock (err_ratio) | at most 0.5 | 1.96 | no value | no value | loop |
-| wake_first_error (ps) | 15 to 25 | 40.0 | no value | no value | loop |
+| lock_tt, lock (err_ratio) | at most 0.5 | 0.94 (rerun; 1.96 in that run) | no value | no value | loop |
+| wake_first_error (ps) | 15 to 25 | 20.6 (rerun; 40.0 in that run) | no value | no value | loop |
 | preset residual (ppm) | within 200 | +26 | +77 | +177 | loop |
 | coverage_9600 (vi, % of range) | 20 to 80 | 54.0 (band 17) | no value | no value | vco |
 | coverage_9920 (vi, % of range) | 20 to 80 | 42.7 (band 12) | no value | no value | vco |
