@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from benches.measure import MeasureError, edges, frequency
-from benches.spice import Corner, SimulationError, columns, deck, run
+from benches.spice import Corner, SimulationError, cells_in, columns, deck, run
 
 FREF    = 320e6
 PERIOD  = 1 / FREF
@@ -171,15 +171,6 @@ def window_frequency(t, v, start, stop):
 # ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
-
-def cells_in(netlist):
-    names = set()
-    for line in netlist.read_text().splitlines():
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt":
-            names.add(words[1].lower())
-    return names
-
 
 def supplies(corner):
     loads = "\n".join(f"rload_{name} {name} vss 5k" for name in SPARE_OUTPUTS)

@@ -71,6 +71,16 @@ def run(corner, name, text):
     return output
 
 
+def cells_in(netlist):
+    """Names of the subcircuits that a netlist defines, in lower case."""
+    names = set()
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt":
+            names.add(words[1].lower())
+    return names
+
+
 def measures(log):
     """The values of .meas lines in a log, by name; a failed measure is left out."""
     found = {}

@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from benches.measure import MeasureError, edges, frequency
-from benches.spice import ROOT, Corner, SimulationError, columns, deck, run
+from benches.spice import ROOT, Corner, SimulationError, cells_in, columns, deck, run
 
 # Trapezoidal integration at 0.9 ps, at least 100 steps a cycle up to 11.1 GHz.
 # On band 11 at vi = 0.60 V (10.01 GHz, tt) the tank ran 180 ppm slower at this
@@ -115,15 +115,6 @@ def division_counts(t, clock, divided):
 # ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
-
-def cells_in(netlist):
-    names = set()
-    for line in netlist.read_text().splitlines():
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt":
-            names.add(words[1].lower())
-    return names
-
 
 def testbench(corner, code, vi, vp, chain, stop, step=STEP, options=""):
     """Deck body: VCO with coil, bias, outbuf into 100 ohm and its divider load."""

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from benches.spice import Corner, SimulationError, columns, measures
+from benches.spice import Corner, SimulationError, cells_in, columns, measures
 
 
 def test_corner_refuses_a_run_outside_signoff():
@@ -39,3 +39,11 @@ def test_columns_refuses_missing_or_misshapen_files(tmp_path):
 def test_measures_reads_values_and_skips_failures():
     log = "kvp = 3.1e+08\nfreq = failed\n  swing =  -0.25 at= 1e-9\n"
     assert measures(log) == {"kvp": 3.1e8, "swing": -0.25}
+
+
+def test_cells_in_names_each_subcircuit(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text("* cells\n.SUBCKT VCO a b\nx1 a b c\n.ends\n.subckt pfd ref fb\n.ends\n")
+    assert cells_in(path) == {"vco", "pfd"}
+    with pytest.raises(FileNotFoundError):
+        cells_in(tmp_path / "absent.spice")
