@@ -180,7 +180,7 @@ rdd vdds vdd 0.1
 vcc vccs vss {corner.vcc}
 rcc vccs vcc 0.1
 vss vss 0 0
-xbias vcc vcc vbg vref ivco idiv1 idiv2 idiv3 idiv4 icml iout icp_p icp_i ictl vcc vdd vss bias
+xbias vcc vcc vbg vref ivco idiv1 idiv2 idiv3 idiv4 icml iout icp_p icp_i ictl ihold vcc vdd vss bias
 {loads}
 """
 
@@ -200,7 +200,7 @@ vpre precharge vss 0
 vvp vp vss {VP_MID}
 vvi vi vss {VI_MID}
 xcpp up upb dn dnb en icp_p vp vdd vss cp_prop
-xcpi up upb dn dnb en hold precharge vref icp_i vi vdd vss cp_int
+xcpi up upb dn dnb en hold precharge vref icp_i ihold vi vdd vss cp_int
 .control
 alter vup dc={vdd}
 alter vupb dc=0
@@ -233,7 +233,7 @@ vhold hold vss 0
 vpre precharge vss 0
 xpfd ref fb en up upb dn dnb vdd vss pfd
 xcpp up upb dn dnb en icp_p vp vdd vss cp_prop
-xcpi up upb dn dnb en hold precharge vref icp_i vi vdd vss cp_int
+xcpi up upb dn dnb en hold precharge vref icp_i ihold vi vdd vss cp_int
 xflt vp vref vi vss filter
 bmis_p vss vp i={MISMATCH * ip}*max(0, min(1, v(up)/{vdd}))
 bmis_i vss vi i={MISMATCH * ii}*max(0, min(1, v(up)/{vdd}))

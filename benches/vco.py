@@ -122,8 +122,8 @@ def testbench(corner, code, vi, vp, chain, stop, step=STEP, options=""):
     bits = "\n".join(f"vb{k} b{k}s 0 {corner.vdd if code >> k & 1 else 0}\nrb{k} b{k}s b{k} 100"
                      for k in range(5))
     if "bias" in cells:
-        bias = ("xbias vcc vcc vbg vref ivco idiv1 idiv2 idiv3 idiv4 icml iout icp_p icp_i ictl vcc vdd 0 bias\n"
-                + "\n".join(f"rload_{name} {name} 0 5k" for name in ("icml", "icp_p", "icp_i", "ictl")))
+        bias = ("xbias vcc vcc vbg vref ivco idiv1 idiv2 idiv3 idiv4 icml iout icp_p icp_i ictl ihold vcc vdd 0 bias\n"
+                + "\n".join(f"rload_{name} {name} 0 5k" for name in ("icml", "icp_p", "icp_i", "ictl", "ihold")))
     else:
         bias = "\n".join(f"i{name} vcc {name} {amps}" for name, amps in
                          (("ivco", "200u"), ("idiv1", "100u"), ("idiv2", "100u"), ("idiv3", "100u"),

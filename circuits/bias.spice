@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------------
 * bias.spice    HBT bandgap, rppd-referenced currents and vref buffer
 * ------------------------------------------------------------------------------
-.subckt bias en en_rf vbg vref ivco idiv1 idiv2 idiv3 idiv4 icml iout icp_p icp_i ictl vcc vdd vss
+.subckt bias en en_rf vbg vref ivco idiv1 idiv2 idiv3 idiv4 icml iout icp_p icp_i ictl ihold vcc vdd vss
 
 * every block runs from vcc; vdd is a port of the cell but carries no current
 
@@ -59,6 +59,8 @@ xmp_cbd   gc    gc    vcc vcc sg13_hv_pmos w=2u l=1u    $ small, leaves about 0.
 * core group, on in standby; each 32/1 device carries one unit, outputs hold 0.02 % from 0.5 to 1.3 V
 xmp_ctl   dctl  g1    vcc vcc sg13_hv_pmos w=32u l=1u
 xmp_ctlc  ictl  gc    dctl vcc sg13_hv_pmos w=8u l=0.5u
+xmp_hld   dhld  g1    vcc vcc sg13_hv_pmos w=32u l=1u m=2  $ 40 uA for the integral pump's dump buffer in standby
+xmp_hldc  ihold gc    dhld vcc sg13_hv_pmos w=8u l=0.5u m=2
 
 * RF group gate, parked at vcc when en_rf is low
 xmp_rfon  grf   rfb   g1  vcc sg13_hv_pmos w=2u l=0.45u
@@ -117,4 +119,5 @@ xcw_out   iout  vss cparasitic c=10f
 xcw_cpp   icp_p vss cparasitic c=10f
 xcw_cpi   icp_i vss cparasitic c=10f
 xcw_ctl   ictl  vss cparasitic c=10f
+xcw_hld   ihold vss cparasitic c=10f
 .ends bias

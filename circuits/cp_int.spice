@@ -2,7 +2,7 @@
 * cp_int.spice    integral charge pump, 300 uA, dump buffer and hold
 * ------------------------------------------------------------------------------
 
-.subckt cp_int up upb dn dnb en hold precharge vref ibias vi vdd vss
+.subckt cp_int up upb dn dnb en hold precharge vref ibias ihold vi vdd vss
 
 * ------------------------------------------------------------------------------
 * Reference mirror
@@ -70,8 +70,10 @@ xbp        dump   bootb  po     vdd  sg13_lv_pmos w=4u   l=0.13u
 * ------------------------------------------------------------------------------
 xmn        bin    preb   vi     vss  sg13_lv_nmos w=1u   l=0.13u
 xmrn       bin    precharge vref vss sg13_lv_nmos w=1u   l=0.13u
-xt1        tail   vbn    vss    vss  sg13_lv_nmos w=20u  l=2u ng=2       $ 50 uA tail
-xt2        ts     ibias  tail   vss  sg13_lv_nmos w=10u  l=0.3u
+* ihold comes from the bias core, which stays on in standby, so the buffer keeps
+* tracking vi and bootstrapping the hold switch while the pump is off.
+xhd        ihold  ihold  vss    vss  sg13_lv_nmos w=20u  l=2u ng=2       $ 40 uA reference from the bias core
+xt1        ts     ihold  vss    vss  sg13_lv_nmos w=20u  l=2u ng=2       $ 40 uA tail
 xa1        da     bin    ts     vss  sg13_lv_nmos w=40u  l=1u ng=4       $ NMOS pair, Vgs near 0.25 V covers 0.4 V
 xa2        dump   dump   ts     vss  sg13_lv_nmos w=40u  l=1u ng=4
 xl1        da     da     vdd    vdd  sg13_lv_pmos w=40u  l=1u ng=4

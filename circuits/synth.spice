@@ -16,7 +16,7 @@ xls_out   en_out  en_out_h  vdd vcc vss lvlshift
 * ------------------------------------------------------------------------------
 * Bias
 * ------------------------------------------------------------------------------
-xbias en_bias_h en_rf_h vbg vref ivco idiv1 idiv2 idiv3 idiv4 icml iout icp_p icp_i ictl
+xbias en_bias_h en_rf_h vbg vref ivco idiv1 idiv2 idiv3 idiv4 icml iout icp_p icp_i ictl ihold
 + vcc vdd vss bias
 
 * ------------------------------------------------------------------------------
@@ -47,7 +47,7 @@ xrst ref req t0 t1 t2 t3 t4 up dn start div_rst pfd_en early ref_pfd vdd vss res
 * ------------------------------------------------------------------------------
 xpfd ref_pfd fb pfd_en up upb dn dnb vdd vss pfd
 xcpp up upb dn dnb en_cp icp_p vp vdd vss cp_prop
-xcpi up upb dn dnb en_cp hold precharge vref icp_i vi vdd vss cp_int
+xcpi up upb dn dnb en_cp hold precharge vref icp_i ihold vi vdd vss cp_int
 xflt vp vref vi vss filter
 xmon vi vref en_cp low high ictl vdd vss vi_mon
 

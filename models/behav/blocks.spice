@@ -16,7 +16,7 @@
 * ------------------------------------------------------------------------------
 * Bias and enables
 * ------------------------------------------------------------------------------
-.subckt bias en en_rf vbg vref ivco idiv1 idiv2 idiv3 idiv4 icml iout icp_p icp_i ictl vcc vdd vss
+.subckt bias en en_rf vbg vref ivco idiv1 idiv2 idiv3 idiv4 icml iout icp_p icp_i ictl ihold vcc vdd vss
 vbg vbg vss 1.2
 vref vref vss 0.6
 .ends bias
@@ -105,7 +105,7 @@ aout [dup dupb ddn ddnb] [up upb dn dnb] behav_dac
 bp vss vp i = v(en) > 0.6 ? 1e-3*(v(up)-v(dn))/1.2 : 0
 .ends cp_prop
 
-.subckt cp_int up upb dn dnb en hold precharge vref ibias vi vdd vss
+.subckt cp_int up upb dn dnb en hold precharge vref ibias ihold vi vdd vss
 bi vss vi i = (v(en) > 0.6 && v(hold) < 0.6) ? 300e-6*(v(up)-v(dn))/1.2 : 0
 .ends cp_int
 
