@@ -1,51 +1,67 @@
 # ------------------------------------------------------------------------------
-# loop.py    whole transistor loop, 20 ps phase step at 9.92 GHz
+# loop.py    whole transistor loop, 20 ps step from its lock point
 # ------------------------------------------------------------------------------
 
 import re
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from benches import spice
-from benches.measure import MeasureError, edges, error_ratio, frequency, phase_errors
+from benches import pump, spice
+from benches.measure import MeasureError, edges, error_ratio, frequency, phase_errors, window_mean
 
-F_REF = 320e6
-T_REF = 1 / F_REF
-N = 31
-F_TARGET = N * F_REF
-STEP = 20e-12
-T_MAX = 2e-12                      # about 50 steps a VCO cycle
-T_REQ = 0.1e-9
-T_FIRST_EDGE = 0.2e-9
-EDGE = 30e-12
-# first band and vi of the preset search, from the bank ends of each corner
-GUESS = {"tt": (12, 0.591), "ss_125": (8, 0.57), "ff_m40": (17, 0.57)}
+F_REF        = 320e6
+T_REF        = 1 / F_REF
+N            = 31
+F_TARGET     = N * F_REF
+STEP         = 20e-12
+T_MAX        = 2e-12                 # about 50 steps a VCO cycle
+EDGE         = 30e-12
+CYCLES       = 40
+TAIL_CYCLES  = 5
+
+# req rises well ahead of the first reference edge, so the two synchroniser
+# stages take edges 0 and 1 and the restart releases on edge 2 at every corner
+T_REQ        = 0.1e-9
+T_FIRST_EDGE = 1.0e-9
+RELEASE_EDGE = 2
+
+# open-loop preset: first band and vi from the bank ends of each corner, one
+# correction at a nominal Kvi, and a window that starts once vp and vref rest
+GUESS        = {"tt": (12, 0.591), "ss_125": (8, 0.57), "ff_m40": (17, 0.57)}
+KVI          = 480e6
 BAND_STEP_HZ = 65e6
-PRESET_PPM = 200
-CALIBRATION_RUNS = 6
-SETTLE = 2e-9
-WINDOW = 4e-9
-CYCLES = 40
+PRESET_PPM   = 200
+SETTLE       = 8e-9
+WINDOW       = 4e-9
+
 PARENTS = ["circuits/synth.spice", "circuits/divchain.spice"]
-PROBES = ["v(ref)", "v(xs.ref_pfd)", "v(xs.fb)", "v(xs.start)", "v(xs.clk_p)", "v(xs.clk_n)",
-          "v(vi)", "v(vp)"]
+PROBES  = ["v(ref)", "v(xs.ref_pfd)", "v(xs.fb)", "v(xs.start)", "v(xs.clk_p)", "v(xs.clk_n)",
+           "v(vi)", "v(vp)"]
 
 
 # ------------------------------------------------------------------------------
 # Stimulus
 # ------------------------------------------------------------------------------
 
-def reference_pwl(rising, high, stop):
-    """PWL points of a square reference with the given rising edges."""
+def reference_pwl(rising, high, stop, held=False):
+    """PWL points of a square reference with the given rising edges.
+
+    held keeps the reference high after its last edge, so the restart cell
+    never sees the falling edge that enables the PFD."""
     points = [(0.0, 0.0)]
-    for start, following in zip(rising, list(rising[1:]) + [None]):
+    for index, start in enumerate(rising):
+        following = rising[index + 1] if index + 1 < len(rising) else None
+        points += [(start, 0.0), (start + EDGE, high)]
+        if following is None and held:
+            break
         # A stretched cycle keeps its high phase long, so the falling edge that
         # enables the PFD always comes half a period before the compared edge.
         fall = start + T_REF / 2 if following is None else max(start + T_REF / 2, following - T_REF / 2)
-        points += [(start, 0.0), (start + EDGE, high), (fall, high), (fall + EDGE, 0.0)]
-    points.append((stop, 0.0 if points[-1][1] == 0.0 else high))
+        points += [(fall, high), (fall + EDGE, 0.0)]
+    points.append((stop, points[-1][1]))
     return " ".join(f"{t:.6e} {v:g}" for t, v in points)
 
 
@@ -79,24 +95,31 @@ def divider_state(corner):
     return [f".ic v(xs.{name})={value:.6g}" for name, value in sorted(state.items())]
 
 
-def body(corner, band, vi, rising, stop, pumps, state):
+# ------------------------------------------------------------------------------
+# Whole deck
+# ------------------------------------------------------------------------------
+
+def body(corner, name, band, vi, rising, stop, held, state):
     bits = [(band >> k) & 1 for k in range(5)]
     trim = [(16 >> k) & 1 for k in range(5)]
     logic = {f"b{k}": bits[k] for k in range(5)} | {f"t{k}": trim[k] for k in range(5)}
-    logic |= {"n0": 1, "en_bias": 1, "en_rf": 1, "en_vco": 1, "en_out": 1, "en_cp": int(pumps),
+    logic |= {"n0": 1, "en_bias": 1, "en_rf": 1, "en_vco": 1, "en_out": 1, "en_cp": 1,
               "hold": 0, "precharge": 0}
     lines = ["* supplies", "vcc vcc 0 {vcc}", "vdd vdd 0 {vdd}", "", "* controls through 1 kohm"]
-    for name, level in logic.items():
-        lines += [f"v{name} {name}_s 0 {level * corner.vdd:g}", f"r{name} {name}_s {name} 1k"]
+    for signal, level in logic.items():
+        lines += [f"v{signal} {signal}_s 0 {level * corner.vdd:g}", f"r{signal} {signal}_s {signal} 1k"]
     lines += [f"vreq req_s 0 pwl(0 0 {T_REQ:.3e} 0 {T_REQ + 50e-12:.3e} {corner.vdd:g})", "rreq req_s req 1k",
               "", "* reference through 50 ohm",
-              f"vref ref_s 0 pwl({reference_pwl(rising, corner.vdd, stop)})", "rref ref_s ref 50",
+              f"vref ref_s 0 pwl({reference_pwl(rising, corner.vdd, stop, held)})", "rref ref_s ref 50",
               "", "* LO load", "rlo lo_p lo_n 100", "",
               "xs ref en_bias en_rf en_vco en_out en_cp hold precharge req t0 t1 t2 t3 t4",
               "+ b0 b1 b2 b3 b4 n0 lo_p lo_n vp vi low high early fbclk clk80 vcc vdd 0 synth",
               f".ic v(vi)={vi:.6f}", *state, "",
-              ".control", f"tran 1p {stop:.4e} 0 {T_MAX:.1e}",
-              "wrdata trace.txt " + " ".join(PROBES), ".endc"]
+              "* KLU speeds the large transient; this deck runs no .noise",
+              ".option klu", "",
+              ".control", "save " + " ".join(PROBES),
+              f"tran 1p {stop:.4e} 0 {T_MAX:.1e}",
+              f"wrdata {name}.txt " + " ".join(PROBES), ".endc"]
     return "\n".join(lines)
 
 
@@ -107,16 +130,15 @@ def parents(corner):
             if f".subckt {path.rsplit('/', 1)[1].split('.')[0]} " not in defined]
 
 
-def run(corner, name, band, vi, rising, stop, pumps):
-    if not hasattr(corner, "divider_state"):
-        corner.divider_state = divider_state(corner)
-    text = spice.deck(corner, f"loop {name} at {corner.name}", body(corner, band, vi, rising, stop, pumps,
-                                                                      corner.divider_state),
-                      parents(corner))
+def run(corner, name, band, vi, rising, stop, held):
+    # A run that ends between two largest steps failed on its final point
+    # (timestep too small at the stop time), so it ends on a whole step.
+    stop = float(np.ceil(stop / T_MAX - 1e-6)) * T_MAX
+    text = spice.deck(corner, f"loop {name} at {corner.name}",
+                      body(corner, name, band, vi, rising, stop, held, corner.divider_state), parents(corner))
     spice.run(corner, name, text)
-    trace = spice.columns(corner.folder / "trace.txt", len(PROBES))
-    (corner.folder / "trace.txt").rename(corner.folder / f"{name}.txt")
-    return dict(zip(["t"] + [p[2:-1].replace("xs.", "") for p in PROBES], trace))
+    trace = spice.columns(corner.folder / f"{name}.txt", len(PROBES))
+    return dict(zip(["t"] + [probe[2:-1].replace("xs.", "") for probe in PROBES], trace))
 
 
 # ------------------------------------------------------------------------------
@@ -124,90 +146,124 @@ def run(corner, name, band, vi, rising, stop, pumps):
 # ------------------------------------------------------------------------------
 
 def free_running(corner, name, band, vi):
-    """Open-loop frequency after the restart, and the edges the closed run will share."""
-    stop = T_FIRST_EDGE + 3 * T_REF + SETTLE + WINDOW
-    rising = T_FIRST_EDGE + T_REF * np.arange(int(stop / T_REF) + 1)
-    trace = run(corner, name, band, vi, rising, stop, pumps=False)
+    """Frequency with the pumps enabled and the PFD held off, and the edges the closed run shares."""
+    rising = T_FIRST_EDGE + T_REF * np.arange(RELEASE_EDGE + 1)
+    stop = rising[-1] + T_REF + SETTLE + WINDOW
+    trace = run(corner, name, band, vi, rising, stop, held=True)
     t = trace["t"]
     release = edges(t, trace["start"], corner.vdd / 2)
     if release.size == 0:
-        raise MeasureError("the restart never released the oscillator")
-    release = release[0]
-    window = (t > release + SETTLE)
-    vco = edges(t[window], (trace["clk_p"] - trace["clk_n"])[window], 0.0)
-    return {"f": frequency(vco), "release": release, "rising": rising,
-            "fb": edges(t, trace["fb"], corner.vdd / 2), "ref_pfd": edges(t, trace["ref_pfd"], corner.vdd / 2),
-            "ref": edges(t, trace["ref"], corner.vdd / 2)}
+        raise MeasureError(f"{name}: the restart never released the oscillator")
+    if not rising[-1] < release[0] < rising[-1] + T_REF / 2:
+        raise MeasureError(f"{name}: the release came at {release[0] * 1e9:.3f} ns, not after reference edge "
+                           f"{RELEASE_EDGE} at {rising[-1] * 1e9:.3f} ns")
+    window = t > stop - WINDOW
+    tank = (trace["clk_p"] - trace["clk_n"])[window]
+    vco = edges(t[window], tank, 0.0)
+    half = vco.size // 2
+    print(f"# {name}: band {band}, vi {vi:.4f} V, {frequency(vco) / 1e9:.6f} GHz, halves differ by "
+          f"{(frequency(vco[half:]) / frequency(vco[:half + 1]) - 1) * 1e6:+.1f} ppm", file=sys.stderr)
+    return {"f": frequency(vco), "rising": rising, "release": release[0],
+            "fb": edges(t, trace["fb"], corner.vdd / 2), "ref_pfd": edges(t, trace["ref_pfd"], corner.vdd / 2)}
+
+
+def correction(band, vi, found):
+    """Band and vi for the second preset run, from the first run's frequency.
+
+    A higher band code lowers the frequency by about BAND_STEP_HZ."""
+    error = found - F_TARGET
+    if 0.42 < vi - error / KVI < 0.78:
+        return band, vi - error / KVI
+    moved = min(max(band + int(round(error / BAND_STEP_HZ)), 0), 31)
+    error -= (moved - band) * BAND_STEP_HZ
+    return moved, min(max(vi - error / KVI, 0.42), 0.78)
+
+
+def ppm(found):
+    return (found / F_TARGET - 1) * 1e6
+
+
+def in_parallel(jobs):
+    with ThreadPoolExecutor(len(jobs)) as workers:
+        return list(workers.map(lambda job: job(), jobs))
 
 
 def preset(corner):
-    """Band and vi at which the deck, at its own step, runs within PRESET_PPM of 9.92 GHz."""
-    (band, vi), runs = GUESS.get(corner.name, (12, 0.6)), []
-    for count in range(CALIBRATION_RUNS):
-        result = free_running(corner, f"preset{count}", band, vi)
-        runs.append((band, vi, result))
-        error = result["f"] - F_TARGET
-        print(f"# preset run {count}: band {band}, vi {vi:.4f} V, {result['f'] / 1e9:.6f} GHz", file=sys.stderr)
-        if abs(error) / F_TARGET * 1e6 <= PRESET_PPM:
-            return band, vi, result
-        same = [(v, r["f"]) for b, v, r in runs if b == band]
-        if len(same) >= 2:
-            (v1, f1), (v2, f2) = same[-2], same[-1]
-            gain = (f2 - f1) / (v2 - v1)
-        else:
-            gain = 500e6
-        target = vi - error / gain
-        if abs(error) > BAND_STEP_HZ / 2 and not 0.42 < target < 0.78:
-            band += int(round(error / BAND_STEP_HZ))
-            band = min(max(band, 0), 31)
-            vi = 0.6
-        else:
-            vi = min(max(target, 0.40), 0.80)
-    raise MeasureError(f"preset not within {PRESET_PPM} ppm after {CALIBRATION_RUNS} runs")
+    """Band, vi, open run and lock point: at most two open runs, the second beside the lock decks."""
+    band, vi = GUESS.get(corner.name, (12, 0.6))
+    first = free_running(corner, "preset0", band, vi)
+    if abs(ppm(first["f"])) <= PRESET_PPM / 4:
+        return band, vi, first, pump.lock_point(corner, vi), 1
+    band, vi = correction(band, vi, first["f"])
+    second, lock = in_parallel([lambda: free_running(corner, "preset1", band, vi),
+                                lambda: pump.lock_point(corner, vi)])
+    if abs(ppm(second["f"])) > PRESET_PPM:
+        raise MeasureError(f"preset {ppm(second['f']):+.0f} ppm after two runs, {PRESET_PPM} ppm allowed")
+    return band, vi, second, lock, 2
 
 
 # ------------------------------------------------------------------------------
 # Closed loop
 # ------------------------------------------------------------------------------
 
-def closed_loop(corner, band, vi, open_run):
-    """Reference edges after the restart placed so that the first compared fb edge lags by STEP."""
-    release_edge = open_run["rising"][open_run["rising"] <= open_run["release"]][-1]
+def closed_loop(corner, band, vi, open_run, lock):
+    """Reference edges after the restart placed so that the first compared fb edge lags the lock point by STEP."""
+    release_edge = open_run["rising"][RELEASE_EDGE]
+
     # delay from the source's edge start to the PFD input crossing
     starts = open_run["rising"]
-    paired = [edge - starts[starts < edge][-1] for edge in open_run["ref_pfd"][:4]]
-    delay = float(np.median(paired))
+    paired = [edge - starts[starts < edge][-1] for edge in open_run["ref_pfd"] if edge > starts[0]]
+    delay = float(np.median(paired[:RELEASE_EDGE + 1]))
+
     # The first shifted edge comes at least a whole period after the release
     # edge, so the reference cycle that holds the release is never shortened.
-    earliest = release_edge + T_REF + STEP + delay
+    earliest = release_edge + T_REF + STEP + lock + delay
     fb = open_run["fb"][open_run["fb"] > earliest]
     if fb.size == 0:
         raise MeasureError("no fb edge after the restart in the open-loop run")
-    first = fb[0] - STEP - delay
-    rising = np.concatenate([open_run["rising"][open_run["rising"] <= release_edge],
-                             first + T_REF * np.arange(CYCLES + 2)])
+    first = fb[0] - STEP - lock - delay
+    rising = np.concatenate([starts, first + T_REF * np.arange(CYCLES + 2)])
     stop = rising[-1] + 0.6e-9
-    trace = run(corner, "closed", band, vi, rising, stop, pumps=True)
+    trace = run(corner, "closed", band, vi, rising, stop, held=False)
+
     t = trace["t"]
     reference = edges(t, trace["ref_pfd"], corner.vdd / 2)
     reference = reference[reference > first]
     feedback = edges(t, trace["fb"], corner.vdd / 2)
     feedback = feedback[feedback > first - T_REF / 2]
-    return phase_errors(reference, feedback)
+    errors = phase_errors(reference, feedback)
+    if errors.size < CYCLES + 1 or reference.size < CYCLES + 1:
+        raise MeasureError(f"the closed run gave {errors.size} compared cycles, {CYCLES + 1} are needed")
+
+    # tail of the run: whole reference cycles after the last compared edge of the window
+    tail = (reference[CYCLES - TAIL_CYCLES], reference[CYCLES])
+    inside = (t >= tail[0]) & (t <= tail[1])
+    vco = edges(t[inside], (trace["clk_p"] - trace["clk_n"])[inside], 0.0)
+    last = (reference[CYCLES - 1], reference[CYCLES])
+    return {"errors": errors, "closed_ppm": ppm(frequency(vco)),
+            "vp_end": window_mean(t, trace["vp"], *last), "vi_end": window_mean(t, trace["vi"], *last)}
 
 
 def main():
     began = time.monotonic()
     corner = spice.Corner()
-    band, vi, open_run = preset(corner)
-    errors = closed_loop(corner, band, vi, open_run)
-    np.savetxt(corner.folder / "phase_error.txt", errors * 1e12, fmt="%.4f", header="phase error by cycle, ps")
+    corner.divider_state = divider_state(corner)
+    band, vi, open_run, lock, runs = preset(corner)
+    closed = closed_loop(corner, band, vi, open_run, lock)
+    errors = closed["errors"]
+    np.savetxt(corner.folder / "phase_error.txt", np.column_stack([errors, errors - lock]) * 1e12, fmt="%.4f",
+               header=f"phase error by cycle, ps: at the PFD inputs, and from the lock point {lock * 1e12:.3f} ps")
     print(f"preset_band = {band}")
     print(f"preset_vi = {vi:.4f}")
-    print(f"preset_ppm = {(open_run['f'] / F_TARGET - 1) * 1e6:.1f}")
-    print(f"first_error_ps = {errors[0] * 1e12:.3f}")
-    print(f"settled_error_ps = {float(np.mean(errors[CYCLES - 5:CYCLES])) * 1e12:.3f}")
-    print(f"err_ratio = {error_ratio(errors, STEP):.4f}")
+    print(f"preset_runs = {runs}")
+    print(f"preset_ppm = {ppm(open_run['f']):.1f}")
+    print(f"lock_point_ps = {lock * 1e12:.3f}")
+    print(f"first_error_ps = {(errors[0] - lock) * 1e12:.3f}")
+    print(f"settled_error_ps = {float(np.mean(errors[CYCLES - TAIL_CYCLES:CYCLES]) - lock) * 1e12:.3f}")
+    print(f"closed_ppm = {closed['closed_ppm']:.1f}")
+    print(f"vp_end = {closed['vp_end']:.4f}")
+    print(f"vi_end = {closed['vi_end']:.4f}")
+    print(f"err_ratio = {error_ratio(errors, STEP, lock):.4f}")
     print(f"run_minutes = {(time.monotonic() - began) / 60:.2f}")
 
 

@@ -68,14 +68,35 @@ def phase_errors(reference, feedback):
     return feedback[:count] - reference[:count]
 
 
-def error_ratio(errors, step, first=36, last=40):
-    """Largest |error| over cycles first..last (1-based, inclusive) over the step."""
+def error_ratio(errors, step, lock=0.0, first=36, last=40):
+    """Largest |error - lock| over cycles first..last (1-based, inclusive) over the step.
+
+    lock is the loop's own lock point, the static offset of PFD and pumps."""
     errors = np.asarray(errors, dtype=float)
     if step <= 0:
         raise MeasureError("the phase step must be positive")
+    if not np.isfinite(lock):
+        raise MeasureError("the lock point is not finite")
     if errors.size < last:
         raise MeasureError(f"{errors.size} cycles measured, cycle {last} is needed")
     window = errors[first - 1:last]
     if not np.all(np.isfinite(window)):
         raise MeasureError("a phase error in the window is not finite")
-    return float(np.max(np.abs(window)) / step)
+    return float(np.max(np.abs(window - lock)) / step)
+
+
+# ------------------------------------------------------------------------------
+# Levels
+# ------------------------------------------------------------------------------
+
+def window_mean(t, v, start, stop):
+    """Time average of v from start to stop, by the trapezoidal rule on the samples."""
+    t, v = _trace(t, v)
+    if not stop > start:
+        raise MeasureError("the window must end after it starts")
+    if start < t[0] or stop > t[-1]:
+        raise MeasureError(f"the window {start:.4e} to {stop:.4e} s lies outside the trace")
+    inside = (t > start) & (t < stop)
+    grid = np.concatenate([[start], t[inside], [stop]])
+    values = np.interp(grid, t, v)
+    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(grid)) / (stop - start))

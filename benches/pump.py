@@ -216,7 +216,7 @@ wrdata currents_down.txt i(vvi) i(vvp)
 """
 
 
-def lock_deck(corner, name, tau, ip, ii):
+def lock_deck(corner, name, tau, ip, ii, vi=VI_MID):
     """PFD, both pumps and the filter at 320 MHz with fb offset by tau.
 
     The VCO cell sits off (en = 0) on vp and vi so that its varactors load them."""
@@ -239,7 +239,7 @@ bmis_p vss vp i={MISMATCH * ip}*max(0, min(1, v(up)/{vdd}))
 bmis_i vss vi i={MISMATCH * ii}*max(0, min(1, v(up)/{vdd}))
 xvco vp vi vss vss vss vss vss vss vss ivco coil_p coil_n coil_ct odp odn obp obn vcc vss vco
 xcoil coil_p coil_n coil_ct vss coil
-.ic v(vi)={VI_MID}
+.ic v(vi)={vi}
 .control
 tran {LOCK_STEP / 2} {stop} 0 {LOCK_STEP}
 wrdata {name}.txt v(vp) v(vi) v(up) v(dn)
@@ -315,9 +315,9 @@ def pump_currents(corner):
     }
 
 
-def lock_run(corner, tau, ip, ii):
-    name = f"lock_{tau * 1e15:+.0f}fs"
-    t, vp, vi, up, down = simulate(corner, name, lock_deck(corner, name, tau, ip, ii), 4)
+def lock_run(corner, tau, ip, ii, vi=VI_MID, prefix="lock"):
+    name = f"{prefix}_{tau * 1e15:+.0f}fs"
+    t, vp, vi, up, down = simulate(corner, name, lock_deck(corner, name, tau, ip, ii, vi), 4)
     if edges(t, up, corner.vdd / 2, "rise").size < LOCK_CYCLES - 2:
         raise MeasureError(f"{name}: the PFD gave too few up pulses")
     start = t[-1] - SETTLED * PERIOD
@@ -347,6 +347,12 @@ def nearest_code(codes, found, target=TARGET):
         raise MeasureError("the two band runs do not differ")
     code = code_a + (target - f_a) * (code_b - code_a) / (f_b - f_a)
     return int(min(31, max(0, round(code))))
+
+
+def lock_point(corner, vi, folder_prefix="lock"):
+    """Offset of fb after ref at which vi holds still, with no added mismatch."""
+    runs = parallel([lambda tau=tau: lock_run(corner, tau, 0.0, 0.0, vi, folder_prefix) for tau in SEARCH_TAUS])
+    return zero_offset(SEARCH_TAUS, [run[3] for run in runs])
 
 
 # ------------------------------------------------------------------------------

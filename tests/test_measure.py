@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from benches.measure import MeasureError, edges, error_ratio, frequency, phase_errors
+from benches.measure import MeasureError, edges, error_ratio, frequency, phase_errors, window_mean
 
 
 def sine(frequency_hz, delay=0.0, cycles=20, steps=200):
@@ -92,6 +92,16 @@ def test_error_ratio_window_is_cycles_36_to_40():
     assert error_ratio(errors, 20e-12) == pytest.approx(0.5)
 
 
+def test_error_ratio_is_taken_about_the_lock_point():
+    errors = np.full(45, 13e-12)
+    errors[37] = 13e-12 - 4e-12
+    errors[39] = 13e-12 + 2e-12
+    assert error_ratio(errors, 20e-12, lock=13e-12) == pytest.approx(0.2)
+    assert error_ratio(errors, 20e-12, lock=-13e-12) == pytest.approx(28e-12 / 20e-12)
+    errors[37], errors[39] = 13e-12 + 2e-12, 13e-12 - 4e-12
+    assert error_ratio(errors, 20e-12, lock=13e-12) == pytest.approx(0.2)
+
+
 def test_error_ratio_refuses_short_or_bad_input():
     with pytest.raises(MeasureError):
         error_ratio(np.zeros(39), 20e-12)
@@ -101,3 +111,27 @@ def test_error_ratio_refuses_short_or_bad_input():
     bad[37] = np.inf
     with pytest.raises(MeasureError):
         error_ratio(bad, 20e-12)
+    with pytest.raises(MeasureError):
+        error_ratio(np.zeros(45), 20e-12, lock=np.nan)
+
+
+# ------------------------------------------------------------------------------
+# Levels
+# ------------------------------------------------------------------------------
+
+def test_window_mean_of_a_ramp_and_a_step():
+    t = np.linspace(0, 10e-9, 1001)
+    assert window_mean(t, 0.1 * t / 1e-9, 2e-9, 6e-9) == pytest.approx(0.4, rel=1e-9)
+    step = np.where(t < 4e-9, 0.6, 0.7)
+    assert window_mean(t, step, 2e-9, 6e-9) == pytest.approx(0.65, abs=1e-3)
+    assert window_mean(t, step, 5e-9, 9e-9) == pytest.approx(0.7, rel=1e-9)
+
+
+def test_window_mean_refuses_a_window_outside_or_backwards():
+    t = np.linspace(0, 10e-9, 101)
+    with pytest.raises(MeasureError):
+        window_mean(t, np.ones_like(t), 6e-9, 2e-9)
+    with pytest.raises(MeasureError):
+        window_mean(t, np.ones_like(t), 8e-9, 12e-9)
+    with pytest.raises(MeasureError):
+        window_mean(t[:1], np.ones(1), 0.0, 1e-9)

@@ -30,7 +30,7 @@ bout out vss v = v(in, vss) > 0.6 ? v(vcc, vss) : 0
 * ------------------------------------------------------------------------------
 * Phase in cycles on a 1 F node, frozen while the start clamp is held.
 .subckt vco vp vi b0 b1 b2 b3 b4 en start ivco coil_p coil_n coil_ct out_div_p out_div_n out_buf_p out_buf_n vcc vss
-.param fband0=10.80e9 fstep=60e6 kvp=300e6 kvi=500e6
+.param fband0=10.71e9 fstep=65.9e6 kvp=284e6 kvi=506e6
 bcode code 0 v = 16*(v(b4)>0.6) + 8*(v(b3)>0.6) + 4*(v(b2)>0.6) + 2*(v(b1)>0.6) + (v(b0)>0.6)
 bfreq freq 0 v = fband0 - fstep*v(code) + kvp*(v(vp)-0.6) + kvi*(v(vi)-0.6)
 cph phase 0 1
@@ -81,7 +81,9 @@ aout [dout] [out] behav_dac
 .subckt restart ref req t0 t1 t2 t3 t4 up dn start div_rst pfd_en early ref_pfd vdd vss
 ain [ref req] [dref dreq] behav_adc
 ainv dref drefb behav_inv
-arun dreq dref NULL NULL drun nrun behav_dff
+async1 dreq dref NULL NULL dsync1 nsync1 behav_dff
+async2 dsync1 dref NULL NULL dsync2 nsync2 behav_dff
+arun dsync2 dref NULL NULL drun nrun behav_dff
 aen drun drefb NULL NULL den nen behav_dff
 aout [drun nrun den] [start div_rst pfd_en] behav_dac
 bref ref_pfd vss v = v(ref)
