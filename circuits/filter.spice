@@ -7,10 +7,10 @@
 * ------------------------------------------------------------------------------
 * Proportional path
 * ------------------------------------------------------------------------------
-* Cp is what the vp node lacks of 0.9 pF after the pump drains (84 fF with both
+* Cp is what the vp node lacks of 0.9 pF after the pump drains (156 fF with both
 * switches off) and the VCO's proportional varactor (about 80 fF).
 xr         vp     vref   vss  rppd w=2u l=29.9u        $ 3.9 kohm
-xcp        vp     vss    cap_cmim w=21.5u l=21.5u      $ 0.70 pF, ripple pole near 45 MHz
+xcp        vp     vss    cap_cmim w=20.4u l=20.4u      $ 0.63 pF, ripple pole near 45 MHz
 
 * ------------------------------------------------------------------------------
 * Integral path
