@@ -6,8 +6,9 @@ import numpy as np
 import pytest
 
 from benches.measure import MeasureError
-from benches.pump import (current_at, drift, droop_pct, fundamental, mismatch_pct, nearest_code,
-                          sideband_dbc, window_frequency, worst, zero_offset)
+from benches import pump
+from benches.pump import (applied_pct, current_at, cycle_area, drift, droop_pct, fundamental, mismatch_pct,
+                          nearest_code, sideband_dbc, slope_between, window_frequency, worst, zero_offset)
 
 
 def sweep(slope_per_volt, mid=300e-6):
@@ -179,3 +180,123 @@ def test_nearest_code_between_two_bands():
     assert nearest_code((8, 20), (9.00e9, 8.80e9)) == 0
     with pytest.raises(MeasureError):
         nearest_code((8, 8), (10.0e9, 9.0e9))
+
+
+# ------------------------------------------------------------------------------
+# Area of vp and the applied mismatch
+# ------------------------------------------------------------------------------
+
+def decay_train(charge, resistance=3.9e3, capacitance=0.9e-12, period=1 / 320e6, cycles=40, steps=2000):
+    """Periodic steady state of one charge kick a period into R parallel C."""
+    tau = resistance * capacitance
+    t = np.linspace(0, cycles * period, cycles * steps + 1)
+    phase = t % period
+    step = charge / capacitance
+    return t, step * np.exp(-phase / tau) / (1 - np.exp(-period / tau))
+
+
+def test_cycle_area_of_a_kick_train_is_charge_times_resistance():
+    t, v = decay_train(20e-15)
+    assert cycle_area(t, v, t[-1] - 8 / 320e6) == pytest.approx(20e-15 * 3.9e3, rel=2e-3)
+
+
+def test_cycle_area_of_a_constant_and_of_a_sine():
+    t = np.linspace(0, 10 / 320e6, 20001)
+    assert cycle_area(t, np.full_like(t, 2e-3), 1 / 320e6) == pytest.approx(2e-3 / 320e6, rel=1e-9)
+    sine = 5e-3 * np.sin(2 * np.pi * 320e6 * t)
+    assert abs(cycle_area(t, sine, 1.3 / 320e6)) < 1e-6 * 5e-3 / 320e6
+
+
+def test_cycle_area_refuses_bad_traces():
+    t = np.linspace(0, 10 / 320e6, 2001)
+    v = np.zeros_like(t)
+    with pytest.raises(MeasureError):
+        cycle_area(t, v[:-1], 0.0)
+    with pytest.raises(MeasureError):
+        cycle_area(t, v, t[-1] - 0.5 / 320e6)
+    with pytest.raises(MeasureError):
+        cycle_area(t, v, -1e-9)
+    bad = v.copy()
+    bad[3] = np.nan
+    with pytest.raises(MeasureError):
+        cycle_area(t, bad, 0.0)
+
+
+def test_slope_between_in_either_order():
+    assert slope_between((-5e-12, 5e-12), (1.0, 3.0)) == pytest.approx(2e11)
+    assert slope_between((5e-12, -5e-12), (3.0, 1.0)) == pytest.approx(2e11)
+    assert slope_between((-5e-12, 5e-12), (3.0, 1.0)) == pytest.approx(-2e11)
+    with pytest.raises(MeasureError):
+        slope_between((1e-12, 1e-12), (1.0, 2.0))
+    with pytest.raises(MeasureError):
+        slope_between((1e-12,), (1.0,))
+
+
+def test_applied_mismatch_must_move_by_about_three_percent():
+    assert applied_pct(0.1, 3.05, "up") == pytest.approx(2.95)
+    assert applied_pct(0.1, -2.8, "dn") == pytest.approx(-2.9)
+    with pytest.raises(MeasureError):
+        applied_pct(0.1, 0.12, "up")
+    with pytest.raises(MeasureError):
+        applied_pct(0.1, 6.5, "up")
+
+
+# ------------------------------------------------------------------------------
+# Lock point and proportional response for the loop bench
+# ------------------------------------------------------------------------------
+
+class FakeCorner:
+    vdd = 1.2
+    vcc = 2.5
+
+
+def fake_lock_runs(monkeypatch, zero, area_per_s, drift_per_s=1e15):
+    """Replace ngspice by traces whose drift and area follow the offset."""
+    seen = []
+
+    def simulate(corner, name, body, count):
+        tau = float(name.rsplit("_", 1)[1][:-2]) * 1e-15
+        seen.append((name, tau))
+        t = np.linspace(0, (pump.LOCK_CYCLES + 0.5) * pump.PERIOD, 40001)
+        up = np.where((t / pump.PERIOD) % 1 < 0.05, corner.vdd, 0.0)
+        vi = 0.6 + drift_per_s * (tau - zero) * t
+        vref = np.full_like(t, 0.6)
+        ripple = 4e-3 * np.sin(2 * np.pi * t / pump.PERIOD)
+        vp = vref + area_per_s * tau / pump.PERIOD + ripple
+        return [t, vp, vi, up, up, vref][:count + 1]
+
+    monkeypatch.setattr(pump, "simulate", simulate)
+    return seen
+
+
+def test_lock_point_finds_the_zero_of_the_drift(monkeypatch):
+    seen = fake_lock_runs(monkeypatch, zero=3.2e-12, area_per_s=3.9)
+    assert pump.lock_point(FakeCorner(), 0.6) == pytest.approx(3.2e-12, abs=1e-15)
+    assert len(seen) == 2 and all(name.startswith("lock_") for name, _ in seen)
+    assert pump.lock_point(FakeCorner(), 0.6, folder_prefix="loop_lock") == pytest.approx(3.2e-12, abs=1e-15)
+    assert all(name.startswith("loop_lock_") for name, _ in seen[2:])
+
+
+def test_lock_point_keeps_the_sign(monkeypatch):
+    fake_lock_runs(monkeypatch, zero=-7.5e-12, area_per_s=3.9)
+    assert pump.lock_point(FakeCorner(), 0.45) == pytest.approx(-7.5e-12, abs=1e-15)
+
+
+def test_vp_area_per_ps_in_millivolt_nanoseconds(monkeypatch):
+    fake_lock_runs(monkeypatch, zero=0.0, area_per_s=3.9)
+    assert pump.vp_area_per_ps(FakeCorner(), 0.6) == pytest.approx(3.9, rel=1e-3)
+    fake_lock_runs(monkeypatch, zero=0.0, area_per_s=1.95)
+    assert pump.vp_area_per_ps(FakeCorner(), 0.6) == pytest.approx(1.95, rel=1e-3)
+
+
+def test_lock_point_fails_without_pulses(monkeypatch):
+    fake_lock_runs(monkeypatch, zero=0.0, area_per_s=3.9)
+    quiet = pump.simulate
+
+    def no_pulses(corner, name, body, count):
+        t, vp, vi, up, down, vref = quiet(corner, name, body, count)
+        return [t, vp, vi, np.zeros_like(t), down, vref]
+
+    monkeypatch.setattr(pump, "simulate", no_pulses)
+    with pytest.raises(MeasureError):
+        pump.lock_point(FakeCorner(), 0.6)
