@@ -26,10 +26,13 @@ Moving en into the latch and output NANDs removed the enable NAND and the
 inverter and gave 205 ps, but the width difference then grew to 35 to 48 ps for
 a 20 ps offset, so that version was not kept.
 
-Consequence
------------
+Fix
+---
 
-The static offset with 3 % up/down mismatch scales with trst. The pump bench
-gives 9.3 ps at tt and 15.2 ps at ss_125, against the planned 4.5 ps.
-Shortening trst needs faster latch and output NANDs (wider stacks) or a reset
-taken from a replica of the output chain.
+The enable NAND and its inverter left the loop: the reset is now one gate on
+the four latch nodes with en folded in, as two mirrored stacks. Without more
+delay the output chains passed the pulse only in part, so two small inverters
+follow it. ub and db are now low for about 205 ps at tt, and the switches
+conduct for about 195 ps at tt, 280 ps at ss_125 and 135 ps at ff_m40
+(switch-pair testbench, schematic). A shorter pulse needs the output chains
+out of the pulse width, which pump-static-offset.rst describes.

@@ -5,26 +5,47 @@ Phase detector, charge pumps and loop filter
 --------
 
 The PFD (pfd) is the three-state NAND detector. Its reference and feedback
-inputs are inverted, so it compares rising edges, and its reset is taken from
-the four latch nodes through an enable gate. At lock both up and dn pulse every
-cycle for the reset time trst, so there is no dead zone. Each output has its
-complement (upb, dnb) from a chain of equal depth, and en = 0 holds both
-pumps off.
+inputs are inverted, so it compares rising edges. Its reset is one gate on
+the four latch nodes, built as two mirrored stacks so that neither side resets
+first, followed by two inverters that hold the output pulses whole. en = 0
+holds the reset asserted, so both pumps stay off. At lock up and dn both pulse
+every cycle, so there is no dead zone.
+
+Each side of the PFD drives one switch pair of each pump. A shared stage feeds
+an inverter and a pass gate of equal mean delay, held together by a weak
+cross-coupled pair, and two equal final inverters drive the output and dump
+switches of a pair. Within a pair the switching instants then differ only by
+the arrival of the final inverters' inputs. Both sides are alike and carry
+equal loads (84 um of gates each), so the up and dn on-times do not depend on
+the ratio of NMOS to PMOS strength.
 
 Both pumps are cascoded current-steering pumps on lv devices. The proportional
-pump (cp_prop) mirrors icp_p by 10 into 1 mA up and down currents and drives vp,
-which the filter ties to vref through 3.9 kohm. The integral pump (cp_int)
+pump (cp_prop) mirrors icp_p by 10 into 1 mA and drives vp, which the filter
+ties to vref through 3.9 kohm. It has its own inverters in front of its
+switches, so the PFD sees only their inputs. The integral pump (cp_int)
 mirrors icp_i by 3 into 300 uA on vi. In both pumps the reference current
 enters above a 2 kohm resistor, which sets the port voltage and the cascode
-gate, so every source device runs at about 200 mV Vds. While a steering switch
-is off its current goes to a dump node. In cp_prop that node is a 6 kohm
-divider with 2.4 pF. In cp_int it is held at vi by a unity-gain buffer with an
-NMOS input pair, which also drives the pump side of the hold switch while
-hold = 1 and drives vi to vref while precharge = 1.
+gate and gives every source device about 200 mV of Vds. The proportional
+pump's cascodes are short devices at the reference current density, which
+keeps the vp node small.
 
-The filter holds R (3.9 kohm rppd), Cp (0.70 pF cap_cmim) and Ci (15 pF
-cap_cmim). Cp and the pump drains (84 fF) and the VCO's proportional varactor
-(about 80 fF) make up the 0.9 pF vp node, which puts the ripple pole near 45 MHz.
+While a steering switch is off its current goes to a dump node. In both pumps
+a two-stage buffer with a Miller capacitor holds the dump node at the output
+(vp or vi) within a millivolt while it absorbs the idle difference of the up
+and down currents, so switching exchanges no charge with the output. The
+integral pump's buffer runs from ihold, which the bias core keeps on in
+standby, and it drives the pump side of the hold switch while hold = 1 and
+vi to vref while precharge = 1.
+
+Both pumps take a parameter up_scale (default 1) that scales the width of
+their up source devices. The pump bench sets the 3 % up/down mismatch this
+way.
+
+The filter holds R (3.9 kohm rppd), Cp (0.63 pF cap_cmim) and Ci (15 pF
+cap_cmim). Cp, the proportional pump with its switches off (156 fF at
+100 MHz), the VCO's proportional varactor (about 80 fF) and the wire loads
+make up the 0.9 pF vp node, which puts the ripple pole near 45 MHz. While the
+switches conduct the pump adds 831 fF (1032 fF in the first cut).
 
 The window comparator (vi_mon) takes its thresholds from vref through two
 8 kohm rppd resistors carrying copies of ictl, so low is asserted below
@@ -35,70 +56,86 @@ vref - 160 mV and high above vref + 160 mV.
 
 The table below gives the schematic figures of the pump bench
 (``signoff sim signoff/pll.toml pump --corner C --samples 0``). The bias cell
-supplies icp_p, icp_i and vref, and the VCO gains are measured in the same run
-at the band nearest 9.92 GHz.
+supplies icp_p, icp_i, ihold and vref, and the VCO gains are measured in the
+same run at the band nearest 9.92 GHz.
 
-================================  ==========  ==========  ==========  ===========
-Figure                            tt          ss_125      ff_m40      limit
-================================  ==========  ==========  ==========  ===========
-Ip (uA)                           1020.6      917.9       1141.0
-Ii (uA)                           305.6       274.9       341.3
-droop_pct (vi 0.40 to 0.80 V)     0.36        0.67        0.35        10
-mismatch_pct (nominal)            0.11        0.07        0.27        3 (3 sigma)
-static_offset_ps                  9.3         15.2        2.2
-vp ripple at 320 MHz (mV)         5.65        7.49        5.18
-vi ripple at 320 MHz (uV)         225         262         186
-kvp_mhz_per_v                     256.6       296.9       224.6
-kvi_mhz_per_v                     457.5       506.6       393.9
-spur_dbc                          -52.3       -48.7       -54.4       -40
-wall time (s)                     99          128         119
-================================  ==========  ==========  ==========  ===========
+==================================  ==========  ==========  ==========  ===========
+Figure                              tt          ss_125      ff_m40      limit
+==================================  ==========  ==========  ==========  ===========
+ip_ua                               1053.8      936.4       1190.6
+ii_ua                               305.7       275.2       341.4
+droop_pct (vi 0.40 to 0.80 V)       0.40        0.66        0.37        10
+mismatch_pct (nominal)              0.04        -0.08       0.23        3 (3 sigma)
+prop_mismatch_pct (nominal)         0.48        0.03        1.74
+mismatch_up3_pct                    2.83        2.70        3.01
+mismatch_dn3_pct                    -2.84       -2.94       -2.64
+static_offset_ps                    5.85        6.10        4.60
+static_offset_up3_ps                2.43        1.00        2.32
+static_offset_dn3_ps                9.33        11.27       6.91
+static_offset_worst_ps              9.33        11.27       6.91        4.5
+vp_area_mvns_per_ps                 5.53        5.22        5.81        Ip R
+vp_ripple_uv (+3 %)                 2326        1230        3052
+kvp_mhz_per_v                       256.6       296.9       224.6
+kvi_mhz_per_v                       457.5       506.6       393.9
+spur_dbc (+3 %)                     -60.6       -64.8       -59.4       -40
+wall time (s)                       214         313         235
+==================================  ==========  ==========  ==========  ===========
 
-The following figures come from hand decks of the single block.
+The following figures come from hand decks of single blocks (schematic).
 
-==========================================  ======================  ==========
-Figure                                      Deck, corner            Value
-==========================================  ======================  ==========
-trst (ub and db low at lock)                pfd_tb, tt              219 ps
-trst                                        pfd_tb, ss_125          308 ps
-trst                                        pfd_tb, ff_m40          154 ps
-mismatch sigma, 12 seeds                    mc.sh, tt               0.54 %
-hold-node leakage, vi 0.4 / 0.6 / 0.8 V     leak.sp, ss_125         54 / 3 / -65 pA
-vi_mon thresholds, hysteresis               mon_tb, tt              0.441 / 0.759 V, 2.4 to 3.4 mV
-==========================================  ======================  ==========
+===========================================  ======================  =====================
+Figure                                       Deck, corner            Value
+===========================================  ======================  =====================
+FO4 inverter delay                           fo4.sp, tt              64 ps
+switch on-time at lock                       switch-pair bench       195 / 280 / 135 ps
+                                             (tt, ss_125, ff_m40)
+vp node added by cp_prop, off / on           AC at 100 MHz, tt       156 / 831 fF
+hold-node leakage, vi 0.4 / 0.6 / 0.8 V      leak.sp, ss_125         +4.3 / +12.4 / +29.1 pA
+vi step at hold release, vi 0.6 V            rel.sp, tt / ss_125     -0.19 / -0.29 mV
+vi_mon thresholds, hysteresis                mon_tb, tt              0.441 / 0.759 V, 2.4 to 3.4 mV
+===========================================  ======================  =====================
 
 3 Pump bench
 ------------
 
 The bench sweeps vi with a source from 0.35 to 0.85 V while both pumps are
-held up and then down, and reads both pumps' currents. droop_pct is the larger
-of the up and down droops of the integral pump over 0.40 to 0.80 V, and
-mismatch_pct is taken at 0.60 V. Under mismatch sampling it is printed once a
-run.
+held up and then down, and reads both pumps' currents, once with up_scale = 1
+and once each with 1.03 and 0.97. droop_pct is the larger of the up and down
+droops of the integral pump over 0.40 to 0.80 V, and mismatch_pct is taken at
+0.60 V. The scaled runs print the mismatch that the lock decks then carry,
+and the bench fails if up_scale moves it by less than 2 % or more than 4 %.
 
-For the spur, PFD, both pumps and the filter run at 320 MHz, loaded by the VCO
-cell switched off. Bench sources add 3 % to the up current of both pumps,
-switched by the PFD's up output. Two runs with the feedback offset by 0 and
--10 ps give the vi drift, and the static offset is where the line through them
-crosses zero. The run at that offset gives the 320 MHz fundamental of vp and vi
-over the last eight cycles, fitted together with a straight line. The VCO with
-its coil runs at 0.9 ps (at least 100 steps a cycle), first at codes 8 and 20
-to find the band nearest 9.92 GHz and then with vi stepped from 0.57 to 0.63 V
-and vp from 0.55 to 0.65 V. The spur is the narrow-band FM sideband
-``20 log10(abs(Kvp Vp + Kvi Vi) / (2 fref))``, with the ripples as phasors. The bench
-fails if any of these cannot be measured.
+For the lock point, PFD, both pumps and the filter run at 320 MHz, loaded by
+the VCO cell switched off. At each of the three mismatches, two runs with
+the feedback offset by -5 and +5 ps give the drift of vi, and the static
+offset is where the line through them crosses zero. vp_area_mvns_per_ps is the
+difference of the area of vp above vref over one settled cycle between the two
+runs without mismatch, over the difference of offsets. In periodic steady
+state that area equals the whole area of one cycle's correction, tails
+included, so the ideal is Ip R. The run at the +3 % lock point gives the
+320 MHz fundamentals of vp and vi over the last eight cycles, fitted together
+with a straight line.
+
+The VCO with its coil runs at 0.9 ps (at least 100 steps a cycle), first at
+codes 8 and 20 to find the band nearest 9.92 GHz and then with vi stepped
+from 0.57 to 0.63 V and vp from 0.55 to 0.65 V. The spur is the narrow-band
+FM sideband ``20 log10(abs(Kvp Vp + Kvi Vi) / (2 fref))``, with the ripples as
+phasors. Every deck ties vss to node 0 (pump-vco-deck-timestep.rst). The bench
+fails if any figure cannot be measured.
+
+benches.pump also gives the loop bench ``lock_point(corner, vi)``, the lock
+point in seconds at integral voltage vi with no added mismatch, and
+``vp_area_per_ps(corner, vi)``, the area above in V s per second (equal to
+mV ns/ps). Each runs the same two lock decks side by side.
 
 4 Limitations
 -------------
 
-trst is 219 ps at tt rather than 150 ps, so the static offset with 3 %
-mismatch is 9 to 15 ps rather than 4.5 ps (pfd-reset-pulse.rst).
+The static offset is 6.9 to 11.3 ps at worst against 4.5 ps
+(pump-static-offset.rst), and the detector gain near lock is about 1.35
+(pump-detector-gain.rst).
 
-The hold switch is bootstrapped only while icp_i flows. With icp_i off in
-standby the hold node leaks 1.4 to 58 nA at ss_125 (pump-hold-leakage.rst).
-
-The cp_int dump buffer sources or sinks at most its 50 uA tail. During long
-one-sided pulses in acquisition the dump node leaves vi, and the pump shares
-charge at the next switching.
+The hold switch steps vi by up to 1 mV at release near vi = 0.40 V
+(pump-hold-leakage.rst).
 
 vi_mon keeps its ladder and comparator currents (80 uA) while en = 0.
