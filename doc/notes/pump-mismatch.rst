@@ -26,3 +26,13 @@ Monte Carlo seeds of a cp_int DC deck at tt (mc.sh, ideal 100 uA reference)
 give a sigma of 0.54 % and a mean of 0.43 %. With the bias cell, the pump
 bench at tt with two samples gives -0.15 and -0.31 % (nominal 0.11 %). Droop at
 ss_125 stayed below 0.8 %.
+
+Later
+-----
+
+After the changes of pump-static-offset.rst, the pump bench at tt with its
+ten mismatch samples (``signoff sim signoff/pll.toml pump --corner tt``,
+schematic) gives mismatch_pct from -0.76 to +1.52 % with a sigma of 0.79 %,
+so 3 sigma about the mean is 2.51 % against 3 %. All ten samples ran through.
+Under the same samples the lock point with no added mismatch spreads from
+-6.3 to +13.9 ps (sigma 6.2 ps), which the relock budget must carry.

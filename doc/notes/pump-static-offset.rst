@@ -67,5 +67,7 @@ Open
 The worst lock point is 9.3 ps at tt and 11.3 ps at ss_125 against 4.5 ps.
 Meeting it needs both the residue of +6 ps found and removed and an on-time
 near 130 ps at ss_125, which the present output chains cannot pass whole.
+Device mismatch adds a spread of its own: over the ten mismatch samples at tt
+the lock point without added mismatch has a sigma of 6.2 ps.
 Forming the pulse at the final gate from two wide signals (the reference
 phase and the reset state) would remove the chain from the pulse width.
