@@ -103,12 +103,12 @@ aor [both denb] rst behav_or
 aout [dup dupb ddn ddnb] [up upb dn dnb] behav_dac
 .ends pfd
 
-.subckt cp_prop up upb dn dnb en ibias vp vdd vss
-bp vss vp i = v(en) > 0.6 ? 1e-3*(v(up)-v(dn))/1.2 : 0
+.subckt cp_prop up upb dn dnb en ibias vp vdd vss params: up_scale=1
+bp vss vp i = v(en) > 0.6 ? 1e-3*(up_scale*v(up)-v(dn))/1.2 : 0
 .ends cp_prop
 
-.subckt cp_int up upb dn dnb en hold precharge vref ibias ihold vi vdd vss
-bi vss vi i = (v(en) > 0.6 && v(hold) < 0.6) ? 300e-6*(v(up)-v(dn))/1.2 : 0
+.subckt cp_int up upb dn dnb en hold precharge vref ibias ihold vi vdd vss params: up_scale=1
+bi vss vi i = (v(en) > 0.6 && v(hold) < 0.6) ? 300e-6*(up_scale*v(up)-v(dn))/1.2 : 0
 .ends cp_int
 
 .subckt filter vp vref vi vss
