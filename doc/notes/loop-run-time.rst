@@ -15,13 +15,25 @@ Cause
 -----
 
 The loop must run 40 reference cycles at about 50 steps a VCO cycle, and the
-CMOS blocks are simulated at transistor level at every step.
+CMOS blocks are simulated at transistor level at every step. The deck also
+kept every node in memory, and the preset search could take up to six runs.
 
-Plan
-----
+Fix
+---
 
-The bench keeps its 110-minute limit so that CI can still judge the whole
-loop. The split that the specification allows is planned: a settling run
-with behavioural oscillator and dividers fitted to their benches at the
-corner, beside ten reference cycles on transistors started in lock. It stands
-in signoff/pending as loop_split.
+The loop stays whole on transistors for its 40 cycles at every corner, since
+that is the specification's row, and a split into a behavioural settling run
+and a short transistor run is not used. The bench is kept short instead:
+
+* one operating point for the whole deck, and at most two open-loop preset
+  runs, the second beside the two lock-point decks;
+* ``option klu`` for every transient of the whole deck (the bench runs no
+  .noise, which KLU breaks), which took one preset run from 8.2 to 4.8 minutes
+  at tt (loop-final-step.rst);
+* ``save`` of the eight probed vectors only.
+
+With these the loop bench at tt took 37.8 minutes alone (signoff sim of bench
+loop at tt on commit cd25b00, schematic, with up to three other simulations on
+the machine): two preset runs of about 5 minutes, the lock-point decks beside
+the second, and a closed run of 28 minutes. The three corners run side by side
+in CI under the bench's 110-minute limit.
