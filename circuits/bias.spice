@@ -62,28 +62,45 @@ xmp_ctlc  ictl  gc    dctl vcc sg13_hv_pmos w=8u l=0.5u
 xmp_hld   dhld  g1    vcc vcc sg13_hv_pmos w=32u l=1u m=2  $ 40 uA for the integral pump's dump buffer in standby
 xmp_hldc  ihold gc    dhld vcc sg13_hv_pmos w=8u l=0.5u m=2
 
-* RF group gate, parked at vcc when en_rf is low
-xmp_rfon  grf   rfb   g1  vcc sg13_hv_pmos w=2u l=0.45u
-xmp_rfoff grf   en_rf vcc vcc sg13_hv_pmos w=1u l=0.45u
+* RF group master, always on; the group is switched at its cascode gates
+* Turning the cascodes on takes the RF mirrors from triode into saturation, which pulls
+* grf down by about 50 mV. xmp_rfx joins the master in standby only and parks grf that
+* much higher, so the wake lands it at its run value instead of on a 20 ns recovery.
+xmp_rfr   drfr  g1    vcc  vcc sg13_hv_pmos w=32u l=1u          $ one unit, cascoded like every output
+xmp_rfrc  nrf   gc    drfr vcc sg13_hv_pmos w=8u  l=0.5u
+xmn_rfd   nrf   nrf   vss  vss sg13_hv_nmos w=8u  l=4u          $ long, so the drains at grf and nrf match within 0.2 %
+xmn_rfs   grf   nrf   vss  vss sg13_hv_nmos w=8u  l=4u  m=4
+xmp_rfm   grf   grf   vcc  vcc sg13_hv_pmos w=32u l=1u  m=4     $ 80 uA settles grf within 10 ns at every corner
+xmp_rfx   drfx  grf   vcc  vcc sg13_hv_pmos w=16u l=1u  m=5     $ 2.5 units, grf 51 mV above its run value at tt
+xmp_rfxs  drfx  en_rf grf  vcc sg13_hv_pmos w=2u  l=0.45u
 
+* RF cascode gates, at vcc in standby
+xmn_cbr   gcr   nrf   vss vss sg13_hv_nmos w=8u   l=4u
+xmp_cbr   gcr   gcr   vcc vcc sg13_hv_pmos w=2u   l=1u          $ as xmp_cbd
+xc_gcr    gcr   vss   cap_cmim w=100u l=100u                    $ 15 pF takes the cascode gate charge with 45 mV
+xmp_gon   gcrf  rfb   gcr vcc sg13_hv_pmos w=10u  l=0.45u       $ gcrf settles within 2 ns
+xmn_gon   gcrf  en_rf gcr vss sg13_hv_nmos w=10u  l=0.45u
+xmp_goff  gcrf  en_rf vcc vcc sg13_hv_pmos w=4u   l=0.45u
+
+* RF outputs
 xmp_vco   dvco  grf   vcc vcc sg13_hv_pmos w=32u l=1u  m=10
-xmp_vcoc  ivco  gc    dvco vcc sg13_hv_pmos w=8u l=0.5u m=10
+xmp_vcoc  ivco  gcrf  dvco vcc sg13_hv_pmos w=8u l=0.5u m=10
 xmp_d1    dd1   grf   vcc vcc sg13_hv_pmos w=32u l=1u  m=5
-xmp_d1c   idiv1 gc    dd1 vcc sg13_hv_pmos w=8u l=0.5u m=5
+xmp_d1c   idiv1 gcrf  dd1 vcc sg13_hv_pmos w=8u l=0.5u m=5
 xmp_d2    dd2   grf   vcc vcc sg13_hv_pmos w=32u l=1u  m=5
-xmp_d2c   idiv2 gc    dd2 vcc sg13_hv_pmos w=8u l=0.5u m=5
+xmp_d2c   idiv2 gcrf  dd2 vcc sg13_hv_pmos w=8u l=0.5u m=5
 xmp_d3    dd3   grf   vcc vcc sg13_hv_pmos w=32u l=1u  m=5
-xmp_d3c   idiv3 gc    dd3 vcc sg13_hv_pmos w=8u l=0.5u m=5
+xmp_d3c   idiv3 gcrf  dd3 vcc sg13_hv_pmos w=8u l=0.5u m=5
 xmp_d4    dd4   grf   vcc vcc sg13_hv_pmos w=32u l=1u  m=5
-xmp_d4c   idiv4 gc    dd4 vcc sg13_hv_pmos w=8u l=0.5u m=5
+xmp_d4c   idiv4 gcrf  dd4 vcc sg13_hv_pmos w=8u l=0.5u m=5
 xmp_cml   dcml  grf   vcc vcc sg13_hv_pmos w=32u l=1u  m=5
-xmp_cmlc  icml  gc    dcml vcc sg13_hv_pmos w=8u l=0.5u m=5
+xmp_cmlc  icml  gcrf  dcml vcc sg13_hv_pmos w=8u l=0.5u m=5
 xmp_out   dout  grf   vcc vcc sg13_hv_pmos w=32u l=1u  m=5
-xmp_outc  iout  gc    dout vcc sg13_hv_pmos w=8u l=0.5u m=5
+xmp_outc  iout  gcrf  dout vcc sg13_hv_pmos w=8u l=0.5u m=5
 xmp_cpp   dcpp  grf   vcc vcc sg13_hv_pmos w=32u l=1u  m=5
-xmp_cppc  icp_p gc    dcpp vcc sg13_hv_pmos w=8u l=0.5u m=5
+xmp_cppc  icp_p gcrf  dcpp vcc sg13_hv_pmos w=8u l=0.5u m=5
 xmp_cpi   dcpi  grf   vcc vcc sg13_hv_pmos w=32u l=1u  m=5
-xmp_cpic  icp_i gc    dcpi vcc sg13_hv_pmos w=8u l=0.5u m=5
+xmp_cpic  icp_i gcrf  dcpi vcc sg13_hv_pmos w=8u l=0.5u m=5
 
 * ------------------------------------------------------------------------------
 * vref buffer
