@@ -1,0 +1,383 @@
+# ------------------------------------------------------------------------------
+# restart.py    standby and wake of the whole core on transistors
+# ------------------------------------------------------------------------------
+
+import re
+import sys
+import time
+
+import numpy as np
+
+from benches import loop, spice
+from benches.measure import MeasureError, edges, frequency
+
+T_REF = loop.T_REF
+N = loop.N
+EDGE = 30e-12
+RAMP = 50e-12                      # control edges, as in the loop bench
+T_MAX = 2e-12                      # run and wake decks, about 50 steps a VCO cycle
+T_MAX_STANDBY = 200e-9
+C_INTEGRAL = 15e-12
+STANDBY = 100e-6
+FIT_FROM = 20e-6                   # hold drift is fitted from here to the end of standby
+
+# The first deck starts at the operating point with every block on, enters
+# standby at once and settles there. Two identical wake decks follow, 100 us of
+# standby apart, so the two run windows share their history (self-heating,
+# varactor bias) and differ only by what standby did to the held charge.
+T_SETTLE = 5e-6
+T_HOLD_SETTLE = 0.5e-9
+T_OFF_SETTLE = 1.0e-9
+
+# Wake deck, times from its start. The request is synchronised on two reference
+# edges and released on the third, 25 ns after wake as in the logic's two clk80
+# cycles. The reference then stays high, so pfd_en never rises and the VCO runs
+# open loop on the held vi.
+T_WAKE = 0.2e-9
+T_RELEASE_HOLD = 15e-9
+T_REQ_WAKE = 17e-9
+T_WAKE_EDGE = 18.25e-9
+LEAD = 2.7e-9                      # release edge to window start: flip-flop delay and 2 ns of start
+WINDOW = 4e-9
+T_HOLD_AFTER = 0.3e-9              # window end to hold
+T_OFF_AFTER = 1.0e-9               # hold to the enables going low
+T_QUIET = 4e-9                     # enables low to the end of the deck
+
+PROBES = ["v(ref)", "v(xs.start)", "v(xs.fb)", "v(xs.clk_p)", "v(xs.clk_n)", "v(vi)", "v(vp)", "v(xs.vref)",
+          "v(xs.xcpi.po)", "v(xs.xcpi.dump)", "v(en_rf)", "v(hold)"]
+STANDBY_PROBES = ["v(vi)", "v(xs.xcpi.po)", "i(vcc)", "i(vdd)"]
+SUPPLY_FROM = 90e-6                # standby supply currents are averaged from here
+COIL_INSIDE = "xs.xcoil."
+
+# fixed port voltages near each block's input, for the bias wake deck
+BIAS_LOADS = {"ivco": 1.0, "idiv1": 1.0, "idiv2": 1.0, "idiv3": 1.0, "idiv4": 1.0, "icml": 1.0,
+              "iout": 1.0, "icp_p": 0.6, "icp_i": 0.6, "ictl": 0.55, "ihold": 0.55}
+RF_GROUP = ["ivco", "idiv1", "idiv2", "idiv3", "idiv4", "icml", "iout", "icp_p", "icp_i"]
+CORE_GROUP = ["ictl", "ihold"]
+BIAS_WAKE = 50e-9
+BIAS_STOP = 2.05e-6
+BIAS_T_MAX = 0.1e-9
+
+
+# ------------------------------------------------------------------------------
+# Measurement
+# ------------------------------------------------------------------------------
+
+def _series(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise MeasureError(f"time and value differ in shape or are too short ({t.shape}, {v.shape})")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("the series holds a value that is not finite")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time does not rise through the series")
+    return t, v
+
+
+def frequency_error_ppm(before, after):
+    """Frequency of the edges after standby against those before it, in ppm."""
+    return (frequency(after) / frequency(before) - 1) * 1e6
+
+
+def frequency_drift(times):
+    """Change of frequency from the first to the second half of a run of edges,
+    in ppm a nanosecond between the centres of the halves."""
+    times = np.asarray(times, dtype=float)
+    half = times.size // 2
+    if half < 3:
+        raise MeasureError(f"a drift needs six edges or more, got {times.size}")
+    first, second = times[:half + 1], times[half:]
+    spacing = (second[0] + second[-1] - first[0] - first[-1]) / 2
+    return (frequency(second) / frequency(first) - 1) * 1e6 / (spacing * 1e9)
+
+
+def window_mean(t, v, start, stop):
+    """Time-weighted mean of v over [start, stop], which the series must cover."""
+    t, v = _series(t, v)
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the series")
+    inside = (t > start) & (t < stop)
+    grid = np.concatenate([[start], t[inside], [stop]])
+    values = np.interp(grid, t, v)
+    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(grid)) / (stop - start))
+
+
+def drift(t, v, start):
+    """Least-squares slope of v from start to the end of the series, a second."""
+    t, v = _series(t, v)
+    keep = t >= start
+    if np.count_nonzero(keep) < 10 or t[-1] - start <= 0:
+        raise MeasureError(f"too few points after {start:.4g} s to fit a drift")
+    slope, _ = np.polyfit(t[keep] - start, v[keep], 1)
+    return float(slope)
+
+
+def releasing_edge(reference, release, period=T_REF):
+    """The reference edge that released the restart: the last one before the release,
+    which must follow it by less than half a period."""
+    reference = np.asarray(reference, dtype=float)
+    earlier = reference[reference < release]
+    if earlier.size == 0 or release - earlier[-1] >= period / 2:
+        raise MeasureError(f"no reference edge within half a period before the release at {release:.4g} s")
+    return float(earlier[-1])
+
+
+def restart_latency(edge, release, feedback, vco_period, count=N):
+    """First feedback edge after the release, less the releasing reference edge and
+    count VCO periods: the restart's phase error against a loop that had never stopped."""
+    feedback = np.asarray(feedback, dtype=float)
+    if vco_period <= 0 or not np.isfinite(vco_period):
+        raise MeasureError("the VCO period must be positive")
+    later = feedback[feedback > release]
+    if later.size == 0:
+        raise MeasureError("no divider edge after the release")
+    if later[0] - edge > 2 * count * vco_period:
+        raise MeasureError(f"the first divider edge comes {(later[0] - edge) * 1e9:.3f} ns after the release edge")
+    return float(later[0] - edge - count * vco_period)
+
+
+def settling_time(t, v, since, final, tolerance=0.01):
+    """Time from since to the last sample that lies outside final by more than tolerance."""
+    t, v = _series(t, v)
+    if final == 0 or not np.isfinite(final):
+        raise MeasureError("the final value must be finite and non-zero")
+    outside = np.flatnonzero((t >= since) & (np.abs(v - final) > tolerance * abs(final)))
+    return float(t[outside[-1]] - since) if outside.size else 0.0
+
+
+def slowest(values):
+    """Name and value of the largest entry."""
+    if not values:
+        raise MeasureError("nothing to compare")
+    name = max(values, key=lambda key: values[key])
+    return name, values[name]
+
+
+# ------------------------------------------------------------------------------
+# Stimulus
+# ------------------------------------------------------------------------------
+
+def control_pwl(initial, changes, high):
+    """PWL of a logic control from its initial level and (time, level) changes."""
+    points, level = [(0.0, initial)], initial
+    for when, new in sorted(changes):
+        points += [(when, level), (when + RAMP, new)]
+        level = new
+    return " ".join(f"{t:.6e} {v * high:g}" for t, v in points)
+
+
+def reference_held(rising, high, start_high=False):
+    """PWL of a reference that pulses at each rising edge and stays high after the last."""
+    level = high if start_high else 0.0
+    points = [(0.0, level)]
+    if start_high:
+        fall = rising[0] - T_REF / 2
+        points += [(fall, high), (fall + EDGE, 0.0)]
+    for k, start in enumerate(rising):
+        points += [(start, 0.0), (start + EDGE, high)]
+        if k + 1 < len(rising):
+            fall = start + T_REF / 2
+            points += [(fall, high), (fall + EDGE, 0.0)]
+    return " ".join(f"{t:.6e} {v:g}" for t, v in points)
+
+
+def body(corner, band, controls, reference, initial, probes, stop, t_max, options=""):
+    bits = {f"b{k}": (band >> k) & 1 for k in range(5)}
+    trim = {f"t{k}": (16 >> k) & 1 for k in range(5)}
+    fixed = bits | trim | {"n0": 1, "en_bias": 1, "precharge": 0}
+    lines = ["* supplies", "vcc vcc 0 {vcc}", "vdd vdd 0 {vdd}", "", "* controls through 1 kohm"]
+    for name, level in fixed.items():
+        lines += [f"v{name} {name}_s 0 {level * corner.vdd:g}", f"r{name} {name}_s {name} 1k"]
+    for name, (level, changes) in controls.items():
+        lines += [f"v{name} {name}_s 0 pwl({control_pwl(level, changes, corner.vdd)})",
+                  f"r{name} {name}_s {name} 1k"]
+    lines += ["", "* reference through 50 ohm", f"vref ref_s 0 pwl({reference})", "rref ref_s ref 50",
+              "", "* LO load", "rlo lo_p lo_n 100", "",
+              "xs ref en_bias en_rf en_vco en_out en_cp hold precharge req t0 t1 t2 t3 t4",
+              "+ b0 b1 b2 b3 b4 n0 lo_p lo_n vp vi low high early fbclk clk80 vcc vdd 0 synth",
+              *initial, options, "",
+              ".control", "option klu", "save " + " ".join(probes),
+              f"tran 1p {stop:.6e} 0 {t_max:.3e}",
+              "wrdata trace.txt " + " ".join(probes), "wrnodev state.txt", ".endc"]
+    return "\n".join(lines)
+
+
+def carried_state(path):
+    """The .ic lines of a finished deck's last point, less the coil's inner nodes: an
+    inductor between two forced nodes has no defined current at the operating point."""
+    lines = []
+    for line in path.read_text().splitlines():
+        found = re.match(r"\s*\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)", line, re.I)
+        if found and not found.group(1).lower().startswith(COIL_INSIDE):
+            lines.append(f".ic v({found.group(1)})={found.group(2)}")
+    if len(lines) < 100:
+        raise spice.SimulationError(f"{path} carries only {len(lines)} node voltages")
+    return lines
+
+
+def simulate(corner, name, band, controls, reference, initial, probes, stop, t_max, options=""):
+    text = spice.deck(corner, f"restart {name} at {corner.name}",
+                      body(corner, band, controls, reference, initial, probes, stop, t_max, options),
+                      loop.parents(corner))
+    spice.run(corner, name, text)
+    trace = spice.columns(corner.folder / "trace.txt", len(probes))
+    (corner.folder / "trace.txt").rename(corner.folder / f"{name}.txt")
+    (corner.folder / "state.txt").rename(corner.folder / f"{name}_state.txt")
+    return dict(zip(["t"] + [label(probe) for probe in probes], trace)), \
+        carried_state(corner.folder / f"{name}_state.txt")
+
+
+def label(probe):
+    """Short name of a probe: v(xs.xcpi.po) is po, i(vcc) is i_vcc."""
+    name = probe[2:-1].split(".")[-1]
+    return f"i_{name}" if probe.startswith("i(") else name
+
+
+# ------------------------------------------------------------------------------
+# Run, standby and wake
+# ------------------------------------------------------------------------------
+
+def open_loop(corner, trace, release_edge):
+    """Release, the edge paired with it, VCO edges in the window and the first fb edges."""
+    t = trace["t"]
+    release = edges(t, trace["start"], corner.vdd / 2)
+    release = release[release > release_edge]
+    if release.size == 0:
+        raise MeasureError("the restart never released the oscillator")
+    reference = edges(t, trace["ref"], corner.vdd / 2)
+    edge = releasing_edge(reference, release[0])
+    start, stop = release_edge + LEAD, release_edge + LEAD + WINDOW
+    vco = edges(t, trace["clk_p"] - trace["clk_n"], 0.0)
+    found = {"release": release[0], "edge": edge, "vco": vco[(vco > start) & (vco < stop)],
+             "fb": edges(t, trace["fb"], corner.vdd / 2)}
+    found["latency"] = restart_latency(edge, release[0], found["fb"], 1 / frequency(found["vco"]))
+    for name in ("vi", "vp", "vref"):
+        found[name] = window_mean(t, trace[name], start, stop)
+    found["dump"] = window_mean(t, trace["dump"] - trace["vi"], start, stop)
+    return found
+
+
+def settle_deck(corner, band, vi):
+    """From the operating point with every block on into standby, long enough to settle."""
+    controls = {name: (1, [(T_OFF_SETTLE, 0)]) for name in ("en_rf", "en_vco", "en_out", "en_cp")}
+    controls["hold"] = (0, [(T_HOLD_SETTLE, 1)])
+    controls["req"] = (0, [])
+    reference = f"0 0 {T_WAKE:.4e} 0 {T_WAKE + EDGE:.4e} {corner.vdd:g}"
+    initial = [f".ic v(vi)={vi:.6f}", *loop.divider_state(corner)]
+    _, state = simulate(corner, "settle", band, controls, reference, initial, STANDBY_PROBES, T_SETTLE,
+                        T_MAX_STANDBY)
+    return state
+
+
+def standby_deck(corner, band, state, length):
+    controls = {name: (0, []) for name in ("en_rf", "en_vco", "en_out", "en_cp", "req")}
+    controls["hold"] = (1, [])
+    # vi drifts by microvolts in 10 us, so the tolerances are tight, and gmin is
+    # lowered so that its shunts add no picoamperes to the hold node
+    options = ".options reltol=1e-6 vntol=1e-9 abstol=1e-15 gmin=1e-15"
+    reference = f"0 {corner.vdd:g} {length:.6e} {corner.vdd:g}"
+    return simulate(corner, "standby", band, controls, reference, state, STANDBY_PROBES, length,
+                    T_MAX_STANDBY, options)
+
+
+def wake_deck(corner, band, state, name, enter_standby):
+    """Wake, restart and run window; then, if asked, hold and standby again."""
+    rising = T_WAKE_EDGE + T_REF * np.arange(3)
+    stop = rising[-1] + LEAD + WINDOW + T_HOLD_AFTER
+    off = [(stop + T_OFF_AFTER, 0)] if enter_standby else []
+    controls = {name: (0, [(T_WAKE, 1)] + off) for name in ("en_rf", "en_vco", "en_out", "en_cp")}
+    controls["hold"] = (1, [(T_RELEASE_HOLD, 0)] + ([(stop, 1)] if enter_standby else []))
+    controls["req"] = (0, [(T_REQ_WAKE, 1)] + off)
+    if enter_standby:
+        stop += T_OFF_AFTER + T_QUIET
+    trace, state = simulate(corner, name, band, controls, reference_held(rising, corner.vdd, start_high=True),
+                            state, PROBES, stop, T_MAX)
+    standby_from = stop - T_QUIET + RAMP / 2 if enter_standby else None
+    return trace, state, rising[-1], standby_from
+
+
+# ------------------------------------------------------------------------------
+# Bias wake
+# ------------------------------------------------------------------------------
+
+def bias_wake(corner):
+    """Settling of the bias currents into fixed loads after en_rf, from the standby state."""
+    lines = ["vcc vcc 0 {vcc}", "vdd vdd 0 {vdd}", "ven en_s 0 {vdd}", "ren en_s en 1k",
+             f"vrf rf_s 0 pwl(0 0 {BIAS_WAKE:.4e} 0 {BIAS_WAKE + RAMP:.4e} {corner.vdd:g})", "rrf rf_s en_rf 1k",
+             "xls_bias en en_h vdd vcc 0 lvlshift", "xls_rf en_rf en_rf_h vdd vcc 0 lvlshift",
+             "xb en_h en_rf_h vbg vref " + " ".join(BIAS_LOADS) + " vcc vdd 0 bias"]
+    # 200 ohm in each load keeps trapezoidal ringing out of the source currents
+    for name, level in BIAS_LOADS.items():
+        lines += [f"v{name} {name}_l 0 {level:g}", f"r{name} {name} {name}_l 200"]
+    probes = ["v(vref)"] + [f"i(v{name})" for name in BIAS_LOADS]
+    lines += [".control", "save " + " ".join(probes), f"tran 20p {BIAS_STOP:.4e} 0 {BIAS_T_MAX:.1e}",
+              "wrdata bias.txt " + " ".join(probes), ".endc"]
+    spice.run(corner, "bias_wake", spice.deck(corner, f"bias wake at {corner.name}", "\n".join(lines)))
+    t, vref, *currents = spice.columns(corner.folder / "bias.txt", len(probes))
+    currents = dict(zip(BIAS_LOADS, currents))
+    before = (t > BIAS_WAKE - 20e-9) & (t < BIAS_WAKE)
+    figures = {}
+    for name in RF_GROUP:
+        figures[f"settle_{name}_ns"] = settling_time(t, currents[name], BIAS_WAKE, currents[name][-1]) * 1e9
+    for name in CORE_GROUP:
+        level = np.mean(currents[name][before])
+        figures[f"wake_{name}_pct"] = float(np.max(np.abs(currents[name][t > BIAS_WAKE] / level - 1))) * 100
+    level = np.mean(vref[before])
+    figures["wake_vref_mv"] = float(np.max(np.abs(vref[t > BIAS_WAKE] - level))) * 1e3
+    return figures
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+def main():
+    began = time.monotonic()
+    corner = spice.Corner()
+    figures = bias_wake(corner)
+    _, settle = slowest({name: value for name, value in figures.items() if name.startswith("settle_")})
+
+    band, vi = loop.GUESS.get(corner.name, (12, 0.6))
+    state = settle_deck(corner, band, vi)
+    first, state, first_edge, standby_from = wake_deck(corner, band, state, "wake1", enter_standby=True)
+    rest, state = standby_deck(corner, band, state, STANDBY - (first["t"][-1] - standby_from) - T_WAKE)
+    second, _, second_edge, _ = wake_deck(corner, band, state, "wake2", enter_standby=False)
+
+    before = open_loop(corner, first, first_edge)
+    after = open_loop(corner, second, second_edge)
+    t = second["t"]
+    woken = edges(t, second["en_rf"], corner.vdd / 2)[0]
+    released = edges(t, second["hold"], corner.vdd / 2, "fall")[0]
+    held = (released - 1.0e-9, released - 0.1e-9)
+    supply = rest["t"] > rest["t"][-1] - (STANDBY - SUPPLY_FROM)
+    power = -(np.mean(rest["i_vcc"][supply]) * corner.vcc + np.mean(rest["i_vdd"][supply]) * corner.vdd)
+
+    print(f"band = {band}")
+    print(f"preset_vi = {vi:.4f}")
+    print(f"f_run_ghz = {frequency(before['vco']) / 1e9:.6f}")
+    print(f"freq_error_ppm = {frequency_error_ppm(before['vco'], after['vco']):.2f}")
+    print(f"wake_drift_ppm_per_ns = {frequency_drift(after['vco']):.2f}")
+    print(f"restart_latency_ps = {after['latency'] * 1e12:.2f}")
+    print(f"latency_shift_ps = {(after['latency'] - before['latency']) * 1e12:.2f}")
+    print(f"wake_to_release_ns = {(after['release'] - woken) * 1e9:.3f}")
+    print(f"hold_leakage_pa = {drift(rest['t'], rest['vi'], FIT_FROM) * C_INTEGRAL * 1e12:.2f}")
+    print(f"vi_step_mv = {(after['vi'] - before['vi']) * 1e3:.4f}")
+    print(f"vi_release_mv = {(window_mean(t, second['vi'], released + 0.5e-9, released + 1.5e-9) - window_mean(t, second['vi'], *held)) * 1e3:.4f}")
+    print(f"dump_offset_mv = {window_mean(t, second['po'] - second['vi'], *held) * 1e3:.2f}")
+    print(f"dump_wake_mv = {after['dump'] * 1e3:.2f}")
+    print(f"vp_step_mv = {(after['vp'] - before['vp']) * 1e3:.4f}")
+    print(f"vref_step_mv = {(after['vref'] - before['vref']) * 1e3:.4f}")
+    print(f"standby_power_mw = {power * 1e3:.3f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.3f}")
+    print(f"bias_settle_ns = {settle:.3f}")
+    print(f"run_minutes = {(time.monotonic() - began) / 60:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, spice.SimulationError) as problem:
+        print(f"restart bench failed: {problem}", file=sys.stderr)
+        sys.exit(1)
