@@ -41,7 +41,7 @@ LEAD = 2.7e-9                      # release edge to window start: flip-flop del
 WINDOW = 4e-9
 T_HOLD_AFTER = 0.3e-9              # window end to hold
 T_OFF_AFTER = 1.0e-9               # hold to the enables going low
-T_QUIET = 4e-9                     # enables low to the end of the deck
+T_QUIET = 2e-9                     # enables low to the end of the deck
 
 PROBES = ["v(ref)", "v(xs.start)", "v(xs.fb)", "v(xs.clk_p)", "v(xs.clk_n)", "v(vi)", "v(vp)", "v(xs.vref)",
           "v(xs.xcpi.po)", "v(xs.xcpi.dump)", "v(en_rf)", "v(hold)"]
@@ -275,7 +275,7 @@ def standby_deck(corner, band, state, length):
     controls["hold"] = (1, [])
     # vi drifts by microvolts in 10 us, so the tolerances are tight, and gmin is
     # lowered so that its shunts add no picoamperes to the hold node
-    options = ".options reltol=1e-6 vntol=1e-9 abstol=1e-15 gmin=1e-15"
+    options = ".options reltol=1e-5 vntol=1e-9 abstol=1e-15 gmin=1e-15"
     reference = f"0 {corner.vdd:g} {length:.6e} {corner.vdd:g}"
     return simulate(corner, "standby", band, controls, reference, state, STANDBY_PROBES, length,
                     T_MAX_STANDBY, options)
