@@ -1,0 +1,233 @@
+Restart bench
+=============
+
+1 Design
+--------
+
+The bench restart (benches/restart.py) takes the whole core of
+circuits/synth.spice and circuits/divchain.spice on transistors through standby
+and wake at one corner. It drives the controls through 1 kΩ and the 320 MHz
+reference through 50 Ω with 30 ps edges, as the loop bench does, and presets
+band and vi from the loop bench's starting point for the corner (band 12 and
+0.591 V at tt). Its figures feed the relock model. It has no rows of its own.
+
+The run is four decks, chained by the node voltages that each one writes at its
+end (wrnodev), which the next takes as .ic. The coil's two inner nodes are left
+out, because an inductor between two forced nodes has no defined current at the
+operating point. The decks are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Largest step
+     - Length
+     - Content
+   * - settle
+     - 200 ns
+     - 5 µs
+     - operating point with every block on (the divider chain's voltages as .ic,
+       as in the loop bench), hold and standby at once, settling in standby
+   * - wake1
+     - 2 ps
+     - 34.5 ns
+     - wake, hold release, restart, run window A, then hold and standby again
+   * - standby
+     - 200 ns
+     - 100 µs less the two deck ends
+     - bias core, restart, logic supplies and hold on, everything else off
+   * - wake2
+     - 2 ps
+     - 31.5 ns
+     - the same wake, restart and run window B
+
+Both wake decks run the same stimulus from the same kind of state, so the two
+run windows share their history (the VCO's self-heating, the varactor bias
+taps) and differ only by what 100 µs of standby did. Both use the same largest
+step, so the trapezoidal rule's frequency warping cancels in the comparison.
+The reference stays high after the releasing edge, so pfd_en never rises and
+the VCO runs open loop on the held vi, with the pumps enabled. The standby deck
+runs at reltol 1e-5 and gmin 1e-15, because the drift of vi is a few µV a
+microsecond. A fifth deck, bias_wake, holds the bias cell and its level shifters
+alone and measures the settling of its currents.
+
+2 Wake sequence
+---------------
+
+The times of the wake decks, from the start of each deck, are given below. The
+three reference edges follow the logic's two clk80 cycles from wake to the
+restart edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time (ns)
+     - Event
+   * - 0.2
+     - en_rf, en_vco, en_cp and en_out rise
+   * - 15.0
+     - hold falls
+   * - 16.7
+     - the reference falls
+   * - 17.0
+     - req rises
+   * - 18.25, 21.375
+     - reference edges that the synchroniser takes
+   * - 24.5
+     - releasing reference edge, after which the reference stays high
+   * - 27.2 to 31.2
+     - run window (releasing edge plus 2.7 ns, 4 ns long)
+   * - 31.5, 32.5
+     - hold rises, then the enables fall and req falls (wake1 only)
+
+3 Figures
+---------
+
+The bench prints the figures below, each as name = value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - freq_error_ppm
+     - VCO frequency over window B against window A (rising zero crossings of
+       clk_p - clk_n)
+   * - wake_drift_ppm_per_ns
+     - frequency of the second half of window B against its first half, over
+       the time between their centres
+   * - restart_latency_ps
+     - first rising fb edge (cml2cmos output, the PFD input) after the release
+       in wake2, less the reference edge that released it (at the synth port),
+       less 31 VCO periods of window B: the phase error of the first compared
+       edge against a loop that had never stopped
+   * - latency_shift_ps
+     - restart_latency_ps of wake2 less that of wake1
+   * - wake_to_release_ns
+     - start crossing vdd/2, less en_rf crossing vdd/2, in wake2
+   * - hold_leakage_pa
+     - least-squares slope of vi from 20 µs to the end of standby, times 15 pF
+   * - vi_step_mv
+     - mean vi over window B less mean vi over window A
+   * - vi_release_mv
+     - vi 0.5 to 1.5 ns after hold falls, less vi 1.0 to 0.1 ns before
+   * - dump_offset_mv
+     - po - vi over 1.0 to 0.1 ns before hold falls
+   * - dump_wake_mv
+     - dump - vi over window B
+   * - vp_step_mv, vref_step_mv
+     - as vi_step_mv, for vp and vref
+   * - standby_power_mw
+     - vcc and vdd power over the last 10 µs of standby
+   * - settle_*_ns
+     - each RF current of the bias cell within 1 % of its value 2 µs later,
+       from en_rf at the 1.2 V control (bias_wake deck)
+   * - wake_ictl_pct, wake_ihold_pct, wake_vref_mv
+     - largest change of the core outputs after en_rf (bias_wake deck)
+   * - run_minutes
+     - wall time of the bench
+
+4 Results
+---------
+
+The figures below were printed by signoff sim of bench restart at commit
+f4f7ef8 (schematic, first-cut blocks with estimated wire loads). Each settle
+figure is the same for all nine RF currents, which share one gate line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_125
+     - ff_m40
+   * - band, preset_vi (V)
+     - 12, 0.591
+     - 8, 0.570
+     - 17, 0.570
+   * - f_run_ghz
+     - 9.9242
+     - 9.8317
+     - 9.9730
+   * - freq_error_ppm
+     - -82.51
+     - -70.63
+     - 29.30
+   * - wake_drift_ppm_per_ns
+     - -4.82
+     - 1.11
+     - -11.07
+   * - restart_latency_ps
+     - -605.11
+     - -191.87
+     - -861.59
+   * - latency_shift_ps
+     - 4.84
+     - 92.86
+     - -15.69
+   * - wake_to_release_ns
+     - 24.776
+     - 24.983
+     - 24.640
+   * - hold_leakage_pa
+     - 66.37
+     - 35.85
+     - 391.12
+   * - vi_step_mv
+     - -1.690
+     - -1.428
+     - 0.649
+   * - vi_release_mv
+     - -2.356
+     - -1.655
+     - -1.997
+   * - dump_offset_mv
+     - -522.5
+     - -374.9
+     - -545.6
+   * - dump_wake_mv
+     - -533.5
+     - -511.5
+     - -497.4
+   * - vp_step_mv
+     - 0.015
+     - 0.010
+     - -0.036
+   * - vref_step_mv
+     - 0.000
+     - 0.000
+     - 0.000
+   * - standby_power_mw
+     - 3.844
+     - 3.167
+     - 4.680
+   * - settle_*_ns
+     - 9.81
+     - 3.35
+     - 11.13
+   * - wake_ictl_pct, wake_ihold_pct
+     - 0.002
+     - 0.002
+     - 0.002
+   * - wake_vref_mv
+     - 0.000
+     - 0.000
+     - 0.000
+   * - run_minutes
+     - 15.45
+     - 17.11
+     - 19.88
+
+The frequency error follows vi's step through the integral gain (-1.69 mV at
+506 MHz/V is -86 ppm at tt), and the step is mostly the hold release onto a
+collapsed dump node (doc/notes/restart-pump-wake.rst), partly offset by the
+varactor leakage (doc/notes/restart-hold-leakage.rst). The latency and its
+shift are not yet meaningful, because the VCO runs while its clamp is on
+(doc/notes/restart-clamp-oscillation.rst). The wake drift is the VCO's own
+settling after wake, which the two identical wakes cancel in freq_error_ppm but
+the loop has to follow. A first version of the bench, which compared a wake
+with a start from the operating point, found the HBT temperatures and the
+varactor bias taps (10 mV) still moving 30 ns after wake.
+
+The tt and ff_m40 runs shared the machine with each other and with other
+benches, and ss_125 ran after them.
