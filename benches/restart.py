@@ -273,7 +273,7 @@ def settle_deck(corner, band, vi):
 def standby_deck(corner, band, state, length):
     controls = {name: (0, []) for name in ("en_rf", "en_vco", "en_out", "en_cp", "req")}
     controls["hold"] = (1, [])
-    # vi drifts by microvolts in 10 us, so the tolerances are tight, and gmin is
+    # vi drifts by a few uV a microsecond, so the tolerances are tight, and gmin is
     # lowered so that its shunts add no picoamperes to the hold node
     options = ".options reltol=1e-5 vntol=1e-9 abstol=1e-15 gmin=1e-15"
     reference = f"0 {corner.vdd:g} {length:.6e} {corner.vdd:g}"

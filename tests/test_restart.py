@@ -7,7 +7,7 @@ import pytest
 
 from benches.measure import MeasureError
 from benches.restart import (T_REF, carried_state, control_pwl, drift, frequency_drift, frequency_error_ppm,
-                             reference_held, releasing_edge, restart_latency, settling_time, slowest,
+                             label, reference_held, releasing_edge, restart_latency, settling_time, slowest,
                              window_mean)
 from benches.spice import SimulationError
 
@@ -161,6 +161,10 @@ def test_reference_stays_high_after_its_last_edge():
     assert np.all(np.diff(points[:, 0]) >= 0)
     started = np.array(reference_held(rising, 1.2, start_high=True).split(), dtype=float).reshape(-1, 2)
     assert started[0, 1] == 1.2 and started[2, 1] == 0.0
+
+
+def test_label_keeps_the_last_name_and_marks_currents():
+    assert [label(probe) for probe in ("v(xs.xcpi.po)", "v(vi)", "i(vcc)")] == ["po", "vi", "i_vcc"]
 
 
 def test_carried_state_drops_the_coil_inside(tmp_path):
