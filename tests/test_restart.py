@@ -2,6 +2,8 @@
 # test_restart.py    restart bench measurement and stimulus
 # ------------------------------------------------------------------------------
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -11,7 +13,7 @@ from benches.restart import (T_REF, carried_state, control_pwl, drift, frequency
                              window_mean)
 from benches.spice import SimulationError
 
-CASES = __import__("pathlib").Path(__file__).parent / "cases"
+CASES = Path(__file__).parent / "cases"
 
 
 def edge_train(frequency_hz, count=41, first=1e-9):
