@@ -73,6 +73,24 @@ xqu4  q4p vcc    uf4 vss  npn13G2      Nx=1
 xmt4  t4  ibias  vss vss  sg13_lv_nmos w=20.00u l=0.5u ng=4   $ 0.5 mA tail
 
 * ------------------------------------------------------------------------------
+* Bleeds
+* ------------------------------------------------------------------------------
+* A few uA from each upper emitter node and each forcing cascode, so no latch
+* node hangs between junctions that carry no current, in reset or in operation.
+xmbd1 ud1  vcb  vss  vss  sg13_hv_nmos w=0.3u l=3u   $ 2 to 7 uA, hv for a drain near 1.7 V
+xmbh1 uh1  vcb  vss  vss  sg13_hv_nmos w=0.3u l=3u   $ 2 to 7 uA, hv for a drain near 1.7 V
+xmbf1 uf1  vcb  vss  vss  sg13_hv_nmos w=0.3u l=3u   $ 2 to 7 uA, hv for a drain near 1.7 V
+xmbd2 ud2  vcb  vss  vss  sg13_hv_nmos w=0.3u l=3u   $ 2 to 7 uA, hv for a drain near 1.7 V
+xmbh2 uh2  vcb  vss  vss  sg13_hv_nmos w=0.3u l=3u   $ 2 to 7 uA, hv for a drain near 1.7 V
+xmbf2 uf2  vcb  vss  vss  sg13_hv_nmos w=0.3u l=3u   $ 2 to 7 uA, hv for a drain near 1.7 V
+xmbd3 ud3  vcb  vss  vss  sg13_hv_nmos w=0.3u l=3u   $ 2 to 7 uA, hv for a drain near 1.7 V
+xmbh3 uh3  vcb  vss  vss  sg13_hv_nmos w=0.3u l=3u   $ 2 to 7 uA, hv for a drain near 1.7 V
+xmbf3 uf3  vcb  vss  vss  sg13_hv_nmos w=0.3u l=3u   $ 2 to 7 uA, hv for a drain near 1.7 V
+xmbd4 ud4  vcb  vss  vss  sg13_hv_nmos w=0.3u l=3u   $ 2 to 7 uA, hv for a drain near 1.7 V
+xmbh4 uh4  vcb  vss  vss  sg13_hv_nmos w=0.3u l=3u   $ 2 to 7 uA, hv for a drain near 1.7 V
+xmbf4 uf4  vcb  vss  vss  sg13_hv_nmos w=0.3u l=3u   $ 2 to 7 uA, hv for a drain near 1.7 V
+
+* ------------------------------------------------------------------------------
 * Gate reference
 * ------------------------------------------------------------------------------
 xrvrp q2p  vref vss      rppd w=1u l=38.64u   $ common mode of q2, 3 % load
@@ -98,7 +116,8 @@ xcmn  mout_n vss   cparasitic c=5f   $ wire to the previous cell
 * ------------------------------------------------------------------------------
 xqcb  vcc   vcc   vcd      vss   npn13G2      Nx=1
 xrcb1 vcd   vcb   vss      rppd  w=1u         l=26.96u   $ vcb = vcc - Vbe - 0.35 V
-xmcb  vcb   ibias vss      vss   sg13_lv_nmos w=2.00u  l=0.5u ng=1   $ 50 uA
+xrcbd vcb   vcbd  vss rppd w=1u l=26.96u   $ 0.35 V keeps the drain below 1.2 V
+xmcb  vcbd  ibias vss      vss   sg13_lv_nmos w=2.00u  l=0.5u ng=1   $ 50 uA
 xcacp clk_p ckp   cap_cmim w=14u l=14u   $ 0.3 pF coupling from the VCO follower
 xcacn clk_n ckn   cap_cmim w=14u l=14u   $ 0.3 pF coupling from the VCO follower
 xrbcp vcb   ckp   vss      rppd  w=1u         l=19.18u   $ corner of 100 MHz with 0.3 pF
@@ -114,24 +133,30 @@ xmrst   sw   rst  vss  vss  sg13_lv_nmos w=2u      l=0.13u   $ clamps sw while r
 xqk1    frc  vcb  x1   vss  npn13G2      Nx=1
 xqs1    x1   sw   e_s1 vss  npn13G2      Nx=1
 xrs1e   e_s1 vss  vss  rppd w=1u         l=9.46u   $ 90 uA pulls frc down 1 V
-xrfrca  vcc  frc  vss  rppd w=1u         l=54.20u   $ frc high at 0.76 vcc
-xrfrcb  frc  vss  vss  rppd w=1u         l=170.93u   $ frc high at 0.76 vcc
+xrx1    x1   vss  vss  rppd w=0.5u       l=200u   $ 100 kohm bleed, x1 keeps a path in reset
+xrfrca  vcc  frc  vss  rppd w=1u         l=54.20u   $ frc high at 0.76 vcc with the x1 bleed
+xrfrcb  frc  vss  vss  rppd w=1u         l=199.7u   $ frc high at 0.76 vcc with the x1 bleed
 xqk2    frcp vcb  x2   vss  npn13G2      Nx=1
 xqs2    x2   sw   e_s2 vss  npn13G2      Nx=1
 xrs2e   e_s2 y2   vss  rppd w=1u         l=9.46u   $ 90 uA pulls frcp down 1 V
 xmp     y2   p    vss  vss  sg13_lv_nmos w=2u      l=0.13u   $ p = 0 keeps L4 forced
-xrfrcpa vcc  frcp vss  rppd w=1u         l=54.20u   $ frcp high at 0.76 vcc
-xrfrcpb frcp vss  vss  rppd w=1u         l=170.93u   $ frcp high at 0.76 vcc
+xrx2    x2   vss  vss  rppd w=0.5u       l=200u   $ 100 kohm bleed, as x1
+xry2    y2   vss  vss  rppd w=0.5u       l=200u   $ 100 kohm, y2 keeps a path while p = 0
+xrfrcpa vcc  frcp vss  rppd w=1u         l=54.20u   $ frcp high at 0.76 vcc with the x2 bleed
+xrfrcpb frcp vss  vss  rppd w=1u         l=199.7u   $ frcp high at 0.76 vcc with the x2 bleed
 
 * ------------------------------------------------------------------------------
 * Operating point
 * ------------------------------------------------------------------------------
 * Supply current 3.4 mA at tt with ibias (four 0.5 mA latch tails, two 0.4 mA
-* followers, 0.5 mA of bias and control), 3.2 mA at ss_125, 3.6 mA at ff_m40.
-* Divides by 2 and 3 from 8.9 to 14 GHz at ss_125 and ff_m40 (cell alone).
+* followers, 0.5 mA of bias and control, 0.07 mA of bleeds), 3.3 mA at ss_125,
+* 3.6 mA at ff_m40.
+* Divides by 2 and 3 up to 14 GHz at ss_125 with 0.36 V p-p a side (cell alone).
 * Least latch tail for 11.5 GHz at ss_125 is 0.25 mA, so the tails carry 2x margin.
 * Vce stays below 1.6 V at every corner, highest in the clock pair.
+* Thin-oxide devices see at most vdd (the rst and p switches), the clock bias
+* drain 1.17 V at ff_m40.
 * clk level: AC-coupled, self-biased at vcc - Vbe - 0.35 V, 0.4 to 0.6 V p-p.
-* frc: 0.76 vcc in reset, about 0.95 V in operation (tt).
+* frc: 0.75 vcc in reset, about 0.95 V in operation (tt).
 
 .ends div23_hs
