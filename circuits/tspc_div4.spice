@@ -19,6 +19,9 @@ xmp_q1    q1b   y1    vdd vdd sg13_lv_pmos w=1.5u l=0.13u
 xmn_q1    q1b   clk   c1  vss sg13_lv_nmos w=1u   l=0.13u
 xmn_c1    c1    y1    vss vss sg13_lv_nmos w=1u   l=0.13u
 xmn_rq1   q1b   rst   vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmn_rr1   r1    rst   vss vss sg13_lv_nmos w=0.3u l=0.13u   $ r1, a1 and b1 sit between off devices in reset
+xmn_ra1   a1    rst   vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmn_rb1   b1    rst   vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * clock for the second stage, low during reset so y2 precharges
 xmp_k1    k1    q1b   vdd vdd sg13_lv_pmos w=1u   l=0.13u
@@ -41,6 +44,9 @@ xmp_q2    q2b   y2    vdd vdd sg13_lv_pmos w=1.5u l=0.13u
 xmn_q2    q2b   clk2  c2  vss sg13_lv_nmos w=1u   l=0.13u
 xmn_c2    c2    y2    vss vss sg13_lv_nmos w=1u   l=0.13u
 xmn_rq2   q2b   rst   vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmn_rr2   r2    rst   vss vss sg13_lv_nmos w=0.3u l=0.13u   $ r2, a2 and b2 sit between off devices in reset
+xmn_ra2   a2    rst   vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmn_rb2   b2    rst   vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * ------------------------------------------------------------------------------
 * Output buffer
