@@ -11,12 +11,12 @@ import numpy as np
 from benches.measure import MeasureError, edges, frequency
 from benches.spice import ROOT, Corner, SimulationError, cells_in, columns, deck, run
 
-# Trapezoidal integration at 0.9 ps, at least 100 steps a cycle up to 11.1 GHz.
-# On band 11 at vi = 0.60 V (10.01 GHz, tt) the tank ran 180 ppm slower at this
-# step than at 0.5 ps, and 243 ppm slower at 1.0 ps. With the error going as the
-# step squared, the figures here read about 260 ppm (2.6 MHz) low. No correction
-# is applied.
-STEP        = 0.9e-12
+# Trapezoidal integration at 0.85 ps, at least 100 steps a cycle up to 11.7 GHz
+# (band 0 reaches 11.4 GHz at ff_m40). On band 11 at vi = 0.60 V (10.01 GHz, tt)
+# the tank ran 180 ppm slower at 0.9 ps than at 0.5 ps, and 243 ppm slower at
+# 1.0 ps. With the error going as the step squared, the figures here read about
+# 230 ppm (2.3 MHz) low. No correction is applied.
+STEP        = 0.85e-12
 BAND_STOP   = 2.2e-9
 TARGET_STOP = 2.8e-9
 WINDOW      = 0.7e-9
@@ -102,6 +102,42 @@ def solve_vi(points, target):
     return solution, float(np.polyval(np.polyder(fit), solution))
 
 
+def range_percent(vi):
+    """vi as a share of the integral range, in percent."""
+    return (vi - VI_LOW) / (VI_HIGH - VI_LOW) * 100
+
+
+def gain(f_low, f_high, span):
+    """Tuning gain from two frequencies taken a control span apart, low side first."""
+    if span <= 0:
+        raise MeasureError("the control span must be positive")
+    return (f_high - f_low) / span
+
+
+def peak_to_peak(t, v, window):
+    """Peak-to-peak of v over the last window of the trace."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.size != v.size or t.size < 2 or not np.all(np.isfinite(v)):
+        raise MeasureError("the trace is empty, misshapen or not finite")
+    late = v[t > t[-1] - window]
+    if late.size < 2:
+        raise MeasureError("the window holds fewer than two points")
+    return float(late.max() - late.min())
+
+
+def op_method(log):
+    """How ngspice reached the operating point, from its log; fails when it did not."""
+    text = log.lower()
+    if "operating point could not" in text or "dc solution failed" in text:
+        raise MeasureError("the operating point was not found")
+    for method in ("dynamic gmin stepping", "true gmin stepping", "source stepping", "transient op"):
+        if f"{method} completed" in text or f"{method} finished successfully" in text:
+            return method
+    if "gmin stepping" in text or "source stepping" in text or "circuit:" not in text:
+        raise MeasureError("the log names no converged operating point")
+    return "newton"
+
+
 def division_counts(t, clock, divided):
     """VCO rising edges between successive rising edges of the divided output."""
     clock_edges = edges(t, clock, 0.0, "rise")
@@ -168,6 +204,28 @@ wrdata {{name}}.txt v(coil_p)-v(coil_n) v(lo_p)-v(lo_n) {"v(fb_p)-v(fb_n)" if ch
 """
 
 
+def divider_op(corner):
+    """Plain operating point of divchain and cml2cmos in reset, with bench bias sources."""
+    bias = "\n".join(f"i{k} vcc ib{k} 100u" for k in range(1, 6))
+    body = f"""
+vcc vcc 0 {corner.vcc}
+vdd vdd 0 {corner.vdd}
+vclkp clk_p 0 1.6
+vclkn clk_n 0 1.6
+vp p 0 {corner.vdd}
+vrst rst 0 {corner.vdd}
+{bias}
+xdiv clk_p clk_n p p p p rst fb_p fb_n ib1 ib2 ib3 ib4 vcc 0 divchain
+xcml fb_p fb_n fb ib5 vcc vdd 0 cml2cmos
+.control
+op
+print v(fb_p) v(fb_n) v(fb)
+.endc
+"""
+    log = run(corner, "divider_op", deck(corner, "vco bench divider_op", body, ["circuits/divchain.spice"]))
+    return op_method(log)
+
+
 def simulate(corner, name, code, vi, vp=VP_CENTRE, chain=False, stop=BAND_STOP):
     parents = ["circuits/divchain.spice"] if chain else []
     if "coil" not in cells_in(corner.netlist) and "coil.spice" not in corner.header.read_text():
@@ -208,6 +266,10 @@ def main():
     chain = DIVCHAIN.exists()
     failed = []
 
+    # divider operating point in reset, no options
+    if chain:
+        print(f"divider operating point: {divider_op(corner)}")
+
     # band ends
     def band_end(code, vi):
         t, tank, _ = simulate(corner, f"band_{code:02d}_{vi * 100:.0f}", code, vi)
@@ -244,8 +306,7 @@ def main():
     def target_run(label, kind, code, vi, vp):
         t, tank, lo = simulate(corner, f"target_{label}_{kind}_{vi * 1000:.0f}_{vp * 1000:.0f}", code, vi, vp,
                                stop=TARGET_STOP)
-        sel = t > t[-1] - 2 * WINDOW
-        return window_frequency(t, tank, 2 * WINDOW), float(lo[sel].max() - lo[sel].min())
+        return window_frequency(t, tank, 2 * WINDOW), peak_to_peak(t, lo, 2 * WINDOW)
 
     results = parallel([lambda job=job: target_run(*job) for job in jobs])
     by_job = dict(zip(jobs, results))
@@ -253,12 +314,13 @@ def main():
         runs = [(vi, by_job[(label, "vi", code, vi, VP_CENTRE)][0]) for vi in vis]
         vi, slope = solve_vi(runs, TARGETS[label])
         print(f"band_{label} = {code}")
-        print(f"vi_{label}_pct = {(vi - VI_LOW) / (VI_HIGH - VI_LOW) * 100:.2f}")
+        print(f"vi_{label} = {vi:.4f}")
+        print(f"vi_{label}_pct = {range_percent(vi):.2f}")
         if label == "9920":
             low = by_job[(label, "vp", code, vis[1], VP_CENTRE - 0.05)][0]
             high = by_job[(label, "vp", code, vis[1], VP_CENTRE + 0.05)][0]
             print(f"kvi_mhz_per_v = {slope / 1e6:.1f}")
-            print(f"kvp_mhz_per_v = {(high - low) / 0.10 / 1e6:.1f}")
+            print(f"kvp_mhz_per_v = {gain(low, high, 0.10) / 1e6:.1f}")
             print(f"lo_swing_mvppd = {by_job[(label, 'vi', code, vis[1], VP_CENTRE)][1] * 1000:.1f}")
 
     # divider chain at the lowest and highest band ends

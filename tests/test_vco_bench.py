@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 from benches.measure import MeasureError
-from benches.vco import division_counts, nearest_band, overlap_min, solve_vi, vi_for, window_frequency
+from benches.vco import (division_counts, gain, nearest_band, op_method, overlap_min, peak_to_peak,
+                         range_percent, solve_vi, vi_for, window_frequency)
 
 
 def chirp(first, second, switch, stop, step=1e-12):
@@ -115,3 +116,74 @@ def test_division_counts_fail_on_a_stuck_output():
     t, clock, _ = divided(31)
     with pytest.raises(MeasureError, match="fewer than two"):
         division_counts(t, clock, np.full_like(t, 0.3))
+
+
+def test_division_counts_show_a_single_short_period():
+    t, clock, out = divided(31, cycles=200)
+    count = np.floor(10e9 * t + 0.75).astype(int)
+    shifted = np.where(count >= 93, count + 1, count)
+    out = np.where(shifted % 31 < 15, 0.3, -0.3)
+    counts = division_counts(t, clock, out)
+    assert sorted(set(counts)) == [30, 31] and counts.count(30) == 1
+
+
+# ------------------------------------------------------------------------------
+# Range share, gains and swing
+# ------------------------------------------------------------------------------
+
+def test_range_percent_ends_and_middle():
+    assert range_percent(0.40) == pytest.approx(0.0)
+    assert range_percent(0.80) == pytest.approx(100.0)
+    assert range_percent(0.50) == pytest.approx(25.0)
+
+
+def test_gain_keeps_its_sign_and_scale():
+    assert gain(9.90e9, 9.93e9, 0.10) == pytest.approx(300e6)
+    assert gain(9.93e9, 9.90e9, 0.10) == pytest.approx(-300e6)
+    with pytest.raises(MeasureError):
+        gain(9.90e9, 9.93e9, 0.0)
+
+
+def test_peak_to_peak_reads_only_the_late_window():
+    t = np.linspace(0, 2e-9, 2001)
+    v = np.where(t < 1e-9, 0.8, 0.3) * np.sin(2 * np.pi * 10e9 * t)
+    assert peak_to_peak(t, v, 0.5e-9) == pytest.approx(0.6, rel=1e-3)
+    v = np.where(t < 1e-9, 0.3, 0.8) * np.sin(2 * np.pi * 10e9 * t)
+    assert peak_to_peak(t, v, 0.5e-9) == pytest.approx(1.6, rel=1e-3)
+
+
+def test_peak_to_peak_fails_on_a_bad_trace():
+    t = np.linspace(0, 2e-9, 11)
+    with pytest.raises(MeasureError):
+        peak_to_peak(t, np.full(10, 0.1), 1e-9)
+    with pytest.raises(MeasureError):
+        peak_to_peak(t, np.full(11, np.nan), 1e-9)
+    with pytest.raises(MeasureError, match="fewer than two"):
+        peak_to_peak(t, np.zeros(11), 1e-13)
+
+
+# ------------------------------------------------------------------------------
+# Operating point method
+# ------------------------------------------------------------------------------
+
+HEAD = "Circuit: * vco bench divider_op\nDoing analysis at TEMP = 27.000000\n"
+
+
+def test_op_method_names_the_step_that_converged():
+    assert op_method(HEAD + "No. of Data Rows : 1\n") == "newton"
+    log = HEAD + ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+                  "Note: Starting true gmin stepping\nNote: True gmin stepping completed\n")
+    assert op_method(log) == "true gmin stepping"
+    log = HEAD + ("Warning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\n"
+                  "Note: Starting source stepping\nNote: Source stepping completed\n")
+    assert op_method(log) == "source stepping"
+
+
+def test_op_method_fails_on_a_failed_or_garbled_log():
+    with pytest.raises(MeasureError, match="not found"):
+        op_method(HEAD + "Warning: source stepping failed\n"
+                  "Error: The operating point could not be simulated successfully.\n")
+    with pytest.raises(MeasureError):
+        op_method(HEAD + "Note: Starting dynamic gmin stepping\n")
+    with pytest.raises(MeasureError):
+        op_method("")
