@@ -164,14 +164,17 @@ def testbench(corner, code, vi, vp, chain, stop, step=STEP, options=""):
         bias = "\n".join(f"i{name} vcc {name} {amps}" for name, amps in
                          (("ivco", "200u"), ("idiv1", "100u"), ("idiv2", "100u"), ("idiv3", "100u"),
                           ("idiv4", "100u"), ("iout", "100u")))
+    # The divider starts in reset, as behind the restart cell, and is released
+    # after the VCO. Running from a balanced static clock, its latches have no
+    # single operating point.
+    reset = f"vrst rsts 0 pwl(0 {corner.vdd} 0.8n {corner.vdd} 0.83n 0)\nrrst rsts rst 100"
     if chain:
         load = (f"xdiv out_div_p out_div_n p0 p0 p0 p0 rst fb_p fb_n idiv1 idiv2 idiv3 idiv4 vcc 0 divchain\n"
-                f"vp0 p0s 0 {corner.vdd}\nrp0 p0s p0 100\n"
-                f"vrst rsts 0 pwl(0 {corner.vdd} 0.8n {corner.vdd} 0.83n 0)\nrrst rsts rst 100")
+                f"vp0 p0s 0 {corner.vdd}\nrp0 p0s p0 100\n{reset}")
     elif "div23_hs" in cells:
         # Dividing by 2 with p low; min is tied to the cell's own mout for CML levels.
-        load = ("xdiv out_div_p out_div_n mout_p mout_n 0 0 mout_p mout_n out_p out_n idiv1 vcc 0 div23_hs\n"
-                + "\n".join(f"rload_{name} {name} 0 5k" for name in ("idiv2", "idiv3", "idiv4")))
+        load = ("xdiv out_div_p out_div_n mout_p mout_n 0 rst mout_p mout_n out_p out_n idiv1 vcc 0 div23_hs\n"
+                + "\n".join(f"rload_{name} {name} 0 5k" for name in ("idiv2", "idiv3", "idiv4")) + f"\n{reset}")
     else:
         raise BenchError("div23_hs is not in the netlist, so the VCO has no divider load")
     return f"""
