@@ -13,18 +13,34 @@ at ff_m40 in its VCO gain deck (gains) and in one mismatch sample at tt
 branch of the ground source. All these decks hold the VCO with the bias cell
 and div23_hs as its load.
 
+After the divider fix (div-op-convergence) the vco bench stopped once more at
+ss_125 in band_00_40 (signoff sim vco at ss_125, schematic), every rerun
+included.
+
 Cause
 -----
 
-The same as in the loop deck (div-op-convergence): div23_hs in reset leaves
-many nodes between junctions that carry no current, and Newton does not find
-the operating point of the larger deck. The reruns change tolerances only.
+The first failures share the cause of div-op-convergence: in reset the 2/3
+cells left the emitters of their upper pairs and the reset cascodes without a
+DC path.
+
+The band-end decks held div23_hs alone, dividing by 2 with rst and p low, and
+the VCO's start clamp keeps the tank still while the operating point is found.
+The AC-coupled clock inputs then sit at one level, every latch is half
+transparent, and the L1 and L2 loop has no single operating point. Newton met
+that state in band_00_40.
 
 Fix
 ---
 
-Not made yet. The loop bench solves the divider alone and gives its node
-voltages to the whole deck as .ic, which converges at every corner tried.
-The vco and pump benches must do the same before their rows at ss_125 and
-ff_m40, and the pump_mismatch row, can be judged. Until then those rows stand
-in signoff/pending.
+The band-end and target decks now hold div23_hs in reset for the operating
+point and release it 0.8 ns into the run, as the chain decks do and as the
+restart cell does in the synthesizer. band_00_40 at ss_125 then converged by
+dynamic gmin stepping with no options. The bench also solves divchain and
+cml2cmos in reset with plain ``op`` at its corner before the sweep and prints
+how that operating point was reached.
+
+The reruns with rshunt = 1e9 and itl1 = 300 are kept and printed, because the
+chain decks (divchain with the VCO and the bias cell) still need the first of
+them at tt and ss_125. Their count at each corner is in vco-design.rst. The
+decks at ff_m40 are taken up in vco-bench-op-ff.

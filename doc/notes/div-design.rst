@@ -67,14 +67,22 @@ does, and no HBT sees more than 1.6 V. frcp does the same for L4 and also
 stays high while p is 0, so L4 never swallows. On release frc falls in about
 0.2 ns and the chain counts from the all-zero state.
 
+Every node keeps a DC path in reset and in operation (div-op-convergence). A
+small hv NMOS with its gate on vcb bleeds 2 to 10 uA from the emitters of each
+upper pair (ud, uh) and from each forcing cascode emitter (uf), and 100 kohm
+rppd bleed the reset cascode emitters (x1, x2) and y2. The frc and frcp
+dividers are set for 0.76 vcc with that load. The 50 uA clock-bias device has
+0.35 V of rppd in its drain, so it sees at most 1.17 V (ff_m40). tspc_div4
+grounds the nodes between its off devices while rst is high.
+
 4 Results
 ---------
 
 All figures are from schematic transients of the chain and cml2cmos, driven
 from a sine source through 50 ohm a side (0.25 V amplitude, 1.6 V DC), with
 100 uA bench sources for the bias inputs and 100 steps a cycle. The decks
-were started from an initial condition with ramped supplies (see
-div-op-convergence.rst).
+were started from an initial condition with ramped supplies, before the bleeds
+of section 3 were added. The figures taken since are listed after the tables.
 
 The supply currents below include the 100 uA bias inputs.
 
@@ -135,3 +143,14 @@ start.
 A scan of every HBT in the chain and cml2cmos over the 10 GHz run gave a
 largest Vce of 1.53 V at ff_m40 (reset cascodes, just after rst falls) and
 1.44 V at ss_125 (forcing transistors of the first cell).
+
+With the bleeds the decks start from a plain operating point in reset. The
+cells then draw 3.4 mA (div23_hs) and 2.3 mA (div23_ls) at tt with their bias
+input, 0.05 to 0.08 mA more than before. div23_hs alone divides by 2 and 3 at
+11.5 and 14 GHz at ss_125 with 0.18 V amplitude a side (0.36 V p-p, the least
+the VCO gives at that corner). With that drive the chain divides by 31 at 8.0,
+11.5 and 12.2 GHz at ss_125 and fails first at 13 GHz, with two of three fb
+periods of 30 (one of three without the bleeds, same drive). It divides by 31
+at 11.5 GHz at ff_m40 (0.3 V amplitude) and by 30 at 10 GHz at tt. Over these
+runs the largest Vce is 1.38 V (reset cascodes, ff_m40), and no thin-oxide
+device of the chain sees more than vdd.

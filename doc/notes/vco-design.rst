@@ -82,31 +82,35 @@ ff_m40     629 mV       1.51 V
 4 Tuning
 --------
 
-The vco bench figures at tt (schematic, 0.9 ps step) are listed below. The
-decks hold bias, outbuf into 100 ohm and div23_hs dividing by 2, and divchain
-dividing by 31 for the last row. The bench writes the whole
-band table to band_table.csv in its run folder.
+The vco bench figures (signoff sim vco at each corner, schematic, 0.85 ps
+step) are listed below. The decks hold bias, outbuf into 100 ohm and div23_hs
+dividing by 2, released from reset 0.8 ns into the run, and divchain dividing by
+31 for the last row. The bench writes the whole band table to band_table.csv in
+its run folder. At ff_m40 the bench stops in the operating point of band_00_40
+(vco-bench-op-ff), so that column is empty.
 
-======================================= ==================
-Figure                                  tt
-======================================= ==================
-Band 0, vi = 0.40 to 0.80 V             10.792 to 11.007 GHz
-Band 31, vi = 0.40 to 0.80 V            8.748 to 8.893 GHz
-Mean band step                          65.9 MHz
-Least overlap of adjacent bands         48.5 %
-vi at 9.60 GHz (band 17)                54.0 % of range
-vi at 9.92 GHz (band 12)                42.7 % of range
-Kvi at 9.92 GHz                         506 MHz/V
-Kvp at 9.92 GHz, vp = 0.60 V            284 MHz/V
-LO swing at 9.92 GHz into 100 ohm       600 mV
-Bands the chain fails to divide by 31   0
-======================================= ==================
+======================================= ==================== ====================
+Figure                                  tt                   ss_125
+======================================= ==================== ====================
+Band 0, vi = 0.40 to 0.80 V             10.792 to 11.007 GHz 10.423 to 10.649 GHz
+Band 31, vi = 0.40 to 0.80 V            8.748 to 8.893 GHz   8.308 to 8.463 GHz
+Mean band step                          65.9 MHz             68.2 MHz
+Least overlap of adjacent bands         48.5 %               48.4 %
+Band and vi at 9.60 GHz                 17, 0.616 V (53.9 %) 11, 0.530 V (32.4 %)
+Band and vi at 9.92 GHz                 12, 0.570 V (42.6 %) 7, 0.548 V (36.9 %)
+Kvi at 9.92 GHz                         505 MHz/V            560 MHz/V
+Kvp at 9.92 GHz, vp = 0.60 V            284 MHz/V            338 MHz/V
+LO swing at 9.92 GHz into 100 ohm       600 mV               435 mV
+Bands the chain fails to divide by 31   0                    0
+Decks rerun with rshunt = 1e9           2 (both chain decks) 2 (both chain decks)
+Wall time alone                         10.3 min             12.9 min
+======================================= ==================== ====================
 
 The bank is monotonic. Its largest step is 98 MHz (band 7 to 8) and its
 smallest 44 MHz (band 30 to 31). The hand decks put the bank ends at 8.33 and
 10.63 GHz at ss_125 and at 9.15 and 11.36 GHz at ff_m40 (vi = 0.40 V in band
 31 and 0.80 V in band 0).
 
-Trapezoidal integration at the 0.9 ps step reads the tank about 260 ppm low.
-This was measured in band 11 at 10.01 GHz as 180 ppm against a 0.5 ps step,
-with the error taken to scale as the step squared.
+Trapezoidal integration at the 0.85 ps step reads the tank about 230 ppm low.
+This follows from band 11 at 10.01 GHz, which read 180 ppm low at 0.9 ps against
+a 0.5 ps step, with the error taken to scale as the step squared.
