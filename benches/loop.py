@@ -28,9 +28,9 @@ T_REQ        = 0.1e-9
 T_FIRST_EDGE = 1.0e-9
 RELEASE_EDGE = 2
 
-# open-loop preset: first band and vi from the bank ends of each corner, one
+# open-loop preset: first band and vi from earlier runs of this deck, one
 # correction at a nominal Kvi, and a window that starts once vp and vref rest
-GUESS        = {"tt": (12, 0.591), "ss_125": (8, 0.57), "ff_m40": (17, 0.57)}
+GUESS        = {"tt": (12, 0.594), "ss_125": (7, 0.565), "ff_m40": (18, 0.61)}
 KVI          = 480e6
 BAND_STEP_HZ = 65e6
 PRESET_PPM   = 200
