@@ -23,19 +23,31 @@ Both pumps are cascoded current-steering pumps on lv devices. The proportional
 pump (cp_prop) mirrors icp_p by 10 into 1 mA and drives vp, which the filter
 ties to vref through 3.9 kohm. It has its own inverters in front of its
 switches, so the PFD sees only their inputs. The integral pump (cp_int)
-mirrors icp_i by 3 into 300 uA on vi. In both pumps the reference current
-enters above a 2 kohm resistor, which sets the port voltage and the cascode
-gate and gives every source device about 200 mV of Vds. The proportional
-pump's cascodes are short devices at the reference current density, which
-keeps the vp node small.
+takes its reference from ihold (40 uA), which the bias core keeps on in
+standby, and mirrors it into 300 uA on vi through a 100 uA PMOS reference. In
+both pumps the reference current enters above a resistor that drops 200 mV,
+which sets the port voltage and the cascode gate and gives every source device
+about 200 mV of Vds. The proportional pump's cascodes are short devices at the
+reference current density, which keeps the vp node small. cp_int returns
+icp_i through a diode and does not use it.
+
+The integral pump is switched off by pass gates between its dump-side switches
+and the dump node, which the PFD selects while it is held in reset. Its source
+and cascode gates stay at their run values in standby, so a wake moves no bias
+line. Only the source devices pass from triode into saturation, which pulls
+vbp down and vbn up by about 30 mV. Extra reference width, joined in standby
+only, parks both gates that far the other way (restart-pump-wake.rst).
 
 While a steering switch is off its current goes to a dump node. In both pumps
 a two-stage buffer with a Miller capacitor holds the dump node at the output
 (vp or vi) within a millivolt while it absorbs the idle difference of the up
 and down currents, so switching exchanges no charge with the output. The
-integral pump's buffer runs from ihold, which the bias core keeps on in
-standby, and it drives the pump side of the hold switch while hold = 1 and
-vi to vref while precharge = 1.
+integral pump's buffer mirrors the pump's own NMOS reference, so it keeps
+tracking in standby, and it drives the pump side of the hold switch while
+hold = 1 and vi to vref while precharge = 1. Its input selector is a pass gate
+with the PMOS n-well on the buffer input (pump-dump-offset.rst), and a 7 kohm
+resistor puts the Miller zero on the output pole, which damps the recovery
+from the wake.
 
 Both pumps take a parameter up_scale (default 1) that scales the width of
 their up source devices. The pump bench sets the 3 % up/down mismatch this
