@@ -23,10 +23,10 @@ xpr2       vbp    vbpc   pr1    vdd  sg13_lv_pmos w=100u l=0.3u ng=10
 
 * Waking takes the source devices from triode into saturation, which pulls vbp
 * down and vbn up. Extra reference width joins in standby only and parks both
-* gates that far the other way, so the wake lands them at their run values.
-xprx       prx    vbp    vdd    vdd  sg13_lv_pmos w=73u  l=1u            $ parks vbp about 30 mV high at tt
+* gates that far the other way, so the wake lands them near their run values.
+xprx       prx    vbp    vdd    vdd  sg13_lv_pmos w=80u  l=1u            $ parks vbp 37 mV high at tt
 xprs       prx    en2    pr1    vdd  sg13_lv_pmos w=8u   l=0.13u
-xnrx       nrx    vbn    vss    vss  sg13_lv_nmos w=15u  l=2u            $ parks vbn about 30 mV low at tt
+xnrx       nrx    vbn    vss    vss  sg13_lv_nmos w=14u  l=2u            $ parks vbn 55 mV low at tt
 xnrs       nrx    en1    nr1    vss  sg13_lv_nmos w=8u   l=0.13u
 
 * icp_i is not needed, so it returns through a diode near its old port voltage.
@@ -35,10 +35,10 @@ xid        ibias  ibias  vss    vss  sg13_lv_nmos w=10u  l=1u
 * ------------------------------------------------------------------------------
 * Enable
 * ------------------------------------------------------------------------------
-xe1n       en1    en     vss    vss  sg13_lv_nmos w=1u   l=0.13u
-xe1p       en1    en     vdd    vdd  sg13_lv_pmos w=2u   l=0.13u
-xe2n       en2    en1    vss    vss  sg13_lv_nmos w=2u   l=0.13u
-xe2p       en2    en1    vdd    vdd  sg13_lv_pmos w=4u   l=0.13u
+xe1n       en1    en     vss    vss  sg13_lv_nmos w=8u   l=0.13u        $ each drives 1.6 pF of pass gates
+xe1p       en1    en     vdd    vdd  sg13_lv_pmos w=16u  l=0.13u
+xe2n       en2    en1    vss    vss  sg13_lv_nmos w=8u   l=0.13u
+xe2p       en2    en1    vdd    vdd  sg13_lv_pmos w=16u  l=0.13u
 
 * ------------------------------------------------------------------------------
 * Output sources and steering
@@ -56,10 +56,10 @@ xnsw1      po     dn     n2     vss  sg13_lv_nmos w=60u  l=0.13u ng=6   $ as wid
 xnsw2      dnd    dnb    n2     vss  sg13_lv_nmos w=60u  l=0.13u ng=6
 xn2        n2     ihold  n1     vss  sg13_lv_nmos w=40u  l=0.5u ng=4 m=3
 xn1        n1     vbn    vss    vss  sg13_lv_nmos w=40u  l=2u ng=4 m=3     $ 300 uA
-xgpn       dp     en2    dump   vss  sg13_lv_nmos w=60u  l=0.13u ng=6   $ about 7 mV at 300 uA
-xgpp       dp     en1    dump   vdd  sg13_lv_pmos w=60u  l=0.13u ng=6
-xgnn       dnd    en2    dump   vss  sg13_lv_nmos w=60u  l=0.13u ng=6
-xgnp       dnd    en1    dump   vdd  sg13_lv_pmos w=60u  l=0.13u ng=6
+xgpn       dp     en2    dump   vss  sg13_lv_nmos w=300u l=0.13u ng=30  $ wide, the 60 um pair moved the ss_125 lock point by -6.5 ps
+xgpp       dp     en1    dump   vdd  sg13_lv_pmos w=300u l=0.13u ng=30
+xgnn       dnd    en2    dump   vss  sg13_lv_nmos w=300u l=0.13u ng=30
+xgnp       dnd    en1    dump   vdd  sg13_lv_pmos w=300u l=0.13u ng=30
 * p2 and p1 discharge into dump at wake while n2 and n1 charge from it; the
 * capacitor on dnd evens out the two charges.
 xcb        dnd    vss    cap_cmim w=10u l=10u          $ 150 fF
