@@ -35,8 +35,8 @@ The integral pump is switched off by pass gates between its dump-side switches
 and the dump node, which the PFD selects while it is held in reset. Its source
 and cascode gates stay at their run values in standby, so a wake moves no bias
 line. Only the source devices pass from triode into saturation, which pulls
-vbp down and vbn up by about 30 mV. Extra reference width, joined in standby
-only, parks both gates that far the other way (restart-pump-wake.rst).
+vbp down and vbn up by about 50 mV. Extra reference width, joined in standby
+only, parks both gates about that far the other way (restart-pump-wake.rst).
 
 While a steering switch is off its current goes to a dump node. In both pumps
 a two-stage buffer with a Miller capacitor holds the dump node at the output
@@ -67,31 +67,40 @@ vref - 160 mV and high above vref + 160 mV.
 ------------------
 
 The table below gives the schematic figures of the pump bench
-(``signoff sim signoff/pll.toml pump --corner C --samples 0``). The bias cell
-supplies icp_p, icp_i, ihold and vref, and the VCO gains are measured in the
-same run at the band nearest 9.92 GHz.
+(``signoff sim signoff/pll.toml pump --corner C --samples 0``) at commit
+1ef453c. The bias cell supplies icp_p, ihold and vref, and the VCO gains are
+measured in the same run at the band nearest 9.92 GHz.
 
 ==================================  ==========  ==========  ==========  ===========
 Figure                              tt          ss_125      ff_m40      limit
 ==================================  ==========  ==========  ==========  ===========
-ip_ua                               1053.8      936.4       1190.6
-ii_ua                               305.7       275.2       341.4
+ip_ua                               1052.6      935.4       1190.8
+ii_ua                               305.9       273.3       343.5
 droop_pct (vi 0.40 to 0.80 V)       0.40        0.66        0.37        10
-mismatch_pct (nominal)              0.04        -0.08       0.23        3 (3 sigma)
-prop_mismatch_pct (nominal)         0.48        0.03        1.74
-mismatch_up3_pct                    2.83        2.70        3.01
-mismatch_dn3_pct                    -2.84       -2.94       -2.64
-static_offset_ps                    5.85        6.10        4.60
-static_offset_up3_ps                2.43        1.00        2.32
-static_offset_dn3_ps                9.33        11.27       6.91
-static_offset_worst_ps              9.33        11.27       6.91        4.5
+mismatch_pct (nominal)              0.04        -0.07       0.22        3 (3 sigma)
+prop_mismatch_pct (nominal)         0.49        0.03        1.74
+mismatch_up3_pct                    2.84        2.71        3.00
+mismatch_dn3_pct                    -2.84       -2.93       -2.64
+static_offset_ps                    5.83        4.79        4.97
+static_offset_up3_ps                2.31        -0.41       2.61
+static_offset_dn3_ps                9.41        10.07       7.38
+static_offset_worst_ps              9.41        10.07       7.38        4.5
 vp_area_mvns_per_ps                 5.53        5.22        5.81        Ip R
-vp_ripple_uv (+3 %)                 2326        1230        3052
-kvp_mhz_per_v                       256.6       296.9       224.6
-kvi_mhz_per_v                       457.5       506.6       393.9
-spur_dbc (+3 %)                     -60.6       -64.8       -59.4       -40
-wall time (s)                       214         313         235
+vp_ripple_uv (+3 %)                 2286        1475        3233
+kvp_mhz_per_v                       256.9       297.2       224.6
+kvi_mhz_per_v                       457.9       506.6       393.9
+spur_dbc (+3 %)                     -60.8       -63.2       -58.9       -40
+wall time (s)                       226         234         241
 ==================================  ==========  ==========  ==========  ===========
+
+At commit 851e52f, before the wake change, this table gave worst lock points of
+9.33, 11.27 and 6.91 ps and spurs of -60.6, -64.8 and -59.4 dBc at tt, ss_125
+and ff_m40. The worst lock point has improved by 1.2 ps at ss_125 and worsened
+by 0.1 ps at tt and 0.5 ps at ff_m40, and the spur has risen by 1.6 dB at
+ss_125 and 0.5 dB at ff_m40. The dump-side pass gates
+cause the shift: with 60 um pass gates the +3 % lock point at ss_125 moved from
++1.0 to -6.0 ps, with 180 um to -1.1 ps and with 300 um to -0.4 ps (lock decks
+of the pump bench alone, schematic).
 
 The following figures come from hand decks of single blocks (schematic).
 
@@ -143,11 +152,12 @@ mV ns/ps). Each runs the same two lock decks side by side.
 4 Limitations
 -------------
 
-The static offset is 6.9 to 11.3 ps at worst against 4.5 ps
+The static offset is 7.4 to 10.1 ps at worst against 4.5 ps
 (pump-static-offset.rst), and the detector gain near lock is about 1.35
 (pump-detector-gain.rst).
 
 The hold switch steps vi by up to 1 mV at release near vi = 0.40 V
 (pump-hold-leakage.rst).
 
-vi_mon keeps its ladder and comparator currents (80 uA) while en = 0.
+vi_mon keeps its ladder and comparator currents (80 uA) while en = 0, and the
+PMOS reference of cp_int keeps its 100 uA (restart-pump-wake.rst).

@@ -62,3 +62,31 @@ the selector is a pass gate that conducts well over the whole range. Its n-well
 is tied to bin, so both of its junctions see only the bin - vi difference and
 it adds no junction leakage to the hold node, which is why the selector had
 been left NMOS only (pump-hold-leakage.rst).
+
+The same deck with the committed cell (commit 1ef453c), woken at vi = 0.80 V,
+gives the figures below, with the PMOS of the selector and without it. bin
+now stays within 1 mV of vi, and dump follows the buffer's own recovery.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time after wake
+     - bin - vi, tt
+     - bin - vi, tt, NMOS only
+     - bin - vi, ss_125
+     - bin - vi, ss_125, NMOS only
+   * - 20 ns
+     - +0.97 mV
+     - -49.1 mV
+     - +0.71 mV
+     - -71.0 mV
+   * - 50 ns
+     - -0.05 mV
+     - -5.8 mV
+     - +0.02 mV
+     - -34.0 mV
+   * - 100 ns
+     - 0.00 mV
+     - -1.3 mV
+     - 0.00 mV
+     - -18.6 mV

@@ -67,4 +67,5 @@ At Kvi = 460 MHz/V the step at 0.40 V is about 48 ppm, against 10 ppm at
 restart, so the switch needs dummy devices or a smaller size near the bottom
 of the range. In the same deck at vi = 0.80 V with the pump enabled and hold
 still set, dump sat 61 mV (tt) and 87 mV (ss_125) above vi, although it
-tracks within 1.5 mV in standby.
+tracks within 1.5 mV in standby. The buffer input selector caused it
+(pump-dump-offset.rst). Setting hold steps vi as well (pump-hold-entry.rst).

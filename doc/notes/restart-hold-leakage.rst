@@ -42,3 +42,40 @@ the oxide, so less voltage on the varactor gates in standby, or a thicker
 oxide, would cut it. Either changes how the varactor
 bias settles at wake, so the restart bench must be rerun with it. The bench
 prints hold_leakage_pa at each corner.
+
+Share of the frequency error
+----------------------------
+
+With the dump node tracking vi at wake (restart-pump-wake.rst), the restart
+bench at commit 1ef453c (schematic) gives the leakage below. Over the 100 µs of
+standby it moves vi by the charge over 15 pF, which the integral gain of the
+pump bench turns into frequency. The VCO cell's varactors carry most of it, so
+the fix lies outside cp_int.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - hold_leakage_pa
+     - vi drift
+     - Kvi (pump bench)
+     - Frequency
+     - freq_error_ppm
+   * - tt
+     - 66.55
+     - +0.44 mV
+     - 457.9 MHz/V
+     - +20 ppm
+     - +74.05
+   * - ss_125
+     - 6.24
+     - +0.04 mV
+     - 506.6 MHz/V
+     - +2 ppm
+     - +51.53
+   * - ff_m40
+     - 383.87
+     - +2.56 mV
+     - 393.9 MHz/V
+     - +101 ppm
+     - +205.04
