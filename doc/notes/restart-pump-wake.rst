@@ -75,10 +75,36 @@ mismatch_pct, are those of the first cut. The NMOS reference runs at ihold
 Standby cost
 ------------
 
-The PMOS reference draws 100 µA from vdd in standby, 0.12 mW at tt. The NMOS
-reference uses the ihold current that the dump buffer already took. A 40 µA
-PMOS reference would cost 0.05 mW, with about 20 % more spread of mismatch_pct
-by area scaling, against a 3 sigma of 2.51 % at tt and a limit of 3 %.
+The PMOS reference stays on in standby. Because the parking width lowers vbn,
+its NMOS copy carries less than its 100 µA run current there. A DC deck of
+cp_int alone in standby (``sb.py``: en = 0, hold = 1, vi = 0.59 V, 40 µA into
+ihold, icp_i off, schematic) gives the supply currents below, the 40 µA of
+ihold included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - First cut (851e52f)
+     - Commit 1ef453c
+     - Added power
+   * - tt
+     - 103.0 µA
+     - 125.5 µA
+     - 27 µW
+   * - ss_125
+     - 102.8 µA
+     - 126.7 µA
+     - 27 µW
+   * - ff_m40
+     - 104.1 µA
+     - 125.6 µA
+     - 27 µW
+
+The restart bench's standby_power_mw fell from 3.844 to 3.779 mW at tt over
+the same change, so the rest of the core does not reproduce from run to run
+within 0.1 mW. In run, icp_i (100 µA from vcc, 0.25 mW) is wasted in the diode
+xid until the bias cell stops supplying it.
 
 Attempts
 --------
