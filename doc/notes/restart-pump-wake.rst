@@ -101,9 +101,8 @@ ihold included.
      - 125.6 µA
      - 27 µW
 
-The restart bench's standby_power_mw fell from 3.844 to 3.779 mW at tt over
-the same change, so the rest of the core does not reproduce from run to run
-within 0.1 mW. In run, icp_i (100 µA from vcc, 0.25 mW) is wasted in the diode
+The restart bench's standby_power_mw reads 3.779 mW at tt against 3.844 mW at
+f4f7ef8. The fall lies outside cp_int and was not traced. In run, icp_i (100 µA from vcc, 0.25 mW) is wasted in the diode
 xid until the bias cell stops supplying it.
 
 Attempts
