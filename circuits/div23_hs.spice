@@ -24,7 +24,7 @@ xqd12 q1n vref  ud1 vss  npn13G2      Nx=1
 xqh1p q1n q1p   uh1 vss  npn13G2      Nx=1
 xqh1n q1p q1n   uh1 vss  npn13G2      Nx=1
 xqf1  uf1 frc   t1  vss  npn13G2      Nx=2   $ twice the clock pair, wins in reset
-xqu1  q1p vcc   uf1 vss  npn13G2      Nx=1
+xqu1  q1p vcu   uf1 vss  npn13G2      Nx=1
 xmt1  t1  ibias vss vss  sg13_lv_nmos w=20.00u l=0.5u ng=4   $ 0.5 mA tail
 
 * L2, output latch
@@ -37,7 +37,7 @@ xqd21 q2p q1n   ud2 vss  npn13G2      Nx=1
 xqh2p q2n q2p   uh2 vss  npn13G2      Nx=1
 xqh2n q2p q2n   uh2 vss  npn13G2      Nx=1
 xqf2  uf2 frc   t2  vss  npn13G2      Nx=2   $ twice the clock pair, wins in reset
-xqu2  q2p vcc   uf2 vss  npn13G2      Nx=1
+xqu2  q2p vcu   uf2 vss  npn13G2      Nx=1
 xmt2  t2  ibias vss vss  sg13_lv_nmos w=20.00u l=0.5u ng=4   $ 0.5 mA tail
 
 * ------------------------------------------------------------------------------
@@ -56,7 +56,7 @@ xqd32 mout_n vref   ud3 vss  npn13G2      Nx=1
 xqh3p mout_n mout_p uh3 vss  npn13G2      Nx=1
 xqh3n mout_p mout_n uh3 vss  npn13G2      Nx=1
 xqf3  uf3    frc    t3  vss  npn13G2      Nx=2   $ twice the clock pair, wins in reset
-xqu3  mout_p vcc    uf3 vss  npn13G2      Nx=1
+xqu3  mout_p vcu    uf3 vss  npn13G2      Nx=1
 xmt3  t3     ibias  vss vss  sg13_lv_nmos w=20.00u l=0.5u ng=4   $ 0.5 mA tail
 
 * L4, swallow
@@ -69,7 +69,7 @@ xqd41 q4p mout_n ud4 vss  npn13G2      Nx=1
 xqh4p q4n q4p    uh4 vss  npn13G2      Nx=1
 xqh4n q4p q4n    uh4 vss  npn13G2      Nx=1
 xqf4  uf4 frcp   t4  vss  npn13G2      Nx=2   $ twice the clock pair, wins in reset
-xqu4  q4p vcc    uf4 vss  npn13G2      Nx=1
+xqu4  q4p vcu    uf4 vss  npn13G2      Nx=1
 xmt4  t4  ibias  vss vss  sg13_lv_nmos w=20.00u l=0.5u ng=4   $ 0.5 mA tail
 
 * ------------------------------------------------------------------------------
@@ -89,6 +89,16 @@ xmbf3 uf3  vcb  vss  vss  sg13_hv_nmos w=0.3u l=3u   $ 2 to 7 uA, hv for a drain
 xmbd4 ud4  vcb  vss  vss  sg13_hv_nmos w=0.3u l=3u   $ 2 to 7 uA, hv for a drain near 1.7 V
 xmbh4 uh4  vcb  vss  vss  sg13_hv_nmos w=0.3u l=3u   $ 2 to 7 uA, hv for a drain near 1.7 V
 xmbf4 uf4  vcb  vss  vss  sg13_hv_nmos w=0.3u l=3u   $ 2 to 7 uA, hv for a drain near 1.7 V
+
+* ------------------------------------------------------------------------------
+* Forcing cascode base
+* ------------------------------------------------------------------------------
+* The xqu bases sit 0.3 V below vcc, level with their collectors in reset. Tied
+* to vcc they saturated in reset, and under gmin stepping their collector
+* junctions conducted from the rail, so decks with the VCO found no operating point.
+xrcua vcc  vcu  vss      rppd w=1u l=23u    $ vcu = 0.88 vcc, 50 uA
+xrcub vcu  vss  vss      rppd w=1u l=169u   $ vcu = 0.88 vcc, 50 uA
+xccu  vcu  vcc  cap_cmim w=10u l=10u        $ 0.15 pF, holds vcu against the collector swing
 
 * ------------------------------------------------------------------------------
 * Gate reference
@@ -148,9 +158,9 @@ xrfrcpb frcp vss  vss  rppd w=1u         l=199.7u   $ frcp high at 0.76 vcc with
 * ------------------------------------------------------------------------------
 * Operating point
 * ------------------------------------------------------------------------------
-* Supply current 3.4 mA at tt with ibias (four 0.5 mA latch tails, two 0.4 mA
-* followers, 0.5 mA of bias and control, 0.07 mA of bleeds), 3.3 mA at ss_125,
-* 3.6 mA at ff_m40.
+* Supply current 3.45 mA at tt with ibias (four 0.5 mA latch tails, two 0.4 mA
+* followers, 0.5 mA of bias and control, 0.05 mA for vcu, 0.07 mA of bleeds),
+* 3.35 mA at ss_125, 3.65 mA at ff_m40.
 * Divides by 2 and 3 up to 14 GHz at ss_125 with 0.36 V p-p a side (cell alone).
 * Least latch tail for 11.5 GHz at ss_125 is 0.25 mA, so the tails carry 2x margin.
 * Vce stays below 1.6 V at every corner, highest in the clock pair.
