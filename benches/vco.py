@@ -30,6 +30,7 @@ CODES           = range(32)
 RATIO           = 31
 
 DIVCHAIN = ROOT / "circuits" / "divchain.spice"
+OP_METHODS = {}
 
 
 class BenchError(RuntimeError):
@@ -152,7 +153,7 @@ def division_counts(t, clock, divided):
 # Decks
 # ------------------------------------------------------------------------------
 
-def testbench(corner, code, vi, vp, chain, stop, step=STEP, options=""):
+def testbench(corner, code, vi, vp, chain, stop, step=STEP):
     """Deck body: VCO with coil, bias, outbuf into 100 ohm and its divider load."""
     cells = cells_in(corner.netlist)
     bits = "\n".join(f"vb{k} b{k}s 0 {corner.vdd if code >> k & 1 else 0}\nrb{k} b{k}s b{k} 100"
@@ -199,7 +200,7 @@ xcoil coil_p coil_n coil_ct 0 coil
 xout out_buf_p out_buf_n en iout lo_p lo_n vcc 0 outbuf
 rlo lo_p lo_n 100
 {load}
-.options method=trap {options}
+.options method=trap
 .control
 tran {step} {stop}
 wrdata {{name}}.txt v(coil_p)-v(coil_n) v(lo_p)-v(lo_n) {"v(fb_p)-v(fb_n)" if chain else ""}
@@ -234,23 +235,32 @@ def simulate(corner, name, code, vi, vp=VP_CENTRE, chain=False, stop=BAND_STOP):
     if "coil" not in cells_in(corner.netlist) and "coil.spice" not in corner.header.read_text():
         parents.insert(0, "models/coil.spice")
 
-    # A few decks stop on "Timestep too small" within the first 10 fs, or fail
-    # their operating point, depending on the band code and on the cells. No one
-    # setting cures all of them. Every deck starts with gmin at 1e-10, and one
-    # that fails this way is rerun with a 1 Gohm shunt on every node, then at a
-    # 5 % shorter step with more DC iterations.
-    attempts = ((STEP, "gmin=1e-10"), (STEP, "rshunt=1e9"), (0.95 * STEP, "itl1=300"))
-    for number, (step, options) in enumerate(attempts):
-        body = testbench(corner, code, vi, vp, chain, stop, step, options).replace("{name}", name)
+    # Solver settings stay at ngspice's defaults, so every operating point is
+    # found unaided. A deck that stops on "Timestep too small" after its
+    # operating point is rerun once at a 5 % shorter step.
+    for number, step in enumerate((STEP, 0.95 * STEP)):
+        body = testbench(corner, code, vi, vp, chain, stop, step).replace("{name}", name)
         try:
-            run(corner, name, deck(corner, f"vco bench {name}", body, parents))
+            log = run(corner, name, deck(corner, f"vco bench {name}", body, parents))
             break
         except SimulationError:
             log = (corner.folder / f"{name}.log").read_text(errors="replace").lower()
-            if number == len(attempts) - 1 or not ("timestep too small" in log or "operating point could not" in log):
+            if number == 1 or "timestep too small" not in log or "operating point could not" in log:
                 raise
-            print(f"{name}: rerun with {attempts[number + 1][1]} at {attempts[number + 1][0] * 1e12:.3f} ps")
+            print(f"{name}: rerun at {0.95 * STEP * 1e12:.3f} ps")
+    OP_METHODS[name] = op_method(log)
     return columns(corner.folder / f"{name}.txt", 3 if chain else 2)
+
+
+def method_tally(methods):
+    """How many decks reached their operating point by each method, most first."""
+    if not methods:
+        raise MeasureError("no operating point was recorded")
+    counts = {}
+    for method in methods.values():
+        counts[method] = counts.get(method, 0) + 1
+    ranked = sorted(counts.items(), key=lambda item: (-item[1], item[0]))
+    return ", ".join(f"{count} by {method}" for method, count in ranked)
 
 
 def parallel(jobs):
@@ -346,6 +356,7 @@ def main():
         print(f"miscount_bands cannot be measured: {DIVCHAIN} is missing")
         failed.append("miscount_bands")
 
+    print(f"operating points: {method_tally(OP_METHODS)}")
     print(f"wall_s = {time.time() - began:.0f}")
     if failed:
         raise BenchError("not measured: " + ", ".join(failed))

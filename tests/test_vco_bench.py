@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from benches.measure import MeasureError
-from benches.vco import (division_counts, gain, nearest_band, op_method, overlap_min, peak_to_peak,
+from benches.vco import (division_counts, gain, method_tally, nearest_band, op_method, overlap_min, peak_to_peak,
                          range_percent, solve_vi, vi_for, window_frequency)
 
 
@@ -187,3 +187,15 @@ def test_op_method_fails_on_a_failed_or_garbled_log():
         op_method(HEAD + "Note: Starting dynamic gmin stepping\n")
     with pytest.raises(MeasureError):
         op_method("")
+
+
+def test_method_tally_counts_each_method_most_first():
+    methods = {"band_00_40": "dynamic gmin stepping", "band_00_80": "newton", "chain_31_40": "dynamic gmin stepping"}
+    assert method_tally(methods) == "2 by dynamic gmin stepping, 1 by newton"
+    methods = {"a": "newton", "b": "source stepping", "c": "newton", "d": "newton"}
+    assert method_tally(methods) == "3 by newton, 1 by source stepping"
+
+
+def test_method_tally_fails_with_nothing_recorded():
+    with pytest.raises(MeasureError):
+        method_tally({})
