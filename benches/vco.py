@@ -200,7 +200,9 @@ xcoil coil_p coil_n coil_ct 0 coil
 xout out_buf_p out_buf_n en iout lo_p lo_n vcc 0 outbuf
 rlo lo_p lo_n 100
 {load}
-.options method=trap
+* KLU, as in the whole loop deck: band_05_40 at ff_m40 found no operating
+* point with the default sparse solver and finds it with KLU (vco-bench-op-ff).
+.options method=trap klu
 .control
 tran {step} {stop}
 wrdata {{name}}.txt v(coil_p)-v(coil_n) v(lo_p)-v(lo_n) {"v(fb_p)-v(fb_n)" if chain else ""}
@@ -235,9 +237,9 @@ def simulate(corner, name, code, vi, vp=VP_CENTRE, chain=False, stop=BAND_STOP):
     if "coil" not in cells_in(corner.netlist) and "coil.spice" not in corner.header.read_text():
         parents.insert(0, "models/coil.spice")
 
-    # Solver settings stay at ngspice's defaults, so every operating point is
-    # found unaided. A deck that stops on "Timestep too small" after its
-    # operating point is rerun once at a 5 % shorter step.
+    # Tolerances stay at ngspice's defaults, so every operating point is found
+    # unaided. A deck that stops on "Timestep too small" after its operating
+    # point is rerun once at a 5 % shorter step.
     for number, step in enumerate((STEP, 0.95 * STEP)):
         body = testbench(corner, code, vi, vp, chain, stop, step).replace("{name}", name)
         try:

@@ -40,7 +40,9 @@ dynamic gmin stepping with no options. The bench also solves divchain and
 cml2cmos in reset with plain ``op`` at its corner before the sweep and prints
 how that operating point was reached.
 
-The reruns with rshunt = 1e9 and itl1 = 300 are kept and printed, because the
-chain decks (divchain with the VCO and the bias cell) still need the first of
-them at tt and ss_125. Their count at each corner is in vco-design.rst. The
-decks at ff_m40 are taken up in vco-bench-op-ff.
+The reruns with rshunt = 1e9 and itl1 = 300 hid a divider that had no
+operating point of its own in reach of gmin stepping (div-op-cascode-base).
+Since that fix the bench runs every deck with ngspice's default solver
+settings, without the gmin of 1e-10, and prints how many decks reached their
+operating point by each method. A deck that stops on "Timestep too small"
+after its operating point is rerun once at a 5 % shorter step.

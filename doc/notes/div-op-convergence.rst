@@ -79,8 +79,7 @@ In the loop
 -----------
 
 The loop bench solves the chain and cml2cmos alone and hands their node voltages
-to the whole deck as .ic. That workaround can go once the whole deck finds its
-operating point unaided. With tspc_div4 on the cml2cmos output, plain ``op`` of
-the chain converges at ss_125 (Newton from zero) and ff_m40 (source stepping)
-but not yet at tt, where the chain needs true gmin stepping and the TSPC's PSP
-devices do not converge under it.
+to the whole deck as .ic. That workaround is no longer needed: with the forcing
+cascode bases of div-op-cascode-base, the whole loop deck without those .ic
+lines finds its operating point by dynamic gmin stepping at tt, ss_125 and
+ff_m40, tspc_div4 included.

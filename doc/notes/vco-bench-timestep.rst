@@ -34,3 +34,8 @@ vi, 0.9 pF on vp) as in the loop, ties vss to node 0 without a source and sets
 gmin=1e-10. A deck that still fails this way is rerun with rshunt=1e9 (1 Gohm
 on every node), then at a 5 % shorter step with itl1=300, and the bench prints
 a line for every rerun.
+
+The gmin of 1e-10 and the rerun with rshunt=1e9 were later removed, because
+the operating points they rescued failed on the forcing cascodes of the 2/3
+cells (div-op-cascode-base). The rerun at a 5 % shorter step remains for a
+deck that stops on "Timestep too small" after its operating point.
