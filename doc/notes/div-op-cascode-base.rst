@@ -45,7 +45,9 @@ Fix
 
 The xqu bases of all four latches of div23_hs and div23_ls now sit on vcu, an
 rppd divider at 0.88 vcc (50 uA, 0.15 pF to vcc), level with the latch outputs
-in reset. The forcing pair xqf keeps 0.3 V of Vce in reset at tt.
+in reset. In reset the xqu collector junctions now sit at 0.01 to 0.03 V
+instead of 0.3 V, and the forcing pair xqf keeps 0.29 to 0.30 V of Vce at
+every corner (div23_hs alone, 100 uA bias).
 
 Plain ``op`` with ngspice's default settings then converged in every deck
 tried (hand decks, schematic):
@@ -63,3 +65,7 @@ Dynamic means dynamic gmin stepping. div23_hs still divides by 2 and by 3 at
 11.5 and 14 GHz at ss_125 with 0.36 V p-p a side and 20 fF on each output,
 with the same output swing as before (664 mV differential by 2, 675 mV by 3
 at 11.5 GHz).
+
+The vco bench then ran through at every corner with all 74 decks converging by
+dynamic gmin stepping and every row met (vco-design). It needed KLU at ff_m40
+for one deck (vco-bench-op-ff).

@@ -83,28 +83,29 @@ ff_m40     629 mV       1.51 V
 --------
 
 The vco bench figures (signoff sim vco at each corner, schematic, 0.85 ps
-step) are listed below. The decks hold bias, outbuf into 100 ohm and div23_hs
-dividing by 2, released from reset 0.8 ns into the run, and divchain dividing by
-31 for the last row. The bench writes the whole band table to band_table.csv in
-its run folder. At ff_m40 the bench stops in the operating point of band_00_40
-(vco-bench-op-ff), so that column is empty.
+step, run folders build/sim_vco_tt2, build/sim_vco_ss and build/sim_vco_ff) are
+listed below. The decks hold bias, outbuf into 100 ohm and div23_hs dividing by
+2, released from reset 0.8 ns into the run, and divchain dividing by 31 for the
+last row. Every deck runs with ngspice's default tolerances on KLU, with no
+rerun. The bench writes the whole band table to band_table.csv in its run
+folder.
 
-======================================= ==================== ====================
-Figure                                  tt                   ss_125
-======================================= ==================== ====================
-Band 0, vi = 0.40 to 0.80 V             10.792 to 11.007 GHz 10.423 to 10.649 GHz
-Band 31, vi = 0.40 to 0.80 V            8.748 to 8.893 GHz   8.308 to 8.463 GHz
-Mean band step                          65.9 MHz             68.2 MHz
-Least overlap of adjacent bands         48.5 %               48.4 %
-Band and vi at 9.60 GHz                 17, 0.616 V (53.9 %) 11, 0.530 V (32.4 %)
-Band and vi at 9.92 GHz                 12, 0.570 V (42.6 %) 7, 0.548 V (36.9 %)
-Kvi at 9.92 GHz                         505 MHz/V            560 MHz/V
-Kvp at 9.92 GHz, vp = 0.60 V            284 MHz/V            338 MHz/V
-LO swing at 9.92 GHz into 100 ohm       600 mV               435 mV
-Bands the chain fails to divide by 31   0                    0
-Decks rerun with rshunt = 1e9           2 (both chain decks) 2 (both chain decks)
-Wall time alone                         10.3 min             12.9 min
-======================================= ==================== ====================
+======================================= ==================== ==================== ====================
+Figure                                  tt                   ss_125               ff_m40
+======================================= ==================== ==================== ====================
+Band 0, vi = 0.40 to 0.80 V             10.792 to 11.007 GHz 10.423 to 10.649 GHz 11.163 to 11.356 GHz
+Band 31, vi = 0.40 to 0.80 V            8.748 to 8.893 GHz   8.308 to 8.463 GHz   9.163 to 9.304 GHz
+Mean band step                          65.9 MHz             68.2 MHz             64.5 MHz
+Least overlap of adjacent bands         48.5 %               48.4 %               46.2 %
+Band and vi at 9.60 GHz                 17, 0.616 V (53.9 %) 11, 0.530 V (32.4 %) 24, 0.660 V (65.1 %)
+Band and vi at 9.92 GHz                 12, 0.570 V (42.6 %) 7, 0.548 V (36.9 %)  18, 0.574 V (43.6 %)
+Kvi at 9.92 GHz                         505 MHz/V            560 MHz/V            434 MHz/V
+Kvp at 9.92 GHz, vp = 0.60 V            284 MHz/V            338 MHz/V            251 MHz/V
+LO swing at 9.92 GHz into 100 ohm       599 mV               435 mV               707 mV
+Bands the chain fails to divide by 31   0                    0                    0
+Operating points                        74 dynamic gmin      74 dynamic gmin      74 dynamic gmin
+Wall time, shared machine              7.0 min              6.8 min              9.3 min
+======================================= ==================== ==================== ====================
 
 The bank is monotonic. Its largest step is 98 MHz (band 7 to 8) and its
 smallest 44 MHz (band 30 to 31). The hand decks put the bank ends at 8.33 and
