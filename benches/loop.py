@@ -2,7 +2,6 @@
 # loop.py    whole transistor loop, 20 ps step from its lock point
 # ------------------------------------------------------------------------------
 
-import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -66,40 +65,10 @@ def reference_pwl(rising, high, stop, held=False):
 
 
 # ------------------------------------------------------------------------------
-# Divider state at the operating point
-# ------------------------------------------------------------------------------
-# The whole deck finds no operating point unaided: Newton, gmin and source
-# stepping and the transient operating point all end in NaN inside the divider
-# chain, which sits in reset with most of its pairs off. The chain and cml2cmos
-# alone, held in reset, do converge. Their node voltages are given to the whole
-# deck as .ic, which holds them during the operating point and lets them go at
-# the first step. The chain is in reset until the restart, so the release
-# moves nothing that matters.
-
-def divider_state(corner):
-    if "circuits/divchain.spice" not in parents(corner):
-        return []
-    lines = ["vcc vcc 0 {vcc}", "vdd vdd 0 {vdd}", "vclkp clk_p 0 1.6", "vclkn clk_n 0 1.6"]
-    lines += [f"v{name} {name} 0 {{vdd}}" for name in ("p0", "p1", "p2", "p3", "rst")]
-    lines += [f"i{k} vcc ib{k} 100u" for k in range(1, 6)]
-    lines += ["xdiv clk_p clk_n p0 p1 p2 p3 rst fb_p fb_n ib1 ib2 ib3 ib4 vcc 0 divchain",
-              "xcml fb_p fb_n fb ib5 vcc vdd 0 cml2cmos",
-              ".control", "op", "print all", ".endc"]
-    text = spice.deck(corner, f"divider operating point at {corner.name}", "\n".join(lines), parents(corner))
-    log = spice.run(corner, "divider_op", text)
-    state = {}
-    for name, value in re.findall(r"(?m)^(xdiv\.[^\s#=]+|xcml\.[^\s#=]+)\s*=\s*([-+0-9.eE]+)\s*$", log):
-        state[name.lower()] = float(value)
-    if len(state) < 50:
-        raise spice.SimulationError(f"the divider operating point gave only {len(state)} node voltages")
-    return [f".ic v(xs.{name})={value:.6g}" for name, value in sorted(state.items())]
-
-
-# ------------------------------------------------------------------------------
 # Whole deck
 # ------------------------------------------------------------------------------
 
-def body(corner, name, band, vi, rising, stop, held, state):
+def body(corner, name, band, vi, rising, stop, held):
     bits = [(band >> k) & 1 for k in range(5)]
     trim = [(16 >> k) & 1 for k in range(5)]
     logic = {f"b{k}": bits[k] for k in range(5)} | {f"t{k}": trim[k] for k in range(5)}
@@ -114,7 +83,7 @@ def body(corner, name, band, vi, rising, stop, held, state):
               "", "* LO load", "rlo lo_p lo_n 100", "",
               "xs ref en_bias en_rf en_vco en_out en_cp hold precharge req t0 t1 t2 t3 t4",
               "+ b0 b1 b2 b3 b4 n0 lo_p lo_n vp vi low high early fbclk clk80 vcc vdd 0 synth",
-              f".ic v(vi)={vi:.6f}", *state, "",
+              f".ic v(vi)={vi:.6f}", "",
               "* KLU speeds the large transient; this deck runs no .noise",
               ".option klu", "",
               ".control", "save " + " ".join(PROBES),
@@ -135,7 +104,7 @@ def run(corner, name, band, vi, rising, stop, held):
     # (timestep too small at the stop time), so it ends on a whole step.
     stop = float(np.ceil(stop / T_MAX - 1e-6)) * T_MAX
     text = spice.deck(corner, f"loop {name} at {corner.name}",
-                      body(corner, name, band, vi, rising, stop, held, corner.divider_state), parents(corner))
+                      body(corner, name, band, vi, rising, stop, held), parents(corner))
     spice.run(corner, name, text)
     trace = spice.columns(corner.folder / f"{name}.txt", len(PROBES))
     return dict(zip(["t"] + [probe[2:-1].replace("xs.", "") for probe in PROBES], trace))
@@ -247,7 +216,6 @@ def closed_loop(corner, band, vi, open_run, lock):
 def main():
     began = time.monotonic()
     corner = spice.Corner()
-    corner.divider_state = divider_state(corner)
     band, vi, open_run, lock, runs = preset(corner)
     closed = closed_loop(corner, band, vi, open_run, lock)
     errors = closed["errors"]

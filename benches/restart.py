@@ -264,7 +264,7 @@ def settle_deck(corner, band, vi):
     controls["hold"] = (0, [(T_HOLD_SETTLE, 1)])
     controls["req"] = (0, [])
     reference = f"0 0 {T_WAKE:.4e} 0 {T_WAKE + EDGE:.4e} {corner.vdd:g}"
-    initial = [f".ic v(vi)={vi:.6f}", *loop.divider_state(corner)]
+    initial = [f".ic v(vi)={vi:.6f}"]
     _, state = simulate(corner, "settle", band, controls, reference, initial, STANDBY_PROBES, T_SETTLE,
                         T_MAX_STANDBY)
     return state

@@ -78,8 +78,8 @@ supply).
 In the loop
 -----------
 
-The loop bench solves the chain and cml2cmos alone and hands their node voltages
-to the whole deck as .ic. That workaround is no longer needed: with the forcing
-cascode bases of div-op-cascode-base, the whole loop deck without those .ic
-lines finds its operating point by dynamic gmin stepping at tt, ss_125 and
-ff_m40, tspc_div4 included.
+The loop bench used to solve the chain and cml2cmos alone and hand their node
+voltages to the whole deck as .ic. With the forcing cascode bases of
+div-op-cascode-base, the whole loop deck finds its operating point by dynamic
+gmin stepping at tt, ss_125 and ff_m40, tspc_div4 included, so the loop and
+restart benches no longer carry that workaround.

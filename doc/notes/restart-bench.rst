@@ -26,8 +26,8 @@ operating point. The decks are listed below.
    * - settle
      - 200 ns
      - 5 µs
-     - operating point with every block on (the divider chain's voltages as .ic,
-       as in the loop bench), hold and standby at once, settling in standby
+     - operating point with every block on, unaided but for vi, then hold
+       and standby at once, settling in standby
    * - wake1
      - 2 ps
      - 34.5 ns
