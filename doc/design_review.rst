@@ -51,15 +51,17 @@ column also says whether that run exists yet.
      - blocks lock, model_agreement
      - The loop bench calibrates band and vi in short open-loop runs of its
        own deck at its own step, to 200 ppm, and prints the residual.
-     - loop bench, figure preset_ppm, at every corner. Covered now.
+     - loop bench, figure preset_ppm, at every corner. Covered. Since L1 the
+       preset is taken with the pumps on and the PFD held off, in at most two
+       runs.
    * - R4
      - Above vi = 0.85 V at ss_125 the up current leaves saturation, and a
        narrower range alone fails coverage and overlap.
      - blocks pump_range, coverage
      - Integral range 0.40 to 0.80 V, confirmed on the pump bench at ss_125,
        and Kvi raised to 500 MHz/V.
-     - pump bench droop_pct at every corner, vco bench coverage rows. Covered
-       now.
+     - pump bench droop_pct and vco bench coverage rows, now at all three
+       corners. Covered.
    * - R5
      - The flip-flop delay alone spans 195 to 429 ps over corners, beyond the
        trim. A trim on one channel is 13 to 27 ps off on the other, and the
@@ -69,8 +71,9 @@ column also says whether that run exists yet.
        first-cycle modulus offset and 4 ps delay trimmed per channel, trim at
        a range end sets cal_fail, phase measured from the settled phase, gear
        shift held in reserve.
-     - restart cell built (matched path, 5-bit delay). Model relock row and
-       the logic case of a trim at its range end are not built yet.
+     - restart cell built (matched path, 5-bit delay), and the restart bench
+       prints the restart latency at every corner. Model relock row and the
+       logic case of a trim at its range end are not built yet.
    * - R6
      - With the band 18 MHz off, vi rails and the count equals W, so lock was
        declared with a 48 ps static error.
@@ -84,15 +87,16 @@ column also says whether that run exists yet.
      - blocks CI
      - Preset calibrated at the deck's own step, so a 2 ps step stands. Bench
        times are recorded. Faults aim at short benches.
-     - bench wall times in the README. Covered now.
+     - bench wall times in the README. Covered, and the split of the loop
+       run is withdrawn (L7).
    * - R8
      - A DC-coupled varactor sees 2.4 V across its oxide, a three-level latch
        does not fit at ff_m40, and a DC-coupled LO buffer reaches Vce 1.86 V.
      - removes margin
      - AC-coupled varactors with gates near 1.0 V, two-level CML with emitter
        followers, AC-coupled LO buffer.
-     - vco bench at ff_m40 (divider_range), operating points in each block's
-       comments. Covered now.
+     - vco bench at ff_m40 (divider_range, now measured there), operating
+       points in each block's comments. Covered.
 
 2 Cases from a second reading of the plan
 =========================================
@@ -122,8 +126,8 @@ signoff/pending under the key given, with the rule that the part must follow.
        wake_first_error holds the first compared error to the planned 20 ps
        step. The first run missed that row by a fault of the same kind in the
        bench's own reference stimulus (doc/notes/loop-first-compare.rst). With
-       the stimulus mended, a rerun at tt read 20.6 ps. The row stays open at
-       ss_125 and ff_m40, where the loop bench gives no value yet.
+       the stimulus mended and the error taken from the lock point, the row is
+       met at all three corners (19.9 to 20.0 ps).
    * - S2
      - Four 2/3 cells divide by 16 to 31 only, so N plus an offset wraps at
        31, and an offset set by the 80 MHz logic lasts about four divider
@@ -145,13 +149,15 @@ signoff/pending under the key given, with the rule that the part must follow.
      - The relock budget counts only hold leakage as restart frequency error.
        Tail current and varactor bias restart about 55 ns before they must be
        settled, and a 3 mV residue on the integral varactor bias is 150 ppm.
-     - Not built yet. A restart bench (bias, VCO, divider, pumps and hold
-       switch on transistors through standby and wake at each corner) must
-       feed its frequency and phase transient to the relock model. The pump
-       bench found the hold node leaking 1.4 to 58 nA at ss_125 in standby,
-       because the dump buffer that bootstraps the hold switch loses its bias
-       with en_rf.
-     - pending keys restart_bench and hold_leakage_standby.
+     - The restart bench (bias, VCO, divider, pumps and hold switch on
+       transistors through 100 us of standby and a wake at each corner) is
+       built and prints the frequency error, latency, hold leakage and vi
+       steps that the relock model will take. Bias wakes within 11 ns (L4)
+       and dump follows vi through the wake (L5), but the restart frequency
+       error is still +52 to +205 ppm against 10 ppm.
+     - restart bench at every corner in CI: project rows bias_wake (met),
+       restart_frequency and hold_leakage (pending), and pending keys
+       restart_wake_settling and vco_start_clamp.
    * - S5
      - One count in a 64-cycle window is 155 MHz, so a dead pump or PFD with
        the VCO 5 MHz off still declares lock in 3.2 us and loses it only after
@@ -164,9 +170,104 @@ signoff/pending under the key given, with the rule that the part must follow.
      - The 4.5 ps static offset holds only at mid-range. With vi near 0.72 V
        and 3 % mismatch the offset reaches about 19.5 ps, and the arbiter
        trims to zero skew instead of the lock point.
-     - Not built yet. The pump bench measures the static offset with 3 %
-       mismatch (9.3 ps at tt, 15.2 ps at ss_125, schematic), already above
-       the 4.5 ps budget because the reset pulse is about 220 ps. Relock must
-       be run with vi at both ends of its locked range and the mismatch in
-       the worse sign, and the trim must aim at the settled offset.
-     - pending keys relock_offset_range and pfd_reset_pulse.
+     - Partly built. The pump bench measures the lock point with no added
+       mismatch and with 3 % of either sign set inside the pumps (worst
+       +9.4 ps at tt, +10.1 ps at ss_125, +7.4 ps at ff_m40, schematic), still
+       above the 4.5 ps budget. Relock must be run with vi at both ends of its
+       locked range and the mismatch in the worse sign, and the trim must aim
+       at the settled offset.
+     - project row static_offset (pending, three attempts) and pending key
+       relock_offset_range.
+
+3 Findings on the first loop
+============================
+
+The first loop on transistors was reviewed against its own netlists, benches
+and notes, with reruns of the pump and loop benches at tt and a .noise run of
+the VCO's varactor bias ladder. The table gives each finding, the fix and the
+run that covers it now. Figures are schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - PFD and pumps lock with fb 13 ps after ref, and the loop bench stepped
+       from zero, so its 20 ps step lay 7 ps from the lock point. The preset
+       missed the frequency that the closed run saw by about 180 ppm.
+     - blocks lock, relock
+     - Matched output sides and reset stack in the PFD, two-stage dump
+       buffers in both pumps, the 3 % set inside the pumps' own sources. The
+       loop bench measures its lock point at the preset vi in the same run,
+       steps 20 ps from it, and takes its preset with the pumps on and the PFD
+       held off.
+     - Project row static_offset on the pump bench at every corner, unmet
+       after three attempts (worst +9.4 ps at tt, +10.1 ps at ss_125, +7.4 ps
+       at ff_m40, pending). Rows lock_tt and lock on the loop bench, met at
+       every corner, and its figure lock_point_ps.
+   * - L2
+     - cp_prop's m = 10 cascodes add 1.03 pF to vp while the switches conduct,
+       so vp keeps about half of each correction.
+     - blocks bandwidth, phase_margin
+     - Cascodes and sources sized for headroom: 0.83 pF added with the
+       switches on (AC of the cell at tt), Cp trimmed to 0.63 pF. The pump
+       bench prints the measured proportional response vp_area_mvns_per_ps
+       for the model.
+     - pump bench figure vp_area_mvns_per_ps at every corner (5.53 mV ns/ps
+       at tt, 1.35 times Ip R, doc/notes/pump-detector-gain.rst). The
+       bandwidth and phase_margin rows wait for the model.
+   * - L3
+     - cp_prop's dump node is a 6k to 6k divider, so 3 % mismatch moves it
+       about 90 mV, and the spur bench's ideal mismatch sources never reached
+       it.
+     - blocks spur
+     - The dump node follows vp through a two-stage buffer, and the bench
+       sets the 3 % by the pumps' up_scale parameter and prints the mismatch
+       it applied.
+     - Row spur on the pump bench at every corner (-60.8 dBc at tt with the
+       3 % inside the pumps).
+   * - L4
+     - Waking the bias RF group cut the master mirror off for 160 to 200 ns.
+     - blocks relock
+     - The RF group has its own always-on master and is switched at its
+       cascode gates, with the gate line parked at its run level.
+     - project row bias_wake on the restart bench at every corner: every RF
+       current within 1 % of its final value 3.3 to 11.1 ns after en_rf,
+       ictl and ihold moved by 0.002 % (doc/notes/bias-wake.rst).
+   * - L5
+     - Releasing hold joined an unbiased dump-buffer node to vi.
+     - blocks relock
+     - The dump buffer and the references of cp_int run from ihold, a core
+       current that stays on in standby, and the pump is switched off at its
+       dump side, so dump follows vi through the wake. Releasing hold now
+       moves vi by 0.1 to 0.3 mV. Setting hold steps vi by about +1.6 mV, and
+       the varactors' gate leakage exceeds 30 pA at tt and ff_m40, so the
+       frequency error at restart is still +52 to +205 ppm (project rows
+       restart_frequency and hold_leakage, pending, and pending key
+       restart_wake_settling).
+     - restart bench at every corner in CI: project rows restart_frequency
+       and hold_leakage, and figures vi_release_mv and vi_step_mv.
+   * - L6
+     - The 2/3 cells in reset left emitters between junctions with no
+       current, so operating points failed at ss_125 and ff_m40, and vcb sat
+       at 1.35 V.
+     - blocks every row at two corners
+     - Every latch has small NMOS bleeds on its emitter nodes, the reset
+       cascodes have rppd to vss, the forcing cascode bases sit at 0.88 vcc
+       instead of vcc (the forward-biased collector junction was what stopped
+       Newton), and the clock-bias device has 0.35 V of rppd in its drain
+       (1.17 V at most across it). tspc_div4 grounds its inner nodes in reset.
+     - vco, pump, loop and restart benches find their operating points with
+       no .ic on the divider at every corner (doc/notes/div-op-cascode-base.rst).
+       The vco bench needs KLU for one deck at ff_m40, for a reason not found.
+   * - L7
+     - A split loop run would not be the specification's row.
+     - would void lock
+     - The split is withdrawn. The loop bench makes one operating point and
+       at most two preset runs, saves only its probes and runs with KLU.
+     - loop bench at every corner in CI, its run time in README.
