@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 
-.PHONY: all setup test unit signoff pending loop vco pump restart loop-behavioural crossings clean
+.PHONY: all setup test unit signoff pending loop vco pump restart loop-behavioural clean
 
 all: test
 

@@ -127,7 +127,8 @@ signoff/pending under the key given, with the rule that the part must follow.
        step. The first run missed that row by a fault of the same kind in the
        bench's own reference stimulus (doc/notes/loop-first-compare.rst). With
        the stimulus mended and the error taken from the lock point, the row is
-       met at all three corners (19.9 to 20.0 ps).
+       met at all three corners (19.94 to 19.95 ps in the CI run of commit
+       9a457f1, schematic).
    * - S2
      - Four 2/3 cells divide by 16 to 31 only, so N plus an offset wraps at
        31, and an offset set by the 80 MHz logic lasts about four divider
@@ -154,7 +155,8 @@ signoff/pending under the key given, with the rule that the part must follow.
        built and prints the frequency error, latency, hold leakage and vi
        steps that the relock model will take. Bias wakes within 11 ns (L4)
        and dump follows vi through the wake (L5), but the restart frequency
-       error is still +52 to +205 ppm against 10 ppm.
+       error is still +56 to +181 ppm against 10 ppm (CI run of commit
+       9a457f1, schematic).
      - restart bench at every corner in CI: project rows bias_wake (met),
        restart_frequency and hold_leakage (pending), and pending keys
        restart_wake_settling and vco_start_clamp.
@@ -185,7 +187,8 @@ signoff/pending under the key given, with the rule that the part must follow.
 The first loop on transistors was reviewed against its own netlists, benches
 and notes, with reruns of the pump and loop benches at tt and a .noise run of
 the VCO's varactor bias ladder. The table gives each finding, the fix and the
-run that covers it now. Figures are schematic.
+run that covers it now. Figures are schematic. Where no other run is named,
+they come from the CI run of .ci/run on a clean clone of commit 9a457f1.
 
 .. list-table::
    :header-rows: 1
@@ -209,7 +212,9 @@ run that covers it now. Figures are schematic.
      - Project row static_offset on the pump bench at every corner, unmet
        after three attempts (worst +9.4 ps at tt, +10.1 ps at ss_125, +7.4 ps
        at ff_m40, pending). Rows lock_tt and lock on the loop bench, met at
-       every corner, and its figure lock_point_ps.
+       every corner (err_ratio 0.079 at tt, 0.248 at ss_125, 0.052 at ff_m40,
+       lock point 6.2, 7.2 and 4.8 ps, in the CI run of commit 9a457f1,
+       schematic).
    * - L2
      - cp_prop's m = 10 cascodes add 1.03 pF to vp while the switches conduct,
        so vp keeps about half of each correction.
@@ -245,9 +250,11 @@ run that covers it now. Figures are schematic.
      - The dump buffer and the references of cp_int run from ihold, a core
        current that stays on in standby, and the pump is switched off at its
        dump side, so dump follows vi through the wake. Releasing hold now
-       moves vi by 0.1 to 0.3 mV. Setting hold steps vi by about +1.6 mV, and
-       the varactors' gate leakage exceeds 30 pA at tt and ff_m40, so the
-       frequency error at restart is still +52 to +205 ppm (project rows
+       moves vi by 0.1 to 0.3 mV. Setting hold still steps vi by over a
+       millivolt (vi moves +1.1 to +3.7 mV across standby and wake with the
+       leakage), and the varactors' gate leakage is 64 pA at tt and 268 pA at
+       ff_m40, so the frequency error at restart is still +56 to +181 ppm
+       (CI run of commit 9a457f1, schematic; project rows
        restart_frequency and hold_leakage, pending, and pending key
        restart_wake_settling).
      - restart bench at every corner in CI: project rows restart_frequency

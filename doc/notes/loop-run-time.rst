@@ -36,4 +36,8 @@ With these the loop bench at tt took 37.8 minutes alone (signoff sim of bench
 loop at tt on commit cd25b00, schematic, with up to three other simulations on
 the machine): two preset runs of about 5 minutes, the lock-point decks beside
 the second, and a closed run of 28 minutes. The three corners run side by side
-in CI under the bench's 110-minute limit.
+in CI under the bench's 110-minute limit. In the CI run of .ci/run on a clean
+clone of commit 9a457f1, with every bench's three corners side by side on 8
+cores, the loop bench took 42.9 minutes at tt (one preset run), 44.4 minutes at
+ss_125 and 58.4 minutes at ff_m40 (two preset runs each), and CI took 58.4
+minutes in all.

@@ -45,6 +45,13 @@ split it as below.
      - 13
      - 0.03
 
+In the CI run of .ci/run on commit 9a457f1 (schematic) the same figure read
+5.576 mW at tt, 4.372 mW at ss_125 and 7.356 mW at ff_m40. The rise since
+f4f7ef8 came with the divider cells' new paths in reset (bleeds on the latch
+emitters, rppd on the reset cascodes and a 50 µA divider for the forcing
+cascode bases in each cell, doc/notes/div-op-cascode-base.rst), which stay on
+with the tails off. The split by block was not rerun at 9a457f1.
+
 Cause
 -----
 

@@ -18,32 +18,50 @@ beclocksynth is an integer-N LO synthesizer for the IHP SG13G2 SiGe BiCMOS proce
 
 ## 2 Results
 
-Every figure below is from the schematic (first-cut transistor blocks with estimated wire loads), measured by the bench named in the row during the first whole `signoff run signoff/pll.toml`, run by .ci/run on a clean clone of commit 57d83f4. No layout is drawn yet, so nothing is extracted, and the model rows wait for the z-domain model. A corner marked "no value" is a bench that stopped there. Every row that is not met at every corner stands in signoff/pending with its reason, and doc/notes holds a note on each failure. In that run the loop bench's stimulus let the first divider edge after the restart reach the enabled PFD (doc/notes/loop-first-compare.rst), so the tt run started 40 ps and a whole dn pulse off. The figures marked rerun come from a rerun of the loop bench at tt with the corrected stimulus, outside CI, on the cells and header of the CI run of 57d83f4 (schematic), with that stimulus mended.
+Every figure below is from the schematic (transistor blocks with estimated wire loads), printed by the bench named in the row during one whole run of .ci/run on a clean clone of commit 9a457f1 (`signoff run signoff/pll.toml`, verdict SIGNOFF OPEN, 58.4 minutes in all). No layout is drawn yet, so nothing is extracted, and the model, power, logic and flow rows wait for their parts. Every row that is not met at every corner stands in signoff/pending with its reason and best figure, and doc/notes holds a note on each failure.
 
 | Row | Limit | tt | ss_125 | ff_m40 | Bench |
 |---|---|---|---|---|---|
-| lock_tt, lock (err_ratio) | at most 0.5 | 0.94 (rerun; 1.96 in that run) | no value | no value | loop |
-| wake_first_error (ps) | 15 to 25 | 20.6 (rerun; 40.0 in that run) | no value | no value | loop |
-| preset residual (ppm) | within 200 | +26 | +77 | +177 | loop |
-| coverage_9600 (vi, % of range) | 20 to 80 | 54.0 (band 17) | no value | no value | vco |
-| coverage_9920 (vi, % of range) | 20 to 80 | 42.7 (band 12) | no value | no value | vco |
-| band_overlap (%) | at least 30 | 48.5 | no value | no value | vco |
-| divider_range (bands miscounted) | 0 | 0 | no value | no value | vco |
-| lo_swing (mV pp differential) | at least 300 | 600 | no value | no value | vco |
-| spur (dBc) | at most -40 | -52.3 | -48.6 | no value | pump |
-| pump_range (droop, %) | at most 10 | 0.36 | 0.67 | no value | pump |
-| pump_mismatch (%, 10 samples) | within 3 at 3 sigma | 9 of 10 samples within 1.1 | | | pump |
+| lock_tt, lock (err_ratio) | at most 0.5 | 0.079 | 0.248 | 0.052 | loop |
+| wake_first_error (ps, from the lock point) | 15 to 25 | 19.94 | 19.95 | 19.94 | loop |
+| coverage_9600 (vi, % of range) | 20 to 80 | 53.9 (band 17) | 32.4 (band 11) | 65.1 (band 24) | vco |
+| coverage_9920 (vi, % of range) | 20 to 80 | 42.6 (band 12) | 36.9 (band 7) | 43.6 (band 18) | vco |
+| band_overlap (%) | at least 30 | 48.5 | 48.4 | 46.2 | vco |
+| divider_range (bands miscounted) | 0 | 0 | 0 | 0 | vco |
+| lo_swing (mV pp differential) | at least 300 | 599 | 435 | 707 | vco |
+| spur (dBc, 3 % mismatch inside the pumps) | at most -40 | -60.8 | -63.2 | -58.9 | pump |
+| pump_range (droop, %) | at most 10 | 0.40 | 0.66 | 0.37 | pump |
+| pump_mismatch (%, 3 sigma of 10 samples at tt) | within 3 | 2.43 | | | pump |
+| static_offset (ps, worst of 0 and ±3 %), project row | within 4.5 | +9.41, unmet | +10.07, unmet | +7.38, unmet | pump |
+| bias_wake (ns), project row | at most 25 | 9.8 | 3.3 | 11.1 | restart |
+| restart_frequency (ppm), project row | within 10 | +72.7, unmet | +55.8, unmet | +181.3, unmet | restart |
+| hold_leakage (pA), project row | within 30 | 64.4, unmet | 7.4 | 267.9, unmet | restart |
 | model_agreement, bandwidth, phase_margin, jitter, cold_lock, relock, power, logic, flow | | not built | | | |
 
-The benches also print the gains that the loop is designed from. At tt the vco bench gives Kvp = 284 MHz/V and Kvi = 506 MHz/V at 9.92 GHz, with a mean band step of 65.9 MHz, at 100 steps a VCO cycle (the trapezoidal rule then reads about 260 ppm low). The pump bench gives Ip = 1.02 mA, Ii = 306 uA and a static offset of 9.3 ps with 3 % mismatch at tt (15.2 ps at ss_125).
+The loop bench steps the reference 20 ps from the loop's own lock point, which it measures in the same run on a PFD-and-pump deck at the preset vi, and err_ratio is the largest error from that point over cycles 36 to 40 over 20 ps. Its other figures in the same run:
 
-The wall time of each bench at each corner in that run, on 8 cores shared by all benches, is given below. The loop exceeds 30 minutes a corner, so the split that the specification allows (a settling run on behavioural oscillator and dividers fitted to their benches, beside ten reference cycles on transistors started in lock) is planned for it. It is not built yet.
+| Loop figure | tt | ss_125 | ff_m40 |
+|---|---|---|---|
+| preset band, vi (V), runs | 12, 0.5940, 1 | 7, 0.5612, 2 | 18, 0.6033, 2 |
+| preset residual (ppm, pumps on, PFD held off) | -0.4 | -29.5 | +14.7 |
+| lock point (ps, fb after ref) | 6.16 | 7.17 | 4.82 |
+| mean error over cycles 36 to 40 (ps) | 1.09 | 4.61 | -0.58 |
+| closed-run frequency error, last cycles (ppm) | -39.3 | -12.7 | -49.0 |
+| vp, vi at the end (V) | 0.6045, 0.5935 | 0.6059, 0.5622 | 0.6026, 0.6032 |
+
+The gains that the loop is designed from, in the same run: the vco bench gives Kvp = 284, 338 and 251 MHz/V and Kvi = 505, 560 and 434 MHz/V at 9.92 GHz (tt, ss_125, ff_m40), with a mean band step of 65.9 MHz at tt, at 100 steps a VCO cycle (the trapezoidal rule then reads about 260 ppm low). The pump bench gives a proportional response of 5.53, 5.22 and 5.81 mV·ns per ps of phase error, which at tt is 1.35 times Ip R, and a lock point of +5.8, +4.8 and +5.0 ps with no added mismatch. Among the ten mismatch samples at tt the worst lock point of the three mismatch settings spans -9.6 to +22.5 ps. Across 100 µs of standby and a wake, the restart bench finds vi moved by +1.8, +1.1 and +3.7 mV between the runs before and after (the setting of hold and the leakage together), and it reads 5.6, 4.4 and 7.4 mW in standby without the logic, above the 3 mW row (signoff/pending).
+
+Each bench's wall time at each corner in that run, with the three corners of every bench side by side on the machine's 8 cores:
 
 | Bench | tt | ss_125 | ff_m40 |
 |---|---|---|---|
-| loop | 65.0 min | 33 min, stopped | 47 min, stopped |
-| vco | 18.6 min | 3.6 min, stopped | 2.0 min, stopped |
-| pump | 4.4 min | 4.5 min | 3.9 min, stopped |
+| loop | 42.9 min | 44.4 min | 58.4 min |
+| restart | 17.3 min | 15.2 min | 20.0 min |
+| vco | 13.8 min | 13.1 min | 16.3 min |
+| pump | 6.8 min | 7.0 min | 7.4 min |
+| pump, each of 10 mismatch samples at tt | 5.7 to 7.6 min | | |
+
+The loop exceeds 30 minutes a corner. It stays whole on transistors for its 40 cycles, since that is the specification's row, and is kept short instead: one operating point, at most two preset runs, only the probed vectors saved, and KLU for its transients (doc/notes/loop-run-time.rst). The ff_m40 loop sets CI's length.
 
 ## 3 Use
 
@@ -59,7 +77,7 @@ The tests are the unit tests of the measurement code, then `signoff run` on ever
 make test
 ```
 
-One bench at one corner runs as `make vco CORNER=ss_125` (or pump, loop). `make loop-behavioural` closes the loop on the behavioural stand-ins of models/behav, which serve loop design only.
+One bench at one corner runs as `make vco CORNER=ss_125` (or pump, loop, restart). `make loop-behavioural` closes the loop on the behavioural stand-ins of models/behav, which serve loop design only.
 
 ## 4 Tools
 
@@ -73,7 +91,7 @@ The table below lists where each part of the design is kept.
 |---|---|
 | circuits/ | one hand-written subcircuit per block, and the parent netlists divchain and synth |
 | models/ | the coil's pi model, and behavioural stand-ins for loop design (models/behav) |
-| benches/ | the command benches vco, pump and loop, and the measurement code they share |
+| benches/ | the command benches vco, pump, loop and restart, and the measurement code they share |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests of the measurement code (tests/cases for inputs written here) |
 | doc/ | the review table and the notes on design failures |
