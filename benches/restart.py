@@ -9,7 +9,7 @@ import time
 import numpy as np
 
 from benches import loop, spice
-from benches.measure import MeasureError, edges, frequency
+from benches.measure import MeasureError, edges, frequency, window_mean
 
 T_REF = loop.T_REF
 N = loop.N
@@ -90,17 +90,6 @@ def frequency_drift(times):
     first, second = times[:half + 1], times[half:]
     spacing = (second[0] + second[-1] - first[0] - first[-1]) / 2
     return (frequency(second) / frequency(first) - 1) * 1e6 / (spacing * 1e9)
-
-
-def window_mean(t, v, start, stop):
-    """Time-weighted mean of v over [start, stop], which the series must cover."""
-    t, v = _series(t, v)
-    if not t[0] <= start < stop <= t[-1]:
-        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the series")
-    inside = (t > start) & (t < stop)
-    grid = np.concatenate([[start], t[inside], [stop]])
-    values = np.interp(grid, t, v)
-    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(grid)) / (stop - start))
 
 
 def drift(t, v, start):

@@ -135,3 +135,18 @@ def test_window_mean_refuses_a_window_outside_or_backwards():
         window_mean(t, np.ones_like(t), 8e-9, 12e-9)
     with pytest.raises(MeasureError):
         window_mean(t[:1], np.ones(1), 0.0, 1e-9)
+
+
+def test_window_mean_weights_by_time():
+    t = np.array([0.0, 1.0, 1.1, 4.0])
+    v = np.array([0.0, 1.0, 1.1, 4.0])
+    assert window_mean(t, v, 0.0, 4.0) == pytest.approx(2.0)
+    assert window_mean(t, v, 1.0, 3.0) == pytest.approx(2.0)
+
+
+def test_window_mean_refuses_a_window_past_the_end():
+    t = np.linspace(0, 1, 11)
+    with pytest.raises(MeasureError):
+        window_mean(t, t, 0.5, 1.5)
+    with pytest.raises(MeasureError):
+        window_mean(t, t, 0.6, 0.4)

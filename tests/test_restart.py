@@ -9,8 +9,7 @@ import pytest
 
 from benches.measure import MeasureError
 from benches.restart import (T_REF, carried_state, control_pwl, drift, frequency_drift, frequency_error_ppm,
-                             label, reference_held, releasing_edge, restart_latency, settling_time, slowest,
-                             window_mean)
+                             label, reference_held, releasing_edge, restart_latency, settling_time, slowest)
 from benches.spice import SimulationError
 
 CASES = Path(__file__).parent / "cases"
@@ -53,23 +52,8 @@ def test_frequency_drift_of_a_chirp():
 
 
 # ------------------------------------------------------------------------------
-# Windows and drift
+# Drift
 # ------------------------------------------------------------------------------
-
-def test_window_mean_weights_by_time():
-    t = np.array([0.0, 1.0, 1.1, 4.0])
-    v = np.array([0.0, 1.0, 1.1, 4.0])
-    assert window_mean(t, v, 0.0, 4.0) == pytest.approx(2.0)
-    assert window_mean(t, v, 1.0, 3.0) == pytest.approx(2.0)
-
-
-def test_window_mean_refuses_a_window_outside_the_series():
-    t = np.linspace(0, 1, 11)
-    with pytest.raises(MeasureError):
-        window_mean(t, t, 0.5, 1.5)
-    with pytest.raises(MeasureError):
-        window_mean(t, t, 0.6, 0.4)
-
 
 def test_drift_fits_the_slope_after_its_start():
     t = np.linspace(0, 100e-6, 501)
