@@ -1,0 +1,410 @@
+# ------------------------------------------------------------------------------
+# cases.py    self-checking cases of pll_ctrl around the loop model
+# ------------------------------------------------------------------------------
+
+import numpy as np
+from cocotb.triggers import Timer
+
+from logic.loop import STATES, Loop
+from logic.measure import settle_time
+
+COLD_LIMIT   = 50e-6            # cold lock, enable to 1 ppm and 10 ps
+RELOCK_LIMIT = 500e-9           # relock after standby
+VI_WINDOW    = (0.44, 0.76)
+
+CTRL, BAND, SEARCH, LOCK, RUN, TRIM, STATUS = range(7)
+
+
+def target(params, chan):
+    return (params.n_base + chan) * params.f_ref
+
+
+def needed_vi(params, band, chan, tank_shift=0.0):
+    """vi at which a band reaches the channel, with vp at vref."""
+    kvi, _ = params.gains(band)
+    return params.vi_centre + (target(params, chan) - params.band_hz[band] * (1 + tank_shift)) / kvi
+
+
+async def begin(dut, params, seed, chan=0, tank_shift=0.0, window_phase=0.0):
+    loop = Loop(dut, params, tank_shift=tank_shift, seed=seed, window_phase=window_phase)
+    await loop.reset()
+    loop.set_pins(chan=chan, en=1)
+    return loop
+
+
+async def wait_lock(loop, limit):
+    return await loop.run_until(lambda item: item.out("locked") or item.state() == "FAIL", limit)
+
+
+def check_lock(loop, label, since, locked_at, limit, chan):
+    """Lock within limit of since, on the right channel, with vi inside the window."""
+    if not loop.check(f"{label}_locked", locked_at is not None and loop.out("locked"),
+                      f"state {loop.state()}, cal_fail {loop.out('cal_fail')}"):
+        return False
+    loop.check(f"{label}_lock_time", locked_at - since <= limit, f"{(locked_at - since) * 1e6:.2f} us")
+    loop.check(f"{label}_channel", loop.out("n0") == chan, f"n0 {loop.out('n0')}")
+    loop.check(f"{label}_vi_at_lock", VI_WINDOW[0] < loop.last.vi < VI_WINDOW[1], f"vi {loop.last.vi:.4f} V")
+    loop.check(f"{label}_no_cal_fail", loop.out("cal_fail") == 0)
+    return True
+
+
+def check_settle(loop, label, since, limit):
+    trace = loop.arrays()
+    settle = settle_time(trace["t"], trace["phase_error"], trace["freq_error_ppm"], since)
+    text = "never" if settle is None else f"{settle * 1e6:.3f} us"
+    loop.check(f"{label}_settle", settle is not None and settle <= limit, text)
+    return settle
+
+
+# ------------------------------------------------------------------------------
+# Cold start and relock (also run by the model bench)
+# ------------------------------------------------------------------------------
+
+async def cold(dut, params, seed, chan=0, tank_shift=0.0, window_phase=0.0, after=5e-6):
+    loop = await begin(dut, params, seed, chan, tank_shift, window_phase)
+    locked_at = await wait_lock(loop, 80e-6)
+    enable = loop.pin_time("en", 1)
+    if not check_lock(loop, "cold", enable, locked_at, COLD_LIMIT, chan):
+        return loop
+    # the nearest band, or one within the two counts that the 512-cycle windows can misread
+    errors = np.abs(np.asarray(params.band_hz) * (1 + tank_shift) - target(params, chan))
+    error = errors[loop.out("band")]
+    misread = 2 * target(params, chan) / 512
+    loop.check("cold_band_nearest", error <= errors.min() + misread,
+               f"band {loop.out('band')} {error / 1e6:.1f} MHz off, nearest {errors.min() / 1e6:.1f} MHz")
+    loop.marks["search_error_hz"] = float(error)
+    await loop.run(after)
+    loop.check("cold_held", loop.out("locked") and not loop.out("lost"), f"state {loop.state()}")
+    check_settle(loop, "cold", enable, COLD_LIMIT)
+    return loop
+
+
+async def relock(dut, params, seed, chan=0, standby_us=100.0, tank_shift=0.0, window_phase=0.0,
+                 wake_params=None, locked_for=3e-6, after=3e-6):
+    """Cold lock, standby and a wake. wake_params are Params fields changed as
+    standby begins, for example a restart latency taken at another temperature."""
+    loop = await cold(dut, params, seed, chan, tank_shift, window_phase, after=locked_for)
+    if not loop.out("locked"):
+        return loop
+    band, trim = loop.out("band"), loop.out("trim")
+
+    # standby
+    loop.set_pins(standby=1)
+    await loop.clock_cycles(4)
+    held = {name: loop.out(name) for name in ("en_bias", "en_vco", "en_div", "en_cp", "en_out", "hold",
+                                              "precharge", "restart_req", "locked")}
+    expected = {"en_bias": 1, "en_vco": 0, "en_div": 0, "en_cp": 0, "en_out": 0, "hold": 1, "precharge": 0,
+                "restart_req": 0, "locked": 0}
+    loop.check("standby_controls", held == expected and loop.state() == "STANDBY", f"{held}")
+    for name, value in (wake_params or {}).items():
+        setattr(loop.synth.params, name, value)
+    await loop.run(standby_us * 1e-6 - 4 * 4 / params.f_ref)
+    loop.check("standby_band_held", loop.out("band") == band and loop.state() == "STANDBY",
+               f"band {loop.out('band')} against {band}")
+
+    # wake: restart_req rises two clk80 cycles after the first edge that sees standby low
+    loop.set_pins(standby=0)
+    locked_at = await loop.run_until(lambda item: item.out("locked"), 20 * RELOCK_LIMIT)
+    wake = loop.pin_time("standby", 0)
+    trace = loop.arrays()
+    rises = np.flatnonzero((trace["t"] > wake) & (trace["restart_req"] == 1))
+    period = 1 / params.f_ref
+
+    # standby falls mid-cycle, the next clk80 edge sees it, restart_req follows
+    # two clk80 cycles later and reaches the model at the next reference edge
+    expected = wake + 2 * period + 2 * 4 * period + period
+    seen = trace["t"][rises[0]] if rises.size else np.inf
+    loop.check("wake_restart_delay", abs(seen - expected) < period / 2,
+               f"restart_req seen {(seen - wake) * 1e9:.2f} ns after standby fell")
+    loop.check("relock_locked", locked_at is not None, f"state {loop.state()}")
+    if locked_at is None:
+        return loop
+    loop.check("relock_time", locked_at - wake <= RELOCK_LIMIT, f"{(locked_at - wake) * 1e9:.1f} ns")
+    await loop.run(after)
+    loop.check("relock_held", loop.out("locked") and not loop.out("lost") and loop.out("band") == band,
+               f"state {loop.state()}, band {loop.out('band')}")
+    loop.check("relock_trim_refresh", abs(loop.out("trim") - trim) == 1 or loop.out("trim") in (0, 31),
+               f"trim {trim} to {loop.out('trim')}")
+    loop.marks["trim_before"] = trim
+    return loop
+
+
+# ------------------------------------------------------------------------------
+# Calibration that cannot succeed
+# ------------------------------------------------------------------------------
+
+async def expect_cal_fail(loop, label, limit):
+    failed_at = await loop.run_until(lambda item: item.out("cal_fail"), limit)
+    trace = loop.arrays()
+    loop.check(f"{label}_cal_fail", failed_at is not None, f"state {loop.state()}")
+    loop.check(f"{label}_never_locked", not trace["locked"].any(), f"state {loop.state()}")
+    return failed_at
+
+
+async def railed_band(dut, params, seed, chan=1, window_phase=0.0):
+    """A band override whose channel needs vi beyond the integral range."""
+    best = int(np.argmin([abs(needed_vi(params, band, chan) - params.vi_centre) for band in range(32)]))
+    band = next(item for item in range(best, 32) if needed_vi(params, item, chan) > 0.80)
+    loop = Loop(dut, params, seed=seed, window_phase=window_phase)
+    await loop.reset()
+    await loop.write(BAND, 0x80 | band)
+    loop.set_pins(chan=chan, en=1)
+    await expect_cal_fail(loop, "railed", COLD_LIMIT)
+    loop.check("railed_state", loop.state() == "FAIL" and loop.out("band") == band,
+               f"state {loop.state()}, band {loop.out('band')}, vi {loop.last.vi:.3f} V")
+    loop.marks["band"] = band
+    return loop
+
+
+async def out_of_range(dut, params, seed, chan=0, tank_shift=0.12, window_phase=0.0):
+    """A tank so far off that no band reaches the channel."""
+    loop = await begin(dut, params, seed, chan, tank_shift, window_phase)
+    await expect_cal_fail(loop, "range", COLD_LIMIT)
+    loop.check("range_state", loop.state() == "FAIL", f"state {loop.state()}, vi {loop.last.vi:.3f} V")
+    return loop
+
+
+async def dead_pump(dut, params, seed, chan=1, tank_shift=0.0, window_phase=0.0):
+    """Both pumps dead: the count stays within a window of W, the phase never settles."""
+    # a picoampere stands for a dead pump, since the model divides by the up current
+    params.ii_up = [1e-12] * len(params.vi_grid)
+    params.ii_dn = [1e-12] * len(params.vi_grid)
+    params.vp_area = 1e-9
+    loop = await begin(dut, params, seed, chan, tank_shift, window_phase)
+    await expect_cal_fail(loop, "dead_pump", COLD_LIMIT)
+    error = params.band_hz[loop.out("band")] * (1 + tank_shift) - target(params, chan)
+    loop.check("dead_pump_state", loop.state() == "FAIL", f"state {loop.state()}, "
+               f"band {loop.out('band')} {error / 1e6:+.1f} MHz from the channel")
+    return loop
+
+
+async def trim_end(dut, params, seed, latency=480e-12, chan=1, window_phase=0.0):
+    """A restart latency beyond the reach of offset and delay, or below it."""
+    params.restart_latency = latency
+    loop = await begin(dut, params, seed, chan, 0.0, window_phase)
+    failed_at = await loop.run_until(lambda item: item.out("cal_fail"), COLD_LIMIT)
+    loop.check("trim_end_cal_fail", failed_at is not None, f"state {loop.state()}")
+    end = 31 if latency > 0.2e-9 else 0
+    offset = 3 if end else 0
+    loop.check("trim_end_code", loop.out("trim") == end and loop.out("mod_offset") == offset,
+               f"trim {loop.out('trim')}, offset {loop.out('mod_offset')}")
+    locked_at = await wait_lock(loop, 10e-6)
+    loop.check("trim_end_still_locks", locked_at is not None, f"state {loop.state()}")
+    return loop
+
+
+# ------------------------------------------------------------------------------
+# Loss of lock
+# ------------------------------------------------------------------------------
+
+async def slip(dut, params, seed, chan=1, tank_shift=0.02, window_phase=0.3, edges=12):
+    """Feedback edges withheld from the band counter while the loop stays locked."""
+    loop = await cold(dut, params, seed, chan, tank_shift, window_phase, after=3e-6)
+    if not loop.out("locked"):
+        return loop
+    loop.check("slip_quiet", not loop.arrays()["lost"].any(), "lost before the slip")
+    loop.withhold_fb(edges)
+    lost_at = await loop.run_until(lambda item: item.out("lost"), 2e-6)
+    loop.check("slip_lost", lost_at is not None and loop.state() != "LOCKED", f"state {loop.state()}")
+    locked_at = await wait_lock(loop, 15e-6)
+    loop.check("slip_relocked", locked_at is not None and loop.out("locked") and loop.out("lost"),
+               f"state {loop.state()}, lost {loop.out('lost')}")
+    await loop.write(STATUS, 0x02)
+    await loop.clock_cycles(2)
+    loop.check("slip_lost_cleared", loop.out("lost") == 0 and loop.out("locked"))
+    return loop
+
+
+async def kick(dut, params, seed, chan=0, tank_shift=0.0, window_phase=0.6, step=0.015):
+    """A tank step while locked pushes vi out of the window; auto-recalibrate finds a new band."""
+    loop = await begin(dut, params, seed, chan, tank_shift, window_phase)
+    await loop.write(CTRL, 0x08)
+    locked_at = await wait_lock(loop, 80e-6)
+    if not check_lock(loop, "kick_first", loop.pin_time("en", 1), locked_at, COLD_LIMIT, chan):
+        return loop
+    await loop.run(2e-6)
+    band = loop.out("band")
+    loop.synth.tank_shift += step
+    kicked = loop.time
+    lost_at = await loop.run_until(lambda item: item.out("lost"), 3e-6)
+    loop.check("kick_lost", lost_at is not None, f"state {loop.state()}, vi {loop.last.vi:.3f} V")
+    searched = await loop.run_until(lambda item: item.state() == "SEARCH", 1e-6)
+    loop.check("kick_recalibrates", searched is not None, f"state {loop.state()}")
+    locked_at = await wait_lock(loop, 80e-6)
+    if check_lock(loop, "kick_second", kicked, locked_at, COLD_LIMIT, chan):
+        loop.check("kick_new_band", loop.out("band") != band and loop.out("lost") == 1,
+                   f"band {band} to {loop.out('band')}")
+    return loop
+
+
+# ------------------------------------------------------------------------------
+# Registers and channel change
+# ------------------------------------------------------------------------------
+
+async def registers(dut, params, seed, window_phase=0.45):
+    loop = Loop(dut, params, seed=seed, window_phase=window_phase)
+    await loop.reset()
+
+    # values after reset
+    resets = {CTRL: 0x00, BAND: 0x10, SEARCH: 0x98, LOCK: 0x46, RUN: 0x46, TRIM: 0x10, STATUS: 0x00,
+              0x7: 0x00, 0xF: 0x00}
+    read = {address: await loop.read(address) for address in resets}
+    loop.check("registers_reset", read == resets, " ".join(f"{a:x}:{v:02x}" for a, v in read.items()))
+
+    # enable and channel 1 from CTRL, then writes during the search
+    await loop.write(CTRL, 0x05)
+    loop.marks["t_enable"] = loop.time
+    searching = await loop.run_until(lambda item: item.state() == "SEARCH", 10e-6)
+    await loop.run(3e-6)
+    writes = {LOCK: 0x35, RUN: 0x56, SEARCH: 0xA7}
+    for address, value in writes.items():
+        await loop.write(address, value)
+    read = {address: await loop.read(address) for address in writes}
+    status = await loop.read(STATUS)
+    band_read = await loop.read(BAND)
+    loop.check("registers_during_search", searching is not None and read == writes and
+               status >> 4 == STATES.index("SEARCH") and band_read == loop.out("band"),
+               f"read {read}, STATUS {status:02x}, BAND {band_read:02x}")
+    locked_at = await wait_lock(loop, 80e-6)
+    if not check_lock(loop, "registers", loop.marks["t_enable"], locked_at, COLD_LIMIT, 1):
+        return loop
+
+    # overrides and a requested calibration skip the search and the trim
+    band, offset, trim = loop.out("band"), loop.out("mod_offset"), loop.out("trim")
+    await loop.write(BAND, 0x80 | band)
+    await loop.write(TRIM, 0x80 | offset << 5 | trim)
+    await loop.write(CTRL, 0x15)
+    recal = loop.time
+    await loop.run_until(lambda item: item.state() == "START", 1e-6)
+    locked_at = await wait_lock(loop, 30e-6)
+    states = {int(code) for code in loop.arrays()["state"][round(recal * params.f_ref):]}
+    loop.check("registers_override", locked_at is not None and loop.out("band") == band and
+               loop.out("trim") == trim and loop.out("mod_offset") == offset and STATES.index("TRIM") not in states,
+               f"band {loop.out('band')}, trim {loop.out('trim')}, states {sorted(states)}")
+    read = (await loop.read(BAND), await loop.read(TRIM))
+    loop.check("registers_override_read", read == (0x80 | band, 0x80 | offset << 5 | trim), f"{read}")
+
+    # clearing flags that are clear, then disable from CTRL
+    await loop.write(STATUS, 0x06)
+    loop.check("registers_status_clear", await loop.read(STATUS) == (STATES.index("LOCKED") << 4 | 1))
+    await loop.write(CTRL, 0x00)
+    await loop.clock_cycles(2)
+    off = [loop.out(name) for name in ("en_bias", "en_vco", "en_div", "en_cp", "en_out", "hold", "precharge",
+                                       "restart_req", "locked")]
+    loop.check("registers_disable", loop.state() == "OFF" and not any(off), f"{off}")
+    return loop
+
+
+async def channel_change(dut, params, seed, tank_shift=-0.02, window_phase=0.8):
+    loop = await cold(dut, params, seed, 0, tank_shift, window_phase, after=2e-6)
+    if not loop.out("locked"):
+        return loop
+    band = loop.out("band")
+    loop.set_pins(chan=1)
+    changed = loop.time
+    await loop.clock_cycles(3)
+    loop.check("change_restarts", loop.state() == "START" and loop.out("locked") == 0, f"state {loop.state()}")
+    locked_at = await wait_lock(loop, 80e-6)
+    if check_lock(loop, "change", changed, locked_at, COLD_LIMIT, 1):
+        loop.check("change_band", loop.out("band") < band, f"band {band} to {loop.out('band')}")
+        await loop.run(3e-6)
+        check_settle(loop, "change", changed, COLD_LIMIT)
+    return loop
+
+
+# ------------------------------------------------------------------------------
+# Trim refresh across a temperature swing
+# ------------------------------------------------------------------------------
+
+async def trim_drift(dut, params, seed, chan=1, shift=20e-12, wakes=7, standby=2e-6):
+    """Trimmed cold, then the restart latency grows by shift; each wake moves the trim a step."""
+    loop = await cold(dut, params, seed, chan, 0.0, 0.2, after=2e-6)
+    if not loop.out("locked"):
+        return loop
+    start = loop.out("trim")
+    loop.synth.params.restart_latency += shift
+    codes, relocks = [], []
+    for _ in range(wakes):
+        loop.set_pins(standby=1)
+        await loop.run(standby)
+        loop.set_pins(standby=0)
+        locked_at = await loop.run_until(lambda item: item.out("locked"), 4e-6)
+        wake = loop.pin_times["standby"][-1][0]
+        relocks.append(None if locked_at is None else round((locked_at - wake) * 1e9))
+        await loop.run(1e-6)
+        codes.append(loop.out("trim"))
+    loop.check("drift_relocks", None not in relocks and max(relocks) <= RELOCK_LIMIT * 1e9,
+               f"lock flag {relocks} ns after each wake")
+    goal = start + shift / params.trim_step
+    loop.check("drift_trim_follows", abs(codes[-1] - goal) <= 1.5 and loop.out("cal_fail") == 0,
+               f"trim {start} then {codes}, goal about {goal:.1f}")
+    return loop
+
+
+# ------------------------------------------------------------------------------
+# First-cycle modulus offset cell
+# ------------------------------------------------------------------------------
+
+class Record:
+    def __init__(self):
+        self.checks = []
+
+    def check(self, name, passed, detail=""):
+        self.checks.append((name, bool(passed), str(detail)))
+
+    def arrays(self):
+        return {name: np.zeros(0) for name in ("t", "phase_error", "freq_error_ppm", "vi", "band", "state",
+                                               "locked", "lost", "cal_fail", "trim", "mod_offset")}
+
+    def times(self):
+        return {}
+
+
+async def modulus_offset(dut, params, seed, cycles=4):
+    """The cell against a divider that reads p in the middle of each output cycle."""
+    record = Record()
+    vco = 101                   # ps, about 9.9 GHz
+    for n0 in (0, 1):
+        for offset in range(4):
+            dut.n0.value = n0
+            dut.offset.value = offset
+            dut.divclk.value = 0
+            dut.div_rst.value = 1
+            await Timer(5 * vco, unit="ps")
+            in_reset = 16 + int(dut.p.value)
+            dut.div_rst.value = 0
+            counts = []
+            for _ in range(cycles):
+                await Timer(12 * vco, unit="ps")
+                modulus = 16 + int(dut.p.value)
+                counts.append(modulus)
+                await Timer(4 * vco, unit="ps")
+                dut.divclk.value = 0
+                await Timer((modulus - 16) * vco, unit="ps")
+                dut.divclk.value = 1
+            expected = [30 + n0 - offset] + [30 + n0] * (cycles - 1)
+            record.check(f"offset_n0_{n0}_offset_{offset}", in_reset == expected[0] and counts == expected,
+                         f"in reset {in_reset}, cycles {counts}")
+    return record
+
+
+# ------------------------------------------------------------------------------
+# Registry
+# ------------------------------------------------------------------------------
+
+CASES = {
+    "cold": cold,
+    "relock": relock,
+    "railed_band": railed_band,
+    "out_of_range": out_of_range,
+    "dead_pump": dead_pump,
+    "trim_end": trim_end,
+    "slip": slip,
+    "kick": kick,
+    "registers": registers,
+    "channel_change": channel_change,
+    "trim_drift": trim_drift,
+    "modulus_offset": modulus_offset,
+}
+
+TOPLEVEL = {"modulus_offset": "mod_offset"}
