@@ -213,11 +213,8 @@ def closed_loop(corner, band, vi, open_run, lock):
             "vp_end": window_mean(t, trace["vp"], *last), "vi_end": window_mean(t, trace["vi"], *last)}
 
 
-def main():
-    began = time.monotonic()
-    corner = spice.Corner()
-    band, vi, open_run, lock, runs = preset(corner)
-    closed = closed_loop(corner, band, vi, open_run, lock)
+def report(corner, band, vi, open_run, lock, runs, closed, began):
+    """Phase error file and the bench's printed figures."""
     errors = closed["errors"]
     np.savetxt(corner.folder / "phase_error.txt", np.column_stack([errors, errors - lock]) * 1e12, fmt="%.4f",
                header=f"phase error by cycle, ps: at the PFD inputs, and from the lock point {lock * 1e12:.3f} ps")
@@ -233,6 +230,15 @@ def main():
     print(f"vi_end = {closed['vi_end']:.4f}")
     print(f"err_ratio = {error_ratio(errors, STEP, lock):.4f}")
     print(f"run_minutes = {(time.monotonic() - began) / 60:.2f}")
+    sys.stdout.flush()
+
+
+def main():
+    began = time.monotonic()
+    corner = spice.Corner()
+    band, vi, open_run, lock, runs = preset(corner)
+    closed = closed_loop(corner, band, vi, open_run, lock)
+    report(corner, band, vi, open_run, lock, runs, closed, began)
 
 
 if __name__ == "__main__":

@@ -33,7 +33,7 @@ def case_list():
         ("out_of_range",   dict(case="out_of_range")),
         ("dead_pump",      dict(case="dead_pump")),
         ("trim_end_high",  dict(case="trim_end", latency=480e-12)),
-        ("trim_end_low",   dict(case="trim_end", latency=1e-12)),
+        ("trim_end_low",   dict(case="trim_end", latency=-200e-12)),
         ("slip",           dict(case="slip")),
         ("kick",           dict(case="kick")),
         ("registers",      dict(case="registers")),

@@ -184,8 +184,9 @@ async def trim_end(dut, params, seed, latency=480e-12, chan=1, window_phase=0.0)
     loop = await begin(dut, params, seed, chan, 0.0, window_phase)
     failed_at = await loop.run_until(lambda item: item.out("cal_fail"), COLD_LIMIT)
     loop.check("trim_end_cal_fail", failed_at is not None, f"state {loop.state()}")
-    end = 31 if latency > 0.2e-9 else 0
-    offset = 3 if end else 0
+    # a late edge ends at the largest offset and the least delay, an early one the other way
+    end = 0 if latency > 0.2e-9 else 31
+    offset = 0 if end else 3
     loop.check("trim_end_code", loop.out("trim") == end and loop.out("mod_offset") == offset,
                f"trim {loop.out('trim')}, offset {loop.out('mod_offset')}")
     locked_at = await wait_lock(loop, 10e-6)
@@ -335,7 +336,7 @@ async def trim_drift(dut, params, seed, chan=1, shift=20e-12, wakes=7, standby=2
         codes.append(loop.out("trim"))
     loop.check("drift_relocks", None not in relocks and max(relocks) <= RELOCK_LIMIT * 1e9,
                f"lock flag {relocks} ns after each wake")
-    goal = start + shift / params.trim_step
+    goal = start - shift / params.trim_step
     loop.check("drift_trim_follows", abs(codes[-1] - goal) <= 1.5 and loop.out("cal_fail") == 0,
                f"trim {start} then {codes}, goal about {goal:.1f}")
     return loop

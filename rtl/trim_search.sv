@@ -18,16 +18,19 @@ module trim_search (
     output logic       at_end
 );
 
-    // The delay is parked at code 3 while the two offset bits are decided. One
-    // offset step (about 101 ps) then leaves a residual of codes 3 to 28, which
-    // keeps headroom at both ends for the refresh at each wake.
-    localparam logic [4:0] PARK = 5'd3;
+    // The delay is parked at code 28 while the two offset bits are decided, so
+    // the edge is left late by less than one offset step (about 101 ps). The
+    // delay then takes codes 3 to 28, which keeps headroom at both ends for the
+    // refresh at each wake.
+    localparam logic [4:0] PARK = 5'd28;
 
     logic [2:0] step;
-    logic       keep;
+    logic       keep_offset, keep_delay;
 
-    // early means the first feedback edge led, so the last trial advanced it too far
-    assign keep = !early;
+    // early means the first feedback edge led: an offset trial advanced it too
+    // far, and a delay trial did not delay it enough
+    assign keep_offset = !early;
+    assign keep_delay  = early;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -45,16 +48,16 @@ module trim_search (
         end else if (trial && step != 3'd7) begin
             step <= step + 1'b1;
             case (step)
-                3'd0:    offset <= {keep, 1'b1};
-                3'd1:    begin offset[0] <= keep; trim <= 5'b10000; end
+                3'd0:    offset <= {keep_offset, 1'b1};
+                3'd1:    begin offset[0] <= keep_offset; trim <= 5'b10000; end
                 default: begin
-                    trim[3'd6 - step] <= keep;
+                    trim[3'd6 - step] <= keep_delay;
                     if (step != 3'd6) trim[3'd5 - step] <= 1'b1;
                 end
             endcase
         end else if (refresh && step == 3'd7) begin
-            if (early && trim != 5'd0)        trim <= trim - 1'b1;
-            else if (!early && trim != 5'd31) trim <= trim + 1'b1;
+            if (early && trim != 5'd31)       trim <= trim + 1'b1;
+            else if (!early && trim != 5'd0)  trim <= trim - 1'b1;
         end
 
     assign done   = step == 3'd7;

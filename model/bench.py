@@ -1,0 +1,261 @@
+# ------------------------------------------------------------------------------
+# bench.py    model and loop benches at one corner
+# ------------------------------------------------------------------------------
+
+import importlib
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
+
+import numpy as np
+
+from benches import loop, spice
+from benches.measure import MeasureError
+from benches.restart import slowest
+from model import blocks, gain
+from model.gain import GainError
+from model.zloop import Controls, ModelError, Synth
+
+RATIOS        = (30, 31)
+CHANNELS      = {0: 9.60e9, 1: 9.92e9}
+FREQ_PPM      = 1.0
+PHASE_PS      = 10.0
+STANDBY_US    = 100
+MISMATCH      = 0.03
+AGREE_CYCLES  = 40
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Settling
+# ------------------------------------------------------------------------------
+
+def settled_at(t, phase_error, freq_error_ppm, since, phase=PHASE_PS * 1e-12, ppm=FREQ_PPM):
+    """Time from since until phase and frequency errors stay inside their limits to the end.
+
+    A cycle without a comparison counts as outside. Fails when the trace never settles."""
+    t = np.asarray(t, dtype=float)
+    phase_error = np.array([np.nan if value is None else value for value in phase_error], dtype=float)
+    freq_error = np.array([np.nan if value is None else value for value in freq_error_ppm], dtype=float)
+    if not (t.shape == phase_error.shape == freq_error.shape) or t.size == 0:
+        raise MeasureError("time, phase and frequency traces differ in length")
+    inside = (np.abs(phase_error) <= phase) & (np.abs(freq_error) <= ppm)
+    inside[t < since] = False
+    outside = np.flatnonzero(~inside & (t >= since))
+    if not inside[-1]:
+        raise MeasureError("the trace ends outside the phase and frequency limits")
+    first = outside[-1] + 1 if outside.size else int(np.searchsorted(t, since))
+    return float(t[first] - since)
+
+
+def agreement_pct(model, transistor, step=loop.STEP, cycles=AGREE_CYCLES):
+    """Largest difference of two phase-error trajectories over cycles 1..cycles, in % of the step."""
+    model = np.asarray(model, dtype=float)
+    transistor = np.asarray(transistor, dtype=float)
+    if model.size < cycles or transistor.size < cycles:
+        raise MeasureError(f"agreement needs {cycles} cycles, got {model.size} and {transistor.size}")
+    difference = model[:cycles] - transistor[:cycles]
+    if not np.all(np.isfinite(difference)):
+        raise MeasureError("a phase error in the comparison is not finite")
+    return float(np.max(np.abs(difference)) / step * 100)
+
+
+def worst_range(values, low, high):
+    """The value nearest to leaving low..high (or furthest outside it)."""
+    values = [float(value) for value in values]
+    if not values or not np.all(np.isfinite(values)):
+        raise MeasureError("no finite value to pick the worst from")
+    return min(values, key=lambda value: min(value - low, high - value))
+
+
+# ------------------------------------------------------------------------------
+# Model from the transistor loop's start
+# ------------------------------------------------------------------------------
+
+def from_start(params, band, vi, residual_ppm, first_raw, cycles=AGREE_CYCLES + 2, ratio=loop.N):
+    """Raw phase errors (fb - ref_pfd) of the model released at the transistor loop's start:
+    its band and vi, the open-loop residual of its preset, and its first compared error."""
+    kvi, _ = params.gains(band)
+    table = list(params.band_hz)
+    running = ratio * params.f_ref * (1 + residual_ppm * 1e-6)
+    table[band] = running - kvi * (vi - params.vi_centre)
+    period = 1 / params.f_ref
+    latency = first_raw - (ratio / running - period)
+    model = replace(params, band_hz=table, restart_latency=latency)
+    synth = Synth(model)
+    synth.vi = vi
+    controls = Controls(band=band, n0=ratio - params.n_base, trim=0, en_bias=True, en_vco=True, en_div=True,
+                        en_cp=True, restart_req=True)
+    raw = []
+    for _ in range(cycles + model.release_edges + 1):
+        cycle = synth.step(controls)
+        if cycle.phase_error is not None:
+            raw.append(cycle.phase_error + model.lock_point(synth.vi))
+    return np.array(raw[:cycles])
+
+
+# ------------------------------------------------------------------------------
+# Loop figures
+# ------------------------------------------------------------------------------
+
+def loop_gains(params):
+    figures = {}
+    for ratio in RATIOS:
+        figures[f"bandwidth_{ratio}_mhz"] = gain.bandwidth_hz(params, ratio) / 1e6
+        figures[f"phase_margin_{ratio}_deg"] = gain.phase_margin_deg(params, ratio)
+    figures["bandwidth_mhz"] = worst_range([figures[f"bandwidth_{ratio}_mhz"] for ratio in RATIOS], 3, 8)
+    figures["phase_margin_deg"] = min(figures[f"phase_margin_{ratio}_deg"] for ratio in RATIOS)
+    figures["fz_mhz"] = gain.integral_zero_hz(params) / 1e6
+    return figures
+
+
+def jitter(corner, params):
+    noise = importlib.import_module("model.noise")
+    found = noise.estimate(corner, params, gain.closed_loop(params, loop.N))
+    if "total" not in found:
+        raise BenchError("the jitter estimate gives no total")
+    return {f"jitter_{name}_ps" if name != "total" else "jitter_ps": value * 1e12 for name, value in found.items()}
+
+
+def cold_lock(corner, params_path, params):
+    harness = importlib.import_module("logic.harness")
+    times, verdicts = {}, {}
+    for chan in CHANNELS:
+        trace = harness.run_case("cold", params_path, corner.folder / f"cold_{chan}", chan=chan)
+        failures(f"cold_{chan}", trace)
+        times[chan] = settled_at(trace.t, trace.phase_error, trace.freq_error_ppm, trace.t_enable)
+        verdicts |= calibrated(f"cold_{chan}", trace, times[chan])
+    _, slowest_time = slowest(times)
+    return verdicts | {"cold_lock_9600_us": times[0] * 1e6, "cold_lock_9920_us": times[1] * 1e6,
+                       "cold_lock_us": slowest_time * 1e6}
+
+
+def failures(label, trace):
+    for name in trace.failed:
+        print(f"# {label}: logic check {name} failed", file=sys.stderr)
+
+
+def calibrated(label, trace, settle):
+    """The logic's own verdict beside the settling time: cal_fail and locked at the end of the run.
+    The settling time stands on the loop's phase and frequency alone, so the verdict is printed
+    with it and never folded into it."""
+    failed = int(np.any(trace.cal_fail))
+    print(f"# {label}: settles in {settle * 1e6:.3f} us; logic ends with cal_fail {failed}, "
+          f"locked {int(trace.locked[-1])}, trim {int(trace.trim[-1])}, offset {int(trace.mod_offset[-1])}")
+    return {f"{label}_cal_fail": failed, f"{label}_locked": int(trace.locked[-1])}
+
+
+def relock_cases(params):
+    """Params edits of the relock cases: 3 % mismatch of either sign, and a tank shift that
+    leaves the channel half a band from either neighbour, so vi sits at either end of what the
+    search can leave. The hold leakage is the one at 125 C already."""
+    steps = -np.diff(params.band_hz)
+    half = float(np.mean(steps)) / 2 * 0.75
+    cases = []
+    for chan, target in CHANNELS.items():
+        band = int(np.argmin(np.abs(np.array(params.band_hz) - target)))
+        for side in (-1, 1):
+            shift = (target + side * half) / params.band_hz[band] - 1
+            for sign in (-1, 1):
+                up = [value * (1 + sign * MISMATCH) for value in params.ii_up]
+                # a band below the channel needs vi high
+                cases.append((f"relock_{chan}_vi_{'high' if side < 0 else 'low'}_{'dn' if sign < 0 else 'up'}3",
+                              chan, shift, replace(params, ii_up=up)))
+    return cases
+
+
+def relock(corner, params, cold, hot):
+    """Trim taken with the restart latency at -40 C, wake with it at 125 C."""
+    harness = importlib.import_module("logic.harness")
+    times, verdicts = {}, {}
+    for name, chan, shift, edited in relock_cases(params):
+        path = corner.folder / f"{name}.json"
+        replace(edited, restart_latency=cold).to_json(path)
+        trace = harness.run_case("relock", path, corner.folder / name, chan=chan, standby_us=STANDBY_US,
+                                 tank_shift=shift, wake_params={"restart_latency": hot})
+        failures(name, trace)
+        times[name] = settled_at(trace.t, trace.phase_error, trace.freq_error_ppm, trace.t_wake)
+        verdicts |= calibrated(name, trace, times[name])
+        held = float(trace.vi[np.searchsorted(trace.t, trace.t_wake)])
+        print(f"# {name}: vi {held:.4f} V at the wake, relock {times[name] * 1e9:.1f} ns")
+    worst, slowest_time = slowest(times)
+    print(f"# slowest relock case: {worst}")
+    return verdicts | {f"{name}_ns": value * 1e9 for name, value in times.items()} | {"relock_ns": slowest_time * 1e9}
+
+
+# ------------------------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------------------------
+
+def show(figures):
+    for name, value in figures.items():
+        if isinstance(value, dict):
+            for key, problem in value.items():
+                print(f"# {name} {key}: {problem}")
+        else:
+            print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    sys.stdout.flush()
+
+
+def model_bench(corner):
+    params, measured = blocks.measure(corner)
+    path = corner.folder / "params.json"
+    params.to_json(path)
+    show(measured)
+    show(loop_gains(params))
+
+    # parts built elsewhere: each one that cannot run is a failure, never a skipped figure
+    failed = []
+    for label, job in (("jitter", lambda: jitter(corner, params)),
+                       ("cold_lock", lambda: cold_lock(corner, path, params)),
+                       ("relock", lambda: relock(corner, params, *blocks.trimmed_latency(params, measured)))):
+        try:
+            show(job())
+        except (ImportError, AttributeError, MeasureError, ModelError, BenchError, spice.SimulationError) as problem:
+            print(f"{label} cannot be measured: {type(problem).__name__}: {problem}", file=sys.stderr)
+            failed.append(label)
+    if failed:
+        raise BenchError("not measured: " + ", ".join(failed))
+
+
+def loop_bench(corner):
+    began = time.monotonic()
+    band, vi, open_run, lock, runs = loop.preset(corner)
+
+    # the model's measurements share the machine with the closed run, one deck at a time
+    with ThreadPoolExecutor(2) as workers:
+        closed_job = workers.submit(loop.closed_loop, corner, band, vi, open_run, lock)
+        model_job = workers.submit(blocks.measure, corner, 1, vi, False)
+        closed = closed_job.result()
+        loop.report(corner, band, vi, open_run, lock, runs, closed, began)
+        params, measured = model_job.result()
+    params.to_json(corner.folder / "params.json")
+    errors = closed["errors"]
+
+    model = from_start(params, band, vi, loop.ppm(open_run["f"]), errors[0])
+    np.savetxt(corner.folder / "model_phase_error.txt",
+               np.column_stack([errors[:model.size], model]) * 1e12, fmt="%.4f",
+               header="raw phase error by cycle, ps: transistor loop, model")
+    show(measured)
+    print(f"agree_pct = {agreement_pct(model, errors):.2f}")
+    print(f"bench_minutes = {(time.monotonic() - began) / 60:.2f}")
+
+
+def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "loop"):
+        raise BenchError("usage: python3 -m model.bench model|loop")
+    corner = spice.Corner()
+    corner.folder.mkdir(parents=True, exist_ok=True)
+    (model_bench if sys.argv[1] == "model" else loop_bench)(corner)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, MeasureError, ModelError, GainError, spice.SimulationError) as problem:
+        print(f"{' '.join(sys.argv[1:]) or 'model'} bench failed: {problem}", file=sys.stderr)
+        sys.exit(1)

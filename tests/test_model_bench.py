@@ -1,0 +1,81 @@
+# ------------------------------------------------------------------------------
+# test_model_bench.py    settling, agreement and the model's start
+# ------------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from benches.measure import MeasureError
+from model.bench import agreement_pct, from_start, settled_at, worst_range
+from model.zloop import Params
+
+T_REF = 1 / 320e6
+
+
+# ------------------------------------------------------------------------------
+# Settling time
+# ------------------------------------------------------------------------------
+
+def test_settled_at_takes_the_last_excursion():
+    t = np.arange(200) * T_REF
+    phase = np.where(np.arange(200) < 120, 15e-12, 2e-12)
+    freq = np.where(np.arange(200) < 80, 3.0, 0.2)
+    assert settled_at(t, phase, freq, since=t[10]) == pytest.approx(t[120] - t[10])
+    assert settled_at(t, -phase, -freq, since=t[10]) == pytest.approx(t[120] - t[10])
+    # frequency the later of the two
+    freq = np.where(np.arange(200) < 150, 3.0, 0.2)
+    assert settled_at(t, phase, freq, since=0.0) == pytest.approx(t[150])
+
+
+def test_settled_at_counts_a_missing_comparison_as_outside():
+    t = np.arange(50) * T_REF
+    phase = [None] * 20 + [1e-12] * 30
+    freq = [None] * 20 + [0.1] * 30
+    assert settled_at(t, phase, freq, since=0.0) == pytest.approx(t[20])
+
+
+def test_settled_at_fails_on_a_trace_that_never_settles_or_is_garbled():
+    t = np.arange(50) * T_REF
+    with pytest.raises(MeasureError):
+        settled_at(t, [20e-12] * 50, [0.0] * 50, since=0.0)
+    with pytest.raises(MeasureError):
+        settled_at(t, [0.0] * 49, [0.0] * 50, since=0.0)
+
+
+# ------------------------------------------------------------------------------
+# Agreement and worst values
+# ------------------------------------------------------------------------------
+
+def test_agreement_is_the_largest_difference_over_the_step():
+    transistor = np.linspace(20e-12, 0, 42)
+    model = transistor.copy()
+    model[17] += 3e-12
+    model[41] += 9e-12                       # beyond cycle 40, not counted
+    assert agreement_pct(model, transistor) == pytest.approx(15.0)
+    assert agreement_pct(transistor, model) == pytest.approx(15.0)
+    with pytest.raises(MeasureError):
+        agreement_pct(model[:30], transistor)
+    model[5] = np.nan
+    with pytest.raises(MeasureError):
+        agreement_pct(model, transistor)
+
+
+def test_worst_range_picks_the_value_nearest_a_limit():
+    assert worst_range([5.0, 7.5], 3, 8) == 7.5
+    assert worst_range([7.5, 5.0], 3, 8) == 7.5
+    assert worst_range([3.2, 7.5], 3, 8) == 3.2
+    assert worst_range([9.0, 5.0], 3, 8) == 9.0
+    with pytest.raises(MeasureError):
+        worst_range([], 3, 8)
+
+
+# ------------------------------------------------------------------------------
+# Model from the loop's start
+# ------------------------------------------------------------------------------
+
+def test_model_starts_on_the_transistor_first_error_and_settles_to_its_lock_point():
+    params = Params()
+    raw = from_start(params, band=12, vi=0.594, residual_ppm=-20.0, first_raw=26e-12, cycles=400)
+    assert raw[0] == pytest.approx(26e-12, abs=0.01e-12)
+    assert raw[1] < raw[0]
+    assert raw[-1] == pytest.approx(params.lock_point(0.594), abs=0.3e-12)
