@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 
-.PHONY: all setup test unit signoff pending loop vco pump restart loop-behavioural clean
+.PHONY: all setup test unit signoff pending loop vco pump restart power model loop-behavioural clean
 
 all: test
 
@@ -34,7 +34,7 @@ pending:
 # ------------------------------------------------------------------------------
 # One bench at one corner
 # ------------------------------------------------------------------------------
-loop vco pump restart:
+loop vco pump restart power model:
 	signoff sim signoff/pll.toml $@ --corner $(CORNER)
 
 # Design aid only: the loop bench on the stand-ins of models/behav at typical.
@@ -46,3 +46,39 @@ loop-behavioural:
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Short benches at the corner crossings (outside CI)
+# ------------------------------------------------------------------------------
+CROSSING_CORNERS := ss_m40 ff_125 ss_125_bcs ff_m40_wcs
+CROSSING_BENCHES := restart vco pump
+CROSSING_RUNS    := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),crossing-$(bench)-$(corner)))
+
+.PHONY: crossings $(CROSSING_RUNS)
+
+# Two runs at a time, and every run goes on when another fails.
+crossings:
+	@mkdir -p build/crossings
+	@$(MAKE) --no-print-directory -k -j2 $(CROSSING_RUNS)
+
+# A repeat run with extra simulator options logs under its own tag, for
+# example CROSSING_SPICE=rshunt=1e12 CROSSING_TAG=_rshunt.
+CROSSING_SPICE ?=
+CROSSING_TAG   ?=
+
+$(CROSSING_RUNS): crossing-%:
+	@mkdir -p build/crossings
+	@echo "== $(word 1,$(subst -, ,$*)) at $(word 2,$(subst -, ,$*)) $(CROSSING_SPICE)"
+	@{ date -u; signoff sim crossings/pll_crossings.toml $(word 1,$(subst -, ,$*)) \
+	     --corner $(word 2,$(subst -, ,$*)) --out build/crossings/$(subst -,_,$*)$(CROSSING_TAG) \
+	     $(if $(CROSSING_SPICE),-D extra=$(CROSSING_SPICE)); \
+	   status=$$?; date -u; exit $$status; } > build/crossings/$(subst -,_,$*)$(CROSSING_TAG).log 2>&1 \
+	 || { echo "== $* failed, see build/crossings/$(subst -,_,$*)$(CROSSING_TAG).log"; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Logic bench: the cases around the model and the reset test
+# ------------------------------------------------------------------------------
+.PHONY: logic-bench
+
+logic-bench:
+	$(PYTHON) -m logic.bench

@@ -4,66 +4,59 @@ Restart: standby power above 3 mW
 Seen
 ----
 
-The restart bench (signoff sim of bench restart at commit f4f7ef8, schematic)
-printed standby_power_mw = 3.844 at tt, 3.167 at ss_125 and 4.680 at
-ff_m40, over the last 10 µs of its 100 µs standby. The limit is 3 mW and the
-power budget 1.9 mW, both with the logic, which the bench does not hold.
-
-A scratch copy of the core with a separate supply source for each block,
-started from the bench's settled standby state (``pwr.sp``, tt, schematic),
-split it as below.
+The power bench reads standby_mw = 6.821 at tt against the 3 mW limit
+(signoff sim of bench power at tt, schematic): 5.716 mW of analog power
+(5.372 mW from vcc, 0.344 mW from vdd) and 1.105 mW estimated for the logic.
+The restart bench had read 3.844 mW at tt at commit f4f7ef8 and 5.576 mW in
+the CI run of commit 9a457f1, both without the logic. The bench splits the
+standby power by block, each block's supply pin fed from its own source.
 
 .. list-table::
    :header-rows: 1
 
    * - Block
-     - Supply
-     - Current (µA)
-     - Power (mW)
-   * - div23_hs and div23_ls ×3
-     - vcc
-     - 922
-     - 2.31
+     - Standby (mW)
+   * - divider chain (four 2/3 cells)
+     - 4.101
    * - bias
-     - vcc
-     - 496
-     - 1.24
-   * - cp_prop
-     - vdd
-     - 100
-     - 0.12
-   * - vi_mon
-     - vdd
-     - 58
-     - 0.07
+     - 1.239
+   * - restart
+     - 0.127
    * - cp_int
-     - vdd
-     - 40
-     - 0.05
+     - 0.104
+   * - vi_mon
+     - 0.070
    * - vco
-     - vcc
-     - 13
-     - 0.03
-
-In the CI run of .ci/run on commit 9a457f1 (schematic) the same figure read
-5.576 mW at tt, 4.372 mW at ss_125 and 7.356 mW at ff_m40. The rise since
-f4f7ef8 came with the divider cells' new paths in reset (bleeds on the latch
-emitters, rppd on the reset cascodes and a 50 µA divider for the forcing
-cascode bases in each cell, doc/notes/div-op-cascode-base.rst), which stay on
-with the tails off. The split by block was not rerun at 9a457f1.
+     - 0.032
+   * - pfd
+     - 0.029
+   * - tspc_div4 (both)
+     - 0.013
+   * - logic, estimate
+     - 1.105
 
 Cause
 -----
 
-The divider cells keep their resistor dividers and bias diodes on vcc when
-their tail currents are off, which is 2.3 mW against none in the power budget.
-The bias cell draws 0.3 mW more than before because of the always-on RF master
-(doc/notes/bias-wake.rst). The proportional pump keeps 100 µA on vdd in standby.
+Each 2/3 cell draws about 410 µA from vcc with its tails off: 144 µA through
+xrs1 into the reset clamp, 50 µA in the vcu divider, 47 µA in each of the
+frc and frcp dividers, and about 120 µA in the latch loads carried by the
+emitter bleeds, whose gates sit on vcb, still biased in standby. These paths
+came with the divider's DC paths in reset (doc/notes/div-op-cascode-base.rst).
+The bias cell draws 1.24 mW against its 0.9 mW budget, mostly in its tail,
+source and always-on RF master.
 
 Fix
 ---
 
-Open. The divider's bias networks must be switched off with en_rf, or fed from
-the RF group of the bias cell, which alone brings the total to about 1.5 mW.
-The proportional pump's 100 µA in standby is for its own cell to remove. The
-power bench, when built, must hold the figure at every corner.
+Open, with one recorded attempt in scratch copies at tt: the vcc ends of
+xrs1, the vcu, frc and frcp dividers and the clock-bias diode of each cell
+moved onto a local rail behind one sg13_hv_pmos header (w = 100 µm,
+l = 0.45 µm) gated by en_rf at 2.5 V. The divider's standby power fell from
+4.10 to about 0.02 mW, the rail settled within 6.2 ns of wake except the
+first cell's AC-coupled clock bias (21.7 ns, against the 25 ns before the
+restart edge), and the header dropped 23 mV in run. That puts standby near
+2.7 mW with the logic. Gating clk80 to the search, lock detector and band
+counter in standby would save about 0.7 mW more by the same estimate. The
+header needs an enable port through divchain and synth, and every bench of
+the loop must be rerun with it, so it is not yet in the cells.
