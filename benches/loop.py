@@ -114,18 +114,24 @@ def run(corner, name, band, vi, rising, stop, held):
 # Open-loop preset
 # ------------------------------------------------------------------------------
 
+def released_at(name, t, start, rising, level):
+    """The release edge of start, which must follow the last reference edge by under half a period."""
+    release = edges(t, start, level)
+    if release.size == 0:
+        raise MeasureError(f"{name}: the restart never released the oscillator")
+    if not rising[-1] < release[0] < rising[-1] + T_REF / 2:
+        raise MeasureError(f"{name}: the release came at {release[0] * 1e9:.3f} ns, not after reference edge "
+                           f"{RELEASE_EDGE} at {rising[-1] * 1e9:.3f} ns")
+    return release
+
+
 def free_running(corner, name, band, vi):
     """Frequency with the pumps enabled and the PFD held off, and the edges the closed run shares."""
     rising = T_FIRST_EDGE + T_REF * np.arange(RELEASE_EDGE + 1)
     stop = rising[-1] + T_REF + SETTLE + WINDOW
     trace = run(corner, name, band, vi, rising, stop, held=True)
     t = trace["t"]
-    release = edges(t, trace["start"], corner.vdd / 2)
-    if release.size == 0:
-        raise MeasureError(f"{name}: the restart never released the oscillator")
-    if not rising[-1] < release[0] < rising[-1] + T_REF / 2:
-        raise MeasureError(f"{name}: the release came at {release[0] * 1e9:.3f} ns, not after reference edge "
-                           f"{RELEASE_EDGE} at {rising[-1] * 1e9:.3f} ns")
+    release = released_at(name, t, trace["start"], rising, corner.vdd / 2)
     window = t > stop - WINDOW
     tank = (trace["clk_p"] - trace["clk_n"])[window]
     vco = edges(t[window], tank, 0.0)

@@ -247,12 +247,7 @@ def free_running(corner, name, band, vi, state):
                         currents=False)
 
     t = trace["t"]
-    release = edges(t, trace["v(xs.start)"], corner.vdd / 2)
-    if release.size == 0:
-        raise MeasureError(f"{name}: the restart never released the oscillator")
-    if not rising[-1] < release[0] < rising[-1] + T_REF / 2:
-        raise MeasureError(f"{name}: the release came at {release[0] * 1e9:.3f} ns, not after reference edge "
-                           f"{loop.RELEASE_EDGE} at {rising[-1] * 1e9:.3f} ns")
+    release = loop.released_at(name, t, trace["v(xs.start)"], rising, corner.vdd / 2)
     window = t > stop - loop.WINDOW
     vco = edges(t[window], (trace["v(xs.clk_p)"] - trace["v(xs.clk_n)"])[window], 0.0)
     print(f"# {name}: band {band}, vi {vi:.4f} V, {frequency(vco) / 1e9:.6f} GHz", file=sys.stderr)

@@ -32,8 +32,11 @@ column also says whether that run exists yet.
      - blocks cold_lock
      - Every search step counts over 256 cycles of clk80 and the neighbour
        measurement over 512, which bounds the final error at 54 MHz.
-     - model bench cold start over tank shift and window phase (row
-       cold_lock). Not built yet.
+     - logic bench: sixteen cold starts over both channels, -8 to +8 % tank
+       shift and random window phase, every one on the nearest band with vi
+       inside the window (worst search error 40.4 MHz at the design centre).
+       Row cold_lock on the model bench at every corner (39.8 to 40.2 us,
+       model on schematic blocks). Covered.
    * - R2
      - At Ii = 500 uA the integral zero sits at 2.27 MHz, and the phase margin
        falls to 44 deg at ff_m40 with the gain spreads. The crossover had left
@@ -41,9 +44,9 @@ column also says whether that run exists yet.
      - blocks phase_margin, bandwidth
      - Ii = 300 uA, Ci = 15 pF, Kvi = 500 MHz/V, Cp counted as the whole vp
        node, gains held within 15 %, crossover of the whole loop quoted.
-     - model bench prints Kvp, Kvi and fz at each corner (rows bandwidth,
-       phase_margin). Not built yet. The vco and pump benches measure the
-       gains now.
+     - model bench prints Kvp, Kvi and fz at each corner, and rows bandwidth
+       (7.18 to 7.68 MHz) and phase_margin (at least 66.2 deg) are met at
+       every corner (model on schematic blocks). Covered.
    * - R3
      - Trapezoidal integration runs the tank about 1300 ppm slow at 50 steps
        a cycle. A preset taken from another bench leaves the loop 1000 ppm
@@ -71,16 +74,20 @@ column also says whether that run exists yet.
        first-cycle modulus offset and 4 ps delay trimmed per channel, trim at
        a range end sets cal_fail, phase measured from the settled phase, gear
        shift held in reserve.
-     - restart cell built (matched path, 5-bit delay), and the restart bench
-       prints the restart latency at every corner. Model relock row and the
-       logic case of a trim at its range end are not built yet.
+     - restart cell built (matched path, 5-bit delay), the restart bench
+       prints the restart latency at every corner, and the logic bench's
+       trim_end cases give cal_fail at either end. Row relock on the model
+       bench is unmet: the first fb edge comes about 1.1 ns early, beyond the
+       trim (pending keys restart_latency_range and relock_trim_temperature).
    * - R6
      - With the band 18 MHz off, vi rails and the count equals W, so lock was
        declared with a 48 ps static error.
      - functional
      - vi_mon window required for lock, running-sum loss of lock, cal_fail on
        an ACQUIRE time-out.
-     - vi_mon built. Logic bench cases are not built yet.
+     - vi_mon built. Logic bench cases railed_band and out_of_range give
+       cal_fail, slip gives lost, and the planted fault that drops the window
+       from the lock rule is caught by railed_band. Covered.
    * - R7
      - At the plan's own rate the transistor loop and the VCO sweep take 2 to
        4 hours of CI.
@@ -133,19 +140,20 @@ signoff/pending under the key given, with the rule that the part must follow.
      - Four 2/3 cells divide by 16 to 31 only, so N plus an offset wraps at
        31, and an offset set by the 80 MHz logic lasts about four divider
        cycles instead of one.
-     - Not built yet. The first count must be N minus the offset, applied from
-       reset by a cell clocked by the divider output and removed after one
-       output cycle.
-     - pending key restart_modulus_offset.
+     - The logic holds a cell clocked by the divider output that gives N
+       minus the offset from reset for one output cycle, then N. It is not in
+       the divider's mode path on transistors yet.
+     - logic bench case modulus_offset; pending key restart_modulus_offset.
    * - S3
      - The restart trim is taken only at a channel calibration. A 60 C warm-up
        after calibration moves the restart latency by about 20 ps, and relock
        grows to about 535 ns.
-     - Not built yet. The PFD reference path must hold a replica of the
-       divider and cml2cmos delay, and the trim must be updated from early at
-       each wake.
-     - pending key relock_trim_temperature, with a relock case trimmed at
-       -40 C and woken at 125 C.
+     - The trim is refreshed from early at each wake, one step a wake. The
+       replica of the divider and cml2cmos delay in the PFD reference path is
+       not built, and the model bench measures a latency drift of -110 to
+       -196 ps from -40 to 125 C.
+     - logic bench case trim_drift; model bench relock cases trimmed at
+       -40 C and woken at 125 C; pending key relock_trim_temperature.
    * - S4
      - The relock budget counts only hold leakage as restart frequency error.
        Tail current and varactor bias restart about 55 ns before they must be
@@ -164,10 +172,11 @@ signoff/pending under the key given, with the rule that the part must follow.
      - One count in a 64-cycle window is 155 MHz, so a dead pump or PFD with
        the VCO 5 MHz off still declares lock in 3.2 us and loses it only after
        25 us.
-     - Not built yet. The logic must take lock from a phase detector that
-       flags up or dn pulses wider than the reset pulse by a set margin, with
-       a run of unflagged reference cycles required in ACQUIRE and WAKE.
-     - pending key lock_detector_phase.
+     - The logic takes lock from the flag wide, with a run of 256 clean
+       reference cycles in ACQUIRE and 64 in WAKE besides the count and the
+       vi window. No circuit makes wide yet.
+     - logic bench case dead_pump (never locks, cal_fail); pending key
+       lock_detector_phase.
    * - S6
      - The 4.5 ps static offset holds only at mid-range. With vi near 0.72 V
        and 3 % mismatch the offset reaches about 19.5 ps, and the arbiter
@@ -175,9 +184,10 @@ signoff/pending under the key given, with the rule that the part must follow.
      - Partly built. The pump bench measures the lock point with no added
        mismatch and with 3 % of either sign set inside the pumps (worst
        +9.4 ps at tt, +10.1 ps at ss_125, +7.4 ps at ff_m40, schematic), still
-       above the 4.5 ps budget. Relock must be run with vi at both ends of its
-       locked range and the mismatch in the worse sign, and the trim must aim
-       at the settled offset.
+       above the 4.5 ps budget. The model's relock cases run 3 % mismatch of
+       either sign with vi on either side of the channel band. The arbiter,
+       and the trim with it, still aims at zero skew of the first edges and
+       not at the settled offset.
      - project row static_offset (pending, three attempts) and pending key
        relock_offset_range.
 
@@ -224,8 +234,10 @@ they come from the CI run of .ci/run on a clean clone of commit 9a457f1.
        bench prints the measured proportional response vp_area_mvns_per_ps
        for the model.
      - pump bench figure vp_area_mvns_per_ps at every corner (5.53 mV ns/ps
-       at tt, 1.35 times Ip R, doc/notes/pump-detector-gain.rst). The
-       bandwidth and phase_margin rows wait for the model.
+       at tt, 1.35 times Ip R, doc/notes/pump-detector-gain.rst). The model
+       measures the same response on the loop's own edge paths and takes its
+       proportional gain from it. Rows bandwidth and phase_margin are met at
+       every corner.
    * - L3
      - cp_prop's dump node is a 6k to 6k divider, so 3 % mismatch moves it
        about 90 mV, and the spur bench's ideal mismatch sources never reached

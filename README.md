@@ -77,11 +77,11 @@ The tests are the unit tests of the measurement code, then `signoff run` on ever
 make test
 ```
 
-One bench at one corner runs as `make vco CORNER=ss_125` (or pump, loop, restart). `make loop-behavioural` closes the loop on the behavioural stand-ins of models/behav, which serve loop design only.
+One bench at one corner runs as `make vco CORNER=ss_125` (or pump, loop, restart, model, power). `make logic-bench` runs the logic's cases around the loop model and its reset test. `make crossings` runs the vco, pump and restart benches at the corner crossings outside CI (doc/crossings.rst). `make loop-behavioural` closes the loop on the behavioural stand-ins of models/behav, which serve loop design only.
 
 ## 4 Tools
 
-The project needs the machine's sign-off command `signoff`, ngspice 45, the IHP SG13G2 kit under PDK_ROOT, GNU make and Python 3.11 with the packages of requirements.txt. signoff judges every row of signoff/pll.limits.toml at the typical, slow and fast corners. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending.
+The project needs the machine's sign-off command `signoff`, ngspice 45, the IHP SG13G2 kit under PDK_ROOT, Icarus Verilog 13, Yosys with read_slang, OpenSTA (`sta`), GNU make and Python 3.11 with the packages of requirements.txt (numpy, pytest and cocotb). signoff judges every row of signoff/pll.limits.toml at the typical, slow and fast corners. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending.
 
 ## 5 Repository
 
@@ -91,7 +91,11 @@ The table below lists where each part of the design is kept.
 |---|---|
 | circuits/ | one hand-written subcircuit per block, and the parent netlists divchain and synth |
 | models/ | the coil's pi model, and behavioural stand-ins for loop design (models/behav) |
-| benches/ | the command benches vco, pump, loop and restart, and the measurement code they share |
+| benches/ | the command benches vco, pump, loop, restart and power, and the measurement code they share |
+| rtl/ | the control logic pll_ctrl in SystemVerilog, one module a file, and the first-cycle modulus offset cell |
+| logic/ | the logic bench: cocotb cases around pll_ctrl and the loop model on Icarus, and the reset test |
+| model/ | the sampled z-domain model, its block measurements, loop gain and jitter estimate, and the model bench |
+| crossings/ | the configuration of the corner crossings, run outside CI |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | unit tests of the measurement code (tests/cases for inputs written here) |
+| tests/ | unit tests of the measurement and model code (tests/cases for inputs written here), and the planted faults (tests/faults) |
 | doc/ | the review table and the notes on design failures |
