@@ -237,8 +237,10 @@ def loop_bench(corner):
     errors = closed["errors"]
 
     model = from_start(params, band, vi, loop.ppm(open_run["f"]), errors[0])
+    # the closed run gives 41 or 42 compared cycles, the model 42
+    shared = min(errors.size, model.size)
     np.savetxt(corner.folder / "model_phase_error.txt",
-               np.column_stack([errors[:model.size], model]) * 1e12, fmt="%.4f",
+               np.column_stack([errors[:shared], model[:shared]]) * 1e12, fmt="%.4f",
                header="raw phase error by cycle, ps: transistor loop, model")
     show(measured)
     print(f"agree_pct = {agreement_pct(model, errors):.2f}")
