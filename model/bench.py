@@ -222,6 +222,15 @@ def model_bench(corner):
         raise BenchError("not measured: " + ", ".join(failed))
 
 
+def write_traces(path, transistor, model):
+    """Both raw phase-error traces side by side, cut to the shorter: the closed run gives 41 or
+    42 compared cycles, depending on where its last fb edge falls, and the model 42."""
+    shared = min(len(transistor), len(model))
+    np.savetxt(path, np.column_stack([transistor[:shared], model[:shared]]) * 1e12, fmt="%.4f",
+               header="raw phase error by cycle, ps: transistor loop, model")
+    return shared
+
+
 def loop_bench(corner):
     began = time.monotonic()
     band, vi, open_run, lock, runs = loop.preset(corner)
@@ -237,11 +246,7 @@ def loop_bench(corner):
     errors = closed["errors"]
 
     model = from_start(params, band, vi, loop.ppm(open_run["f"]), errors[0])
-    # the closed run gives 41 or 42 compared cycles, the model 42
-    shared = min(errors.size, model.size)
-    np.savetxt(corner.folder / "model_phase_error.txt",
-               np.column_stack([errors[:shared], model[:shared]]) * 1e12, fmt="%.4f",
-               header="raw phase error by cycle, ps: transistor loop, model")
+    write_traces(corner.folder / "model_phase_error.txt", errors, model)
     show(measured)
     print(f"agree_pct = {agreement_pct(model, errors):.2f}")
     print(f"bench_minutes = {(time.monotonic() - began) / 60:.2f}")

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from benches.measure import MeasureError
-from model.bench import agreement_pct, from_start, settled_at, worst_range
+from model.bench import agreement_pct, from_start, settled_at, worst_range, write_traces
 from model.zloop import Params
 
 T_REF = 1 / 320e6
@@ -79,3 +79,14 @@ def test_model_starts_on_the_transistor_first_error_and_settles_to_its_lock_poin
     assert raw[0] == pytest.approx(26e-12, abs=0.01e-12)
     assert raw[1] < raw[0]
     assert raw[-1] == pytest.approx(params.lock_point(0.594), abs=0.3e-12)
+
+
+def test_traces_of_unequal_length_are_written_to_the_shorter(tmp_path):
+    transistor = np.arange(41) * 1e-12
+    model = np.arange(42) * 2e-12
+    path = tmp_path / "traces.txt"
+    assert write_traces(path, transistor, model) == 41
+    written = np.loadtxt(path)
+    assert written.shape == (41, 2)
+    assert written[40, 0] == pytest.approx(40.0) and written[40, 1] == pytest.approx(80.0)
+    assert write_traces(path, model, transistor) == 41

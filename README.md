@@ -64,7 +64,7 @@ Cold lock is met on phase and frequency, but the logic sets cal_fail in every co
 
 The power bench runs the whole core with each block's supply pins on their own sources. Locked at tt it reads 70.1 mW, of which the divider chain takes 25.7 mW, the VCO 23.6 mW, the output buffer 11.6 mW and the bias cell 3.8 mW; the logic's estimate is 1.46 mW locked and 1.10 mW in standby, from its yosys netlist on the typical Liberty by OpenSTA with ideal clocks and 0.1 toggles a clk80 cycle. In standby the divider chain still draws 4.10 mW and the bias cell 1.24 mW (doc/notes/restart-standby-power.rst).
 
-Each bench's wall time at each corner in that run, from the first to the last file written in its run folder, with the benches of the three corners side by side on 8 cores. The whole of .ci/run took PLACEHOLDER_CI minutes.
+Each bench's wall time at each corner in that run, from the first to the last file written in its run folder, with the benches of the three corners side by side on 8 cores. The whole of .ci/run took 87.3 minutes, of which the benches took 70 and the three planted faults, all caught, 17. Its verdict was SIGNOFF FAIL with exit 2, for the loop bench's fault at ss_125 alone, and every other failed item stood in signoff/pending.
 
 | Bench | tt | ss_125 | ff_m40 |
 |---|---|---|---|
