@@ -56,7 +56,10 @@ column also says whether that run exists yet.
        own deck at its own step, to 200 ppm, and prints the residual.
      - loop bench, figure preset_ppm, at every corner. Covered. Since L1 the
        preset is taken with the pumps on and the PFD held off, in at most two
-       runs.
+       runs. The model is released from the same start with the measured
+       residual, and model_agreement reads 10.6 % at tt and 10.1 % at ff_m40
+       (CI run of commit 7e898ab) and 8.5 % at ss_125 (that run's saved
+       trace, doc/notes/loop-agreement-cycles.rst).
    * - R4
      - Above vi = 0.85 V at ss_125 the up current leaves saturation, and a
        narrower range alone fails coverage and overlap.
