@@ -2,8 +2,6 @@
 # test_noise.py    integration, transfers and parsing of the jitter estimate
 # ------------------------------------------------------------------------------
 
-from pathlib import Path
-
 import numpy as np
 import pytest
 
@@ -12,7 +10,6 @@ from model.noise import (NoiseError, coherent, cyclostationary, device_spectra, 
                          kick_response, lock_band, noise_deck, offsets, output_spectrum, ratio_of, read_raw,
                          slews, strip_kind, transfers)
 
-CASES = Path(__file__).parent / "cases"
 
 F_REF = 320e6
 N     = 31
@@ -150,30 +147,65 @@ def test_gating_keeps_the_duty_of_white_noise_and_its_square_of_slow_noise():
 # ngspice noise output
 # ------------------------------------------------------------------------------
 
-def test_raw_file_is_read_by_device():
-    frequency, devices = device_spectra(read_raw(CASES / "noise_two_resistors.raw"), "case")
+NAMES = ["frequency", "inoise_spectrum", "onoise_r1", "onoise_r1_1overf", "onoise_r1_thermal",
+         "onoise_r.x1.r3", "onoise_r.x1.r3_1overf", "onoise_r.x1.r3_thermal", "onoise_spectrum"]
+POINTS = [[1e3, 5.7578e-9, 3e-9, 0.0, 3e-9, 4e-9, 0.0, 4e-9, 5e-9],
+          [1e4, 5.7578e-9, 6e-9, 0.0, 6e-9, 8e-9, 0.0, 8e-9, 1e-8]]
+
+
+def raw_text(points=POINTS, count=None):
+    """An ASCII noise rawfile in ngspice's layout: two resistors, one of them in a subcircuit."""
+    lines = ["Title: * two resistors", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(NAMES)}", f"No. Points: {count or len(points)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{'frequency' if index == 0 else 'voltage-density'}"
+              for index, name in enumerate(NAMES)]
+    lines.append("Values:")
+    for number, values in enumerate(points):
+        lines.append(f" {number}\t{values[0]:.15e}")
+        lines += [f"\t{value:.15e}" for value in values[1:]]
+        lines.append("")
+    return "\n".join(lines) + "\n"
+
+
+def raw_case(tmp_path, kind):
+    """The two-resistor file as written, or damaged the way kind says."""
+    text = raw_text()
+    if kind == "unbalanced":
+        text = raw_text([POINTS[0], POINTS[1][:-1] + [2e-8]])
+    elif kind == "garbled":
+        text = text.replace("8.000000000000000e-09", "8.0000000000e-O9")
+    elif kind == "truncated":
+        text = raw_text([POINTS[0]], count=2)
+    path = tmp_path / f"noise_{kind}.raw"
+    if kind != "missing":
+        path.write_text(text)
+    return path
+
+
+def test_raw_file_is_read_by_device(tmp_path):
+    frequency, devices = device_spectra(read_raw(raw_case(tmp_path, "two_resistors")), "case")
     assert frequency == pytest.approx([1e3, 1e4])
     assert set(devices) == {"r1", "x1.r3"}
     assert devices["r1"] == pytest.approx([3e-9, 6e-9])
     assert devices["x1.r3"] == pytest.approx([4e-9, 8e-9])
 
 
-@pytest.mark.parametrize("case", ["noise_garbled.raw", "noise_truncated.raw", "noise_missing.raw"])
-def test_bad_raw_file_fails(case):
+@pytest.mark.parametrize("kind", ["garbled", "truncated", "missing"])
+def test_bad_raw_file_fails(tmp_path, kind):
     with pytest.raises(NoiseError):
-        read_raw(CASES / case)
+        read_raw(raw_case(tmp_path, kind))
 
 
-def test_output_spectrum_alone():
-    frequency, total = output_spectrum(read_raw(CASES / "noise_two_resistors.raw"), "case")
+def test_output_spectrum_alone(tmp_path):
+    frequency, total = output_spectrum(read_raw(raw_case(tmp_path, "two_resistors")), "case")
     assert total == pytest.approx([5e-9, 1e-8])
     with pytest.raises(NoiseError):
         output_spectrum({"frequency": frequency}, "case")
 
 
-def test_contributions_that_do_not_add_up_fail():
+def test_contributions_that_do_not_add_up_fail(tmp_path):
     with pytest.raises(NoiseError):
-        device_spectra(read_raw(CASES / "noise_unbalanced.raw"), "case")
+        device_spectra(read_raw(raw_case(tmp_path, "unbalanced")), "case")
 
 
 def test_device_names_and_groups():
