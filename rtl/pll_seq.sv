@@ -27,6 +27,7 @@ module pll_seq (
     output logic       trim_start,
     output logic       trim_trial,
     output logic       trim_refresh,
+    output logic       clock_run,
 
     output logic       n0,
     output logic       locked,
@@ -61,10 +62,12 @@ module pll_seq (
     localparam logic [9:0] ACQUIRE_LAST  = 10'd799;   // 10 us
     localparam logic [9:0] SLEEP_LAST    = 10'd3;
     localparam logic [9:0] TRIAL_LAST    = 10'd14;
+    localparam logic [9:0] HOLD_OPEN_AT  = 10'd1;
     localparam logic [9:0] RESTART_AT    = 10'd2;
     localparam logic [9:0] DETECT_FROM   = 10'd6;
     localparam logic [9:0] REFRESH_AT    = 10'd10;
     localparam logic [9:0] WAKE_LAST     = 10'd399;
+    localparam logic [9:0] GATE_AFTER    = 10'd2;
 
     logic [9:0] timer, timer_next;
     logic [3:0] state_next;
@@ -163,6 +166,9 @@ module pll_seq (
     // ---------------------------------------------------------------------------
     logic [7:0] controls;
 
+    // The pumps come on at wake entry so that they match and their dump nodes
+    // track before the first comparison, about 37 ns later. Entering STANDBY or
+    // TRIM, hold is set one cycle before the pumps and the oscillator stop.
     always_comb begin
         controls = 8'b0;
         case (state_next)
@@ -171,13 +177,11 @@ module pll_seq (
                                  timer_next >= 10'd4};
             SEARCH:  controls = 8'b1110_0011;
             ACQUIRE: controls = 8'b1111_0001;
-            TRIM:    controls = {1'b1, {2{timer_next == '0 || timer_next >= 10'd4}}, 2'b00, 1'b1,
-                                 1'b0, timer_next == '0 || timer_next >= 10'd6};
+            TRIM:    controls = {1'b1, {2{timer_next == '0 || timer_next >= 10'd4}}, state != TRIM, 1'b0,
+                                 1'b1, 1'b0, timer_next == '0 || timer_next >= 10'd6};
             LOCKED:  controls = 8'b1111_1001;
-            STANDBY: controls = {1'b1, {2{timer_next == '0}}, 1'b0, timer_next == '0, 1'b1, 1'b0,
-                                 timer_next == '0};
-            WAKE:    controls = {3'b111, timer_next >= RESTART_AT, 1'b1, timer_next < RESTART_AT,
-                                 1'b0, timer_next >= RESTART_AT};
+            STANDBY: controls = {1'b1, {4{timer_next == '0}}, 1'b1, 1'b0, timer_next == '0};
+            WAKE:    controls = {5'b11111, timer_next < HOLD_OPEN_AT, 1'b0, timer_next >= RESTART_AT};
             FAIL:    controls = 8'b1000_0000;
             default: ;
         endcase
@@ -219,5 +223,8 @@ module pll_seq (
     assign acquire = state == ACQUIRE;
     assign wake    = state == WAKE && timer >= DETECT_FROM;
     assign track   = state == LOCKED;
+
+    // blocks idle in standby keep two clocks there, so they see their idle inputs
+    assign clock_run = !(state == STANDBY && timer >= GATE_AFTER);
 
 endmodule
