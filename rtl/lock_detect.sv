@@ -26,16 +26,19 @@ module lock_detect #(
     assign vi_inside = !vi_low && !vi_high;
 
     // ---------------------------------------------------------------------------
-    // Count windows in ACQUIRE
+    // Count windows in ACQUIRE and WAKE
     // ---------------------------------------------------------------------------
+    // A phase flag stuck low must not give lock on its own, so WAKE also needs one
+    // window of the clean run's length with the fbclk count within one of it. WAKE
+    // can pass straight to ACQUIRE, so a change of state restarts the window.
     logic [3:0]       window_clamped;
     logic [10:0]      window_timer, window_last;
     logic [WIDTH-1:0] window_start, window_count, window_length;
     logic [2:0]       good_windows;
-    logic             window_good;
+    logic             window_good, window_wake;
 
     always_comb begin
-        window_clamped = window_log2;
+        window_clamped = acquire ? window_log2 : wake_run_log2;
         if (window_clamped < 4'd4)  window_clamped = 4'd4;
         if (window_clamped > 4'd10) window_clamped = 4'd10;
     end
@@ -51,10 +54,12 @@ module lock_detect #(
             window_timer <= '0;
             window_start <= '0;
             good_windows <= '0;
-        end else if (!acquire) begin
+            window_wake  <= 1'b0;
+        end else if (!(acquire || wake) || wake != window_wake) begin
             window_timer <= '0;
             window_start <= count;
             good_windows <= '0;
+            window_wake  <= wake;
         end else begin
             window_timer <= window_timer + 1'b1;
             if (window_timer == window_last) begin
@@ -85,7 +90,7 @@ module lock_detect #(
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) lock <= 1'b0;
         else        lock <= vi_inside && !wide && clean_run >= run_needed &&
-                            (wake || (acquire && good_windows >= windows_needed));
+                            ((wake && good_windows != '0) || (acquire && good_windows >= windows_needed));
 
     // ---------------------------------------------------------------------------
     // Running sum of count - W since lock
