@@ -27,10 +27,13 @@ CLOCK_NS = 12.5                     # clk80, and fbclk = 9.92 GHz / 31 / 4 when 
 # sequencer, the registers, band and trim stay still, so OpenSTA's own default
 # input rate of 0.1 is used for every net. Standby stops fbclk with the
 # divider, and only the wake path and the synchronisers see the odd edge.
+# Standby also shuts the clock gate of the blocks idle there.
 STATES = {
-    "locked":  {"clocks": ("clk80", "fbclk"), "activity": 0.1},
-    "standby": {"clocks": ("clk80",),         "activity": 0.01},
+    "locked":  {"clocks": ("clk80", "fbclk"), "activity": 0.1,  "gate_shut": False},
+    "standby": {"clocks": ("clk80",),         "activity": 0.01, "gate_shut": True},
 }
+GATED_NET   = "clk80_gated"
+STOPPED_NET = "clk80_stopped"
 GROUPS = ("Sequential", "Combinational", "Clock", "Macro", "Pad")
 COMPONENTS = ("internal", "switching", "leakage")
 TOLERANCE = 0.02                    # the report rounds to four digits
@@ -88,6 +91,31 @@ def parse_cells(log):
         raise LogicPowerError("the yosys log holds no cell count")
     flops = re.findall(r"^\s*(\d+)\s+(?:[\d.Ee+-]+\s+)?sg13g2_s?df\w*\s*$", stats, re.M)
     return int(found[-1]), sum(int(count) for count in flops)
+
+
+# ------------------------------------------------------------------------------
+# Shut clock gate
+# ------------------------------------------------------------------------------
+
+def stop_gated_clock(netlist, clock="clk80", gated=GATED_NET, stopped=STOPPED_NET):
+    """The netlist with the gate's clock input moved onto an undriven net.
+
+    OpenSTA 3.1 crashes in report_power when a constant reaches the clock
+    network (case analysis or a tie on the gate), so the shut gate is modelled
+    by cutting it off the clock instead. Its flip-flops then see the global
+    activity like every other idle net."""
+    cells = re.findall(r"^\s*(\w+)\s+(\S+)\s*\((.*?)\);", netlist, re.M | re.S)
+    found = [(kind, name, body) for kind, name, body in cells
+             if re.search(rf"\.\w+\(\s*{gated}\s*\)", body) and re.search(rf"\.\w+\(\s*{clock}\s*\)", body)]
+    if len(found) != 1:
+        raise LogicPowerError(f"the netlist holds {len(found)} cells that gate {clock} onto {gated}, not one")
+    kind, name, body = found[0]
+    cut = re.sub(rf"(\.\w+\(\s*){clock}(\s*\))", rf"\g<1>{stopped}\g<2>", body)
+    declared = re.search(rf"^(\s*)wire\s+{gated}\s*;", netlist, re.M)
+    if declared is None:
+        raise LogicPowerError(f"the netlist declares no wire {gated}")
+    text = netlist.replace(body, cut, 1)
+    return text.replace(declared.group(0), f"{declared.group(0)}\n{declared.group(1)}wire {stopped};", 1)
 
 
 # ------------------------------------------------------------------------------
@@ -152,6 +180,10 @@ def synthesize(folder, files, library, top=TOP):
 
 def power(folder, netlist, library, state, top=TOP):
     setting = STATES[state]
+    if setting["gate_shut"]:
+        shut = folder / f"netlist_{state}.v"
+        shut.write_text(stop_gated_clock(netlist.read_text()))
+        netlist = shut
     script = [f"read_liberty {library}", f"read_verilog {netlist.name}", f"link_design {top}"]
     for clock in setting["clocks"]:
         script.append(f"create_clock -name {clock} -period {CLOCK_NS} [get_ports {clock}]")

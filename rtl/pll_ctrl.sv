@@ -48,10 +48,19 @@ module pll_ctrl (
     reset_sync reset_80 (.clk(clk80), .rst_n(rst_n), .rst_n_sync(rst_n_80));
     reset_sync reset_fb (.clk(fbclk), .rst_n(rst_n), .rst_n_sync(rst_n_fb));
 
+    // early is 1 when the first fb edge after the release reached the PFD
+    // before ref_pfd (the feedback edge led)
     sync_bit sync_early   (.clk(clk80), .rst_n(rst_n_80), .d(early),   .q(early_s));
     sync_bit sync_vi_low  (.clk(clk80), .rst_n(rst_n_80), .d(vi_low),  .q(vi_low_s));
     sync_bit sync_vi_high (.clk(clk80), .rst_n(rst_n_80), .d(vi_high), .q(vi_high_s));
     sync_bit sync_wide    (.clk(clk80), .rst_n(rst_n_80), .d(wide),    .q(wide_s));
+
+    // ---------------------------------------------------------------------------
+    // Clock of the blocks idle in standby
+    // ---------------------------------------------------------------------------
+    logic clock_run, clk80_gated;
+
+    clock_gate gate_idle (.clk(clk80), .enable(clock_run), .gated(clk80_gated));
 
     // ---------------------------------------------------------------------------
     // Registers
@@ -108,13 +117,13 @@ module pll_ctrl (
     band_counter #(.WIDTH(WIDTH)) counter (
         .fbclk    (fbclk),
         .fb_rst_n (rst_n_fb),
-        .clk80    (clk80),
+        .clk80    (clk80_gated),
         .rst_n    (rst_n_80),
         .count    (count)
     );
 
     band_search #(.WIDTH(WIDTH)) search (
-        .clk           (clk80),
+        .clk           (clk80_gated),
         .rst_n         (rst_n_80),
         .start         (search_start),
         .override      (band_override),
@@ -132,7 +141,7 @@ module pll_ctrl (
     logic acquire, wake, track, lock, loss;
 
     lock_detect #(.WIDTH(WIDTH)) detect (
-        .clk              (clk80),
+        .clk              (clk80_gated),
         .rst_n            (rst_n_80),
         .acquire          (acquire),
         .wake             (wake),
@@ -198,6 +207,7 @@ module pll_ctrl (
         .trim_start     (trim_start),
         .trim_trial     (trim_trial),
         .trim_refresh   (trim_refresh),
+        .clock_run      (clock_run),
         .n0             (n0),
         .locked         (locked),
         .lost           (lost),

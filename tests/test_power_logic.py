@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from benches.logic_power import LogicPowerError, parse_cells, parse_power, sources
+from benches.logic_power import LogicPowerError, parse_cells, parse_power, sources, stop_gated_clock
 
 CASES = Path(__file__).parent / "cases"
 
@@ -92,3 +92,55 @@ def test_missing_rtl_fails(tmp_path):
         sources(tmp_path)
     (tmp_path / "top.sv").write_text("module pll_ctrl (input logic clk80);\nendmodule\n")
     assert [path.name for path in sources(tmp_path)] == ["other.sv", "top.sv"]
+
+
+# ------------------------------------------------------------------------------
+# Shut clock gate
+# ------------------------------------------------------------------------------
+
+GATED = """module pll_ctrl (clk80, d, q);
+  input clk80;
+  wire clk80_gated;
+  wire latched;
+  sg13g2_dlhq_1 _10_ (
+    .D(d),
+    .GATE(clk80),
+    .Q(latched)
+  );
+  sg13g2_and2_1 _11_ (
+    .A(clk80),
+    .B(latched),
+    .X(clk80_gated)
+  );
+  sg13g2_dfrbpq_1 _12_ (
+    .CLK(clk80_gated),
+    .D(d),
+    .Q(q)
+  );
+endmodule
+"""
+
+
+def test_shut_gate_leaves_only_its_own_clock_input():
+    text = stop_gated_clock(GATED)
+    assert "wire clk80_stopped;" in text
+    assert ".A(clk80_stopped)" in text
+    # the latch and the gated flip-flop keep their nets
+    assert ".GATE(clk80)" in text and ".CLK(clk80_gated)" in text
+    assert text.count("clk80_stopped") == 2
+
+
+def test_shut_gate_with_the_clock_on_the_other_input():
+    swapped = GATED.replace(".A(clk80),\n    .B(latched)", ".A(latched),\n    .B(clk80)")
+    text = stop_gated_clock(swapped)
+    assert ".B(clk80_stopped)" in text and ".A(latched)" in text
+
+
+def test_netlist_without_or_with_two_gates_fails():
+    with pytest.raises(LogicPowerError):
+        stop_gated_clock(GATED.replace("clk80_gated", "clk80_free"))
+    second = GATED.replace("endmodule", "  sg13g2_and2_1 _13_ (\n    .A(clk80),\n    .B(d),\n    .X(clk80_gated)\n  );\nendmodule")
+    with pytest.raises(LogicPowerError):
+        stop_gated_clock(second)
+    with pytest.raises(LogicPowerError):
+        stop_gated_clock(GATED.replace("  wire clk80_gated;\n", ""))
