@@ -5,7 +5,7 @@
 import numpy as np
 from cocotb.triggers import Timer
 
-from logic.loop import STATES, Loop
+from logic.loop import RATIO, STATES, Loop
 from logic.measure import settle_time
 
 COLD_LIMIT   = 50e-6            # cold lock, enable to 1 ppm and 10 ps
@@ -48,6 +48,26 @@ def check_lock(loop, label, since, locked_at, limit, chan):
     return True
 
 
+def transition(trace, name, level, after):
+    """Index of the first cycle at or after time `after` where trace[name] has just become level."""
+    values = trace[name]
+    found = np.flatnonzero((trace["t"][1:] >= after) & (values[1:] == level) & (values[:-1] != level))
+    return int(found[0]) + 1 if found.size else None
+
+
+def check_order(loop, label, after, steps):
+    """Control changes in the given order, each a set number of clk80 cycles after the first.
+
+    steps holds (name, level, clk80 cycles after the first change)."""
+    trace = loop.arrays()
+    seen = {name: transition(trace, name, level, after) for name, level, _ in steps}
+    first = seen[steps[0][0]]
+    passed = None not in seen.values() and all(seen[name] - first == cycles * RATIO for name, _, cycles in steps)
+    text = ", ".join(f"{name} to {level} at " + ("never" if seen[name] is None else
+                     f"{(seen[name] - first) / RATIO:g} clk80 cycles") for name, level, _ in steps)
+    return loop.check(f"{label}_order", passed, text)
+
+
 def check_settle(loop, label, since, limit):
     trace = loop.arrays()
     settle = settle_time(trace["t"], trace["phase_error"], trace["freq_error_ppm"], since)
@@ -88,7 +108,8 @@ async def relock(dut, params, seed, chan=0, standby_us=100.0, tank_shift=0.0, wi
         return loop
     band, trim = loop.out("band"), loop.out("trim")
 
-    # standby
+    # standby: hold first, the pumps and the oscillator a clk80 cycle later
+    asleep = loop.time
     loop.set_pins(standby=1)
     await loop.clock_cycles(4)
     held = {name: loop.out(name) for name in ("en_bias", "en_vco", "en_div", "en_cp", "en_out", "hold",
@@ -96,6 +117,9 @@ async def relock(dut, params, seed, chan=0, standby_us=100.0, tank_shift=0.0, wi
     expected = {"en_bias": 1, "en_vco": 0, "en_div": 0, "en_cp": 0, "en_out": 0, "hold": 1, "precharge": 0,
                 "restart_req": 0, "locked": 0}
     loop.check("standby_controls", held == expected and loop.state() == "STANDBY", f"{held}")
+    check_order(loop, "standby", asleep, (("hold", 1, 0), ("en_cp", 0, 1), ("en_vco", 0, 1)))
+    gate = int(dut.gate_idle.enable_latched.value)
+    loop.check("standby_clock_gated", gate == 0, f"clock gate enable {gate}")
     for name, value in (wake_params or {}).items():
         setattr(loop.synth.params, name, value)
     await loop.run(standby_us * 1e-6 - 4 * 4 / params.f_ref)
@@ -116,6 +140,7 @@ async def relock(dut, params, seed, chan=0, standby_us=100.0, tank_shift=0.0, wi
     seen = trace["t"][rises[0]] if rises.size else np.inf
     loop.check("wake_restart_delay", abs(seen - expected) < period / 2,
                f"restart_req seen {(seen - wake) * 1e9:.2f} ns after standby fell")
+    check_order(loop, "wake", wake, (("en_cp", 1, 0), ("hold", 0, 1), ("restart_req", 1, 2)))
     loop.check("relock_locked", locked_at is not None, f"state {loop.state()}")
     if locked_at is None:
         return loop
@@ -191,6 +216,79 @@ async def trim_end(dut, params, seed, latency=480e-12, chan=1, window_phase=0.0)
                f"trim {loop.out('trim')}, offset {loop.out('mod_offset')}")
     locked_at = await wait_lock(loop, 10e-6)
     loop.check("trim_end_still_locks", locked_at is not None, f"state {loop.state()}")
+    return loop
+
+
+# ------------------------------------------------------------------------------
+# Phase flag stuck
+# ------------------------------------------------------------------------------
+
+async def standby_and_wake(loop, standby=2e-6):
+    loop.set_pins(standby=1)
+    await loop.run(standby)
+    loop.set_pins(standby=0)
+    await loop.clock_cycles(1)
+    return loop.pin_times["standby"][-1][0]
+
+
+async def flag_low_dead_pump(dut, params, seed, chan=0, window_phase=0.5, offset_hz=5e6, watch=3e-6):
+    """Locked, then in standby the flag sticks low, both pumps die and the tank
+    moves 5 MHz: the wake must not give lock."""
+    loop = await cold(dut, params, seed, chan, 0.0, window_phase, after=2e-6)
+    if not loop.out("locked"):
+        return loop
+    loop.stick_wide(0)
+    loop.set_pins(standby=1)
+    await loop.clock_cycles(2)
+    synth = loop.synth.params
+    synth.ii_up = [1e-12] * len(synth.vi_grid)
+    synth.ii_dn = [1e-12] * len(synth.vi_grid)
+    synth.vp_area = 1e-9
+    loop.synth.tank_shift += offset_hz / target(params, chan)
+    wake = await standby_and_wake(loop)
+    locked_at = await loop.run_until(lambda item: item.out("locked"), watch)
+    trace = loop.arrays()
+    after = trace["t"] >= wake
+    drift = np.nanmax(np.abs(trace["phase_error"][after])) * 1e12
+    loop.check("flag_low_never_locks", locked_at is None,
+               "never" if locked_at is None else f"locked {(locked_at - wake) * 1e9:.0f} ns after the wake, "
+               f"phase error up to {drift:.0f} ps")
+
+    # a lock taken anyway must still be lost once the count slips
+    if locked_at is not None:
+        lost_at = await loop.run_until(lambda item: item.out("lost"), 40e-6)
+        loop.check("flag_low_lost_later", lost_at is not None,
+                   "never" if lost_at is None else f"lost {(lost_at - wake) * 1e6:.1f} us after the wake")
+        loop.marks["lost_after_wake_us"] = None if lost_at is None else (lost_at - wake) * 1e6
+    return loop
+
+
+async def flag_high_cold(dut, params, seed, chan=1, window_phase=0.25):
+    """The flag stuck high from reset: no lock, and cal_fail once ACQUIRE runs out."""
+    loop = Loop(dut, params, seed=seed, window_phase=window_phase)
+    loop.stick_wide(1)
+    await loop.reset()
+    loop.set_pins(chan=chan, en=1)
+    await expect_cal_fail(loop, "flag_high", 2 * COLD_LIMIT)
+    loop.check("flag_high_state", loop.state() == "FAIL", f"state {loop.state()}")
+    return loop
+
+
+async def flag_high_wake(dut, params, seed, chan=0, window_phase=0.7):
+    """Locked, then the flag sticks high in standby: the wake never locks, and
+    cal_fail follows when WAKE and then ACQUIRE run out."""
+    loop = await cold(dut, params, seed, chan, 0.0, window_phase, after=2e-6)
+    if not loop.out("locked"):
+        return loop
+    loop.stick_wide(1)
+    wake = await standby_and_wake(loop)
+    failed_at = await loop.run_until(lambda item: item.out("cal_fail"), 20e-6)
+    trace = loop.arrays()
+    relocked = trace["locked"][trace["t"] >= wake].any()
+    loop.check("flag_high_wake_never_locks", not relocked, f"state {loop.state()}")
+    loop.check("flag_high_wake_cal_fail", failed_at is not None and loop.state() == "FAIL",
+               f"state {loop.state()}" if failed_at is None else
+               f"cal_fail {(failed_at - wake) * 1e6:.2f} us after the wake, state {loop.state()}")
     return loop
 
 
@@ -399,6 +497,9 @@ CASES = {
     "railed_band": railed_band,
     "out_of_range": out_of_range,
     "dead_pump": dead_pump,
+    "flag_low_dead_pump": flag_low_dead_pump,
+    "flag_high_cold": flag_high_cold,
+    "flag_high_wake": flag_high_wake,
     "trim_end": trim_end,
     "slip": slip,
     "kick": kick,

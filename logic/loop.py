@@ -15,7 +15,7 @@ RATIO = 4                       # clk80 = ref / 4, fbclk = fb / 4
 STATES = ("OFF", "BIAS", "START", "SEARCH", "ACQUIRE", "TRIM", "LOCKED", "STANDBY", "WAKE", "FAIL")
 
 TRACE_FIELDS = ("t", "phase_error", "freq_error_ppm", "vi", "band", "state", "locked", "lost",
-                "cal_fail", "trim", "mod_offset", "en_vco", "restart_req", "wide")
+                "cal_fail", "trim", "mod_offset", "en_vco", "en_cp", "hold", "restart_req", "wide")
 
 CONTROL_PINS = ("band", "n0", "mod_offset", "trim", "en_bias", "en_vco", "en_div", "en_cp", "en_out",
                 "hold", "precharge", "restart_req")
@@ -51,6 +51,7 @@ class Loop:
         self.fbclk = 0
         self.withheld = 0
         self.wide_seen = False
+        self.wide_stuck = None
         self.vi_flags = (0, 0)
         self.early = 0
         self.pins = {}
@@ -95,7 +96,7 @@ class Loop:
                 getattr(dut, name).value = value
                 self.pin_times.setdefault(name, []).append((start * 1e-12, value))
             self.pins = {}
-            dut.wide.value = int(self.wide_seen)
+            dut.wide.value = int(self.wide_seen) if self.wide_stuck is None else self.wide_stuck
             dut.vi_low.value, dut.vi_high.value = self.vi_flags
             dut.early.value = self.early
             dut.clk80.value = 0
@@ -160,6 +161,8 @@ class Loop:
         trace["trim"].append(controls.trim)
         trace["mod_offset"].append(controls.mod_offset)
         trace["en_vco"].append(int(controls.en_vco))
+        trace["en_cp"].append(int(controls.en_cp))
+        trace["hold"].append(int(controls.hold))
         trace["restart_req"].append(int(controls.restart_req))
         trace["wide"].append(int(cycle.wide))
 
@@ -209,6 +212,10 @@ class Loop:
     def set_pins(self, **values):
         """Pin changes, applied together on the next falling edge of clk80."""
         self.pins.update(values)
+
+    def stick_wide(self, level):
+        """Holds the phase flag at level from the next falling edge of clk80."""
+        self.wide_stuck = int(level)
 
     def withhold_fb(self, count):
         """Keeps count feedback edges from fbclk while the loop itself runs on."""

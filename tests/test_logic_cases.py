@@ -1,0 +1,56 @@
+# ------------------------------------------------------------------------------
+# test_logic_cases.py    control-order checks of the logic cases
+# ------------------------------------------------------------------------------
+
+import numpy as np
+
+from logic.cases import check_order, transition
+from logic.loop import RATIO
+
+
+class Record:
+    def __init__(self, **trace):
+        self.trace = {name: np.asarray(values) for name, values in trace.items()}
+        self.checks = []
+
+    def arrays(self):
+        return self.trace
+
+    def check(self, name, passed, detail=""):
+        self.checks.append((name, bool(passed), detail))
+        return bool(passed)
+
+
+def steps(rise_at, length=40):
+    return [int(k >= rise_at) for k in range(length)]
+
+
+def test_transition_finds_the_first_change_after_a_time():
+    t = np.arange(40) * 1e-9
+    trace = {"t": t, "hold": np.array(steps(5)[:20] + [0] * 5 + [1] * 15)}
+    assert transition(trace, "hold", 1, 0.0) == 5
+    assert transition(trace, "hold", 0, 0.0) == 20
+    assert transition(trace, "hold", 1, 6e-9) == 25
+    assert transition(trace, "hold", 1, 30e-9) is None
+
+
+def test_order_passes_at_the_set_spacing_only():
+    t = np.arange(40) * 1e-9
+    good = Record(t=t, en_cp=steps(4), hold=1 - np.array(steps(4 + RATIO)), restart_req=steps(4 + 2 * RATIO))
+    order = (("en_cp", 1, 0), ("hold", 0, 1), ("restart_req", 1, 2))
+    assert check_order(good, "wake", 0.0, order)
+
+    # the request on the same edge as the pumps, as before the fix
+    same = Record(t=t, en_cp=steps(4), hold=1 - np.array(steps(4 + RATIO)), restart_req=steps(4))
+    assert not check_order(same, "wake", 0.0, order)
+
+    # hold and pumps swapped
+    swapped = Record(t=t, en_cp=steps(4 + RATIO), hold=1 - np.array(steps(4)), restart_req=steps(4 + 2 * RATIO))
+    assert not check_order(swapped, "wake", 0.0, order)
+
+
+def test_order_fails_when_a_control_never_changes():
+    t = np.arange(40) * 1e-9
+    record = Record(t=t, en_cp=steps(4), hold=np.ones(40, dtype=int), restart_req=steps(12))
+    assert not check_order(record, "wake", 0.0, (("en_cp", 1, 0), ("hold", 0, 1), ("restart_req", 1, 2)))
+    assert "never" in record.checks[-1][2]
