@@ -85,7 +85,8 @@ def from_start(params, band, vi, residual_ppm, first_raw, cycles=AGREE_CYCLES + 
     table[band] = running - kvi * (vi - params.vi_centre)
     period = 1 / params.f_ref
     latency = first_raw - (ratio / running - period)
-    model = replace(params, band_hz=table, restart_latency=latency)
+    # the loop deck starts with every block on, so its oscillator has no wake to drift from
+    model = replace(params, band_hz=table, restart_latency=latency, wake_drift=0.0)
     synth = Synth(model)
     synth.vi = vi
     controls = Controls(band=band, n0=ratio - params.n_base, trim=0, en_bias=True, en_vco=True, en_div=True,

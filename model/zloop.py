@@ -85,6 +85,16 @@ class Params:
     restart_latency: float = 140e-12
     trim_step: float = 4e-12
     release_edges: int = 3
+
+    # VCO drift after a release, ppm/ns (restart bench, commit 1ef453c, schematic,
+    # tt). That bench reads it over 2.7 to 6.7 ns after the releasing edge, and its
+    # frequency error over the same window, so the ramp passes through the held
+    # frequency at the window's centre. Beyond the window the drift is not
+    # measured, and the offset reached there is held.
+    wake_drift: float = 8.25
+    wake_drift_centre: float = 4.7e-9
+    wake_drift_end: float = 6.7e-9
+
     vi_low_level: float = 0.44
     vi_high_level: float = 0.76
 
@@ -116,6 +126,8 @@ class Params:
             raise ModelError("a parameter is not finite or not positive")
         if not np.all(np.isfinite(list(self.band_span_hz))):
             raise ModelError("a band span is not finite")
+        if not (np.isfinite(self.wake_drift) and 0 <= self.wake_drift_centre <= self.wake_drift_end):
+            raise ModelError("the wake drift needs a finite rate and 0 <= centre <= end")
         return self
 
     # derived figures
@@ -126,6 +138,10 @@ class Params:
         if np.ndim(self.hold_leakage) == 0:
             return float(self.hold_leakage)
         return float(np.interp(vi, self.leak_vi, self.hold_leakage))
+
+    def drift(self, elapsed):
+        """Relative VCO frequency offset at elapsed seconds after the releasing edge."""
+        return self.wake_drift * 1e3 * (min(max(elapsed, 0.0), self.wake_drift_end) - self.wake_drift_centre)
 
     def lock_point(self, vi):
         """Settled fb-minus-ref offset at vi: the skew, and the pump mismatch over trst."""
@@ -201,6 +217,7 @@ class Synth:
         self.req_edges = 0
         self.hold = False
         self.woken_at = None                # release time, until the first comparison
+        self.released_at = None
 
     # ------------------------------------------------------------------------------
     # VCO and filter between events
@@ -250,7 +267,7 @@ class Synth:
         self.k += 1
         ratio = p.n_base + int(controls.n0)
         kvi, kvp = p.gains(controls.band)
-        f0 = p.band_hz[controls.band] * (1 + self.tank_shift)
+        tank = p.band_hz[controls.band] * (1 + self.tank_shift)
 
         # hold and precharge of the integral node
         if controls.hold and not self.hold:
@@ -268,10 +285,15 @@ class Synth:
         if not powered:
             self.running = False
             self.woken_at = None
+            self.released_at = None
             self.events = []
             self._clear_pfd()
         self.req_edges = self.req_edges + 1 if powered and controls.restart_req else 0
         released = powered and not self.running and self.req_edges == p.release_edges
+        if released:
+            self.released_at = start
+        drift = 0.0 if self.released_at is None else p.drift(start + period / 2 - self.released_at)
+        f0 = tank * (1 + drift)
         if released:
             self.running = True
             self.events = []
@@ -345,6 +367,8 @@ class Synth:
                 edge = min(near, key=lambda item: abs(item - start))
                 phase_error = edge - start - p.lock_point(self.vi)
                 if self.woken_at is not None:
+                    # early is 1 when the first fb edge after the release reached
+                    # the PFD before ref_pfd (the feedback edge led)
                     early = edge < start
                     self.woken_at = None
         freq_error = (gained / period / (ratio * p.f_ref) - 1) * 1e6 if self.running and not released else None

@@ -19,12 +19,12 @@ def flat(params, up, down):
     return replace(params, ii_up=[up] * len(params.vi_grid), ii_dn=[down] * len(params.vi_grid))
 
 
-def centred(params, band=12, ratio=31, offset_ppm=0.0, vi=0.6):
-    """Params whose band runs at ratio x f_ref (1 + offset) at vi."""
+def centred(params, band=12, ratio=31, offset_ppm=0.0, vi=0.6, wake_drift=0.0):
+    """Params whose band runs at ratio x f_ref (1 + offset) at vi, by default without wake drift."""
     table = list(params.band_hz)
     kvi, _ = params.gains(band)
     table[band] = ratio * F_REF * (1 + offset_ppm * 1e-6) - kvi * (vi - params.vi_centre)
-    return replace(params, band_hz=table)
+    return replace(params, band_hz=table, wake_drift=wake_drift)
 
 
 def running(band=12, pumps=True, **changes):
@@ -113,6 +113,33 @@ def test_arbiter_reports_the_first_edge_order_once():
     synth = Synth(replace(late, restart_latency=-30e-12))
     flags = [cycle.early for cycle in (synth.step(running(pumps=False)) for _ in range(8)) if cycle.early is not None]
     assert flags == [True]
+
+
+def test_wake_drift_ramps_through_the_window_centre_and_then_holds():
+    params = replace(centred(Params(), wake_drift=10.0), wake_drift_centre=4e-9, wake_drift_end=8e-9)
+    assert params.drift(4e-9) == pytest.approx(0.0, abs=1e-15)
+    assert params.drift(0.0) == pytest.approx(-40e-6)
+    assert params.drift(6e-9) == pytest.approx(20e-6)
+    assert params.drift(1e-6) == pytest.approx(40e-6)
+    assert replace(params, wake_drift=-10.0).drift(1e-6) == pytest.approx(-40e-6)
+
+    # open loop, the frequency error settles to the held offset once the ramp is over
+    synth = Synth(params)
+    ppm = [cycle.freq_error_ppm for cycle in (synth.step(running(pumps=False)) for _ in range(12))
+           if cycle.freq_error_ppm is not None]
+    assert ppm[0] < ppm[1] < ppm[2]
+    assert ppm[-1] == pytest.approx(40.0, abs=0.05)
+    flat_synth = Synth(centred(Params()))
+    still = [cycle.freq_error_ppm for cycle in (flat_synth.step(running(pumps=False)) for _ in range(12))
+             if cycle.freq_error_ppm is not None]
+    assert max(abs(value) for value in still) < 0.05
+
+
+def test_garbled_wake_drift_fails():
+    with pytest.raises(ModelError):
+        replace(Params(), wake_drift=float("nan")).check()
+    with pytest.raises(ModelError):
+        replace(Params(), wake_drift_centre=8e-9, wake_drift_end=6e-9).check()
 
 
 # ------------------------------------------------------------------------------
