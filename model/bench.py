@@ -25,6 +25,11 @@ STANDBY_US    = 100
 MISMATCH      = 0.03
 AGREE_CYCLES  = 40
 
+# VCO drift after a release, ppm/ns: wake_drift_ppm_per_ns of the restart bench
+# (signoff sim of bench restart at commit 1ef453c, schematic). The model bench
+# runs no deck that wakes the oscillator from standby, so it takes these.
+WAKE_DRIFT = {"tt": 8.25, "ss_125": 6.36, "ff_m40": -10.94}
+
 
 class BenchError(RuntimeError):
     pass
@@ -169,10 +174,41 @@ def relock_cases(params):
     return cases
 
 
+def wake_start(trace):
+    """First compared phase error (s) and frequency error (ppm) after the wake, and vi at the wake."""
+    t = np.asarray(trace.t, dtype=float)
+    if trace.t_wake is None or not t[0] <= trace.t_wake <= t[-1]:
+        raise MeasureError("the trace holds no wake")
+    after = t >= trace.t_wake
+    phase = np.asarray(trace.phase_error, dtype=float)[after]
+    freq = np.asarray(trace.freq_error_ppm, dtype=float)[after]
+    compared = np.flatnonzero(np.isfinite(phase) & np.isfinite(freq))
+    if compared.size == 0:
+        raise MeasureError("no comparison after the wake")
+    return float(phase[compared[0]]), float(freq[compared[0]]), float(trace.vi[np.flatnonzero(after)[0]])
+
+
+def slowest_reason(times, starts):
+    """A line naming the slowest case, with its start errors and their rank among the cases."""
+    if not times or set(times) != set(starts):
+        raise MeasureError("every relock case needs a time and a start")
+    worst, _ = slowest(times)
+    phase, ppm, vi = starts[worst]
+
+    def rank(index):
+        ordered = sorted(starts, key=lambda name: -abs(starts[name][index]))
+        place = ordered.index(worst) + 1
+        return "largest" if place == 1 else f"{place} of {len(ordered)} by size"
+
+    return (f"slowest relock case: {worst}, {times[worst] * 1e9:.1f} ns, from a first phase error of "
+            f"{phase * 1e12:+.1f} ps ({rank(0)}) and a restart frequency error of {ppm:+.1f} ppm ({rank(1)}), "
+            f"vi {vi:.4f} V at the wake")
+
+
 def relock(corner, params, cold, hot):
     """Trim taken with the restart latency at -40 C, wake with it at 125 C."""
     harness = importlib.import_module("logic.harness")
-    times, verdicts = {}, {}
+    times, verdicts, starts = {}, {}, {}
     for name, chan, shift, edited in relock_cases(params):
         path = corner.folder / f"{name}.json"
         replace(edited, restart_latency=cold).to_json(path)
@@ -181,10 +217,12 @@ def relock(corner, params, cold, hot):
         failures(name, trace)
         times[name] = settled_at(trace.t, trace.phase_error, trace.freq_error_ppm, trace.t_wake)
         verdicts |= calibrated(name, trace, times[name])
-        held = float(trace.vi[np.searchsorted(trace.t, trace.t_wake)])
-        print(f"# {name}: vi {held:.4f} V at the wake, relock {times[name] * 1e9:.1f} ns")
-    worst, slowest_time = slowest(times)
-    print(f"# slowest relock case: {worst}")
+        starts[name] = wake_start(trace)
+        phase, ppm, held = starts[name]
+        print(f"# {name}: vi {held:.4f} V at the wake, first error {phase * 1e12:+.1f} ps and {ppm:+.1f} ppm, "
+              f"relock {times[name] * 1e9:.1f} ns")
+    _, slowest_time = slowest(times)
+    print(f"# {slowest_reason(times, starts)}")
     return verdicts | {f"{name}_ns": value * 1e9 for name, value in times.items()} | {"relock_ns": slowest_time * 1e9}
 
 
@@ -204,6 +242,10 @@ def show(figures):
 
 def model_bench(corner):
     params, measured = blocks.measure(corner)
+    if corner.name not in WAKE_DRIFT:
+        raise BenchError(f"no wake drift is known at corner {corner.name}")
+    params = replace(params, wake_drift=WAKE_DRIFT[corner.name])
+    print(f"# wake drift {params.wake_drift:+.2f} ppm/ns, the restart bench's figure at {corner.name}")
     path = corner.folder / "params.json"
     params.to_json(path)
     show(measured)

@@ -320,10 +320,11 @@ LATENCY_T_MAX = 2e-12              # the whole loop deck's step
 LATENCY_PROBES = ["v(ref)", "v(ref_pfd)", "v(fb)", "v(start)", "v(clk_p)", "v(clk_n)"]
 RELEASE_EDGE = 2
 TRIM = 16
+TRIM_LOW = 0                       # second code of the trim step, at the corner's temperature
 ENDS = (-40, 125)
 
 
-def latency_deck(corner, name, band, vi, temperature):
+def latency_deck(corner, name, band, vi, temperature, trim=TRIM):
     vdd, vcc = corner.vdd, corner.vcc
     rising = 1e-9 + T_REF * np.arange(RELEASE_EDGE + 3)
     stop = rising[-1] + 0.5e-9
@@ -332,7 +333,7 @@ def latency_deck(corner, name, band, vi, temperature):
         points += [f"{edge:.6e} 0", f"{edge + EDGE:.6e} {vdd}", f"{edge + T_REF / 2:.6e} {vdd}",
                    f"{edge + T_REF / 2 + EDGE:.6e} 0"]
     bits = "\n".join(f"vb{k} b{k} 0 {vdd if (band >> k) & 1 else 0}" for k in range(5))
-    trim = "\n".join(f"vt{k} t{k} 0 {vdd if (TRIM >> k) & 1 else 0}" for k in range(5))
+    codes = "\n".join(f"vt{k} t{k} 0 {vdd if (trim >> k) & 1 else 0}" for k in range(5))
     return f"""
 vdd vdd 0 {vdd}
 vcc vcc 0 {vcc}
@@ -345,7 +346,7 @@ vref_in refs 0 pwl({" ".join(points)})
 rref_in refs ref 50
 vreq reqs 0 pwl(0 0 0.1n 0 0.15n {vdd})
 rreq reqs req 1k
-{trim}
+{codes}
 {bits}
 vvp vp 0 {0.6}
 vvi vi 0 {vi}
@@ -390,11 +391,11 @@ def first_error(t, ref, ref_pfd, fb, start, tank, level, ratio=31):
     return float(feedback[0] - compared[0] - (ratio * period - T_REF)), float(1 / period)
 
 
-def restart_latency(corner, band, vi, temperature):
-    """First error after a release (trim 16) at one temperature, and the VCO frequency."""
-    name = f"latency_{label(temperature)}"
+def restart_latency(corner, band, vi, temperature, trim=TRIM):
+    """First error after a release (trim 16 unless given) at one temperature, and the VCO frequency."""
+    name = f"latency_{label(temperature)}" + ("" if trim == TRIM else f"_trim{trim}")
     text = spice.deck(corner, f"model restart latency at {temperature} C",
-                      latency_deck(corner, name, band, vi, temperature), ["circuits/divchain.spice"])
+                      latency_deck(corner, name, band, vi, temperature, trim), ["circuits/divchain.spice"])
     # Newton misses this deck's operating point at the bias cell's core
     # transistor at some corners (tt at -40 C), so it retries once without KLU,
     # with 1 Gohm from every node to ground and more iterations. The shunt draws
@@ -406,6 +407,18 @@ def restart_latency(corner, band, vi, temperature):
     ran_at(log, temperature)
     t, ref, ref_pfd, fb, start, clk_p, clk_n = spice.columns(corner.folder / f"{name}.txt", len(LATENCY_PROBES))
     return first_error(t, ref, ref_pfd, fb, start, clk_p - clk_n, corner.vdd / 2)
+
+
+def trim_step(first, second):
+    """Delay of one trim code from the first errors of two latency decks, each (code, error)."""
+    (code_a, error_a), (code_b, error_b) = first, second
+    if code_a == code_b or not np.all(np.isfinite([error_a, error_b])):
+        raise MeasureError("a trim step needs finite first errors at two different codes")
+    step = (error_b - error_a) / (code_b - code_a)
+    # a larger code switches more capacitance onto the release node, so it must delay the edge
+    if not 0 < step < 20e-12:
+        raise MeasureError(f"a trim step of {step * 1e12:.2f} ps is out of reason")
+    return float(step)
 
 
 # ------------------------------------------------------------------------------
@@ -472,6 +485,7 @@ def measure(corner, workers=2, lock_vi=pump.VI_MID, restart=True):
         temperatures = sorted({round(corner.temp), *ENDS}) if restart else []
         latency = {temperature: pool.submit(restart_latency, corner, codes[31], lock_vi, temperature)
                    for temperature in temperatures}
+        low = pool.submit(restart_latency, corner, codes[31], lock_vi, round(corner.temp), TRIM_LOW) if restart else None
         lock = lock_figures([job.result() for job in paths])
         gains = {ratio: job.result() for ratio, job in gains.items()}
         latency, missing = outcomes(latency)
@@ -493,7 +507,8 @@ def measure(corner, workers=2, lock_vi=pump.VI_MID, restart=True):
     skew = lock["lock"] - lock["trst"] * (down - up) / min(up, down)
     if round(corner.temp) in missing:
         raise missing[round(corner.temp)]
-    trimmed = latency[round(corner.temp)][0] - TRIM * Params().trim_step if restart else Params().restart_latency
+    step = trim_step((TRIM, latency[round(corner.temp)][0]), (TRIM_LOW, low.result()[0])) if restart else Params().trim_step
+    trimmed = latency[round(corner.temp)][0] - TRIM * step if restart else Params().restart_latency
     # the bands were run with vp at VP_MID; the model holds them at vp = vref
     shifted = [float(value) + kvp * (lock["vref"] - pump.VP_MID) * (value / band_hz[gain_band]) ** kvp_exponent
                for value in band_hz]
@@ -503,7 +518,7 @@ def measure(corner, workers=2, lock_vi=pump.VI_MID, restart=True):
                     trst=lock["trst"], skew=skew, pump_delay=lock["pump_delay"], vref=lock["vref"], vdd=corner.vdd,
                     hold_leakage=[leakage[level] for level in sorted(leakage)], leak_vi=sorted(leakage),
                     hold_step=hold_step, release_step=release_step,
-                    restart_latency=trimmed).check()
+                    restart_latency=trimmed, trim_step=step).check()
     figures = {
         **{f"band_{code:02d}_ghz": value / 1e9 for code, value in zip(BANDS, found)},
         "band_fit_ppm": fit_ppm,
@@ -523,6 +538,7 @@ def measure(corner, workers=2, lock_vi=pump.VI_MID, restart=True):
     }
     if restart:
         figures["restart_latency_ps"] = params.restart_latency * 1e12
+        figures["trim_step_ps"] = step * 1e12
     if restart and not missing:
         figures["latency_drift_ps"] = (latency[ENDS[1]][0] - latency[ENDS[0]][0]) * 1e12
     figures["latency_missing"] = {temperature: str(problem) for temperature, problem in missing.items()}

@@ -6,7 +6,9 @@ import numpy as np
 import pytest
 
 from benches.measure import MeasureError
-from model.bench import agreement_pct, from_start, settled_at, worst_range, write_traces
+from model.blocks import trim_step
+from model.bench import (agreement_pct, from_start, settled_at, slowest_reason, wake_start, worst_range,
+                         write_traces)
 from model.zloop import Params
 
 T_REF = 1 / 320e6
@@ -90,3 +92,59 @@ def test_traces_of_unequal_length_are_written_to_the_shorter(tmp_path):
     assert written.shape == (41, 2)
     assert written[40, 0] == pytest.approx(40.0) and written[40, 1] == pytest.approx(80.0)
     assert write_traces(path, model, transistor) == 41
+
+
+# ------------------------------------------------------------------------------
+# Relock cases and the trim step
+# ------------------------------------------------------------------------------
+
+class Woken:
+    def __init__(self, wake_index=3):
+        self.t = np.arange(10) * T_REF
+        self.phase_error = np.array([np.nan] * (wake_index + 2) + [-12e-12, -8e-12, -4e-12, -2e-12, -1e-12])[:10]
+        self.freq_error_ppm = np.array([np.nan] * (wake_index + 2) + [60.0, 40.0, 20.0, 10.0, 5.0])[:10]
+        self.vi = np.linspace(0.60, 0.61, 10)
+        self.t_wake = self.t[wake_index]
+
+
+def test_wake_start_takes_the_first_comparison_after_the_wake():
+    phase, ppm, vi = wake_start(Woken())
+    assert phase == pytest.approx(-12e-12) and ppm == pytest.approx(60.0)
+    assert vi == pytest.approx(np.linspace(0.60, 0.61, 10)[3])
+    missing = Woken()
+    missing.t_wake = None
+    with pytest.raises(MeasureError):
+        wake_start(missing)
+    silent = Woken()
+    silent.phase_error[:] = np.nan
+    with pytest.raises(MeasureError):
+        wake_start(silent)
+
+
+def test_slowest_reason_names_the_slowest_case_and_ranks_its_start():
+    times = {"relock_a": 400e-9, "relock_b": 610e-9, "relock_c": 350e-9}
+    starts = {"relock_a": (-20e-12, 10.0, 0.5), "relock_b": (8e-12, -90.0, 0.7), "relock_c": (3e-12, 40.0, 0.6)}
+    line = slowest_reason(times, starts)
+    assert line.startswith("slowest relock case: relock_b, 610.0 ns")
+    assert "+8.0 ps (2 of 3 by size)" in line and "-90.0 ppm (largest)" in line
+    swapped = slowest_reason({**times, "relock_a": 700e-9}, starts)
+    assert swapped.startswith("slowest relock case: relock_a") and "-20.0 ps (largest)" in swapped
+    with pytest.raises(MeasureError):
+        slowest_reason(times, {"relock_a": starts["relock_a"]})
+
+
+def test_trim_step_from_two_codes_in_either_order():
+    assert trim_step((16, -600e-12), (0, -680e-12)) == pytest.approx(5e-12)
+    assert trim_step((0, -680e-12), (16, -600e-12)) == pytest.approx(5e-12)
+    assert trim_step((16, 40e-12), (8, 8e-12)) == pytest.approx(4e-12)
+
+
+def test_trim_step_that_is_garbled_or_of_the_wrong_sign_fails():
+    with pytest.raises(MeasureError):
+        trim_step((16, -600e-12), (0, -520e-12))
+    with pytest.raises(MeasureError):
+        trim_step((16, -600e-12), (16, -600e-12))
+    with pytest.raises(MeasureError):
+        trim_step((16, float("nan")), (0, -680e-12))
+    with pytest.raises(MeasureError):
+        trim_step((16, -600e-12), (0, -600e-12))
