@@ -24,6 +24,8 @@ PHASE_PS      = 10.0
 STANDBY_US    = 100
 MISMATCH      = 0.03
 AGREE_CYCLES  = 40
+RESTART_PHASE_PS = 8.0          # restart budgets from the lock point
+RESTART_PPM   = 10.0
 
 # VCO drift after a release, ppm/ns: wake_drift_ppm_per_ns of the restart bench
 # (signoff sim of bench restart at commit 1ef453c, schematic). The model bench
@@ -174,35 +176,47 @@ def relock_cases(params):
     return cases
 
 
-def wake_start(trace):
-    """First compared phase error (s) and frequency error (ppm) after the wake, and vi at the wake."""
+def wake_start(trace, params, standby_us=STANDBY_US):
+    """A wake's start: the first compared phase error (s), the held frequency error (ppm: vi's
+    change over standby through the band's Kvi, and the offset the wake drift holds), vi at the
+    wake and the trim code."""
     t = np.asarray(trace.t, dtype=float)
-    if trace.t_wake is None or not t[0] <= trace.t_wake <= t[-1]:
-        raise MeasureError("the trace holds no wake")
+    if trace.t_wake is None or not t[0] + standby_us * 1e-6 <= trace.t_wake <= t[-1]:
+        raise MeasureError("the trace holds no wake after a whole standby")
     after = t >= trace.t_wake
+    woken = int(np.flatnonzero(after)[0])
+    asleep = int(np.searchsorted(t, trace.t_wake - standby_us * 1e-6)) - 1
     phase = np.asarray(trace.phase_error, dtype=float)[after]
-    freq = np.asarray(trace.freq_error_ppm, dtype=float)[after]
-    compared = np.flatnonzero(np.isfinite(phase) & np.isfinite(freq))
+    compared = np.flatnonzero(np.isfinite(phase))
     if compared.size == 0:
         raise MeasureError("no comparison after the wake")
-    return float(phase[compared[0]]), float(freq[compared[0]]), float(trace.vi[np.flatnonzero(after)[0]])
+    band = int(trace.band[woken])
+    kvi, _ = params.gains(band)
+    held = (kvi * (trace.vi[woken] - trace.vi[asleep]) / params.band_hz[band] + params.drift(1.0)) * 1e6
+    return float(phase[compared[0]]), float(held), float(trace.vi[woken]), int(trace.trim[woken])
 
 
-def slowest_reason(times, starts):
-    """A line naming the slowest case, with its start errors and their rank among the cases."""
+def slowest_reason(times, starts, phase_budget=RESTART_PHASE_PS * 1e-12, ppm_budget=RESTART_PPM):
+    """A line naming the slowest case, what in its start is beyond the restart budgets, and the
+    spread of the cases."""
     if not times or set(times) != set(starts):
         raise MeasureError("every relock case needs a time and a start")
     worst, _ = slowest(times)
-    phase, ppm, vi = starts[worst]
-
-    def rank(index):
-        ordered = sorted(starts, key=lambda name: -abs(starts[name][index]))
-        place = ordered.index(worst) + 1
-        return "largest" if place == 1 else f"{place} of {len(ordered)} by size"
-
-    return (f"slowest relock case: {worst}, {times[worst] * 1e9:.1f} ns, from a first phase error of "
-            f"{phase * 1e12:+.1f} ps ({rank(0)}) and a restart frequency error of {ppm:+.1f} ppm ({rank(1)}), "
-            f"vi {vi:.4f} V at the wake")
+    phase, ppm, vi, trim = starts[worst]
+    if abs(phase) > phase_budget:
+        cause = f"its first phase error of {phase * 1e12:+.1f} ps is beyond the {phase_budget * 1e12:g} ps restart budget"
+    elif abs(ppm) > ppm_budget:
+        cause = f"its held frequency error of {ppm:+.1f} ppm is beyond the {ppm_budget:g} ppm restart budget"
+    else:
+        cause = "its start lies inside the restart budgets, so the loop's own settling at this vi sets it"
+    end = " (an end of its range)" if trim in (0, 31) else ""
+    phases = [item[0] * 1e12 for item in starts.values()]
+    held = [item[1] for item in starts.values()]
+    spans = [value * 1e9 for value in times.values()]
+    return (f"slowest relock case: {worst}, {times[worst] * 1e9:.1f} ns: {cause}, with vi {vi:.4f} V and the "
+            f"trim at code {trim}{end}. The {len(times)} cases wake {min(phases):+.1f} to {max(phases):+.1f} ps "
+            f"and {min(held):+.1f} to {max(held):+.1f} ppm from lock and relock in {min(spans):.1f} to "
+            f"{max(spans):.1f} ns")
 
 
 def relock(corner, params, cold, hot):
@@ -217,10 +231,10 @@ def relock(corner, params, cold, hot):
         failures(name, trace)
         times[name] = settled_at(trace.t, trace.phase_error, trace.freq_error_ppm, trace.t_wake)
         verdicts |= calibrated(name, trace, times[name])
-        starts[name] = wake_start(trace)
-        phase, ppm, held = starts[name]
-        print(f"# {name}: vi {held:.4f} V at the wake, first error {phase * 1e12:+.1f} ps and {ppm:+.1f} ppm, "
-              f"relock {times[name] * 1e9:.1f} ns")
+        starts[name] = wake_start(trace, edited)
+        phase, ppm, held, _ = starts[name]
+        print(f"# {name}: vi {held:.4f} V at the wake, first error {phase * 1e12:+.1f} ps, held frequency "
+              f"{ppm:+.1f} ppm, relock {times[name] * 1e9:.1f} ns")
     _, slowest_time = slowest(times)
     print(f"# {slowest_reason(times, starts)}")
     return verdicts | {f"{name}_ns": value * 1e9 for name, value in times.items()} | {"relock_ns": slowest_time * 1e9}

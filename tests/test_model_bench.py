@@ -2,6 +2,8 @@
 # test_model_bench.py    settling, agreement and the model's start
 # ------------------------------------------------------------------------------
 
+from dataclasses import replace
+
 import numpy as np
 import pytest
 
@@ -99,36 +101,57 @@ def test_traces_of_unequal_length_are_written_to_the_shorter(tmp_path):
 # ------------------------------------------------------------------------------
 
 class Woken:
-    def __init__(self, wake_index=3):
-        self.t = np.arange(10) * T_REF
-        self.phase_error = np.array([np.nan] * (wake_index + 2) + [-12e-12, -8e-12, -4e-12, -2e-12, -1e-12])[:10]
-        self.freq_error_ppm = np.array([np.nan] * (wake_index + 2) + [60.0, 40.0, 20.0, 10.0, 5.0])[:10]
-        self.vi = np.linspace(0.60, 0.61, 10)
-        self.t_wake = self.t[wake_index]
+    """Standby of 5 reference cycles from index 2, wake at index 7, band 12, trim 20."""
+
+    def __init__(self):
+        self.t = np.arange(14) * T_REF
+        self.phase_error = np.array([0.0] * 2 + [np.nan] * 7 + [-12e-12, -8e-12, -4e-12, -2e-12, -1e-12])
+        self.freq_error_ppm = np.where(np.isfinite(self.phase_error), 1.0, np.nan)
+        self.vi = np.array([0.60] * 7 + [0.601] * 7)
+        self.band = np.full(14, 12)
+        self.trim = np.full(14, 20)
+        self.t_wake = self.t[7]
 
 
-def test_wake_start_takes_the_first_comparison_after_the_wake():
-    phase, ppm, vi = wake_start(Woken())
-    assert phase == pytest.approx(-12e-12) and ppm == pytest.approx(60.0)
-    assert vi == pytest.approx(np.linspace(0.60, 0.61, 10)[3])
+def test_wake_start_takes_the_first_comparison_and_the_held_frequency():
+    params = replace(Params(), wake_drift=0.0)
+    standby = 5 * T_REF * 1e6
+    phase, ppm, vi, trim = wake_start(Woken(), params, standby)
+    assert phase == pytest.approx(-12e-12) and vi == pytest.approx(0.601) and trim == 20
+    kvi, _ = params.gains(12)
+    assert ppm == pytest.approx(kvi * 1e-3 / params.band_hz[12] * 1e6, rel=1e-9)
+    assert 40 < ppm < 60
+    drifted = replace(params, wake_drift=10.0, wake_drift_centre=4e-9, wake_drift_end=8e-9)
+    assert wake_start(Woken(), drifted, standby)[1] == pytest.approx(ppm + 40.0)
+
+
+def test_wake_start_without_a_wake_or_a_comparison_fails():
+    params = Params()
     missing = Woken()
     missing.t_wake = None
     with pytest.raises(MeasureError):
-        wake_start(missing)
-    silent = Woken()
-    silent.phase_error[:] = np.nan
+        wake_start(missing, params, 5 * T_REF * 1e6)
     with pytest.raises(MeasureError):
-        wake_start(silent)
+        wake_start(Woken(), params, 50 * T_REF * 1e6)
+    silent = Woken()
+    silent.phase_error[7:] = np.nan
+    with pytest.raises(MeasureError):
+        wake_start(silent, params, 5 * T_REF * 1e6)
 
 
-def test_slowest_reason_names_the_slowest_case_and_ranks_its_start():
+def test_slowest_reason_names_the_slowest_case_and_what_is_beyond_budget():
     times = {"relock_a": 400e-9, "relock_b": 610e-9, "relock_c": 350e-9}
-    starts = {"relock_a": (-20e-12, 10.0, 0.5), "relock_b": (8e-12, -90.0, 0.7), "relock_c": (3e-12, 40.0, 0.6)}
+    starts = {"relock_a": (-20e-12, 5.0, 0.5, 12), "relock_b": (6e-12, -90.0, 0.7, 31),
+              "relock_c": (3e-12, 4.0, 0.6, 16)}
     line = slowest_reason(times, starts)
-    assert line.startswith("slowest relock case: relock_b, 610.0 ns")
-    assert "+8.0 ps (2 of 3 by size)" in line and "-90.0 ppm (largest)" in line
+    assert line.startswith("slowest relock case: relock_b, 610.0 ns: its held frequency error of -90.0 ppm")
+    assert "code 31 (an end of its range)" in line
+    assert "-20.0 to +6.0 ps" in line and "-90.0 to +5.0 ppm" in line and "350.0 to 610.0 ns" in line
     swapped = slowest_reason({**times, "relock_a": 700e-9}, starts)
-    assert swapped.startswith("slowest relock case: relock_a") and "-20.0 ps (largest)" in swapped
+    assert swapped.startswith("slowest relock case: relock_a, 700.0 ns: its first phase error of -20.0 ps")
+    assert "code 12." in swapped
+    inside = slowest_reason({**times, "relock_c": 900e-9}, starts)
+    assert "inside the restart budgets" in inside
     with pytest.raises(MeasureError):
         slowest_reason(times, {"relock_a": starts["relock_a"]})
 
