@@ -2,6 +2,7 @@
 # flag.py    phase flag threshold behind the loop's edge paths
 # ------------------------------------------------------------------------------
 
+import resource
 import sys
 import time
 
@@ -286,6 +287,49 @@ wrdata {name}.txt {" ".join(probes)}
 """
 
 
+def load_deck(corner, name, stop):
+    """The phase flag alone, up and then dn driven from sources through one rise and fall each."""
+    vdd = corner.vdd
+    up = f"pwl(0 0 1n 0 {1e-9 + EDGE:.4e} {vdd} 2n {vdd} {2e-9 + EDGE:.4e} 0)"
+    dn = f"pwl(0 0 3n 0 {3e-9 + EDGE:.4e} {vdd} 4n {vdd} {4e-9 + EDGE:.4e} 0)"
+    return f"""
+vdd vdd 0 {vdd}
+vup up 0 {up}
+vdn dn 0 {dn}
+vclk clk80 0 0
+xflag up dn clk80 wide vdd 0 phase_flag
+.control
+save i(vup) i(vdn)
+tran 0.5p {stop:.4e} 0 2p
+wrdata {name}.txt i(vup) i(vdn)
+.endc
+"""
+
+
+def charge(t, current, start, stop):
+    """Charge that a source delivers between start and stop, by the trapezoidal rule."""
+    t = np.asarray(t, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if t.ndim != 1 or t.shape != current.shape or t.size < 2 or not np.all(np.isfinite(current)):
+        raise MeasureError("time and current differ in shape or hold a value that is not finite")
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError("the charge window lies outside the trace")
+    inside = (t > start) & (t < stop)
+    grid = np.concatenate([[start], t[inside], [stop]])
+    return float(np.trapezoid(np.interp(grid, t, current), grid))
+
+
+def input_load(corner):
+    """Capacitance that the phase flag adds to up and to dn, from the charge of a whole rise."""
+    name = "flag_load"
+    spice.run(corner, name, spice.deck(corner, f"phase flag input load at {corner.name}",
+                                       load_deck(corner, name, 5e-9)))
+    t, up, dn = spice.columns(corner.folder / f"{name}.txt", 2)
+    # a source delivering current reads negative
+    return {"up": -charge(t, up, 0.9e-9, 1.9e-9) / corner.vdd,
+            "dn": -charge(t, dn, 2.9e-9, 3.9e-9) / corner.vdd}
+
+
 def simulate(corner, name, delays, shift=0.0, calibration=False):
     stop = T_FIRST + T_REF * (len(delays) + 0.5)
     stop = float(np.ceil(stop / T_MAX - 1e-6)) * T_MAX
@@ -381,30 +425,39 @@ def measured_thresholds(corner):
 # Main
 # ------------------------------------------------------------------------------
 
-def main():
-    began = time.monotonic()
-    corner = spice.Corner()
-    found, checks = sweep(corner)
+def figures(found):
+    """Thresholds of each sign, the 50 ps and 0 ps verdicts and the wrong decisions."""
     lead, lag = split(found)
     errors = np.array([error for error, _ in found])
     flags = np.array([flag for _, flag in found])
-    for error, flag in found:
-        print(f"# error {error * 1e12:+.0f} ps: wide {flag}", file=sys.stderr)
-    at_50 = flags[np.isclose(np.abs(errors), LOUD, atol=1e-15)]
-    at_0 = flags[np.isclose(errors, 0.0, atol=1e-15)]
+    at_50 = flags[np.abs(np.abs(errors) - LOUD) < 1e-15]
+    at_0 = flags[np.abs(errors) < 1e-15]
     if at_50.size != 2 or at_0.size == 0:
         raise MeasureError("the steps hold no 50 ps error of each sign or no zero error")
+    return {"threshold_lead_ps": least_flagged(*zip(*lead)) * 1e12,
+            "threshold_lag_ps": least_flagged(*zip(*lag)) * 1e12,
+            "flagged_50ps": int(np.all(at_50 == 1)),
+            "flagged_0ps": int(np.any(at_0 == 1)),
+            "wrong_decisions": wrong_decisions(errors, flags)}
 
+
+def main():
+    began = time.monotonic()
+    corner = spice.Corner()
+    load = input_load(corner)
+    found, checks = sweep(corner)
+    for error, flag in found:
+        print(f"# error {error * 1e12:+.0f} ps: wide {flag}", file=sys.stderr)
+    print(f"load_up_ff = {load['up'] * 1e15:.2f}")
+    print(f"load_dn_ff = {load['dn'] * 1e15:.2f}")
     print(f"path_delay_ps = {checks['path_delay'] * 1e12:.2f}")
     print(f"ref_pfd_delay_ps = {checks['latency'] * 1e12:.2f}")
-    print(f"error_spread_ps = {checks['spread'] * 1e12:.3f}")
+    print(f"error_miss_ps = {checks['spread'] * 1e12:.3f}")
     print(f"clock_guard_ns = {checks['guard'] * 1e9:.3f}")
-    print(f"threshold_lead_ps = {least_flagged(*zip(*lead)) * 1e12:.1f}")
-    print(f"threshold_lag_ps = {least_flagged(*zip(*lag)) * 1e12:.1f}")
-    print(f"flagged_50ps = {int(np.all(at_50 == 1))}")
-    print(f"flagged_0ps = {int(np.any(at_0 == 1))}")
-    print(f"wrong_decisions = {wrong_decisions(errors, flags)}")
+    for name, value in figures(found).items():
+        print(f"{name} = {value:.1f}" if name.startswith("threshold") else f"{name} = {value}")
     print(f"run_minutes = {(time.monotonic() - began) / 60:.2f}")
+    print(f"cpu_minutes = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.2f}")
 
 
 if __name__ == "__main__":
