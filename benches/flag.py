@@ -168,9 +168,9 @@ def schedule(enabled, latency, clock, count=STEPS):
 
     From the first whole clk80 cycle after the PFD enable the cycles take the
     steps in turn: 0 to 80 ps with fb leading, one unscored cycle at no error,
-    then 0 to 80 ps with fb lagging. fb's path through cml2cmos remembers the
-    previous edge for a cycle or so, and the unscored cycle takes the 80 ps
-    return. clock is the first clk80 rising edge of a run that starts as this
+    then 0 to 80 ps with fb lagging. The first comparison after a step can
+    stray from the next ones, so the unscored cycle takes the 80 ps return of
+    fb. clock is the first clk80 rising edge of a run that starts as this
     one does, and latency the delay from a reference edge to ref_pfd."""
     steps = [-STEP * k for k in range(count)] + [None] + [STEP * k for k in range(count)]
     total = int(np.ceil((enabled - T_FIRST) / T_REF)) + 4 * (len(steps) + 3)
@@ -197,7 +197,7 @@ def schedule(enabled, latency, clock, count=STEPS):
 # source like ref's, drives an equal load beside it. The sweep deck drives the
 # PFD from that copy alone, its source delayed by the difference of the two, so
 # ref_pfd keeps the restart cell's timing against clk80 while the deck runs
-# four times faster. The pumps and the filter load up, upb, dn and dnb, an
+# about six times faster. The pumps and the filter load up, upb, dn and dnb, an
 # inverter on each of up and dn stands in for the restart arbiter in the sweep,
 # and tspc_div4 makes clk80 from ref as in synth. Current sources at the bias
 # cell's levels stand in for its outputs, which carry no edges.
