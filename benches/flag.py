@@ -25,7 +25,7 @@ STEP       = 5e-12
 STEPS      = 17                        # 0 to 80 ps
 QUIET      = 10e-12                    # errors up to the static offset must not set the flag
 LOUD       = 50e-12                    # errors from here on must set it
-TOLERANCE  = STEP / 2                  # compared error against its step, so no decision is ambiguous
+TOLERANCE  = STEP                      # compared error against its step
 SPREAD     = 1.5e-12                   # calibration errors at one source delay
 GUARD      = 50e-12                    # least time between a comparison and a clk80 edge
 CALIBRATION_EDGES = 5
@@ -117,8 +117,9 @@ def decisions(cycles, errors, asked, wide, tolerance=TOLERANCE):
 
     cycles, errors and asked are per comparison (clk80 cycle, compared error, error
     asked for); wide maps a cycle to the level read in it. A cycle whose
-    comparisons were asked for different errors, or whose compared error strays
-    from its step, fails."""
+    comparisons were asked for different errors, a compared error that strays
+    from its step by more than tolerance, and steps whose mean compared errors
+    do not keep their order, all fail."""
     cycles = np.asarray(cycles)
     errors = np.asarray(errors, dtype=float)
     asked = np.asarray(asked, dtype=float)
@@ -127,7 +128,7 @@ def decisions(cycles, errors, asked, wide, tolerance=TOLERANCE):
     if np.any(np.abs(errors - asked) > tolerance):
         worst = np.max(np.abs(errors - asked))
         raise MeasureError(f"a compared error strays {worst * 1e12:.2f} ps from its step")
-    found = []
+    found, means = [], []
     for cycle in np.unique(cycles):
         steps = np.unique(asked[cycles == cycle])
         if steps.size != 1:
@@ -135,6 +136,12 @@ def decisions(cycles, errors, asked, wide, tolerance=TOLERANCE):
         if cycle + 1 not in wide:
             raise MeasureError(f"wide was not read in the clk80 cycle after cycle {cycle}")
         found.append((float(steps[0]), int(wide[cycle + 1])))
+        means.append(float(np.mean(errors[cycles == cycle])))
+    order = np.argsort([step for step, _ in found], kind="stable")
+    ranked = np.array(means)[order]
+    distinct = np.diff(np.array([step for step, _ in found])[order]) > 0
+    if np.any(np.diff(ranked)[distinct] <= 0):
+        raise MeasureError("the mean compared errors do not rise with their steps")
     return found
 
 

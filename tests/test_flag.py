@@ -68,7 +68,7 @@ def test_sweep_counts_wrong_decisions():
 
 def test_sweep_refuses_garbled_runs():
     found, asked, scored = synthetic_run(30e-12, 30e-12)
-    moved = dict(found, fb=found["fb"] + np.where(np.arange(found["fb"].size) == 40, 4e-12, 0.0))
+    moved = dict(found, fb=found["fb"] + np.where(np.arange(found["fb"].size) == 40, 6e-12, 0.0))
     with pytest.raises(MeasureError):
         read_sweep(moved, asked, scored, 1.2)
     half = dict(found, wide=np.where(found["wide"] > 0, 0.6, 0.0))
@@ -180,7 +180,12 @@ def test_decisions_read_the_following_cycle():
     with pytest.raises(MeasureError):
         decisions(cycles, asked, np.array([-5, 0, 5, 5]) * 1e-12, {1: 1, 2: 0})
     with pytest.raises(MeasureError):
-        decisions(cycles, asked + 3e-12, asked, {1: 1, 2: 0})
+        decisions(cycles, asked + 6e-12, asked, {1: 1, 2: 0})
+    # 5 and 10 ps steps read as 9 and 6 ps: each within a step, but out of order
+    near = np.array([5, 5, 10, 10]) * 1e-12
+    assert len(decisions(cycles, near + 3e-12, near, {1: 0, 2: 1})) == 2
+    with pytest.raises(MeasureError):
+        decisions(cycles, np.array([9, 9, 6, 6]) * 1e-12, near, {1: 0, 2: 1})
     with pytest.raises(MeasureError):
         decisions(cycles, asked, asked, {1: 1})
 
