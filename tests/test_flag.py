@@ -213,3 +213,11 @@ def test_charge_of_a_known_current():
         charge(t, current, 3e-9, 5e-9)
     with pytest.raises(MeasureError):
         charge(t, np.full_like(t, np.nan), 0.5e-9, 2.5e-9)
+
+
+def test_measured_thresholds_for_the_model(monkeypatch):
+    import benches.flag as flag
+    found, asked, scored = synthetic_run(20e-12, 40e-12)
+    result = read_sweep(found, asked, scored, 1.2)[0]
+    monkeypatch.setattr(flag, "sweep", lambda corner: (result, {}))
+    assert flag.measured_thresholds(None) == {"lead": pytest.approx(20e-12), "lag": pytest.approx(40e-12)}
