@@ -67,8 +67,23 @@ xcb        dnd    vss    cap_cmim w=10u l=10u          $ 150 fF
 * ------------------------------------------------------------------------------
 * Hold switch and bootstrap
 * ------------------------------------------------------------------------------
-xholdbn    holdb  hold   vss    vss  sg13_lv_nmos w=0.5u l=0.13u
-xholdbp    holdb  hold   vdd    vdd  sg13_lv_pmos w=1u   l=0.13u
+* Both hold switch gates come from one stage, through an inverter and a pass
+* gate of equal delay, so the two halves open together and their charges
+* cancel on vi. Driven apart by one gate delay they stepped vi by 1.5 mV.
+xhs1n      hs     hold   vss    vss  sg13_lv_nmos w=1u   l=0.13u
+xhs1p      hs     hold   vdd    vdd  sg13_lv_pmos w=2u   l=0.13u
+xha1n      ha     hs     vss    vss  sg13_lv_nmos w=2u   l=0.13u
+xha1p      ha     hs     vdd    vdd  sg13_lv_pmos w=4u   l=0.13u
+xhb1n      hs     vdd    hb     vss  sg13_lv_nmos w=2u   l=0.13u       $ pass gate, the delay of xha1
+xhb1p      hs     vss    hb     vdd  sg13_lv_pmos w=4u   l=0.13u
+xhk1n      ha     hb     vss    vss  sg13_lv_nmos w=0.5u l=0.13u       $ weak pair aligns ha and hb
+xhk1p      ha     hb     vdd    vdd  sg13_lv_pmos w=1u   l=0.13u
+xhk2n      hb     ha     vss    vss  sg13_lv_nmos w=0.5u l=0.13u
+xhk2p      hb     ha     vdd    vdd  sg13_lv_pmos w=1u   l=0.13u
+xhgn       holdb  ha     vss    vss  sg13_lv_nmos w=4u   l=0.13u       $ drives the 40 um xhn
+xhgp       holdb  ha     vdd    vdd  sg13_lv_pmos w=8u   l=0.13u
+xhpn       holdp  hb     vss    vss  sg13_lv_nmos w=4u   l=0.13u       $ equal to xhgn, so both gates switch alike
+xhpp       holdp  hb     vdd    vdd  sg13_lv_pmos w=8u   l=0.13u
 xprebn     preb   precharge vss vss  sg13_lv_nmos w=0.5u l=0.13u
 xprebp     preb   precharge vdd vdd  sg13_lv_pmos w=1u   l=0.13u
 xbootn1    bootb  hold   vss    vss  sg13_lv_nmos w=0.5u l=0.13u
@@ -80,7 +95,7 @@ xbootp     boot   bootb  vdd    vdd  sg13_lv_pmos w=1u   l=0.13u
 * The hold PMOS has its own n-well on po, so in hold both of its junctions see
 * only the dump buffer offset instead of vdd.
 xhn        vi     holdb  po     vss  sg13_lv_nmos w=40u  l=0.13u ng=4   $ about 100 ohm with xhp at mid-range
-xhp        vi     hold   po     po   sg13_lv_pmos w=45u  l=0.13u ng=5   $ its channel and overlap charge cancel those of xhn at mid-range
+xhp        vi     holdp  po     po   sg13_lv_pmos w=38u  l=0.13u ng=4   $ balances the charge of xhn when both open together
 xbn        dump   boot   po     vss  sg13_lv_nmos w=2u   l=0.13u
 xbp        dump   bootb  po     vdd  sg13_lv_pmos w=4u   l=0.13u
 
