@@ -16,9 +16,10 @@ xnr1       nr1    vbn    vss    vss  sg13_lv_nmos w=20u  l=0.5u ng=2     $ unit 
 xnr2       vbn    ibias  nr1    vss  sg13_lv_nmos w=10u  l=0.13u         $ unit cascode
 xnb1       nb1    vbn    vss    vss  sg13_lv_nmos w=20u  l=0.5u ng=2     $ 100 uA to the PMOS reference
 xnb2       vbpc   ibias  nb1    vss  sg13_lv_nmos w=10u  l=0.13u
-xrp        vbp    vbpc   vss  rppd w=1u l=7.5u         $ 2 kohm
-xpr1       pr1    vbp    vdd    vdd  sg13_lv_pmos w=100u l=0.25u ng=10  $ unit source, PMOS is weak in this kit
-xpr2       vbp    vbpc   pr1    vdd  sg13_lv_pmos w=30u  l=0.13u ng=3   $ unit cascode, wide enough to leave the source saturated
+xrp        vgp    vbpc   vss  rppd w=1u l=7.5u         $ 2 kohm
+xpr1       pr1    vgp    vdd    vdd  sg13_lv_pmos w=100u l=0.25u ng=10  $ unit source, PMOS is weak in this kit
+xpr2       prd    vbpc   pr1    vdd  sg13_lv_pmos w=30u  l=0.13u ng=3   $ unit cascode, wide enough to leave the source saturated
+xprs       prd    enb    vgp    vdd  sg13_lv_pmos w=40u  l=0.13u ng=4   $ opens in standby, 8 um raised the up current by 0.6 %
 
 * ------------------------------------------------------------------------------
 * Enable
@@ -28,9 +29,17 @@ xenp       enb    en     vdd    vdd  sg13_lv_pmos w=1u   l=0.13u
 xgn1       vgn    en     vbn    vss  sg13_lv_nmos w=4u   l=0.13u
 xgn2       vgn    enb    vbn    vdd  sg13_lv_pmos w=4u   l=0.13u
 xgn3       vgn    enb    vss    vss  sg13_lv_nmos w=1u   l=0.13u
-xgp1       vgp    en     vbp    vss  sg13_lv_nmos w=4u   l=0.13u
-xgp2       vgp    enb    vbp    vdd  sg13_lv_pmos w=4u   l=0.13u
-xgp3       vgp    en     vdd    vdd  sg13_lv_pmos w=1u   l=0.13u
+
+* The PMOS gate line is parked near its run voltage in standby instead of at
+* vdd. The 100 uA of the reference alone took about 15 ns to pull the output
+* gates down after icp_p returned, while the NMOS side was on in 6 ns and
+* pulled dump to ground. A replica at the reference's current density sets
+* the level, and xprs opens the reference so that it adds no current.
+xpk        pk     pk     vdd    vdd  sg13_lv_pmos w=10u  l=0.25u         $ one tenth of xpr1 at 10 uA
+xrk        pk     pkr    vss  rhigh w=1u l=55u         $ about 75 kohm
+xrks       pkr    enb    vss    vss  sg13_lv_nmos w=1u   l=0.13u
+xgp3       vgp    en     pk     vdd  sg13_lv_pmos w=2u   l=0.13u
+xgp4       vgp    enb    pk     vss  sg13_lv_nmos w=1u   l=0.13u
 
 * ------------------------------------------------------------------------------
 * Switch drivers
@@ -72,7 +81,7 @@ xbl1       bda    bda    vdd    vdd  sg13_lv_pmos w=10u  l=1u
 xbl2       bo1    bda    vdd    vdd  sg13_lv_pmos w=10u  l=1u
 xbo        dump   bo1    vdd    vdd  sg13_lv_pmos w=80u  l=1u ng=8       $ 8 x load density, 80 uA
 xbs        dump   vbn    vss    vss  sg13_lv_nmos w=16u  l=0.5u ng=2     $ 80 uA sink
-xbr        bo1    bz     vss  rppd w=1u l=3.75u        $ 1 kohm nulls the right-half-plane zero
+xbr        bo1    bz     vss  rppd w=1u l=15u          $ 4 kohm damps the recovery from vdd at wake
 xbc        bz     dump   cap_cmim w=26u l=26u          $ 1 pF Miller
 xcd        dump   vss    cap_cmim w=30u l=30u          $ 1.4 pF holds dump through switching
 
