@@ -38,16 +38,27 @@ line. Only the source devices pass from triode into saturation, which pulls
 vbp down and vbn up by about 50 mV. Extra reference width, joined in standby
 only, parks both gates about that far the other way (restart-pump-wake.rst).
 
+The proportional pump's reference runs from icp_p, which the bias cell turns
+off in standby. Its NMOS gate line is parked at vss, which switches the pump
+off. Its PMOS gate line is parked near its run voltage by a replica at the
+reference's current density, and the reference itself is opened, so the up
+sources follow the down sources as they come on at wake and dump comes down
+from vdd instead of collapsing to ground (pump-prop-wake.rst). The replica
+draws about 10 uA in standby.
+
 While a steering switch is off its current goes to a dump node. In both pumps
 a two-stage buffer with a Miller capacitor holds the dump node at the output
 (vp or vi) within a millivolt while it absorbs the idle difference of the up
 and down currents, so switching exchanges no charge with the output. The
 integral pump's buffer mirrors the pump's own NMOS reference, so it keeps
 tracking in standby, and it drives the pump side of the hold switch while
-hold = 1 and vi to vref while precharge = 1. Its input selector is a pass gate
-with the PMOS n-well on the buffer input (pump-dump-offset.rst), and a 7 kohm
-resistor puts the Miller zero on the output pole, which damps the recovery
-from the wake.
+hold = 1 and vi to vref while precharge = 1. Both gates of the hold switch
+are driven from one stage through an inverter and a pass gate of equal delay,
+so its two halves open together and their charges cancel on vi
+(pump-hold-entry.rst). The buffer's input selector is a pass gate with the
+PMOS n-well on the buffer input (pump-dump-offset.rst), and a 7 kohm resistor
+puts the Miller zero on the output pole, which damps the recovery from the
+wake. The proportional pump's buffer has 4 kohm there for the same reason.
 
 Both pumps take a parameter up_scale (default 1) that scales the width of
 their up source devices. The pump bench sets the 3 % up/down mismatch this

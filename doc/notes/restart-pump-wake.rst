@@ -126,6 +126,16 @@ released 15 ns after wake, schematic) measured each attempt.
    reference nodes slowed the PMOS turn-on to 5 ns and left 160 µA of
    difference 1 ns after wake. Not kept.
 3. The design above. Its wake figures are given in the results below.
+4. Extra width on the dump buffer's tail and sink (7 um and 14 um), joined in
+   standby only. The parked vbn had left both at about 0.53 of their run
+   current, so the buffer's output gate had to move by 50 mV at wake. In the
+   wake deck of pump-prop-wake.rst (hold set throughout, schematic) dump came
+   within -0.05, -8.0 and +6.0 mV of vi 14 ns after wake (tt, ss_125,
+   ff_m40), against -20.5, -29.4 and -9.1 mV, but within 2 mV only after 52.7,
+   43.1 and 40.6 ns, against 25.8, 63.7 and 19.0 ns. The buffer then rang with
+   the settling of the source currents (a period of about 40 ns at tt), and up
+   and down came within 1 % of each other after 25.3, 8.6 and 28.2 ns against
+   18.1, 6.4 and 24.0 ns. Not kept.
 
 Results
 -------
