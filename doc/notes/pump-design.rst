@@ -104,7 +104,33 @@ spur_dbc (+3 %)                     -60.8       -63.2       -58.9       -40
 wall time (s)                       226         234         241
 ==================================  ==========  ==========  ==========  ===========
 
-At commit 851e52f, before the wake change, this table gave worst lock points of
+At commit c4bbf3f, with cp_prop's standby parking and cp_int's hold driver,
+the pump bench at tt (signoff sim of bench pump, schematic) gives the figures
+below beside those of the table. ss_125 and ff_m40 were not rerun. The run
+was started without --samples 0, and signoff stopped its ten mismatch samples
+(exit -15), so pump_mismatch has no sampled figure from it.
+
+==================================  ==========  ==========
+Figure at tt                        1ef453c     c4bbf3f
+==================================  ==========  ==========
+droop_pct                           0.40        0.397
+mismatch_pct (nominal)              0.04        0.042
+prop_mismatch_pct (nominal)         0.49        0.609
+static_offset_ps                    5.83        5.909
+static_offset_up3_ps                2.31        2.420
+static_offset_dn3_ps                9.41        9.450
+static_offset_worst_ps              9.41        9.450
+vp_area_mvns_per_ps                 5.53        5.523
+vp_ripple_uv (+3 %)                 2286        2451
+spur_dbc (+3 %)                     -60.8       -60.16
+wall time (s)                       226         1115
+==================================  ==========  ==========
+
+The switch that opens cp_prop's reference in standby (xprs) adds 0.12 % to
+the proportional mismatch, and the ripple and spur rise by 7 % and 0.6 dB.
+The run shared the machine with other benches, which sets its wall time.
+
+At commit 851e52f, before the wake change, the first table gave worst lock points of
 9.33, 11.27 and 6.91 ps and spurs of -60.6, -64.8 and -59.4 dBc at tt, ss_125
 and ff_m40. The worst lock point has improved by 1.2 ps at ss_125 and worsened
 by 0.1 ps at tt and 0.5 ps at ff_m40, and the spur has risen by 1.6 dB at

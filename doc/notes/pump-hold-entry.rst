@@ -134,11 +134,47 @@ against 1.5 mV before. The net step also holds 0.03 to 0.08 mV that vi loses
 between setting hold and the release, while po follows the dump node's wake
 transient.
 
+The restart bench (signoff sim of bench restart at tt, commit c4bbf3f,
+schematic, 34.7 minutes on a shared machine) gives the figures below, beside
+those of commit 1ef453c.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Commit 1ef453c
+     - Commit c4bbf3f
+   * - freq_error_ppm
+     - +74.05
+     - +15.67
+   * - vi_step_mv
+     - +1.836
+     - +0.194
+   * - vi_release_mv
+     - -0.096
+     - -0.105
+   * - dump_offset_mv
+     - -20.46
+     - -20.49
+   * - hold_leakage_pa
+     - 66.55
+     - 65.13
+   * - standby_power_mw
+     - 3.779
+     - 5.587
+
+The leakage of 65 pA over 100 us of standby raises vi by 0.43 mV, so the hold
+switch's own share of vi_step_mv is about -0.24 mV, close to the hold deck's
+-0.29 mV. standby_power_mw had already risen to 5.576 mW in the CI run of
+commit 9a457f1 (restart-standby-power.rst). The 11 uW more is about the
+12 uW of cp_prop's standby replica (pump-prop-wake.rst). ss_125 and ff_m40 were not run on the restart bench.
+
 6 Open
 ------
 
 The net step of about -0.3 mV at tt and ss_125 is still more than the 0.2 mV
 that the 10 ppm of restart_frequency leaves for the step and the leakage
-together. Part of the release step is the dump node's error 15 ns after the
+together, and at tt the restart bench reads +15.67 ppm, where the leakage
+alone stands for about +20 ppm. Part of the release step is the dump node's error 15 ns after the
 wake (restart-pump-wake.rst), and a release once dump is within 2 mV of vi
 would remove it.
