@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from benches import pump, spice
+from benches import flag, pump, spice
 from benches.measure import MeasureError, edges, frequency
 from model.zloop import Params
 
@@ -486,6 +486,7 @@ def measure(corner, workers=2, lock_vi=pump.VI_MID, restart=True):
         latency = {temperature: pool.submit(restart_latency, corner, codes[31], lock_vi, temperature)
                    for temperature in temperatures}
         low = pool.submit(restart_latency, corner, codes[31], lock_vi, round(corner.temp), TRIM_LOW) if restart else None
+        thresholds = pool.submit(flag.measured_thresholds, corner) if restart else None
         lock = lock_figures([job.result() for job in paths])
         gains = {ratio: job.result() for ratio, job in gains.items()}
         latency, missing = outcomes(latency)
@@ -518,7 +519,7 @@ def measure(corner, workers=2, lock_vi=pump.VI_MID, restart=True):
                     trst=lock["trst"], skew=skew, pump_delay=lock["pump_delay"], vref=lock["vref"], vdd=corner.vdd,
                     hold_leakage=[leakage[level] for level in sorted(leakage)], leak_vi=sorted(leakage),
                     hold_step=hold_step, release_step=release_step,
-                    restart_latency=trimmed, trim_step=step).check()
+                    restart_latency=trimmed, trim_step=step, **flag_margins(thresholds)).check()
     figures = {
         **{f"band_{code:02d}_ghz": value / 1e9 for code, value in zip(BANDS, found)},
         "band_fit_ppm": fit_ppm,
@@ -538,6 +539,8 @@ def measure(corner, workers=2, lock_vi=pump.VI_MID, restart=True):
     }
     if restart:
         figures["restart_latency_ps"] = params.restart_latency * 1e12
+        figures["flag_margin_lag_ps"] = params.wide_lag * 1e12
+        figures["flag_margin_lead_ps"] = params.wide_lead * 1e12
         figures["trim_step_ps"] = step * 1e12
     if restart and not missing:
         figures["latency_drift_ps"] = (latency[ENDS[1]][0] - latency[ENDS[0]][0]) * 1e12
@@ -554,6 +557,18 @@ def outcomes(jobs):
         except (spice.SimulationError, MeasureError) as problem:
             failed[key] = problem
     return done, failed
+
+
+def flag_margins(job):
+    """Model margins of the phase flag from the flag decks: the least flagged error of
+    each sign less half the sweep's step, so the model's threshold sits between the
+    last quiet step and the first flagged one. Without the decks the planned margin stays."""
+    if job is None:
+        return {}
+    found = job.result()
+    if set(found) != {"lead", "lag"} or min(found.values()) <= flag.STEP / 2:
+        raise MeasureError(f"the phase flag's thresholds are not of the flag bench's form: {found}")
+    return {"wide_lag": found["lag"] - flag.STEP / 2, "wide_lead": found["lead"] - flag.STEP / 2}
 
 
 def label(temperature):

@@ -75,7 +75,11 @@ class Params:
     trst: float = 150e-12
     skew: float = 5.889e-12
     pump_delay: float = 0.42e-9
-    wide_margin: float = 25e-12        # set margin of the phase flag, a design choice
+    # phase flag: the lone up time (fb lagging) and lone dn time (fb leading)
+    # beyond which a pulse sets wide; the flag bench's least flagged error less
+    # half its 5 ps step, or the planned 25 ps where the flag was not measured
+    wide_lag: float = 25e-12
+    wide_lead: float = 25e-12
 
     # hold, restart and monitor
     hold_leakage: object = 64.4e-12     # A into vi, or a list on leak_vi
@@ -353,9 +357,8 @@ class Synth:
                 self.reset_at = when + p.trst
 
         # a pulse still open at the cycle's end counts as wide once long enough
-        limit = p.trst + p.wide_margin
-        for active, since in ((self.up, self.up_since), (self.dn, self.dn_since)):
-            if active and end - since > limit:
+        for active, since, margin in ((self.up, self.up_since, p.wide_lag), (self.dn, self.dn_since, p.wide_lead)):
+            if active and end - since > p.trst + margin:
                 wide = True
 
         # comparison of this reference edge with its nearest fb edge
@@ -392,13 +395,14 @@ class Synth:
     def _reset(self, when, pumps, skew):
         """End of both pulses; returns whether either was wide."""
         p = self.params
-        widths = [when - since for since in (self.up_since, self.dn_since) if since is not None]
+        wide = any(since is not None and when - since > p.trst + margin
+                   for since, margin in ((self.up_since, p.wide_lag), (self.dn_since, p.wide_lead)))
         if pumps:
             # the area that the proportional pump leaves at the lock point, beyond the up-only time
             extra = p.vp_area_lock - p.vp_area * (p.lock_point(self.vi) - skew)
             self.x = min(max(self.x + extra / p.tau_p, -p.vref), p.vdd - p.vref)
         self._clear_pfd()
-        return max(widths, default=0.0) > p.trst + p.wide_margin
+        return wide
 
     def _clear_pfd(self):
         self.up = self.dn = False

@@ -8,6 +8,7 @@ import pytest
 from benches.measure import MeasureError
 from model.blocks import (T_REF, exponential_fit, first_error, impulse_time, lc_table, overlap_width,
                           paired_offsets, ran_at, trimmed_latency)
+from model import blocks
 from model.zloop import Params
 
 
@@ -131,3 +132,31 @@ def test_trimmed_latency_needs_both_ends():
     assert hot - cold == pytest.approx(-200e-12)
     with pytest.raises(MeasureError):
         trimmed_latency(params, {"latency_125_ps": -1000.0, "latency_missing": {-40: "no operating point"}})
+
+
+# ------------------------------------------------------------------------------
+# Phase flag margins
+# ------------------------------------------------------------------------------
+
+class _Done:
+    def __init__(self, value):
+        self.value = value
+
+    def result(self):
+        return self.value
+
+
+def test_flag_margins_sit_half_a_step_below_the_least_flagged_error():
+    margins = blocks.flag_margins(_Done({"lead": 20e-12, "lag": 40e-12}))
+    assert margins["wide_lead"] == pytest.approx(17.5e-12, abs=1e-16)
+    assert margins["wide_lag"] == pytest.approx(37.5e-12, abs=1e-16)
+    swapped = blocks.flag_margins(_Done({"lead": 40e-12, "lag": 20e-12}))
+    assert swapped["wide_lead"] == pytest.approx(37.5e-12, abs=1e-16)
+    assert swapped["wide_lag"] == pytest.approx(17.5e-12, abs=1e-16)
+
+
+def test_flag_margins_keep_the_plan_without_decks_and_refuse_garbled_thresholds():
+    assert blocks.flag_margins(None) == {}
+    for garbled in ({"lead": 20e-12}, {"lead": 20e-12, "lag": 1e-12}, {"up": 20e-12, "lag": 30e-12}):
+        with pytest.raises(MeasureError):
+            blocks.flag_margins(_Done(garbled))

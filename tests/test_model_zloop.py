@@ -175,12 +175,24 @@ def test_static_offset_from_pump_mismatch_and_trst():
 
 
 def test_wide_flags_a_pulse_beyond_reset_and_margin():
-    params = replace(centred(Params()), wide_margin=25e-12)
+    params = replace(centred(Params()), wide_lag=25e-12, wide_lead=25e-12)
     for error, expected in ((15e-12, False), (40e-12, True), (-40e-12, True)):
         synth = Synth(replace(params, restart_latency=params.lock_point(0.6) + params.skew * 0 + error))
         cycles = [synth.step(running()) for _ in range(5)]
         compared = [cycle for cycle in cycles if cycle.phase_error is not None]
         assert compared[0].wide is expected
+
+
+def test_wide_takes_the_margin_of_the_lone_pulse():
+    # fb late leaves up alone (the lag margin), fb early leaves dn alone (the lead margin)
+    for lag, lead, expected in ((50e-12, 10e-12, {30e-12: False, -30e-12: True}),
+                                (10e-12, 50e-12, {30e-12: True, -30e-12: False})):
+        params = replace(centred(Params()), wide_lag=lag, wide_lead=lead)
+        for error, flagged in expected.items():
+            synth = Synth(replace(params, restart_latency=params.lock_point(0.6) + error))
+            cycles = [synth.step(running()) for _ in range(5)]
+            compared = [cycle for cycle in cycles if cycle.phase_error is not None]
+            assert compared[0].wide is flagged
 
 
 # ------------------------------------------------------------------------------
