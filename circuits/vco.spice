@@ -16,7 +16,7 @@
 xrct coil_ct vcc vss rsil w=10u l=1u         $ tap strapped to vcc
 xq1 coil_p base1 tail vss npn13G2 Nx=4      $ 6 mA peak
 xq2 coil_n base2 tail vss npn13G2 Nx=4
-xcfix coil_p coil_n cap_cmim w=13.6u l=13.6u $ 280 fF, fixed share of the tank
+xcfix coil_p coil_n cap_cmim w=13.72u l=13.72u $ 285 fF, fixed share of the tank
 xcc1 coil_n base1 cap_cmim w=10u l=10u      $ 150 fF, about 4x the base input
 xcc2 coil_p base2 cap_cmim w=10u l=10u
 xrb1 vbase base1 vss rppd w=0.5u l=7.9u     $ 4 kohm, light tank load
