@@ -73,11 +73,11 @@ xcw_cn coil_n vss cparasitic c=5f
 * the clamp lasts. The p half of the coil then carries a known current, and the
 * tank rings up from it as soon as steer falls to vfloor.
 xrst vcc startb vss rppd w=0.5u l=98u       $ 50 kohm pull-up
-xmst startb start vss vss sg13_hv_nmos w=8u l=0.45u   $ wide, its gate sees only the 1.2 V start
+xmst startb start vss vss sg13_hv_nmos w=8u l=0.45u   $ wide, its gate swings only 1.2 V
 xmhp start_h startb vcc vcc sg13_hv_pmos w=8u l=0.45u
 xmhn start_h startb vss vss sg13_hv_nmos w=1u l=0.45u
 xmtp steer start_h vcc vcc sg13_hv_pmos w=2u l=0.45u
-xmtn steer start_h vfloor vss sg13_hv_nmos w=10u l=0.45u  $ empties the xqs base in tens of ps
+xmtn steer start_h vfloor vss sg13_hv_nmos w=10u l=0.45u  $ wide, pulls steer down at the release
 xqs coil_p steer tail vss npn13G2 Nx=2      $ 6 mA while clamped
 xqsd coil_n vfloor tail vss npn13G2 Nx=2    $ dummy, same load on coil_n
 
@@ -106,8 +106,8 @@ xctbk  vbank vss cap_cmim w=15u l=15u
 * Integral varactor, staggered gate bias
 * ------------------------------------------------------------------------------
 * Thick oxide, because vi is held through standby and thin-oxide gates on it
-* leak 60 to 500 pA. The hv threshold sits 0.30 V above the lv one, so the taps
-* are 0.30 V higher than the lv design needed.
+* leak 60 to 500 pA. The hv threshold sits 0.30 V above the lv one, so each tap
+* is 0.30 V above its lv value.
 xcip1 coil_p gip1 cap_cmim w=11.5u l=11.5u
 xcip2 coil_p gip2 cap_cmim w=11.5u l=11.5u
 xcip3 coil_p gip3 cap_cmim w=11.5u l=11.5u
@@ -120,7 +120,7 @@ xrip3 gip3 vg115 vss rppd w=0.5u l=39.3u
 xrin1 gin1 vg145 vss rppd w=0.5u l=39.3u
 xrin2 gin2 vg130 vss rppd w=0.5u l=39.3u
 xrin3 gin3 vg115 vss rppd w=0.5u l=39.3u
-xmip1 vi gip1 vi vi sg13_hv_nmos w=19u l=0.6u ng=10 rfmode=1   $ C-V of the lv 11.5/0.3 section within 0.4 fF
+xmip1 vi gip1 vi vi sg13_hv_nmos w=19u l=0.6u ng=10 rfmode=1   $ C-V of the old lv 11.5/0.3 section within 0.4 fF at tt
 xmip2 vi gip2 vi vi sg13_hv_nmos w=19u l=0.6u ng=10 rfmode=1
 xmip3 vi gip3 vi vi sg13_hv_nmos w=19u l=0.6u ng=10 rfmode=1
 xmin1 vi gin1 vi vi sg13_hv_nmos w=19u l=0.6u ng=10 rfmode=1
