@@ -297,17 +297,19 @@ xmpa_mxd    g_dn    dn_q    vdd     vdd  sg13_lv_pmos w=1u    l=0.13u
 xmpb_mxd    g_dn    g_up    vdd     vdd  sg13_lv_pmos w=1u    l=0.13u
 xmna_mxd    g_dn    dn_q    mxd_i   vss  sg13_lv_nmos w=1u    l=0.13u
 xmnb_mxd    mxd_i   g_up    vss     vss  sg13_lv_nmos w=1u    l=0.13u
-xmp_eo1     up_won  g_up    vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u
-xmn_eo1     up_won  g_up    vss     vss  sg13_lv_nmos w=0.3u  l=0.13u
-xmp_eo2     early_n up_won  vdd     vdd  sg13_lv_pmos w=1u    l=0.13u
-xmn_eo2     early_n up_won  vss     vss  sg13_lv_nmos w=0.5u  l=0.13u
+* early is taken from the fb side: dn_won is high when the first fb edge after pfd_en
+* reached the PFD before ref_pfd
+xmp_eo1     dn_won  g_dn    vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u
+xmn_eo1     dn_won  g_dn    vss     vss  sg13_lv_nmos w=0.3u  l=0.13u
+xmp_eo2     early_n dn_won  vdd     vdd  sg13_lv_pmos w=1u    l=0.13u
+xmn_eo2     early_n dn_won  vss     vss  sg13_lv_nmos w=0.5u  l=0.13u
 xmp_eo3     early   early_n vdd     vdd  sg13_lv_pmos w=2u    l=0.13u
 xmn_eo3     early   early_n vss     vss  sg13_lv_nmos w=1u    l=0.13u
-* same load on g_dn as on g_up
-xmp_eb1     dn_won  g_dn    vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u
-xmn_eb1     dn_won  g_dn    vss     vss  sg13_lv_nmos w=0.3u  l=0.13u
-xmp_eb2     dn_won_n dn_won  vdd     vdd  sg13_lv_pmos w=1u    l=0.13u
-xmn_eb2     dn_won_n dn_won  vss     vss  sg13_lv_nmos w=0.5u  l=0.13u
+* same load on g_up as on g_dn
+xmp_eb1     up_won  g_up    vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u
+xmn_eb1     up_won  g_up    vss     vss  sg13_lv_nmos w=0.3u  l=0.13u
+xmp_eb2     up_won_n up_won vdd     vdd  sg13_lv_pmos w=1u    l=0.13u
+xmn_eb2     up_won_n up_won vss     vss  sg13_lv_nmos w=0.5u  l=0.13u
 
 * ------------------------------------------------------------------------------
 * Wire loads
