@@ -1,0 +1,99 @@
+# ------------------------------------------------------------------------------
+# test_arbiter.py    arbiter bench measurement and stimulus
+# ------------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from benches.arbiter import T_REF, decision, feedback_pwl, first_comparison, sense_errors
+from benches.measure import MeasureError
+
+
+# ------------------------------------------------------------------------------
+# First comparison
+# ------------------------------------------------------------------------------
+
+def test_first_comparison_takes_the_edges_after_the_enable():
+    ref_pfd = 4.6e-9 + T_REF * np.arange(4)
+    enable = 12.1e-9
+    lead = first_comparison(ref_pfd, [ref_pfd[3] - 20e-12, ref_pfd[3] - 20e-12 + T_REF], enable)
+    assert lead == pytest.approx((ref_pfd[3], ref_pfd[3] - 20e-12))
+    lag = first_comparison(ref_pfd, [ref_pfd[3] + 20e-12], enable)
+    assert lag[1] - lag[0] == pytest.approx(20e-12)
+
+
+def test_first_comparison_refuses_missing_or_distant_edges():
+    ref_pfd = 4.6e-9 + T_REF * np.arange(4)
+    with pytest.raises(MeasureError):
+        first_comparison(ref_pfd, [], 12.1e-9)
+    with pytest.raises(MeasureError):
+        first_comparison(ref_pfd, [ref_pfd[3] + 0.6 * T_REF], 12.1e-9)
+    with pytest.raises(MeasureError):
+        first_comparison(ref_pfd, [np.nan], 12.1e-9)
+    with pytest.raises(MeasureError):
+        first_comparison(ref_pfd[:2], [ref_pfd[1]], 12.1e-9)
+
+
+# ------------------------------------------------------------------------------
+# Decision
+# ------------------------------------------------------------------------------
+
+def test_decision_reads_a_settled_level():
+    t = np.linspace(0, 4e-9, 401)
+    rising = np.where(t > 1e-9, 1.2, 0.0)
+    assert decision(t, rising, 2e-9, 1e-9, 1.2) == 1
+    assert decision(t, 1.2 - rising, 2e-9, 1e-9, 1.2) == 0
+
+
+def test_decision_refuses_an_unsettled_or_garbled_early():
+    t = np.linspace(0, 4e-9, 401)
+    with pytest.raises(MeasureError):
+        decision(t, np.full_like(t, 0.6), 2e-9, 1e-9, 1.2)
+    with pytest.raises(MeasureError):
+        decision(t, np.where(t > 2.5e-9, 1.2, 0.0), 2e-9, 1e-9, 1.2)
+    with pytest.raises(MeasureError):
+        decision(t, t[:-1], 2e-9, 1e-9, 1.2)
+    with pytest.raises(MeasureError):
+        decision(t, np.ones_like(t), 5e-9, 1e-9, 1.2)
+
+
+# ------------------------------------------------------------------------------
+# Sense count
+# ------------------------------------------------------------------------------
+
+def test_sense_errors_counts_against_fb_leading():
+    right = {"lead": (-20e-12, 1), "lag": (20e-12, 0)}
+    assert sense_errors(right) == 0
+    assert sense_errors({"lead": (-20e-12, 0), "lag": (20e-12, 0)}) == 1
+    assert sense_errors({"lag": (20e-12, 0), "lead": (-20e-12, 0)}) == 1
+    assert sense_errors({"lead": (-20e-12, 0), "lag": (20e-12, 1)}) == 2
+
+
+def test_sense_errors_leaves_small_offsets_out():
+    assert sense_errors({"lead": (-20e-12, 1), "near": (5e-12, 1)}) == 0
+    assert sense_errors({"lead": (-19.99999e-12, 0)}) == 1
+
+
+def test_sense_errors_refuses_empty_or_garbled_cases():
+    with pytest.raises(MeasureError):
+        sense_errors({})
+    with pytest.raises(MeasureError):
+        sense_errors({"lead": (-20e-12, 0.5)})
+    with pytest.raises(MeasureError):
+        sense_errors({"lead": (np.nan, 1)})
+    with pytest.raises(MeasureError):
+        sense_errors({"lead": (0.0, 1)})
+
+
+# ------------------------------------------------------------------------------
+# Stimulus
+# ------------------------------------------------------------------------------
+
+def test_feedback_crosses_midway_at_the_placed_edge():
+    points = np.array(feedback_pwl(14e-9, 2.45, 2.05).split(), dtype=float).reshape(-1, 2)
+    t, v = points[:, 0], points[:, 1]
+    assert np.all(np.diff(t) >= 0)
+    rising = np.flatnonzero((v[:-1] < 2.25) & (v[1:] > 2.25))
+    crossing = t[rising[0]] + (2.25 - v[rising[0]]) / (v[rising[0] + 1] - v[rising[0]]) * (t[rising[0] + 1] - t[rising[0]])
+    assert crossing == pytest.approx(14e-9, abs=0.1e-12)
+    assert v[0] == 2.05 and t[rising[1]] - t[rising[0]] == pytest.approx(T_REF)
