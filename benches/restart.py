@@ -8,7 +8,7 @@ import time
 
 import numpy as np
 
-from benches import loop, spice
+from benches import loop, spice, wake_order
 from benches.measure import MeasureError, edges, frequency, window_mean
 
 T_REF = loop.T_REF
@@ -26,25 +26,30 @@ FIT_FROM = 20e-6                   # hold drift is fitted from here to the end o
 # standby apart, so the two run windows share their history (self-heating,
 # varactor bias) and differ only by what standby did to the held charge.
 T_SETTLE = 5e-6
-T_HOLD_SETTLE = 0.5e-9
-T_OFF_SETTLE = 1.0e-9
+T_ENTRY_SETTLE = 0.5e-9            # clk80 edge that enters standby in the settle deck
+T_REF_SETTLE = 0.2e-9
 
-# Wake deck, times from its start. The request is synchronised on two reference
-# edges and released on the third, 25 ns after wake as in the logic's two clk80
-# cycles. The reference then stays high, so pfd_en never rises and the VCO runs
-# open loop on the held vi.
-T_WAKE = 0.2e-9
-T_RELEASE_HOLD = 15e-9
-T_REQ_WAKE = 17e-9
-T_WAKE_EDGE = 18.25e-9
+# Wake decks follow pll_seq's own order, read from the RTL in Icarus, on a clk80
+# grid of four reference periods. The request is synchronised on two reference
+# edges and released on the third, about 34 ns after wake in today's order. In
+# the two open wakes the reference then stays high, so pfd_en never rises and
+# the VCO runs open loop on the held vi. The closed wake keeps a 320 MHz
+# reference running, so the PFD compares from the first edge after the release.
+T_CLK80 = 4 * T_REF
+CLK80_DELAY = 0.5e-9               # reference edge to the logic's controls at the core
+T_WAKE_EDGE = 1.0e-9               # reference edge of the clk80 edge that enters WAKE
+T_WAKE_RUNNING = 8.5e-9            # the same in the closed wake, after two running cycles
 LEAD = 2.7e-9                      # release edge to window start: flip-flop delay and 2 ns of start
 WINDOW = 4e-9
-T_HOLD_AFTER = 0.3e-9              # window end to hold
-T_OFF_AFTER = 1.0e-9               # hold to the enables going low
-T_QUIET = 2e-9                     # enables low to the end of the deck
+T_HOLD_AFTER = 0.3e-9              # window end to the clk80 edge that enters standby
+T_QUIET = 2e-9                     # last standby change to the end of the deck
+COMPARISONS = 20
+PULSE_CLEAR = 0.8e-9               # later edge of a comparison to the end of its pump pulses
+BEFORE = 0.5e-9                    # vi and vp are read over this time before the first comparison
 
 PROBES = ["v(ref)", "v(xs.start)", "v(xs.fb)", "v(xs.clk_p)", "v(xs.clk_n)", "v(vi)", "v(vp)", "v(xs.vref)",
           "v(xs.xcpi.po)", "v(xs.xcpi.dump)", "v(en_rf)", "v(hold)"]
+CLOSED_PROBES = ["v(ref)", "v(xs.start)", "v(xs.fb)", "v(xs.ref_pfd)", "v(xs.pfd_en)", "v(vi)", "v(vp)"]
 STANDBY_PROBES = ["v(vi)", "v(xs.xcpi.po)", "i(vcc)", "i(vdd)"]
 SUPPLY_FROM = 90e-6                # standby supply currents are averaged from here
 COIL_INSIDE = "xs.xcoil."
@@ -135,6 +140,36 @@ def settling_time(t, v, since, final, tolerance=0.01):
     return float(t[outside[-1]] - since) if outside.size else 0.0
 
 
+def comparisons(ref_pfd, feedback, enable, count):
+    """The first count comparisons after pfd_en rises as (ref_pfd, fb) pairs, the k-th
+    ref_pfd edge after the enable with the k-th fb edge after it."""
+    ref_pfd = np.asarray(ref_pfd, dtype=float)
+    feedback = np.asarray(feedback, dtype=float)
+    if not (np.all(np.isfinite(ref_pfd)) and np.all(np.isfinite(feedback)) and np.isfinite(enable)):
+        raise MeasureError("an edge time is not finite")
+    compared = ref_pfd[ref_pfd > enable][:count]
+    later = feedback[feedback > enable][:count]
+    if compared.size < count or later.size < count:
+        raise MeasureError(f"{count} comparisons after pfd_en needed, found {min(compared.size, later.size)}")
+    pairs = np.column_stack([compared, later])
+    if np.any(np.abs(later - compared) >= T_REF / 2):
+        raise MeasureError("a fb edge is half a reference period or more from its ref_pfd edge")
+    return pairs
+
+
+def change_over(t, v, pairs, count):
+    """Change of v from just before the first comparison to the quiet part of the
+    cycle after comparison count (one-based); pairs must hold one more comparison."""
+    pairs = np.asarray(pairs, dtype=float)
+    if pairs.ndim != 2 or pairs.shape[0] <= count or count < 1:
+        raise MeasureError(f"{count} comparisons and the next one are needed")
+    first = pairs[0].min()
+    quiet, following = pairs[count - 1].max() + PULSE_CLEAR, pairs[count].min() - 0.1e-9
+    if following - quiet < 0.3e-9:
+        raise MeasureError("no quiet time after the last comparison")
+    return window_mean(t, v, quiet, following) - window_mean(t, v, first - BEFORE, first - 0.1e-9)
+
+
 def slowest(values):
     """Name and value of the largest entry."""
     if not values:
@@ -156,6 +191,40 @@ def control_pwl(initial, changes, high):
     return " ".join(f"{t:.6e} {v * high:g}" for t, v in points)
 
 
+def placed(initial, changes, at):
+    """Controls for the deck: each pin's level before the clk80 edge at time at,
+    and its changes on that edge and those after it."""
+    if set(initial) != set(changes):
+        raise MeasureError("the order's levels and changes name different pins")
+    return {pin: (initial[pin], [(at + CLK80_DELAY + cycle * T_CLK80, level) for cycle, level in changes[pin]])
+            for pin in initial}
+
+
+def final_levels(initial, changes):
+    return {pin: (changes[pin][-1][1] if changes[pin] else level) for pin, level in initial.items()}
+
+
+def joined(controls, initial, changes, at):
+    """controls followed by a second order from the clk80 edge at time at. A pin whose
+    level differs from the second order's first level is set one clk80 cycle earlier."""
+    later = placed(initial, changes, at)
+    merged = {}
+    for pin, (level, moves) in controls.items():
+        if pin not in later:
+            raise MeasureError(f"{pin} is missing from the standby entry order")
+        reached = moves[-1][1] if moves else level
+        step = [(at + CLK80_DELAY - T_CLK80, initial[pin])] if reached != initial[pin] else []
+        merged[pin] = (level, moves + step + later[pin][1])
+    return merged
+
+
+def last_change(controls):
+    times = [when for _, moves in controls.values() for when, _ in moves]
+    if not times:
+        raise MeasureError("no control changes")
+    return max(times)
+
+
 def reference_held(rising, high, start_high=False):
     """PWL of a reference that pulses at each rising edge and stays high after the last."""
     level = high if start_high else 0.0
@@ -174,7 +243,7 @@ def reference_held(rising, high, start_high=False):
 def body(corner, band, controls, reference, initial, probes, stop, t_max, options=""):
     bits = {f"b{k}": (band >> k) & 1 for k in range(5)}
     trim = {f"t{k}": (16 >> k) & 1 for k in range(5)}
-    fixed = bits | trim | {"n0": 1, "en_bias": 1, "precharge": 0}
+    fixed = bits | trim | {"n0": 1}
     lines = ["* supplies", "vcc vcc 0 {vcc}", "vdd vdd 0 {vdd}", "", "* controls through 1 kohm"]
     for name, level in fixed.items():
         lines += [f"v{name} {name}_s 0 {level * corner.vdd:g}", f"r{name} {name}_s {name} 1k"]
@@ -247,21 +316,18 @@ def open_loop(corner, trace, release_edge):
     return found
 
 
-def settle_deck(corner, band, vi):
+def settle_deck(corner, band, vi, entry):
     """From the operating point with every block on into standby, long enough to settle."""
-    controls = {name: (1, [(T_OFF_SETTLE, 0)]) for name in ("en_rf", "en_vco", "en_out", "en_cp")}
-    controls["hold"] = (0, [(T_HOLD_SETTLE, 1)])
-    controls["req"] = (0, [])
-    reference = f"0 0 {T_WAKE:.4e} 0 {T_WAKE + EDGE:.4e} {corner.vdd:g}"
+    controls = placed(*entry, T_ENTRY_SETTLE)
+    reference = f"0 0 {T_REF_SETTLE:.4e} 0 {T_REF_SETTLE + EDGE:.4e} {corner.vdd:g}"
     initial = [f".ic v(vi)={vi:.6f}"]
     _, state = simulate(corner, "settle", band, controls, reference, initial, STANDBY_PROBES, T_SETTLE,
                         T_MAX_STANDBY)
     return state
 
 
-def standby_deck(corner, band, state, length):
-    controls = {name: (0, []) for name in ("en_rf", "en_vco", "en_out", "en_cp", "req")}
-    controls["hold"] = (1, [])
+def standby_deck(corner, band, state, length, entry):
+    controls = {pin: (level, []) for pin, level in final_levels(*entry).items()}
     # vi drifts by a few uV a microsecond, so the tolerances are tight, and gmin is
     # lowered so that its shunts add no picoamperes to the hold node
     options = ".options reltol=1e-5 vntol=1e-9 abstol=1e-15 gmin=1e-15"
@@ -270,20 +336,50 @@ def standby_deck(corner, band, state, length):
                     T_MAX_STANDBY, options)
 
 
-def wake_deck(corner, band, state, name, enter_standby):
-    """Wake, restart and run window; then, if asked, hold and standby again."""
-    rising = T_WAKE_EDGE + T_REF * np.arange(3)
-    stop = rising[-1] + LEAD + WINDOW + T_HOLD_AFTER
-    off = [(stop + T_OFF_AFTER, 0)] if enter_standby else []
-    controls = {name: (0, [(T_WAKE, 1)] + off) for name in ("en_rf", "en_vco", "en_out", "en_cp")}
-    controls["hold"] = (1, [(T_RELEASE_HOLD, 0)] + ([(stop, 1)] if enter_standby else []))
-    controls["req"] = (0, [(T_REQ_WAKE, 1)] + off)
-    if enter_standby:
-        stop += T_OFF_AFTER + T_QUIET
+def release_time(wake, at):
+    """Reference edge that releases the restart: the third after the request's clk80 edge."""
+    return at + wake_order.first_change(wake[1], "req", 1) * T_CLK80 + 3 * T_REF
+
+
+def wake_deck(corner, band, state, name, wake, entry=None):
+    """Wake, restart and open-loop run window; then, if an entry order is given, standby again.
+    With the reference held there are no clk80 edges, so the standby entry edge is
+    placed just after the window."""
+    controls = placed(*wake, T_WAKE_EDGE)
+    released = release_time(wake, T_WAKE_EDGE)
+    rising = released - T_REF * np.arange(3)[::-1]
+    stop = released + LEAD + WINDOW + T_HOLD_AFTER
+    standby_from = None
+    if entry:
+        controls = joined(controls, *entry, stop)
+        standby_from = last_change(controls) + RAMP / 2
+        stop = last_change(controls) + RAMP + T_QUIET
     trace, state = simulate(corner, name, band, controls, reference_held(rising, corner.vdd, start_high=True),
                             state, PROBES, stop, T_MAX)
-    standby_from = stop - T_QUIET + RAMP / 2 if enter_standby else None
-    return trace, state, rising[-1], standby_from
+    return trace, state, released, standby_from
+
+
+def closed_wake_deck(corner, band, state, wake):
+    """Wake with a running reference, through the first comparisons of the loop."""
+    controls = placed(*wake, T_WAKE_RUNNING)
+    released = release_time(wake, T_WAKE_RUNNING)
+    stop = released + (COMPARISONS + 1) * T_REF + 1.2e-9
+    rising = T_WAKE_RUNNING + T_REF * np.arange(-2, int((stop - T_WAKE_RUNNING) / T_REF) + 2)
+    trace, _ = simulate(corner, "wake_closed", band, controls, reference_held(rising, corner.vdd, start_high=True),
+                        state, CLOSED_PROBES, stop, T_MAX)
+    return trace
+
+
+def closed_loop(corner, trace):
+    """First compared error and the change of vi and vp over the first comparisons."""
+    t, level = trace["t"], corner.vdd / 2
+    enable = edges(t, trace["pfd_en"], level)
+    if enable.size == 0:
+        raise MeasureError("pfd_en never rose in the closed wake")
+    pairs = comparisons(edges(t, trace["ref_pfd"], level), edges(t, trace["fb"], level), enable[0],
+                        COMPARISONS + 1)
+    return {"first": pairs[0, 1] - pairs[0, 0], "last": pairs[COMPARISONS - 1, 1] - pairs[COMPARISONS - 1, 0],
+            "vi": change_over(t, trace["vi"], pairs, COMPARISONS), "vp": change_over(t, trace["vp"], pairs, COMPARISONS)}
 
 
 # ------------------------------------------------------------------------------
@@ -327,11 +423,16 @@ def main():
     figures = bias_wake(corner)
     _, settle = slowest({name: value for name, value in figures.items() if name.startswith("settle_")})
 
+    rows = wake_order.cycles(wake_order.simulate(corner.folder))
+    entry, wake = wake_order.order(rows, entering=True), wake_order.order(rows, entering=False)
+
     band, vi = loop.GUESS.get(corner.name, (12, 0.6))
-    state = settle_deck(corner, band, vi)
-    first, state, first_edge, standby_from = wake_deck(corner, band, state, "wake1", enter_standby=True)
-    rest, state = standby_deck(corner, band, state, STANDBY - (first["t"][-1] - standby_from) - T_WAKE)
-    second, _, second_edge, _ = wake_deck(corner, band, state, "wake2", enter_standby=False)
+    state = settle_deck(corner, band, vi, entry)
+    first, state, first_edge, standby_from = wake_deck(corner, band, state, "wake1", wake, entry)
+    woken_at = T_WAKE_EDGE + CLK80_DELAY
+    rest, state = standby_deck(corner, band, state, STANDBY - (first["t"][-1] - standby_from) - woken_at, entry)
+    second, _, second_edge, _ = wake_deck(corner, band, state, "wake2", wake)
+    closed = closed_loop(corner, closed_wake_deck(corner, band, state, wake))
 
     before = open_loop(corner, first, first_edge)
     after = open_loop(corner, second, second_edge)
@@ -342,6 +443,10 @@ def main():
     supply = rest["t"] > rest["t"][-1] - (STANDBY - SUPPLY_FROM)
     power = -(np.mean(rest["i_vcc"][supply]) * corner.vcc + np.mean(rest["i_vdd"][supply]) * corner.vdd)
 
+    for pin in ("en_cp", "hold", "req", "en_vco"):
+        for name, (_, changes) in (("wake", wake), ("standby", entry)):
+            if changes[pin]:
+                print(f"{name}_{pin}_clk80 = {changes[pin][0][0]}")
     print(f"band = {band}")
     print(f"preset_vi = {vi:.4f}")
     print(f"f_run_ghz = {frequency(before['vco']) / 1e9:.6f}")
@@ -358,6 +463,10 @@ def main():
     print(f"vp_step_mv = {(after['vp'] - before['vp']) * 1e3:.4f}")
     print(f"vref_step_mv = {(after['vref'] - before['vref']) * 1e3:.4f}")
     print(f"standby_power_mw = {power * 1e3:.3f}")
+    print(f"first_compared_error_ps = {closed['first'] * 1e12:.2f}")
+    print(f"compared_error_20_ps = {closed['last'] * 1e12:.2f}")
+    print(f"vi_change_20_mv = {closed['vi'] * 1e3:.3f}")
+    print(f"vp_change_20_mv = {closed['vp'] * 1e3:.3f}")
     for name, value in figures.items():
         print(f"{name} = {value:.3f}")
     print(f"bias_settle_ns = {settle:.3f}")

@@ -7,9 +7,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from benches import wake_order
 from benches.measure import MeasureError
-from benches.restart import (T_REF, carried_state, control_pwl, drift, frequency_drift, frequency_error_ppm,
-                             label, reference_held, releasing_edge, restart_latency, settling_time, slowest)
+from benches.restart import (CLK80_DELAY, T_CLK80, T_REF, carried_state, change_over, comparisons, control_pwl,
+                             drift, final_levels, frequency_drift, frequency_error_ppm, joined, label, placed,
+                             reference_held, release_time, releasing_edge, restart_latency, settling_time, slowest)
 from benches.spice import SimulationError
 
 CASES = Path(__file__).parent / "cases"
@@ -163,3 +165,127 @@ def test_carried_state_drops_the_coil_inside(tmp_path):
         carried_state(garbled)
     with pytest.raises(FileNotFoundError):
         carried_state(tmp_path / "absent.txt")
+
+
+# ------------------------------------------------------------------------------
+# Closed wake
+# ------------------------------------------------------------------------------
+
+def test_comparisons_pair_the_edges_after_the_enable():
+    ref_pfd = 40e-9 + T_REF * np.arange(25)
+    feedback = np.concatenate([[38e-9], ref_pfd - 1.0e-9 + 40e-12 * np.arange(25)])
+    pairs = comparisons(ref_pfd, feedback, 38.5e-9, 21)
+    assert pairs.shape == (21, 2)
+    assert pairs[0, 1] - pairs[0, 0] == pytest.approx(-1.0e-9)
+    assert pairs[19, 1] - pairs[19, 0] == pytest.approx(-1.0e-9 + 19 * 40e-12)
+    late = comparisons(ref_pfd, ref_pfd + 0.3e-9, 39.5e-9, 21)
+    assert late[0, 1] - late[0, 0] == pytest.approx(0.3e-9)
+
+
+def test_comparisons_refuse_short_distant_or_garbled_edges():
+    ref_pfd = 40e-9 + T_REF * np.arange(25)
+    with pytest.raises(MeasureError):
+        comparisons(ref_pfd[:10], ref_pfd[:10], 39.5e-9, 21)
+    with pytest.raises(MeasureError):
+        comparisons(ref_pfd, ref_pfd + 0.6 * T_REF, 39.5e-9, 21)
+    bad = ref_pfd.copy()
+    bad[4] = np.nan
+    with pytest.raises(MeasureError):
+        comparisons(ref_pfd, bad, 39.5e-9, 21)
+
+
+def test_change_over_reads_the_quiet_levels_around_the_comparisons():
+    ref_pfd = 40e-9 + T_REF * np.arange(22)
+    pairs = np.column_stack([ref_pfd, ref_pfd - 0.2e-9])
+    t = np.linspace(30e-9, 110e-9, 80001)
+    # 0.1 mV steps at each pulse and a spike inside every pulse that must not count
+    v = 0.6 + 1e-4 * np.searchsorted(pairs[:, 1], t)
+    v[np.any(np.abs(t[:, None] - pairs[:, 0] - 0.1e-9) < 0.1e-9, axis=1)] += 0.05
+    assert change_over(t, v, pairs, 20) == pytest.approx(20e-4, rel=1e-6)
+    assert change_over(t, 1.2 - v, pairs, 20) == pytest.approx(-20e-4, rel=1e-6)
+    with pytest.raises(MeasureError):
+        change_over(t, v, pairs[:20], 20)
+    with pytest.raises(MeasureError):
+        change_over(t, v, np.column_stack([ref_pfd, ref_pfd + 2.5e-9]), 20)
+
+
+# ------------------------------------------------------------------------------
+# Order from the logic
+# ------------------------------------------------------------------------------
+
+RUN = {"en_bias": 1, "en_vco": 1, "en_rf": 1, "en_cp": 1, "en_out": 1, "hold": 0, "precharge": 0, "req": 1}
+ENTRY = ({**RUN}, {"en_bias": [], "en_vco": [(1, 0)], "en_rf": [(1, 0)], "en_cp": [(0, 0)], "en_out": [(1, 0)],
+                   "hold": [(0, 1)], "precharge": [], "req": [(1, 0)]})
+WAKE = (final_levels(*ENTRY), {"en_bias": [], "en_vco": [(0, 1)], "en_rf": [(0, 1)], "en_cp": [(2, 1)],
+                               "en_out": [(0, 1)], "hold": [(2, 0)], "precharge": [], "req": [(2, 1)]})
+
+
+def cycle_line(cycle, standby, locked, levels):
+    names = {"en_rf": "en_div", "req": "restart_req"}
+    words = " ".join(f"{names.get(pin, pin)} {level}" for pin, level in levels.items())
+    return f"cycle {cycle} standby {standby} locked {locked} {words}"
+
+
+def test_order_reads_entry_and_wake_from_the_cycles():
+    sleeping = final_levels(*ENTRY)
+    lines = [cycle_line(k, 0, 1, RUN) for k in range(3)]
+    lines += [cycle_line(3, 1, 0, {**RUN, "en_cp": 0, "hold": 1}), cycle_line(4, 1, 0, sleeping)]
+    lines += [cycle_line(k, 1, 0, sleeping) for k in range(5, 8)]
+    lines += [cycle_line(8, 0, 0, {**sleeping, "en_vco": 1, "en_rf": 1, "en_out": 1}),
+              cycle_line(9, 0, 0, {**sleeping, "en_vco": 1, "en_rf": 1, "en_out": 1})]
+    lines += [cycle_line(k, 0, 0, RUN) for k in range(10, 24)]
+    rows = wake_order.cycles("\n".join(["VCD info", *lines, "done"]))
+    assert wake_order.order(rows, entering=True) == ENTRY
+    assert wake_order.order(rows, entering=False) == WAKE
+    assert wake_order.first_change(WAKE[1], "req", 1) == 2
+    with pytest.raises(MeasureError):
+        wake_order.first_change(WAKE[1], "precharge", 1)
+    with pytest.raises(MeasureError):
+        wake_order.order(rows[:12], entering=False)
+
+
+def test_cycles_refuse_unknown_or_missing_levels():
+    good = cycle_line(0, 0, 1, RUN)
+    with pytest.raises(MeasureError):
+        wake_order.cycles(good.replace("hold 0", "hold x"))
+    with pytest.raises(MeasureError):
+        wake_order.cycles(good.replace(" precharge 0", ""))
+    with pytest.raises(MeasureError):
+        wake_order.cycles("done")
+    with pytest.raises(MeasureError):
+        wake_order.cycles("\n".join([good, cycle_line(2, 0, 1, RUN)]))
+
+
+def test_sequencer_order_from_icarus(tmp_path):
+    rows = wake_order.cycles(wake_order.simulate(tmp_path))
+    entry_levels, entry = wake_order.order(rows, entering=True)
+    wake_levels, wake = wake_order.order(rows, entering=False)
+    assert entry_levels["en_cp"] == 1 and wake_levels["hold"] == 1
+    assert any(level == 1 for _, level in entry["hold"])
+    assert any(level == 1 for _, level in wake["req"]) and any(level == 0 for _, level in wake["hold"])
+
+
+# ------------------------------------------------------------------------------
+# Placement of the order
+# ------------------------------------------------------------------------------
+
+def test_placed_puts_changes_on_the_clk80_grid():
+    controls = placed(*WAKE, 1e-9)
+    assert controls["req"] == (0, [(1e-9 + CLK80_DELAY + 2 * T_CLK80, 1)])
+    assert controls["en_vco"] == (0, [(1e-9 + CLK80_DELAY, 1)])
+    assert controls["precharge"] == (0, [])
+    assert release_time(WAKE, 1e-9) == pytest.approx(1e-9 + 2 * T_CLK80 + 3 * T_REF)
+    with pytest.raises(MeasureError):
+        placed({"req": 0}, {"hold": []}, 0.0)
+
+
+def test_joined_follows_a_wake_with_the_standby_entry():
+    wake = placed(*WAKE, 1e-9)
+    merged = joined(wake, *ENTRY, 60e-9)
+    assert merged["hold"] == (1, [(1e-9 + CLK80_DELAY + 2 * T_CLK80, 0), (60e-9 + CLK80_DELAY, 1)])
+    assert merged["en_vco"][1][-1] == (60e-9 + CLK80_DELAY + T_CLK80, 0)
+    # a level the wake left differently is set a clk80 cycle before the entry edge
+    different = joined({**wake, "precharge": (1, [])}, *ENTRY, 60e-9)
+    assert different["precharge"] == (1, [(60e-9 + CLK80_DELAY - T_CLK80, 0)])
+    with pytest.raises(MeasureError):
+        joined({**wake, "extra": (0, [])}, *ENTRY, 60e-9)
