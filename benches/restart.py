@@ -319,6 +319,9 @@ def open_loop(corner, trace, release_edge):
 def settle_deck(corner, band, vi, entry):
     """From the operating point with every block on into standby, long enough to settle."""
     controls = placed(*entry, T_ENTRY_SETTLE)
+    # req is held at its standby level, because with req high the restart cell's
+    # latches left the operating point undefined and Newton failed at tt
+    controls["req"] = (final_levels(*entry)["req"], [])
     reference = f"0 0 {T_REF_SETTLE:.4e} 0 {T_REF_SETTLE + EDGE:.4e} {corner.vdd:g}"
     initial = [f".ic v(vi)={vi:.6f}"]
     _, state = simulate(corner, "settle", band, controls, reference, initial, STANDBY_PROBES, T_SETTLE,
