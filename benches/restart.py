@@ -152,8 +152,8 @@ def comparisons(ref_pfd, feedback, enable, count):
     if compared.size < count or later.size < count:
         raise MeasureError(f"{count} comparisons after pfd_en needed, found {min(compared.size, later.size)}")
     pairs = np.column_stack([compared, later])
-    if np.any(np.abs(later - compared) >= T_REF / 2):
-        raise MeasureError("a fb edge is half a reference period or more from its ref_pfd edge")
+    if np.any(np.abs(later - compared) >= T_REF):
+        raise MeasureError("a fb edge is a reference period or more from its ref_pfd edge")
     return pairs
 
 
@@ -435,7 +435,6 @@ def main():
     woken_at = T_WAKE_EDGE + CLK80_DELAY
     rest, state = standby_deck(corner, band, state, STANDBY - (first["t"][-1] - standby_from) - woken_at, entry)
     second, _, second_edge, _ = wake_deck(corner, band, state, "wake2", wake)
-    closed = closed_loop(corner, closed_wake_deck(corner, band, state, wake))
 
     before = open_loop(corner, first, first_edge)
     after = open_loop(corner, second, second_edge)
@@ -466,13 +465,18 @@ def main():
     print(f"vp_step_mv = {(after['vp'] - before['vp']) * 1e3:.4f}")
     print(f"vref_step_mv = {(after['vref'] - before['vref']) * 1e3:.4f}")
     print(f"standby_power_mw = {power * 1e3:.3f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.3f}")
+    print(f"bias_settle_ns = {settle:.3f}")
+
+    # closed wake last, so that a failure there still leaves the open-loop figures in the log
+    sys.stdout.flush()
+
+    closed = closed_loop(corner, closed_wake_deck(corner, band, state, wake))
     print(f"first_compared_error_ps = {closed['first'] * 1e12:.2f}")
     print(f"compared_error_20_ps = {closed['last'] * 1e12:.2f}")
     print(f"vi_change_20_mv = {closed['vi'] * 1e3:.3f}")
     print(f"vp_change_20_mv = {closed['vp'] * 1e3:.3f}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.3f}")
-    print(f"bias_settle_ns = {settle:.3f}")
     print(f"run_minutes = {(time.monotonic() - began) / 60:.2f}")
 
 

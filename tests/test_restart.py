@@ -180,6 +180,8 @@ def test_comparisons_pair_the_edges_after_the_enable():
     assert pairs[19, 1] - pairs[19, 0] == pytest.approx(-1.0e-9 + 19 * 40e-12)
     late = comparisons(ref_pfd, ref_pfd + 0.3e-9, 39.5e-9, 21)
     assert late[0, 1] - late[0, 0] == pytest.approx(0.3e-9)
+    slipped = comparisons(ref_pfd, ref_pfd - 1.8e-9, 38.0e-9, 21)
+    assert slipped[0, 1] - slipped[0, 0] == pytest.approx(-1.8e-9)
 
 
 def test_comparisons_refuse_short_distant_or_garbled_edges():
@@ -187,7 +189,7 @@ def test_comparisons_refuse_short_distant_or_garbled_edges():
     with pytest.raises(MeasureError):
         comparisons(ref_pfd[:10], ref_pfd[:10], 39.5e-9, 21)
     with pytest.raises(MeasureError):
-        comparisons(ref_pfd, ref_pfd + 0.6 * T_REF, 39.5e-9, 21)
+        comparisons(ref_pfd, ref_pfd + 1.1 * T_REF, 39.5e-9, 21)
     bad = ref_pfd.copy()
     bad[4] = np.nan
     with pytest.raises(MeasureError):

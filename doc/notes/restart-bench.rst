@@ -9,76 +9,98 @@ circuits/synth.spice and circuits/divchain.spice on transistors through standby
 and wake at one corner. It drives the controls through 1 kΩ and the 320 MHz
 reference through 50 Ω with 30 ps edges, as the loop bench does, and presets
 band and vi from the loop bench's starting point for the corner (band 12 and
-0.591 V at tt). Its figures feed the relock model. It has no rows of its own.
+0.591 V at tt). Its figures feed the relock model, and the project rows
+bias_wake, restart_frequency, hold_leakage and restart_repeat are held on it.
 
-The run is four decks, chained by the node voltages that each one writes at its
-end (wrnodev), which the next takes as .ic. The coil's two inner nodes are left
-out, because an inductor between two forced nodes has no defined current at the
-operating point. The decks are listed below.
+The run is five decks, chained by the node voltages that each one writes at
+its end (wrnodev), which the next takes as .ic. The coil's two inner nodes are
+left out, because an inductor between two forced nodes has no defined current
+at the operating point. The decks are listed below.
 
 .. list-table::
    :header-rows: 1
 
    * - Deck
      - Largest step
-     - Length
+     - Length at tt
      - Content
    * - settle
      - 200 ns
      - 5 µs
-     - operating point with every block on, unaided but for vi, then hold
-       and standby at once, settling in standby
+     - operating point with every block on, unaided but for vi, then the
+       logic's standby entry, settling in standby
    * - wake1
      - 2 ps
-     - 34.5 ns
-     - wake, hold release, restart, run window A, then hold and standby again
+     - 57.4 ns
+     - wake, restart, run window A, then the logic's standby entry
    * - standby
      - 200 ns
      - 100 µs less the two deck ends
-     - bias core, restart, logic supplies and hold on, everything else off
+     - the logic's standby levels
    * - wake2
      - 2 ps
-     - 31.5 ns
+     - 42.4 ns
      - the same wake, restart and run window B
+   * - wake_closed
+     - 2 ps
+     - 109.7 ns
+     - the same wake from the same standby state with a running reference,
+       through 21 comparisons
 
-Both wake decks run the same stimulus from the same kind of state, so the two
-run windows share their history (the VCO's self-heating, the varactor bias
+Both open wake decks run the same stimulus from the same kind of state, so the
+two run windows share their history (the VCO's self-heating, the varactor bias
 taps) and differ only by what 100 µs of standby did. Both use the same largest
 step, so the trapezoidal rule's frequency warping cancels in the comparison.
-The reference stays high after the releasing edge, so pfd_en never rises and
-the VCO runs open loop on the held vi, with the pumps enabled. The standby deck
-runs at reltol 1e-5 and gmin 1e-15, because the drift of vi is a few µV a
-microsecond. A fifth deck, bias_wake, holds the bias cell and its level shifters
-alone and measures the settling of its currents.
+In these two decks the reference stays high after the releasing edge, so
+pfd_en never rises and the VCO runs open loop on the held vi. The closed wake
+starts from the state at the end of standby, as wake2 does, and its reference
+keeps running at 320 MHz, so the restart cell enables the PFD and the loop
+compares. The standby deck runs at reltol 1e-5 and gmin 1e-15, because the
+drift of vi is a few µV a microsecond. A sixth deck, bias_wake, holds the bias
+cell and its level shifters alone and measures the settling of its currents.
 
 2 Wake sequence
 ---------------
 
-The times of the wake decks, from the start of each deck, are given below. The
-three reference edges follow the logic's two clk80 cycles from wake to the
-restart edge.
+The order and timing of the controls are not written in the bench. They are
+read at each run from the sequencer itself: benches/wake_order.sv runs
+rtl/pll_seq.sv in Icarus from reset through LOCKED, STANDBY and WAKE and prints
+every control after each clk80 edge. The bench takes the levels before the
+clk80 edge that samples standby high (entry) or low (wake) and every change in
+the twelve cycles after it. pll_seq's outputs map onto the core's pins as
+en_div to en_rf and restart_req to req, and the others by name.
+
+Each change is placed at its clk80 edge plus 0.5 ns, the delay from the
+reference edge through the logic clock divider and the logic's flip-flops to
+the core's pins. clk80 edges fall on every fourth reference edge. The settle
+deck holds req at its standby level throughout, because with req high at the
+operating point the restart cell's latches left Newton without a solution at
+tt.
+
+The order read at commit 448c62e is given in the table below, in clk80 cycles
+from the edge that samples the standby input.
 
 .. list-table::
    :header-rows: 1
 
-   * - Time (ns)
-     - Event
-   * - 0.2
-     - en_rf, en_vco, en_cp and en_out rise
-   * - 15.0
-     - hold falls
-   * - 16.7
-     - the reference falls
-   * - 17.0
-     - req rises
-   * - 18.25, 21.375
-     - reference edges that the synchroniser takes
-   * - 24.5
-     - releasing reference edge, after which the reference stays high
-   * - 27.2 to 31.2
-     - run window (releasing edge plus 2.7 ns, 4 ns long)
-   * - 31.5, 32.5
-     - hold rises, then the enables fall and req falls (wake1 only)
+   * - Edge
+     - Controls
+   * - standby entry, cycle 0
+     - en_cp falls, hold rises
+   * - standby entry, cycle 1
+     - en_vco, en_rf, en_out and req fall
+   * - wake, cycle 0
+     - en_vco, en_rf and en_out rise
+   * - wake, cycle 2
+     - en_cp rises, hold falls and req rises
+
+The request is synchronised on the next two reference edges and released on
+the third, so the releasing edge comes two clk80 cycles and three reference
+periods after the wake edge (34.375 ns). In the open wakes the reference is
+held high until those three edges, with its falling edge half a period before
+each. No clk80 edge runs with the reference held, so the standby entry edge of
+wake1 is placed 0.3 ns after run window A. The run window starts 2.7 ns after
+the releasing edge and lasts 4 ns.
 
 3 Figures
 ---------
@@ -119,6 +141,18 @@ The bench prints the figures below, each as name = value.
      - as vi_step_mv, for vp and vref
    * - standby_power_mw
      - vcc and vdd power over the last 10 µs of standby
+   * - first_compared_error_ps
+     - closed wake, first rising fb edge after pfd_en rises less the first
+       rising ref_pfd edge after it, both at the PFD's inputs, raw
+   * - compared_error_20_ps
+     - the same for the 20th comparison
+   * - vi_change_20_mv, vp_change_20_mv
+     - closed wake, mean over the quiet part of the cycle after the 20th
+       comparison (0.8 ns after its later edge to 0.1 ns before the next
+       comparison) less the mean over 0.5 to 0.1 ns before the first
+   * - wake_PIN_clk80, standby_PIN_clk80
+     - clk80 cycle of the first change of en_cp, hold, req and en_vco in the
+       order read from the logic
    * - settle_*_ns
      - each RF current of the bias cell within 1 % of its value 2 µs later,
        from en_rf at the 1.2 V control (bias_wake deck)
