@@ -23,3 +23,6 @@ The first up and the first dn after pfd_en each set their own latch, and the
 mutex compares the two latched levels, which stay high until the next
 request. It can then take as long as it needs. Leads of 1 ps in either order
 now give the right result at tt.
+
+The sense of early was reversed afterwards, so that early is 1 when the fb
+edge leads (doc/notes/restart-arbiter-sense.rst).
