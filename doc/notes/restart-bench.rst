@@ -164,8 +164,73 @@ The bench prints the figures below, each as name = value.
 4 Results
 ---------
 
+The figures below were printed by signoff sim of bench restart at tt at commit
+0477618 (schematic), in the wake order read from pll_seq at that commit. They
+are the figures of today's divider and VCO start. The closed wake of that run
+did not finish in time, so its figures come from the bench's own closed-wake
+deck (closed_wake_deck of the same commit) run alone from the same run's
+standby state, with the wake edge at 2.0 ns instead of 8.5 ns and cut to five
+comparisons. That deck is marked (5) in the table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+   * - band, preset_vi (V)
+     - 12, 0.594
+   * - f_run_ghz
+     - 9.927718
+   * - freq_error_ppm
+     - 84.08
+   * - wake_drift_ppm_per_ns
+     - 13.20
+   * - restart_latency_ps
+     - -636.96
+   * - latency_shift_ps
+     - -0.66
+   * - wake_to_release_ns
+     - 34.352
+   * - hold_leakage_pa
+     - 64.32
+   * - vi_step_mv
+     - 1.9157
+   * - vi_release_mv
+     - -0.0155
+   * - dump_offset_mv
+     - -0.22
+   * - dump_wake_mv
+     - -20.27
+   * - vp_step_mv
+     - -0.6945
+   * - vref_step_mv
+     - 0.0008
+   * - standby_power_mw
+     - 5.576
+   * - bias_settle_ns
+     - 9.806
+   * - first_compared_error_ps (5)
+     - -1135.25
+   * - compared_error_5_ps (5)
+     - -1036.29
+   * - vi_change_5_mv (5)
+     - -95.32
+   * - vp_change_5_mv (5)
+     - -373.05
+
+The decks of that run took 4 min (bias_wake and settle), 22 min (wake1),
+5 min (standby) and 14.6 min (wake2) on the shared machine. At the same rate
+the closed wake of 109.7 ns takes about 42 min, so the bench takes about
+90 min at tt under load. Most of the time is the three wake decks at a 2 ps
+step, which are longer than before by the logic's 34 ns from wake to the
+release and by the clk80 cycle of the standby entry.
+
+5 First-cut results
+-------------------
+
 The figures below were printed by signoff sim of bench restart at commit
-f4f7ef8 (schematic, first-cut blocks with estimated wire loads). Each settle
+f4f7ef8 (schematic, first-cut blocks with estimated wire loads), in the wake
+order that the bench then wrote itself (release about 24.5 ns after wake). Each settle
 figure is the same for all nine RF currents, which share one gate line.
 
 .. list-table::
