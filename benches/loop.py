@@ -2,14 +2,16 @@
 # loop.py    whole transistor loop, 20 ps step from its lock point
 # ------------------------------------------------------------------------------
 
+import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from benches import pump, spice
+from benches import spice
 from benches.measure import MeasureError, edges, error_ratio, frequency, phase_errors, window_mean
+from model import blocks
 
 F_REF        = 320e6
 T_REF        = 1 / F_REF
@@ -20,6 +22,7 @@ T_MAX        = 2e-12                 # about 50 steps a VCO cycle
 EDGE         = 30e-12
 CYCLES       = 40
 TAIL_CYCLES  = 5
+FLAG_CYCLES  = (20, 40)
 
 # req rises well ahead of the first reference edge, so the two synchroniser
 # stages take edges 0 and 1 and the restart releases on edge 2 at every corner
@@ -39,6 +42,13 @@ WINDOW       = 4e-9
 PARENTS = ["circuits/synth.spice", "circuits/divchain.spice"]
 PROBES  = ["v(ref)", "v(xs.ref_pfd)", "v(xs.fb)", "v(xs.start)", "v(xs.clk_p)", "v(xs.clk_n)",
            "v(vi)", "v(vp)"]
+FLAG    = "v(wide)"
+
+# synth's ports by role; the modulus offset bits are tied low
+CONTROLS = {"en_bias": 1, "en_rf": 1, "en_vco": 1, "en_out": 1, "en_cp": 1, "hold": 0, "precharge": 0,
+            "n0": 1, "m0": 0, "m1": 0}
+DRIVEN   = {"ref", "req", "vcc", "vdd", "vss"} | {f"t{k}" for k in range(5)} | {f"b{k}" for k in range(5)}
+OUTPUTS  = {"lo_p", "lo_n", "vp", "vi", "low", "high", "early", "wide", "fbclk", "clk80"}
 
 
 # ------------------------------------------------------------------------------
@@ -68,12 +78,12 @@ def reference_pwl(rising, high, stop, held=False):
 # Whole deck
 # ------------------------------------------------------------------------------
 
-def body(corner, name, band, vi, rising, stop, held):
+def body(corner, name, band, vi, rising, stop, held, ports):
     bits = [(band >> k) & 1 for k in range(5)]
     trim = [(16 >> k) & 1 for k in range(5)]
     logic = {f"b{k}": bits[k] for k in range(5)} | {f"t{k}": trim[k] for k in range(5)}
-    logic |= {"n0": 1, "en_bias": 1, "en_rf": 1, "en_vco": 1, "en_out": 1, "en_cp": 1,
-              "hold": 0, "precharge": 0}
+    logic |= {signal: level for signal, level in CONTROLS.items() if signal in ports}
+    probes = probes_for(ports)
     lines = ["* supplies", "vcc vcc 0 {vcc}", "vdd vdd 0 {vdd}", "", "* controls through 1 kohm"]
     for signal, level in logic.items():
         lines += [f"v{signal} {signal}_s 0 {level * corner.vdd:g}", f"r{signal} {signal}_s {signal} 1k"]
@@ -81,15 +91,46 @@ def body(corner, name, band, vi, rising, stop, held):
               "", "* reference through 50 ohm",
               f"vref ref_s 0 pwl({reference_pwl(rising, corner.vdd, stop, held)})", "rref ref_s ref 50",
               "", "* LO load", "rlo lo_p lo_n 100", "",
-              "xs ref en_bias en_rf en_vco en_out en_cp hold precharge req t0 t1 t2 t3 t4",
-              "+ b0 b1 b2 b3 b4 n0 lo_p lo_n vp vi low high early fbclk clk80 vcc vdd 0 synth",
+              instance(ports),
               f".ic v(vi)={vi:.6f}", "",
               "* KLU speeds the large transient; this deck runs no .noise",
               ".option klu", "",
-              ".control", "save " + " ".join(PROBES),
+              ".control", "save " + " ".join(probes),
               f"tran 1p {stop:.4e} 0 {T_MAX:.1e}",
-              f"wrdata {name}.txt " + " ".join(PROBES), ".endc"]
+              f"wrdata {name}.txt " + " ".join(probes), ".endc"]
     return "\n".join(lines)
+
+
+def subckt_ports(text, name):
+    """Ports of a subcircuit in a netlist, continuation lines joined; fails if it is not there."""
+    joined = re.sub(r"\n\+", " ", text)
+    found = re.search(rf"(?im)^\.subckt\s+{re.escape(name)}\s+(.*)$", joined)
+    if not found:
+        raise MeasureError(f"no subcircuit {name} in the netlist")
+    return [word.lower() for word in found.group(1).split() if "=" not in word]
+
+
+def synth_ports(corner):
+    texts = [corner.netlist.read_text()] + [(spice.ROOT / path).read_text() for path in parents(corner)]
+    for text in texts:
+        if re.search(r"(?im)^\.subckt\s+synth\s", text):
+            return subckt_ports(text, "synth")
+    raise MeasureError("no subcircuit synth in the netlist or its parents")
+
+
+def instance(ports):
+    """The synth instance, each port on the node of its own name and vss on ground.
+
+    A port the bench does not know fails, so that a new input is never left floating."""
+    unknown = [port for port in ports if port not in set(CONTROLS) | DRIVEN | OUTPUTS]
+    if unknown:
+        raise MeasureError("the loop bench does not drive synth's port " + ", ".join(unknown))
+    nodes = ["0" if port == "vss" else port for port in ports]
+    return "xs " + " ".join(nodes[:14]) + "\n+ " + " ".join(nodes[14:]) + " synth"
+
+
+def probes_for(ports):
+    return PROBES + [FLAG] * ("wide" in ports)
 
 
 def parents(corner):
@@ -103,11 +144,13 @@ def run(corner, name, band, vi, rising, stop, held):
     # A run that ends between two largest steps failed on its final point
     # (timestep too small at the stop time), so it ends on a whole step.
     stop = float(np.ceil(stop / T_MAX - 1e-6)) * T_MAX
+    ports = synth_ports(corner)
+    probes = probes_for(ports)
     text = spice.deck(corner, f"loop {name} at {corner.name}",
-                      body(corner, name, band, vi, rising, stop, held), parents(corner))
+                      body(corner, name, band, vi, rising, stop, held, ports), parents(corner))
     spice.run(corner, name, text)
-    trace = spice.columns(corner.folder / f"{name}.txt", len(PROBES))
-    return dict(zip(["t"] + [probe[2:-1].replace("xs.", "") for probe in PROBES], trace))
+    trace = spice.columns(corner.folder / f"{name}.txt", len(probes))
+    return dict(zip(["t"] + [probe[2:-1].replace("xs.", "") for probe in probes], trace))
 
 
 # ------------------------------------------------------------------------------
@@ -164,14 +207,15 @@ def in_parallel(jobs):
 
 
 def preset(corner):
-    """Band, vi, open run and lock point: at most two open runs, the second beside the lock decks."""
+    """Band, vi, open run and the lock figures at that vi: at most two open runs, the second
+    beside the lock decks."""
     band, vi = GUESS.get(corner.name, (12, 0.6))
     first = free_running(corner, "preset0", band, vi)
     if abs(ppm(first["f"])) <= PRESET_PPM / 4:
-        return band, vi, first, pump.lock_point(corner, vi), 1
+        return band, vi, first, blocks.lock_point(corner, vi), 1
     band, vi = correction(band, vi, first["f"])
     second, lock = in_parallel([lambda: free_running(corner, "preset1", band, vi),
-                                lambda: pump.lock_point(corner, vi)])
+                                lambda: blocks.lock_point(corner, vi, workers=1)])
     if abs(ppm(second["f"])) > PRESET_PPM:
         raise MeasureError(f"preset {ppm(second['f']):+.0f} ppm after two runs, {PRESET_PPM} ppm allowed")
     return band, vi, second, lock, 2
@@ -216,7 +260,38 @@ def closed_loop(corner, band, vi, open_run, lock):
     vco = edges(t[inside], (trace["clk_p"] - trace["clk_n"])[inside], 0.0)
     last = (reference[CYCLES - 1], reference[CYCLES])
     return {"errors": errors, "closed_ppm": ppm(frequency(vco)),
-            "vp_end": window_mean(t, trace["vp"], *last), "vi_end": window_mean(t, trace["vi"], *last)}
+            "vp_end": window_mean(t, trace["vp"], *last), "vi_end": window_mean(t, trace["vi"], *last),
+            "wide_cycles": flag_cycles(trace, synth_ports(corner), reference, corner.vdd / 2)}
+
+
+def wide_cycles(t, wide, reference, level, first=FLAG_CYCLES[0], last=FLAG_CYCLES[1]):
+    """Count of cycles first..last (1-based from the first compared reference edge, each one
+    reference period long) in which wide is above level at any point."""
+    t = np.asarray(t, dtype=float)
+    wide = np.asarray(wide, dtype=float)
+    reference = np.asarray(reference, dtype=float)
+    if t.ndim != 1 or t.shape != wide.shape or t.size < 2:
+        raise MeasureError("time and wide differ in shape or are too short")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(wide))):
+        raise MeasureError("the wide trace holds a value that is not finite")
+    if reference.size < last or reference[last - 1] + T_REF > t[-1]:
+        raise MeasureError(f"the wide trace does not cover cycles {first} to {last}")
+    count = 0
+    for start in reference[first - 1:last]:
+        inside = (t >= start) & (t < start + T_REF)
+        count += bool(np.any(wide[inside] > level))
+    return count
+
+
+def flag_cycles(trace, ports, reference, level):
+    """wide_cycles of the run where synth has the port wide, else None.
+
+    A synth with the port and a run without its trace fails."""
+    if "wide" not in ports:
+        return None
+    if "wide" not in trace:
+        raise MeasureError("synth has the port wide but the run wrote no trace of it")
+    return wide_cycles(trace["t"], trace["wide"], reference, level)
 
 
 def report(corner, band, vi, open_run, lock, runs, closed, began):
@@ -235,6 +310,10 @@ def report(corner, band, vi, open_run, lock, runs, closed, began):
     print(f"vp_end = {closed['vp_end']:.4f}")
     print(f"vi_end = {closed['vi_end']:.4f}")
     print(f"err_ratio = {error_ratio(errors, STEP, lock):.4f}")
+    if closed["wide_cycles"] is None:
+        print("# wide_cycles: synth has no port wide yet, so the phase flag is not read", file=sys.stderr)
+    else:
+        print(f"wide_cycles = {closed['wide_cycles']}")
     print(f"run_minutes = {(time.monotonic() - began) / 60:.2f}")
     sys.stdout.flush()
 
@@ -243,8 +322,8 @@ def main():
     began = time.monotonic()
     corner = spice.Corner()
     band, vi, open_run, lock, runs = preset(corner)
-    closed = closed_loop(corner, band, vi, open_run, lock)
-    report(corner, band, vi, open_run, lock, runs, closed, began)
+    closed = closed_loop(corner, band, vi, open_run, lock["lock"])
+    report(corner, band, vi, open_run, lock["lock"], runs, closed, began)
 
 
 if __name__ == "__main__":

@@ -237,10 +237,10 @@ def loop_bench(corner):
 
     # the model's measurements share the machine with the closed run, one deck at a time
     with ThreadPoolExecutor(2) as workers:
-        closed_job = workers.submit(loop.closed_loop, corner, band, vi, open_run, lock)
-        model_job = workers.submit(blocks.measure, corner, 1, vi, False)
+        closed_job = workers.submit(loop.closed_loop, corner, band, vi, open_run, lock["lock"])
+        model_job = workers.submit(blocks.measure, corner, 1, vi, False, lock)
         closed = closed_job.result()
-        loop.report(corner, band, vi, open_run, lock, runs, closed, began)
+        loop.report(corner, band, vi, open_run, lock["lock"], runs, closed, began)
         params, measured = model_job.result()
     params.to_json(corner.folder / "params.json")
     errors = closed["errors"]

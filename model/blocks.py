@@ -113,7 +113,7 @@ def impulse_time(area, tau, level, after, period=T_REF):
 PATH_PROBES = ["v(ref_pfd)", "v(fb)", "v(vp)", "v(vi)", "v(vref)", "v(up)", "v(dn)"]
 
 
-def path_deck(corner, name, delay, vi, stop):
+def path_deck(corner, name, delay, vi, stop, scale=1.0):
     vdd, vcc = corner.vdd, corner.vcc
     width = T_REF / 2 - EDGE
     trim = "\n".join(f"vt{k} t{k} 0 {vdd if (16 >> k) & 1 else 0}" for k in range(5))
@@ -139,7 +139,7 @@ xrst ref req t0 t1 t2 t3 t4 up dn start div_rst pfd_en early ref_pfd vdd 0 resta
 xcml in_p in_n fb icml vcc vdd 0 cml2cmos
 xfbq fb div_rst fbclk vdd 0 tspc_div4
 xpfd ref_pfd fb pfd_en up upb dn dnb vdd 0 pfd
-{pump.pumps(1.0)}
+{pump.pumps(scale)}
 xflt vp vref vi 0 filter
 xmon vi vref en low high ictl vdd 0 vi_mon
 * VCO off, so that its varactors load vp and vi
@@ -154,25 +154,44 @@ wrdata {name}.txt {" ".join(PATH_PROBES)}
 """
 
 
-def path_run(corner, name, delay, vi, cycles=CYCLES):
+def path_run(corner, name, delay, vi, cycles=CYCLES, scale=1.0):
     stop = 1e-9 + (cycles + 0.5) * T_REF
-    body = path_deck(corner, name, delay, vi, stop)
+    body = path_deck(corner, name, delay, vi, stop, scale)
     spice.run(corner, name, spice.deck(corner, f"model path lock {name}", body))
     t, ref, fb, vp, vi_trace, vref, up, down = spice.columns(corner.folder / f"{name}.txt", len(PATH_PROBES))
     level = corner.vdd / 2
+    for label, trace in (("up", up), ("dn", down)):
+        if edges(t, trace, level).size < cycles - 2:
+            raise MeasureError(f"{name}: the PFD gave too few {label} pulses")
     reference = edges(t, ref, level)
     start = t[-1] - min(SETTLED, cycles - 4) * T_REF
     offsets = paired_offsets(reference, edges(t, fb, level), start - T_REF / 2)
-    return {"t": t, "vp": vp - vref, "vi": vi_trace, "reference": reference[reference > start - T_REF / 2],
+    return {"t": t, "vp": vp - vref, "vp_node": vp, "vi": vi_trace,
+            "reference": reference[reference > start - T_REF / 2], "delay": delay,
             "tau": float(np.median(offsets)), "spread": float(np.ptp(offsets)),
             "drift": pump.drift(t, vi_trace, start), "area": pump.cycle_area(t, vp - vref, start),
             "trst": overlap_width(t, up, down, level, start), "vref": float(np.mean(vref[t > start]))}
 
 
-def path_delay(corner, vi):
+def path_delay(corner, vi, name="path_delay"):
     """fb source delay that puts fb on ref_pfd, from a short deck with the fb source undelayed."""
-    found = path_run(corner, "path_delay", 0.0, vi, cycles=6)
+    found = path_run(corner, name, 0.0, vi, cycles=6)
     return -found["tau"]
+
+
+def lock_point(corner, vi, scale=1.0, prefix="path", centre=None, workers=2):
+    """Lock point of the loop's own edge paths at vi, with the figures of lock_figures.
+
+    This is the one lock point of the project: fb minus ref_pfd at the PFD
+    inputs at which vi does not drift. The two decks straddle it by SPREAD
+    from centre, the source delay that puts fb on ref_pfd, which is measured
+    first unless given."""
+    if centre is None:
+        centre = path_delay(corner, vi, f"{prefix}_delay")
+    with ThreadPoolExecutor(workers) as pool:
+        runs = list(pool.map(lambda k: path_run(corner, f"{prefix}_{k}", centre + k * SPREAD, vi, scale=scale),
+                             range(2)))
+    return lock_figures(runs)
 
 
 TAIL = (1.2e-9, T_REF - 0.2e-9)     # part of each cycle after the pump pulses
@@ -193,9 +212,11 @@ def lock_figures(runs):
     drifts = [found["drift"] for found in runs]
     lock = pump.zero_offset(taus, drifts)
     slope = pump.slope_between(taus, [found["area"] for found in runs])
+    delays = [found["delay"] for found in runs]
     later, earlier = (runs[1], runs[0]) if taus[1] > taus[0] else (runs[0], runs[1])
     tau, delay = proportional_pulse(later, earlier)
-    return {"lock": lock, "vp_area": slope, "vp_area_lock": runs[0]["area"] + slope * (lock - taus[0]),
+    return {"lock": lock, "lock_delay": delays[0] + pump.slope_between(taus, delays) * (lock - taus[0]),
+            "vp_area": slope, "vp_area_lock": runs[0]["area"] + slope * (lock - taus[0]),
             "integral_slope": pump.slope_between(taus, drifts),
             "trst": float(np.mean([found["trst"] for found in runs])), "tau_p": tau, "pump_delay": delay,
             "vref": float(np.mean([found["vref"] for found in runs])),
@@ -453,26 +474,26 @@ def channel_gains(corner, code):
 # Every block of the model at the corner
 # ------------------------------------------------------------------------------
 
-def measure(corner, workers=2, lock_vi=pump.VI_MID, restart=True):
+def measure(corner, workers=2, lock_vi=pump.VI_MID, restart=True, lock=None):
     """Params of the corner and the figures they come from, the lock point taken at lock_vi.
 
+    lock takes the figures of lock_point at lock_vi where they are measured already.
     Without restart the latency decks are left out and the latency stays at its default."""
     with ThreadPoolExecutor(workers) as pool:
+        # the lock decks run one after another on one worker, beside the rest
+        lock_job = pool.submit(lock_point, corner, lock_vi, 1.0, "path", None, 1) if lock is None else None
         bands = [pool.submit(pump.band_frequency, corner, code) for code in BANDS]
-        delay = pool.submit(path_delay, corner, lock_vi)
         table = pool.submit(pump_table, corner)
         leakage = pool.submit(hold_leakage, corner)
         steps = pool.submit(hold_steps, corner)
         found = [job.result() for job in bands]
         band_hz, fit_ppm = lc_table(BANDS, found)
         codes = {ratio: int(np.argmin(np.abs(band_hz - ratio * 320e6))) for ratio in (30, 31)}
-        centre = delay.result()
-        paths = [pool.submit(path_run, corner, f"path_{k}", centre + k * SPREAD, lock_vi) for k in range(2)]
         gains = {ratio: pool.submit(channel_gains, corner, code) for ratio, code in codes.items()}
         temperatures = sorted({round(corner.temp), *ENDS}) if restart else []
         latency = {temperature: pool.submit(restart_latency, corner, codes[31], lock_vi, temperature)
                    for temperature in temperatures}
-        lock = lock_figures([job.result() for job in paths])
+        lock = lock_job.result() if lock_job else lock
         gains = {ratio: job.result() for ratio, job in gains.items()}
         latency, missing = outcomes(latency)
         vi_grid, ii_up, ii_dn = table.result()

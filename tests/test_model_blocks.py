@@ -2,10 +2,15 @@
 # test_model_blocks.py    block measurements of the model bench
 # ------------------------------------------------------------------------------
 
+import re
+
 import numpy as np
 import pytest
 
+from benches import pump
 from benches.measure import MeasureError
+from benches.spice import SimulationError
+from model import blocks
 from model.blocks import (T_REF, exponential_fit, first_error, impulse_time, lc_table, overlap_width,
                           paired_offsets, ran_at, trimmed_latency)
 from model.zloop import Params
@@ -69,6 +74,109 @@ def test_exponential_fit_and_impulse_time_of_a_known_train():
     assert exponential_fit(t, shorter, starts[10:17], 1.2e-9, T_REF - 0.2e-9)[0] == pytest.approx(2.0e-9, rel=0.03)
     with pytest.raises(MeasureError):
         impulse_time(-area, tau, 1e-3, 1.2e-9)
+
+
+# ------------------------------------------------------------------------------
+# Lock point on the edge paths
+# ------------------------------------------------------------------------------
+
+class FakeCorner:
+    vdd = 1.2
+    vcc = 2.5
+    header = "header.spice"
+    netlist = "cells.spice"
+
+    def __init__(self, folder):
+        self.folder = folder
+
+
+REF_PATH, FB_PATH, TAU_P, IMPULSE = 0.21e-9, 0.06e-9, 1.2e-9, 0.4e-9
+
+
+def fake_paths(monkeypatch, zero, area_per_s=5.5, drift_per_s=1e15, pulses=True):
+    """Replace ngspice by traces of the edge-path deck: ref_pfd and fb follow their
+    sources through fixed path delays, vi drifts with the offset from zero (which moves
+    with the pump scale), and vp carries a decaying pulse whose area follows the offset."""
+    decks = {}
+
+    def run(corner, name, text):
+        decks[name] = text
+        return ""
+
+    def columns(path, count):
+        text = decks[path.stem]
+        delay = float(re.search(r"(?m)^vfbp fbps 0 pulse\(\S+ \S+ (\S+)", text).group(1)) - 1e-9
+        scale = float(re.search(r"up_scale=(\S+)", text).group(1))
+        stop = float(re.search(r"(?m)^tran \S+ (\S+)", text).group(1))
+        t = np.arange(0, stop, 2e-12)
+        starts = 1e-9 + T_REF * np.arange(int((stop - 1e-9) / T_REF) + 1)
+        tau = delay + FB_PATH - REF_PATH
+        offset = tau - zero - 100e-12 * (scale - 1)
+        ref = square(t, starts + REF_PATH, T_REF / 2)
+        fb = square(t, starts + REF_PATH + tau, T_REF / 2)
+        up = square(t, starts + REF_PATH, 150e-12) if pulses else np.zeros_like(t)
+        down = square(t, starts + REF_PATH + 20e-12, 130e-12)
+        vref = np.full_like(t, 0.6)
+        vp = vref + periodic_decay(t, starts, 30e-12 + area_per_s * offset, TAU_P, IMPULSE)
+        vi = 0.6 + drift_per_s * offset * t
+        return [t, ref, fb, vp, vi, vref, up, down][:count + 1]
+
+    monkeypatch.setattr(blocks.spice, "run", run)
+    monkeypatch.setattr(blocks.spice, "columns", columns)
+    monkeypatch.setattr(blocks.spice, "deck", lambda corner, title, body, parents=(): body)
+    return decks
+
+
+def test_path_run_reads_fb_minus_ref_pfd_at_the_pfd_inputs(tmp_path, monkeypatch):
+    fake_paths(monkeypatch, zero=0.0)
+    found = blocks.path_run(FakeCorner(tmp_path), "path_a", 0.5e-9, 0.6)
+    assert found["tau"] == pytest.approx(0.5e-9 + FB_PATH - REF_PATH, abs=0.2e-12)
+    assert found["delay"] == 0.5e-9
+    assert blocks.path_delay(FakeCorner(tmp_path), 0.6) == pytest.approx(REF_PATH - FB_PATH, abs=0.2e-12)
+
+
+def test_lock_point_finds_the_zero_of_the_drift(tmp_path, monkeypatch):
+    decks = fake_paths(monkeypatch, zero=9.4e-12)
+    lock = blocks.lock_point(FakeCorner(tmp_path), 0.6)
+    assert lock["lock"] == pytest.approx(9.4e-12, abs=0.05e-12)
+    # the source delay that puts fb on the lock point
+    assert lock["lock_delay"] + FB_PATH - REF_PATH == pytest.approx(9.4e-12, abs=0.05e-12)
+    assert lock["vp_area"] == pytest.approx(5.5, rel=0.02)
+    assert lock["trst"] == pytest.approx(130e-12, abs=3e-12)
+    assert lock["tau_p"] == pytest.approx(TAU_P, rel=0.05)
+    assert sorted(decks) == ["path_0", "path_1", "path_delay"]
+
+
+def test_lock_point_keeps_the_sign_and_the_pump_scale(tmp_path, monkeypatch):
+    decks = fake_paths(monkeypatch, zero=-7.5e-12)
+    assert blocks.lock_point(FakeCorner(tmp_path), 0.6)["lock"] == pytest.approx(-7.5e-12, abs=0.05e-12)
+    up = blocks.lock_point(FakeCorner(tmp_path), 0.6, 1.03, "path_up3", centre=0.15e-9, workers=1)
+    down = blocks.lock_point(FakeCorner(tmp_path), 0.6, 0.97, "path_dn3", centre=0.15e-9, workers=1)
+    assert up["lock"] == pytest.approx(-4.5e-12, abs=0.05e-12)
+    assert down["lock"] == pytest.approx(-10.5e-12, abs=0.05e-12)
+    assert {"path_up3_0", "path_up3_1", "path_dn3_0", "path_dn3_1"} <= set(decks)
+    assert "path_up3_delay" not in decks
+
+
+def test_lock_point_fails_without_pulses_or_drift(tmp_path, monkeypatch):
+    fake_paths(monkeypatch, zero=0.0, pulses=False)
+    with pytest.raises(MeasureError):
+        blocks.lock_point(FakeCorner(tmp_path), 0.6)
+    fake_paths(monkeypatch, zero=0.0, drift_per_s=0.0)
+    with pytest.raises(MeasureError):
+        blocks.lock_point(FakeCorner(tmp_path), 0.6)
+
+
+def test_path_run_fails_on_a_missing_trace(tmp_path, monkeypatch):
+    monkeypatch.setattr(blocks.spice, "run", lambda corner, name, text: "")
+    with pytest.raises(SimulationError):
+        blocks.path_run(FakeCorner(tmp_path), "path_missing", 0.0, 0.6)
+
+
+def test_path_deck_sets_the_pump_scale_in_both_pumps():
+    body = blocks.path_deck(FakeCorner(None), "path_0", 0.1e-9, 0.6, 50e-9, scale=1.03)
+    assert body.count("up_scale=1.03") == 2
+    assert pump.pumps(1.03) in body
 
 
 # ------------------------------------------------------------------------------

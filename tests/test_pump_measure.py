@@ -242,61 +242,59 @@ def test_applied_mismatch_must_move_by_about_three_percent():
 
 
 # ------------------------------------------------------------------------------
-# Lock point and proportional response for the loop bench
+# Mismatch sample
 # ------------------------------------------------------------------------------
 
-class FakeCorner:
-    vdd = 1.2
-    vcc = 2.5
+def sampled_bench(tmp_path, monkeypatch, up=309e-6, down=300e-6, seed="10001"):
+    """Environment of a signoff run with the pump cells, and ngspice replaced by a DC sweep."""
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(f".subckt {cell} a b\n.ends\n" for cell in sorted(pump.CELLS)))
+    for name, value in (("HEADER", tmp_path / "header.spice"), ("NETLIST", netlist), ("DIR", tmp_path / "run"),
+                        ("CORNER", "tt"), ("SEED", seed)):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+    decks = []
+
+    def run(corner, name, text):
+        decks.append(name)
+        v = np.round(np.arange(0.35, 0.8501, 0.01), 6)
+        for side, current in (("up", up), ("down", -down)):
+            data = np.column_stack([v, np.full_like(v, current), v, np.full_like(v, 3 * current)])
+            np.savetxt(corner.folder / f"{name}_{side}.txt", data)
+        return ""
+
+    monkeypatch.setattr(pump, "run", run)
+    return decks
 
 
-def fake_lock_runs(monkeypatch, zero, area_per_s, drift_per_s=1e15):
-    """Replace ngspice by traces whose drift and area follow the offset."""
-    seen = []
-
-    def simulate(corner, name, body, count):
-        tau = float(name.rsplit("_", 1)[1][:-2]) * 1e-15
-        seen.append((name, tau))
-        t = np.linspace(0, (pump.LOCK_CYCLES + 0.5) * pump.PERIOD, 40001)
-        up = np.where((t / pump.PERIOD) % 1 < 0.05, corner.vdd, 0.0)
-        vi = 0.6 + drift_per_s * (tau - zero) * t
-        vref = np.full_like(t, 0.6)
-        ripple = 4e-3 * np.sin(2 * np.pi * t / pump.PERIOD)
-        vp = vref + area_per_s * tau / pump.PERIOD + ripple
-        return [t, vp, vi, up, up, vref][:count + 1]
-
-    monkeypatch.setattr(pump, "simulate", simulate)
-    return seen
+def figures(text):
+    return {name: float(value) for name, value in (line.split(" = ") for line in text.splitlines() if " = " in line)}
 
 
-def test_lock_point_finds_the_zero_of_the_drift(monkeypatch):
-    seen = fake_lock_runs(monkeypatch, zero=3.2e-12, area_per_s=3.9)
-    assert pump.lock_point(FakeCorner(), 0.6) == pytest.approx(3.2e-12, abs=1e-15)
-    assert len(seen) == 2 and all(name.startswith("lock_") for name, _ in seen)
-    assert pump.lock_point(FakeCorner(), 0.6, folder_prefix="loop_lock") == pytest.approx(3.2e-12, abs=1e-15)
-    assert all(name.startswith("loop_lock_") for name, _ in seen[2:])
+def test_a_mismatch_sample_measures_only_the_dc_match(tmp_path, monkeypatch, capsys):
+    decks = sampled_bench(tmp_path, monkeypatch, up=309e-6, down=300e-6)
+    pump.main()
+    found = figures(capsys.readouterr().out)
+    assert found["mismatch_pct"] == pytest.approx(2.956, abs=1e-3)
+    assert "static_offset_worst_ps" not in found and "spur_dbc" not in found
+    assert decks == ["currents"]
+    sampled_bench(tmp_path, monkeypatch, up=300e-6, down=309e-6)
+    pump.main()
+    assert figures(capsys.readouterr().out)["mismatch_pct"] == pytest.approx(-2.956, abs=1e-3)
 
 
-def test_lock_point_keeps_the_sign(monkeypatch):
-    fake_lock_runs(monkeypatch, zero=-7.5e-12, area_per_s=3.9)
-    assert pump.lock_point(FakeCorner(), 0.45) == pytest.approx(-7.5e-12, abs=1e-15)
+def test_a_mismatch_sample_fails_when_its_simulation_fails(tmp_path, monkeypatch):
+    sampled_bench(tmp_path, monkeypatch)
+
+    def broken(corner, name, text):
+        raise pump.SimulationError("ngspice failed")
+
+    monkeypatch.setattr(pump, "run", broken)
+    with pytest.raises(pump.SimulationError):
+        pump.main()
 
 
-def test_vp_area_per_ps_in_millivolt_nanoseconds(monkeypatch):
-    fake_lock_runs(monkeypatch, zero=0.0, area_per_s=3.9)
-    assert pump.vp_area_per_ps(FakeCorner(), 0.6) == pytest.approx(3.9, rel=1e-3)
-    fake_lock_runs(monkeypatch, zero=0.0, area_per_s=1.95)
-    assert pump.vp_area_per_ps(FakeCorner(), 0.6) == pytest.approx(1.95, rel=1e-3)
-
-
-def test_lock_point_fails_without_pulses(monkeypatch):
-    fake_lock_runs(monkeypatch, zero=0.0, area_per_s=3.9)
-    quiet = pump.simulate
-
-    def no_pulses(corner, name, body, count):
-        t, vp, vi, up, down, vref = quiet(corner, name, body, count)
-        return [t, vp, vi, np.zeros_like(t), down, vref]
-
-    monkeypatch.setattr(pump, "simulate", no_pulses)
-    with pytest.raises(MeasureError):
-        pump.lock_point(FakeCorner(), 0.6)
+def test_a_mismatch_sample_fails_without_the_pump_cells(tmp_path, monkeypatch):
+    sampled_bench(tmp_path, monkeypatch)
+    (tmp_path / "cells.spice").write_text(".subckt bias a b\n.ends\n")
+    with pytest.raises(pump.BenchError):
+        pump.main()
