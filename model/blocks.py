@@ -180,12 +180,10 @@ def path_delay(corner, vi, name="path_delay"):
 
 
 def lock_point(corner, vi, scale=1.0, prefix="path", centre=None, workers=2):
-    """Lock point of the loop's own edge paths at vi, with the figures of lock_figures.
+    """Lock figures at vi, the lock point being fb minus ref_pfd at the PFD inputs where vi
+    does not drift. The loop, pump and model benches all take it from here.
 
-    This is the one lock point of the project: fb minus ref_pfd at the PFD
-    inputs at which vi does not drift. The two decks straddle it by SPREAD
-    from centre, the source delay that puts fb on ref_pfd, which is measured
-    first unless given."""
+    centre, the fb source delay that puts fb on ref_pfd, is measured first unless given."""
     if centre is None:
         centre = path_delay(corner, vi, f"{prefix}_delay")
     with ThreadPoolExecutor(workers) as pool:

@@ -46,3 +46,9 @@ rose to +1.7 ps at cycle 40 (1.2 ps on average over cycles 36 to 40). Over its l
 slow, with vp (mean over the last cycle, pulses included) 3.9 mV above and vi
 1.4 mV below their levels in the preset run, and the error still moved by
 about 0.2 ps a cycle. The cause of that slow tail is not settled yet.
+
+Later
+-----
+
+The lock point is no longer measured on the ideal-edge deck of the pump bench
+but on the loop's own edge paths (loop-lock-point-paths.rst).

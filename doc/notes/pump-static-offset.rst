@@ -71,3 +71,11 @@ Device mismatch adds a spread of its own: over the ten mismatch samples at tt
 the lock point without added mismatch has a sigma of 6.2 ps.
 Forming the pulse at the final gate from two wide signals (the reference
 phase and the reset state) would remove the chain from the pulse width.
+
+Later
+-----
+
+The static offset figures are now the lock point on the loop's own edge paths,
+with ref_pfd from the restart cell's replica path and fb from cml2cmos. At tt
+they read +9.36, +5.84 and +12.95 ps (0, +3, -3 %), about 3.5 ps above the
+ideal-edge deck (loop-lock-point-paths.rst).
