@@ -2,7 +2,6 @@
 # pump.py    pump currents, static offset, proportional response and spur
 # ------------------------------------------------------------------------------
 
-import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -385,7 +384,7 @@ def main():
         raise BenchError("the netlist lacks " + ", ".join(sorted(missing)))
 
     # signoff sets SIGNOFF_SEED only in a mismatch sample
-    if os.environ.get("SIGNOFF_SEED"):
+    if corner.seed:
         mismatch_sample(corner)
         print(f"wall_s = {time.time() - began:.0f}")
         return
