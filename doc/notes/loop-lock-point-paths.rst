@@ -76,3 +76,24 @@ The lock point with no added mismatch (+9.36 ps) is the 9.36 ps that the
 model bench measured at tt, since both now come from the same decks. The
 edge-path decks are heavier than the ideal-edge ones, and the pump bench took
 28.3 minutes at tt on a loaded machine, so its limit is 45 minutes.
+
+The loop bench at tt (``signoff sim signoff/pll.toml loop --corner tt -j 1``,
+commit 9b3d0eb, schematic, 66.5 minutes on a loaded machine) gave the figures
+below beside those of the CI run of commit 7e898ab.
+
+==========================  ================  ==================
+Figure at tt                ideal-edge deck   loop's edge paths
+==========================  ================  ==================
+lock_point_ps               6.16              9.694
+err_ratio                   0.079             0.162
+settled_error_ps            +1.09             -2.77
+agree_pct                   10.56             12.24
+first_error_ps              19.94             19.93
+==========================  ================  ==================
+
+The preset vi was 0.594 V and the model's path_lock_ps in the same run is the
+bench's lock point (9.694 ps). The raw error fell to 6.2 ps below the lock
+point at cycle 20 and rose by about 0.15 ps a cycle to 2.7 ps below it at
+cycle 41, so at tt the loop has not reached its lock point within 40 cycles,
+and err_ratio now shows that tail, which the old lock point hid. The rows
+lock_tt, lock and model_agreement stay met. ss_125 and ff_m40 were not run.
