@@ -78,7 +78,7 @@ edge-path decks are heavier than the ideal-edge ones, and the pump bench took
 28.3 minutes at tt on a loaded machine, so its limit is 45 minutes.
 
 The loop bench at tt (``signoff sim signoff/pll.toml loop --corner tt -j 1``,
-commit 9b3d0eb, schematic, 66.5 minutes on a loaded machine) gave the figures
+commit 88dda85, schematic, 66.5 minutes on a loaded machine) gave the figures
 below beside those of the CI run of commit 7e898ab.
 
 ==========================  ================  ==================
