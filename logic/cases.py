@@ -233,7 +233,8 @@ async def standby_and_wake(loop, standby=2e-6):
 
 async def flag_low_dead_pump(dut, params, seed, chan=0, window_phase=0.5, offset_hz=5e6, watch=3e-6):
     """Locked, then in standby the flag sticks low, both pumps die and the tank
-    moves 5 MHz: the wake must not give lock."""
+    moves 5 MHz: the wake must not give lock, because the flag never answers
+    its test, and cal_fail follows when WAKE and then ACQUIRE run out."""
     loop = await cold(dut, params, seed, chan, 0.0, window_phase, after=2e-6)
     if not loop.out("locked"):
         return loop
@@ -253,6 +254,13 @@ async def flag_low_dead_pump(dut, params, seed, chan=0, window_phase=0.5, offset
     loop.check("flag_low_never_locks", locked_at is None,
                "never" if locked_at is None else f"locked {(locked_at - wake) * 1e9:.0f} ns after the wake, "
                f"phase error up to {drift:.0f} ps")
+
+    if locked_at is None:
+        failed_at = await loop.run_until(lambda item: item.out("cal_fail") or item.out("locked"), 20e-6)
+        loop.check("flag_low_cal_fail", failed_at is not None and loop.state() == "FAIL",
+                   f"state {loop.state()}" if failed_at is None else
+                   f"cal_fail {(failed_at - wake) * 1e6:.2f} us after the wake, state {loop.state()}")
+        loop.marks["cal_fail_after_wake_us"] = None if failed_at is None else (failed_at - wake) * 1e6
 
     # a lock taken anyway must still be lost once the count slips
     if locked_at is not None:

@@ -15,7 +15,7 @@ RATIO = 4                       # clk80 = ref / 4, fbclk = fb / 4
 STATES = ("OFF", "BIAS", "START", "SEARCH", "ACQUIRE", "TRIM", "LOCKED", "STANDBY", "WAKE", "FAIL")
 
 TRACE_FIELDS = ("t", "phase_error", "freq_error_ppm", "vi", "band", "state", "locked", "lost",
-                "cal_fail", "trim", "mod_offset", "en_vco", "en_cp", "hold", "restart_req", "wide")
+                "cal_fail", "trim", "mod_offset", "en_vco", "en_cp", "hold", "restart_req", "flag_test", "wide")
 
 CONTROL_PINS = ("band", "n0", "mod_offset", "trim", "en_bias", "en_vco", "en_div", "en_cp", "en_out",
                 "hold", "precharge", "restart_req")
@@ -28,7 +28,8 @@ class Loop:
     model sees a clk80 output change one reference period after the clock edge.
     Pins and bus signals change on the falling edge of clk80, as does the
     asynchronous feedback from the model (vi_mon, wide ORed over the clk80
-    cycle, and the arbiter level)."""
+    cycle, and the arbiter level). A working flag answers flag_test as it
+    answers a wide comparison, and a stuck flag ignores it."""
 
     def __init__(self, dut, params, tank_shift=0.0, seed=1, window_phase=0.0):
         self.dut = dut
@@ -131,7 +132,7 @@ class Loop:
                 self.fbclk = 0
             self.fb_count += 1
 
-        self.wide_seen |= bool(cycle.wide)
+        self.wide_seen |= bool(cycle.wide) or bool(self.out("flag_test"))
         self.vi_flags = (int(cycle.vi_low), int(cycle.vi_high))
         if cycle.early is not None:
             self.early = int(cycle.early)
@@ -164,6 +165,7 @@ class Loop:
         trace["en_cp"].append(int(controls.en_cp))
         trace["hold"].append(int(controls.hold))
         trace["restart_req"].append(int(controls.restart_req))
+        trace["flag_test"].append(self.out("flag_test"))
         trace["wide"].append(int(cycle.wide))
 
     # --------------------------------------------------------------------------

@@ -16,7 +16,8 @@ SETTLE_CYCLES = 3               # reset synchroniser depth plus one
 
 INPUTS = ("en", "standby", "chan", "addr", "wdata", "we", "early", "vi_low", "vi_high", "wide")
 OUTPUTS = ("rdata", "locked", "lost", "cal_fail", "band", "n0", "mod_offset", "en_bias", "en_vco", "en_div",
-           "en_cp", "en_out", "hold", "precharge", "restart_req", "trim")
+           "en_cp", "en_out", "hold", "precharge", "restart_req", "flag_test",
+           "trim")
 
 
 def unknown(handle):

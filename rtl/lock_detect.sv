@@ -14,6 +14,7 @@ module lock_detect #(
     input  logic             vi_low,
     input  logic             vi_high,
     input  logic             wide,
+    input  logic             flag_test,
     input  logic [3:0]       window_log2,
     input  logic [2:0]       windows_needed,
     input  logic [3:0]       acquire_run_log2,
@@ -85,11 +86,25 @@ module lock_detect #(
         else if (clean_run != 11'd2047)       clean_run <= clean_run + 1'b1;
 
     // ---------------------------------------------------------------------------
+    // Flag self-test
+    // ---------------------------------------------------------------------------
+    // wide_s answers a test about three cycles after flag_test, through the
+    // cell's flip-flop and the synchroniser, so before detection starts in WAKE.
+    // A later wide also shows that the flag can rise, and it restarts the clean
+    // run anyway.
+    logic test_seen;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)         test_seen <= 1'b0;
+        else if (flag_test) test_seen <= 1'b0;
+        else if (wide)      test_seen <= 1'b1;
+
+    // ---------------------------------------------------------------------------
     // Lock
     // ---------------------------------------------------------------------------
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) lock <= 1'b0;
-        else        lock <= vi_inside && !wide && clean_run >= run_needed &&
+        else        lock <= vi_inside && !wide && test_seen && clean_run >= run_needed &&
                             ((wake && good_windows != '0) || (acquire && good_windows >= windows_needed));
 
     // ---------------------------------------------------------------------------

@@ -29,6 +29,7 @@ module pll_ctrl (
     output logic       hold,
     output logic       precharge,
     output logic       restart_req,
+    output logic       flag_test,
     output logic [4:0] trim,
 
     input  logic       early,
@@ -150,6 +151,7 @@ module pll_ctrl (
         .vi_low           (vi_low_s),
         .vi_high          (vi_high_s),
         .wide             (wide_s),
+        .flag_test        (flag_test),
         .window_log2      (window_log2),
         .windows_needed   (windows_needed),
         .acquire_run_log2 (acquire_run_log2),
@@ -219,7 +221,8 @@ module pll_ctrl (
         .en_out         (en_out),
         .hold           (hold),
         .precharge      (precharge),
-        .restart_req    (restart_req)
+        .restart_req    (restart_req),
+        .flag_test      (flag_test)
     );
 
 endmodule

@@ -40,7 +40,8 @@ module pll_seq (
     output logic       en_out,
     output logic       hold,
     output logic       precharge,
-    output logic       restart_req
+    output logic       restart_req,
+    output logic       flag_test
 );
 
     // ---------------------------------------------------------------------------
@@ -200,11 +201,16 @@ module pll_seq (
             lost      <= 1'b0;
             cal_fail  <= 1'b0;
             {en_bias, en_vco, en_div, en_cp, en_out, hold, precharge, restart_req} <= 8'b0;
+            flag_test <= 1'b0;
         end else begin
             state  <= state_next;
             timer  <= timer_next;
             locked <= state_next == LOCKED;
             {en_bias, en_vco, en_div, en_cp, en_out, hold, precharge, restart_req} <= controls;
+
+            // A flag stuck low must be seen before lock, so the first cycle of
+            // WAKE and of ACQUIRE sets the flag latch through its test input.
+            flag_test <= state_next != state && (state_next == WAKE || state_next == ACQUIRE);
 
             if (state_next == START && state != START) begin
                 n0        <= chan;
