@@ -29,6 +29,9 @@ TOLERANCE  = STEP                      # compared error against its step
 SPREAD     = 1.5e-12                   # calibration errors at one source delay
 GUARD      = 50e-12                    # least time between a comparison and a clk80 edge
 CALIBRATION_EDGES = 5
+TEST_CYCLE = 1                         # clk80 cycle that holds flag_test, counted from the first read
+TEST_CYCLES = 4                        # cycles read, after the one that shows the power-up state
+TEST_DELAY = 0.3e-9                    # flag_test after clk80, as from a logic flip-flop
 
 PROBES = ["v(ref_pfd)", "v(fb)", "v(clk80)", "v(wide)", "v(pfd_en)"]
 
@@ -112,6 +115,17 @@ def wrong_decisions(errors, flagged, quiet=QUIET, loud=LOUD):
     return int(false_flags + missed)
 
 
+def flag_test_answer(levels, test_cycle=TEST_CYCLE):
+    """test_seen (wide high in the cycle after the test) and the stray cycles,
+    in which wide is high anywhere else, from wide read in each clk80 cycle."""
+    levels = np.asarray(levels)
+    if levels.ndim != 1 or levels.size < test_cycle + 3 or not np.all(np.isin(levels, (0, 1))):
+        raise MeasureError("the test run needs a 0 or 1 for every cycle up to two after the test")
+    seen = int(levels[test_cycle + 1])
+    others = np.delete(levels, test_cycle + 1)
+    return {"test_seen": seen, "stray": int(np.count_nonzero(others)), "missed": 1 - seen}
+
+
 def decisions(cycles, errors, asked, wide, tolerance=TOLERANCE):
     """Flag decision of every clk80 cycle that held one step, from wide in the next.
 
@@ -149,11 +163,11 @@ def decisions(cycles, errors, asked, wide, tolerance=TOLERANCE):
 # Stimulus
 # ------------------------------------------------------------------------------
 
-def square_pwl(rising, low, high):
+def square_pwl(rising, low, high, period=T_REF):
     """PWL of a square wave with the given rising edges and a half-period high phase."""
     points = [(0.0, low)]
     for start in rising:
-        fall = start + T_REF / 2
+        fall = start + period / 2
         points += [(start, low), (start + EDGE, high), (fall, high), (fall + EDGE, low)]
     return " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
 
@@ -281,7 +295,8 @@ xflt vp vref vi 0 filter
 
 * phase flag, clk80 and the logic's synchroniser input
 xrefq ref 0 clk80 vdd 0 tspc_div4
-xflag up dn clk80 wide vdd 0 phase_flag
+vflag_test flag_test 0 0
+xflag up dn clk80 flag_test wide vdd 0 phase_flag
 xwn wideb wide 0 0 sg13_lv_nmos w=0.5u l=0.13u
 xwp wideb wide vdd vdd sg13_lv_pmos w=1u l=0.13u
 
@@ -304,7 +319,8 @@ vdd vdd 0 {vdd}
 vup up 0 {up}
 vdn dn 0 {dn}
 vclk clk80 0 0
-xflag up dn clk80 wide vdd 0 phase_flag
+vflag_test flag_test 0 0
+xflag up dn clk80 flag_test wide vdd 0 phase_flag
 .control
 save i(vup) i(vdn)
 tran 0.5p {stop:.4e} 0 2p
@@ -335,6 +351,49 @@ def input_load(corner):
     # a source delivering current reads negative
     return {"up": -charge(t, up, 0.9e-9, 1.9e-9) / corner.vdd,
             "dn": -charge(t, dn, 2.9e-9, 3.9e-9) / corner.vdd}
+
+
+def self_test_deck(corner, name, stop):
+    """The phase flag on an idle PFD, with flag_test held for one clk80 cycle."""
+    vdd = corner.vdd
+    rising = T_FIRST + T_REF * np.arange(int((stop - T_FIRST) / T_REF))
+    clock = T_FIRST + T_CLOCK * np.arange(TEST_CYCLES + 1)
+    start, end = clock[TEST_CYCLE + 1] + TEST_DELAY, clock[TEST_CYCLE + 2] + TEST_DELAY
+    test = f"pwl(0 0 {start:.6e} 0 {start + EDGE:.6e} {vdd} {end:.6e} {vdd} {end + EDGE:.6e} 0)"
+    return f"""
+vdd vdd 0 {vdd}
+vref ref_pfd 0 pwl({square_pwl(rising, 0.0, vdd)})
+vfb fb 0 pwl({square_pwl(rising, 0.0, vdd)})
+ven pfd_en 0 0
+xpfd ref_pfd fb pfd_en up upb dn dnb vdd 0 pfd
+vclk clk80 0 pwl({square_pwl(clock, 0.0, vdd, T_CLOCK)})
+vflag_test flag_test 0 {test}
+xflag up dn clk80 flag_test wide vdd 0 phase_flag
+xwn wideb wide 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xwp wideb wide vdd vdd sg13_lv_pmos w=1u l=0.13u
+.control
+save v(wide) v(clk80) v(up) v(dn)
+tran 1p {stop:.4e} 0 {T_MAX:.1e}
+wrdata {name}.txt v(wide) v(clk80) v(up) v(dn)
+.endc
+"""
+
+
+def self_test(corner):
+    """wide read in the middle of each clk80 cycle of the test deck but the first,
+    which shows the latch as the operating point left it."""
+    name = "flag_test"
+    stop = T_FIRST + T_CLOCK * (TEST_CYCLES + 1)
+    spice.run(corner, name, spice.deck(corner, f"phase flag self-test at {corner.name}",
+                                       self_test_deck(corner, name, stop)))
+    t, wide, clk80, up, dn = spice.columns(corner.folder / f"{name}.txt", 4)
+    if np.max(up) > 0.2 * corner.vdd or np.max(dn) > 0.2 * corner.vdd:
+        raise MeasureError("the disabled PFD drove up or dn during the self-test")
+    clock = edges(t, clk80, corner.vdd / 2)
+    if clock.size != TEST_CYCLES + 1:
+        raise MeasureError(f"the self-test saw {clock.size} clk80 edges, not {TEST_CYCLES + 1}")
+    middles = clock[1:] + T_CLOCK / 2
+    return [logic_level(float(np.interp(middle, t, wide)), corner.vdd) for middle in middles]
 
 
 def simulate(corner, name, delays, shift=0.0, calibration=False):
@@ -432,8 +491,9 @@ def measured_thresholds(corner):
 # Main
 # ------------------------------------------------------------------------------
 
-def figures(found):
-    """Thresholds of each sign, the 50 ps and 0 ps verdicts and the wrong decisions."""
+def figures(found, test_levels):
+    """Thresholds of each sign, the 50 ps and 0 ps verdicts, the self-test and the
+    wrong decisions, which count a missed test and a stray wide in the test run."""
     lead, lag = split(found)
     errors = np.array([error for error, _ in found])
     flags = np.array([flag for _, flag in found])
@@ -441,17 +501,22 @@ def figures(found):
     at_0 = flags[np.abs(errors) < 1e-15]
     if at_50.size != 2 or at_0.size == 0:
         raise MeasureError("the steps hold no 50 ps error of each sign or no zero error")
+    test = flag_test_answer(test_levels)
     return {"threshold_lead_ps": least_flagged(*zip(*lead)) * 1e12,
             "threshold_lag_ps": least_flagged(*zip(*lag)) * 1e12,
             "flagged_50ps": int(np.all(at_50 == 1)),
             "flagged_0ps": int(np.any(at_0 == 1)),
-            "wrong_decisions": wrong_decisions(errors, flags)}
+            "test_seen": test["test_seen"],
+            "test_stray_cycles": test["stray"],
+            "wrong_decisions": wrong_decisions(errors, flags) + test["missed"] + test["stray"]}
 
 
 def main():
     began = time.monotonic()
     corner = spice.Corner()
     load = input_load(corner)
+    test_levels = self_test(corner)
+    print(f"# self-test: wide {' '.join(str(level) for level in test_levels)} by clk80 cycle", file=sys.stderr)
     found, checks = sweep(corner)
     for error, flag in found:
         print(f"# error {error * 1e12:+.0f} ps: wide {flag}", file=sys.stderr)
@@ -461,7 +526,7 @@ def main():
     print(f"ref_pfd_delay_ps = {checks['latency'] * 1e12:.2f}")
     print(f"error_miss_ps = {checks['spread'] * 1e12:.3f}")
     print(f"clock_guard_ns = {checks['guard'] * 1e9:.3f}")
-    for name, value in figures(found).items():
+    for name, value in figures(found, test_levels).items():
         print(f"{name} = {value:.1f}" if name.startswith("threshold") else f"{name} = {value}")
     print(f"run_minutes = {(time.monotonic() - began) / 60:.2f}")
     print(f"cpu_minutes = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.2f}")

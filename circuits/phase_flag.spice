@@ -2,7 +2,7 @@
 * phase_flag.spice    wide-pulse flag on the PFD outputs
 * ------------------------------------------------------------------------------
 
-.subckt phase_flag up dn clk80 wide vdd vss
+.subckt phase_flag up dn clk80 flag_test wide vdd vss
 
 * ------------------------------------------------------------------------------
 * Input inverters
@@ -37,6 +37,14 @@ xsun1      setn   upd    sus    vss  sg13_lv_nmos w=2u    l=0.13u       $ pulls 
 xsun2      sus    dnn    vss    vss  sg13_lv_nmos w=2u    l=0.13u
 xsdn1      setn   dnd    sds    vss  sg13_lv_nmos w=2u    l=0.13u
 xsdn2      sds    upn    vss    vss  sg13_lv_nmos w=2u    l=0.13u
+
+* ------------------------------------------------------------------------------
+* Test stack
+* ------------------------------------------------------------------------------
+* flag_test sets the latch only while clk80 is low, so a test held for one clk80
+* cycle from the logic never overlaps the clear and gives exactly one cycle of wide.
+xtsn1      setn   flag_test tst  vss  sg13_lv_nmos w=0.5u  l=0.13u       $ half a cycle to set, so small
+xtsn2      tst    ckb    vss    vss  sg13_lv_nmos w=0.5u  l=0.13u       $ light load on ckb
 
 * ------------------------------------------------------------------------------
 * Flag latch

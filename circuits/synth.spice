@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 
 .subckt synth ref en_bias en_rf en_vco en_out en_cp hold precharge req t0 t1 t2 t3 t4
-+ b0 b1 b2 b3 b4 n0 m0 m1 lo_p lo_n vp vi low high early wide fbclk clk80 vcc vdd vss
++ b0 b1 b2 b3 b4 n0 m0 m1 lo_p lo_n vp vi low high early wide flag_test fbclk clk80 vcc vdd vss
 
 * ------------------------------------------------------------------------------
 * Enables to 2.5 V
@@ -50,6 +50,6 @@ xcpp up upb dn dnb en_cp icp_p vp vdd vss cp_prop
 xcpi up upb dn dnb en_cp hold precharge vref icp_i ihold vi vdd vss cp_int
 xflt vp vref vi vss filter
 xmon vi vref en_cp low high ictl vdd vss vi_mon
-xflag up dn clk80 wide vdd vss phase_flag
+xflag up dn clk80 flag_test wide vdd vss phase_flag
 
 .ends synth

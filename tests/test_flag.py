@@ -7,7 +7,7 @@ import pytest
 
 from benches.flag import (STEP, STEPS, T_CLOCK, T_FIRST, T_REF, charge, clock_cycles, decisions, figures,
                           least_flagged, logic_level, paired_errors, read_sweep, schedule, source_index,
-                          split, wrong_decisions)
+                          split, flag_test_answer, wrong_decisions)
 from benches.measure import MeasureError
 
 LATENCY = 0.5e-9
@@ -192,15 +192,32 @@ def test_decisions_read_the_following_cycle():
 
 def test_figures_of_a_sweep():
     found, asked, scored = synthetic_run(25e-12, 35e-12)
-    result = figures(read_sweep(found, asked, scored, 1.2)[0])
+    result = figures(read_sweep(found, asked, scored, 1.2)[0], [0, 0, 1, 0])
     assert result == {"threshold_lead_ps": pytest.approx(25.0), "threshold_lag_ps": pytest.approx(35.0),
-                      "flagged_50ps": 1, "flagged_0ps": 0, "wrong_decisions": 0}
+                      "flagged_50ps": 1, "flagged_0ps": 0, "test_seen": 1, "test_stray_cycles": 0,
+                      "wrong_decisions": 0}
     late, asked, scored = synthetic_run(55e-12, 5e-12)
-    result = figures(read_sweep(late, asked, scored, 1.2)[0])
-    assert result["flagged_50ps"] == 0 and result["flagged_0ps"] == 0
-    assert result["wrong_decisions"] == 1 + 2
+    result = figures(read_sweep(late, asked, scored, 1.2)[0], [0, 0, 0, 0])
+    assert result["flagged_50ps"] == 0 and result["flagged_0ps"] == 0 and result["test_seen"] == 0
+    assert result["wrong_decisions"] == 1 + 2 + 1
     with pytest.raises(MeasureError):
-        figures([(0.0, 0), (50e-12, 1)])
+        figures([(0.0, 0), (50e-12, 1)], [0, 0, 1, 0])
+
+
+def test_self_test_answer():
+    assert flag_test_answer([0, 0, 1, 0]) == {"test_seen": 1, "stray": 0, "missed": 0}
+    assert flag_test_answer([0, 0, 0, 0]) == {"test_seen": 0, "stray": 0, "missed": 1}
+
+    # a flag stuck high answers, but every other cycle is stray
+    assert flag_test_answer([1, 1, 1, 1]) == {"test_seen": 1, "stray": 3, "missed": 0}
+
+    # wide a cycle early or a cycle late is a miss and a stray
+    assert flag_test_answer([0, 1, 0, 0]) == {"test_seen": 0, "stray": 1, "missed": 1}
+    assert flag_test_answer([0, 0, 0, 1]) == {"test_seen": 0, "stray": 1, "missed": 1}
+    with pytest.raises(MeasureError):
+        flag_test_answer([0, 0, 1])
+    with pytest.raises(MeasureError):
+        flag_test_answer([0, 0, 0.5, 0])
 
 
 def test_charge_of_a_known_current():
