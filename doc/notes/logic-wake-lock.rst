@@ -48,12 +48,11 @@ design centre).
 4 Open
 ------
 
-The case flag_low_dead_pump stays a listed miss. An offset of 5 MHz is
-5.2e-4 of the channel, so a window of 16 clk80 cycles moves by 0.008 of a
-count, and the running sum in LOCKED leaves ±1 only 31.9 µs after the wake. No other input of
-pll_ctrl (early, vi_low, vi_high) separates this wake from a good one within
-the 500 ns of relock. A wake with wide stuck low and working pumps locks
-after 322 ns and the loop does settle, so only the double fault gives a false
-lock. Closing it needs a flag whose stuck state can be seen, for example a
-test pulse wider than the threshold through the pulse-width detector before
-the restart request.
+The case flag_low_dead_pump stayed a listed miss after this fix. An offset of
+5 MHz is 5.2e-4 of the channel, so a window of 16 clk80 cycles moves by 0.008
+of a count, and the running sum in LOCKED leaves ±1 only 31.9 µs after the
+wake. No other input of pll_ctrl (early, vi_low, vi_high) separates this wake
+from a good one within the 500 ns of relock. A wake with wide stuck low and
+working pumps locks after 322 ns and the loop does settle, so only the double
+fault gives a false lock. The case is closed by the self-test of the flag
+(logic-flag-self-test.rst).
