@@ -68,6 +68,19 @@ def check_order(loop, label, after, steps):
     return loop.check(f"{label}_order", passed, text)
 
 
+def check_flag_test(loop, label, since, state, before=None):
+    """flag_test high for exactly one clk80 cycle of the given state after since,
+    and ahead of the sample index before if one is given."""
+    trace = loop.arrays()
+    inside = trace["state"] == STATES.index(state)
+    tested = np.flatnonzero((trace["t"] > since) & inside & (trace["flag_test"] == 1))
+    passed = (tested.size == RATIO and tested[-1] - tested[0] == RATIO - 1 and
+              (before is None or tested[-1] < before))
+    text = (f"flag_test high for {tested.size / RATIO:g} clk80 cycles of {state}" +
+            (f", from {(trace['t'][tested[0]] - since) * 1e9:.1f} ns" if tested.size else ""))
+    return loop.check(f"{label}_flag_test", passed, text)
+
+
 def check_settle(loop, label, since, limit):
     trace = loop.arrays()
     settle = settle_time(trace["t"], trace["phase_error"], trace["freq_error_ppm"], since)
@@ -93,6 +106,7 @@ async def cold(dut, params, seed, chan=0, tank_shift=0.0, window_phase=0.0, afte
     loop.check("cold_band_nearest", error <= errors.min() + misread,
                f"band {loop.out('band')} {error / 1e6:.1f} MHz off, nearest {errors.min() / 1e6:.1f} MHz")
     loop.marks["search_error_hz"] = float(error)
+    check_flag_test(loop, "cold", enable, "ACQUIRE")
     await loop.run(after)
     loop.check("cold_held", loop.out("locked") and not loop.out("lost"), f"state {loop.state()}")
     check_settle(loop, "cold", enable, COLD_LIMIT)
@@ -141,6 +155,7 @@ async def relock(dut, params, seed, chan=0, standby_us=100.0, tank_shift=0.0, wi
     loop.check("wake_restart_delay", abs(seen - expected) < period / 2,
                f"restart_req seen {(seen - wake) * 1e9:.2f} ns after standby fell")
     check_order(loop, "wake", wake, (("en_cp", 1, 0), ("hold", 0, 1), ("restart_req", 1, 2)))
+    check_flag_test(loop, "wake", wake, "WAKE", rises[0] if rises.size else None)
     loop.check("relock_locked", locked_at is not None, f"state {loop.state()}")
     if locked_at is None:
         return loop

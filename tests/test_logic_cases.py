@@ -4,8 +4,8 @@
 
 import numpy as np
 
-from logic.cases import check_order, transition
-from logic.loop import RATIO
+from logic.cases import check_flag_test, check_order, transition
+from logic.loop import RATIO, STATES
 
 
 class Record:
@@ -54,3 +54,24 @@ def test_order_fails_when_a_control_never_changes():
     record = Record(t=t, en_cp=steps(4), hold=np.ones(40, dtype=int), restart_req=steps(12))
     assert not check_order(record, "wake", 0.0, (("en_cp", 1, 0), ("hold", 0, 1), ("restart_req", 1, 2)))
     assert "never" in record.checks[-1][2]
+
+
+def pulse(start, width, length=40):
+    return [int(start <= k < start + width) for k in range(length)]
+
+
+def test_flag_test_one_clk80_cycle_ahead_of_the_request():
+    t = np.arange(40) * 1e-9
+    wake = np.full(40, STATES.index("WAKE"))
+    good = Record(t=t, state=wake, flag_test=pulse(4, RATIO))
+    assert check_flag_test(good, "wake", 0.0, "WAKE", before=4 + 2 * RATIO)
+
+    # two cycles, no test, or a test in another state
+    assert not check_flag_test(Record(t=t, state=wake, flag_test=pulse(4, 2 * RATIO)), "wake", 0.0, "WAKE")
+    assert not check_flag_test(Record(t=t, state=wake, flag_test=pulse(4, 0)), "wake", 0.0, "WAKE")
+    acquire = np.full(40, STATES.index("ACQUIRE"))
+    assert not check_flag_test(Record(t=t, state=acquire, flag_test=pulse(4, RATIO)), "wake", 0.0, "WAKE")
+
+    # a test after the request, or before the time asked about
+    assert not check_flag_test(good, "wake", 0.0, "WAKE", before=4 + RATIO - 1)
+    assert not check_flag_test(good, "wake", 10e-9, "WAKE")
