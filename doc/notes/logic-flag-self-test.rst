@@ -54,6 +54,10 @@ cold_lock_flag_worst_us             39.52                   39.52
 reset_unknowns                      0                       0
 ==================================  ======================  ======================
 
+The cold and relock cases also check that flag_test is high for one clk80
+cycle of ACQUIRE and of WAKE, the latter ahead of restart_req. At commit addca05
+the bench ran 277 checks with 0 failures and the figures above unchanged.
+
 The test costs no relock time, because its answer is in before DETECT_FROM,
 and no cold lock time, because ACQUIRE needs its count windows for longer
 than the answer takes.
