@@ -68,6 +68,19 @@ def check_order(loop, label, after, steps):
     return loop.check(f"{label}_order", passed, text)
 
 
+def check_flag_test(loop, label, since, state, before=None):
+    """flag_test high for exactly one clk80 cycle of the given state after since,
+    and ahead of the sample index before if one is given."""
+    trace = loop.arrays()
+    inside = trace["state"] == STATES.index(state)
+    tested = np.flatnonzero((trace["t"] > since) & inside & (trace["flag_test"] == 1))
+    passed = (tested.size == RATIO and tested[-1] - tested[0] == RATIO - 1 and
+              (before is None or tested[-1] < before))
+    text = (f"flag_test high for {tested.size / RATIO:g} clk80 cycles of {state}" +
+            (f", from {(trace['t'][tested[0]] - since) * 1e9:.1f} ns" if tested.size else ""))
+    return loop.check(f"{label}_flag_test", passed, text)
+
+
 def check_settle(loop, label, since, limit):
     trace = loop.arrays()
     settle = settle_time(trace["t"], trace["phase_error"], trace["freq_error_ppm"], since)
@@ -93,6 +106,7 @@ async def cold(dut, params, seed, chan=0, tank_shift=0.0, window_phase=0.0, afte
     loop.check("cold_band_nearest", error <= errors.min() + misread,
                f"band {loop.out('band')} {error / 1e6:.1f} MHz off, nearest {errors.min() / 1e6:.1f} MHz")
     loop.marks["search_error_hz"] = float(error)
+    check_flag_test(loop, "cold", enable, "ACQUIRE")
     await loop.run(after)
     loop.check("cold_held", loop.out("locked") and not loop.out("lost"), f"state {loop.state()}")
     check_settle(loop, "cold", enable, COLD_LIMIT)
@@ -141,6 +155,7 @@ async def relock(dut, params, seed, chan=0, standby_us=100.0, tank_shift=0.0, wi
     loop.check("wake_restart_delay", abs(seen - expected) < period / 2,
                f"restart_req seen {(seen - wake) * 1e9:.2f} ns after standby fell")
     check_order(loop, "wake", wake, (("en_cp", 1, 0), ("hold", 0, 1), ("restart_req", 1, 2)))
+    check_flag_test(loop, "wake", wake, "WAKE", rises[0] if rises.size else None)
     loop.check("relock_locked", locked_at is not None, f"state {loop.state()}")
     if locked_at is None:
         return loop
@@ -233,7 +248,8 @@ async def standby_and_wake(loop, standby=2e-6):
 
 async def flag_low_dead_pump(dut, params, seed, chan=0, window_phase=0.5, offset_hz=5e6, watch=3e-6):
     """Locked, then in standby the flag sticks low, both pumps die and the tank
-    moves 5 MHz: the wake must not give lock."""
+    moves 5 MHz: the wake must not give lock, because the flag never answers
+    its test, and cal_fail follows when WAKE and then ACQUIRE run out."""
     loop = await cold(dut, params, seed, chan, 0.0, window_phase, after=2e-6)
     if not loop.out("locked"):
         return loop
@@ -253,6 +269,13 @@ async def flag_low_dead_pump(dut, params, seed, chan=0, window_phase=0.5, offset
     loop.check("flag_low_never_locks", locked_at is None,
                "never" if locked_at is None else f"locked {(locked_at - wake) * 1e9:.0f} ns after the wake, "
                f"phase error up to {drift:.0f} ps")
+
+    if locked_at is None:
+        failed_at = await loop.run_until(lambda item: item.out("cal_fail") or item.out("locked"), 20e-6)
+        loop.check("flag_low_cal_fail", failed_at is not None and loop.state() == "FAIL",
+                   f"state {loop.state()}" if failed_at is None else
+                   f"cal_fail {(failed_at - wake) * 1e6:.2f} us after the wake, state {loop.state()}")
+        loop.marks["cal_fail_after_wake_us"] = None if failed_at is None else (failed_at - wake) * 1e6
 
     # a lock taken anyway must still be lost once the count slips
     if locked_at is not None:
