@@ -72,7 +72,7 @@ def body(corner, name, band, vi, rising, stop, held):
     bits = [(band >> k) & 1 for k in range(5)]
     trim = [(16 >> k) & 1 for k in range(5)]
     logic = {f"b{k}": bits[k] for k in range(5)} | {f"t{k}": trim[k] for k in range(5)}
-    logic |= {"n0": 1, "en_bias": 1, "en_rf": 1, "en_vco": 1, "en_out": 1, "en_cp": 1,
+    logic |= {"n0": 1, "m0": 0, "m1": 0, "en_bias": 1, "en_rf": 1, "en_vco": 1, "en_out": 1, "en_cp": 1,
               "hold": 0, "precharge": 0}
     lines = ["* supplies", "vcc vcc 0 {vcc}", "vdd vdd 0 {vdd}", "", "* controls through 1 kohm"]
     for signal, level in logic.items():
@@ -82,7 +82,7 @@ def body(corner, name, band, vi, rising, stop, held):
               f"vref ref_s 0 pwl({reference_pwl(rising, corner.vdd, stop, held)})", "rref ref_s ref 50",
               "", "* LO load", "rlo lo_p lo_n 100", "",
               "xs ref en_bias en_rf en_vco en_out en_cp hold precharge req t0 t1 t2 t3 t4",
-              "+ b0 b1 b2 b3 b4 n0 lo_p lo_n vp vi low high early fbclk clk80 vcc vdd 0 synth",
+              "+ b0 b1 b2 b3 b4 n0 m0 m1 lo_p lo_n vp vi low high early fbclk clk80 vcc vdd 0 synth",
               f".ic v(vi)={vi:.6f}", "",
               "* KLU speeds the large transient; this deck runs no .noise",
               ".option klu", "",

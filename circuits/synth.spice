@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 
 .subckt synth ref en_bias en_rf en_vco en_out en_cp hold precharge req t0 t1 t2 t3 t4
-+ b0 b1 b2 b3 b4 n0 lo_p lo_n vp vi low high early fbclk clk80 vcc vdd vss
++ b0 b1 b2 b3 b4 n0 m0 m1 lo_p lo_n vp vi low high early fbclk clk80 vcc vdd vss
 
 * ------------------------------------------------------------------------------
 * Enables to 2.5 V
@@ -30,8 +30,9 @@ xout buf_p buf_n en_out_h iout lo_p lo_n vcc vss outbuf
 * ------------------------------------------------------------------------------
 * Feedback divider
 * ------------------------------------------------------------------------------
-* p3..p2..p1 held high: N = 30 + n0
-xdiv clk_p clk_n n0 vdd vdd vdd div_rst fb_p fb_n idiv1 idiv2 idiv3 idiv4 vcc vss divchain
+* N = 30 + n0, and N - m1m0 for the first output cycle after div_rst
+xmod fb div_rst n0 m0 m1 p0 p1 p2 vdd vss mod_offset
+xdiv clk_p clk_n p0 p1 p2 vdd div_rst en_rf_h fb_p fb_n idiv1 idiv2 idiv3 idiv4 vcc vss divchain
 xcml fb_p fb_n fb icml vcc vdd vss cml2cmos
 xfbq fb div_rst fbclk vdd vss tspc_div4
 

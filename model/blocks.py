@@ -323,7 +323,7 @@ TRIM = 16
 ENDS = (-40, 125)
 
 
-def latency_deck(corner, name, band, vi, temperature):
+def latency_deck(corner, name, band, vi, temperature, offset=0):
     vdd, vcc = corner.vdd, corner.vcc
     rising = 1e-9 + T_REF * np.arange(RELEASE_EDGE + 3)
     stop = rising[-1] + 0.5e-9
@@ -333,6 +333,7 @@ def latency_deck(corner, name, band, vi, temperature):
                    f"{edge + T_REF / 2 + EDGE:.6e} 0"]
     bits = "\n".join(f"vb{k} b{k} 0 {vdd if (band >> k) & 1 else 0}" for k in range(5))
     trim = "\n".join(f"vt{k} t{k} 0 {vdd if (TRIM >> k) & 1 else 0}" for k in range(5))
+    mode = "\n".join(f"vm{k} m{k} 0 {vdd if (offset >> k) & 1 else 0}" for k in range(2))
     return f"""
 vdd vdd 0 {vdd}
 vcc vcc 0 {vcc}
@@ -347,13 +348,15 @@ vreq reqs 0 pwl(0 0 0.1n 0 0.15n {vdd})
 rreq reqs req 1k
 {trim}
 {bits}
+{mode}
 vvp vp 0 {0.6}
 vvi vi 0 {vi}
 xvco vp vi b0 b1 b2 b3 b4 vcc start ivco coil_p coil_n coil_ct clk_p clk_n buf_p buf_n vcc 0 vco
 xcoil coil_p coil_n coil_ct 0 coil
 xout buf_p buf_n vcc iout lo_p lo_n vcc 0 outbuf
 rlo lo_p lo_n 100
-xdiv clk_p clk_n vdd vdd vdd vdd div_rst fb_p fb_n idiv1 idiv2 idiv3 idiv4 vcc 0 divchain
+xmod fb div_rst vdd m0 m1 p0 p1 p2 vdd 0 mod_offset
+xdiv clk_p clk_n p0 p1 p2 vdd div_rst vcc fb_p fb_n idiv1 idiv2 idiv3 idiv4 vcc 0 divchain
 xcml fb_p fb_n fb icml vcc vdd 0 cml2cmos
 xfbq fb div_rst fbclk vdd 0 tspc_div4
 xrst ref req t0 t1 t2 t3 t4 up dn start div_rst pfd_en early ref_pfd vdd 0 restart
@@ -390,11 +393,12 @@ def first_error(t, ref, ref_pfd, fb, start, tank, level, ratio=31):
     return float(feedback[0] - compared[0] - (ratio * period - T_REF)), float(1 / period)
 
 
-def restart_latency(corner, band, vi, temperature):
-    """First error after a release (trim 16) at one temperature, and the VCO frequency."""
-    name = f"latency_{label(temperature)}"
-    text = spice.deck(corner, f"model restart latency at {temperature} C",
-                      latency_deck(corner, name, band, vi, temperature), ["circuits/divchain.spice"])
+def restart_latency(corner, band, vi, temperature, offset=0):
+    """First error after a release (trim 16, the given first-cycle offset) at one temperature,
+    and the VCO frequency."""
+    name = f"latency_{label(temperature)}" + (f"_offset{offset}" if offset else "")
+    text = spice.deck(corner, f"model restart latency at {temperature} C, offset {offset}",
+                      latency_deck(corner, name, band, vi, temperature, offset), ["circuits/divchain.spice"])
     # Newton misses this deck's operating point at the bias cell's core
     # transistor at some corners (tt at -40 C), so it retries once without KLU,
     # with 1 Gohm from every node to ground and more iterations. The shunt draws

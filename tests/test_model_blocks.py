@@ -6,8 +6,8 @@ import numpy as np
 import pytest
 
 from benches.measure import MeasureError
-from model.blocks import (T_REF, exponential_fit, first_error, impulse_time, lc_table, overlap_width,
-                          paired_offsets, ran_at, trimmed_latency)
+from model.blocks import (T_REF, exponential_fit, first_error, impulse_time, latency_deck, lc_table,
+                          overlap_width, paired_offsets, ran_at, trimmed_latency)
 from model.zloop import Params
 
 
@@ -111,6 +111,19 @@ def test_first_error_takes_out_the_vco_frequency():
     assert error == pytest.approx(12e-12, abs=0.5e-12)
     with pytest.raises(MeasureError):
         first_error(t, ref, ref_pfd, fb, np.zeros_like(t), tank, 0.6)
+
+
+class DeckCorner:
+    vdd, vcc = 1.2, 2.5
+
+
+def test_latency_deck_sets_the_offset_bits_through_the_mode_path():
+    for offset, (m0, m1) in ((0, (0, 0)), (1, (1.2, 0)), (2, (0, 1.2)), (3, (1.2, 1.2))):
+        lines = latency_deck(DeckCorner(), "latency", 12, 0.6, 27, offset).splitlines()
+        assert f"vm0 m0 0 {m0}" in lines and f"vm1 m1 0 {m1}" in lines
+        assert "xmod fb div_rst vdd m0 m1 p0 p1 p2 vdd 0 mod_offset" in lines
+        assert any(line.startswith("xdiv clk_p clk_n p0 p1 p2 vdd div_rst vcc ") for line in lines)
+    assert "vm0 m0 0 0" in latency_deck(DeckCorner(), "latency", 12, 0.6, 27).splitlines()
 
 
 def test_ran_at_reads_the_temperature_of_the_log():
