@@ -6,14 +6,15 @@
 * ------------------------------------------------------------------------------
 * First-cycle flag
 * ------------------------------------------------------------------------------
-* first = rst + first.fbb: set by rst, cleared by the first rising fb edge
-xmp_fb   fbb    fb     vdd    vdd  sg13_lv_pmos w=1u    l=0.13u
-xmn_fb   fbb    fb     vss    vss  sg13_lv_nmos w=0.5u  l=0.13u
+* first = rst + first.fb: set by rst, cleared by the first low fb after rst
+* falls. A p that changed on the rising fb edge would race the swallows about
+* four VCO periods later. The flag acts only on a chain that holds fb high in
+* reset, and with the chain's present reset (fb low) it clears as rst falls.
 xmp_f1   fa     first  vdd    vdd  sg13_lv_pmos w=2u    l=0.13u
-xmp_f2   fa     fbb    vdd    vdd  sg13_lv_pmos w=2u    l=0.13u
+xmp_f2   fa     fb     vdd    vdd  sg13_lv_pmos w=2u    l=0.13u
 xmp_f3   firstb rst    fa     vdd  sg13_lv_pmos w=2u    l=0.13u
 xmn_f1   firstb first  fn     vss  sg13_lv_nmos w=1u    l=0.13u
-xmn_f2   fn     fbb    vss    vss  sg13_lv_nmos w=1u    l=0.13u
+xmn_f2   fn     fb     vss    vss  sg13_lv_nmos w=1u    l=0.13u
 xmn_f3   firstb rst    vss    vss  sg13_lv_nmos w=0.5u  l=0.13u
 xmp_fi   first  firstb vdd    vdd  sg13_lv_pmos w=1u    l=0.13u
 xmn_fi   first  firstb vss    vss  sg13_lv_nmos w=0.5u  l=0.13u
@@ -75,6 +76,24 @@ xmp_p2a  p2     a1     vdd    vdd  sg13_lv_pmos w=1u    l=0.13u
 xmp_p2b  p2     b0     vdd    vdd  sg13_lv_pmos w=1u    l=0.13u
 xmn_p2a  p2     a1     p2n    vss  sg13_lv_nmos w=1u    l=0.13u
 xmn_p2b  p2n    b0     vss    vss  sg13_lv_nmos w=1u    l=0.13u
+
+* ------------------------------------------------------------------------------
+* Stack bleeds
+* ------------------------------------------------------------------------------
+* Each node between two series devices gets about 0.65 Mohm to its rail. Left
+* between two off devices, such a node stopped the whole deck's operating point.
+xrb_fa   fa     vdd    vss    rhigh w=0.5u l=200u
+xrb_fn   fn     vss    vss    rhigh w=0.5u l=200u
+xrb_g0   g0     vss    vss    rhigh w=0.5u l=200u
+xrb_g1   g1     vss    vss    rhigh w=0.5u l=200u
+xrb_x0a  x0a    vdd    vss    rhigh w=0.5u l=200u
+xrb_x0b  x0b    vss    vss    rhigh w=0.5u l=200u
+xrb_x0c  x0c    vss    vss    rhigh w=0.5u l=200u
+xrb_b0a  b0a    vdd    vss    rhigh w=0.5u l=200u
+xrb_x1a  x1a    vdd    vss    rhigh w=0.5u l=200u
+xrb_x1b  x1b    vss    vss    rhigh w=0.5u l=200u
+xrb_x1c  x1c    vss    vss    rhigh w=0.5u l=200u
+xrb_p2n  p2n    vss    vss    rhigh w=0.5u l=200u
 
 xcw_p0   p0     vss    cparasitic c=5f
 xcw_p1   p1     vss    cparasitic c=5f
