@@ -11,8 +11,32 @@
 * on vcc and its emitter floating.
 xmenp   enb  en   vcc  vcc  sg13_hv_pmos w=4u    l=0.45u
 xmenn   enb  en   vss  vss  sg13_hv_nmos w=2u    l=0.45u
-xrenb   enb  vss  vss  rhigh w=0.5u l=200u   $ about 0.5 Mohm: without a path of its own the gate node stopped the operating point
+xrenb   enb  vss  vss  rhigh w=0.5u l=200u   $ about 0.65 Mohm, a DC path for the gate node
 xmhdr   vcr  enb  vcc  vcc  sg13_hv_pmos w=320u  l=0.45u ng=16   $ about 50 mV at 2.4 mA
+
+* Standby clamps
+* vcb and ibias fall to vss in standby and turn the bleeds and sources off, so
+* these hold the nodes that would be left between junctions.
+xmsud1   ud1   enb  vss  vss  sg13_hv_nmos w=0.3u l=3u
+xmsud2   ud2   enb  vss  vss  sg13_hv_nmos w=0.3u l=3u
+xmsud3   ud3   enb  vss  vss  sg13_hv_nmos w=0.3u l=3u
+xmsud4   ud4   enb  vss  vss  sg13_hv_nmos w=0.3u l=3u
+xmsuh1   uh1   enb  vss  vss  sg13_hv_nmos w=0.3u l=3u
+xmsuh2   uh2   enb  vss  vss  sg13_hv_nmos w=0.3u l=3u
+xmsuh3   uh3   enb  vss  vss  sg13_hv_nmos w=0.3u l=3u
+xmsuh4   uh4   enb  vss  vss  sg13_hv_nmos w=0.3u l=3u
+xmsuf1   uf1   enb  vss  vss  sg13_hv_nmos w=0.3u l=3u
+xmsuf2   uf2   enb  vss  vss  sg13_hv_nmos w=0.3u l=3u
+xmsuf3   uf3   enb  vss  vss  sg13_hv_nmos w=0.3u l=3u
+xmsuf4   uf4   enb  vss  vss  sg13_hv_nmos w=0.3u l=3u
+xmst1    t1    enb  vss  vss  sg13_hv_nmos w=0.3u l=3u
+xmst2    t2    enb  vss  vss  sg13_hv_nmos w=0.3u l=3u
+xmst3    t3    enb  vss  vss  sg13_hv_nmos w=0.3u l=3u
+xmst4    t4    enb  vss  vss  sg13_hv_nmos w=0.3u l=3u
+xmsvcb   vcb   enb  vss  vss  sg13_hv_nmos w=0.3u l=3u
+xmsnsp   nsp   enb  vss  vss  sg13_hv_nmos w=0.3u l=3u
+xmsnsn   nsn   enb  vss  vss  sg13_hv_nmos w=0.3u l=3u
+xmsibias ibias enb  vss  vss  sg13_hv_nmos w=0.3u l=3u
 
 * ------------------------------------------------------------------------------
 * Bias

@@ -95,9 +95,9 @@ grounds the nodes between its off devices while rst is high.
 ---------
 
 The header of div23_hs is 480 um wide and that of div23_ls 320 um (l = 0.45
-um), for about 50 mV at the cell's current. The gate node has a 0.5 Mohm
-rhigh to vss, because without a DC path of its own the latency deck found no
-operating point. In standby every node of a cell sits at vss and no HBT keeps
+um), for about 50 mV at the cell's current. The gate node has a 0.65 Mohm
+rhigh to vss, because without a DC path of its own the chain found no
+operating point (doc/notes/div-header-gate.rst). In standby every node of a cell sits at vss and no HBT keeps
 a collector on vcc. The header's figures below are from operating points of
 divchain in reset with 100 uA bench bias sources, the clock held at 1.6 V
 (tt, scratch deck on commit 056537a, schematic).
