@@ -36,15 +36,6 @@ always active.
 cml2cmos shifts fb down by one Vbe and 0.6 V, compares the two sides in an lv
 NMOS pair with a PMOS mirror load and drives out through three inverters.
 
-Each 2/3 cell runs from its own rail vcr behind an hv PMOS header, which en
-turns on through an hv inverter in the cell. synth drives en from the level
-shifted en_rf, so the chain is off in standby.
-
-mod_offset is a static 1.2 V CMOS cell in synth between the logic and the
-chain's p inputs. It drives p2..p0 = 6 + n0 - m1m0 while its flag first is
-set and 6 + n0 otherwise, and p3 is tied high. first is set by div_rst and
-cleared by the first low fb after div_rst falls (doc/notes/div-reset-first-count.rst).
-
 2 Ports
 -------
 
@@ -58,18 +49,11 @@ clk±     div23_ls     from out± of the previous cell
 min±     div23_*      modulus in, from mout± of the next cell (min_n used)
 p        div23_*      1.2 V CMOS, 1 divides by 3 once per cycle of min
 rst      div23_*      1.2 V CMOS, 1 holds all latches at 0
-en       div23_*      2.5 V CMOS, 1 turns on the cell's header
 mout±    div23_*      modulus out, collector level (vcc to vcc - 0.3 V)
 out±     div23_*      divided clock, emitter-follower level
 ibias    all          100 uA sunk into an lv NMOS diode at about 0.65 V
 fb±      divchain     mout± of cell 4, to cml2cmos in±
-en       divchain     to en of every cell, from en_rf at 2.5 V
 out      cml2cmos     1.2 V CMOS, rises with in_p - in_n
-fb       mod_offset   1.2 V CMOS, cml2cmos out
-rst      mod_offset   1.2 V CMOS, div_rst, sets first
-n0       mod_offset   1.2 V CMOS, N = 30 + n0
-m1, m0   mod_offset   1.2 V CMOS, first-cycle offset, from mod_offset[1:0]
-p2..p0   mod_offset   1.2 V CMOS, to p2..p0 of divchain
 ======== ============ ====================================================
 
 3 Reset
@@ -91,32 +75,7 @@ dividers are set for 0.76 vcc with that load. The 50 uA clock-bias device has
 0.35 V of rppd in its drain, so it sees at most 1.17 V (ff_m40). tspc_div4
 grounds the nodes between its off devices while rst is high.
 
-4 Standby
----------
-
-The header of div23_hs is 480 um wide and that of div23_ls 320 um (l = 0.45
-um), for about 50 mV at the cell's current. The gate node has a 0.65 Mohm
-rhigh to vss, because without a DC path of its own the chain found no
-operating point (doc/notes/div-header-gate.rst). In standby every node of a cell sits at vss and no HBT keeps
-a collector on vcc. The header's figures below are from operating points of
-divchain in reset with 100 uA bench bias sources, the clock held at 1.6 V
-(tt, scratch deck on commit 056537a, schematic).
-
-=================================== ==========
-Figure (tt)                         Value
-=================================== ==========
-chain from vcc, en low (standby)    15.4 uA
-chain from vcc, en high, in reset   10.55 mA
-vcr of div23_hs, en high            2.451 V
-vcr of div23_ls, en high            2.454 V
-=================================== ==========
-
-The standby current is that of the four rhigh gate resistors. The latency
-deck reads -1106.2 ps with the header against -1108.5 ps without it (tt,
-trim 16, scratch decks on commits 056537a and 8cbb3cb), so the header moves
-no edge.
-
-5 Results
+4 Results
 ---------
 
 All figures are from schematic transients of the chain and cml2cmos, driven
