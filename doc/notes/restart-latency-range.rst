@@ -36,3 +36,10 @@ chain must be released a fixed number of VCO periods after the oscillator),
 so that the nominal first edge lands late by about one offset step, where the
 offset and the delay trim centre it. The restart bench and the model bench
 hold the figure at every corner.
+
+One recorded attempt (doc/notes/div-reset-first-count.rst): a reset state
+that takes the first cycle's swallows from p in reset gives a first count of
+27 VCO periods (N = 31), which with the measured release of frc would put the
+edge about 400 ps late at tt, and it stopped the latency deck's operating
+point whenever a div23_ls cell resets with L3 set. The first-cycle offset cell
+mod_offset is in the mode path and waits on that reset state.

@@ -49,14 +49,41 @@ source and always-on RF master.
 Fix
 ---
 
-Open, with one recorded attempt in scratch copies at tt: the vcc ends of
-xrs1, the vcu, frc and frcp dividers and the clock-bias diode of each cell
-moved onto a local rail behind one sg13_hv_pmos header (w = 100 µm,
-l = 0.45 µm) gated by en_rf at 2.5 V. The divider's standby power fell from
-4.10 to about 0.02 mW, the rail settled within 6.2 ns of wake except the
-first cell's AC-coupled clock bias (21.7 ns, against the 25 ns before the
-restart edge), and the header dropped 23 mV in run. That puts standby near
-2.7 mW with the logic. Gating clk80 to the search, lock detector and band
-counter in standby would save about 0.7 mW more by the same estimate. The
-header needs an enable port through divchain and synth, and every bench of
-the loop must be rerun with it, so it is not yet in the cells.
+Every device of each 2/3 cell now runs from the cell's own rail vcr behind an
+hv PMOS header (480 µm in div23_hs, 320 µm in div23_ls, l = 0.45 µm), which
+en turns on through an inverter in the cell. divchain takes en from en_rf at
+2.5 V. The gate node has an rhigh to vss (doc/notes/div-header-gate.rst) and
+twenty clamps gated by enb hold the cell's nodes at vss in standby
+(doc/notes/div-standby-transient.rst). The header drops 49 mV in run.
+
+The standby split below comes from the power bench's standby deck (signoff
+sim of bench power at tt on commit b33bbb2, schematic), averaged over its
+last six reference cycles by the bench's own code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Standby (mW)
+   * - bias
+     - 1.239
+   * - restart
+     - 0.127
+   * - cp_int
+     - 0.104
+   * - vi_mon
+     - 0.070
+   * - divider chain (four 2/3 cells)
+     - 0.038
+   * - vco
+     - 0.032
+   * - pfd
+     - 0.029
+   * - tspc_div4 (both)
+     - 0.013
+   * - mod_offset
+     - 0.003
+
+The analog total is 1.656 mW (1.310 mW from vcc, 0.346 mW from vdd), which
+with the logic's estimate of 1.105 mW gives 2.76 mW against 3 mW. The bias
+cell and the logic's clock in standby remain the largest shares.
