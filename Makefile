@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 
-.PHONY: all setup test unit signoff pending loop vco pump restart power model flag loop-behavioural clean
+.PHONY: all setup test unit signoff pending loop vco pump restart power model flag arbiter loop-behavioural clean
 
 all: test
 
@@ -34,7 +34,7 @@ pending:
 # ------------------------------------------------------------------------------
 # One bench at one corner
 # ------------------------------------------------------------------------------
-loop vco pump restart power model flag:
+loop vco pump restart power model flag arbiter:
 	signoff sim signoff/pll.toml $@ --corner $(CORNER)
 
 # Design aid only: the loop bench on the stand-ins of models/behav at typical.
