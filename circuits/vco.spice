@@ -16,7 +16,7 @@
 xrct coil_ct vcc vss rsil w=10u l=1u         $ tap strapped to vcc
 xq1 coil_p base1 tail vss npn13G2 Nx=4      $ 6 mA peak
 xq2 coil_n base2 tail vss npn13G2 Nx=4
-xcfix coil_p coil_n cap_cmim w=13.72u l=13.72u $ 285 fF, fixed share of the tank
+xcfix coil_p coil_n cap_cmim w=13.6u l=13.6u $ 280 fF, fixed share of the tank
 xcc1 coil_n base1 cap_cmim w=10u l=10u      $ 150 fF, about 4x the base input
 xcc2 coil_p base2 cap_cmim w=10u l=10u
 xrb1 vbase base1 vss rppd w=0.5u l=7.9u     $ 4 kohm, light tank load
@@ -68,64 +68,53 @@ xcw_cn coil_n vss cparasitic c=5f
 * ------------------------------------------------------------------------------
 * Start clamp
 * ------------------------------------------------------------------------------
-* While start is low, steer sits at vcc and xqs takes the whole tail from
-* coil_p, so both core devices are off and the tank cannot ring however long
-* the clamp lasts. The p half of the coil then carries a known current, and the
-* tank rings up from it as soon as steer falls to vfloor.
+* start = 0 sinks about 5 mA from coil_p, so coil_p sits below coil_n and the
+* p half of the coil carries a known current. Release lets the tank ring from
+* that current at once, with the pair already balanced. The path is also gated
+* by en to avoid drawing the clamp current in standby.
 xrst vcc startb vss rppd w=0.5u l=98u       $ 50 kohm pull-up
-xmst startb start vss vss sg13_hv_nmos w=8u l=0.45u   $ wide, its gate swings only 1.2 V
-xmhp start_h startb vcc vcc sg13_hv_pmos w=8u l=0.45u
-xmhn start_h startb vss vss sg13_hv_nmos w=1u l=0.45u
-xmtp steer start_h vcc vcc sg13_hv_pmos w=2u l=0.45u
-xmtn steer start_h vfloor vss sg13_hv_nmos w=10u l=0.45u  $ wide, pulls steer down at the release
-xqs coil_p steer tail vss npn13G2 Nx=2      $ 6 mA while clamped
-xqsd coil_n vfloor tail vss npn13G2 Nx=2    $ dummy, same load on coil_n
-
-* run level of steer one Vbe up, so xqs sees less than 0.5 V reverse on its emitter
-xrfl vcc vfloor vss rhigh w=0.5u l=74u      $ 200 kohm, 9 uA
-xqfl vfloor vfloor vss vss npn13G2 Nx=1
-xcfl vfloor vss cap_cmim w=26u l=26u        $ 1 pF takes the xqs base charge with 0.1 V
+xmst startb start vss vss sg13_hv_nmos w=2u l=0.45u
+xrclp coil_p clampp vss rppd w=4u l=6.9u    $ 450 ohm, sets the clamp current
+xmclp clampp startb clampe vss sg13_hv_nmos w=20u l=0.45u
+xmcle clampe en vss vss sg13_hv_nmos w=20u l=0.45u
+xrcln coil_n clampn vss rppd w=4u l=6.9u    $ dummy, matches the coil_p load
+xmcln clampn vss vss vss sg13_hv_nmos w=20u l=0.45u
 
 * ------------------------------------------------------------------------------
 * Varactor bias
 * ------------------------------------------------------------------------------
 * A high-ohmic divider on vcc so that standby costs only about 12 uA.
-xrta vcc   vg145 vss rppd w=0.5u l=164.9u
-xrtb vg145 vg130 vss rppd w=0.5u l=23.6u
-xrtc vg130 vg115 vss rppd w=0.5u l=23.6u
-xrtd vg115 vg100 vss rppd w=0.5u l=23.6u
-xrte vg100 vbank vss rppd w=0.5u l=102.1u
-xrtf vbank vss   vss rppd w=0.5u l=55u
-xct145 vg145 vss cap_cmim w=15u l=15u
-xct130 vg130 vss cap_cmim w=15u l=15u
+xrta vcc  vg115 vss rppd w=0.5u l=212u
+xrtb vg115 vg100 vss rppd w=0.5u l=23.6u
+xrtc vg100 vg085 vss rppd w=0.5u l=23.6u
+xrtd vg085 vbank vss rppd w=0.5u l=78.6u
+xrte vbank vss vss rppd w=0.5u l=55u
 xct115 vg115 vss cap_cmim w=15u l=15u
 xct100 vg100 vss cap_cmim w=15u l=15u
+xct085 vg085 vss cap_cmim w=15u l=15u
 xctbk  vbank vss cap_cmim w=15u l=15u
 
 * ------------------------------------------------------------------------------
 * Integral varactor, staggered gate bias
 * ------------------------------------------------------------------------------
-* Thick oxide, because vi is held through standby and thin-oxide gates on it
-* leak 60 to 500 pA. The hv threshold sits 0.30 V above the lv one, so each tap
-* is 0.30 V above its lv value.
 xcip1 coil_p gip1 cap_cmim w=11.5u l=11.5u
 xcip2 coil_p gip2 cap_cmim w=11.5u l=11.5u
 xcip3 coil_p gip3 cap_cmim w=11.5u l=11.5u
 xcin1 coil_n gin1 cap_cmim w=11.5u l=11.5u
 xcin2 coil_n gin2 cap_cmim w=11.5u l=11.5u
 xcin3 coil_n gin3 cap_cmim w=11.5u l=11.5u
-xrip1 gip1 vg145 vss rppd w=0.5u l=39.3u
-xrip2 gip2 vg130 vss rppd w=0.5u l=39.3u
-xrip3 gip3 vg115 vss rppd w=0.5u l=39.3u
-xrin1 gin1 vg145 vss rppd w=0.5u l=39.3u
-xrin2 gin2 vg130 vss rppd w=0.5u l=39.3u
-xrin3 gin3 vg115 vss rppd w=0.5u l=39.3u
-xmip1 vi gip1 vi vi sg13_hv_nmos w=19u l=0.6u ng=10 rfmode=1   $ C-V of the old lv 11.5/0.3 section within 0.4 fF at tt
-xmip2 vi gip2 vi vi sg13_hv_nmos w=19u l=0.6u ng=10 rfmode=1
-xmip3 vi gip3 vi vi sg13_hv_nmos w=19u l=0.6u ng=10 rfmode=1
-xmin1 vi gin1 vi vi sg13_hv_nmos w=19u l=0.6u ng=10 rfmode=1
-xmin2 vi gin2 vi vi sg13_hv_nmos w=19u l=0.6u ng=10 rfmode=1
-xmin3 vi gin3 vi vi sg13_hv_nmos w=19u l=0.6u ng=10 rfmode=1
+xrip1 gip1 vg115 vss rppd w=0.5u l=39.3u
+xrip2 gip2 vg100 vss rppd w=0.5u l=39.3u
+xrip3 gip3 vg085 vss rppd w=0.5u l=39.3u
+xrin1 gin1 vg115 vss rppd w=0.5u l=39.3u
+xrin2 gin2 vg100 vss rppd w=0.5u l=39.3u
+xrin3 gin3 vg085 vss rppd w=0.5u l=39.3u
+xmip1 vi gip1 vi vi sg13_lv_nmos w=11.5u l=0.3u ng=10 rfmode=1
+xmip2 vi gip2 vi vi sg13_lv_nmos w=11.5u l=0.3u ng=10 rfmode=1
+xmip3 vi gip3 vi vi sg13_lv_nmos w=11.5u l=0.3u ng=10 rfmode=1
+xmin1 vi gin1 vi vi sg13_lv_nmos w=11.5u l=0.3u ng=10 rfmode=1
+xmin2 vi gin2 vi vi sg13_lv_nmos w=11.5u l=0.3u ng=10 rfmode=1
+xmin3 vi gin3 vi vi sg13_lv_nmos w=11.5u l=0.3u ng=10 rfmode=1
 
 * ------------------------------------------------------------------------------
 * Proportional varactor

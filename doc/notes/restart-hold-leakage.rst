@@ -37,55 +37,11 @@ varactors give 169 pA (``var_ff2.sp``).
 Fix
 ---
 
-The six integral varactors are now thick-oxide hv NMOS (w = 19 um, l = 0.6 um,
-ng = 10, rfmode = 1), whose gate current is zero in the kit's model. The hv
-threshold lies about 0.30 V above the lv one, so the gate taps moved from
-0.85, 1.00 and 1.15 V to 1.15, 1.30 and 1.45 V at tt (0.46, 0.52 and 0.58 vcc).
-The proportional varactor keeps its lv devices on the 1.00 V tap, because vp is
-not held. Standby and wake are unchanged, so the fix adds no kick at the
-release.
-
-The size was chosen from small-signal decks of one section (MIM capacitor,
-20 kohm gate resistor and varactor at 10 GHz, schematic). Against the lv
-sections on the old taps, the three hv sections together lie within 0.4 fF a
-side from vi = 0.35 to 0.80 V at tt, 0.6 to 3.5 fF lower at ss_125 and 0.9 to
-4.7 fF higher at ff_m40. Their gain dC/dvi is within 5 % of the lv one at tt.
-At ss_125 and ff_m40 it differs by up to 22 %, at the ends of the vi range
-where the gain is smallest. The hv channel is twice as long, so a section adds
-10 to 60 % more loss than the lv one at the same capacitance.
-
-The table gives model/blocks.hold_leakage with both cells (schematic, positive
-current leaves vi), at vi = 0.44, 0.60 and 0.76 V.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Process and temperature
-     - lv varactors
-     - hv varactors
-   * - tt, 27 C
-     - +273.4, +64.1, -4.7 pA
-     - +14.3, +1.3, -13.7 pA
-   * - ss, 125 C
-     - +61.1, +0.7, -22.1 pA
-     - -4.2, -13.1, -23.8 pA
-   * - ff, -40 C
-     - +1026.0, +285.5, +28.0 pA
-     - +38.8, +8.0, -24.6 pA
-   * - tt, 125 C
-     - +473.7, +106.7, -19.9 pA
-     - +17.6, -10.0, -41.0 pA
-   * - ff, 125 C
-     - +2998.9, +859.9, +99.6 pA
-     - +124.0, +18.1, -93.8 pA
-
-Without the VCO the same decks read within 0.05 pA of the hv column at tt and
-ff, 125 C, so the VCO's share is gone. What remains is the hold switch and
-dump buffer of cp_int, whose offset changes sign over the vi range, and the
-input gates of vi_mon (2 to 17 pA at 125 C). Near the held vi of the restart
-bench (about 0.59 V) every corner is now within 30 pA. At 125 C on the tt and
-ff processes, and at vi = 0.44 V on ff at -40 C, the remainder still exceeds
-30 pA, and it lies in those two cells.
+Open, in the VCO cell. The gate current falls steeply with the voltage across
+the oxide, so less voltage on the varactor gates in standby, or a thicker
+oxide, would cut it. Either changes how the varactor
+bias settles at wake, so the restart bench must be rerun with it. The bench
+prints hold_leakage_pa at each corner.
 
 Share of the frequency error
 ----------------------------

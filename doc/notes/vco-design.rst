@@ -12,21 +12,14 @@ emitter followers of 1 mA each, fed from the same mirror, drive out_div (to
 div23_hs) and out_buf (to outbuf).
 
 The tank holds a 0.40 nH coil (models/coil.spice, Q = coil_q at 9.76 GHz), a
-285 fF fixed MIM capacitor, a 5-bit bank and two varactors. Each bank unit is
+280 fF fixed MIM capacitor, a 5-bit bank and two varactors. Each bank unit is
 a 26 fF MIM capacitor a side, repeated 2^k times in bit k and switched by an lv
 NMOS between the two sides. Off nodes are held at 0.35 V through 40 kohm. The
-varactors are NMOS with rfmode=1, AC-coupled to the tank, with their gates
+varactors are lv NMOS with rfmode=1, AC-coupled to the tank, with their gates
 biased from a 12 uA rppd divider on vcc and the control on source, drain and
-bulk. The integral varactor has three thick-oxide hv sections with gate biases
-of 1.45, 1.30 and 1.15 V, which holds Kvi flat over the middle of the vi range
-and draws no gate current from the held vi. The proportional varactor has one
-lv section at 1.00 V.
-
-A third npn13G2 on the tail node, with its collector on coil_p, clamps the
-start. While start is low its base is at vcc, so it takes the whole tail
-current and the core pair has no gain. When start rises its base falls to one
-Vbe above ground, and the tank rings up from the current that the p half of
-the coil carried.
+bulk. The integral varactor has three sections with gate biases of 1.15, 1.00
+and 0.85 V, which holds Kvi flat over the middle of the vi range. The
+proportional varactor has one section at 1.00 V.
 
 The output buffer is a CML pair with 300 ohm loads into the 100 ohm
 differential load, AC-coupled from out_buf and biased at 0.64 vcc. Its 5 mA
@@ -43,8 +36,8 @@ Port        Cell  Use
 vp          vco   proportional control, 0.60 V nominal
 vi          vco   integral control, 0.40 to 0.80 V
 b4..b0      vco   band code, 1.2 V CMOS, b4 the MSB, 0 the highest band
-en          both  enable at VCC level, 0 turns off tails and dividers
-start       vco   1.2 V CMOS, 0 steers the tail into the clamp, 1 runs
+en          both  enable at VCC level, 0 turns off tails, clamp and dividers
+start       vco   1.2 V CMOS, 0 holds the start clamp, 1 runs
 ivco        vco   200 uA into the reference npn, port at 1.05 V
 coil_*      vco   to the coil model, coil_ct is strapped to vcc
 out_div_*   vco   emitter follower to div23_hs clk
@@ -70,11 +63,9 @@ tt         9.7 mA    1.65 to 1.73 V 1.07 V           1.58 V            1.38 V
 ff_m40     10.1 mA   1.74 to 1.86 V 1.37 V           1.74 V            1.50 V
 ========== ========= ============= ================= ================= ========
 
-While start = 0 and en = 1, the clamp device carries the whole tail current
-from coil_p and the tank is quiet. After start rises, steer falls through 2.0 V
-within 244 ps and the tank's first full crossing comes 283 ps after start (tt,
-band 12, vi = 0.570 V). Wakes with different histories release at the same
-phase (restart-clamp-oscillation.rst).
+The start clamp sinks about 5 mA from coil_p while start = 0 and en = 1. After
+start rises the tank reaches full swing within 1.2 ns and its frequency is
+within 1 MHz of the final value after 1.5 ns (tt, band 23).
 
 The output buffer, driven by the VCO in band 12 (9.93 GHz at tt), gives the
 swings below into 100 ohm, differential peak-to-peak, with the largest pair
@@ -91,33 +82,30 @@ ff_m40     629 mV       1.51 V
 4 Tuning
 --------
 
-The vco bench figures are listed below, schematic, at a 0.85 ps step. The tt
-column is this cell (signoff sim vco at tt, commit 9508060, run folder
-build/signoff/pll.sim.vco). The other columns are the previous cell, with lv
-integral varactors and the current clamp (run folders build/sim_vco_tt2,
-build/sim_vco_ss and build/sim_vco_ff). This cell has not been run at ss_125
-or ff_m40. The decks hold bias, outbuf into 100 ohm and div23_hs dividing by
+The vco bench figures (signoff sim vco at each corner, schematic, 0.85 ps
+step, run folders build/sim_vco_tt2, build/sim_vco_ss and build/sim_vco_ff) are
+listed below. The decks hold bias, outbuf into 100 ohm and div23_hs dividing by
 2, released from reset 0.8 ns into the run, and divchain dividing by 31 for the
 last row. Every deck runs with ngspice's default tolerances on KLU, with no
 rerun. The bench writes the whole band table to band_table.csv in its run
 folder.
 
-======================================= ==================== ==================== ==================== ====================
-Figure                                  tt                   tt, previous         ss_125, previous     ff_m40, previous
-======================================= ==================== ==================== ==================== ====================
-Band 0, vi = 0.40 to 0.80 V             10.794 to 10.998 GHz 10.792 to 11.007 GHz 10.423 to 10.649 GHz 11.163 to 11.356 GHz
-Band 31, vi = 0.40 to 0.80 V            8.750 to 8.889 GHz   8.748 to 8.893 GHz   8.308 to 8.463 GHz   9.163 to 9.304 GHz
-Mean band step                          65.9 MHz             65.9 MHz             68.2 MHz             64.5 MHz
-Least overlap of adjacent bands         46.1 %               48.5 %               48.4 %               46.2 %
-Band and vi at 9.60 GHz                 17, 0.618 V (54.4 %) 17, 0.616 V (53.9 %) 11, 0.530 V (32.4 %) 24, 0.660 V (65.1 %)
-Band and vi at 9.92 GHz                 12, 0.571 V (42.7 %) 12, 0.570 V (42.6 %) 7, 0.548 V (36.9 %)  18, 0.574 V (43.6 %)
-Kvi at 9.92 GHz                         484 MHz/V            505 MHz/V            560 MHz/V            434 MHz/V
-Kvp at 9.92 GHz, vp = 0.60 V            284 MHz/V            284 MHz/V            338 MHz/V            251 MHz/V
-LO swing at 9.92 GHz into 100 ohm       584 mV               599 mV               435 mV               707 mV
-Bands the chain fails to divide by 31   0                    0                    0                    0
-Operating points                        74 dynamic gmin      74 dynamic gmin      74 dynamic gmin      74 dynamic gmin
-Wall time, shared machine              16.6 min             7.0 min              6.8 min              9.3 min
-======================================= ==================== ==================== ==================== ====================
+======================================= ==================== ==================== ====================
+Figure                                  tt                   ss_125               ff_m40
+======================================= ==================== ==================== ====================
+Band 0, vi = 0.40 to 0.80 V             10.792 to 11.007 GHz 10.423 to 10.649 GHz 11.163 to 11.356 GHz
+Band 31, vi = 0.40 to 0.80 V            8.748 to 8.893 GHz   8.308 to 8.463 GHz   9.163 to 9.304 GHz
+Mean band step                          65.9 MHz             68.2 MHz             64.5 MHz
+Least overlap of adjacent bands         48.5 %               48.4 %               46.2 %
+Band and vi at 9.60 GHz                 17, 0.616 V (53.9 %) 11, 0.530 V (32.4 %) 24, 0.660 V (65.1 %)
+Band and vi at 9.92 GHz                 12, 0.570 V (42.6 %) 7, 0.548 V (36.9 %)  18, 0.574 V (43.6 %)
+Kvi at 9.92 GHz                         505 MHz/V            560 MHz/V            434 MHz/V
+Kvp at 9.92 GHz, vp = 0.60 V            284 MHz/V            338 MHz/V            251 MHz/V
+LO swing at 9.92 GHz into 100 ohm       599 mV               435 mV               707 mV
+Bands the chain fails to divide by 31   0                    0                    0
+Operating points                        74 dynamic gmin      74 dynamic gmin      74 dynamic gmin
+Wall time, shared machine              7.0 min              6.8 min              9.3 min
+======================================= ==================== ==================== ====================
 
 The bank is monotonic. Its largest step is 98 MHz (band 7 to 8) and its
 smallest 44 MHz (band 30 to 31). The hand decks put the bank ends at 8.33 and
