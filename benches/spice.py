@@ -17,6 +17,10 @@ ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too sm
                    r"unable to open input file|no such command|too (few|many) parameters", re.I | re.M)
 
 
+OPERATING_POINT = re.compile(r"operating point could not be simulated|transient op failed", re.I)
+KLU_OPTION = re.compile(r"^(\s*\.?options?\b[^\n]*?)\s+klu\b([^\n]*)$", re.I | re.M)
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -56,17 +60,38 @@ def deck(corner, title, body, parents=()):
     return "\n".join(lines) + "\n" + body.strip("\n") + "\n.end\n"
 
 
-def run(corner, name, text):
-    """Run one deck in the corner's folder; returns the log. Fails on any ngspice error."""
-    path = corner.folder / f"{name}.sp"
-    log = corner.folder / f"{name}.log"
+def without_klu(text):
+    """The deck with KLU taken out of its option lines; a line left with no option goes."""
+    kept = KLU_OPTION.sub(lambda match: match.group(1) + match.group(2), text)
+    return re.sub(r"(?im)^\s*\.?options?\s*$\n?", "", kept)
+
+
+def _ngspice(corner, path, log, text):
     path.write_text(text)
     done = subprocess.run(["ngspice", "-b", path.name, "-o", log.name], cwd=corner.folder,
                           stdin=subprocess.DEVNULL, capture_output=True, text=True)
     output = log.read_text(errors="replace") if log.exists() else ""
+    return done.returncode, output
+
+
+def run(corner, name, text):
+    """Run one deck in the corner's folder; returns the log. Fails on any ngspice error.
+
+    KLU misses the operating point of some whole-core decks that the sparse
+    solver finds by dynamic gmin stepping, and which deck it misses moves with
+    any change to the matrix. Such a deck is run once more without KLU, with the
+    first log kept as NAME_klu.log, and a comment line says so."""
+    path = corner.folder / f"{name}.sp"
+    log = corner.folder / f"{name}.log"
+    status, output = _ngspice(corner, path, log, text)
     problem = ERROR.search(output)
-    if done.returncode != 0 or problem:
-        where = problem.group(0).strip() if problem else f"exit {done.returncode}"
+    if (status != 0 or problem) and OPERATING_POINT.search(output) and KLU_OPTION.search(text):
+        log.replace(corner.folder / f"{name}_klu.log")
+        print(f"# {name}: no operating point with KLU, run again on the sparse solver", flush=True)
+        status, output = _ngspice(corner, path, log, without_klu(text))
+        problem = ERROR.search(output)
+    if status != 0 or problem:
+        where = problem.group(0).strip() if problem else f"exit {status}"
         raise SimulationError(f"ngspice failed on {path} ({where}); see {log}")
     return output
 
