@@ -86,9 +86,10 @@ Cause
 The decks fail in Newton, not in the circuit. Copied from that run, the
 failing preset deck converged by dynamic gmin stepping on the sparse solver,
 and each failing deck converged by dynamic gmin stepping with KLU once either
-the VCO or the divider was the earlier one. The VCO moved Kvp at ss_125 by
-more than the bandwidth row's margin allows to be left unchecked (7.68 MHz
-against 8 MHz in the CI run of 7e898ab), and the model bench had not run on it.
+the VCO or the divider was the earlier one. Besides, the model bench had not
+run on this VCO, and its bandwidth row had only 0.32 MHz of margin at ss_125
+(7.68 against 8 MHz in the CI run of 7e898ab) while the new varactors' gain
+differs by up to 22 % at the ends of the integral range at ss_125 and ff_m40.
 
 Fix
 ---
