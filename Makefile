@@ -78,7 +78,11 @@ $(CROSSING_RUNS): crossing-%:
 # ------------------------------------------------------------------------------
 # Logic bench: the cases around the model and the reset test
 # ------------------------------------------------------------------------------
-.PHONY: logic-bench
+.PHONY: logic-bench restart-wake
+
+# The restart bench with its closed wake, which CI leaves out for time.
+restart-wake:
+	RESTART_CLOSED_WAKE=1 signoff sim signoff/pll.toml restart --corner $(CORNER)
 
 logic-bench:
 	$(PYTHON) -m logic.bench

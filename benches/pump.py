@@ -25,6 +25,10 @@ MISMATCH     = 0.03
 SCALES       = {"": 1.0, "_up3": 1 + MISMATCH, "_dn3": 1 - MISMATCH}
 APPLIED_PCT  = (2.0, 4.0)   # change of mismatch_pct that a scaled pump must show
 
+LOCK_STEP    = 5e-12        # largest step; the edges get their own
+LOCK_CYCLES  = 16
+SETTLED      = 8
+SEARCH_TAUS  = (-5e-12, 5e-12)
 EDGE         = 30e-12
 
 # VCO runs: trapezoidal at 0.9 ps, at least 100 steps a cycle up to 11.1 GHz
@@ -252,6 +256,34 @@ wrdata {name}_down.txt i(vvi) i(vvp)
 """
 
 
+def lock_deck(corner, name, tau, vi=VI_MID, scale=1.0):
+    """PFD, both pumps and the filter at 320 MHz with fb offset by tau.
+
+    The VCO cell sits off (en = 0) on vp and vi so that its varactors load them."""
+    vdd = corner.vdd
+    stop = (LOCK_CYCLES + 0.5) * PERIOD
+    width = PERIOD / 2 - EDGE
+    return supplies(corner) + f"""
+vref_in refs 0 pulse(0 {vdd} 1n {EDGE} {EDGE} {width} {PERIOD})
+rref_in refs ref 50
+vfb_in fbs 0 pulse(0 {vdd} {1e-9 + tau} {EDGE} {EDGE} {width} {PERIOD})
+rfb_in fbs fb 50
+ven en 0 {vdd}
+vhold hold 0 0
+vpre precharge 0 0
+xpfd ref fb en up upb dn dnb vdd 0 pfd
+{pumps(scale)}
+xflt vp vref vi 0 filter
+xvco vp vi 0 0 0 0 0 0 0 ivco coil_p coil_n coil_ct odp odn obp obn vcc 0 vco
+xcoil coil_p coil_n coil_ct 0 coil
+.ic v(vi)={vi}
+.control
+tran {LOCK_STEP / 2} {stop} 0 {LOCK_STEP}
+wrdata {name}.txt v(vp) v(vi) v(up) v(dn) v(vref)
+.endc
+"""
+
+
 def vco_deck(corner, name, code, segments, stop):
     """VCO with coil from the bias cell, vi and vp stepped through segments."""
     vdd, vcc = corner.vdd, corner.vcc
@@ -321,9 +353,55 @@ def pump_currents(corner, name="currents", scale=1.0):
     }
 
 
+def lock_run(corner, name, tau, vi=VI_MID, scale=1.0):
+    """One lock deck: traces, the drift of vi and the area of vp above vref a cycle."""
+    t, vp, vi_trace, up, down, vref = simulate(corner, name, lock_deck(corner, name, tau, vi, scale), 5)
+    for label, trace in (("up", up), ("dn", down)):
+        if edges(t, trace, corner.vdd / 2, "rise").size < LOCK_CYCLES - 2:
+            raise MeasureError(f"{name}: the PFD gave too few {label} pulses")
+    start = t[-1] - SETTLED * PERIOD
+    return {"t": t, "vp": vp, "vi": vi_trace,
+            "drift": drift(t, vi_trace, start),
+            "area": cycle_area(t, vp - vref, start)}
+
+
+def run_name(prefix, tau, label=""):
+    return f"{prefix}{label}_{tau * 1e15:+.0f}fs"
+
+
+def lock_pair(corner, vi=VI_MID, scale=1.0, prefix="lock", label=""):
+    """The two lock decks of the offset search, run side by side."""
+    return parallel([lambda tau=tau: lock_run(corner, run_name(prefix, tau, label), tau, vi, scale)
+                     for tau in SEARCH_TAUS])
+
+
+def offset_of(runs):
+    return zero_offset(SEARCH_TAUS, [found["drift"] for found in runs])
+
+
+def area_of(runs):
+    return slope_between(SEARCH_TAUS, [found["area"] for found in runs])
+
+
 # ------------------------------------------------------------------------------
-# Bands and gains
+# Figures for the loop bench
 # ------------------------------------------------------------------------------
+
+def lock_point(corner, vi, folder_prefix="lock"):
+    """Lock point of PFD, pumps and filter at integral voltage vi, in seconds.
+
+    The fb-minus-ref offset at which vi does not drift, with no added
+    mismatch, from two lock decks named after folder_prefix in corner.folder."""
+    return offset_of(lock_pair(corner, vi, 1.0, folder_prefix))
+
+
+def vp_area_per_ps(corner, vi, folder_prefix="area"):
+    """Area of vp above vref a cycle per phase offset, in V s per s.
+
+    The figure equals mV ns per ps. In periodic steady state the area of one
+    cycle is the whole area of one cycle's correction, tails included."""
+    return area_of(lock_pair(corner, vi, 1.0, folder_prefix))
+
 
 def band_frequency(corner, code):
     segments = ((0.0, BAND_STOP, VI_MID, VP_MID),)
@@ -364,7 +442,7 @@ def applied_pct(nominal, scaled, label):
 # Bench
 # ------------------------------------------------------------------------------
 
-CELLS = {"bias", "pfd", "cp_prop", "cp_int", "filter", "vco", "restart", "cml2cmos", "tspc_div4", "vi_mon"}
+CELLS = {"bias", "pfd", "cp_prop", "cp_int", "filter", "vco"}
 
 
 def mismatch_sample(corner):
@@ -388,9 +466,6 @@ def main():
         mismatch_sample(corner)
         print(f"wall_s = {time.time() - began:.0f}")
         return
-
-    # model.blocks imports this module, so it is imported only once the bench runs
-    from model import blocks
 
     # currents, without and with the mismatch set inside the pumps
     labels = list(SCALES)
@@ -417,15 +492,15 @@ def main():
         print(f"prop_mismatch{label}_pct = {proportional[label]:.3f}")
     sys.stdout.flush()
 
-    # lock point on the loop's own edge paths at each mismatch, and band choice
-    centre = blocks.path_delay(corner, VI_MID)
-    jobs = [lambda label=label: blocks.lock_point(corner, VI_MID, SCALES[label], f"path{label}", centre, 1)
-            for label in labels]
+    # offset search at each mismatch, and band choice
+    jobs = [lambda label=label, tau=tau: lock_run(corner, run_name("lock", tau, label), tau, VI_MID, SCALES[label])
+            for label in labels for tau in SEARCH_TAUS]
     jobs += [lambda code=code: band_frequency(corner, code) for code in SEARCH_CODES]
     results = parallel(jobs)
-    locks = dict(zip(labels, results[:len(labels)]))
-    offsets = {label: locks[label]["lock"] for label in labels}
-    bands = results[len(labels):]
+    runs = {label: results[2 * k:2 * k + 2] for k, label in enumerate(labels)}
+    offsets = {label: offset_of(runs[label]) for label in labels}
+    area = area_of(runs[""])
+    bands = results[2 * len(labels):]
     code = nearest_code(SEARCH_CODES, bands)
     for search_code, band in zip(SEARCH_CODES, bands):
         print(f"band_{search_code:02d}_ghz = {band / 1e9:.4f}")
@@ -433,26 +508,26 @@ def main():
     print(f"static_offset_up3_ps = {offsets['_up3'] * 1e12:.3f}")
     print(f"static_offset_dn3_ps = {offsets['_dn3'] * 1e12:.3f}")
     print(f"static_offset_worst_ps = {worst(offsets.values()) * 1e12:.3f}")
-    print(f"trst_ps = {locks['']['trst'] * 1e12:.1f}")
-    print(f"vp_area_mvns_per_ps = {locks['']['vp_area']:.4f}")
+    print(f"vp_area_mvns_per_ps = {area:.4f}")
     sys.stdout.flush()
 
     # spur at the lock point with +3 %, and the VCO gains
-    up3 = locks["_up3"]
-    spur_run, (kvp, kvi, centre_hz) = parallel([
-        lambda: blocks.path_run(corner, "path_up3_lock", up3["lock_delay"], VI_MID, scale=SCALES["_up3"]),
+    tau = offsets["_up3"]
+    spur_run, (kvp, kvi, centre) = parallel([
+        lambda: lock_run(corner, run_name("lock", tau, "_up3"), tau, VI_MID, SCALES["_up3"]),
         lambda: gains(corner, code)])
     if not (0 < kvp < 5e9 and 0 < kvi < 5e9):
         raise MeasureError(f"VCO gains out of reason: Kvp {kvp / 1e6:.1f}, Kvi {kvi / 1e6:.1f} MHz/V")
-    residual = spur_run["drift"] / up3["integral_slope"]
+    slopes = [found["drift"] for found in runs["_up3"]]
+    residual = spur_run["drift"] / (slopes[1] - slopes[0]) * (SEARCH_TAUS[1] - SEARCH_TAUS[0])
     t = spur_run["t"]
-    vp_ripple = fundamental(t, spur_run["vp_node"], FREF, blocks.SETTLED)
-    vi_ripple = fundamental(t, spur_run["vi"], FREF, blocks.SETTLED)
+    vp_ripple = fundamental(t, spur_run["vp"], FREF, SETTLED)
+    vi_ripple = fundamental(t, spur_run["vi"], FREF, SETTLED)
     print(f"lock_residual_ps = {residual * 1e12:.3f}")
     print(f"vp_ripple_uv = {abs(vp_ripple) * 1e6:.2f}")
     print(f"vi_ripple_uv = {abs(vi_ripple) * 1e6:.3f}")
     print(f"vco_band = {code}")
-    print(f"vco_ghz = {centre_hz / 1e9:.4f}")
+    print(f"vco_ghz = {centre / 1e9:.4f}")
     print(f"kvp_mhz_per_v = {kvp / 1e6:.1f}")
     print(f"kvi_mhz_per_v = {kvi / 1e6:.1f}")
     print(f"spur_dbc = {sideband_dbc(kvp, vp_ripple, kvi, vi_ripple):.2f}")

@@ -2,6 +2,7 @@
 # restart.py    standby and wake of the whole core on transistors
 # ------------------------------------------------------------------------------
 
+import os
 import re
 import sys
 import time
@@ -436,12 +437,14 @@ def main():
     woken_at = T_WAKE_EDGE + CLK80_DELAY
     rest, state = standby_deck(corner, band, state, STANDBY - (first["t"][-1] - standby_from) - woken_at, entry)
 
-    # the second open wake and the closed wake start from the same standby state
+    # the second open wake and the closed wake start from the same standby state;
+    # the closed wake costs a third of the bench, so CI leaves it to make restart-wake
+    closing_too = os.environ.get("RESTART_CLOSED_WAKE") == "1"
     with ThreadPoolExecutor(2) as pool:
         opened = pool.submit(wake_deck, corner, band, state, "wake2", wake)
-        closing = pool.submit(closed_wake_deck, corner, band, state, wake)
+        closing = pool.submit(closed_wake_deck, corner, band, state, wake) if closing_too else None
         second, _, second_edge, _ = opened.result()
-        closed_trace = closing.result()
+        closed_trace = closing.result() if closing else None
 
     before = open_loop(corner, first, first_edge)
     after = open_loop(corner, second, second_edge)
@@ -476,11 +479,12 @@ def main():
         print(f"{name} = {value:.3f}")
     print(f"bias_settle_ns = {settle:.3f}")
 
-    closed = closed_loop(corner, closed_trace)
-    print(f"first_compared_error_ps = {closed['first'] * 1e12:.2f}")
-    print(f"compared_error_{COMPARISONS}_ps = {closed['last'] * 1e12:.2f}")
-    print(f"vi_change_{COMPARISONS}_mv = {closed['vi'] * 1e3:.3f}")
-    print(f"vp_change_{COMPARISONS}_mv = {closed['vp'] * 1e3:.3f}")
+    if closed_trace is not None:
+        closed = closed_loop(corner, closed_trace)
+        print(f"first_compared_error_ps = {closed['first'] * 1e12:.2f}")
+        print(f"compared_error_{COMPARISONS}_ps = {closed['last'] * 1e12:.2f}")
+        print(f"vi_change_{COMPARISONS}_mv = {closed['vi'] * 1e3:.3f}")
+        print(f"vp_change_{COMPARISONS}_mv = {closed['vp'] * 1e3:.3f}")
     print(f"run_minutes = {(time.monotonic() - began) / 60:.2f}")
 
 

@@ -293,3 +293,131 @@ they come from the CI run of .ci/run on a clean clone of commit 9a457f1.
      - The split is withdrawn. The loop bench makes one operating point and
        at most two preset runs, saves only its probes and runs with KLU.
      - loop bench at every corner in CI, its run time in README.
+
+4 Findings on the relock path
+=============================
+
+The whole restart path was reviewed after the first loop held lock at every
+corner: the restart cell, the PFD, both pumps, the divider cells, the logic,
+the model, the restart, loop and model benches and their notes, with reruns of
+the loop bench at ss_125 and of the model and restart benches at tt. The table
+gives each finding, the fix and the run that covers it. Figures are schematic
+or model on schematic blocks. Where no other run is named, they come from the
+CI run of .ci/run on a clean clone of commit @CI@.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The restart cell's early was 1 when the reference side won the
+       arbiter, which is an fb edge that came late, while the logic and the
+       model read it as the fb edge first.
+     - breaks relock and every calibration
+     - early is taken from the fb side of the mutex, with both mutex outputs
+       equally loaded, so early is 1 when the first fb edge after the release
+       reaches the PFD before ref_pfd. The logic and the model state the same
+       sense where early enters them.
+     - arbiter bench at every corner, project row arbiter_sense: @ARB@
+       decisions against the sense at tt, ss_125 and ff_m40, with the first
+       fb edge 20 ps and 5 ps either side of ref_pfd. Covered.
+   * - W2
+     - No circuit made the phase flag, and with wide low the logic declared
+       lock about 300 ns after every wake whatever the phase.
+     - breaks lock detection
+     - phase_flag measures the time one PFD pulse is high alone and latches
+       it per clk80 cycle. Lock in WAKE also needs a count window, and a
+       flag_test pulse at the start of WAKE and ACQUIRE must come back on
+       wide before lock is allowed, so a flag stuck at either level never
+       gives lock. The model takes the flag's measured margins of each sign.
+     - flag bench at every corner, project row phase_flag (@FLAG@ wrong
+       decisions, thresholds @THR@ ps at tt, ss_125 and ff_m40, self-test
+       seen). Logic bench cases flag_low_dead_pump (never locks),
+       flag_high_cold and flag_high_wake (cal_fail), 0 failures of 31 cases.
+       The loop bench prints wide_cycles over cycles 20 to 40 (@WIDE@).
+       Covered.
+   * - W3
+     - The pumps were enabled about 12.5 ns before the first comparison,
+       while cp_int needs 15 to 21 ns to match, and the standby entry order
+       of the benches differed from the logic's.
+     - breaks the restart budget
+     - pll_seq enables the pumps at wake entry, releases hold one clk80
+       cycle later and raises the request one cycle after that, and sets hold
+       a cycle before the pumps stop at standby entry. cp_prop parks its PMOS
+       gate line near its run voltage in standby. The restart bench reads the
+       order from the RTL in Icarus.
+     - restart bench at every corner, in the logic's own order. The pumps'
+       settling from en_cp is still 18 to 27 ns and their dump nodes 19 to
+       77 ns (pending key restart_wake_settling). Partly covered.
+   * - W4
+     - wake_first_error read 20 ps by construction, because the loop bench
+       stretches its release cycle.
+     - misleads a figure
+     - The row's description says that it checks the placement of the step.
+       The restart bench's closed wake keeps a 320 MHz reference running and
+       prints the real first compared error.
+     - restart bench figure first_compared_error_ps (@FCE@ ps at tt, ss_125
+       and ff_m40). Covered as a figure; the error itself is W5.
+   * - W5
+     - At trim 0 the first fb edge comes 0.93 to 1.18 ns before ref_pfd,
+       beyond the offset and the trim, and the latency drifts -110 to
+       -196 ps over temperature.
+     - breaks relock and cold start
+     - Not fixed. A reset state whose first count follows p gave a count of
+       27 but stopped the operating point whenever a div23_ls resets with L3
+       set (doc/notes/div-reset-first-count.rst). A first-cycle offset cell
+       was drawn and taken out again, because with the all-zero reset it has
+       no effect.
+     - model bench rows relock and cold_lock at every corner (relock
+       @RELOCK@ ns, cal_fail set in every cold start); pending keys
+       restart_latency_range, restart_modulus_offset and
+       relock_trim_temperature.
+   * - W6
+     - The tank started about 2 ns after en_vco with start still low, and
+       two identical wakes differed by 90 ps of latency at ss_125.
+     - breaks the restart's determinism
+     - A steering clamp that takes the whole tail current until start held
+       wakes of different history within 0.01 ps in own decks, but it was
+       taken out with the thick-oxide varactors because whole-core decks then
+       missed their operating point with KLU (doc/notes/vco-steering-clamp.rst).
+     - restart bench project row restart_repeat at every corner (@REP@ ps),
+       pending. Not covered yet.
+   * - W7
+     - Setting hold stepped vi by 1.5 to 1.9 mV, and the thin-oxide integral
+       varactors leak 64 to 474 pA.
+     - breaks relock
+     - The two hold-switch gates are driven from one stage through an
+       inverter and an equal-delay pass gate (set step 0.11 to 0.19 mV).
+       Thick-oxide varactors cut the VCO's leakage to under 0.05 pA but are
+       out with the steering clamp.
+     - restart bench project rows restart_frequency (@RF@ ppm) and
+       hold_leakage (@HL@ pA), pending. Partly covered.
+   * - W8
+     - Standby drew 6.82 mW against 3 mW.
+     - breaks power_standby
+     - clk80 is gated to the band counter, band search and lock detector in
+       standby (logic estimate 1.10 to 0.40 mW). A gated header on the 2/3
+       cells read 2.761 mW in all but is out (doc/notes/div-header-gate.rst).
+     - power bench row power_standby (@PSB@ mW at tt), pending.
+   * - W9
+     - Three measures of the lock point disagreed by up to 5 ps at ss_125.
+     - misleads err_ratio
+     - One lock point on the loop's own edge paths (blocks.lock_point) serves
+       the loop bench's step and err_ratio, the pump bench's static offset
+       and the model.
+     - loop bench lock_point_ps (@LP@ ps) and err_ratio (@ER@) at tt,
+       ss_125 and ff_m40; pump bench static_offset on the same definition.
+       Covered.
+
+The smaller findings were covered as follows. The model takes the trim step
+measured on the latency deck at two codes (@TS@ ps at tt) and the VCO's drift
+after a release from the restart bench's figure at tt, and the model bench
+names its slowest relock case with the reason. The restart bench's comment on
+the release time was corrected to the 34 ns after wake that pll_seq gives. The
+alternating fb edge of about 0.3 ps in the locked cycles was not studied
+further.

@@ -242,6 +242,67 @@ def test_applied_mismatch_must_move_by_about_three_percent():
 
 
 # ------------------------------------------------------------------------------
+# Lock point and proportional response for the loop bench
+# ------------------------------------------------------------------------------
+
+class FakeCorner:
+    vdd = 1.2
+    vcc = 2.5
+
+
+def fake_lock_runs(monkeypatch, zero, area_per_s, drift_per_s=1e15):
+    """Replace ngspice by traces whose drift and area follow the offset."""
+    seen = []
+
+    def simulate(corner, name, body, count):
+        tau = float(name.rsplit("_", 1)[1][:-2]) * 1e-15
+        seen.append((name, tau))
+        t = np.linspace(0, (pump.LOCK_CYCLES + 0.5) * pump.PERIOD, 40001)
+        up = np.where((t / pump.PERIOD) % 1 < 0.05, corner.vdd, 0.0)
+        vi = 0.6 + drift_per_s * (tau - zero) * t
+        vref = np.full_like(t, 0.6)
+        ripple = 4e-3 * np.sin(2 * np.pi * t / pump.PERIOD)
+        vp = vref + area_per_s * tau / pump.PERIOD + ripple
+        return [t, vp, vi, up, up, vref][:count + 1]
+
+    monkeypatch.setattr(pump, "simulate", simulate)
+    return seen
+
+
+def test_lock_point_finds_the_zero_of_the_drift(monkeypatch):
+    seen = fake_lock_runs(monkeypatch, zero=3.2e-12, area_per_s=3.9)
+    assert pump.lock_point(FakeCorner(), 0.6) == pytest.approx(3.2e-12, abs=1e-15)
+    assert len(seen) == 2 and all(name.startswith("lock_") for name, _ in seen)
+    assert pump.lock_point(FakeCorner(), 0.6, folder_prefix="loop_lock") == pytest.approx(3.2e-12, abs=1e-15)
+    assert all(name.startswith("loop_lock_") for name, _ in seen[2:])
+
+
+def test_lock_point_keeps_the_sign(monkeypatch):
+    fake_lock_runs(monkeypatch, zero=-7.5e-12, area_per_s=3.9)
+    assert pump.lock_point(FakeCorner(), 0.45) == pytest.approx(-7.5e-12, abs=1e-15)
+
+
+def test_vp_area_per_ps_in_millivolt_nanoseconds(monkeypatch):
+    fake_lock_runs(monkeypatch, zero=0.0, area_per_s=3.9)
+    assert pump.vp_area_per_ps(FakeCorner(), 0.6) == pytest.approx(3.9, rel=1e-3)
+    fake_lock_runs(monkeypatch, zero=0.0, area_per_s=1.95)
+    assert pump.vp_area_per_ps(FakeCorner(), 0.6) == pytest.approx(1.95, rel=1e-3)
+
+
+def test_lock_point_fails_without_pulses(monkeypatch):
+    fake_lock_runs(monkeypatch, zero=0.0, area_per_s=3.9)
+    quiet = pump.simulate
+
+    def no_pulses(corner, name, body, count):
+        t, vp, vi, up, down, vref = quiet(corner, name, body, count)
+        return [t, vp, vi, np.zeros_like(t), down, vref]
+
+    monkeypatch.setattr(pump, "simulate", no_pulses)
+    with pytest.raises(MeasureError):
+        pump.lock_point(FakeCorner(), 0.6)
+
+
+# ------------------------------------------------------------------------------
 # Mismatch sample
 # ------------------------------------------------------------------------------
 

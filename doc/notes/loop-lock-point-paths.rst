@@ -97,3 +97,11 @@ point at cycle 20 and rose by about 0.15 ps a cycle to 2.7 ps below it at
 cycle 41, so at tt the loop has not reached its lock point within 40 cycles,
 and err_ratio now shows that tail, which the old lock point hid. The rows
 lock_tt, lock and model_agreement stay met. ss_125 and ff_m40 were not run.
+
+Later
+-----
+
+The pump bench went back to its PFD-and-pump lock decks with ideal edges for
+static_offset and spur. On the edge paths it took 28 minutes at tt against 7,
+and its planted fault reruns it at every corner, which took CI past its time
+limit. The loop and model benches keep the edge-path lock point.
