@@ -87,9 +87,11 @@ The decks fail in Newton, not in the circuit. Copied from that run, the
 failing preset deck converged by dynamic gmin stepping on the sparse solver,
 and each failing deck converged by dynamic gmin stepping with KLU once either
 the VCO or the divider was the earlier one. Besides, the model bench had not
-run on this VCO, and its bandwidth row had only 0.32 MHz of margin at ss_125
-(7.68 against 8 MHz in the CI run of 7e898ab) while the new varactors' gain
-differs by up to 22 % at the ends of the integral range at ss_125 and ff_m40.
+run on this VCO, whose varactor gain differs by up to 22 % at the ends of the
+integral range at ss_125 and ff_m40. At the channel the vco bench at ss_125 read
+Kvi 524 and Kvp 331 MHz/V with it, against 560 and 338 MHz/V with the
+thin-oxide varactors (CI run of commit d535e2c), so the bandwidth, which had
+0.32 MHz of margin at ss_125, would have moved down rather than up.
 
 Fix
 ---

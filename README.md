@@ -8,6 +8,7 @@ beclocksynth is an integer-N LO synthesizer for the IHP SG13G2 SiGe BiCMOS proce
  ref 320 MHz ─┬─► restart ─► ref_pfd ─► pfd ── up/dn ─┬─► cp_prop ─► vp ── R ── vref
               │     │ start, div_rst, pfd_en  ▲       └─► cp_int ──► vi ── Ci   (held in standby)
               │     ▼                          │                       └─► vi_mon ─► low, high
+              │                          up/dn ─► phase_flag ─► wide (per clk80 cycle, self-test on flag_test)
               │    vco ◄── vp, vi, band[4:0]   fb
               │     │  └─► outbuf ─► lo± into 100 Ω
               │     └─► div23_hs ─► div23_ls ×3 ─► cml2cmos ─┬─► pfd
@@ -93,7 +94,7 @@ The tests are the unit tests of the measurement code, then `signoff run` on ever
 make test
 ```
 
-One bench at one corner runs as `make vco CORNER=ss_125` (or pump, loop, restart, model, power). `make logic-bench` runs the logic's cases around the loop model and its reset test. `make crossings` runs the vco, pump and restart benches at the corner crossings outside CI (doc/crossings.rst). `make loop-behavioural` closes the loop on the behavioural stand-ins of models/behav, which serve loop design only.
+One bench at one corner runs as `make vco CORNER=ss_125` (or pump, loop, restart, model, power, flag, arbiter). `make restart-wake` runs the restart bench with its closed wake, which CI leaves out for time. `make logic-bench` runs the logic's cases around the loop model and its reset test. `make crossings` runs the vco, pump and restart benches at the corner crossings outside CI (doc/crossings.rst). `make loop-behavioural` closes the loop on the behavioural stand-ins of models/behav, which serve loop design only.
 
 ## 4 Tools
 
@@ -107,7 +108,7 @@ The table below lists where each part of the design is kept.
 |---|---|
 | circuits/ | one hand-written subcircuit per block, and the parent netlists divchain and synth |
 | models/ | the coil's pi model, and behavioural stand-ins for loop design (models/behav) |
-| benches/ | the command benches vco, pump, loop, restart and power, and the measurement code they share |
+| benches/ | the command benches vco, pump, loop, restart, power, flag and arbiter, the Icarus reading of the logic's wake order, and the measurement code they share |
 | rtl/ | the control logic pll_ctrl in SystemVerilog, one module a file, and the first-cycle modulus offset cell |
 | logic/ | the logic bench: cocotb cases around pll_ctrl and the loop model on Icarus, and the reset test |
 | model/ | the sampled z-domain model, its block measurements, loop gain and jitter estimate, and the model bench |
