@@ -66,6 +66,46 @@ def without_klu(text):
     return re.sub(r"(?im)^\s*\.?options?\s*$\n?", "", kept)
 
 
+CONTROL = re.compile(r"(?ims)^\.control\b.*?^\.endc\b[^\n]*\n?")
+
+
+def operating_point_deck(text, raw):
+    """The deck on the sparse solver with its analyses replaced by one .op written to raw."""
+    deck = CONTROL.sub("", without_klu(text))
+    if not deck.rstrip().lower().endswith(".end"):
+        raise SimulationError("a deck without its .end line cannot be given an operating point run")
+    body = deck.rstrip()[:-len(".end")]
+    return body + f".control\nset filetype=ascii\nop\nwrite {raw}\n.endc\n.end\n"
+
+
+def nodesets(raw_text):
+    """.nodeset lines for every circuit node of a one-point ASCII rawfile."""
+    lines = raw_text.splitlines()
+    try:
+        first, values = lines.index("Variables:"), lines.index("Values:")
+    except ValueError:
+        raise SimulationError("the operating point rawfile lacks its Variables or Values section") from None
+    names = [line.split()[1] for line in lines[first + 1:values] if len(line.split()) >= 3]
+    numbers = " ".join(lines[values + 1:]).split()
+    if len(names) < 1 or len(numbers) != len(names) + 1:
+        raise SimulationError(f"the operating point rawfile holds {len(numbers) - 1} values for {len(names)} names")
+    kept = []
+    for name, value in zip(names, numbers[1:]):
+        node = name[2:-1] if name.lower().startswith("v(") and name.endswith(")") else name
+        if "#" in node or "(" in node or "@" in node or "[" in node:
+            continue
+        kept.append(f".nodeset v({node})={float(value):.9g}")
+    return kept
+
+
+def with_nodesets(text, lines):
+    """The deck with .nodeset lines ahead of its first .control block, or of .end."""
+    marker = re.search(r"(?im)^\.control\b", text) or re.search(r"(?im)^\.end\s*$", text)
+    if marker is None:
+        raise SimulationError("a deck without .control or .end cannot take nodesets")
+    return text[:marker.start()] + "\n".join(lines) + "\n" + text[marker.start():]
+
+
 def _ngspice(corner, path, log, text):
     path.write_text(text)
     done = subprocess.run(["ngspice", "-b", path.name, "-o", log.name], cwd=corner.folder,
@@ -79,16 +119,27 @@ def run(corner, name, text):
 
     KLU misses the operating point of some whole-core decks that the sparse
     solver finds by dynamic gmin stepping, and which deck it misses moves with
-    any change to the matrix. Such a deck is run once more without KLU, with the
-    first log kept as NAME_klu.log, and a comment line says so."""
+    any change to the matrix. For such a deck the sparse solver finds the
+    operating point alone (NAME_op), which is given back to the KLU deck as
+    .nodeset, so the transient keeps KLU's speed; if that still fails, the deck
+    runs on the sparse solver. The first log is kept as NAME_klu.log, and a
+    comment line says what was done."""
     path = corner.folder / f"{name}.sp"
     log = corner.folder / f"{name}.log"
     status, output = _ngspice(corner, path, log, text)
     problem = ERROR.search(output)
     if (status != 0 or problem) and OPERATING_POINT.search(output) and KLU_OPTION.search(text):
         log.replace(corner.folder / f"{name}_klu.log")
-        print(f"# {name}: no operating point with KLU, run again on the sparse solver", flush=True)
-        status, output = _ngspice(corner, path, log, without_klu(text))
+        raw = corner.folder / f"{name}_op.raw"
+        status, output = _ngspice(corner, corner.folder / f"{name}_op.sp", corner.folder / f"{name}_op.log",
+                                  operating_point_deck(text, raw.name))
+        if status == 0 and not ERROR.search(output) and raw.exists():
+            print(f"# {name}: no operating point with KLU, run again from the sparse solver's as .nodeset", flush=True)
+            status, output = _ngspice(corner, path, log, with_nodesets(text, nodesets(raw.read_text(errors="replace"))))
+            problem = ERROR.search(output)
+        if status != 0 or ERROR.search(output):
+            print(f"# {name}: no operating point with KLU, run again on the sparse solver", flush=True)
+            status, output = _ngspice(corner, path, log, without_klu(text))
         problem = ERROR.search(output)
     if status != 0 or problem:
         where = problem.group(0).strip() if problem else f"exit {status}"

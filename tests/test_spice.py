@@ -63,13 +63,51 @@ def test_without_klu_takes_klu_out_of_every_option_form():
         "* klu speeds the transient\n.option rshunt=1e9\n"
 
 
-def _fake_runs(monkeypatch, tmp_path, outputs):
+RAW = """Title: op
+Plotname: Operating Point
+Flags: real
+No. Variables: 4
+No. Points: 1
+Variables:
+\t0\tv(a)\tvoltage
+\t1\tv(xs.b)\tvoltage
+\t2\tq.xs.q1#emitter\tvoltage
+\t3\tvdd#branch\tcurrent
+Values:
+ 0\t0.5
+\t1.25
+\t0.7
+\t-0.001
+"""
+
+
+def test_nodesets_keep_circuit_nodes_only_and_refuse_a_garbled_rawfile():
+    assert spice.nodesets(RAW) == [".nodeset v(a)=0.5", ".nodeset v(xs.b)=1.25"]
+    with pytest.raises(SimulationError):
+        spice.nodesets(RAW.replace("Values:", "Numbers:"))
+    with pytest.raises(SimulationError):
+        spice.nodesets(RAW.replace("\t-0.001\n", ""))
+
+
+def test_operating_point_deck_drops_klu_and_the_analyses():
+    text = "* t\n.option klu\nr1 a 0 1k\n.control\noption klu\ntran 1p 1n\n.endc\n.end\n"
+    deck = spice.operating_point_deck(text, "d_op.raw")
+    assert "klu" not in deck and "tran" not in deck
+    assert deck.endswith(".control\nset filetype=ascii\nop\nwrite d_op.raw\n.endc\n.end\n")
+    given = spice.with_nodesets(text, [".nodeset v(a)=1"])
+    assert given.index(".nodeset v(a)=1\n.control") < given.index("tran")
+
+
+def _fake_runs(monkeypatch, tmp_path, outputs, raw=RAW):
     texts = []
 
     def fake(corner, path, log, text):
         texts.append(text)
-        log.write_text(outputs[len(texts) - 1])
-        return 0, outputs[len(texts) - 1]
+        output = outputs[len(texts) - 1]
+        log.write_text(output)
+        if "write " in text and raw and "Error" not in output:
+            (corner.folder / text.split("write ")[1].split()[0]).write_text(raw)
+        return 0, output
 
     monkeypatch.setattr(spice, "_ngspice", fake)
     corner = Corner({"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_DIR": str(tmp_path),
@@ -77,25 +115,37 @@ def _fake_runs(monkeypatch, tmp_path, outputs):
     return corner, texts
 
 
-def test_run_retries_an_operating_point_without_klu_once(monkeypatch, tmp_path):
-    failed = "Error: Transient op failed, timestep too small\n"
-    corner, texts = _fake_runs(monkeypatch, tmp_path, [failed, "Initial Transient Solution\n"])
-    assert spice.run(corner, "deck", ".option klu\ntran 1p 1n\n") == "Initial Transient Solution\n"
-    assert texts == [".option klu\ntran 1p 1n\n", "tran 1p 1n\n"]
-    assert (tmp_path / "deck_klu.log").read_text() == failed
+FAILED = "Error: Transient op failed, timestep too small\n"
+DECK = ".option klu\nr1 a 0 1k\n.control\ntran 1p 1n\n.endc\n.end\n"
 
 
-def test_run_fails_when_the_sparse_solver_misses_too_or_the_error_is_another(monkeypatch, tmp_path):
-    failed = "Error: The operating point could not be simulated successfully.\n"
-    corner, texts = _fake_runs(monkeypatch, tmp_path, [failed, failed])
+def test_run_gives_klu_the_sparse_operating_point_as_nodesets(monkeypatch, tmp_path):
+    corner, texts = _fake_runs(monkeypatch, tmp_path, [FAILED, "op done\n", "Initial Transient Solution\n"])
+    assert spice.run(corner, "deck", DECK) == "Initial Transient Solution\n"
+    assert len(texts) == 3 and "write deck_op.raw" in texts[1]
+    assert ".option klu" in texts[2] and ".nodeset v(xs.b)=1.25" in texts[2]
+    assert (tmp_path / "deck_klu.log").read_text() == FAILED
+
+
+def test_run_falls_back_to_the_sparse_solver_when_the_nodesets_fail(monkeypatch, tmp_path):
+    corner, texts = _fake_runs(monkeypatch, tmp_path, [FAILED, "op done\n", FAILED, "Initial Transient Solution\n"])
+    assert spice.run(corner, "deck", DECK) == "Initial Transient Solution\n"
+    assert len(texts) == 4 and "klu" not in texts[3] and ".nodeset" not in texts[3]
+    corner, texts = _fake_runs(monkeypatch, tmp_path, [FAILED, "Error: no convergence\n", "done\n"])
+    assert spice.run(corner, "other", DECK) == "done\n"
+    assert len(texts) == 3 and "klu" not in texts[2]
+
+
+def test_run_fails_when_every_solver_misses_or_the_error_is_another(monkeypatch, tmp_path):
+    corner, texts = _fake_runs(monkeypatch, tmp_path, [FAILED, "op done\n", FAILED, FAILED])
     with pytest.raises(SimulationError):
-        spice.run(corner, "deck", ".option klu\n")
-    assert len(texts) == 2
+        spice.run(corner, "deck", DECK)
+    assert len(texts) == 4
     corner, texts = _fake_runs(monkeypatch, tmp_path, ["Error: no such vector v(x)\n"])
     with pytest.raises(SimulationError):
-        spice.run(corner, "other", ".option klu\n")
+        spice.run(corner, "other", DECK)
     assert len(texts) == 1
-    corner, texts = _fake_runs(monkeypatch, tmp_path, [failed])
+    corner, texts = _fake_runs(monkeypatch, tmp_path, [FAILED])
     with pytest.raises(SimulationError):
-        spice.run(corner, "plain", "tran 1p 1n\n")
+        spice.run(corner, "plain", "tran 1p 1n\n.end\n")
     assert len(texts) == 1
