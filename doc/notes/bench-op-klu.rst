@@ -1,0 +1,33 @@
+Benches: KLU misses the operating point of whole-core decks
+============================================================
+
+Seen
+----
+
+In the sign-off runs of commits e176588 and d535e2c, whole-core decks stopped
+with dynamic and true gmin stepping, source stepping and the transient
+operating point all failed under KLU: the loop bench's second preset deck at
+ss_125, which differed from the first only in its .ic of vi (0.5603 against
+0.5650 V), the vco bench's band_00_40 at tt, and in the run of d535e2c the loop
+bench's preset and closed decks at tt. The same decks converged by dynamic gmin
+stepping on the sparse solver, and with KLU once one block was changed back.
+
+Cause
+-----
+
+Newton's first iterate from zero gives NaN in the self-heating of the HBT
+models (doc/notes/vco-bench-op-ff.rst), and where the fallbacks then stop
+depends on the order KLU factors the matrix in, which moves with any change of
+the netlist. No block has a second state: the bias cell alone finds one
+operating point in every enable state at every corner and crossing.
+
+Fix
+---
+
+benches/spice.py runs a deck whose operating point KLU misses once as an .op
+on the sparse solver, gives that point back to the KLU deck as .nodeset and
+keeps KLU for the transient; only if that still fails does the deck run on the
+sparse solver. Each such rerun prints a comment line in the bench's output and
+keeps the first log as NAME_klu.log. The failing preset deck at ss_125 reached
+its transient this way (KLU with the nodesets converged by dynamic gmin
+stepping).
