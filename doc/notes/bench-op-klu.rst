@@ -4,12 +4,13 @@ Benches: KLU misses the operating point of whole-core decks
 Seen
 ----
 
-In the sign-off runs of commits e176588 and d535e2c, whole-core decks stopped
-with dynamic and true gmin stepping, source stepping and the transient
-operating point all failed under KLU: the loop bench's second preset deck at
-ss_125, which differed from the first only in its .ic of vi (0.5603 against
-0.5650 V), the vco bench's band_00_40 at tt, and in the run of d535e2c the loop
-bench's preset and closed decks at tt. The same decks converged by dynamic gmin
+In three sign-off runs, whole-core decks stopped with dynamic and true gmin
+stepping, source stepping and the transient operating point all failed under
+KLU: the vco bench's band_00_40 at tt and the loop bench's first preset at
+ss_125 (commit e176588, with the divider's header and the steering clamp), the
+loop bench's second preset at ss_125, which differed from the first only in
+its .ic of vi, 0.5603 against 0.5650 V (commit ceb2aee, steering clamp alone),
+and the loop bench's preset and closed decks at tt (commit d535e2c, neither). The same decks converged by dynamic gmin
 stepping on the sparse solver, and with KLU once one block was changed back.
 
 Cause
