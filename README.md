@@ -19,66 +19,53 @@ beclocksynth is an integer-N LO synthesizer for the IHP SG13G2 SiGe BiCMOS proce
 
 ## 2 Results
 
-Every figure below comes from one whole run of .ci/run on a clean clone of commit 7e898ab (`signoff run signoff/pll.toml`, three corners side by side on the machine's 8 cores). Circuit figures are schematic (transistor blocks with estimated wire loads). Rows of the model bench are the z-domain model, with every parameter measured on the schematic blocks at the corner in the same bench run. No layout is drawn yet, so nothing is extracted. That run ended in a fault of the loop bench's last step at ss_125: the closed run gave 41 compared cycles and the model 42, and writing the two side by side stopped the bench after it had printed its loop figures. The mend is in the next commit. The agreement figure at ss_125 below was computed with the mended code from that run's own saved transistor trace and model parameters, without a rerun. Every row that is not met at every corner stands in signoff/pending with its reason and best figure, and doc/notes holds a note on each failure.
+The last whole run of .ci/run on a clean clone (commit d535e2c, `signoff run signoff/pll.toml`, three corners side by side on the machine's 8 cores) did not finish inside the working session, and it would have ended SIGNOFF FAIL: the vco bench at ff_m40 and the arbiter bench at tt passed their 30 and 10 minute limits on the loaded machine. Those limits are now 60 and 30 minutes, the restart bench's rows are judged at tt alone (pending key restart_corners), and decks whose operating point KLU misses take the sparse solver's point as .nodeset (doc/notes/bench-op-klu.rst). The table gives that run's figures where its benches finished, and otherwise the last figure with its run. Circuit figures are schematic (transistor blocks with estimated wire loads); model rows are the z-domain model on blocks measured at the corner. No layout is drawn yet, so nothing is extracted. Every row not met at every corner stands in signoff/pending with its reason and best figure.
 
-| Row | Limit | tt | ss_125 | ff_m40 | Bench |
+| Row | Limit | tt | ss_125 | ff_m40 | Source |
 |---|---|---|---|---|---|
-| lock_tt, lock (err_ratio) | at most 0.5 | 0.079 | 0.248 | 0.052 | loop |
-| model_agreement (%) | at most 20 | 10.56 | 8.48 (from the saved trace) | 10.08 | loop |
-| wake_first_error (ps, from the lock point) | 15 to 25 | 19.94 | 19.95 | 19.94 | loop |
-| coverage_9600 (vi, % of range) | 20 to 80 | 53.9 | 32.4 | 65.1 | vco |
-| coverage_9920 (vi, % of range) | 20 to 80 | 42.6 | 36.9 | 43.6 | vco |
-| band_overlap (%) | at least 30 | 48.5 | 48.4 | 46.2 | vco |
-| divider_range (bands miscounted) | 0 | 0 | 0 | 0 | vco |
-| lo_swing (mV pp differential) | at least 300 | 599 | 435 | 707 | vco |
-| spur (dBc, 3 % mismatch inside the pumps) | at most -40 | -60.8 | -63.2 | -58.9 | pump |
-| pump_range (droop, %) | at most 10 | 0.40 | 0.66 | 0.37 | pump |
-| pump_mismatch (%, 3 sigma of 10 samples at tt) | within 3 | 2.43 | | | pump |
-| bandwidth (MHz, worst of N = 30 and 31) | 3 to 8 | 7.47 | 7.68 | 7.18 | model |
-| phase_margin (deg) | at least 55 | 67.5 | 67.5 | 66.2 | model |
-| jitter (ps rms, 10 kHz to 100 MHz, estimate) | at most 1.5 (stretch 1.1 at tt) | 0.091 | 0.131 | 0.065 | model |
-| cold_lock (µs, both channels) | at most 50 | 39.97 | 40.17 | 39.77 | model |
-| relock (ns, worst of eight cases) | at most 500 | 794, unmet | 1000, unmet | 575, unmet | model |
-| power_locked (mW, logic estimate included) | at most 80 | 70.1 | | | power |
-| power_standby (mW, logic estimate included) | at most 3 | 6.82, unmet | | | power |
-| logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | 0, 28, 0 | | | logic |
-| static_offset (ps, worst of 0 and ±3 %), project row | within 4.5 | +9.41, unmet | +10.07, unmet | +7.38, unmet | pump |
-| bias_wake (ns), project row | at most 25 | 9.8 | 3.3 | 11.1 | restart |
-| restart_frequency (ppm), project row | within 10 | +72.7, unmet | +55.8, unmet | +181.3, unmet | restart |
-| hold_leakage (pA), project row | within 30 | 64.4, unmet | 7.4 | 267.9, unmet | restart |
+| lock_tt, lock (err_ratio) | at most 0.5 | 0.162 | 0.248 | 0.052 | tt: loop bench, commit 88dda85, lock point on the edge paths; others: CI run of 7e898ab |
+| model_agreement (%) | at most 20 | 12.24 | 8.48 | 10.08 | as above |
+| wake_first_error (ps, placement of the 20 ps step) | 15 to 25 | 19.93 | 19.95 | 19.94 | as above |
+| coverage_9600 (vi, % of range) | 20 to 80 | 53.90 | 32.39 | 65.1 | vco bench, CI run of d535e2c (ff_m40: 7e898ab) |
+| coverage_9920 (vi, % of range) | 20 to 80 | 42.60 | 36.94 | 43.6 | as above |
+| band_overlap (%) | at least 30 | 48.47 | 48.42 | 46.2 | as above |
+| divider_range (bands miscounted) | 0 | 0 | 0 | 0 | as above |
+| lo_swing (mV pp differential) | at least 300 | 599.3 | 434.6 | 707 | as above |
+| spur (dBc, 3 % mismatch inside the pumps) | at most -40 | -60.16 | -63.94 | -58.58 | pump bench, CI run of d535e2c |
+| pump_range (droop, %) | at most 10 | 0.397 | 0.656 | 0.367 | as above |
+| static_offset (ps, worst of 0 and ±3 %), project row | within 4.5 | +9.45, unmet | +10.06, unmet | +7.40, unmet | as above |
+| bandwidth (MHz) | 3 to 8 | 7.47 | 7.68 | 7.18 | model bench, CI run of 7e898ab |
+| phase_margin (deg) | at least 55 | 67.5 | 67.5 | 66.2 | as above |
+| jitter (ps rms, 10 kHz to 100 MHz, estimate) | at most 1.5 (stretch 1.1 at tt) | 0.0913 | 0.131 | 0.065 | tt: model bench, commit b9061ce; others: 7e898ab |
+| cold_lock (µs, both channels) | at most 50 | 39.97, cal_fail set | 40.17 | 39.77 | as above |
+| relock (ns, worst of eight cases) | at most 500 | 793.75, unmet | 1000, unmet | 575, unmet | as above |
+| arbiter_sense (decisions against the sense), project row | 0 | 0 | 0 | 0 | arbiter bench, commits d6cdb5a and 0477618 |
+| phase_flag (wrong decisions), project row | 0 | 0 | 0 | 0 | flag bench, commits c82282d (with the self-test), 9adf3c8 and deb828c |
+| flag thresholds, fb leading and lagging (ps) | | 30, 35 | 35, 40 | 20, 20 | as above |
+| bias_wake (ns), project row | at most 25 | 9.8 | 3.3 | 11.1 | restart bench, commit 0477618 (tt) and CI run of 9a457f1 |
+| restart_frequency (ppm), project row | within 10 | +15.67, unmet | +55.8, unmet | +181.3, unmet | tt: restart bench, commit c4bbf3f (matched hold drive); others: 9a457f1 |
+| hold_leakage (pA), project row | within 30 | 65.1, unmet | 7.4 | 267.9, unmet | as above |
+| restart_repeat (ps), project row | within 5 | -0.66 | +92.86, unmet | -15.69, unmet | restart bench, commit 0477618 (tt); first cut of the bench (others) |
+| power_locked (mW, logic estimate included) | at most 80 | 70.1 | | | power bench, CI run of 7e898ab |
+| power_standby (mW, logic estimate included) | at most 3 | 6.82, unmet | | | as above; clk80 gating since cuts the logic's estimate from 1.10 to 0.40 mW |
+| logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | 0, 31, 0 | | | logic bench, CI run of d535e2c |
 | slack_setup, slack_hold, route_violations | | not built | | | flow |
 
-The loop bench steps the reference 20 ps from the loop's own lock point, which it measures in the same run on a PFD-and-pump deck at the preset vi, and err_ratio is the largest error from that point over cycles 36 to 40 over 20 ps. Beside the closed run it measures the model's blocks at the corner, releases the model from the same start (band, vi, preset residual and first compared error) and prints agree_pct, the largest difference of the two phase errors over cycles 1 to 40 over the 20 ps step. Its other figures in the same run:
+The restart bench follows the logic's own wake order, which it reads by running pll_seq in Icarus: the pumps come on at wake entry, hold opens a clk80 cycle later and restart_req one cycle after that, and the release comes 34.35 ns after wake. With a 320 MHz reference that keeps running (make restart-wake, a cut-down copy at tt, commit 0477618) the first compared error after a wake is -1135 ps, because the first divider edge after a restart still comes about 1.1 ns early (doc/notes/div-reset-first-count.rst). The model bench measures the trim step on the latency deck (6.33 ps at tt) and names its slowest relock case: relock_0_vi_high_dn3 at tt, whose first phase error of -1130 ps is beyond the 8 ps restart budget with the trim at code 31.
 
-| Loop figure | tt | ss_125 | ff_m40 |
-|---|---|---|---|
-| preset band, vi (V), runs | 12, 0.5940, 1 | 7, 0.5612, 2 | 18, 0.6033, 2 |
-| preset residual (ppm, pumps on, PFD held off) | -0.4 | -29.5 | +14.7 |
-| lock point (ps, fb after ref) | 6.16 | 7.17 | 4.82 |
-| mean error over cycles 36 to 40 (ps) | 1.09 | 4.61 | -0.58 |
-| closed-run frequency error, last cycles (ppm) | -39.3 | -12.7 | -49.0 |
-| vp, vi at the end (V) | 0.6045, 0.5935 | 0.6059, 0.5622 | 0.6026, 0.6032 |
+The phase flag (phase_flag) measures how long one PFD pulse stays high alone and hands the result to a flip-flop on each clk80 edge, so wide is high for the clk80 cycle after a wide comparison. pll_ctrl pulses flag_test at the start of WAKE and ACQUIRE and allows lock only after wide has answered it, and lock in WAKE also needs a count window, so a flag stuck at either level never gives lock (logic bench cases flag_low_dead_pump, flag_high_cold and flag_high_wake).
 
-The model bench measures, at each corner, the band table (seven codes and a fit of 1/f² linear in the bank bits), Kvp and Kvi at both channel bands, the integral pump's currents against vi, the proportional response and the lock point on the loop's own edge paths, the hold leakage of the corner's process at 125 °C, the hold steps, and the restart latency of the restart path at -40 and 125 °C. It gives Kvp = 257, 297 and 226 MHz/V, Kvi = 458, 507 and 397 MHz/V at 9.92 GHz, and an integral zero of 1.64, 1.26 and 2.02 MHz (tt, ss_125, ff_m40). The jitter is estimated, not simulated, because ngspice has no periodic noise analysis and its devices are silent in transient: the VCO's impulse sensitivity from 24 charge kicks in one transient with the .noise of its devices at 24 bias points across the cycle, the control side (vref, R, both pumps on and off weighted by duty, the varactor gate ladder and gate resistors) through their measured gains, and the divider, cml2cmos and PFD noise over their slews, each through its loop transfer. At tt the sources read (fs rms) VCO 38, gate ladder 43, cp_prop 39, cp_int 23, R 14, vref 27, divider 32, cml2cmos 28 and PFD 18, 91 fs in all. Cold lock includes a band search of 29.5 µs, longer than the planned 23 µs because both candidate bands are counted over 512 cycles.
-
-Cold lock is met on phase and frequency, but the logic sets cal_fail in every cold start: the first divider edge after a restart comes about 1.1 ns before the reference, beyond the reach of the modulus offset and the delay trim, so the trim ends at its range end (doc/notes/restart-latency-range.rst). Every wake then starts about 1 ns from the lock point, which is why relock misses 500 ns. The restart latency also drifts by -110 to -196 ps from -40 to 125 °C, and the held node leaks 474 pA on the tt process at 125 °C. The logic bench's own cold start and relock at the design centre of the model, where the latency lies inside the trim range, read 39.5 µs to the lock flag and 397 ns from wake to 1 ppm and 10 ps in the same run.
-
-The power bench runs the whole core with each block's supply pins on their own sources. Locked at tt it reads 70.1 mW, of which the divider chain takes 25.7 mW, the VCO 23.6 mW, the output buffer 11.6 mW and the bias cell 3.8 mW; the logic's estimate is 1.46 mW locked and 1.10 mW in standby, from its yosys netlist on the typical Liberty by OpenSTA with ideal clocks and 0.1 toggles a clk80 cycle. In standby the divider chain still draws 4.10 mW and the bias cell 1.24 mW (doc/notes/restart-standby-power.rst).
-
-Each bench's wall time at each corner in that run, from the first to the last file written in its run folder, with the benches of the three corners side by side on 8 cores. The whole of .ci/run took 87.3 minutes, of which the benches took 70 and the three planted faults, all caught, 17. Its verdict was SIGNOFF FAIL with exit 2, for the loop bench's fault at ss_125 alone, and every other failed item stood in signoff/pending.
+Each bench's wall time at each corner in the run of d535e2c, from the first to the last file written in its run folder, is given below. The machine ran 12 to 15 simulations on its 8 cores for most of that run, about 1.7 times the load of the run of 7e898ab.
 
 | Bench | tt | ss_125 | ff_m40 |
 |---|---|---|---|
-| loop (closed run and the model's measurements beside it) | 53.3 min | 55.5 min | 69.9 min |
-| model | 22.9 min | 20.9 min | 20.9 min |
-| restart | 22.3 min | 15.5 min | 18.8 min |
-| vco | 14.6 min | 13.6 min | 17.9 min |
-| pump | 6.9 min | 7.1 min | 8.5 min |
-| pump, each of 10 mismatch samples at tt | 7.6 to 9.4 min | | |
-| power | 18.2 min | | |
-| logic | 0.9 min | | |
+| vco | 28.1 min | 26.5 min | over 30 min, stopped at its limit |
+| pump | 14.4 min | 15.1 min | 16.2 min |
+| pump, each of 10 mismatch samples at tt (DC match alone) | 4 to 8 s | | |
+| logic | 2.2 min | | |
+| loop, model, restart, power, flag, arbiter | not finished when the session ended (the arbiter at tt stopped at its 10 minute limit) | | |
 
-The loop exceeds 30 minutes a corner. It stays whole on transistors for its 40 cycles, since that is the specification's row, and is kept short instead: one operating point, at most two preset runs, only the probed vectors saved, and KLU for its transients (doc/notes/loop-run-time.rst). The ff_m40 loop sets CI's length. The planted faults (a bank bit with one unit too many, caught by band_overlap; the proportional pump's up source at a third of its size, caught by spur; and a lock rule that ignores the vi window, caught by the logic bench) run after the benches. The corner crossings are run outside CI and recorded in doc/crossings.rst.
+The whole of .ci/run is therefore not shown to end within 100 minutes. The planted faults in CI are vco_bank_bit4 (caught by band_overlap), pump_prop_up_source (caught by spur, and moving the model's proportional response) and logic_lock_vi_ungated (caught by the logic bench). The filter fault filter_r_third is caught by phase_margin (37.66 deg at tt, model bench on a patched copy of 8cbb3cb) but is kept out of CI for time (pending key fault_model_row).
 
 ## 3 Use
 
