@@ -337,10 +337,12 @@ run of .ci/run (commit d535e2c) did not finish inside the working session
        wide before lock is allowed, so a flag stuck at either level never
        gives lock. The model takes the flag's measured margins of each sign.
      - flag bench at every corner, project row phase_flag (0, 0 and 0 wrong
-       decisions, thresholds 30/35, 35/40 and 20/20 ps at tt, ss_125 and ff_m40, self-test
+       decisions, thresholds 30/35, 35/40 and 20/20 ps at tt, ss_125 and
+       ff_m40, self-test
        seen). Logic bench cases flag_low_dead_pump (never locks),
        flag_high_cold and flag_high_wake (cal_fail), 0 failures of 31 cases.
-       The loop bench prints wide_cycles over cycles 20 to 40 (not read yet, because the loop bench of the run of d535e2c did not finish).
+       The loop bench prints wide_cycles over cycles 20 to 40 (not read yet,
+       because the loop bench of the run of d535e2c did not finish).
        Covered.
    * - W3
      - The pumps were enabled about 12.5 ns before the first comparison,
@@ -390,8 +392,10 @@ run of .ci/run (commit d535e2c) did not finish inside the working session
        wakes of different history within 0.01 ps in own decks, but it was
        taken out with the thick-oxide varactors because whole-core decks then
        missed their operating point with KLU (doc/notes/vco-steering-clamp.rst).
-     - restart bench project row restart_repeat (-0.66 ps at tt, commit 0477618; +92.86 and -15.69 ps at ss_125 and ff_m40 in the first cut of the bench; judged at tt alone in CI ps),
-       pending. Not covered yet.
+     - restart bench project row restart_repeat, judged at tt alone in CI
+       (-0.66 ps at tt, commit 0477618; +92.86 and -15.69 ps at ss_125 and
+       ff_m40 in the first cut of the bench, pending key restart_corners).
+       Not covered yet.
    * - W7
      - Setting hold stepped vi by 1.5 to 1.9 mV, and the thin-oxide integral
        varactors leak 64 to 474 pA.
