@@ -177,7 +177,7 @@ signoff/pending under the key given, with the rule that the part must follow.
        25 us.
      - The logic takes lock from the flag wide, with a run of 256 clean
        reference cycles in ACQUIRE and 64 in WAKE besides the count and the
-       vi window. No circuit makes wide yet.
+       vi window. The phase flag (phase_flag) now makes wide on transistors (section 4, W2).
      - logic bench case dead_pump (never locks, cal_fail); pending key
        lock_detector_phase.
    * - S6
