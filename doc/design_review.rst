@@ -177,9 +177,10 @@ signoff/pending under the key given, with the rule that the part must follow.
        25 us.
      - The logic takes lock from the flag wide, with a run of 256 clean
        reference cycles in ACQUIRE and 64 in WAKE besides the count and the
-       vi window. The phase flag (phase_flag) now makes wide on transistors (section 4, W2).
-     - logic bench case dead_pump (never locks, cal_fail); pending key
-       lock_detector_phase.
+       vi window. The phase flag (phase_flag) now makes wide on
+       transistors (section 4, W2).
+     - logic bench cases dead_pump, flag_low_dead_pump (never lock) and
+       flag_high_cold, flag_high_wake (cal_fail); flag bench row phase_flag.
    * - S6
      - The 4.5 ps static offset holds only at mid-range. With vi near 0.72 V
        and 3 % mismatch the offset reaches about 19.5 ps, and the arbiter
