@@ -245,7 +245,7 @@ def reference_held(rising, high, start_high=False):
 def body(corner, band, controls, reference, initial, probes, stop, t_max, options=""):
     bits = {f"b{k}": (band >> k) & 1 for k in range(5)}
     trim = {f"t{k}": (16 >> k) & 1 for k in range(5)}
-    fixed = bits | trim | {"n0": 1, "m0": 0, "m1": 0, "flag_test": 0, "en_bias": 1, "precharge": 0}
+    fixed = bits | trim | {"n0": 1, "m0": 0, "m1": 0, "flag_test": 0}
     lines = ["* supplies", "vcc vcc 0 {vcc}", "vdd vdd 0 {vdd}", "", "* controls through 1 kohm"]
     for name, level in fixed.items():
         lines += [f"v{name} {name}_s 0 {level * corner.vdd:g}", f"r{name} {name}_s {name} 1k"]

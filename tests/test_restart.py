@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import wake_order
+from benches import restart, wake_order
 from benches.measure import MeasureError
 from benches.restart import (CLK80_DELAY, T_CLK80, T_REF, carried_state, change_over, comparisons, control_pwl,
                              drift, final_levels, frequency_drift, frequency_error_ppm, joined, label, placed,
@@ -291,3 +291,15 @@ def test_joined_follows_a_wake_with_the_standby_entry():
     assert different["precharge"] == (1, [(60e-9 + CLK80_DELAY - T_CLK80, 0)])
     with pytest.raises(MeasureError):
         joined({**wake, "extra": (0, [])}, *ENTRY, 60e-9)
+
+
+def test_wake_deck_drives_each_control_from_one_source():
+    class DeckCorner:
+        vdd = 1.2
+
+    controls = {name: (1, [(10e-9, 0)]) for name in ("en_bias", "en_rf", "en_vco", "en_out", "en_cp", "hold",
+                                                     "precharge", "req")}
+    text = restart.body(DeckCorner(), 12, controls, "0 0 1n 1.2", [], ["v(vi)"], 20e-9, 2e-12)
+    names = [line.split()[0] for line in text.splitlines() if line[:1] in ("v", "r", "x")]
+    assert len(names) == len(set(names))
+    assert "ven_bias" in names and "vprecharge" in names and "vflag_test" in names
