@@ -19,7 +19,7 @@ beclocksynth is an integer-N LO synthesizer for the IHP SG13G2 SiGe BiCMOS proce
 
 ## 2 Results
 
-The last whole run of .ci/run on a clean clone (commit d535e2c, `signoff run signoff/pll.toml`, three corners side by side on the machine's 8 cores) did not finish inside the working session, and it would have ended SIGNOFF FAIL: the vco bench at ff_m40 and the arbiter bench at tt passed their 30 and 10 minute limits on the loaded machine. Those limits are now 60 and 30 minutes, the restart bench's rows are judged at tt alone (pending key restart_corners), and decks whose operating point KLU misses take the sparse solver's point as .nodeset (doc/notes/bench-op-klu.rst). The table gives that run's figures where its benches finished, and otherwise the last figure with its run. Circuit figures are schematic (transistor blocks with estimated wire loads); model rows are the z-domain model on blocks measured at the corner. No layout is drawn yet, so nothing is extracted. Every row not met at every corner stands in signoff/pending with its reason and best figure.
+The last whole run of .ci/run on a clean clone (commit d535e2c, `signoff run signoff/pll.toml`, three corners side by side on the machine's 8 cores) did not finish inside the working session, and it would have ended SIGNOFF FAIL: the vco bench at ff_m40 and the arbiter bench at tt passed their 30 and 10 minute limits on the loaded machine, and the restart bench stopped on its first deck at every corner, because two sources drove en_bias and precharge (a fault of merging two versions of the bench, mended in commit 5cfce82 with a test, doc/notes/restart-double-source.rst). Those limits are now 60 and 30 minutes, the restart bench's rows are judged at tt alone (pending key restart_corners), and decks whose operating point KLU misses take the sparse solver's point as .nodeset (doc/notes/bench-op-klu.rst). The table gives that run's figures where its benches finished, and otherwise the last figure with its run. Circuit figures are schematic (transistor blocks with estimated wire loads); model rows are the z-domain model on blocks measured at the corner. No layout is drawn yet, so nothing is extracted. Every row not met at every corner stands in signoff/pending with its reason and best figure.
 
 | Row | Limit | tt | ss_125 | ff_m40 | Source |
 |---|---|---|---|---|---|
@@ -63,7 +63,9 @@ Each bench's wall time at each corner in the run of d535e2c, from the first to t
 | pump | 14.4 min | 15.1 min | 16.2 min |
 | pump, each of 10 mismatch samples at tt (DC match alone) | 4 to 8 s | | |
 | logic | 2.2 min | | |
-| loop, model, restart, power, flag, arbiter | not finished when the session ended (the arbiter at tt stopped at its 10 minute limit) | | |
+| arbiter | stopped at its 10 minute limit | 6.7 min | 2.0 min |
+| restart | stopped on its first deck | stopped on its first deck | stopped on its first deck |
+| loop, model, power, flag | not finished when the session ended | | |
 
 The whole of .ci/run is therefore not shown to end within 100 minutes. The planted faults in CI are vco_bank_bit4 (caught by band_overlap), pump_prop_up_source (caught by spur, and moving the model's proportional response) and logic_lock_vi_ungated (caught by the logic bench). The filter fault filter_r_third is caught by phase_margin (37.66 deg at tt, model bench on a patched copy of 8cbb3cb) but is kept out of CI for time (pending key fault_model_row).
 
