@@ -34,12 +34,12 @@ The last whole run of .ci/run on a clean clone (commit d535e2c, `signoff run sig
 | spur (dBc, 3 % mismatch inside the pumps) | at most -40 | -60.16 | -63.94 | -58.58 | pump bench, CI run of d535e2c |
 | pump_range (droop, %) | at most 10 | 0.397 | 0.656 | 0.367 | as above |
 | static_offset (ps, worst of 0 and ±3 %), project row | within 4.5 | +9.45, unmet | +10.06, unmet | +7.40, unmet | as above |
-| bandwidth (MHz) | 3 to 8 | 7.47 | 7.68 | 7.18 | model bench, CI run of 7e898ab |
-| phase_margin (deg) | at least 55 | 67.5 | 67.5 | 66.2 | as above |
-| jitter (ps rms, 10 kHz to 100 MHz, estimate) | at most 1.5 (stretch 1.1 at tt) | 0.0913 | 0.131 | 0.065 | tt: model bench, commit b9061ce; others: 7e898ab |
+| bandwidth (MHz) | 3 to 8 | 7.46 | 7.74 | 7.18 | model bench, CI run of d535e2c (flag margins measured at the corner) |
+| phase_margin (deg) | at least 55 | 67.66 | 67.86 | 66.32 | as above |
+| jitter (ps rms, 10 kHz to 100 MHz, estimate) | at most 1.5 (stretch 1.1 at tt) | 0.0913 | 0.131 | 0.065 | tt: model bench, commit b9061ce; others: CI run of 7e898ab |
 | cold_lock (µs, both channels) | at most 50 | 39.97, cal_fail set | 40.17 | 39.77 | as above |
 | relock (ns, worst of eight cases) | at most 500 | 793.75, unmet | 1000, unmet | 575, unmet | as above |
-| arbiter_sense (decisions against the sense), project row | 0 | 0 | 0 | 0 | arbiter bench, commits d6cdb5a and 0477618 |
+| arbiter_sense (decisions against the sense), project row | 0 | 0 | 0 | 0 | tt: arbiter bench, commit d6cdb5a; ss_125, ff_m40: CI run of d535e2c |
 | phase_flag (wrong decisions), project row | 0 | 0 | 0 | 0 | flag bench, commits c82282d (with the self-test), 9adf3c8 and deb828c |
 | flag thresholds, fb leading and lagging (ps) | | 30, 35 | 35, 40 | 20, 20 | as above |
 | bias_wake (ns), project row | at most 25 | 9.8 | 3.3 | 11.1 | restart bench, commit 0477618 (tt) and CI run of 9a457f1 |
@@ -63,7 +63,7 @@ Each bench's wall time at each corner in the run of d535e2c, from the first to t
 | pump | 14.4 min | 15.1 min | 16.2 min |
 | pump, each of 10 mismatch samples at tt (DC match alone) | 4 to 8 s | | |
 | logic | 2.2 min | | |
-| arbiter | stopped at its 10 minute limit | 6.7 min | 2.0 min |
+| arbiter | stopped at its 10 minute limit | 9.4 min | 7.4 min |
 | restart | stopped on its first deck | stopped on its first deck | stopped on its first deck |
 | loop, model, power, flag | not finished when the session ended | | |
 
