@@ -37,11 +37,11 @@ The last whole run of .ci/run on a clean clone (commit d535e2c, `signoff run sig
 | bandwidth (MHz) | 3 to 8 | 7.46 | 7.74 | 7.18 | model bench, CI run of d535e2c (flag margins measured at the corner) |
 | phase_margin (deg) | at least 55 | 67.66 | 67.86 | 66.32 | as above |
 | jitter (ps rms, 10 kHz to 100 MHz, estimate) | at most 1.5 (stretch 1.1 at tt) | 0.0913 | 0.131 | 0.065 | tt: model bench, commit b9061ce; others: CI run of 7e898ab |
-| cold_lock (µs, both channels) | at most 50 | 39.97, cal_fail set | 40.17 | 39.77 | as above |
-| relock (ns, worst of eight cases) | at most 500 | 793.75, unmet | 1000, unmet | 575, unmet | as above |
+| cold_lock (µs, both channels) | at most 50 | 39.97, cal_fail set | 40.17 | 39.77 | tt: CI run of d535e2c; others: CI run of 7e898ab |
+| relock (ns, worst of eight cases) | at most 500 | 790.63, unmet | 1000, unmet | 575, unmet | as above |
 | arbiter_sense (decisions against the sense), project row | 0 | 0 | 0 | 0 | tt: arbiter bench, commit d6cdb5a; ss_125, ff_m40: CI run of d535e2c |
-| phase_flag (wrong decisions), project row | 0 | 0 | 0 | 0 | flag bench, commits c82282d (with the self-test), 9adf3c8 and deb828c |
-| flag thresholds, fb leading and lagging (ps) | | 30, 35 | 35, 40 | 20, 20 | as above |
+| phase_flag (wrong decisions), project row | 0 | 0 | 0 | 0 | tt, ss_125: CI run of d535e2c, with the self-test (test_seen 1); ff_m40: flag bench, commit deb828c, before the self-test |
+| flag thresholds, fb leading and lagging (ps) | | 30, 35 | 40, 45 | 20, 20 | as above |
 | bias_wake (ns), project row | at most 25 | 9.8 | 3.3 | 11.1 | restart bench, commit 0477618 (tt) and CI run of 9a457f1 |
 | restart_frequency (ppm), project row | within 10 | +15.67, unmet | +55.8, unmet | +181.3, unmet | tt: restart bench, commit c4bbf3f (matched hold drive); others: 9a457f1 |
 | hold_leakage (pA), project row | within 30 | 65.1, unmet | 7.4 | 267.9, unmet | as above |
@@ -51,7 +51,7 @@ The last whole run of .ci/run on a clean clone (commit d535e2c, `signoff run sig
 | logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | 0, 31, 0 | | | logic bench, CI run of d535e2c |
 | slack_setup, slack_hold, route_violations | | not built | | | flow |
 
-The restart bench follows the logic's own wake order, which it reads by running pll_seq in Icarus: the pumps come on at wake entry, hold opens a clk80 cycle later and restart_req one cycle after that, and the release comes 34.35 ns after wake. With a 320 MHz reference that keeps running (make restart-wake, a cut-down copy at tt, commit 0477618) the first compared error after a wake is -1135 ps, because the first divider edge after a restart still comes about 1.1 ns early (doc/notes/div-reset-first-count.rst). The model bench measures the trim step on the latency deck (6.33 ps at tt) and names its slowest relock case: relock_0_vi_high_dn3 at tt, whose first phase error of -1130 ps is beyond the 8 ps restart budget with the trim at code 31.
+The restart bench follows the logic's own wake order, which it reads by running pll_seq in Icarus: the pumps come on at wake entry, hold opens a clk80 cycle later and restart_req one cycle after that, and the release comes 34.35 ns after wake. With a 320 MHz reference that keeps running (make restart-wake, a cut-down copy at tt, commit 0477618) the first compared error after a wake is -1135 ps, because the first divider edge after a restart still comes about 1.1 ns early (doc/notes/div-reset-first-count.rst). The model bench measures the trim step on the latency deck (6.33 ps at tt) and names its slowest relock case: in the run of d535e2c at tt, relock_0_vi_low_dn3 in 790.6 ns, whose first phase error of -1135.5 ps is beyond the 8 ps restart budget with the trim at code 31; the eight cases wake -1135.5 to -1118.0 ps and +36.3 to +121.6 ppm from lock.
 
 The phase flag (phase_flag) measures how long one PFD pulse stays high alone and hands the result to a flip-flop on each clk80 edge, so wide is high for the clk80 cycle after a wide comparison. pll_ctrl pulses flag_test at the start of WAKE and ACQUIRE and allows lock only after wide has answered it, and lock in WAKE also needs a count window, so a flag stuck at either level never gives lock (logic bench cases flag_low_dead_pump, flag_high_cold and flag_high_wake).
 
@@ -65,7 +65,9 @@ Each bench's wall time at each corner in the run of d535e2c, from the first to t
 | logic | 2.2 min | | |
 | arbiter | stopped at its 10 minute limit | 9.4 min | 7.4 min |
 | restart | stopped on its first deck | stopped on its first deck | stopped on its first deck |
-| loop, model, power, flag | not finished when the session ended | | |
+| flag | 12.2 min | 12.3 min | not finished |
+| model | over 57 min, not finished | over 48 min, not finished | over 47 min, not finished |
+| loop, power | not finished when the session ended | | |
 
 The whole of .ci/run is therefore not shown to end within 100 minutes. The planted faults in CI are vco_bank_bit4 (caught by band_overlap), pump_prop_up_source (caught by spur, and moving the model's proportional response) and logic_lock_vi_ungated (caught by the logic bench). The filter fault filter_r_third is caught by phase_margin (37.66 deg at tt, model bench on a patched copy of 8cbb3cb) but is kept out of CI for time (pending key fault_model_row).
 
