@@ -480,10 +480,10 @@ def split(found):
     return lead, lag
 
 
-def measured_thresholds(corner):
+def measured_thresholds(corner, count=STEPS):
     """Least flagged compared error with fb leading and with fb lagging, in seconds,
-    from the flag bench's own decks in corner.folder."""
-    lead, lag = split(sweep(corner)[0])
+    from the flag bench's own decks in corner.folder, stepped count times from 0 ps."""
+    lead, lag = split(sweep(corner, count)[0])
     return {"lead": least_flagged(*zip(*lead)), "lag": least_flagged(*zip(*lag))}
 
 

@@ -32,7 +32,7 @@ RELEASE_EDGE = 2
 
 # open-loop preset: first band and vi from earlier runs of this deck, one
 # correction at a nominal Kvi, and a window that starts once vp and vref rest
-GUESS        = {"tt": (12, 0.594), "ss_125": (7, 0.565), "ff_m40": (18, 0.61)}
+GUESS        = {"tt": (12, 0.594), "ss_125": (7, 0.5612), "ff_m40": (18, 0.6033)}
 KVI          = 480e6
 BAND_STEP_HZ = 65e6
 PRESET_PPM   = 200

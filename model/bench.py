@@ -24,6 +24,7 @@ PHASE_PS      = 10.0
 STANDBY_US    = 100
 MISMATCH      = 0.03
 AGREE_CYCLES  = 40
+MEASURE_WORKERS = 4             # the longest bench of CI takes more of the machine
 RESTART_PHASE_PS = 8.0          # restart budgets from the lock point
 RESTART_PPM   = 10.0
 
@@ -255,7 +256,7 @@ def show(figures):
 
 
 def model_bench(corner):
-    params, measured = blocks.measure(corner)
+    params, measured = blocks.measure(corner, workers=MEASURE_WORKERS)
     if corner.name not in WAKE_DRIFT:
         raise BenchError(f"no wake drift is known at corner {corner.name}")
     params = replace(params, wake_drift=WAKE_DRIFT[corner.name])

@@ -341,6 +341,7 @@ RELEASE_EDGE = 2
 TRIM = 16
 TRIM_LOW = 0                       # second code of the trim step, at the corner's temperature
 ENDS = (-40, 125)
+FLAG_STEPS = 11                    # flag decks from 0 to 50 ps, past every threshold seen
 
 
 def latency_deck(corner, name, band, vi, temperature, trim=TRIM):
@@ -505,7 +506,7 @@ def measure(corner, workers=2, lock_vi=pump.VI_MID, restart=True, lock=None):
         latency = {temperature: pool.submit(restart_latency, corner, codes[31], lock_vi, temperature)
                    for temperature in temperatures}
         low = pool.submit(restart_latency, corner, codes[31], lock_vi, round(corner.temp), TRIM_LOW) if restart else None
-        thresholds = pool.submit(flag.measured_thresholds, corner) if restart else None
+        thresholds = pool.submit(flag.measured_thresholds, corner, FLAG_STEPS) if restart else None
         lock = lock_job.result() if lock_job else lock
         gains = {ratio: job.result() for ratio, job in gains.items()}
         latency, missing = outcomes(latency)

@@ -916,8 +916,8 @@ def estimate(corner, params, closed_loop):
     f = offsets()
     reference_side, vco_side = transfers(closed_loop, f, ratio)
 
-    # two ngspice runs at a time, later decks waiting only for what they read
-    with ThreadPoolExecutor(2) as pool:
+    # three ngspice runs at a time, later decks waiting only for what they read
+    with ThreadPoolExecutor(3) as pool:
         plan = start_kicks(corner, params, carrier, pool)
         code, vi = plan["code"], plan["vi"]
         taps = start_taps(corner, code, vi, pool)

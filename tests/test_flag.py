@@ -236,5 +236,8 @@ def test_measured_thresholds_for_the_model(monkeypatch):
     import benches.flag as flag
     found, asked, scored = synthetic_run(20e-12, 40e-12)
     result = read_sweep(found, asked, scored, 1.2)[0]
-    monkeypatch.setattr(flag, "sweep", lambda corner: (result, {}))
+    counts = []
+    monkeypatch.setattr(flag, "sweep", lambda corner, count: (counts.append(count), (result, {}))[1])
     assert flag.measured_thresholds(None) == {"lead": pytest.approx(20e-12), "lag": pytest.approx(40e-12)}
+    assert flag.measured_thresholds(None, 11) == {"lead": pytest.approx(20e-12), "lag": pytest.approx(40e-12)}
+    assert counts == [flag.STEPS, 11]
