@@ -22,7 +22,9 @@ FB_CYCLES  = 2
 SETTLE     = 1.0e-9                # compared edges to the start of the early sample
 SAMPLE     = 1.0e-9
 PLACEMENT  = 2e-12                 # allowed miss of a placed fb edge at the PFD
-COUNTED    = 20e-12
+# A placed 20 ps case lands up to PLACEMENT from its aim, so the counted
+# offset sits that far below it; a case at 19.99 ps still counts.
+COUNTED    = 20e-12 - PLACEMENT
 
 # offsets of the first fb edge against ref_pfd at the PFD's inputs; negative leads
 CASES = {"fb_lead_20ps": -20e-12, "fb_lag_20ps": 20e-12, "fb_lead_5ps": -5e-12, "fb_lag_5ps": 5e-12}
@@ -77,7 +79,7 @@ def sense_errors(results, counted=COUNTED):
     for name, (offset, early) in results.items():
         if early not in (0, 1) or not np.isfinite(offset) or offset == 0:
             raise MeasureError(f"case {name} has no usable offset or decision")
-        if abs(offset) >= counted * (1 - 1e-6):
+        if abs(offset) >= counted:
             wrong += int(early != int(offset < 0))
     return wrong
 

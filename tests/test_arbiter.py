@@ -72,6 +72,8 @@ def test_sense_errors_counts_against_fb_leading():
 def test_sense_errors_leaves_small_offsets_out():
     assert sense_errors({"lead": (-20e-12, 1), "near": (5e-12, 1)}) == 0
     assert sense_errors({"lead": (-19.99999e-12, 0)}) == 1
+    assert sense_errors({"lead": (-18.5e-12, 0), "lag": (19.96e-12, 1)}) == 2
+    assert sense_errors({"lag": (17.5e-12, 1), "lead": (-5e-12, 0)}) == 0
 
 
 def test_sense_errors_refuses_empty_or_garbled_cases():
