@@ -106,7 +106,8 @@ The search windows are taken when a band search starts and are held to
 6 to 11 (64 to 2048 cycles). The count windows of ACQUIRE and WAKE are held
 to 4 to 10, and a clean run of more than 2^10 cycles is taken as 1024
 cycles. A clean run is a run of clk80 cycles in which the phase flag stays
-low. With windows_needed at 0, ACQUIRE locks on vi and the clean run alone.
+low. With windows_needed at 0, ACQUIRE locks on vi, the flag's self-test
+and the clean run alone.
 WAKE needs one good count window of 2^wake_run_log2 cycles whatever
 windows_needed is.
 
