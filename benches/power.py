@@ -7,7 +7,7 @@ import time
 
 import numpy as np
 
-from benches import logic_power, loop, restart, spice
+from benches import logic_power, loop, restart, spice, wake_order
 from benches.measure import MeasureError, edges, frequency, phase_errors, window_mean
 
 T_REF        = loop.T_REF
@@ -319,8 +319,10 @@ def locked(corner, band, vi, open_run, state):
 # ------------------------------------------------------------------------------
 
 def standby(corner, band, vi):
-    """Settled standby, then the reference running; power over whole reference cycles."""
-    state = without_supplies(restart.settle_deck(corner, band, vi))
+    """Settled standby, entered in pll_seq's order, then the reference running; power
+    over whole reference cycles."""
+    entry = wake_order.order(wake_order.cycles(wake_order.simulate(corner.folder)), entering=True)
+    state = without_supplies(restart.settle_deck(corner, band, vi, entry))
     rising = STANDBY_FIRST + T_REF * np.arange(STANDBY_CYCLES + 1)
     stop = rising[-1] + T_REF / 4
     reference = restart.reference_held(rising, corner.vdd, start_high=True)

@@ -151,3 +151,34 @@ def test_synthesizer_core_is_metered_block_by_block():
     assert sum(1 for _, _, cell, _ in nets if cell == "lvlshift") == 8
     assert "vcc" not in ports and "vdd" not in ports and ports[-len(nets):] == [net for net, *_ in nets]
     assert not any(word in ("vcc", "vdd") for line in text.splitlines()[1:] for word in line.split())
+
+
+# ------------------------------------------------------------------------------
+# Standby entry
+# ------------------------------------------------------------------------------
+
+class Settled(Exception):
+    pass
+
+
+def test_standby_is_entered_in_the_sequencers_order(monkeypatch, tmp_path):
+    import benches.power as power
+
+    asked = []
+
+    def order(rows, entering):
+        asked.append((rows, entering))
+        return ("levels", {"hold": [(0, 1)]})
+
+    def settle_deck(corner, band, vi, entry):
+        raise Settled((band, vi, entry))
+
+    monkeypatch.setattr(power.wake_order, "simulate", lambda folder: "printed cycles")
+    monkeypatch.setattr(power.wake_order, "cycles", lambda text: [text])
+    monkeypatch.setattr(power.wake_order, "order", order)
+    monkeypatch.setattr(power.restart, "settle_deck", settle_deck)
+    corner = type("Corner", (), {"folder": tmp_path})()
+    with pytest.raises(Settled) as settled:
+        power.standby(corner, 12, 0.6)
+    assert settled.value.args[0] == (12, 0.6, ("levels", {"hold": [(0, 1)]}))
+    assert asked == [(["printed cycles"], True)]
