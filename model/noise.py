@@ -903,6 +903,44 @@ def edge_jitter(corner):
 
 
 # ------------------------------------------------------------------------------
+# Densities on file
+# ------------------------------------------------------------------------------
+
+def write_densities(path, f, output):
+    """Output phase noise S_phi (rad^2/Hz) by source and in total, a column each."""
+    f = np.asarray(f, dtype=float)
+    unknown = set(output) - set(SOURCES)
+    if unknown:
+        raise NoiseError("sources outside the budget: " + ", ".join(sorted(unknown)))
+    table = [np.broadcast_to(np.asarray(output.get(source, 0.0 * f), dtype=float), f.shape)
+             for source in SOURCES]
+    table.append(sum(table))
+    np.savetxt(path, np.column_stack([f] + table), fmt="%.6e",
+               header="offset_hz " + " ".join(SOURCES) + " total")
+
+
+def read_densities(path):
+    """Offsets and the densities by source that write_densities left, total included."""
+    path = Path(path)
+    if not path.is_file():
+        raise NoiseError(f"{path} was not written")
+    lines = path.read_text().splitlines()
+    names = lines[0].lstrip("# ").split() if lines and lines[0].startswith("#") else []
+    if names != ["offset_hz", *SOURCES, "total"]:
+        raise NoiseError(f"{path}: header {names} does not name the offset, the sources and the total")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise NoiseError(f"{path}: {error}") from error
+    if data.shape[1] != len(names) or data.shape[0] < 2 or not np.all(np.isfinite(data)):
+        raise NoiseError(f"{path}: misshapen or not finite")
+    f = data[:, 0]
+    if np.any(f <= 0) or np.any(np.diff(f) <= 0) or np.any(data[:, 1:] < 0):
+        raise NoiseError(f"{path}: offsets not rising or a density below zero")
+    return f, {name: data[:, column] for column, name in enumerate(names[1:], start=1)}
+
+
+# ------------------------------------------------------------------------------
 # Estimate
 # ------------------------------------------------------------------------------
 
@@ -946,6 +984,7 @@ def estimate(corner, params, closed_loop):
     if unknown:
         raise NoiseError("sources outside the budget: " + ", ".join(sorted(unknown)))
 
+    write_densities(corner.folder / "noise_density.txt", f, output)
     result = {source: jitter(f, output.get(source, 0.0 * f), carrier) for source in SOURCES}
     result["total"] = jitter(f, sum(output.values()), carrier)
 

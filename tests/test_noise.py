@@ -7,8 +7,8 @@ import pytest
 
 from model.noise import (NoiseError, coherent, cyclostationary, device_spectra, edge_density, fourier_fit,
                          frequency_to_phase, gate_gains, gated_weight, group_of, integrate, jitter,
-                         kick_response, lock_band, noise_deck, offsets, output_spectrum, ratio_of, read_raw,
-                         slews, strip_kind, transfers)
+                         kick_response, lock_band, noise_deck, offsets, output_spectrum, ratio_of, read_densities,
+                         read_raw, slews, strip_kind, transfers, write_densities)
 
 
 F_REF = 320e6
@@ -348,3 +348,48 @@ def test_gate_gains_split_each_tap():
     assert gates["gip1"] == pytest.approx(-40e6) and gates["gin3"] == pytest.approx(-90e6)
     assert gates["vbank"] == pytest.approx(5e6)
     assert sum(gates.values()) == pytest.approx(-80e6 - 440e6 - 180e6 + 5e6)
+
+
+# ------------------------------------------------------------------------------
+# Densities on file
+# ------------------------------------------------------------------------------
+
+def test_densities_round_trip(tmp_path):
+    f = offsets(201)
+    path = tmp_path / "noise_density.txt"
+    write_densities(path, f, {"vco": np.full(f.shape, 1e-12), "pfd": 4e-12 / (1 + (f / FC) ** 2)})
+    read_f, densities = read_densities(path)
+    assert np.allclose(read_f, f, rtol=1e-6)
+    assert np.all(densities["cp_int"] == 0)
+    flat = jitter(read_f, densities["vco"], 9.92e9)
+    assert flat == pytest.approx(np.sqrt(1e-12 * (1e8 - 1e4)) / (2 * np.pi * 9.92e9), rel=1e-4)
+    assert jitter(read_f, densities["pfd"], 9.92e9) == pytest.approx(
+        np.sqrt(4e-12 * FC * arctan_span()) / (2 * np.pi * 9.92e9), rel=1e-3)
+    assert np.allclose(densities["total"], densities["vco"] + densities["pfd"], rtol=1e-5)
+
+
+
+def test_densities_reject_unknown_source(tmp_path):
+    with pytest.raises(NoiseError):
+        write_densities(tmp_path / "noise_density.txt", offsets(11), {"reference": np.ones(11)})
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "# offset_hz vco\n1e4 1e-12\n1e5 1e-12\n",
+    "# offset_hz vco ladder cp_prop cp_int r vref divider cml2cmos pfd total\n1e4 1 1 1 1 1 1 1 1 1 9\n",
+    "# offset_hz vco ladder cp_prop cp_int r vref divider cml2cmos pfd total\n"
+    "1e5 1 1 1 1 1 1 1 1 1 9\n1e4 1 1 1 1 1 1 1 1 1 9\n",
+    "# offset_hz vco ladder cp_prop cp_int r vref divider cml2cmos pfd total\n"
+    "1e4 1 1 1 1 1 1 1 1 1 9\n1e5 1 1 1 x 1 1 1 1 1 9\n",
+])
+def test_densities_garbled_fail(tmp_path, text):
+    path = tmp_path / "noise_density.txt"
+    path.write_text(text)
+    with pytest.raises(NoiseError):
+        read_densities(path)
+
+
+def test_densities_missing_fail(tmp_path):
+    with pytest.raises(NoiseError):
+        read_densities(tmp_path / "noise_density.txt")
