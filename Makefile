@@ -32,6 +32,18 @@ pending:
 	@cat signoff/pending
 
 # ------------------------------------------------------------------------------
+# Datasheet: row table and figures from the sign-off run in build/signoff
+# ------------------------------------------------------------------------------
+.PHONY: datasheet
+
+DATASHEET_RUN ?= sign-off run in build/signoff of commit $(shell git rev-parse --short HEAD)
+
+datasheet:
+	$(PYTHON) doc/datasheet_table.py signoff/pll.toml build/signoff/pll/spec/values.csv \
+	  signoff/div23_hs.toml build/signoff/div23_hs/spec/values.csv --run "$(DATASHEET_RUN)"
+	$(PYTHON) doc/plots.py build/signoff/pll/spec --run "$(DATASHEET_RUN)"
+
+# ------------------------------------------------------------------------------
 # One bench at one corner
 # ------------------------------------------------------------------------------
 loop vco pump restart power model flag arbiter:

@@ -1,0 +1,103 @@
+# ------------------------------------------------------------------------------
+# test_plots.py    readers and hooks of the datasheet figures
+# ------------------------------------------------------------------------------
+
+import importlib.util
+
+import numpy as np
+import pytest
+
+from benches.spice import ROOT
+from model.noise import SOURCES, write_densities
+
+spec_loader = importlib.util.spec_from_file_location("plots", ROOT / "doc" / "plots.py")
+plots = importlib.util.module_from_spec(spec_loader)
+spec_loader.loader.exec_module(plots)
+
+SUMMARY = ROOT / "tests" / "cases" / "noise_summary_tt.txt"
+
+
+@pytest.fixture
+def figures(tmp_path, monkeypatch):
+    folder = tmp_path / "figures"
+    monkeypatch.setattr(plots, "FIGURES", folder)
+    monkeypatch.setattr(plots, "ROOT", tmp_path)
+    return folder
+
+
+# ------------------------------------------------------------------------------
+# Readers
+# ------------------------------------------------------------------------------
+
+def test_summary_known_answer():
+    found = plots.read_summary(SUMMARY)
+    assert found["vco"] == 37.59 and found["ladder"] == 43.21 and found["total"] == 86.68
+    rss = np.sqrt(sum(found[source] ** 2 for source in SOURCES))
+    assert rss == pytest.approx(found["total"], rel=1e-3)
+
+
+def test_summary_missing_source_fails(tmp_path):
+    path = tmp_path / "noise_summary.txt"
+    path.write_text("\n".join(line for line in SUMMARY.read_text().splitlines()
+                              if not line.startswith("jitter pfd")) + "\n")
+    with pytest.raises(plots.PlotError):
+        plots.read_summary(path)
+    with pytest.raises(plots.PlotError):
+        plots.read_summary(tmp_path / "absent.txt")
+
+
+@pytest.mark.parametrize("text", ["1.0 2.0 3.0\n4.0 5.0 6.0\n", "1.0 nan\n2.0 3.0\n", "1.0 2.0\n"])
+def test_traces_garbled_fail(tmp_path, text):
+    path = tmp_path / "model_phase_error.txt"
+    path.write_text(text)
+    with pytest.raises(plots.PlotError):
+        plots.read_traces(path)
+
+
+def test_traces_columns_in_order(tmp_path):
+    path = tmp_path / "model_phase_error.txt"
+    path.write_text("# raw phase error by cycle, ps: transistor loop, model\n20.0 19.0\n12.5 11.0\n")
+    transistor, model = plots.read_traces(path)
+    assert list(transistor) == [20.0, 12.5] and list(model) == [19.0, 11.0]
+
+
+# ------------------------------------------------------------------------------
+# Figures and skips
+# ------------------------------------------------------------------------------
+
+def test_missing_data_is_skipped(tmp_path, figures, capsys):
+    run = tmp_path / "spec"
+    run.mkdir()
+    assert plots.lock_transient([run], "test run") is None
+    assert plots.noise_by_source([run], "test run") is None
+    assert plots.layout(tmp_path / "div23_hs.gds", "test run") is None
+    printed = capsys.readouterr().out
+    assert printed.count(": skipped, ") == 3 and "GDS" in printed
+    assert not figures.exists()
+
+
+def test_figures_from_a_made_run(tmp_path, figures):
+    run = tmp_path / "spec"
+    (run / "loop" / "tt").mkdir(parents=True)
+    (run / "loop" / "tt" / "model_phase_error.txt").write_text(
+        "".join(f"{20 * 0.8 ** k:.4f} {19 * 0.8 ** k:.4f}\n" for k in range(40)))
+    (run / "model" / "tt").mkdir(parents=True)
+    (run / "model" / "tt" / "noise_summary.txt").write_text(SUMMARY.read_text())
+    f = np.logspace(4, 8, 41)
+    write_densities(run / "model" / "tt" / "noise_density.txt", f, {"vco": 1e-13 * (1e6 / f) ** 2})
+    for make in (plots.lock_transient, plots.noise_by_source):
+        path = make([run], "test run")
+        assert path.is_file() and 0 < path.stat().st_size < 150_000
+
+
+def test_layout_from_a_gds(tmp_path, figures):
+    db = pytest.importorskip("klayout.db")
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("div23_hs")
+    cell.shapes(layout.layer(8, 0)).insert(db.Box(0, 0, 2000, 1000))
+    cell.shapes(layout.layer(10, 0)).insert(db.Box(500, 200, 1500, 800))
+    gds = tmp_path / "div23_hs.gds"
+    layout.write(str(gds))
+    path = plots.layout(gds, "test run")
+    assert path.is_file() and path.stat().st_size < 150_000
