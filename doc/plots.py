@@ -224,6 +224,106 @@ def noise_by_source(runs, label):
 
 
 # ------------------------------------------------------------------------------
+# Cold start and relock of the model
+# ------------------------------------------------------------------------------
+
+STATES = ("OFF", "BIAS", "START", "SEARCH", "ACQUIRE", "TRIM", "LOCKED", "STANDBY", "WAKE", "FAIL")
+CONTROLS = ("en_vco", "en_cp", "hold", "restart_req", "flag_test", "locked")
+RELOCK_LINE = re.compile(r"^(relock_[01]_vi_(?:low|high)_(?:up|dn)3)_ns = ([0-9.]+)$")
+
+
+def read_trace(path):
+    """A model bench trace (cold.npz or relock.npz): time, state, controls and its times."""
+    if not path.is_file():
+        raise PlotError(f"{path} was not written")
+    import json
+    with np.load(path, allow_pickle=False) as data:
+        missing = {"t", "state", "times", *CONTROLS} - set(data.files)
+        if missing:
+            raise PlotError(f"{path}: no {', '.join(sorted(missing))}")
+        trace = {name: np.asarray(data[name]) for name in ("t", "state", *CONTROLS)}
+        times = json.loads(str(data["times"]))
+    if trace["t"].ndim != 1 or trace["t"].size < 2 or np.any(np.diff(trace["t"]) <= 0):
+        raise PlotError(f"{path}: time is not rising")
+    if any(trace[name].shape != trace["t"].shape for name in trace):
+        raise PlotError(f"{path}: traces differ in length")
+    if np.any((trace["state"] < 0) | (trace["state"] >= len(STATES))):
+        raise PlotError(f"{path}: a state outside the sequencer's")
+    return trace, times
+
+
+def slowest_relock(folder):
+    """Name and time (ns) of the slowest relock case that the model bench printed."""
+    log = folder / "command.log"
+    if not log.is_file():
+        raise PlotError(f"{log} was not written")
+    cases = {}
+    for line in log.read_text().splitlines():
+        match = RELOCK_LINE.match(line.strip())
+        if match:
+            cases[match.group(1)] = float(match.group(2))
+    if not cases:
+        raise PlotError(f"{log}: no relock case was printed")
+    name = max(cases, key=cases.get)
+    return name, cases[name]
+
+
+def state_entries(trace, since=0.0):
+    """(time from since, state name) at every change of state."""
+    t, state = trace["t"], trace["state"]
+    changes = np.flatnonzero(np.diff(state)) + 1
+    return [(t[0] - since, STATES[state[0]])] + [(t[k] - since, STATES[state[k]]) for k in changes]
+
+
+def timing(runs, label, corner="tt"):
+    name = "timing.png"
+    for run in runs:
+        folder = run / "model" / corner
+        if (folder / "cold_0" / "cold.npz").is_file():
+            break
+    else:
+        return skip(name, f"no model bench has written cold_0/cold.npz at {corner}")
+    cold, cold_times = read_trace(folder / "cold_0" / "cold.npz")
+    try:
+        case, relock_ns = slowest_relock(folder)
+        relock, relock_times = read_trace(folder / case / "relock.npz")
+    except PlotError as error:
+        print(f"{name}: relock left out, {error}")
+        relock = None
+
+    figure, axes = plt.subplots(1, 2 if relock else 1, figsize=SIZE, squeeze=False)
+    start = axes[0][0]
+    start.step(cold["t"] * 1e6, cold["state"], where="post", lw=0.9)
+    for moment, state in state_entries(cold)[1:]:
+        start.annotate(state, (moment * 1e6, STATES.index(state)), fontsize=6,
+                       xytext=(2, 2), textcoords="offset points")
+    start.set_yticks(range(len(STATES)), STATES, fontsize=6)
+    start.set_xlabel("time from reset (us)", fontsize=8)
+    start.set_title(f"cold start, 9.60 GHz, LOCKED from {cold_times['t_locked'] * 1e6:.2f} us", fontsize=8)
+    start.tick_params(labelsize=7)
+    start.grid(alpha=0.3)
+
+    if relock:
+        wake = relock_times["t_wake"]
+        window = (relock["t"] >= wake - 50e-9) & (relock["t"] <= wake + 1.2e-6)
+        axis = axes[0][1]
+        for number, control in enumerate(CONTROLS):
+            axis.step((relock["t"][window] - wake) * 1e9, 1.5 * number + 0.9 * relock[control][window],
+                      where="post", lw=0.8)
+        axis.axvline(relock_ns, color="black", ls="--", lw=0.6)
+        axis.set_yticks([1.5 * number + 0.45 for number in range(len(CONTROLS))], CONTROLS, fontsize=6)
+        axis.set_xlabel("time from wake (ns)", fontsize=8)
+        axis.set_title(f"relock {case}, settled {relock_ns:.1f} ns", fontsize=8)
+        axis.tick_params(labelsize=7)
+        axis.grid(alpha=0.3)
+    figure.subplots_adjust(left=0.12, right=0.98, top=0.9, bottom=0.25, wspace=0.4)
+    caption(figure, f"Sequencer states of a cold start and the controls of the slowest relock at {corner} "
+                    f"(dashed, settled to 1 ppm and 10 ps), logic in Icarus around the model on schematic "
+                    f"blocks. model bench, {label}.")
+    return save(figure, name)
+
+
+# ------------------------------------------------------------------------------
 # div23_hs layout
 # ------------------------------------------------------------------------------
 
@@ -277,7 +377,7 @@ def main(argv=None):
             raise PlotError(f"{run} is no run folder")
 
     made = [vco_tuning(args.runs, args.run), lock_transient(args.runs, args.run),
-            noise_by_source(args.runs, args.run), layout(args.gds, args.run)]
+            noise_by_source(args.runs, args.run), timing(args.runs, args.run), layout(args.gds, args.run)]
     print(f"{sum(path is not None for path in made)} of {len(made)} figures made")
 
 

@@ -101,3 +101,59 @@ def test_layout_from_a_gds(tmp_path, figures):
     layout.write(str(gds))
     path = plots.layout(gds, "test run")
     assert path.is_file() and path.stat().st_size < 150_000
+
+
+# ------------------------------------------------------------------------------
+# Model traces
+# ------------------------------------------------------------------------------
+
+def write_trace(path, states, times='{"t_wake": 1e-6, "t_locked": 2e-6}'):
+    t = np.arange(len(states)) * 12.5e-9
+    controls = {name: np.zeros(len(states), dtype=int) for name in plots.CONTROLS}
+    path.parent.mkdir(parents=True, exist_ok=True)
+    np.savez(path, t=t, state=np.array(states), times=np.array(times), **controls)
+
+
+def test_state_entries(tmp_path):
+    path = tmp_path / "cold.npz"
+    write_trace(path, [0, 1, 1, 2, 3, 3, 3, 4, 6])
+    trace, times = plots.read_trace(path)
+    entries = plots.state_entries(trace)
+    assert [state for _, state in entries] == ["OFF", "BIAS", "START", "SEARCH", "ACQUIRE", "LOCKED"]
+    assert entries[3][0] == pytest.approx(4 * 12.5e-9) and times["t_locked"] == 2e-6
+
+
+def test_trace_garbled_fail(tmp_path):
+    path = tmp_path / "cold.npz"
+    write_trace(path, [0, 1, 12])
+    with pytest.raises(plots.PlotError):
+        plots.read_trace(path)
+    np.savez(path, t=np.arange(3.0), state=np.zeros(3, dtype=int), times=np.array("{}"))
+    with pytest.raises(plots.PlotError):
+        plots.read_trace(path)
+    with pytest.raises(plots.PlotError):
+        plots.read_trace(tmp_path / "absent.npz")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_slowest_relock_in_both_orders(tmp_path, order):
+    lines = ["relock_0_vi_low_dn3_ns = 790.6250", "relock_1_vi_high_up3_ns = 737.5000", "relock_ns = 790.6250"]
+    (tmp_path / "command.log").write_text("\n".join(lines[:2][::order] + lines[2:]) + "\n")
+    assert plots.slowest_relock(tmp_path) == ("relock_0_vi_low_dn3", 790.625)
+
+
+def test_slowest_relock_missing_fails(tmp_path):
+    with pytest.raises(plots.PlotError):
+        plots.slowest_relock(tmp_path)
+    (tmp_path / "command.log").write_text("relock_ns = 790.6250\n")
+    with pytest.raises(plots.PlotError):
+        plots.slowest_relock(tmp_path)
+
+
+def test_timing_from_a_made_run(tmp_path, figures):
+    folder = tmp_path / "spec" / "model" / "tt"
+    write_trace(folder / "cold_0" / "cold.npz", [0, 1, 2, 3, 4, 5, 8, 6])
+    write_trace(folder / "relock_1_vi_low_up3" / "relock.npz", [6, 7, 7, 8, 8, 8, 6, 6])
+    (folder / "command.log").write_text("relock_1_vi_low_up3_ns = 62.5\n")
+    path = plots.timing([tmp_path / "spec"], "test run")
+    assert path.is_file() and path.stat().st_size < 150_000
