@@ -1,0 +1,485 @@
+.. ------------------------------------------------------------------------------
+.. datasheet.rst    beclocksynth datasheet
+.. ------------------------------------------------------------------------------
+
+=====================================================
+beclocksynth 9.60/9.92 GHz integer-N LO synthesizer
+=====================================================
+
+beclocksynth multiplies a 320 MHz reference by 30 or 31 to a local oscillator
+of 9.60 or 9.92 GHz in IHP SG13G2. It is a dual-path charge-pump PLL with an
+HBT cross-coupled LC VCO on an off-block coil, a chain of four HBT CML 2/3
+dividers and a control logic clocked at 80 MHz. In standby the band code and
+the integral charge are held while the VCO, divider and pumps are off, and a
+wake restarts the oscillator, the divider and the phase detector together on
+one reference edge.
+
+Every figure in this datasheet names the run that made it and its source.
+"Schematic" means transistor blocks simulated in ngspice with junction areas
+and estimated wire loads. "Model" means the sampled z-domain model with its
+parameters measured on the schematic blocks at the corner. No layout is
+drawn yet, so no figure is extracted.
+
+1 Features
+==========
+
+* Two channels, 9.60 and 9.92 GHz (N = 30 or 31), from a 320 MHz reference.
+* HBT LC VCO with a 5-bit switched capacitor bank, 32 bands of about 66 MHz
+  step at tt, and separate proportional (vp) and integral (vi) varactors.
+* Proportional pump of about 1.05 mA into 3.9 kΩ to vref with 0.63 pF of ripple
+  capacitance, and integral pump of about 306 µA into 15 pF of cap_cmim (tt,
+  pump bench, CI run of d535e2c, schematic).
+* Loop bandwidth 7.2 to 7.7 MHz and phase margin above 66 deg at every corner
+  (model).
+* Binary band search over 256-cycle count windows of clk80, lock and
+  loss-of-lock detection, and a phase flag self-tested before every lock.
+* Standby with the band code, the restart trim and the integral charge held,
+  and a restart cell that releases the divider and the PFD on one reference
+  edge, with a 5-bit delay trim and an early/late arbiter.
+* CML LO output into 100 Ω differential, about 600 mV peak-to-peak at tt.
+* Supplies 2.5 V (HBT blocks) and 1.2 V (CMOS blocks), each within 5 %, over
+  -40 to 125 °C.
+
+2 Block diagram
+===============
+
+The reference drives the restart cell and the logic clock divider. The
+feedback path runs from the VCO through the divider chain and cml2cmos to the
+PFD, and a second divide-by-4 gives fbclk to the band counter.
+
+::
+
+   ref 320 MHz --+--> restart --> ref_pfd --> pfd --up/dn--+--> cp_prop --> vp -- R -- vref
+                 |     | start, div_rst, pfd_en   ^        +--> cp_int  --> vi -- Ci (held in standby)
+                 |     v                          |                          +--> vi_mon --> low, high
+                 |    vco <-- vp, vi, b[4:0]      fb        up/dn --> phase_flag --> wide
+                 |     |   +--> outbuf --> lo_p, lo_n (100 ohm)
+                 |     +--> div23_hs --> div23_ls x3 --> cml2cmos --+--> pfd
+                 |                                                  +--> tspc_div4 --> fbclk
+                 +--> tspc_div4 --> clk80 --> pll_ctrl (band, trim, enables, hold, req)
+   bias: bandgap, rppd-referenced currents and vref; lvlshift: 1.2 V enables to 2.5 V
+
+3 Pins
+======
+
+3.1 Synthesizer core
+--------------------
+
+The core (subcircuit synth) has the pins listed below. Digital pins are 1.2 V
+CMOS. The enables en_bias, en_rf, en_vco and en_out are level shifted to
+2.5 V inside the core.
+
+=============  ==========  =======================================================
+Pin            Direction   Function
+=============  ==========  =======================================================
+ref            in          320 MHz reference, 1.2 V CMOS
+en_bias        in          bias cell on (bandgap, vref and the low-power currents)
+en_rf          in          RF-group bias currents (VCO, divider, cml2cmos, outbuf)
+en_vco         in          VCO on
+en_out         in          LO output buffer on
+en_cp          in          both pumps and vi_mon on
+hold           in          integral node held, cp_int isolated from vi
+precharge      in          vi driven to vref during start-up
+req            in          restart request, released on a reference edge
+t0 to t4       in          restart delay trim, t0 the LSB
+b0 to b4       in          VCO band code, b0 the LSB (code 0 is the highest band)
+n0             in          channel, 0 for N = 30 (9.60 GHz), 1 for N = 31 (9.92 GHz)
+m0, m1         in          first-cycle modulus offset, not yet wired inside the core
+lo_p, lo_n     out         CML LO output into 100 Ω differential
+vp, vi         analog      proportional and integral control nodes, for test only
+low, high      out         vi below 0.44 V or above 0.76 V (vi_mon window)
+early          out         first fb edge after a restart reached the PFD before ref_pfd
+wide           out         phase flag, high for the clk80 cycle after a wide comparison
+flag_test      in          phase flag self-test
+fbclk          out         feedback divided by 4 (80 MHz in lock), counter clock
+clk80          out         reference divided by 4, logic clock
+vcc            supply      2.5 V, HBT blocks
+vdd            supply      1.2 V, CMOS blocks
+vss            supply      ground
+=============  ==========  =======================================================
+
+3.2 Control logic
+-----------------
+
+The control logic (module pll_ctrl) is clocked by clk80. It connects to the
+core as the table below gives, and its register port is described in the
+Register map.
+
+=============  ==========  ======  ===============================================
+Port           Direction   Width   Function and core pin
+=============  ==========  ======  ===============================================
+clk80          in          1       logic clock (core clk80)
+fbclk          in          1       band counter clock (core fbclk)
+rst_n          in          1       asynchronous reset, active low
+en             in          1       enable, ORed with its CTRL register bit
+standby        in          1       standby request, ORed with its CTRL register bit
+chan           in          1       channel request, ORed with its CTRL register bit
+addr           in          4       register address
+wdata          in          8       register write data
+we             in          1       register write enable
+rdata          out         8       register read data
+locked         out         1       sequencer in LOCKED
+lost           out         1       loss of lock seen, sticky
+cal_fail       out         1       calibration failed, sticky
+band           out         5       core b4 to b0
+n0             out         1       core n0
+mod_offset     out         2       core m1, m0
+en_bias        out         1       core en_bias
+en_vco         out         1       core en_vco
+en_div         out         1       core en_rf
+en_cp          out         1       core en_cp
+en_out         out         1       core en_out
+hold           out         1       core hold
+precharge      out         1       core precharge
+restart_req    out         1       core req
+flag_test      out         1       core flag_test
+trim           out         5       core t4 to t0
+early          in          1       core early, synchronised to clk80
+vi_low         in          1       core low, synchronised to clk80
+vi_high        in          1       core high, synchronised to clk80
+wide           in          1       core wide, synchronised to clk80
+=============  ==========  ======  ===============================================
+
+4 Operating conditions
+======================
+
+The synthesizer is specified over the ranges below.
+
+=========================  =====================  ==========================
+Condition                  Range                  Note
+=========================  =====================  ==========================
+vcc                        2.375 to 2.625 V       2.5 V within 5 %
+vdd                        1.14 to 1.26 V         1.2 V within 5 %
+Temperature                -40 to 125 °C
+Reference                  320 MHz                1.2 V CMOS
+Coil Q at 9.6 to 9.92 GHz  10 to 12               off-block pi model
+LO load                    100 Ω differential
+=========================  =====================  ==========================
+
+Every specification row is judged at the three sign-off corners of the table
+below. The corner crossings (slow and cold, fast and hot at low supply,
+passives against transistors) are run outside sign-off and described in the
+document "beclocksynth corner crossings".
+
+=========  =======  ========  ========  =====  =============  ======
+Corner     Process  vdd (V)   vcc (V)   °C     res, cap, hbt  Coil Q
+=========  =======  ========  ========  =====  =============  ======
+tt         tt       1.20      2.500     27     typical        11
+ss_125     ss       1.14      2.375     125    wcs            10
+ff_m40     ff       1.26      2.625     -40    bcs            12
+=========  =======  ========  ========  =====  =============  ======
+
+5 Specification
+===============
+
+.. include:: datasheet_rows.rst
+
+6 Typical characteristics
+=========================
+
+6.1 VCO tuning
+--------------
+
+Figure 1 shows the ends of every band at the three corners. At tt the bands
+step by 65.9 MHz, 9.60 GHz falls in band 17 at vi 0.616 V and 9.92 GHz in
+band 12 at vi 0.570 V, with Kvi 505 MHz/V and Kvp 284 MHz/V. At ss_125 the
+step is 68.2 MHz, with Kvi 560 MHz/V and Kvp 338 MHz/V (vco bench, CI run of
+d535e2c, schematic). The vco bench at ff_m40 of that run wrote every band deck
+but stopped at its time limit before its target decks.
+
+.. figure:: figures/vco_tuning.png
+
+   Figure 1. Band ends at vi 0.40 and 0.80 V (vp 0.60 V), codes 0 to 31, at
+   tt, ss_125 and ff_m40. vco bench, CI run of d535e2c (unfinished),
+   schematic.
+
+6.2 Lock transient
+------------------
+
+The loop bench compares the phase error of the transistor loop with the
+model's after a 20 ps step. No run on hand has written its traces (the loop
+bench of the CI run of d535e2c did not finish), so the figure is not made.
+The figures of the last runs are in section 5 (model_agreement 8.5 to 12.2 %).
+
+6.3 Layout of div23_hs
+----------------------
+
+The first divider cell is to be drawn and extracted. No layout exists yet, so
+no layout figure is given.
+
+7 Timing
+========
+
+7.1 Cold start
+--------------
+
+After enable the sequencer settles the bias, starts the oscillator and the
+divider, searches the band, acquires lock, trims the restart delay by short
+standby and wake trials, and then locks. The table gives the entry time of
+each state of a cold start on the 9.60 GHz channel (model bench at tt, CI run
+of d535e2c, logic RTL in Icarus around the model on schematic blocks). The
+9.92 GHz channel enters every state at the same times. Figure 2 shows the
+same run.
+
+=========  ==============  ============  ============================================
+State      Entered (µs)    Lasts         Core controls asserted
+=========  ==============  ============  ============================================
+BIAS       0.066           5.00 µs       en_bias, precharge
+START      5.066           100 ns        en_bias, precharge, en_vco and en_rf from
+                                         25 ns, req from 50 ns
+SEARCH     5.166           29.51 µs      en_bias, en_vco, en_rf, precharge, req
+ACQUIRE    34.678          3.23 µs       en_bias, en_vco, en_rf, en_cp, req,
+                                         flag_test for one cycle at entry
+TRIM       37.903          1.36 µs       trials of 15 clk80 cycles, each a held
+                                         standby and a wake
+WAKE       39.266          0.56 µs       as in relock (section 7.2)
+LOCKED     39.828                        every enable, req, en_out
+=========  ==============  ============  ============================================
+
+The loop settles to 1 ppm and 10 ps at 39.97 µs, against the 50 µs of the
+specification. ACQUIRE gives up after 10 µs and enters FAIL with cal_fail set.
+In this run the trim search ends at code 31, the end of its range, so
+cal_fail is set although lock is reached (section 11).
+
+7.2 Standby and relock
+----------------------
+
+Entering standby, hold is asserted on the first clk80 cycle and en_cp and
+en_vco fall one cycle later. clk80 is gated to the band counter, the search
+and the lock detector two cycles after entry. en_bias stays on in standby.
+
+On wake every enable is asserted at the first clk80 edge. hold opens one
+cycle later and req rises a cycle after that, so the restart cell releases
+the divider and the PFD on the next reference edge. The table gives the
+slowest of the eight relock cases of the model bench at tt (relock_0_vi_low_dn3,
+CI run of d535e2c, model on schematic blocks), timed from the fall of
+standby.
+
+==================================  ===========
+Event                               Time (ns)
+==================================  ===========
+every enable, flag_test             9.4
+hold released, flag_test low        21.9
+req                                 34.4
+First compared phase error          43.8
+LOCKED                              596.9
+Settled to 1 ppm and 10 ps          790.6
+==================================  ===========
+
+The first compared error is -1135.5 ps, beyond the 8 ps of the restart
+budget, so the loop must pull in a phase error of about a nanosecond and
+relock takes 790.6 ns against the 500 ns of the specification. If lock is not
+found within 5 µs of wake, the sequencer returns to ACQUIRE.
+
+.. figure:: figures/timing.png
+
+   Figure 2. Sequencer states of the cold start of section 7.1, and the
+   controls of the slowest relock at tt. model bench, CI run of d535e2c
+   (unfinished), logic RTL in Icarus around the model on schematic blocks.
+
+8 Power
+=======
+
+Locked at 9.92 GHz the core and the logic draw 70.1 mW at tt, against 80 mW,
+and 6.82 mW in standby, against 3 mW (power bench at tt, CI run of 7e898ab,
+schematic, logic estimate included). The power bench of the CI run of d535e2c
+stopped in its standby deck before it printed a figure.
+
+The standby split by block is given below (power bench at tt, CI run of
+7e898ab, schematic).
+
+==============================  ============
+Block                           Standby (mW)
+==============================  ============
+divider chain (four 2/3 cells)  4.101
+bias                            1.239
+restart                         0.127
+cp_int                          0.104
+vi_mon                          0.070
+vco                             0.032
+pfd                             0.029
+tspc_div4 (both)                0.013
+logic, estimate                 1.105
+==============================  ============
+
+The locked power has not been split by block in a recorded run. The table
+gives the budget of each block beside the figures measured on their own.
+
+=================================================  ===========  ===================================
+Block                                              Budget (mW)  Measured (mW)
+=================================================  ===========  ===================================
+VCO core                                           15.0
+VCO buffers                                        10.0
+divider chain and cml2cmos                         27.5         26.5 (divider bench at tt, schematic)
+output buffer                                      12.5
+bias core and vref                                 1.5
+pumps, dump and hold buffers, vi_mon               2.0
+PFD, TSPC dividers, restart, logic                 1.5          logic 1.53 (estimate at tt)
+total                                              70.0         70.1 (power bench, 7e898ab)
+=================================================  ===========  ===================================
+
+The logic's figures (1.53 mW locked, 0.40 mW in standby now that clk80 is
+gated) are estimates from its yosys netlist on the typical Liberty by
+OpenSTA, with ideal clocks, no wires and 0.1 toggles a clk80 cycle.
+
+9 Jitter
+========
+
+The integrated jitter from 10 kHz to 100 MHz, reference excluded, is an
+estimate: ngspice has no periodic noise analysis and its devices are silent in
+transient, so each source's noise comes from .noise of the devices at their
+bias points and from simulated sensitivities, carried through the loop
+transfer of the model. The table gives each source at tt and ss_125 (model
+bench, CI run of d535e2c, model on schematic blocks). The model bench at
+ff_m40 of that run did not reach its noise estimate.
+
+==========================  =========  ==========
+Source                      tt (fs)    ss_125 (fs)
+==========================  =========  ==========
+VCO tank and core           37.59      55.82
+VCO bias ladder             43.21      50.60
+cp_prop                     27.84      48.50
+cp_int                      23.17      32.54
+filter resistor             13.82      19.63
+vref                        24.82      28.52
+divider chain               32.28      44.92
+cml2cmos                    27.49      39.62
+PFD                         17.76      29.43
+Total (root sum square)     86.68      121.41
+==========================  =========  ==========
+
+The free-running VCO reads L(1 MHz) = -109.3 dBc/Hz at tt and -105.6 dBc/Hz
+at ss_125 in the same runs. The jitter rows of section 5 carry the figures of
+earlier runs (0.0913 ps at tt), all far inside the 1.5 ps limit and the 1.1 ps
+stretch goal. That run wrote no densities to file, so Figure 3 shows the
+integrated figures alone. The model bench now also writes the output phase
+noise by source (noise_density.txt), which the plot script draws beside them.
+
+.. figure:: figures/jitter_by_source.png
+
+   Figure 3. Integrated jitter by source at tt and ss_125, reference
+   excluded. model bench's estimate, CI run of d535e2c (unfinished), model
+   on schematic blocks.
+
+10 Registers
+============
+
+The registers of pll_ctrl (control, status, band and trim overrides, search
+and lock detector settings) are described in the Register map.
+
+11 Limitations
+==============
+
+The items below stand open. Each gives the best figure recorded and its run.
+
+11.1 Unmet rows of the specification
+------------------------------------
+
+==================  ==================================================================================
+Row                 Limitation and best figure
+==================  ==================================================================================
+relock              Relock takes 790.6 ns at tt (CI run of d535e2c, model), 1000 ns at ss_125 and
+                    575 ns at ff_m40 (CI run of 7e898ab, model), against 500 ns. Every case wakes
+                    about -1.13 ns from the lock point with the trim at code 31, because the first
+                    fb edge after a restart comes about 1.1 ns early.
+static_offset       The lock point of PFD and pumps sits at +9.45 ps at tt, +10.06 ps at ss_125 and
+                    +7.40 ps at ff_m40 against ±4.5 ps (pump bench, CI run of d535e2c, schematic),
+                    and at +12.95 ps at tt on the loop's own edge paths (pump bench, commit
+                    ab49f25, schematic). Three recorded attempts.
+restart_frequency   After 100 µs of standby the VCO wakes +15.67 ppm from its frequency before
+                    standby at tt, against ±10 ppm (restart bench, commit c4bbf3f, schematic), and
+                    +55.8 and +181.3 ppm at ss_125 and ff_m40 (CI run of 9a457f1). Seven recorded
+                    attempts on the hold step.
+hold_leakage        The held integral node leaks 65.1 pA at tt (restart bench, commit c4bbf3f,
+                    schematic) and 267.9 pA at ff_m40, 7.4 pA at ss_125 (CI run of 9a457f1),
+                    against 30 pA, mostly by gate tunnelling of the thin-oxide integral varactors.
+                    Thick-oxide varactors read +1.3, -13.1 and +8.0 pA (commit 20bc2e8) but are
+                    out. Two recorded attempts.
+power_standby       Standby draws 6.82 mW at tt against 3 mW (CI run of 7e898ab, schematic). A gated
+                    header on each 2/3 cell read 2.761 mW in all (commit b33bbb2) but was taken
+                    out, because with the VCO's steering clamp two whole decks found no operating
+                    point. Two recorded attempts.
+==================  ==================================================================================
+
+11.2 Parts not yet done
+-----------------------
+
+=========================  =========================================================================
+Item                       State
+=========================  =========================================================================
+slack_setup, slack_hold,   The OpenROAD flow of the logic is not built, so no slack or route
+route_violations           figure exists.
+div23_hs fmax              The layout of div23_hs and its extracted bench are not built. On the
+                           schematic, div23_hs alone divides by 2 and 3 at 11.5 GHz at ss_125 with
+                           latch tails down to 0.25 mA.
+layout_div23_hs            The klayout.db layout of div23_hs, its DRC, LVS and extraction are not
+                           done.
+flow, fault_layout         The flow script and the planted layout fault are not written.
+register_map               The Register map is being written.
+=========================  =========================================================================
+
+11.3 Design limitations
+-----------------------
+
+==========================  ========================================================================
+Item                        Limitation and best figure
+==========================  ========================================================================
+restart_latency_range       The first fb edge after a restart comes 1.11 ns before ref_pfd at trim
+                            16 at tt (latency deck, commit 056537a, schematic), beyond the offset
+                            and trim range, so the trim search ends at code 31 and a cold start
+                            ends with cal_fail set. One recorded attempt.
+restart_modulus_offset      The first-cycle modulus offset (m0, m1) is in the logic but not in the
+                            divider's mode path on transistors.
+relock_trim_temperature     The restart latency drifts -110 to -196 ps from -40 to 125 °C (model
+                            bench, schematic), and the reference path holds no replica of the
+                            divider and cml2cmos delay. The trim is refreshed at each wake.
+relock_offset_range         The relock cases cover vi near 0.55 and 0.65 V only, with 3 % pump
+                            mismatch of either sign.
+restart_wake_settling       From en_cp the pumps settle within 1 % in 18.1, 6.4 and 24.0 ns
+                            (cp_int) and 23.7, 26.6 and 23.0 ns (cp_prop) at tt, ss_125 and
+                            ff_m40, and their dump nodes within 2 mV in up to 76.8 ns, against the
+                            25 ns before the first comparison (commit c4bbf3f, schematic).
+vco_start_clamp             The VCO reaches full swing about 2 ns after en_vco with start still
+                            low, so two identical wakes differ by 90 ps of latency at ss_125
+                            (restart bench, schematic).
+hold_leakage_125            At 125 °C with vi at 0.44 V the held node leaks 474 pA on the tt
+                            process, 3.0 nA on ff and 61 pA on ss, against the 30 pA of the relock
+                            budget (model bench, schematic).
+cp_int_icp_i                icp_i of the bias cell is sunk by a diode and costs 0.25 mW in run.
+bias_standby                The bias cell draws 1.24 mW in standby at tt against its 0.9 mW budget
+                            (CI run of 7e898ab). A trimmed cell reads 1.07 mW in scratch decks.
+logic_power_estimate        The logic's power (1.53 mW locked, 0.40 mW in standby at tt) is an
+                            OpenSTA estimate until the flow reports its own.
+==========================  ========================================================================
+
+11.4 Verification coverage
+--------------------------
+
+==========================  ========================================================================
+Item                        Coverage
+==========================  ========================================================================
+restart_corners             The restart bench's rows are judged at tt alone in sign-off. The last
+                            figures at ss_125 and ff_m40 are restart_repeat +92.86 and -15.69 ps
+                            against ±5 ps (first cut of the bench), restart_frequency +55.8 and
+                            +181.3 ppm, hold_leakage 7.4 and 267.9 pA and bias_wake 3.3 and 11.1 ns
+                            (CI run of 9a457f1, schematic).
+restart_closed_wake         The closed wake with a running reference is outside sign-off. A cut-down
+                            copy at tt read a first compared error of -1135.25 ps, and vi -95.32 mV
+                            and vp -373.05 mV over five comparisons (commit 0477618, schematic).
+lock_point_pump             The pump bench keeps its ideal-edge deck for static_offset and spur,
+                            while the loop and model benches take the lock point on the loop's own
+                            edge paths.
+fault_model_row             The planted filter fault is caught by phase_margin (37.66 deg at tt,
+                            model) but runs at a release only.
+crossing_restart_ss_m40     At the crossing ss_m40 the restart bench's settle deck finds no
+                            operating point, while the bias cell alone finds one in every state.
+crossing_vco_klu            At ff_125 and ss_125_bcs the vco bench with KLU finds no operating
+                            point. With the default solver every vco row is met.
+crossing_static_offset      Static offset at the crossings is +8.98 ps (ss_m40), +9.93 ps
+                            (ss_125_bcs) and +7.70 ps (ff_m40_wcs) against ±4.5 ps (ideal-edge
+                            deck, schematic).
+crossing_restart_frequency  Restart frequency at the crossings is +150.7 ppm (ff_125), +28.9 ppm
+                            (ss_125_bcs) and +149.4 ppm (ff_m40_wcs) against ±10 ppm, and hold
+                            leakage 304 and 244 pA at ff_125 and ff_m40_wcs, both before the
+                            thick-oxide varactor trial and the matched hold driver.
+==========================  ========================================================================
