@@ -145,7 +145,8 @@ def read_values(path, config, corners, specs):
             spec = known.get(entry["row"])
             if spec is None:
                 raise TableError(f"{path}:{number}: row {entry['row']!r} is no [[spec]] of {config}")
-            if entry["netlist"] not in SOURCES:
+            # a bench with no netlist (the logic's) may leave the field empty
+            if entry["netlist"] and entry["netlist"] not in SOURCES:
                 raise TableError(f"{path}:{number}: netlist {entry['netlist']!r} is not one of "
                                  + ", ".join(sorted(SOURCES)))
             if entry["unit"] and spec.unit and entry["unit"] != spec.unit:
@@ -187,7 +188,7 @@ def source(spec, entry):
         return ""
     if spec.figure.startswith("model.") or entry.netlist == "model":
         return "model"
-    return entry.netlist
+    return entry.netlist or "-"
 
 
 def rst_table(header, rows):

@@ -68,6 +68,14 @@ def test_worst_in_both_orders(tmp_path):
         assert (row["measured"], row["margin"], row["status"]) == ("620", "-120", "unmet")
 
 
+def test_empty_netlist_is_shown_as_none(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nlogic_cases,tt,31,,\nlogic_bench,tt,2,,\n")
+    found, _ = rows_of(path)
+    assert (found[("logic_cases", "tt")]["source"], found[("logic_cases", "tt")]["margin"]) == ("-", "+25")
+    assert (found[("logic_bench", "tt")]["status"], found[("logic_bench", "tt")]["margin"]) == ("unmet", "-2")
+
+
 def test_run_column_names_each_line(tmp_path):
     typed = tmp_path / "typed.csv"
     typed.write_text("row,where,value,unit,netlist,run\n"
