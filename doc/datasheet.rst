@@ -24,19 +24,21 @@ drawn yet, so no figure is extracted.
 ==========
 
 * Two channels, 9.60 and 9.92 GHz (N = 30 or 31), from a 320 MHz reference.
-* HBT LC VCO with a 5-bit switched capacitor bank, 32 bands of about 66 MHz
-  step at tt, and separate proportional (vp) and integral (vi) varactors.
+* HBT LC VCO with a 5-bit switched capacitor bank, 32 bands 65.9 MHz apart
+  at tt (vco bench, CI run of d535e2c, schematic), and separate proportional
+  (vp) and integral (vi) varactors.
 * Proportional pump of about 1.05 mA into 3.9 kΩ to vref with 0.63 pF of ripple
   capacitance, and integral pump of about 306 µA into 15 pF of cap_cmim (tt,
   pump bench, CI run of d535e2c, schematic).
-* Loop bandwidth 7.2 to 7.7 MHz and phase margin above 66 deg at every corner
-  (model).
+* Loop bandwidth 7.18 to 7.74 MHz and phase margin of at least 66.3 deg at
+  every corner (model bench, CI run of d535e2c, model).
 * Binary band search over 256-cycle count windows of clk80, lock and
   loss-of-lock detection, and a phase flag self-tested before every lock.
 * Standby with the band code, the restart trim and the integral charge held,
   and a restart cell that releases the divider and the PFD on one reference
   edge, with a 5-bit delay trim and an early/late arbiter.
-* CML LO output into 100 Ω differential, about 600 mV peak-to-peak at tt.
+* CML LO output into 100 Ω differential, 599 mV peak-to-peak at tt and
+  435 mV at ss_125 (vco bench, CI run of d535e2c, schematic).
 * Supplies 2.5 V (HBT blocks) and 1.2 V (CMOS blocks), each within 5 %, over
   -40 to 125 °C.
 
