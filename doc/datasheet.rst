@@ -413,7 +413,7 @@ slack_setup, slack_hold,   The OpenROAD flow of the logic is not built, so no sl
 route_violations           figure exists.
 div23_hs fmax              The layout of div23_hs and its extracted bench are not built. On the
                            schematic, div23_hs alone divides by 2 and 3 at 11.5 GHz at ss_125 with
-                           latch tails down to 0.25 mA.
+                           latch tails down to 0.25 mA (divider design note, schematic).
 layout_div23_hs            The klayout.db layout of div23_hs, its DRC, LVS and extraction are not
                            done.
 flow, fault_layout         The flow script and the planted layout fault are not written.
@@ -432,9 +432,10 @@ restart_latency_range       The first fb edge after a restart comes 1.11 ns befo
                             ends with cal_fail set. One recorded attempt.
 restart_modulus_offset      The first-cycle modulus offset (m0, m1) is in the logic but not in the
                             divider's mode path on transistors.
-relock_trim_temperature     The restart latency drifts -110 to -196 ps from -40 to 125 °C (model
-                            bench, schematic), and the reference path holds no replica of the
-                            divider and cml2cmos delay. The trim is refreshed at each wake.
+relock_trim_temperature     The restart latency drifts -111.0, -195.7 and -130.8 ps from -40 to
+                            125 °C on the tt, ss and ff process (model bench, CI run of d535e2c,
+                            schematic), and the reference path holds no replica of the divider and
+                            cml2cmos delay. The trim is refreshed at each wake.
 relock_offset_range         The relock cases cover vi near 0.55 and 0.65 V only, with 3 % pump
                             mismatch of either sign.
 restart_wake_settling       From en_cp the pumps settle within 1 % in 18.1, 6.4 and 24.0 ns
@@ -444,9 +445,9 @@ restart_wake_settling       From en_cp the pumps settle within 1 % in 18.1, 6.4 
 vco_start_clamp             The VCO reaches full swing about 2 ns after en_vco with start still
                             low, so two identical wakes differ by 90 ps of latency at ss_125
                             (restart bench, schematic).
-hold_leakage_125            At 125 °C with vi at 0.44 V the held node leaks 474 pA on the tt
-                            process, 3.0 nA on ff and 61 pA on ss, against the 30 pA of the relock
-                            budget (model bench, schematic).
+hold_leakage_125            At 125 °C with vi at 0.44 V the held node leaks 469 pA on the tt
+                            process, 2979 pA on ff and 60 pA on ss, against the 30 pA of the relock
+                            budget (model bench, CI run of d535e2c, schematic).
 cp_int_icp_i                icp_i of the bias cell is sunk by a diode and costs 0.25 mW in run.
 bias_standby                The bias cell draws 1.24 mW in standby at tt against its 0.9 mW budget
                             (CI run of 7e898ab). A trimmed cell reads 1.07 mW in scratch decks.
