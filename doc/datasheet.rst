@@ -235,7 +235,7 @@ ACQUIRE    34.678          3.23 µs       en_bias, en_vco, en_rf, en_cp, req,
 TRIM       37.903          1.36 µs       trials of 15 clk80 cycles, each a held
                                          standby and a wake
 WAKE       39.266          0.56 µs       as in relock (section 7.2)
-LOCKED     39.828                        every enable, req, en_out
+LOCKED     39.828                        every enable (en_out included), req
 =========  ==============  ============  ============================================
 
 The loop settles to 1 ppm and 10 ps at 39.97 µs, against the 50 µs of the
