@@ -78,7 +78,7 @@ $(CROSSING_RUNS): crossing-%:
 # ------------------------------------------------------------------------------
 # Logic bench: the cases around the model and the reset test
 # ------------------------------------------------------------------------------
-.PHONY: logic-bench restart-wake
+.PHONY: logic-bench restart-wake flow
 
 # The restart bench with its closed wake, which CI leaves out for time.
 restart-wake:
@@ -86,3 +86,9 @@ restart-wake:
 
 logic-bench:
 	$(PYTHON) -m logic.bench
+
+# ------------------------------------------------------------------------------
+# Stock OpenROAD flow of the logic, from the RTL into build/flow
+# ------------------------------------------------------------------------------
+flow:
+	$(PYTHON) -m benches.flow build/flow
