@@ -41,6 +41,10 @@ export CTS_CLUSTER_SIZE     = 8
 export CTS_CLUSTER_DIAMETER = 60
 export CTS_BUF_DISTANCE     = 100
 
+# The tree builder's own choice of sg13g2_buf_16 at the root and the leaves
+# drew 2.7 times the clock power; eight sinks need no more than sg13g2_buf_4.
+export CTS_BUF_LIST         = sg13g2_buf_2 sg13g2_buf_4
+
 export SETUP_SLACK_MARGIN = 0.10
 export HOLD_SLACK_MARGIN  = 0.10
 
