@@ -13,8 +13,8 @@ set port_share   0.2
 
 create_clock -name clk80 -period $clk_period   [get_ports clk80]
 
-# fbclk is 80 MHz at either channel; 100 MHz covers the band search, which
-# counts the VCO at bands well above the channels.
+# fbclk is 80 MHz at either channel. The band search counts it on bands well
+# above the channels, which 100 MHz covers.
 create_clock -name fbclk -period $fbclk_period [get_ports fbclk]
 
 # The only path between the two clocks is the band counter's Gray count into
