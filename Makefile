@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 
-.PHONY: all setup test unit signoff pending loop vco pump restart power model flag arbiter loop-behavioural clean
+.PHONY: all setup test unit layout signoff pending loop vco pump restart power model flag arbiter loop-behavioural clean
 
 all: test
 
@@ -24,7 +24,13 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# Drawn cells: the kit's PCells need KLayout's Python.
+LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),klayout -zz -r)
+
+layout:
+	$(LAYOUT_PYTHON) layout/div23_hs.py
+
+signoff: layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 pending:

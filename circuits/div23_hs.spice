@@ -116,10 +116,6 @@ xmsop nsp    ibias vss        vss  sg13_lv_nmos w=16.00u l=0.5u ng=3   $ 0.4 mA 
 xqon  vcc    q2n   out_n      vss  npn13G2      Nx=1
 xrson out_n  nsn   vss        rppd w=1u         l=6.05u   $ keeps the NMOS drain below 1.2 V
 xmson nsn    ibias vss        vss  sg13_lv_nmos w=16.00u l=0.5u ng=3   $ 0.4 mA follower
-xcwp  out_p  vss   cparasitic c=5f   $ wire to the next cell
-xcwn  out_n  vss   cparasitic c=5f   $ wire to the next cell
-xcmp  mout_p vss   cparasitic c=5f   $ wire to the previous cell
-xcmn  mout_n vss   cparasitic c=5f   $ wire to the previous cell
 
 * ------------------------------------------------------------------------------
 * Clock bias
