@@ -75,95 +75,103 @@ def via(x, y, lower, upper):
 # ------------------------------------------------------------------------------
 # Devices
 # ------------------------------------------------------------------------------
+# A device placed with sign = -1 is mirrored about its own x axis, so every
+# offset in y below is taken times sign.
 devices = {}
 
 
-def place(name, pcell, params, x, y):
+def place(name, pcell, params, x, y, sign=1):
     cell = layout.create_cell(pcell, "SG13_dev", params)
     if cell is None:
         raise SystemExit("no PCell %s in SG13_dev" % pcell)
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
-    devices[name] = (pcell, params, x, y)
+    rotation = db.DTrans.R0 if sign > 0 else db.DTrans.M0
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(rotation, db.DVector(x, y))))
+    devices[name] = (pcell, params, x, y, sign)
 
 
-def npn(name, x, y, nx=1):
-    place(name, "npn13G2", {"Nx": nx}, x, y)
+def npn(name, x, y, nx=1, sign=1):
+    place(name, "npn13G2", {"Nx": nx}, x, y, sign)
 
 
-def nmos(name, x, y, w, l, ng, thick=False):
-    """An NMOS with its gates strapped on top, contact left of the active."""
+def nmos(name, x, y, w, l, ng, thick=False, sign=1):
+    """An NMOS with its gates strapped beyond the fingers, contact left of the active."""
+    def local(layer, x0, dy0, x1, dy1):
+        box(layer, x0, y + sign * dy0, x1, y + sign * dy1)
+
     pcell = "nmosHV" if thick else "nmos"
-    place(name, pcell, {"w": "%gu" % w, "l": "%gu" % l, "ng": ng}, x, y)
+    place(name, pcell, {"w": "%gu" % w, "l": "%gu" % l, "ng": ng}, x, y, sign)
     if thick:
         # Gate contact below the channel, S and D pads outside the active.
-        box("gatpoly", x + 1.64, y - 0.60, x + 2.04, y - 0.18)
-        box("cont", x + 1.76, y - 0.475, x + 1.92, y - 0.315)
-        box("metal1", x + 1.69, y - 0.545, x + 1.99, y - 0.245)
-        box("metal1", x - 0.27, y - 0.05, x + 0.23, y + 0.35)
-        box("metal1", x + 3.45, y - 0.05, x + 3.95, y + 0.35)
-        box("thickox", x - 0.27, y - 0.80, x + 3.95, y + 0.82)
+        local("gatpoly", x + 1.64, -0.60, x + 2.04, -0.18)
+        local("cont", x + 1.76, -0.475, x + 1.92, -0.315)
+        local("metal1", x + 1.69, -0.545, x + 1.99, -0.245)
+        local("metal1", x - 0.27, -0.05, x + 0.23, 0.35)
+        local("metal1", x + 3.45, -0.05, x + 3.95, 0.35)
+        local("thickox", x - 0.27, -0.80, x + 3.95, 0.82)
         return
     finger = round(w / ng, 2)
     pitch = l + 0.38
-    box("gatpoly", x - 0.65, y + finger + 0.18, x + 0.34 + (ng - 1) * pitch + l,
-        y + finger + 0.55)
-    box("cont", x - 0.53, y + finger + 0.285, x - 0.37, y + finger + 0.445)
-    box("metal1", x - 0.60, y + finger + 0.215, x - 0.30, y + finger + 0.515)
+    local("gatpoly", x - 0.65, finger + 0.18, x + 0.34 + (ng - 1) * pitch + l, finger + 0.55)
+    local("cont", x - 0.53, finger + 0.285, x - 0.37, finger + 0.445)
+    local("metal1", x - 0.60, finger + 0.215, x - 0.30, finger + 0.515)
     # Drains on odd strips, sources on even strips, each joined on metal2.
-    for strip in range(ng + 1):
-        sx = x + 0.15 + strip * pitch
-        sy = y + finger - 0.3 if strip % 2 else y + 0.3
-        box("metal1", sx - 0.15, sy - 0.2, sx + 0.15, sy + 0.2)
-        cut("via1", sx, sy)
-        pad("metal2", sx, sy)
-    for parity, sy in ((1, y + finger - 0.3), (0, y + 0.3)):
-        xs = [x + 0.15 + s * pitch for s in range(ng + 1) if s % 2 == parity]
+    for strip_index in range(ng + 1):
+        sx = x + 0.15 + strip_index * pitch
+        dy = finger - 0.3 if strip_index % 2 else 0.3
+        local("metal1", sx - 0.15, dy - 0.2, sx + 0.15, dy + 0.2)
+        cut("via1", sx, y + sign * dy)
+        pad("metal2", sx, y + sign * dy)
+    for parity, dy in ((1, finger - 0.3), (0, 0.3)):
+        xs = [x + 0.15 + k * pitch for k in range(ng + 1) if k % 2 == parity]
         if len(xs) > 1:
-            box("metal2", xs[0], sy - WIRE / 2, xs[-1], sy + WIRE / 2)
+            local("metal2", xs[0], dy - WIRE / 2, xs[-1], dy + WIRE / 2)
 
 
-def resistor(name, x, y, w, l):
-    place(name, "rppd", {"w": "%gu" % w, "l": "%gu" % l}, x, y)
+def resistor(name, x, y, w, l, sign=1):
+    place(name, "rppd", {"w": "%gu" % w, "l": "%gu" % l}, x, y, sign)
 
 
 def mim(name, x, y, size):
     place(name, "cmim", {"w": "%gu" % size, "l": "%gu" % size}, x, y)
 
 
-def ptap(x, y):
-    place("tap_%g_%g" % (x, y), "ptap1", {"w": "1u", "l": "1u"}, x, y)
+def ptap(x, y, sign=1):
+    name = "tap_%g_%g" % (x, y)
+    place(name, "ptap1", {"w": "1u", "l": "1u"}, x, y, sign)
+    return name
 
 
 def pin(name, terminal):
     """Point and metal of a device terminal where a stub starts."""
-    pcell, params, x, y = devices[name]
+    pcell, params, x, y, sign = devices[name]
     if pcell == "npn13G2":
         nx = params["Nx"]
-        return {"c": (x, y + (1.24 if nx > 1 else 1.13), 1),
-                "b": (x + (2.5 if nx > 1 else 0.675), y - 1.14, 1),
-                "e": (x, y, 2)}[terminal]
-    if pcell == "nmosHV":
-        return {"s": (x - 0.02, y + 0.15, 1), "d": (x + 3.70, y + 0.15, 1),
-                "g": (x + 1.84, y - 0.395, 1)}[terminal]
-    if pcell == "nmos":
+        dx, dy, metal = {"c": (0.0, 1.24 if nx > 1 else 1.13, 1),
+                         "b": (2.5 if nx > 1 else 0.675, -1.14, 1),
+                         "e": (0.0, 0.0, 2)}[terminal]
+    elif pcell == "nmosHV":
+        dx, dy, metal = {"s": (-0.02, 0.15, 1), "d": (3.70, 0.15, 1),
+                         "g": (1.84, -0.395, 1)}[terminal]
+    elif pcell == "nmos":
         w, l, ng = float(params["w"][:-1]), float(params["l"][:-1]), params["ng"]
         finger = round(w / ng, 2)
-        pitch = l + 0.38
-        return {"s": (x + 0.15, y + 0.3, 2), "d": (x + 0.15 + pitch, y + finger - 0.3, 2),
-                "g": (x - 0.45, y + finger + 0.365, 1)}[terminal]
-    if pcell == "rppd":
+        dx, dy, metal = {"s": (0.15, 0.3, 2), "d": (0.15 + l + 0.38, finger - 0.3, 2),
+                         "g": (-0.45, finger + 0.365, 1)}[terminal]
+    elif pcell == "rppd":
         w, l = float(params["w"][:-1]), float(params["l"][:-1])
-        return {"bottom": (x + w / 2, y - 0.28, 1), "top": (x + w / 2, y + l + 0.28, 1)}[terminal]
-    if pcell == "ptap1":
-        return (x + 0.5, y + 0.5, 1)
-    raise KeyError(name)
+        dx, dy, metal = {"bottom": (w / 2, -0.28, 1), "top": (w / 2, l + 0.28, 1)}[terminal]
+    elif pcell == "ptap1":
+        dx, dy, metal = 0.5, 0.5, 1
+    else:
+        raise KeyError(name)
+    return x + dx, y + sign * dy, metal
 
 
 # ------------------------------------------------------------------------------
 # Wires
 # ------------------------------------------------------------------------------
 # A stub is a metal2 line straight up or down from a terminal to a metal3
-# track; a link is a metal4 line joining a net's tracks in two channels.
+# track; a link is a metal4 line through a net's tracks in several channels.
 tracks = {}
 
 
@@ -185,21 +193,22 @@ def stub(device, terminal, channel, net, width=WIRE):
     x, y, metal = pin(device, terminal)
     ty = track_y(channel, net)
     if metal == 1:
+        # The pad is cut back on the side away from the track, to keep clear
+        # of the emitter's metal2 beside a base or collector bar.
         cut("via1", x, y)
-        reach_y = y + 0.1 if ty < y else y - 0.1
-        box("metal2", x - 0.15, reach_y, x + 0.15, y - 0.15 if ty < y else y + 0.15)
+        near, far = (y + 0.1, y - 0.15) if ty < y else (y - 0.1, y + 0.15)
+        box("metal2", x - 0.15, near, x + 0.15, far)
     box("metal2", x - width / 2, y, x + width / 2, ty)
     via(x, ty, 2, 3)
     reach(channel, net, x)
 
 
-def link(net, x, channel_a, channel_b):
-    ya, yb = track_y(channel_a, net), track_y(channel_b, net)
-    box("metal4", x - WIRE / 2, ya, x + WIRE / 2, yb)
-    via(x, ya, 3, 4)
-    via(x, yb, 3, 4)
-    reach(channel_a, net, x)
-    reach(channel_b, net, x)
+def link(net, x, *channels):
+    ys = [track_y(channel, net) for channel in channels]
+    box("metal4", x - WIRE / 2, min(ys), x + WIRE / 2, max(ys))
+    for channel, y in zip(channels, ys):
+        via(x, y, 3, 4)
+        reach(channel, net, x)
 
 
 def draw_tracks():
@@ -210,7 +219,8 @@ def draw_tracks():
 
 def drop(x, y_emitter, y_collector, width=0.4):
     """Emitter of an upper device straight down to the collector bar below."""
-    box("metal2", x - width / 2, y_collector - 0.1, x + width / 2, y_emitter)
+    beyond = -0.1 if y_emitter > y_collector else 0.1
+    box("metal2", x - width / 2, y_collector + beyond, x + width / 2, y_emitter)
     cut("via1", x, y_collector)
 
 
@@ -221,38 +231,77 @@ def strip(xs, y):
     box("metal3", xs[0] - PAD / 2, y - PAD / 2, xs[-1] + PAD / 2, y + PAD / 2)
 
 
+def plate_stub(x, y, channel, net):
+    ty = track_y(channel, net)
+    via(x, y, 4, 5)
+    box("metal4", x - WIRE / 2, y, x + WIRE / 2, ty)
+    via(x, ty, 3, 4)
+    reach(channel, net, x)
+
+
+def capacitor(name, x, y, size, upper, lower, upper_channel, lower_channel,
+              bottom_x=None, top_x=None):
+    """A MIM with its bottom plate taken from below and its top plate over a
+    top-metal strap from above; a port on the top plate is only labelled."""
+    mim(name, x, y, size)
+    centre = x + size / 2
+    plate_stub(centre if bottom_x is None else bottom_x, y - 0.3, lower_channel, lower)
+    if upper_channel is None:
+        label("topmetal1", upper, centre, y + size / 2, 1.0)
+        return
+    strap = centre if top_x is None else top_x
+    box("topmetal1", strap - 0.82, y + size - 1.0, strap + 0.82, y + size + 3.0)
+    cut("topvia1", strap, y + size + 2.2, 0.42)
+    pad("metal5", strap, y + size + 2.2, 1.0)
+    plate_stub(strap, y + size + 2.2, upper_channel, upper)
+
+
 # ------------------------------------------------------------------------------
 # Floorplan
 # ------------------------------------------------------------------------------
-# Four latch slices side by side over a row of bias, output and reset devices,
-# with the long bias resistors hanging below. Channels hold metal3 tracks, one
-# height for each net listed (a tuple shares one height between slices).
-SLICE_X = [3.5, 48.5, 93.5, 138.5]
+# Two rows of two latch slices, row B mirrored under row A so that both rows
+# turn their tails and clock tracks to the gap between them, where the clock
+# enters through its coupling capacitors. The followers and the gate
+# reference sit over L2, whose outputs they take. Bias, reset and the long
+# resistors are under row B. Channels hold metal3 tracks, one height for each
+# net listed (a tuple shares one height between the two slices of a row).
+COLUMN_X = [3.5, 48.5]
 PITCH = 7.1
 Y_TAIL, Y_LOWER, Y_BLEED, Y_UPPER, Y_LOAD = 2.0, 15.5, 22.5, 35.5, 43.0
+GAP = 22.0
+ROWS = {"A": (0.0, 1), "B": (-GAP, -1)}
+CENTRE_X = 44.5
+CLOCK_Y = -GAP / 2
 
-Y_ROW = -21.0
-Y_CAP = -34.0
-Y_BANK = -57.5
-
-CHANNELS = {
+SLICE_CHANNELS = {
     "bottom": (0.5, 0.8, ["vss"]),
-    "lower":  (8.5, 0.8, ["ibias", "ckp", "ckn", "frc", "frcp"]),
+    "lower":  (8.5, 0.8, ["ckp", "vss", "ckn"]),
+    "lower2": (10.9, 0.8, ["vss", "ibias", "frc", "frcp"]),
     "bleed":  (20.0, 0.8, ["vcb", "vss"]),
-    "middle": (24.2, 0.8, ["q1p", "q1n", "q2p", "q2n", "mout_p", "mout_n",
-                           "q4p", "q4n", "vref", "vcu", "min_n"]),
+    "middle": (24.2, 0.8, ["q1p", "q2p", "vref", "q1n", "q2n", "vcu", "q4p",
+                           "mout_p", "min_n", "mout_n", "q4n"]),
     "upper":  (40.5, 0.8, [("q1p", "q2p", "mout_p", "q4p"),
                            ("q1n", "q2n", "mout_n", "q4n")]),
     "top":    (49.0, 0.8, ["vcc"]),
-    "row_top": (-2.0, -0.8, ["vcc", "sw", "frc", "x1", "frcp", "x2", "ibias", "nsp",
-                             "nsn", "vcbd", "y2", "rst", "p", "e_sd", "e_s1", "e_s2",
-                             "vcu", "vref"]),
-    "row_bottom": (-38.0, -0.8, ["q2p", "q2n", "vcc", "sw", "vcb", "out_p", "out_n",
-                                 "vcd", "e_sd", "x1", "e_s1", "x2", "e_s2", "vss",
-                                 "y2", "ckp", "ckn", "frc", "frcp", "vcu", "vcbd"]),
-    "bank": (-125.0, -0.8, ["vcc", "vref", "vcb"]),
-    "far":  (-259.5, -0.8, ["vss"]),
 }
+MISC = -70.5
+CHANNELS = {
+    "gap":        (-21.7, 0.8, ["vcb"]),
+    "over_bottom": (50.5, 0.8, ["q2p", "out_p", "vss", "out_n", "q2n"]),
+    "over_top":   (60.5, 0.8, ["vcc", "nsp", "nsn", "ibias"]),
+    "over_high":  (92.5, 0.8, ["vref", "vcc"]),
+    "row_top":    (MISC - 2.0, -0.8, ["vcc", "sw", "frc", "x1", "frcp", "x2", "ibias",
+                                      "vcbd", "y2", "rst", "p", "e_sd", "e_s1", "e_s2",
+                                      "vcu"]),
+    "row_bottom": (MISC - 38.0, -0.8, ["vcc", "sw", "vcb", "vcd", "e_sd", "x1", "e_s1",
+                                       "x2", "e_s2", "vss", "y2", "frc", "frcp", "vcu",
+                                       "vcbd"]),
+    "bank":       (MISC - 119.5, -0.8, ["vcc", "vcb"]),
+    "far":        (MISC - 254.0, -0.8, ["vss"]),
+}
+for row, (origin_y, sign) in ROWS.items():
+    for name, (base, step, order) in SLICE_CHANNELS.items():
+        CHANNELS[row + "." + name] = (origin_y + sign * base, sign * step, order)
 
 # ------------------------------------------------------------------------------
 # Latch slices
@@ -260,15 +309,24 @@ CHANNELS = {
 # oa carries the forcing cascode and the paralleled data devices, gA2 is absent
 # in the two-input latches. ckd clocks the data side, ckh the hold side.
 LATCHES = [
-    # name  oa       ob       gA2    gA       gB        ckd    ckh    force
-    ("1", "q1p",    "q1n",    "q4p", "q2p",   "vref",   "ckp", "ckn", "frc"),
-    ("2", "q2p",    "q2n",    None,  "q1n",   "q1p",    "ckn", "ckp", "frc"),
-    ("3", "mout_p", "mout_n", "q2n", "min_n", "vref",   "ckp", "ckn", "frc"),
-    ("4", "q4p",    "q4n",    None,  "mout_n", "mout_p", "ckn", "ckp", "frcp"),
+    # name row  column oa        ob        gA2    gA        gB        ckd    ckh    force
+    ("1", "A", 0, "q1p",    "q1n",    "q4p", "q2p",    "vref",   "ckp", "ckn", "frc"),
+    ("2", "A", 1, "q2p",    "q2n",    None,  "q1n",    "q1p",    "ckn", "ckp", "frc"),
+    ("3", "B", 1, "mout_p", "mout_n", "q2n", "min_n",  "vref",   "ckp", "ckn", "frc"),
+    ("4", "B", 0, "q4p",    "q4n",    None,  "mout_n", "mout_p", "ckn", "ckp", "frcp"),
 ]
 
 
-def latch(origin, name, oa, ob, ga2, ga, gb, ckd, ckh, force):
+def latch(name, row, column, oa, ob, ga2, ga, gb, ckd, ckh, force):
+    origin_y, sign = ROWS[row]
+
+    def at(v):
+        return origin_y + sign * v
+
+    def channel(part):
+        return row + "." + part
+
+    origin = COLUMN_X[column]
     col = [origin + PITCH * k for k in range(6)]
 
     # Upper row: data, hold and forcing cascode
@@ -278,92 +336,139 @@ def latch(origin, name, oa, ob, ga2, ga, gb, ckd, ckh, force):
     if ga2 is None:
         uppers = uppers[1:]
     for device, x, base, collector in uppers:
-        npn(device, x, Y_UPPER)
-        stub(device, "b", "middle", base)
-        stub(device, "c", "upper", collector)
-    strip([x for _, x, _, _ in uppers if x <= col[2]], Y_UPPER)
-    strip([col[3], col[4]], Y_UPPER)
+        npn(device, x, at(Y_UPPER), sign=sign)
+        stub(device, "b", channel("middle"), base)
+        stub(device, "c", channel("upper"), collector)
+    strip([x for _, x, _, _ in uppers if x <= col[2]], at(Y_UPPER))
+    strip([col[3], col[4]], at(Y_UPPER))
 
     # Lower row: clock pair and forcing device
-    npn("xqc%sa" % name, col[2], Y_LOWER)
-    npn("xqc%sb" % name, col[3], Y_LOWER)
-    npn("xqf%s" % name, col[5], Y_LOWER, nx=2)
-    stub("xqc%sa" % name, "b", "lower", ckd)
-    stub("xqc%sb" % name, "b", "lower", ckh)
-    stub("xqf%s" % name, "b", "lower", force)
-    strip([col[2], col[3], col[5]], Y_LOWER)
+    npn("xqc%sa" % name, col[2], at(Y_LOWER), sign=sign)
+    npn("xqc%sb" % name, col[3], at(Y_LOWER), sign=sign)
+    npn("xqf%s" % name, col[5], at(Y_LOWER), nx=2, sign=sign)
+    stub("xqc%sa" % name, "b", channel("lower"), ckd)
+    stub("xqc%sb" % name, "b", channel("lower"), ckh)
+    stub("xqf%s" % name, "b", channel("lower2"), force)
+    strip([col[2], col[3], col[5]], at(Y_LOWER))
     for x in (col[2], col[3], col[5]):
-        drop(x, Y_UPPER, Y_LOWER + (1.24 if x == col[5] else 1.13))
+        drop(x, at(Y_UPPER), at(Y_LOWER + (1.24 if x == col[5] else 1.13)))
 
     # Tail under the forcing device, drain straight up to the emitters
     tail = "xmt%s" % name
-    nmos(tail, col[5] - 1.03, Y_TAIL, 20.0, 0.5, 4)
+    nmos(tail, col[5] - 1.03, at(Y_TAIL), 20.0, 0.5, 4, sign=sign)
     drain_x, drain_y, _ = pin(tail, "d")
-    box("metal2", drain_x - 0.2, drain_y, drain_x + 0.2, Y_LOWER)
-    stub(tail, "g", "lower", "ibias")
-    stub(tail, "s", "bottom", "vss")
-    ptap(col[3] + 3.0, Y_TAIL)
-    stub("tap_%g_%g" % (col[3] + 3.0, Y_TAIL), "", "bottom", "vss")
+    box("metal2", drain_x - 0.2, drain_y, drain_x + 0.2, at(Y_LOWER))
+    stub(tail, "g", channel("lower2"), "ibias")
+    stub(tail, "s", channel("bottom"), "vss")
+    stub(ptap(col[3] + 3.0, at(Y_TAIL), sign), "", channel("bottom"), "vss")
 
     # Bleeds beside the drops, drains jogged onto them
     for suffix, x in (("d", col[2]), ("h", col[3]), ("f", col[5])):
         bleed = "xmb%s%s" % (suffix, name)
-        nmos(bleed, x - 4.3, Y_BLEED, 0.3, 3.0, 1, thick=True)
+        nmos(bleed, x - 4.3, at(Y_BLEED), 0.3, 3.0, 1, thick=True, sign=sign)
         jog_x, jog_y, _ = pin(bleed, "d")
         cut("via1", jog_x, jog_y)
         box("metal2", jog_x - 0.15, jog_y - 0.15, x, jog_y + 0.15)
-        stub(bleed, "g", "bleed", "vcb")
-        stub(bleed, "s", "bleed", "vss")
+        stub(bleed, "g", channel("bleed"), "vcb")
+        stub(bleed, "s", channel("bleed"), "vss")
 
     # Loads
-    resistor("xrl%sp" % name, col[0] + 2.5, Y_LOAD, 2.0, 4.4)
-    resistor("xrl%sn" % name, col[1] + 2.5, Y_LOAD, 2.0, 4.4)
-    for load, net in (("xrl%sp" % name, oa), ("xrl%sn" % name, ob)):
-        stub(load, "bottom", "upper", net)
-        stub(load, "top", "top", "vcc")
+    for load, x, net in (("xrl%sp" % name, col[0] + 2.5, oa), ("xrl%sn" % name, col[1] + 2.5, ob)):
+        resistor(load, x, at(Y_LOAD), 2.0, 4.4, sign)
+        stub(load, "bottom", channel("upper"), net)
+        stub(load, "top", channel("top"), "vcc")
 
     # Hold bases and other latches take the outputs from the middle channel
-    link(oa, col[0] + 4.2, "upper", "middle")
-    link(ob, col[1] + 4.2, "upper", "middle")
-    link("vss", col[3] + 4.0, "bottom", "bleed")
+    link(oa, col[0] + 4.2, channel("upper"), channel("middle"))
+    link(ob, col[1] + 4.2, channel("upper"), channel("middle"))
+    link("vss", col[3] + 5.0, channel("bottom"), channel("lower"), channel("lower2"),
+         channel("bleed"))
 
 
-for origin, row in zip(SLICE_X, LATCHES):
-    latch(origin, *row)
+for latch_row in LATCHES:
+    latch(*latch_row)
+
+# q4p and q2n cross between the rows, each beside the slices that use it.
+link("q4p", 5.5, "A.middle", "B.middle")
+link("q2n", 50.5, "A.middle", "B.middle")
 
 # ------------------------------------------------------------------------------
-# Bias, output and reset row
+# Clock entry
+# ------------------------------------------------------------------------------
+# Coupling capacitors mirrored about x = 44.5, each bottom plate on a metal4
+# spine that runs straight to both rows' clock tracks, the bias resistor of
+# each side hanging from its spine.
+for name, resistor_name, port, net, x_cap, spine, x_resistor in (
+        ("xcacp", "xrbcp", "clk_p", "ckp", CENTRE_X - 15.5, CENTRE_X - 15.8, CENTRE_X - 17.3),
+        ("xcacn", "xrbcn", "clk_n", "ckn", CENTRE_X + 1.5, CENTRE_X + 15.8, CENTRE_X + 16.3)):
+    mim(name, x_cap, CLOCK_Y - 7.0, 14.0)
+    label("topmetal1", port, x_cap + 7.0, CLOCK_Y, 1.0)
+    via(spine, CLOCK_Y, 4, 5)
+    link(net, spine, "B.lower", "A.lower")
+    resistor(resistor_name, x_resistor, -21.0, 1.0, 19.18)
+    top_x, top_y, _ = pin(resistor_name, "top")
+    via(top_x, top_y, 1, 3)
+    box("metal3", min(top_x, spine) - PAD / 2, top_y - PAD / 2, max(top_x, spine) + PAD / 2,
+        top_y + PAD / 2)
+    via(spine, top_y, 3, 4)
+    stub(resistor_name, "bottom", "gap", "vcb")
+
+# ------------------------------------------------------------------------------
+# Followers and gate reference over L2
+# ------------------------------------------------------------------------------
+Y_OVER = 56.0
+npn("xqop", 56.0, Y_OVER)
+npn("xqon", 63.1, Y_OVER)
+for name, base, emitter in (("xqop", "q2p", "out_p"), ("xqon", "q2n", "out_n")):
+    stub(name, "c", "over_top", "vcc")
+    stub(name, "b", "over_bottom", base)
+    stub(name, "e", "over_bottom", emitter)
+for name, x, drain in (("xmsop", 68.0, "nsp"), ("xmson", 73.0, "nsn")):
+    nmos(name, x, Y_OVER - 3.0, 16.0, 0.5, 3)
+    stub(name, "d", "over_top", drain)
+    stub(name, "g", "over_top", "ibias")
+    stub(name, "s", "over_bottom", "vss")
+stub(ptap(70.6, Y_OVER - 4.6), "", "over_bottom", "vss")
+for name, x, l, upper, lower, channel in (
+        ("xrsop", 78.0, 6.05, "nsp", "out_p", "over_top"),
+        ("xrson", 81.0, 6.05, "nsn", "out_n", "over_top"),
+        ("xrvrp", 84.0, 38.64, "vref", "q2p", "over_high"),
+        ("xrvrn", 87.0, 38.64, "vref", "q2n", "over_high")):
+    resistor(name, x, Y_OVER - 4.0, 1.0, l)
+    stub(name, "top", channel, upper)
+    stub(name, "bottom", "over_bottom", lower)
+capacitor("xcvr", 89.0, 94.5, 8.0, "vref", "vcc", "over_high", "over_high",
+          bottom_x=91.0, top_x=95.0)
+
+link("q2p", 66.0, "A.upper", "over_bottom")
+link("q2n", 67.0, "A.upper", "over_bottom")
+link("vcc", 75.5, "A.top", "over_top", "over_high")
+link("vss", 87.0, "A.bleed", "over_bottom")
+link("ibias", 88.0, "A.lower2", "over_top")
+link("vref", 89.0, "over_high", "A.middle", "B.middle")
+
+# ------------------------------------------------------------------------------
+# Bias and reset row under row B
 # ------------------------------------------------------------------------------
 # npn: collector up, base and emitter down. NMOS: drain and gate up, source
 # down. Resistors: top up, bottom down.
+Y_ROW = MISC - 21.0
 ROW_NPN = [
-    ("xqop", 34.0, "vcc", "q2p", "out_p"), ("xqon", 41.1, "vcc", "q2n", "out_n"),
-    ("xqcb", 48.2, "vcc", "vcc", "vcd"), ("xqsd", 55.3, "sw", "sw", "e_sd"),
-    ("xqk1", 62.4, "frc", "vcb", "x1"), ("xqs1", 69.5, "x1", "sw", "e_s1"),
-    ("xqk2", 136.0, "frcp", "vcb", "x2"), ("xqs2", 143.1, "x2", "sw", "e_s2"),
+    ("xqcb", 24.0, "vcc", "vcc", "vcd"), ("xqsd", 31.1, "sw", "sw", "e_sd"),
+    ("xqk1", 38.2, "frc", "vcb", "x1"), ("xqs1", 45.3, "x1", "sw", "e_s1"),
+    ("xqk2", 52.4, "frcp", "vcb", "x2"), ("xqs2", 59.5, "x2", "sw", "e_s2"),
 ]
 ROW_NMOS = [
-    # name    x     w     l     ng  drain   gate     source
-    ("xmref", 2.0,  4.0,  0.5,  1, "ibias", "ibias", "vss"),
-    ("xmsop", 7.0,  16.0, 0.5,  3, "nsp",   "ibias", "vss"),
-    ("xmson", 13.0, 16.0, 0.5,  3, "nsn",   "ibias", "vss"),
-    ("xmcb",  19.0, 2.0,  0.5,  1, "vcbd",  "ibias", "vss"),
-    ("xmrst", 23.0, 2.0,  0.13, 1, "sw",    "rst",   "vss"),
-    ("xmp",   27.0, 2.0,  0.13, 1, "y2",    "p",     "vss"),
+    # name    x     w    l     drain   gate     source
+    ("xmref", 2.0,  4.0, 0.5,  "ibias", "ibias", "vss"),
+    ("xmcb",  7.0,  2.0, 0.5,  "vcbd",  "ibias", "vss"),
+    ("xmrst", 11.0, 2.0, 0.13, "sw",    "rst",   "vss"),
+    ("xmp",   15.0, 2.0, 0.13, "y2",    "p",     "vss"),
 ]
 ROW_RESISTORS = [
-    ("xrsop", 150.0, 1.0, 6.05, "nsp",  "out_p"),
-    ("xrson", 153.0, 1.0, 6.05, "nsn",  "out_n"),
-    ("xrsd",  156.0, 1.0, 9.46, "e_sd", "vss"),
-    ("xrs1e", 159.0, 1.0, 9.46, "e_s1", "vss"),
-    ("xrs2e", 162.0, 1.0, 9.46, "e_s2", "y2"),
-]
-# Top plate first, as in the netlist; a port on the top plate is left there.
-ROW_CAPS = [
-    ("xcacp", 74.0,  Y_CAP, 14.0, "clk_p", "ckp"),
-    ("xcacn", 90.0,  Y_CAP, 14.0, "clk_n", "ckn"),
-    ("xccu",  108.0, -30.0, 10.0, "vcu",   "vcc"),
-    ("xcvr",  121.0, -28.0, 8.0,  "vref",  "vcc"),
+    ("xrsd",  65.0, 9.46, "e_sd", "vss"),
+    ("xrs1e", 68.0, 9.46, "e_s1", "vss"),
+    ("xrs2e", 71.0, 9.46, "e_s2", "y2"),
 ]
 
 for name, x, collector, base, emitter in ROW_NPN:
@@ -371,57 +476,31 @@ for name, x, collector, base, emitter in ROW_NPN:
     stub(name, "c", "row_top", collector)
     stub(name, "b", "row_bottom", base)
     stub(name, "e", "row_bottom", emitter)
-
-for name, x, w, l, ng, drain, gate, source in ROW_NMOS:
-    nmos(name, x, Y_ROW - 3.0, w, l, ng)
+for name, x, w, l, drain, gate, source in ROW_NMOS:
+    nmos(name, x, Y_ROW - 3.0, w, l, 1)
     stub(name, "d", "row_top", drain)
     stub(name, "g", "row_top", gate)
     stub(name, "s", "row_bottom", source)
-for x, y in ((-1.5, Y_ROW - 3.0), (31.0, Y_ROW - 8.0)):
-    ptap(x, y)
-    stub("tap_%g_%g" % (x, y), "", "row_bottom", "vss")
-
-for name, x, w, l, upper, lower in ROW_RESISTORS:
-    resistor(name, x, Y_ROW - 5.0, w, l)
+for x, y in ((-1.5, Y_ROW - 3.0), (19.0, Y_ROW - 3.0)):
+    stub(ptap(x, y), "", "row_bottom", "vss")
+for name, x, l, upper, lower in ROW_RESISTORS:
+    resistor(name, x, Y_ROW - 5.0, 1.0, l)
     stub(name, "top", "row_top", upper)
     stub(name, "bottom", "row_bottom", lower)
-
-
-def plate_stub(x, y, channel, net):
-    ty = track_y(channel, net)
-    via(x, y, 4, 5)
-    box("metal4", x - WIRE / 2, y, x + WIRE / 2, ty)
-    via(x, ty, 3, 4)
-    reach(channel, net, x)
-
-
-for name, x, y, size, upper, lower in ROW_CAPS:
-    mim(name, x, y, size)
-    centre = x + size / 2
-    plate_stub(centre, y - 0.3, "row_bottom", lower)
-    if upper.startswith("clk"):
-        label("topmetal1", upper, centre, y + size / 2, 1.0)
-        continue
-    box("topmetal1", centre - 0.82, y + size - 1.0, centre + 0.82, y + size + 3.0)
-    cut("topvia1", centre, y + size + 2.2, 0.42)
-    pad("metal5", centre, y + size + 2.2, 1.0)
-    plate_stub(centre, y + size + 2.2, "row_top", upper)
+capacitor("xccu", 75.0, Y_ROW - 9.0, 10.0, "vcu", "vcc", "row_top", "row_bottom")
 
 # ------------------------------------------------------------------------------
 # Bias resistor banks
 # ------------------------------------------------------------------------------
+Y_BANK = MISC - 51.5
 BANK = [
     # name      w    l       top     bottom
     ("xrs1",    1.0, 65.88,  "sw",   "vcc"),
     ("xrfrca",  1.0, 54.20,  "frc",  "vcc"),
     ("xrfrcpa", 1.0, 54.20,  "frcp", "vcc"),
-    ("xrvrp",   1.0, 38.64,  "q2p",  "vref"),
-    ("xrvrn",   1.0, 38.64,  "q2n",  "vref"),
     ("xrcb1",   1.0, 26.96,  "vcd",  "vcb"),
     ("xrcbd",   1.0, 26.96,  "vcbd", "vcb"),
     ("xrcua",   1.0, 23.00,  "vcu",  "vcc"),
-    ("xrbcp",   1.0, 19.18,  "ckp",  "vcb"),
-    ("xrbcn",   1.0, 19.18,  "ckn",  "vcb"),
     ("xrx1",    0.5, 200.0,  "x1",   "vss"),
     ("xrx2",    0.5, 200.0,  "x2",   "vss"),
     ("xry2",    0.5, 200.0,  "y2",   "vss"),
@@ -430,47 +509,34 @@ BANK = [
     ("xrcub",   1.0, 169.0,  "vcu",  "vss"),
 ]
 for position, (name, w, l, upper, lower) in enumerate(BANK):
-    resistor(name, 166.0 + 3.0 * position, Y_BANK - 0.28 - l, w, l)
+    resistor(name, 92.0 + 3.0 * position, Y_BANK - 0.28 - l, w, l)
     stub(name, "top", "row_bottom", upper)
     stub(name, "bottom", "far" if lower == "vss" else "bank", lower)
 
 # ------------------------------------------------------------------------------
 # Links
 # ------------------------------------------------------------------------------
-# The clock pair enters at the middle of the slices, so each latch sees the
-# same clock wire mirrored about x = 89.
+# Links into the slices keep clear of the clock capacitors, whose bottom
+# plates are the clock nets.
 LINKS = [
-    ("ckp",   88.6,  "lower",      "row_bottom"),
-    ("ckn",   89.4,  "lower",      "row_bottom"),
-    ("ibias", 87.0,  "lower",      "row_top"),
-    ("frc",   86.2,  "lower",      "row_top"),
-    ("frcp",  91.0,  "lower",      "row_top"),
-    ("vcb",   91.8,  "bleed",      "row_bottom"),
-    ("q2p",   85.4,  "middle",     "row_bottom"),
-    ("q2n",   92.6,  "middle",     "row_bottom"),
-    ("vref",  84.6,  "middle",     "row_top"),
-    ("vcu",   93.4,  "middle",     "row_top"),
-    ("vcc",   83.8,  "top",        "row_top"),
-    ("vss",   94.2,  "bottom",     "row_bottom"),
-    ("vcc",   45.5,  "row_top",    "row_bottom"),
-    ("sw",    58.5,  "row_top",    "row_bottom"),
-    ("frc",   65.5,  "row_top",    "row_bottom"),
-    ("x1",    66.5,  "row_top",    "row_bottom"),
-    ("frcp",  133.0, "row_top",    "row_bottom"),
-    ("x2",    139.5, "row_top",    "row_bottom"),
-    ("vcbd",  20.5,  "row_top",    "row_bottom"),
-    ("y2",    30.5,  "row_top",    "row_bottom"),
-    ("e_sd",  157.5, "row_top",    "row_bottom"),
-    ("e_s1",  160.5, "row_top",    "row_bottom"),
-    ("e_s2",  164.5, "row_top",    "row_bottom"),
-    ("vcu",   107.0, "row_top",    "row_bottom"),
-    ("vcc",   215.0, "row_bottom", "bank"),
-    ("vref",  216.0, "row_top",    "bank"),
-    ("vcb",   217.0, "row_bottom", "bank"),
-    ("vss",   218.0, "row_bottom", "far"),
+    ("vcc",   16.0, "bank", "row_bottom", "row_top", "B.top", "A.top"),
+    ("vss",   17.0, "far", "row_bottom", "B.bottom", "A.bottom"),
+    ("ibias", 18.0, "row_top", "B.lower2", "A.lower2"),
+    ("frc",   19.0, "row_bottom", "row_top", "B.lower2", "A.lower2"),
+    ("frcp",  20.0, "row_bottom", "row_top", "B.lower2"),
+    ("vcb",   44.0, "bank", "row_bottom", "B.bleed", "gap", "A.bleed"),
+    ("vcu",   45.0, "row_bottom", "row_top", "B.middle", "A.middle"),
+    ("sw",    21.5, "row_top", "row_bottom"),
+    ("x1",    22.5, "row_top", "row_bottom"),
+    ("x2",    23.5, "row_top", "row_bottom"),
+    ("vcbd",  24.5, "row_top", "row_bottom"),
+    ("y2",    25.5, "row_top", "row_bottom"),
+    ("e_sd",  26.5, "row_top", "row_bottom"),
+    ("e_s1",  27.5, "row_top", "row_bottom"),
+    ("e_s2",  28.5, "row_top", "row_bottom"),
 ]
-for net, x, channel_a, channel_b in LINKS:
-    link(net, x, channel_a, channel_b)
+for net, x, *channels in LINKS:
+    link(net, x, *channels)
 
 draw_tracks()
 
@@ -478,10 +544,10 @@ draw_tracks()
 # Ports
 # ------------------------------------------------------------------------------
 PORTS = [
-    ("mout_p", "middle"), ("mout_n", "middle"), ("min_n", "middle"),
+    ("mout_p", "B.middle"), ("mout_n", "B.middle"), ("min_n", "B.middle"),
     ("p", "row_top"), ("rst", "row_top"), ("ibias", "row_top"),
-    ("out_p", "row_bottom"), ("out_n", "row_bottom"),
-    ("vcc", "top"), ("vss", "bottom"),
+    ("out_p", "over_bottom"), ("out_n", "over_bottom"),
+    ("vcc", "A.top"), ("vss", "A.bottom"),
 ]
 for net, channel in PORTS:
     x0, x1 = tracks[(channel, net)]
