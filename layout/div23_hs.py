@@ -423,25 +423,25 @@ for name, base, emitter in (("xqop", "q2p", "out_p"), ("xqon", "q2n", "out_n")):
     stub(name, "c", "over_top", "vcc")
     stub(name, "b", "over_bottom", base)
     stub(name, "e", "over_bottom", emitter)
-for name, x, drain in (("xmsop", 68.0, "nsp"), ("xmson", 73.0, "nsn")):
+for name, x, drain in (("xmsop", 72.0, "nsp"), ("xmson", 77.0, "nsn")):
     nmos(name, x, Y_OVER - 3.0, 16.0, 0.5, 3)
     stub(name, "d", "over_top", drain)
     stub(name, "g", "over_top", "ibias")
     stub(name, "s", "over_bottom", "vss")
-stub(ptap(70.6, Y_OVER - 4.6), "", "over_bottom", "vss")
+stub(ptap(74.6, Y_OVER - 4.6), "", "over_bottom", "vss")
 for name, x, l, upper, lower, channel in (
-        ("xrsop", 78.0, 6.05, "nsp", "out_p", "over_top"),
-        ("xrson", 81.0, 6.05, "nsn", "out_n", "over_top"),
-        ("xrvrp", 84.0, 38.64, "vref", "q2p", "over_high"),
-        ("xrvrn", 87.0, 38.64, "vref", "q2n", "over_high")):
+        ("xrsop", 81.5, 6.05, "nsp", "out_p", "over_top"),
+        ("xrson", 84.5, 6.05, "nsn", "out_n", "over_top"),
+        ("xrvrp", 67.0, 38.64, "vref", "q2p", "over_high"),
+        ("xrvrn", 69.0, 38.64, "vref", "q2n", "over_high")):
     resistor(name, x, Y_OVER - 4.0, 1.0, l)
     stub(name, "top", channel, upper)
     stub(name, "bottom", "over_bottom", lower)
 capacitor("xcvr", 89.0, 94.5, 8.0, "vref", "vcc", "over_high", "over_high",
           bottom_x=91.0, top_x=95.0)
 
-link("q2p", 66.0, "A.upper", "over_bottom")
-link("q2n", 67.0, "A.upper", "over_bottom")
+link("q2p", 66.2, "A.upper", "over_bottom")
+link("q2n", 68.5, "A.upper", "over_bottom")
 link("vcc", 75.5, "A.top", "over_top", "over_high")
 link("vss", 87.0, "A.bleed", "over_bottom")
 link("ibias", 88.0, "A.lower2", "over_top")
