@@ -265,6 +265,8 @@ def capacitor(name, x, y, size, upper, lower, upper_channel, lower_channel,
 # reference sit over L2, whose outputs they take. Bias, reset and the long
 # resistors are under row B. Channels hold metal3 tracks, one height for each
 # net listed (a tuple shares one height between the two slices of a row).
+# The two sides of a latch output never run on neighbouring tracks, so their
+# coupling does not count twice against the swing.
 COLUMN_X = [3.5, 48.5]
 PITCH = 7.1
 Y_TAIL, Y_LOWER, Y_BLEED, Y_UPPER, Y_LOAD = 2.0, 15.5, 22.5, 35.5, 43.0
@@ -278,9 +280,9 @@ SLICE_CHANNELS = {
     "lower":  (8.5, 0.8, ["ckp", "vss", "ckn"]),
     "lower2": (10.9, 0.8, ["vss", "ibias", "frc", "frcp"]),
     "bleed":  (20.0, 0.8, ["vcb", "vss"]),
-    "middle": (24.2, 0.8, ["q1p", "q2p", "vref", "q1n", "q2n", "vcu", "q4p",
-                           "mout_p", "min_n", "mout_n", "q4n"]),
-    "upper":  (40.5, 0.8, [("q1p", "q2p", "mout_p", "q4p"),
+    "middle": (24.2, 0.8, ["q1p", "q2p", "mout_p", "vref", "q1n", "q2n", "vcu",
+                           "mout_n", "q4p", "min_n", "q4n"]),
+    "upper":  (40.5, 2.0, [("q1p", "q2p", "mout_p", "q4p"),
                            ("q1n", "q2n", "mout_n", "q4n")]),
     "top":    (49.0, 0.8, ["vcc"]),
 }
