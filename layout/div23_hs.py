@@ -392,7 +392,7 @@ for latch_row in LATCHES:
 
 # q4p and q2n cross between the rows, each beside the slices that use it.
 link("q4p", 5.5, "A.middle", "B.middle")
-link("q2n", 50.5, "A.middle", "B.middle")
+link("q2n", 62.5, "A.middle", "B.middle")
 
 # ------------------------------------------------------------------------------
 # Clock entry
