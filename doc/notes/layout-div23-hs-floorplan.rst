@@ -47,13 +47,25 @@ On the second floorplan (commit 023db57) the wiring of ckp and ckn fell to
 25.2 and 31.8 fF, q2p and q2n to 29.4 and 24.9 fF and q4p to 16.9 fF, and the
 divhs bench at tt gave fmax_ghz = 15.5 without a miscount from 11.5 GHz up.
 
-At ss_125 the same floorplan gave fmax_ghz = 11.5 (commit feb51b0), with the
-swallow lost from 11.75 GHz up. Hand runs of the bench at ss_125 on copies of
-that extraction with the wiring of some nets taken out gave 11.75 GHz
-without the clock nets' wiring, 11.5 GHz without q4p and q4n, 12.25 GHz
-without q2n and at least 12.5 GHz without mout_p, mout_n and min_n, so the
-modulus path sets the limit there. The middle channel was reordered so that
-the two sides of each output lie four tracks apart, and the upper channel's
-two tracks 2 um apart: mout_p to mout_n fell from 4.1 to 1.2 fF. With q2n
-moved out from under the ckn capacitor, the bench at ss_125 gave
-fmax_ghz = 11.75 (commit c7e4dc8).
+At ss_125 the same floorplan gave fmax_ghz = 11.5 (commits 023db57 and
+feb51b0), with the swallow lost from 11.75 GHz up. Hand runs of the bench at
+ss_125 on copies of the extraction with the wiring of some nets taken out
+located the limit in the modulus path.
+
+======================================= ============ ==========
+Wiring taken out                        Extraction   fmax (GHz)
+======================================= ============ ==========
+none                                    feb51b0      11.5
+ckp, ckn                                023db57      11.75
+q2n, q4p, q4n, mout_p, mout_n, min_n    023db57      14.0
+q4p, q4n                                feb51b0      11.5
+q2n                                     feb51b0      12.25
+mout_p, mout_n, min_n                   feb51b0      12.5 or more
+======================================= ============ ==========
+
+The last run stopped at 13.0 GHz on a time step too small. The middle
+channel was then reordered so that the two sides of each output lie four
+tracks apart, and the upper channel's two tracks 2 um apart, which brought
+the coupling of mout_p to mout_n from 4.1 to 1.2 fF. With q2n also moved out
+from under the ckn capacitor, the bench at ss_125 gave fmax_ghz = 11.75
+(commit c7e4dc8).
