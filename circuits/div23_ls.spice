@@ -2,41 +2,7 @@
 * div23_ls.spice    2/3 divider cell for cells 2 to 4
 * ------------------------------------------------------------------------------
 
-.subckt div23_ls clk_p clk_n min_p min_n p rst en mout_p mout_n out_p out_n ibias vcc vss
-
-* ------------------------------------------------------------------------------
-* Standby header
-* ------------------------------------------------------------------------------
-* The whole cell runs from vcr, so in standby no HBT is left with its collector
-* on vcc and its emitter floating.
-xmenp   enb  en   vcc  vcc  sg13_hv_pmos w=4u    l=0.45u
-xmenn   enb  en   vss  vss  sg13_hv_nmos w=2u    l=0.45u
-xrenb   enb  vss  vss  rhigh w=0.5u l=200u   $ about 0.65 Mohm, a DC path for the gate node
-xmhdr   vcr  enb  vcc  vcc  sg13_hv_pmos w=320u  l=0.45u ng=16   $ about 50 mV at 2.4 mA
-
-* Standby clamps
-* vcb and ibias fall to vss in standby and turn the bleeds and sources off, so
-* these hold the nodes that would be left between junctions.
-xmsud1   ud1   enb  vss  vss  sg13_hv_nmos w=0.3u l=3u
-xmsud2   ud2   enb  vss  vss  sg13_hv_nmos w=0.3u l=3u
-xmsud3   ud3   enb  vss  vss  sg13_hv_nmos w=0.3u l=3u
-xmsud4   ud4   enb  vss  vss  sg13_hv_nmos w=0.3u l=3u
-xmsuh1   uh1   enb  vss  vss  sg13_hv_nmos w=0.3u l=3u
-xmsuh2   uh2   enb  vss  vss  sg13_hv_nmos w=0.3u l=3u
-xmsuh3   uh3   enb  vss  vss  sg13_hv_nmos w=0.3u l=3u
-xmsuh4   uh4   enb  vss  vss  sg13_hv_nmos w=0.3u l=3u
-xmsuf1   uf1   enb  vss  vss  sg13_hv_nmos w=0.3u l=3u
-xmsuf2   uf2   enb  vss  vss  sg13_hv_nmos w=0.3u l=3u
-xmsuf3   uf3   enb  vss  vss  sg13_hv_nmos w=0.3u l=3u
-xmsuf4   uf4   enb  vss  vss  sg13_hv_nmos w=0.3u l=3u
-xmst1    t1    enb  vss  vss  sg13_hv_nmos w=0.3u l=3u
-xmst2    t2    enb  vss  vss  sg13_hv_nmos w=0.3u l=3u
-xmst3    t3    enb  vss  vss  sg13_hv_nmos w=0.3u l=3u
-xmst4    t4    enb  vss  vss  sg13_hv_nmos w=0.3u l=3u
-xmsvcb   vcb   enb  vss  vss  sg13_hv_nmos w=0.3u l=3u
-xmsnsp   nsp   enb  vss  vss  sg13_hv_nmos w=0.3u l=3u
-xmsnsn   nsn   enb  vss  vss  sg13_hv_nmos w=0.3u l=3u
-xmsibias ibias enb  vss  vss  sg13_hv_nmos w=0.3u l=3u
+.subckt div23_ls clk_p clk_n min_p min_n p rst mout_p mout_n out_p out_n ibias vcc vss
 
 * ------------------------------------------------------------------------------
 * Bias
@@ -48,8 +14,8 @@ xmref ibias ibias vss vss sg13_lv_nmos w=4.00u l=0.5u ng=1   $ takes ibias (100 
 * ------------------------------------------------------------------------------
 
 * L1, nor of q2 and q4
-xrl1p vcr q1p   vss rppd w=2u         l=7.51u   $ 300 mV swing at 0.3 mA
-xrl1n vcr q1n   vss rppd w=2u         l=7.51u   $ 300 mV swing at 0.3 mA
+xrl1p vcc q1p   vss rppd w=2u         l=7.51u   $ 300 mV swing at 0.3 mA
+xrl1n vcc q1n   vss rppd w=2u         l=7.51u   $ 300 mV swing at 0.3 mA
 xqc1a ud1 clk_p t1  vss  npn13G2      Nx=1
 xqc1b uh1 clk_n t1  vss  npn13G2      Nx=1
 xqd10 q1p q2p   ud1 vss  npn13G2      Nx=1
@@ -62,8 +28,8 @@ xqu1  q1p vcu   uf1 vss  npn13G2      Nx=1
 xmt1  t1  ibias vss vss  sg13_lv_nmos w=12.00u l=0.5u ng=2   $ 0.3 mA tail
 
 * L2, output latch
-xrl2p vcr q2p   vss rppd w=2u         l=7.51u   $ 300 mV swing at 0.3 mA
-xrl2n vcr q2n   vss rppd w=2u         l=7.51u   $ 300 mV swing at 0.3 mA
+xrl2p vcc q2p   vss rppd w=2u         l=7.51u   $ 300 mV swing at 0.3 mA
+xrl2n vcc q2n   vss rppd w=2u         l=7.51u   $ 300 mV swing at 0.3 mA
 xqc2a ud2 clk_n t2  vss  npn13G2      Nx=1
 xqc2b uh2 clk_p t2  vss  npn13G2      Nx=1
 xqd20 q2n q1p   ud2 vss  npn13G2      Nx=1
@@ -80,8 +46,8 @@ xmt2  t2  ibias vss vss  sg13_lv_nmos w=12.00u l=0.5u ng=2   $ 0.3 mA tail
 
 * L3, min and q2
 * Only min_n is used, against vref, because a differential min would need a third level.
-xrl3p vcr    mout_p vss rppd w=2u         l=7.51u   $ 300 mV swing at 0.3 mA
-xrl3n vcr    mout_n vss rppd w=2u         l=7.51u   $ 300 mV swing at 0.3 mA
+xrl3p vcc    mout_p vss rppd w=2u         l=7.51u   $ 300 mV swing at 0.3 mA
+xrl3n vcc    mout_n vss rppd w=2u         l=7.51u   $ 300 mV swing at 0.3 mA
 xqc3a ud3    clk_p  t3  vss  npn13G2      Nx=1
 xqc3b uh3    clk_n  t3  vss  npn13G2      Nx=1
 xqd30 mout_p min_n  ud3 vss  npn13G2      Nx=1
@@ -94,8 +60,8 @@ xqu3  mout_p vcu    uf3 vss  npn13G2      Nx=1
 xmt3  t3     ibias  vss vss  sg13_lv_nmos w=12.00u l=0.5u ng=2   $ 0.3 mA tail
 
 * L4, swallow
-xrl4p vcr q4p    vss rppd w=2u         l=7.51u   $ 300 mV swing at 0.3 mA
-xrl4n vcr q4n    vss rppd w=2u         l=7.51u   $ 300 mV swing at 0.3 mA
+xrl4p vcc q4p    vss rppd w=2u         l=7.51u   $ 300 mV swing at 0.3 mA
+xrl4n vcc q4n    vss rppd w=2u         l=7.51u   $ 300 mV swing at 0.3 mA
 xqc4a ud4 clk_n  t4  vss  npn13G2      Nx=1
 xqc4b uh4 clk_p  t4  vss  npn13G2      Nx=1
 xqd40 q4n mout_p ud4 vss  npn13G2      Nx=1
@@ -130,24 +96,24 @@ xmbf4 uf4  vcb  vss  vss  sg13_hv_nmos w=0.3u l=3u   $ 2 to 7 uA, hv for a drain
 * The xqu bases sit 0.3 V below vcc, level with their collectors in reset. Tied
 * to vcc they saturated in reset, and under gmin stepping their collector
 * junctions conducted from the rail, so decks with the VCO found no operating point.
-xrcua vcr  vcu  vss      rppd w=1u l=23u    $ vcu = 0.88 vcc, 50 uA
+xrcua vcc  vcu  vss      rppd w=1u l=23u    $ vcu = 0.88 vcc, 50 uA
 xrcub vcu  vss  vss      rppd w=1u l=169u   $ vcu = 0.88 vcc, 50 uA
-xccu  vcu  vcr  cap_cmim w=10u l=10u        $ 0.15 pF, holds vcu against the collector swing
+xccu  vcu  vcc  cap_cmim w=10u l=10u        $ 0.15 pF, holds vcu against the collector swing
 
 * ------------------------------------------------------------------------------
 * Gate reference
 * ------------------------------------------------------------------------------
 xrvrp q2p  vref vss      rppd w=1u l=38.64u   $ common mode of q2, 3 % load
 xrvrn q2n  vref vss      rppd w=1u l=38.64u   $ common mode of q2, 3 % load
-xcvr  vref vcr  cap_cmim w=8u l=8u   $ 0.1 pF, holds vref through a transition
+xcvr  vref vcc  cap_cmim w=8u l=8u   $ 0.1 pF, holds vref through a transition
 
 * ------------------------------------------------------------------------------
 * Outputs
 * ------------------------------------------------------------------------------
-xqop  vcr    q2p   out_p      vss  npn13G2      Nx=1
+xqop  vcc    q2p   out_p      vss  npn13G2      Nx=1
 xrsop out_p  nsp   vss        rppd w=1u         l=12.37u   $ keeps the NMOS drain below 1.2 V
 xmsop nsp    ibias vss        vss  sg13_lv_nmos w=8.00u  l=0.5u ng=2   $ 0.2 mA follower
-xqon  vcr    q2n   out_n      vss  npn13G2      Nx=1
+xqon  vcc    q2n   out_n      vss  npn13G2      Nx=1
 xrson out_n  nsn   vss        rppd w=1u         l=12.37u   $ keeps the NMOS drain below 1.2 V
 xmson nsn    ibias vss        vss  sg13_lv_nmos w=8.00u  l=0.5u ng=2   $ 0.2 mA follower
 xcwp  out_p  vss   cparasitic c=5f   $ wire to the next cell
@@ -158,7 +124,7 @@ xcmn  mout_n vss   cparasitic c=5f   $ wire to the previous cell
 * ------------------------------------------------------------------------------
 * Clock bias
 * ------------------------------------------------------------------------------
-xqcb  vcr vcr   vcd vss  npn13G2      Nx=1
+xqcb  vcc vcc   vcd vss  npn13G2      Nx=1
 xrcb1 vcd vcb   vss rppd w=1u         l=26.96u   $ vcb = vcc - Vbe - 0.35 V
 xrcbd vcb vcbd  vss rppd w=1u l=26.96u   $ 0.35 V keeps the drain below 1.2 V
 xmcb  vcbd ibias vss vss sg13_lv_nmos w=2.00u  l=0.5u ng=1   $ 50 uA
@@ -166,7 +132,7 @@ xmcb  vcbd ibias vss vss sg13_lv_nmos w=2.00u  l=0.5u ng=1   $ 50 uA
 * ------------------------------------------------------------------------------
 * Reset and modulus control
 * ------------------------------------------------------------------------------
-xrs1    vcr  sw   vss  rppd w=1u         l=65.88u   $ about 90 uA into the diode
+xrs1    vcc  sw   vss  rppd w=1u         l=65.88u   $ about 90 uA into the diode
 xqsd    sw   sw   e_sd vss  npn13G2      Nx=1
 xrsd    e_sd vss  vss  rppd w=1u         l=9.46u   $ matches the pull-down sources
 xmrst   sw   rst  vss  vss  sg13_lv_nmos w=2u      l=0.13u   $ clamps sw while rst is high
@@ -174,7 +140,7 @@ xqk1    frc  vcb  x1   vss  npn13G2      Nx=1
 xqs1    x1   sw   e_s1 vss  npn13G2      Nx=1
 xrs1e   e_s1 vss  vss  rppd w=1u         l=9.46u   $ 90 uA pulls frc down 1 V
 xrx1    x1   vss  vss  rppd w=0.5u       l=200u   $ 100 kohm bleed, x1 keeps a path in reset
-xrfrca  vcr  frc  vss  rppd w=1u         l=54.20u   $ frc high at 0.76 vcc with the x1 bleed
+xrfrca  vcc  frc  vss  rppd w=1u         l=54.20u   $ frc high at 0.76 vcc with the x1 bleed
 xrfrcb  frc  vss  vss  rppd w=1u         l=199.7u   $ frc high at 0.76 vcc with the x1 bleed
 xqk2    frcp vcb  x2   vss  npn13G2      Nx=1
 xqs2    x2   sw   e_s2 vss  npn13G2      Nx=1
@@ -182,7 +148,7 @@ xrs2e   e_s2 y2   vss  rppd w=1u         l=9.46u   $ 90 uA pulls frcp down 1 V
 xmp     y2   p    vss  vss  sg13_lv_nmos w=2u      l=0.13u   $ p = 0 keeps L4 forced
 xrx2    x2   vss  vss  rppd w=0.5u       l=200u   $ 100 kohm bleed, as x1
 xry2    y2   vss  vss  rppd w=0.5u       l=200u   $ 100 kohm, y2 keeps a path while p = 0
-xrfrcpa vcr  frcp vss  rppd w=1u         l=54.20u   $ frcp high at 0.76 vcc with the x2 bleed
+xrfrcpa vcc  frcp vss  rppd w=1u         l=54.20u   $ frcp high at 0.76 vcc with the x2 bleed
 xrfrcpb frcp vss  vss  rppd w=1u         l=199.7u   $ frcp high at 0.76 vcc with the x2 bleed
 
 * ------------------------------------------------------------------------------

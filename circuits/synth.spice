@@ -30,8 +30,8 @@ xout buf_p buf_n en_out_h iout lo_p lo_n vcc vss outbuf
 * ------------------------------------------------------------------------------
 * Feedback divider
 * ------------------------------------------------------------------------------
-* p3..p1 held high: N = 30 + n0; m0 m1 are not yet in the mode path
-xdiv clk_p clk_n n0 vdd vdd vdd div_rst en_rf_h fb_p fb_n idiv1 idiv2 idiv3 idiv4 vcc vss divchain
+* p3..p2..p1 held high: N = 30 + n0
+xdiv clk_p clk_n n0 vdd vdd vdd div_rst fb_p fb_n idiv1 idiv2 idiv3 idiv4 vcc vss divchain
 xcml fb_p fb_n fb icml vcc vdd vss cml2cmos
 xfbq fb div_rst fbclk vdd vss tspc_div4
 

@@ -374,7 +374,7 @@ xvco vp vi b0 b1 b2 b3 b4 vcc start ivco coil_p coil_n coil_ct clk_p clk_n buf_p
 xcoil coil_p coil_n coil_ct 0 coil
 xout buf_p buf_n vcc iout lo_p lo_n vcc 0 outbuf
 rlo lo_p lo_n 100
-xdiv clk_p clk_n vdd vdd vdd vdd div_rst vcc fb_p fb_n idiv1 idiv2 idiv3 idiv4 vcc 0 divchain
+xdiv clk_p clk_n vdd vdd vdd vdd div_rst fb_p fb_n idiv1 idiv2 idiv3 idiv4 vcc 0 divchain
 xcml fb_p fb_n fb icml vcc vdd 0 cml2cmos
 xfbq fb div_rst fbclk vdd 0 tspc_div4
 xrst ref req t0 t1 t2 t3 t4 up dn start div_rst pfd_en early ref_pfd vdd 0 restart
