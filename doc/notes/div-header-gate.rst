@@ -39,3 +39,10 @@ with only the cells swapped, converged by dynamic gmin stepping with the old
 divider cells and the new VCO, and with the new divider cells and the old
 VCO. Standby power stays pending until a header is found that leaves every
 deck's operating point to Newton.
+
+The header and clamps went back into the cells without the steering clamp.
+The vco bench at tt met every row with the figures of the cells without the
+header, and the power bench read standby_mw = 2.077 at tt (signoff sim of
+benches vco and power at tt on commit 2b19a4f, schematic), but the restart
+edge stopped following the trim (doc/notes/div-header-trim.rst), and the
+header was taken out again.

@@ -46,44 +46,36 @@ came with the divider's DC paths in reset (doc/notes/div-op-cascode-base.rst).
 The bias cell draws 1.24 mW against its 0.9 mW budget, mostly in its tail,
 source and always-on RF master.
 
-Fix
----
+Attempts
+--------
 
-Every device of each 2/3 cell now runs from the cell's own rail vcr behind an
-hv PMOS header (480 µm in div23_hs, 320 µm in div23_ls, l = 0.45 µm), which
-en turns on through an inverter in the cell. divchain takes en from en_rf at
-2.5 V. The gate node has an rhigh to vss (doc/notes/div-header-gate.rst) and
-twenty clamps gated by enb hold the cell's nodes at vss in standby
-(doc/notes/div-standby-transient.rst). The header drops 49 mV in run.
-
-The standby split below comes from the power bench's standby deck (signoff
-sim of bench power at tt on commit b33bbb2, schematic), averaged over its
-last six reference cycles by the bench's own code.
+Each 2/3 cell was given its own rail vcr behind an hv PMOS header (480 µm in
+div23_hs, 320 µm in div23_ls, l = 0.45 µm), which en turns on through an
+inverter in the cell, with an rhigh on the gate node
+(doc/notes/div-header-gate.rst) and twenty clamps gated by enb that hold the
+cell's nodes at vss in standby (doc/notes/div-standby-transient.rst). The
+header drops 49 mV in run. It was tried three times.
 
 .. list-table::
    :header-rows: 1
 
-   * - Block
-     - Standby (mW)
-   * - bias
-     - 1.239
-   * - restart
-     - 0.127
-   * - cp_int
-     - 0.104
-   * - vi_mon
-     - 0.070
-   * - divider chain (four 2/3 cells)
-     - 0.038
-   * - vco
-     - 0.032
-   * - pfd
-     - 0.029
-   * - tspc_div4 (both)
-     - 0.013
-   * - mod_offset
-     - 0.003
+   * - Attempt
+     - standby_mw at tt
+     - Why it is not in the design
+   * - header with the first-cycle offset cell (commit 056537a)
+     - not run
+     - the offset cell stopped the settle deck's operating point (doc/notes/div-mod-offset-op.rst)
+   * - header and standby clamps, with the VCO's steering clamp (commit b33bbb2)
+     - 2.761 (logic clock running in standby)
+     - two whole decks found no operating point (doc/notes/div-header-gate.rst)
+   * - header and standby clamps alone, clk80 gated in standby (commit 2b19a4f)
+     - 2.077
+     - the trim no longer moves the first fb edge after a restart (doc/notes/div-header-trim.rst)
 
-The analog total is 1.656 mW (1.310 mW from vcc, 0.346 mW from vdd), which
-with the logic's estimate of 1.105 mW gives 2.76 mW against 3 mW. The bias
-cell and the logic's clock in standby remain the largest shares.
+The third attempt met every vco row at tt with the figures of the cells
+without the header and read 2.077 mW in standby (signoff sim of benches vco
+and power at tt on commit 2b19a4f, schematic): bias 1.239, restart 0.127,
+cp_int 0.104, vi_mon 0.070, divider chain 0.039 and the logic's estimate
+0.408 mW. The cells are back without the header, so the power bench reads
+6.14 mW (signoff sim of bench power at tt on commit 93507fc, schematic), of
+which the divider chain draws 4.10 mW.
