@@ -15,11 +15,12 @@ bench model at ss_125 on commit 645a08e, schematic).
 Cause
 -----
 
-Sixteen trim codes span 97 ps, about one VCO period at 9.86 GHz. With the
-header the chain's first counted edge is no longer the tank's first cycle
-after start but a later edge set by the release of div_rst, so an earlier
-start only adds one cycle ahead of the count and the first fb edge stays
-where the reset release puts it. The restart edge then moves in whole VCO
+Sixteen trim codes span 97 ps, about one VCO period at 9.86 GHz. The figures
+fit a chain whose first counted edge, with the header, is no longer the
+tank's first cycle after start but a later edge set by the release of
+div_rst: an earlier start then only adds one cycle ahead of the count, and
+the first fb edge stays where the reset release puts it. No probe of the
+release was run to confirm this. The restart edge then moves in whole VCO
 periods with the reset timing, and the trim, which aims to set it within
 5 ps, has nothing to act on. The path through vcr that delays the release
 was not found in this round.
