@@ -30,8 +30,27 @@ LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),klayout -zz -r)
 layout:
 	$(LAYOUT_PYTHON) layout/div23_hs.py
 
+# Every configuration runs whole and side by side, each into its own log, which
+# is printed as it grows and in the order of CONFIGS; any failure fails the target.
+SIGNOFF_LOGS := build/signoff-logs
+
 signoff: layout
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@rm -rf $(SIGNOFF_LOGS) && mkdir -p $(SIGNOFF_LOGS)
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config > $(SIGNOFF_LOGS)/$$name.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/$$name.rc ) & \
+	  echo $$! > $(SIGNOFF_LOGS)/$$name.pid; \
+	done; \
+	status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; \
+	  tail -n +1 -f --pid=$$(cat $(SIGNOFF_LOGS)/$$name.pid) $(SIGNOFF_LOGS)/$$name.log; \
+	  wait $$(cat $(SIGNOFF_LOGS)/$$name.pid) 2>/dev/null; \
+	  rc=$$(cat $(SIGNOFF_LOGS)/$$name.rc 2>/dev/null || echo 1); \
+	  [ "$$rc" = 0 ] || { echo "== signoff run $$config exited with $$rc"; status=1; }; \
+	done; \
+	exit $$status
 
 pending:
 	@echo "== signoff/pending"
