@@ -85,11 +85,11 @@ The tests are the unit tests of the measurement code, then `signoff run` on ever
 make test
 ```
 
-One bench at one corner runs as `make vco CORNER=ss_125` (or pump, loop, restart, model, power, flag, arbiter). `make restart-wake` runs the restart bench with its closed wake, which CI leaves out for time. `make logic-bench` runs the logic's cases around the loop model and its reset test. `make crossings` runs the vco, pump and restart benches at the corner crossings outside CI (doc/crossings.rst). `make loop-behavioural` closes the loop on the behavioural stand-ins of models/behav, which serve loop design only.
+`make layout` writes the layout of div23_hs to build/layout/div23_hs.gds, which the sign-off needs and `make test` builds first. One bench at one corner runs as `make vco CORNER=ss_125` (or pump, loop, restart, model, power, flag, arbiter). `make flow` runs pll_ctrl from the RTL through the stock OpenROAD flow (platform ihp-sg13g2) into build/flow on two threads in about 10 minutes, and prints the worst setup and hold slack over the flow's slow and fast corners and the routed logic's detailed-route and antenna violations. `make datasheet` remakes the datasheet's row table and figures from the sign-off run in build/signoff. `make restart-wake` runs the restart bench with its closed wake, which CI leaves out for time. `make logic-bench` runs the logic's cases around the loop model and its reset test. `make crossings` runs the vco, pump and restart benches at the corner crossings outside CI (doc/crossings.rst). `make loop-behavioural` closes the loop on the behavioural stand-ins of models/behav, which serve loop design only.
 
 ## 4 Tools
 
-The project needs the machine's sign-off command `signoff`, ngspice 45, the IHP SG13G2 kit under PDK_ROOT, Icarus Verilog 13, Yosys with read_slang, OpenSTA (`sta`), GNU make and Python 3.11 with the packages of requirements.txt (numpy, pytest and cocotb). signoff judges every row of signoff/pll.limits.toml at the typical, slow and fast corners. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending.
+The project needs the machine's sign-off command `signoff`, ngspice 45, the IHP SG13G2 kit under PDK_ROOT, Icarus Verilog 13, Yosys with read_slang, OpenSTA (`sta`), OpenROAD with the OpenROAD flow scripts under FLOW_HOME, KLayout with its Python module (PYTHON_EXE) for the layout script and the kit's DRC, Magic and Netgen for LVS and extraction, GNU make and Python 3.11 with the packages of requirements.txt (numpy, pytest, cocotb and matplotlib). signoff judges every row of signoff/pll.limits.toml at the typical, slow and fast corners, and the drawn div23_hs through signoff/div23_hs.toml (DRC, LVS, extraction and the divhs bench). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending.
 
 ## 5 Repository
 
@@ -99,11 +99,13 @@ The table below lists where each part of the design is kept.
 |---|---|
 | circuits/ | one hand-written subcircuit per block, and the parent netlists divchain and synth |
 | models/ | the coil's pi model, and behavioural stand-ins for loop design (models/behav) |
-| benches/ | the command benches vco, pump, loop, restart, power, flag and arbiter, the Icarus reading of the logic's wake order, and the measurement code they share |
+| benches/ | the command benches vco, pump, loop, restart, power, flag, arbiter, divhs and flow, the Icarus reading of the logic's wake order, and the measurement code they share |
+| layout/ | the klayout.db script that draws div23_hs from the kit's PCells |
+| flow/ | the stock OpenROAD flow's configuration, constraints and final-report hook for pll_ctrl on ihp-sg13g2 |
 | rtl/ | the control logic pll_ctrl in SystemVerilog, one module a file, and the first-cycle modulus offset cell |
-| logic/ | the logic bench: cocotb cases around pll_ctrl and the loop model on Icarus, and the reset test |
+| logic/ | the logic bench: cocotb cases around pll_ctrl and the loop model on Icarus, the reset test, and the register bench that checks pll_ctrl against the register map |
 | model/ | the sampled z-domain model, its block measurements, loop gain and jitter estimate, and the model bench |
 | crossings/ | the configuration of the corner crossings, run outside CI |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests of the measurement and model code (tests/cases for inputs written here), and the planted faults (tests/faults) |
-| doc/ | the review table and the notes on design failures |
+| doc/ | the datasheet with its row table, figures and their generators, the register map, the review table and the notes on design failures |
