@@ -63,10 +63,11 @@ pending:
 
 DATASHEET_RUN ?= sign-off run in build/signoff of commit $(shell git rev-parse --short HEAD)
 
-datasheet:
+datasheet: layout
 	$(PYTHON) doc/datasheet_table.py signoff/pll.toml build/signoff/pll/spec/values.csv \
 	  signoff/div23_hs.toml build/signoff/div23_hs/spec/values.csv --run "$(DATASHEET_RUN)"
 	$(PYTHON) doc/plots.py build/signoff/pll/spec --run "$(DATASHEET_RUN)"
+	$(LAYOUT_PYTHON) doc/layout_plot.py
 
 # ------------------------------------------------------------------------------
 # One bench at one corner

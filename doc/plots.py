@@ -324,44 +324,6 @@ def timing(runs, label, corner="tt"):
 
 
 # ------------------------------------------------------------------------------
-# div23_hs layout
-# ------------------------------------------------------------------------------
-
-def layout(gds, label):
-    name = "div23_hs_layout.png"
-    if gds is None or not gds.is_file():
-        return skip(name, f"the GDS {gds} is missing, so no layout is drawn")
-    import klayout.db as db
-
-    source = db.Layout()
-    source.read(str(gds))
-    cell = source.cell("div23_hs") or source.top_cell()
-    if cell is None:
-        raise PlotError(f"{gds}: no top cell")
-    figure, axis = plt.subplots(figsize=(SIZE[0], SIZE[0] * 0.75))
-    for number, index in enumerate(source.layer_indexes()):
-        info = source.get_info(index)
-        colour = plt.cm.tab20(number % 20)
-        for shape in cell.begin_shapes_rec(index).each():
-            if not (shape.shape().is_box() or shape.shape().is_polygon() or shape.shape().is_path()):
-                continue
-            polygon = shape.shape().polygon.transformed(shape.trans())
-            points = [(point.x * source.dbu, point.y * source.dbu) for point in polygon.each_point_hull()]
-            axis.fill(*zip(*points), color=colour, alpha=0.35, lw=0.2,
-                      label=f"{info.layer}/{info.datatype}")
-    handles, labels = axis.get_legend_handles_labels()
-    unique = dict(zip(labels, handles))
-    axis.legend(unique.values(), unique.keys(), fontsize=6, loc="upper right", ncol=2)
-    axis.set_aspect("equal")
-    axis.set_xlabel("x (um)", fontsize=8)
-    axis.set_ylabel("y (um)", fontsize=8)
-    axis.tick_params(labelsize=7)
-    figure.subplots_adjust(bottom=0.16)
-    caption(figure, f"Layout of div23_hs, every drawn layer (GDS layer/datatype), read from {gds.name}.")
-    return save(figure, name)
-
-
-# ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
 
@@ -370,14 +332,13 @@ def main(argv=None):
     parser.add_argument("runs", nargs="+", type=Path,
                         help="sign-off spec folders (build/signoff/pll/spec), searched in order")
     parser.add_argument("--run", required=True, help="the run named in every caption")
-    parser.add_argument("--gds", type=Path, default=ROOT / "build" / "layout" / "div23_hs.gds")
     args = parser.parse_args(argv)
     for run in args.runs:
         if not run.is_dir():
             raise PlotError(f"{run} is no run folder")
 
     made = [vco_tuning(args.runs, args.run), lock_transient(args.runs, args.run),
-            noise_by_source(args.runs, args.run), timing(args.runs, args.run), layout(args.gds, args.run)]
+            noise_by_source(args.runs, args.run), timing(args.runs, args.run)]
     print(f"{sum(path is not None for path in made)} of {len(made)} figures made")
 
 

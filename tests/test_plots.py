@@ -70,9 +70,8 @@ def test_missing_data_is_skipped(tmp_path, figures, capsys):
     run.mkdir()
     assert plots.lock_transient([run], "test run") is None
     assert plots.noise_by_source([run], "test run") is None
-    assert plots.layout(tmp_path / "div23_hs.gds", "test run") is None
     printed = capsys.readouterr().out
-    assert printed.count(": skipped, ") == 3 and "GDS" in printed
+    assert printed.count(": skipped, ") == 2
     assert not figures.exists()
 
 
@@ -88,19 +87,6 @@ def test_figures_from_a_made_run(tmp_path, figures):
     for make in (plots.lock_transient, plots.noise_by_source):
         path = make([run], "test run")
         assert path.is_file() and 0 < path.stat().st_size < 150_000
-
-
-def test_layout_from_a_gds(tmp_path, figures):
-    db = pytest.importorskip("klayout.db")
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = layout.create_cell("div23_hs")
-    cell.shapes(layout.layer(8, 0)).insert(db.Box(0, 0, 2000, 1000))
-    cell.shapes(layout.layer(10, 0)).insert(db.Box(500, 200, 1500, 800))
-    gds = tmp_path / "div23_hs.gds"
-    layout.write(str(gds))
-    path = plots.layout(gds, "test run")
-    assert path.is_file() and path.stat().st_size < 150_000
 
 
 # ------------------------------------------------------------------------------

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# layout.py    picture of the div23_hs layout with its ports
+# layout_plot.py    picture of the div23_hs layout with its ports
 # ------------------------------------------------------------------------------
 
 import os
@@ -8,9 +8,9 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GDS = os.path.join(ROOT, "build", "layout", "div23_hs.gds")
-PNG = os.path.join(ROOT, "doc", "plots", "div23_hs_layout.png")
+PNG = os.path.join(ROOT, "doc", "figures", "div23_hs_layout.png")
 LYP = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
 WIDTH = 700
 
