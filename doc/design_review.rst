@@ -413,9 +413,11 @@ run of .ci/run (commit d535e2c) did not finish inside the working session
      - breaks power_standby
      - clk80 is gated to the band counter, band search and lock detector in
        standby (logic estimate 1.10 to 0.40 mW). A gated header on the 2/3
-       cells read 2.761 mW in all but is out (doc/notes/div-header-gate.rst).
-     - power bench row power_standby (6.82 mW at tt in the CI run of
-       7e898ab, before the clock gating), pending.
+       cells was tried three times, the best at 2.077 mW, and is out, the
+       last time because the restart edge stopped following the trim
+       (doc/notes/restart-standby-power.rst, doc/notes/div-header-trim.rst).
+     - power bench row power_standby (6.14 mW at tt, signoff sim of bench
+       power on commit 93507fc), pending.
    * - W9
      - Three measures of the lock point disagreed by up to 5 ps at ss_125.
      - misleads err_ratio
