@@ -19,6 +19,8 @@ ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too sm
 
 OPERATING_POINT = re.compile(r"operating point could not be simulated|transient op failed", re.I)
 KLU_OPTION = re.compile(r"^(\s*\.?options?\b[^\n]*?)\s+klu\b([^\n]*)$", re.I | re.M)
+NOMINAL_TEMP = 27.0                 # where a temperature sweep for an operating point starts
+TEMP_STEP = 15.0
 
 
 class SimulationError(RuntimeError):
@@ -69,13 +71,48 @@ def without_klu(text):
 CONTROL = re.compile(r"(?ims)^\.control\b.*?^\.endc\b[^\n]*\n?")
 
 
-def operating_point_deck(text, raw):
-    """The deck on the sparse solver with its analyses replaced by one .op written to raw."""
+def operating_point_deck(text, raw, temperature=None):
+    """The deck on the sparse solver with its analyses replaced by one .op written to raw.
+
+    With a temperature, a DC sweep of temperature from NOMINAL_TEMP to it takes
+    the place of the .op, each point starting from the one before."""
     deck = CONTROL.sub("", without_klu(text))
     if not deck.rstrip().lower().endswith(".end"):
         raise SimulationError("a deck without its .end line cannot be given an operating point run")
     body = deck.rstrip()[:-len(".end")]
-    return body + f".control\nset filetype=ascii\nop\nwrite {raw}\n.endc\n.end\n"
+    analysis = "op"
+    if temperature is not None:
+        steps = max(1, int(np.ceil(abs(temperature - NOMINAL_TEMP) / TEMP_STEP)))
+        # a step a hair short of the span, so the sweep's last point is not lost to rounding
+        step = (temperature - NOMINAL_TEMP) / steps * (1 - 1e-9)
+        analysis = f"dc temp {NOMINAL_TEMP:g} {temperature:g} {step:.10g}"
+    return body + f".control\nset filetype=ascii\n{analysis}\nwrite {raw}\n.endc\n.end\n"
+
+
+def deck_temperature(corner, text):
+    """The temperature a deck runs at: its own last .temp line, else the corner's."""
+    found = re.findall(r"(?im)^\s*\.temp\s+([-+0-9.eE]+)", text)
+    return float(found[-1]) if found else corner.temp
+
+
+def last_point(raw_text, temperature):
+    """A one-point rawfile of the last point of a temperature sweep, which must lie at temperature."""
+    lines = raw_text.splitlines()
+    try:
+        first, values = lines.index("Variables:"), lines.index("Values:")
+    except ValueError:
+        raise SimulationError("the sweep's rawfile lacks its Variables or Values section") from None
+    header = [line.split() for line in lines[first + 1:values]]
+    numbers = " ".join(lines[values + 1:]).split()
+    count = len(header)
+    if count < 2 or len(header[0]) < 2 or "sweep" not in header[0][1].lower() or \
+            not numbers or len(numbers) % (count + 1) != 0:
+        raise SimulationError(f"the sweep's rawfile holds {len(numbers)} numbers for {count} variables")
+    point = numbers[-count:]
+    if abs(float(point[0]) - temperature) > 0.01:
+        raise SimulationError(f"the sweep ended at {float(point[0]):g} C, not at {temperature:g} C")
+    names = "\n".join(f"\t{index}\t{' '.join(words[1:])}" for index, words in enumerate(header[1:]))
+    return "Variables:\n" + names + "\nValues:\n 0\t" + "\n\t".join(point[1:]) + "\n"
 
 
 def nodesets(raw_text):
@@ -122,29 +159,57 @@ def run(corner, name, text):
     any change to the matrix. For such a deck the sparse solver finds the
     operating point alone (NAME_op), which is given back to the KLU deck as
     .nodeset, so the transient keeps KLU's speed; if that still fails, the deck
-    runs on the sparse solver. The first log is kept as NAME_klu.log, and a
-    comment line says what was done."""
+    runs on the sparse solver. A deck away from 27 C whose operating point the
+    sparse solver misses too takes it from a DC sweep of temperature that starts
+    at 27 C (NAME_sweep), and then runs as above with those nodesets. The first
+    log is kept as NAME_klu.log, and a comment line says what was done."""
     path = corner.folder / f"{name}.sp"
     log = corner.folder / f"{name}.log"
     status, output = _ngspice(corner, path, log, text)
     problem = ERROR.search(output)
     if (status != 0 or problem) and OPERATING_POINT.search(output) and KLU_OPTION.search(text):
         log.replace(corner.folder / f"{name}_klu.log")
-        raw = corner.folder / f"{name}_op.raw"
-        status, output = _ngspice(corner, corner.folder / f"{name}_op.sp", corner.folder / f"{name}_op.log",
-                                  operating_point_deck(text, raw.name))
-        if status == 0 and not ERROR.search(output) and raw.exists():
-            print(f"# {name}: no operating point with KLU, run again from the sparse solver's as .nodeset", flush=True)
-            status, output = _ngspice(corner, path, log, with_nodesets(text, nodesets(raw.read_text(errors="replace"))))
-            problem = ERROR.search(output)
-        if status != 0 or ERROR.search(output):
+        point, swept = _sparse_point(corner, name, text), False
+        temperature = deck_temperature(corner, text)
+        if point is None and abs(temperature - NOMINAL_TEMP) > 0.5:
+            point, swept = _swept_point(corner, name, text, temperature), True
+        if point is not None:
+            how = f"a temperature sweep from {NOMINAL_TEMP:g} C" if swept else "the sparse solver"
+            print(f"# {name}: no operating point with KLU, run again from {how}'s as .nodeset", flush=True)
+            status, output = _ngspice(corner, path, log, with_nodesets(text, point))
+        if point is None or status != 0 or ERROR.search(output):
             print(f"# {name}: no operating point with KLU, run again on the sparse solver", flush=True)
-            status, output = _ngspice(corner, path, log, without_klu(text))
+            sparse = without_klu(text)
+            status, output = _ngspice(corner, path, log, with_nodesets(sparse, point) if swept and point else sparse)
         problem = ERROR.search(output)
     if status != 0 or problem:
         where = problem.group(0).strip() if problem else f"exit {status}"
         raise SimulationError(f"ngspice failed on {path} ({where}); see {log}")
     return output
+
+
+def _sparse_point(corner, name, text):
+    """.nodeset lines from the sparse solver's operating point of the deck, or None."""
+    raw = corner.folder / f"{name}_op.raw"
+    status, output = _ngspice(corner, corner.folder / f"{name}_op.sp", corner.folder / f"{name}_op.log",
+                              operating_point_deck(text, raw.name))
+    if status != 0 or ERROR.search(output) or not raw.exists():
+        return None
+    return nodesets(raw.read_text(errors="replace"))
+
+
+def _swept_point(corner, name, text, temperature):
+    """.nodeset lines from the last point of a temperature sweep from 27 C, or None."""
+    raw = corner.folder / f"{name}_sweep.raw"
+    status, output = _ngspice(corner, corner.folder / f"{name}_sweep.sp", corner.folder / f"{name}_sweep.log",
+                              operating_point_deck(text, raw.name, temperature))
+    if status != 0 or ERROR.search(output) or not raw.exists():
+        return None
+    try:
+        return nodesets(last_point(raw.read_text(errors="replace"), temperature))
+    except SimulationError as problem:
+        print(f"# {name}: temperature sweep not used: {problem}", flush=True)
+        return None
 
 
 def cells_in(netlist):

@@ -149,3 +149,104 @@ def test_run_fails_when_every_solver_misses_or_the_error_is_another(monkeypatch,
     with pytest.raises(SimulationError):
         spice.run(corner, "plain", "tran 1p 1n\n.end\n")
     assert len(texts) == 1
+
+
+# ------------------------------------------------------------------------------
+# Operating point by a temperature sweep
+# ------------------------------------------------------------------------------
+
+SWEEP = """Title: sweep
+Plotname: DC transfer characteristic
+Flags: real
+No. Variables: 3
+No. Points: 2
+Variables:
+\t0\ttemp-sweep\ttemp-sweep
+\t1\tv(a)\tvoltage
+\t2\tv(xs.b)\tvoltage
+Values:
+ 0\t27
+\t0.5
+\t1.25
+ 1\t-39.99999996
+\t0.55
+\t1.31
+"""
+
+
+def test_last_point_gives_the_sweeps_end_as_one_point():
+    assert spice.nodesets(spice.last_point(SWEEP, -40)) == [".nodeset v(a)=0.55", ".nodeset v(xs.b)=1.31"]
+
+
+def test_last_point_refuses_another_temperature_or_a_garbled_sweep():
+    with pytest.raises(SimulationError):
+        spice.last_point(SWEEP, 125)
+    with pytest.raises(SimulationError):
+        spice.last_point(SWEEP.replace("\t1.31\n", ""), -40)
+    with pytest.raises(SimulationError):
+        spice.last_point(SWEEP.replace("temp-sweep\ttemp-sweep", "v(c)\tvoltage"), -40)
+    with pytest.raises(SimulationError):
+        spice.last_point(SWEEP.replace("Values:", "Numbers:"), -40)
+
+
+def test_deck_temperature_is_its_own_last_line_or_the_corners():
+    corner = Corner({"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_DIR": "/tmp",
+                     "SIGNOFF_CORNER": "ss_125", "SIGNOFF_TEMP": "125"})
+    assert spice.deck_temperature(corner, "r1 a 0 1k\n.end\n") == 125
+    assert spice.deck_temperature(corner, ".temp 27\nr1 a 0 1k\n.temp -40\n.end\n") == -40
+
+
+def test_sweep_deck_steps_from_27_c_to_the_deck_temperature():
+    deck = spice.operating_point_deck(".temp -40\n.option klu\nr1 a 0 1k\n.control\ntran 1p 1n\n.endc\n.end\n",
+                                      "d_sweep.raw", -40)
+    analysis = deck.split("set filetype=ascii\n")[1].split("\n")[0].split()
+    assert analysis[:4] == ["dc", "temp", "27", "-40"]
+    step = float(analysis[4])
+    assert -15 < step < 0 and abs(67 / -step - 5) < 1e-6
+    assert "klu" not in deck and "tran" not in deck and "write d_sweep.raw" in deck
+
+
+def test_run_takes_a_temperature_sweeps_point_when_the_sparse_op_misses(monkeypatch, tmp_path):
+    texts = []
+    outputs = [FAILED, "Error: no convergence\n", "sweep done\n", "Initial Transient Solution\n"]
+
+    def fake(corner, path, log, text):
+        texts.append(text)
+        output = outputs[len(texts) - 1]
+        log.write_text(output)
+        if "write " in text and "Error" not in output:
+            (corner.folder / text.split("write ")[1].split()[0]).write_text(SWEEP)
+        return 0, output
+
+    monkeypatch.setattr(spice, "_ngspice", fake)
+    corner = Corner({"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_DIR": str(tmp_path),
+                     "SIGNOFF_CORNER": "tt"})
+    deck = ".temp -40\n" + DECK
+    assert spice.run(corner, "cold", deck) == "Initial Transient Solution\n"
+    assert "dc temp 27 -40" in texts[2] and ".option klu" in texts[3] and ".nodeset v(a)=0.55" in texts[3]
+
+    # at 27 C there is nothing to sweep from, so the deck goes to the sparse solver
+    texts.clear()
+    outputs[:] = [FAILED, "Error: no convergence\n", "done\n"]
+    assert spice.run(corner, "warm", DECK) == "done\n"
+    assert len(texts) == 3 and "klu" not in texts[2] and "dc temp" not in "".join(texts)
+
+
+def test_run_falls_back_to_sparse_with_the_sweeps_point_and_fails_when_it_misses(monkeypatch, tmp_path):
+    texts = []
+    outputs = [FAILED, "Error: no convergence\n", "sweep done\n", FAILED, FAILED]
+
+    def fake(corner, path, log, text):
+        texts.append(text)
+        output = outputs[len(texts) - 1]
+        log.write_text(output)
+        if "write " in text and "Error" not in output:
+            (corner.folder / text.split("write ")[1].split()[0]).write_text(SWEEP)
+        return 0, output
+
+    monkeypatch.setattr(spice, "_ngspice", fake)
+    corner = Corner({"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_DIR": str(tmp_path),
+                     "SIGNOFF_CORNER": "tt"})
+    with pytest.raises(SimulationError):
+        spice.run(corner, "cold", ".temp -40\n" + DECK)
+    assert len(texts) == 5 and "klu" not in texts[4] and ".nodeset v(a)=0.55" in texts[4]

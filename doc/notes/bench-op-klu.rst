@@ -32,3 +32,15 @@ sparse solver. Each such rerun prints a comment line in the bench's output and
 keeps the first log as NAME_klu.log. The failing preset deck at ss_125 reached
 its transient this way (KLU with the nodesets converged by dynamic gmin
 stepping).
+
+Later
+-----
+
+With the extracted div23_hs in place, the model bench's latency deck at tt
+and -40 °C found no operating point with KLU, on the sparse solver, or with
+1 Gohm shunts (signoff sim of bench model at tt on commit 8a41492). A DC sweep
+of temperature from 27 °C to -40 °C on the same deck converged at both points
+by dynamic gmin stepping (scratch copy of the deck). A deck away from 27 °C
+whose operating point the sparse solver misses now takes the sweep's last
+point as .nodeset (benches/spice.py, with tests), first with KLU and then on
+the sparse solver.
