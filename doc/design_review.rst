@@ -435,3 +435,61 @@ names its slowest relock case with the reason. The restart bench's comment on
 the release time was corrected to the 34 ns after wake that pll_seq gives. The
 alternating fb edge of about 0.3 ps in the locked cycles was not studied
 further.
+
+5 Findings on the drawn cell and the flow
+=========================================
+
+The drawn div23_hs, its extraction in the loop's benches and the logic's flow
+were read against their benches. The table gives each finding, the fix and
+the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The first floorplan of div23_hs, one row of latch slices, divided to
+       10.0 GHz at tt against 11.5, because its wiring ran the width of a
+       180 µm row.
+     - breaks fmax
+     - Two mirrored rows about a central clock entry, then shorter q2p and
+       q2n and reordered tracks (doc/notes/layout-div23-hs-floorplan.rst).
+     - divhs bench row fmax: 15.75, 11.75 and 16.5 GHz at tt, ss_125 and
+       ff_m40, extracted (signoff run of div23_hs.toml on commit c7e4dc8).
+       The margin at ss_125 is one 0.25 GHz step.
+   * - L2
+     - With the extracted cell in the loop, the model bench's latency deck
+       at tt and -40 °C found no operating point on either solver.
+     - stops the model rows
+     - A deck away from 27 °C whose operating point both solvers miss starts
+       from a DC sweep of temperature from 27 °C (doc/notes/bench-op-klu.rst).
+     - model bench at tt, signoff sim on commit f09b2b1, and every whole run
+       after it.
+   * - L3
+     - With the extracted cell the first fb edge after a restart comes
+       -554 ps from ref_pfd at tt and 27 °C against -1108 ps on the
+       schematic, so the restart error still lies beyond the trim.
+     - breaks relock
+     - None yet (restart_latency_range). The extraction moves the restart
+       phase by half a nanosecond, so the schematic cell is no guide to it.
+     - model bench latency_27_ps, signoff sim of bench model at tt on commit
+       8a41492, extracted div23_hs.
+   * - L4
+     - The logic's clock tree, built by the flow from sg13g2_buf_16, drew
+       1.29 of the routed logic's 2.87 mW at tt.
+     - raises power
+     - Tree buffers limited to sg13g2_buf_4, 2.05 mW in all
+       (doc/notes/flow-clock-power.rst).
+     - flow bench, setup slack 4.444 ns, hold slack 0.091 ns, no violation
+       (signoff sim of bench flow on commit 04d731c).
+   * - L5
+     - The standby header in the 2/3 cells met standby power (2.077 mW at
+       tt), but the restart edge stopped following the trim.
+     - breaks relock
+     - Header out again (doc/notes/div-header-trim.rst, W8).
+     - model bench trim step, signoff sim at tt on commit 2b19a4f.
