@@ -207,46 +207,20 @@ def test_sweep_deck_steps_from_27_c_to_the_deck_temperature():
 
 
 def test_run_takes_a_temperature_sweeps_point_when_the_sparse_op_misses(monkeypatch, tmp_path):
-    texts = []
     outputs = [FAILED, "Error: no convergence\n", "sweep done\n", "Initial Transient Solution\n"]
-
-    def fake(corner, path, log, text):
-        texts.append(text)
-        output = outputs[len(texts) - 1]
-        log.write_text(output)
-        if "write " in text and "Error" not in output:
-            (corner.folder / text.split("write ")[1].split()[0]).write_text(SWEEP)
-        return 0, output
-
-    monkeypatch.setattr(spice, "_ngspice", fake)
-    corner = Corner({"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_DIR": str(tmp_path),
-                     "SIGNOFF_CORNER": "tt"})
-    deck = ".temp -40\n" + DECK
-    assert spice.run(corner, "cold", deck) == "Initial Transient Solution\n"
+    corner, texts = _fake_runs(monkeypatch, tmp_path, outputs, raw=SWEEP)
+    assert spice.run(corner, "cold", ".temp -40\n" + DECK) == "Initial Transient Solution\n"
     assert "dc temp 27 -40" in texts[2] and ".option klu" in texts[3] and ".nodeset v(a)=0.55" in texts[3]
 
     # at 27 C there is nothing to sweep from, so the deck goes to the sparse solver
-    texts.clear()
-    outputs[:] = [FAILED, "Error: no convergence\n", "done\n"]
+    corner, texts = _fake_runs(monkeypatch, tmp_path, [FAILED, "Error: no convergence\n", "done\n"], raw=SWEEP)
     assert spice.run(corner, "warm", DECK) == "done\n"
     assert len(texts) == 3 and "klu" not in texts[2] and "dc temp" not in "".join(texts)
 
 
 def test_run_falls_back_to_sparse_with_the_sweeps_point_and_fails_when_it_misses(monkeypatch, tmp_path):
-    texts = []
     outputs = [FAILED, "Error: no convergence\n", "sweep done\n", FAILED, FAILED]
-
-    def fake(corner, path, log, text):
-        texts.append(text)
-        output = outputs[len(texts) - 1]
-        log.write_text(output)
-        if "write " in text and "Error" not in output:
-            (corner.folder / text.split("write ")[1].split()[0]).write_text(SWEEP)
-        return 0, output
-
-    monkeypatch.setattr(spice, "_ngspice", fake)
-    corner = Corner({"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_DIR": str(tmp_path),
-                     "SIGNOFF_CORNER": "tt"})
+    corner, texts = _fake_runs(monkeypatch, tmp_path, outputs, raw=SWEEP)
     with pytest.raises(SimulationError):
         spice.run(corner, "cold", ".temp -40\n" + DECK)
     assert len(texts) == 5 and "klu" not in texts[4] and ".nodeset v(a)=0.55" in texts[4]
