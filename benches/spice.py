@@ -174,8 +174,9 @@ def run(corner, name, text):
         if point is None and abs(temperature - NOMINAL_TEMP) > 0.5:
             point, swept = _swept_point(corner, name, text, temperature), True
         if point is not None:
-            how = f"a temperature sweep from {NOMINAL_TEMP:g} C" if swept else "the sparse solver"
-            print(f"# {name}: no operating point with KLU, run again from {how}'s as .nodeset", flush=True)
+            source = f"the last point of a temperature sweep from {NOMINAL_TEMP:g} C" if swept \
+                else "the sparse solver's operating point"
+            print(f"# {name}: no operating point with KLU, run again with {source} as .nodeset", flush=True)
             status, output = _ngspice(corner, path, log, with_nodesets(text, point))
         if point is None or status != 0 or ERROR.search(output):
             print(f"# {name}: no operating point with KLU, run again on the sparse solver", flush=True)
