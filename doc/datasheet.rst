@@ -16,9 +16,11 @@ one reference edge.
 
 Every figure in this datasheet names the run that made it and its source.
 "Schematic" means transistor blocks simulated in ngspice with junction areas
-and estimated wire loads. "Model" means the sampled z-domain model with its
-parameters measured on the schematic blocks at the corner. No layout is
-drawn yet, so no figure is extracted.
+and estimated wire loads, with the drawn first divider cell div23_hs taken
+from its layout's extraction (capacitance only) in every bench of the loop.
+"Extracted" marks a figure of div23_hs alone on its extraction. "Model" means
+the sampled z-domain model with its parameters measured on those blocks at
+the corner.
 
 1 Features
 ==========
@@ -206,8 +208,21 @@ The figures of the last runs are in section 5 (model_agreement 8.5 to 12.2 %).
 6.3 Layout of div23_hs
 ----------------------
 
-The first divider cell is to be drawn and extracted. No layout exists yet, so
-no layout figure is given.
+The first divider cell is drawn from the kit's PCells by a klayout.db script,
+in two mirrored rows of latch slices about a central clock entry, with the
+followers and gate reference over the output latch. It is DRC clean in the
+kit's deck and matches its schematic (97 devices, 13 ports), and its
+extraction holds 924 fF of wiring on 56 012 µm² (signoff run of
+signoff/div23_hs.toml on commit c7e4dc8). Loaded by a div23_ls and driven
+through a copy of the VCO's divider follower at 0.36 V peak-to-peak, it
+divides by 2 and by 3 up to 15.75, 11.75 and 16.5 GHz at tt, ss_125 and
+ff_m40 (divhs bench, 0.25 GHz steps, the last the top of the search), against
+11.5 GHz.
+
+.. figure:: figures/div23_hs_layout.png
+
+   Figure 2. Layout of div23_hs with its ports, from build/layout/div23_hs.gds
+   of commit c7e4dc8.
 
 7 Timing
 ========
@@ -220,7 +235,7 @@ divider, searches the band, acquires lock, trims the restart delay by short
 standby and wake trials, and then locks. The table gives the entry time of
 each state of a cold start on the 9.60 GHz channel (model bench at tt, CI run
 of d535e2c, logic RTL in Icarus around the model on schematic blocks). The
-9.92 GHz channel enters every state at the same times. Figure 2 shows the
+9.92 GHz channel enters every state at the same times. Figure 3 shows the
 same run.
 
 =========  ==============  ============  ============================================
@@ -275,7 +290,7 @@ found within 5 µs of wake, the sequencer returns to ACQUIRE.
 
 .. figure:: figures/timing.png
 
-   Figure 2. Sequencer states of the cold start of section 7.1, and the
+   Figure 3. Sequencer states of the cold start of section 7.1, and the
    controls of the slowest relock at tt. model bench, CI run of d535e2c
    (unfinished), logic RTL in Icarus around the model on schematic blocks.
 
@@ -353,13 +368,13 @@ Total (root sum square)     86.68      121.41
 The free-running VCO reads L(1 MHz) = -109.3 dBc/Hz at tt and -105.6 dBc/Hz
 at ss_125 in the same runs. The jitter rows of section 5 carry the figures of
 earlier runs (0.0913 ps at tt), all far inside the 1.5 ps limit and the 1.1 ps
-stretch goal. That run wrote no densities to file, so Figure 3 shows the
+stretch goal. That run wrote no densities to file, so Figure 4 shows the
 integrated figures alone. The model bench now also writes the output phase
 noise by source (noise_density.txt), which the plot script draws beside them.
 
 .. figure:: figures/jitter_by_source.png
 
-   Figure 3. Integrated jitter by source at tt and ss_125, reference
+   Figure 4. Integrated jitter by source at tt and ss_125, reference
    excluded. model bench's estimate, CI run of d535e2c (unfinished), model
    on schematic blocks.
 
@@ -406,19 +421,9 @@ power_standby       Standby draws 6.82 mW at tt against 3 mW (CI run of 7e898ab,
 11.2 Parts not yet done
 -----------------------
 
-=========================  =========================================================================
-Item                       State
-=========================  =========================================================================
-slack_setup, slack_hold,   The OpenROAD flow of the logic is not built, so no slack or route
-route_violations           figure exists.
-div23_hs fmax              The layout of div23_hs and its extracted bench are not built. On the
-                           schematic, div23_hs alone divides by 2 and 3 at 11.5 GHz at ss_125 with
-                           latch tails down to 0.25 mA (divider design note, schematic).
-layout_div23_hs            The klayout.db layout of div23_hs, its DRC, LVS and extraction are not
-                           done.
-flow, fault_layout         The flow script and the planted layout fault are not written.
-register_map               The Register map is being written.
-=========================  =========================================================================
+The release run (signoff run --release on each configuration) is not made,
+and the four rows and parts below stand open with the limitations of
+sections 11.1 and 11.3.
 
 11.3 Design limitations
 -----------------------
