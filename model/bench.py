@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import importlib
+import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -24,7 +25,8 @@ PHASE_PS      = 10.0
 STANDBY_US    = 100
 MISMATCH      = 0.03
 AGREE_CYCLES  = 40
-MEASURE_WORKERS = 4             # the longest bench of CI takes more of the machine
+MEASURE_WORKERS = 4             # decks at a time in the block measurement
+MODEL_NICENESS = 5
 RESTART_PHASE_PS = 8.0          # restart budgets from the lock point
 RESTART_PPM   = 10.0
 
@@ -315,6 +317,10 @@ def main():
         raise BenchError("usage: python3 -m model.bench model|loop")
     corner = spice.Corner()
     corner.folder.mkdir(parents=True, exist_ok=True)
+    if sys.argv[1] == "model":
+        # Of a whole sign-off run's benches the model bench has the most time
+        # to spare, so it yields the machine to the vco, loop and restart benches.
+        os.nice(MODEL_NICENESS)
     (model_bench if sys.argv[1] == "model" else loop_bench)(corner)
 
 
