@@ -30,11 +30,10 @@ T_REQ        = 0.1e-9
 T_FIRST_EDGE = 1.0e-9
 RELEASE_EDGE = 2
 
-# open-loop preset: first band and vi from earlier runs of this deck, one
-# correction at a nominal Kvi, and a window that starts once vp and vref rest.
-# The extracted div23_hs loads the tank about 450 ppm more than its schematic
-# did at tt, so ss_125 and ff_m40 take that shift on their schematic values.
-GUESS        = {"tt": (12, 0.6025), "ss_125": (7, 0.5705), "ff_m40": (18, 0.6130)}
+# open-loop preset: first band and vi from earlier runs of this deck with the
+# extracted div23_hs, one correction at a nominal Kvi, and a window that starts
+# once vp and vref rest
+GUESS        = {"tt": (12, 0.6025), "ss_125": (7, 0.5718), "ff_m40": (18, 0.6086)}
 KVI          = 480e6
 BAND_STEP_HZ = 65e6
 PRESET_PPM   = 200
