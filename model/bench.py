@@ -27,6 +27,7 @@ MISMATCH      = 0.03
 AGREE_CYCLES  = 40
 MEASURE_WORKERS = 4             # decks at a time in the block measurement
 MODEL_NICENESS = 5
+LOOP_NICENESS = -5
 RESTART_PHASE_PS = 8.0          # restart budgets from the lock point
 RESTART_PPM   = 10.0
 
@@ -317,10 +318,13 @@ def main():
         raise BenchError("usage: python3 -m model.bench model|loop")
     corner = spice.Corner()
     corner.folder.mkdir(parents=True, exist_ok=True)
-    if sys.argv[1] == "model":
-        # Of a whole sign-off run's benches the model bench has the most time
-        # to spare, so it yields the machine to the vco, loop and restart benches.
-        os.nice(MODEL_NICENESS)
+    # Of a whole sign-off run's benches the loop bench is the longest and the
+    # model bench has the most time to spare, so the model yields the machine
+    # and the loop takes more of it where it is allowed to.
+    try:
+        os.nice(MODEL_NICENESS if sys.argv[1] == "model" else LOOP_NICENESS)
+    except PermissionError:
+        print(f"# {sys.argv[1]} bench: priority left as it was", file=sys.stderr)
     (model_bench if sys.argv[1] == "model" else loop_bench)(corner)
 
 
