@@ -30,10 +30,9 @@ T_REQ        = 0.1e-9
 T_FIRST_EDGE = 1.0e-9
 RELEASE_EDGE = 2
 
-# open-loop preset: first band and vi from earlier runs of this deck with the
-# extracted div23_hs, one correction at a nominal Kvi, and a window that starts
-# once vp and vref rest
-GUESS        = {"tt": (12, 0.6025), "ss_125": (7, 0.5718), "ff_m40": (18, 0.6086)}
+# open-loop preset: first band and vi from earlier runs of this deck, one
+# correction at a nominal Kvi, and a window that starts once vp and vref rest
+GUESS        = {"tt": (12, 0.594), "ss_125": (7, 0.5612), "ff_m40": (18, 0.6033)}
 KVI          = 480e6
 BAND_STEP_HZ = 65e6
 PRESET_PPM   = 200
