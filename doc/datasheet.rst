@@ -16,11 +16,12 @@ one reference edge.
 
 Every figure in this datasheet names the run that made it and its source.
 "Schematic" means transistor blocks simulated in ngspice with junction areas
-and estimated wire loads, with the drawn first divider cell div23_hs taken
-from its layout's extraction (capacitance only) in every bench of the loop.
-"Extracted" marks a figure of div23_hs alone on its extraction. "Model" means
-the sampled z-domain model with its parameters measured on those blocks at
-the corner.
+and estimated wire loads. The first divider cell div23_hs is drawn, and
+"extracted" marks a figure of it alone on its layout's extraction
+(capacitance only); the benches of the loop simulate its schematic, because
+with the extraction their whole-core decks ran too long for a sign-off run.
+"Model" means the sampled z-domain model with its parameters measured on the
+schematic blocks at the corner.
 
 1 Features
 ==========

@@ -19,57 +19,47 @@ beclocksynth is an integer-N LO synthesizer for the IHP SG13G2 SiGe BiCMOS proce
 
 ## 2 Results
 
-The last whole run of .ci/run on a clean clone (commit d535e2c, `signoff run signoff/pll.toml`, three corners side by side on the machine's 8 cores) did not finish inside the working session, and it would have ended SIGNOFF FAIL: the vco bench at ff_m40 and the arbiter bench at tt passed their 30 and 10 minute limits on the loaded machine, and the restart bench stopped on its first deck at every corner, because two sources drove en_bias and precharge (a fault of merging two versions of the bench, mended in commit 5cfce82 with a test, doc/notes/restart-double-source.rst). Those limits are now 60 and 30 minutes, the restart bench's rows are judged at tt alone (pending key restart_corners), and decks whose operating point KLU misses take the sparse solver's point as .nodeset (doc/notes/bench-op-klu.rst). The table gives that run's figures where its benches finished, and otherwise the last figure with its run. Circuit figures are schematic (transistor blocks with estimated wire loads); model rows are the z-domain model on blocks measured at the corner. No layout is drawn yet, so nothing is extracted. Every row not met at every corner stands in signoff/pending with its reason and best figure.
+The table gives each row's latest figure with the run that made it. Circuit figures are schematic (transistor blocks with junction areas and estimated wire loads), except fmax, which is the drawn div23_hs on its extraction; model rows are the z-domain model on blocks measured at the corner. Every row not met at every corner stands in signoff/pending with its reason and best figure.
 
 | Row | Limit | tt | ss_125 | ff_m40 | Source |
 |---|---|---|---|---|---|
 | lock_tt, lock (err_ratio) | at most 0.5 | 0.162 | 0.248 | 0.052 | tt: loop bench, commit 88dda85, lock point on the edge paths; others: CI run of 7e898ab |
 | model_agreement (%) | at most 20 | 12.24 | 8.48 | 10.08 | as above |
 | wake_first_error (ps, placement of the 20 ps step) | 15 to 25 | 19.93 | 19.95 | 19.94 | as above |
-| coverage_9600 (vi, % of range) | 20 to 80 | 53.90 | 32.39 | 65.1 | vco bench, CI run of d535e2c (ff_m40: 7e898ab) |
+| coverage_9600 (vi, % of range) | 20 to 80 | 53.90 | 32.39 | 65.1 | vco bench, CI run of d535e2c (ff_m40: CI run of 7e898ab) |
 | coverage_9920 (vi, % of range) | 20 to 80 | 42.60 | 36.94 | 43.6 | as above |
 | band_overlap (%) | at least 30 | 48.47 | 48.42 | 46.2 | as above |
 | divider_range (bands miscounted) | 0 | 0 | 0 | 0 | as above |
 | lo_swing (mV pp differential) | at least 300 | 599.3 | 434.6 | 707 | as above |
+| fmax (GHz, extracted div23_hs loaded by a div23_ls) | at least 11.5 | 15.75 | 11.75 | 16.5 (top of the search) | divhs bench, signoff run of div23_hs.toml on commit c7e4dc8, and SIGNOFF PASS in the CI run of 93c7d0c |
 | spur (dBc, 3 % mismatch inside the pumps) | at most -40 | -60.16 | -63.94 | -58.58 | pump bench, CI run of d535e2c |
 | pump_range (droop, %) | at most 10 | 0.397 | 0.656 | 0.367 | as above |
 | static_offset (ps, worst of 0 and ±3 %), project row | within 4.5 | +9.45, unmet | +10.06, unmet | +7.40, unmet | as above |
-| bandwidth (MHz) | 3 to 8 | 7.46 | 7.74 | 7.18 | model bench, CI run of d535e2c (flag margins measured at the corner) |
+| bandwidth (MHz) | 3 to 8 | 7.46 | 7.74 | 7.18 | model bench, CI run of d535e2c; ss_125 also signoff sim on commit 645a08e (7.74) |
 | phase_margin (deg) | at least 55 | 67.66 | 67.86 | 66.32 | as above |
-| jitter (ps rms, 10 kHz to 100 MHz, estimate) | at most 1.5 (stretch 1.1 at tt) | 0.0913 | 0.131 | 0.065 | tt: model bench, commit b9061ce; others: CI run of 7e898ab |
-| cold_lock (µs, both channels) | at most 50 | 39.97, cal_fail set | 40.17 | 39.77 | tt: CI run of d535e2c; others: CI run of 7e898ab |
+| jitter (ps rms, 10 kHz to 100 MHz, estimate) | at most 1.5 (stretch 1.1 at tt) | 0.0913 | 0.121 | 0.065 | tt: commit b9061ce; ss_125: signoff sim on commit 645a08e; ff_m40: CI run of 7e898ab |
+| cold_lock (µs, both channels) | at most 50 | 39.97, cal_fail set | 40.17, cal_fail set | 39.77 | tt: CI run of d535e2c; ss_125: signoff sim on commit 645a08e; ff_m40: CI run of 7e898ab |
 | relock (ns, worst of eight cases) | at most 500 | 790.63, unmet | 1000, unmet | 575, unmet | as above |
 | arbiter_sense (decisions against the sense), project row | 0 | 0 | 0 | 0 | tt: arbiter bench, commit d6cdb5a; ss_125, ff_m40: CI run of d535e2c |
 | phase_flag (wrong decisions), project row | 0 | 0 | 0 | 0 | tt, ss_125: CI run of d535e2c, with the self-test (test_seen 1); ff_m40: flag bench, commit deb828c, before the self-test |
-| flag thresholds, fb leading and lagging (ps) | | 30, 35 | 40, 45 | 20, 20 | as above |
-| bias_wake (ns), project row | at most 25 | 9.8 | 3.3 | 11.1 | restart bench, commit 0477618 (tt) and CI run of 9a457f1 |
-| restart_frequency (ppm), project row | within 10 | +15.67, unmet | +55.8, unmet | +181.3, unmet | tt: restart bench, commit c4bbf3f (matched hold drive); others: 9a457f1 |
-| hold_leakage (pA), project row | within 30 | 65.1, unmet | 7.4 | 267.9, unmet | as above |
-| restart_repeat (ps), project row | within 5 | -0.66 | +92.86, unmet | -15.69, unmet | restart bench, commit 0477618 (tt); first cut of the bench (others) |
-| power_locked (mW, logic estimate included) | at most 80 | 70.1 | | | power bench, CI run of 7e898ab |
-| power_standby (mW, logic estimate included) | at most 3 | 6.82, unmet | | | as above; clk80 gating since cuts the logic's estimate from 1.10 to 0.40 mW |
+| bias_wake (ns), project row, judged at tt | at most 25 | 9.8 | 3.3 | 11.1 | tt: restart bench, signoff sim on commit 93507fc; others: CI run of 9a457f1 |
+| restart_frequency (ppm), project row, judged at tt | within 10 | +14.53, unmet | +55.8, unmet | +181.3, unmet | as above |
+| hold_leakage (pA), project row, judged at tt | within 30 | 65.14, unmet | 7.4 | 267.9, unmet | as above |
+| restart_repeat (ps), project row, judged at tt | within 5 | +2.58 | +92.86, unmet | -15.69, unmet | tt as above; others: first cut of the bench |
+| power_locked (mW, logic estimate included) | at most 80 | 70.20 | | | power bench, signoff sim at tt on commit 93507fc |
+| power_standby (mW, logic estimate included) | at most 3 | 6.14, unmet | | | as above (2.077 mW with the divider header, commit 2b19a4f, taken out) |
 | logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | 0, 31, 0 | | | logic bench, CI run of d535e2c |
-| slack_setup, slack_hold, route_violations | | not built | | | flow |
+| slack_setup, slack_hold (ns), route_violations | at least 0, at least 0, 0 | 4.444, 0.091, 0 | | | flow bench, signoff sim on commit 04d731c, the flow's own slow and fast corners with a 5 % derate |
 
-The restart bench follows the logic's own wake order, which it reads by running pll_seq in Icarus: the pumps come on at wake entry, hold opens a clk80 cycle later and restart_req one cycle after that, and the release comes 34.35 ns after wake. With a 320 MHz reference that keeps running (make restart-wake, a cut-down copy at tt, commit 0477618) the first compared error after a wake is -1135 ps, because the first divider edge after a restart still comes about 1.1 ns early (doc/notes/div-reset-first-count.rst). The model bench measures the trim step on the latency deck (6.33 ps at tt) and names its slowest relock case: in the run of d535e2c at tt, relock_0_vi_low_dn3 in 790.6 ns, whose first phase error of -1135.5 ps is beyond the 8 ps restart budget with the trim at code 31; the eight cases wake -1135.5 to -1118.0 ps and +36.3 to +121.6 ppm from lock.
+The first divider cell div23_hs is drawn (layout/div23_hs.py, built by `make layout` from the kit's PCells) in two mirrored rows of latch slices about a central clock entry. signoff/div23_hs.toml signs it off alone: DRC clean in the kit's deck, LVS match, extraction (924 fF of wiring on 56 012 µm²), and the divhs bench, which drives the extracted cell through a copy of the VCO's divider follower at 0.36 V peak-to-peak, loads it with a div23_ls and steps the input by 0.25 GHz. The planted layout fault layout_div23_hs_via is caught by LVS. The benches of pll.toml simulate the schematic cell (pending key div23_hs_in_loop): with the extraction in every bench, the whole-core decks ran 1.6 to 2 times longer (the loop bench's closed run over 53 CPU-minutes at tt against about 28), and the CI run of 93c7d0c passed its time limit. What moved on the extraction is listed with that row, most of all the restart phase, whose first error at tt went from -1108 to -554 ps (doc/design_review.rst, section 5).
 
-The phase flag (phase_flag) measures how long one PFD pulse stays high alone and hands the result to a flip-flop on each clk80 edge, so wide is high for the clk80 cycle after a wide comparison. pll_ctrl pulses flag_test at the start of WAKE and ACQUIRE and allows lock only after wide has answered it, and lock in WAKE also needs a count window, so a flag stuck at either level never gives lock (logic bench cases flag_low_dead_pump, flag_high_cold and flag_high_wake).
+The control logic goes through the stock OpenROAD flow on the kit's standard cells (flow/, `make flow`), with clk80 at 80 MHz and fbclk as a second, asynchronous clock, the Gray-coded crossing as the only path between them and the analog inputs synchronised, timed at the flow's slow and fast corners with a 5 % derate. Its routed netlist reads 2.05 mW at tt against the 1.54 mW estimate that the power bench still uses (pending key logic_power_estimate). The register map (doc/register_map.rst) gives the seven 8-bit registers of pll_ctrl with their fields, access and reset values and the write sequences for cold start, channel change, standby and wake, and the unit tests check it against the RTL in Icarus through cocotb (tests/test_register_map.py, about 2 s). The datasheet (doc/datasheet.rst) gives the pins, operating conditions, every specification row with its margin, source and run, the timing of cold start and relock, power and jitter by source, and the limitations that stand. Its row table is generated by doc/datasheet_table.py from a sign-off run's spec/values.csv and its figures by doc/plots.py and doc/layout_plot.py (`make datasheet`); the committed table still holds the figures typed from this section, because no whole run of the present configuration has finished.
 
-Each bench's wall time at each corner in the run of d535e2c, from the first to the last file written in its run folder, is given below. The machine ran 12 to 15 simulations on its 8 cores for most of that run, about 1.7 times the load of the run of 7e898ab.
+The restart bench follows the logic's own wake order, which it reads by running pll_seq in Icarus: the pumps come on at wake entry, hold opens a clk80 cycle later and restart_req one cycle after that, and the release comes 34.35 ns after wake. With a 320 MHz reference that keeps running (make restart-wake, a cut-down copy at tt, commit 0477618) the first compared error after a wake is -1135 ps, because the first divider edge after a restart still comes about 1.1 ns early on the schematic cell (doc/notes/div-reset-first-count.rst). The model bench measures the trim step on the latency deck (6.33 ps at tt) and names its slowest relock case: in the run of d535e2c at tt, relock_0_vi_low_dn3 in 790.6 ns, whose first phase error of -1135.5 ps is beyond the 8 ps restart budget with the trim at code 31. A standby header in the 2/3 cells met standby power (2.077 mW at tt), but with it the restart edge no longer followed the trim, so it is out again (doc/notes/div-header-trim.rst).
 
-| Bench | tt | ss_125 | ff_m40 |
-|---|---|---|---|
-| vco | 28.1 min | 26.5 min | over 30 min, stopped at its limit |
-| pump | 14.4 min | 15.1 min | 16.2 min |
-| pump, each of 10 mismatch samples at tt (DC match alone) | 4 to 8 s | | |
-| logic | 2.2 min | | |
-| arbiter | stopped at its 10 minute limit | 9.4 min | 7.4 min |
-| restart | stopped on its first deck | stopped on its first deck | stopped on its first deck |
-| flag | 12.2 min | 12.3 min | not finished |
-| model | over 57 min, not finished | over 48 min, not finished | over 47 min, not finished |
-| loop, power | not finished when the session ended | | |
+The planted faults in CI are restart_mutex_side (caught by arbiter_sense), logic_lock_vi_ungated (caught by the logic bench) and layout_div23_hs_via (caught by LVS of div23_hs). pump_prop_up_source (caught by spur, and moving the model's proportional response), vco_bank_bit4 (caught by band_overlap) and filter_r_third (caught by phase_margin, 37.66 deg at tt on a patched copy of 8cbb3cb) run at a release only (`release = true`), because each reruns a bench of 15 to 60 minutes at three corners (pending key fault_model_row).
 
-The whole of .ci/run is therefore not shown to end within 100 minutes. The planted faults in CI are vco_bank_bit4 (caught by band_overlap), pump_prop_up_source (caught by spur, and moving the model's proportional response) and logic_lock_vi_ungated (caught by the logic bench). The filter fault filter_r_third is caught by phase_margin (37.66 deg at tt, model bench on a patched copy of 8cbb3cb) but is kept out of CI for time (pending key fault_model_row).
+TIMES_PLACEHOLDER
 
 ## 3 Use
 
