@@ -413,10 +413,10 @@ hold_leakage        The held integral node leaks 65.1 pA at tt (restart bench, c
                     against 30 pA, mostly by gate tunnelling of the thin-oxide integral varactors.
                     Thick-oxide varactors read +1.3, -13.1 and +8.0 pA (commit 20bc2e8) but are
                     out. Two recorded attempts.
-power_standby       Standby draws 6.82 mW at tt against 3 mW (CI run of 7e898ab, schematic). A gated
-                    header on each 2/3 cell read 2.761 mW in all (commit b33bbb2) but was taken
-                    out, because with the VCO's steering clamp two whole decks found no operating
-                    point. Two recorded attempts.
+power_standby       Standby draws 6.14 mW at tt against 3 mW (power bench, commit 93507fc,
+                    schematic), 4.10 mW of it in the divider chain. A gated header on each 2/3
+                    cell read 2.077 mW in all (commit 2b19a4f) but was taken out, because the
+                    restart edge then no longer followed the trim. Three recorded attempts.
 ==================  ==================================================================================
 
 11.2 Parts not yet done
@@ -478,8 +478,12 @@ restart_closed_wake         The closed wake with a running reference is outside 
 lock_point_pump             The pump bench keeps its ideal-edge deck for static_offset and spur,
                             while the loop and model benches take the lock point on the loop's own
                             edge paths.
-fault_model_row             The planted filter fault is caught by phase_margin (37.66 deg at tt,
-                            model) but runs at a release only.
+fault_model_row             The planted filter, pump and vco faults are caught (phase_margin 37.66
+                            deg at tt, model; spur; band_overlap) but run at a release only.
+div23_hs_in_loop            The benches of the loop simulate the schematic div23_hs, because with
+                            its extraction the whole-core decks ran 1.6 to 2 times longer. On the
+                            extraction the first restart error at tt is -554 ps against -1108 ps
+                            (model bench, commit f09b2b1).
 crossing_restart_ss_m40     At the crossing ss_m40 the restart bench's settle deck finds no
                             operating point, while the bias cell alone finds one in every state.
 crossing_vco_klu            At ff_125 and ss_125_bcs the vco bench with KLU finds no operating
