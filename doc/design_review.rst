@@ -493,3 +493,12 @@ the run that covers it.
      - breaks relock
      - Header out again (doc/notes/div-header-trim.rst, W8).
      - model bench trim step, signoff sim at tt on commit 2b19a4f.
+   * - L6
+     - With the extracted div23_hs in every bench of pll.toml, the loop
+       bench's closed run took over 53 CPU-minutes at tt against about 28 on
+       the schematic, and the whole sign-off run passed its time limit.
+     - stops CI
+     - The loop's benches simulate the schematic cell; the extraction is
+       signed off alone in div23_hs.toml (pending key div23_hs_in_loop).
+     - CI run of .ci/run on commit 93c7d0c; the extracted figures at tt are
+       listed with the pending row.
