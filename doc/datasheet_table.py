@@ -13,6 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 HEADER = ["row", "where", "value", "unit", "netlist"]
 SOURCES = {"schematic", "extracted", "model", "rtl"}
+SIGNOFF_WORDS = {"layout": "extracted"}   # signoff's netlist word for a figure on the extraction
 
 
 class TableError(RuntimeError):
@@ -142,6 +143,7 @@ def read_values(path, config, corners, specs):
             if len(line) != len(header):
                 raise TableError(f"{path}:{number}: {len(line)} fields, not {len(header)}")
             entry = dict(zip(header, (item.strip() for item in line)))
+            entry["netlist"] = SIGNOFF_WORDS.get(entry["netlist"], entry["netlist"])
             spec = known.get(entry["row"])
             if spec is None:
                 raise TableError(f"{path}:{number}: row {entry['row']!r} is no [[spec]] of {config}")

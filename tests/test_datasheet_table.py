@@ -108,7 +108,7 @@ def test_rst_lines():
     "row,where,value,unit,netlist\nspurs,tt,-50,dBc,schematic\n",
     "row,where,value,unit,netlist\nspur,hot,-50,dBc,schematic\n",
     "row,where,value,unit,netlist\nspur,tt,-50,dB,schematic\n",
-    "row,where,value,unit,netlist\nspur,tt,-50,dBc,layout\n",
+    "row,where,value,unit,netlist\nspur,tt,-50,dBc,drawing\n",
     "row,where,value,unit,netlist\nlock_tt,ss_125,0.2,,schematic\n",
     "",
 ])
