@@ -59,7 +59,21 @@ The restart bench follows the logic's own wake order, which it reads by running 
 
 The planted faults in CI are restart_mutex_side (caught by arbiter_sense), logic_lock_vi_ungated (caught by the logic bench) and layout_div23_hs_via (caught by LVS of div23_hs). pump_prop_up_source (caught by spur, and moving the model's proportional response), vco_bank_bit4 (caught by band_overlap) and filter_r_third (caught by phase_margin, 37.66 deg at tt on a patched copy of 8cbb3cb) run at a release only (`release = true`), because each reruns a bench of 15 to 60 minutes at three corners (pending key fault_model_row).
 
-TIMES_PLACEHOLDER
+The one whole run of .ci/run in this round (clean clone of commit 93c7d0c, env -i, empty HOME) had the extracted div23_hs in every bench of pll.toml. Its signoff run of div23_hs.toml ended SIGNOFF PASS in about 7 minutes (spec 356 s, DRC 27 s), side by side with pll.toml. The benches of pll.toml ran as below, each time from the first to the last file written in its run folder, on the machine's 8 cores with 13 to 17 simulations at a time. The loop bench passed its 110 minute limit at every corner in its closed run, so pll.toml ended SIGNOFF FAIL and the whole run passed 120 minutes. The model bench's priority was lowered from 53 minutes into the run, and the restart and loop benches' raised, by hand, as the committed benches now do themselves; the loop's benches were then put back on the schematic div23_hs (commit c32eabb) and the pump fault moved to a release, and that configuration has not been through a whole run. The model bench's figures on the extraction were bandwidth 7.46, 7.74 and 7.18 MHz, phase margin 67.66, 67.86 and 66.32 deg, jitter 0.087, 0.121 and 0.063 ps, cold lock 39.87, 39.99 and 39.74 µs (cal_fail set) and relock 740.6, 884.4 and 590.6 ns at tt, ss_125 and ff_m40.
+
+| Bench | tt | ss_125 | ff_m40 |
+|---|---|---|---|
+| vco | 40.8 min | 55.3 min | 52.7 min |
+| pump | 16.9 min | 17.9 min | 21.8 min |
+| pump, each of 10 mismatch samples at tt (DC match alone) | 4 to 12 s | | |
+| loop | stopped at its 110 minute limit | stopped at its 110 minute limit | stopped at its 110 minute limit |
+| model | 81.5 min | 71.6 min | 69.5 min |
+| power | 39.0 min | | |
+| logic | 1.9 min | | |
+| flow | 19.0 min | | |
+| restart | over 40 min, started 77 minutes into the run | | |
+| arbiter | 6.9 min | 8.2 min | 8.1 min |
+| flag | about 12 min | about 12 min | about 12 min |
 
 ## 3 Use
 
