@@ -502,3 +502,11 @@ the run that covers it.
        signed off alone in div23_hs.toml (pending key div23_hs_in_loop).
      - CI run of .ci/run on commit 93c7d0c; the extracted figures at tt are
        listed with the pending row.
+   * - L7
+     - On the extraction, the vco bench's chain deck at band 0 and vi 0.80
+       at ss_125 counted 30, 31, 31, where the schematic counts 31.
+     - breaks divider_range on the extraction
+     - Not yet studied; the loop's benches run the schematic cell
+       (pending key div23_hs_in_loop).
+     - vco bench miscount_bands 1 at ss_125, CI run of .ci/run on commit
+       93c7d0c.
