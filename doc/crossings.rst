@@ -71,7 +71,7 @@ The configuration crossings/pll_crossings.toml holds the cells, simulator
 settings and short benches of the sign-off configuration, with these four
 corners and no rows. It is kept outside signoff/ so that CI does not run it.
 signoff sim accepts it as it stands, without the locked limits, so its
-figures are held to the limits of the specification by hand in section 3.
+figures are compared with the limits of the specification in section 3.
 
 Each block is covered by its shortest bench, as listed below.
 
