@@ -7,6 +7,8 @@ mode and reads back the columns that the deck wrote with wrdata."""
 import os
 import re
 import subprocess
+import threading
+import time
 from pathlib import Path
 
 import numpy as np
@@ -144,11 +146,26 @@ def with_nodesets(text, lines):
 
 
 def _ngspice(corner, path, log, text):
+    """One batch run of ngspice; its CPU and wall seconds are added to the folder's runs.tsv."""
     path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", path.name, "-o", log.name], cwd=corner.folder,
-                          stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    began = time.monotonic()
+    process = subprocess.Popen(["ngspice", "-b", path.name, "-o", log.name], cwd=corner.folder,
+                               stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    record_run(corner.folder, path.stem, usage.ru_utime + usage.ru_stime, time.monotonic() - began)
     output = log.read_text(errors="replace") if log.exists() else ""
-    return done.returncode, output
+    return process.returncode, output
+
+
+RUNS = "runs.tsv"
+_RUNS_LOCK = threading.Lock()
+
+
+def record_run(folder, name, cpu_s, wall_s):
+    """A line of the folder's runs.tsv: deck, CPU seconds, wall seconds."""
+    with _RUNS_LOCK, open(Path(folder) / RUNS, "a") as table:
+        table.write(f"{name}\t{cpu_s:.1f}\t{wall_s:.1f}\n")
 
 
 def run(corner, name, text):

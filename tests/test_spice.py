@@ -224,3 +224,15 @@ def test_run_falls_back_to_sparse_with_the_sweeps_point_and_fails_when_it_misses
     with pytest.raises(SimulationError):
         spice.run(corner, "cold", ".temp -40\n" + DECK)
     assert len(texts) == 5 and "klu" not in texts[4] and ".nodeset v(a)=0.55" in texts[4]
+
+
+def test_each_ngspice_run_adds_its_deck_and_times_to_the_folders_table(tmp_path):
+    corner = spice.Corner({"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_DIR": str(tmp_path),
+                           "SIGNOFF_CORNER": "tt"})
+    deck = "* rc\nv1 a 0 pulse(0 1 0 1n 1n 5n 10n)\nr1 a b 1k\nc1 b 0 1p\n.control\ntran 1p 200n\n.endc\n.end\n"
+    status, _ = spice._ngspice(corner, tmp_path / "rc.sp", tmp_path / "rc.log", deck)
+    status_bad, _ = spice._ngspice(corner, tmp_path / "bad.sp", tmp_path / "bad.log", "* bad\nq1 x\n.end\n")
+    rows = [line.split("\t") for line in (tmp_path / spice.RUNS).read_text().splitlines()]
+    assert status == 0 and [row[0] for row in rows] == ["rc", "bad"]
+    cpu, wall = float(rows[0][1]), float(rows[0][2])
+    assert 0 < cpu <= wall + 0.2 and wall < 60
