@@ -176,10 +176,14 @@ def run(corner, name, text):
     any change to the matrix. For such a deck the sparse solver finds the
     operating point alone (NAME_op), which is given back to the KLU deck as
     .nodeset, so the transient keeps KLU's speed; if that still fails, the deck
-    runs on the sparse solver. A deck away from 27 C whose operating point the
-    sparse solver misses too takes it from a DC sweep of temperature that starts
-    at 27 C (NAME_sweep), and then runs as above with those nodesets. The first
-    log is kept as NAME_klu.log, and a comment line says what was done."""
+    runs on the sparse solver with the same nodesets, and then on the sparse
+    solver alone (the transient's own operating point can miss where the .op of
+    the same deck converged: the restart bench's settle deck at tt, CI run of
+    commit db11a75). A deck away from 27 C whose operating point the sparse
+    solver misses too takes it from a DC sweep of temperature that starts at
+    27 C (NAME_sweep), and then runs as above with those nodesets, without the
+    bare sparse run. The first log is kept as NAME_klu.log, and a comment line
+    says what was done."""
     path = corner.folder / f"{name}.sp"
     log = corner.folder / f"{name}.log"
     status, output = _ngspice(corner, path, log, text)
@@ -195,10 +199,14 @@ def run(corner, name, text):
                 else "the sparse solver's operating point"
             print(f"# {name}: no operating point with KLU, run again with {source} as .nodeset", flush=True)
             status, output = _ngspice(corner, path, log, with_nodesets(text, point))
-        if point is None or status != 0 or ERROR.search(output):
-            print(f"# {name}: no operating point with KLU, run again on the sparse solver", flush=True)
-            sparse = without_klu(text)
-            status, output = _ngspice(corner, path, log, with_nodesets(sparse, point) if swept and point else sparse)
+        sparse = without_klu(text)
+        if point is not None and (status != 0 or ERROR.search(output)):
+            print(f"# {name}: no operating point with KLU, run again on the sparse solver with those nodesets",
+                  flush=True)
+            status, output = _ngspice(corner, path, log, with_nodesets(sparse, point))
+        if point is None or ((status != 0 or ERROR.search(output)) and not swept):
+            print(f"# {name}: no operating point, run again on the sparse solver alone", flush=True)
+            status, output = _ngspice(corner, path, log, sparse)
         problem = ERROR.search(output)
     if status != 0 or problem:
         where = problem.group(0).strip() if problem else f"exit {status}"

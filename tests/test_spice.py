@@ -130,17 +130,21 @@ def test_run_gives_klu_the_sparse_operating_point_as_nodesets(monkeypatch, tmp_p
 def test_run_falls_back_to_the_sparse_solver_when_the_nodesets_fail(monkeypatch, tmp_path):
     corner, texts = _fake_runs(monkeypatch, tmp_path, [FAILED, "op done\n", FAILED, "Initial Transient Solution\n"])
     assert spice.run(corner, "deck", DECK) == "Initial Transient Solution\n"
-    assert len(texts) == 4 and "klu" not in texts[3] and ".nodeset" not in texts[3]
+    assert len(texts) == 4 and "klu" not in texts[3] and ".nodeset v(xs.b)=1.25" in texts[3]
+    outputs = [FAILED, "op done\n", FAILED, FAILED, "Initial Transient Solution\n"]
+    corner, texts = _fake_runs(monkeypatch, tmp_path, outputs)
+    assert spice.run(corner, "bare", DECK) == "Initial Transient Solution\n"
+    assert len(texts) == 5 and "klu" not in texts[4] and ".nodeset" not in texts[4]
     corner, texts = _fake_runs(monkeypatch, tmp_path, [FAILED, "Error: no convergence\n", "done\n"])
     assert spice.run(corner, "other", DECK) == "done\n"
     assert len(texts) == 3 and "klu" not in texts[2]
 
 
 def test_run_fails_when_every_solver_misses_or_the_error_is_another(monkeypatch, tmp_path):
-    corner, texts = _fake_runs(monkeypatch, tmp_path, [FAILED, "op done\n", FAILED, FAILED])
+    corner, texts = _fake_runs(monkeypatch, tmp_path, [FAILED, "op done\n", FAILED, FAILED, FAILED])
     with pytest.raises(SimulationError):
         spice.run(corner, "deck", DECK)
-    assert len(texts) == 4
+    assert len(texts) == 5
     corner, texts = _fake_runs(monkeypatch, tmp_path, ["Error: no such vector v(x)\n"])
     with pytest.raises(SimulationError):
         spice.run(corner, "other", DECK)

@@ -44,3 +44,13 @@ by dynamic gmin stepping (scratch copy of the deck). A deck away from 27 °C
 whose operating point the sparse solver misses now takes the sweep's last
 point as .nodeset (benches/spice.py, with tests), first with KLU and then on
 the sparse solver.
+
+In the CI run of .ci/run on commit db11a75 (schematic div23_hs without its
+former estimated wire loads) the settle deck of the restart and power benches
+at tt missed its transient operating point on every path: the sparse .op of
+the deck converged, KLU with its nodesets failed, and so did the sparse
+solver alone, so both benches stopped. The same deck on the sparse solver with
+the .op's nodesets converged by dynamic gmin stepping (scratch copy of the
+deck). benches/spice.py now gives those nodesets to the sparse rerun too, and
+runs the deck on the sparse solver alone only after that (tests in
+tests/test_spice.py).
