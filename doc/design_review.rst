@@ -506,7 +506,11 @@ the run that covers it.
      - On the extraction, the vco bench's chain deck at band 0 and vi 0.80
        at ss_125 counted 30, 31, 31, where the schematic counts 31.
      - breaks divider_range on the extraction
-     - Not yet studied; the loop's benches run the schematic cell
-       (pending key div23_hs_in_loop).
+     - Studied: the 30 is the second output cycle after reset, which on
+       the extraction starts 0.48 ns later; every later cycle counts 31
+       (doc/notes/div-extracted-first-cycles.rst). Open with the restart
+       repair (restart_latency_range); the loop's benches run the schematic
+       cell (pending key div23_hs_in_loop).
      - vco bench miscount_bands 1 at ss_125, CI run of .ci/run on commit
-       93c7d0c.
+       93c7d0c; the chain deck on the extraction, scratch copy from the CI
+       run of commit db11a75.
