@@ -14,6 +14,9 @@ ROOT = Path(__file__).resolve().parents[1]
 HEADER = ["row", "where", "value", "unit", "netlist"]
 SOURCES = {"schematic", "extracted", "model", "rtl"}
 SIGNOFF_WORDS = {"layout": "extracted"}   # signoff's netlist word for a figure on the extraction
+# signoff's word for a bench that simulates no corner, by bench: the logic bench
+# runs the RTL, the flow bench times the routed logic on its own extraction
+CONFIGURED = {"logic": "rtl", "flow": "extracted"}
 
 
 class TableError(RuntimeError):
@@ -147,6 +150,11 @@ def read_values(path, config, corners, specs):
             spec = known.get(entry["row"])
             if spec is None:
                 raise TableError(f"{path}:{number}: row {entry['row']!r} is no [[spec]] of {config}")
+            if entry["netlist"] == "configured":
+                bench = spec.figure.split(".")[0]
+                if bench not in CONFIGURED:
+                    raise TableError(f"{path}:{number}: bench {bench} of {spec.name} has no source for 'configured'")
+                entry["netlist"] = CONFIGURED[bench]
             # a bench with no netlist (the logic's) may leave the field empty
             if entry["netlist"] and entry["netlist"] not in SOURCES:
                 raise TableError(f"{path}:{number}: netlist {entry['netlist']!r} is not one of "

@@ -76,6 +76,18 @@ def test_empty_netlist_is_shown_as_none(tmp_path):
     assert (found[("logic_bench", "tt")]["status"], found[("logic_bench", "tt")]["margin"]) == ("unmet", "-2")
 
 
+def test_configured_is_the_benchs_own_source(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nlogic_cases,tt,31,,configured\n"
+                    "slack_setup,tt,4.4,ns,configured\n")
+    found, _ = rows_of(path)
+    assert found[("logic_cases", "tt")]["source"] == "rtl"
+    assert found[("slack_setup", "tt")]["source"] == "extracted"
+    path.write_text("row,where,value,unit,netlist\nspur,tt,-50,dBc,configured\n")
+    with pytest.raises(table.TableError, match="configured"):
+        rows_of(path)
+
+
 def test_run_column_names_each_line(tmp_path):
     typed = tmp_path / "typed.csv"
     typed.write_text("row,where,value,unit,netlist,run\n"
