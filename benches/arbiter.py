@@ -4,6 +4,7 @@
 
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -173,9 +174,13 @@ def main():
     print(f"ref_pfd_edge_ns = {placed['ref_pfd'] * 1e9:.4f}")
     print(f"fb_path_delay_ps = {delay * 1e12:.2f}")
 
+    # the four cases share nothing but the placement, so they run side by side
+    with ThreadPoolExecutor(len(CASES)) as pool:
+        jobs = {name: pool.submit(run_case, corner, name, placed["ref_pfd"] + offset - delay)
+                for name, offset in CASES.items()}
     results = {}
     for name, offset in CASES.items():
-        found = run_case(corner, name, placed["ref_pfd"] + offset - delay)
+        found = jobs[name].result()
         if abs(found["offset"] - offset) > PLACEMENT:
             raise MeasureError(f"{name}: fb reached the PFD {found['offset'] * 1e12:.2f} ps from ref_pfd, "
                                f"aimed at {offset * 1e12:.1f} ps")
