@@ -28,20 +28,20 @@ schematic blocks at the corner.
 
 * Two channels, 9.60 and 9.92 GHz (N = 30 or 31), from a 320 MHz reference.
 * HBT LC VCO with a 5-bit switched capacitor bank, 32 bands 65.9 MHz apart
-  at tt (vco bench, CI run of d535e2c, schematic), and separate proportional
+  at tt (vco bench, CI run of d077948, schematic), and separate proportional
   (vp) and integral (vi) varactors.
 * Proportional pump of about 1.05 mA into 3.9 kΩ to vref with 0.63 pF of ripple
   capacitance, and integral pump of about 306 µA into 15 pF of cap_cmim (tt,
-  pump bench, CI run of d535e2c, schematic).
+  pump bench, CI run of d077948, schematic).
 * Loop bandwidth 7.18 to 7.74 MHz and phase margin of at least 66.3 deg at
-  every corner (model bench, CI run of d535e2c, model).
+  every corner (model bench, CI run of d077948, model).
 * Binary band search over 256-cycle count windows of clk80, lock and
   loss-of-lock detection, and a phase flag self-tested before every lock.
 * Standby with the band code, the restart trim and the integral charge held,
   and a restart cell that releases the divider and the PFD on one reference
   edge, with a 5-bit delay trim and an early/late arbiter.
 * CML LO output into 100 Ω differential, 599 mV peak-to-peak at tt and
-  435 mV at ss_125 (vco bench, CI run of d535e2c, schematic).
+  435 mV at ss_125 and 707 mV at ff_m40 (vco bench, CI run of d077948, schematic).
 * Supplies 2.5 V (HBT blocks) and 1.2 V (CMOS blocks), each within 5 %, over
   -40 to 125 °C.
 
@@ -188,23 +188,28 @@ ff_m40     ff       1.26      2.625     -40    bcs            12
 Figure 1 shows the ends of every band at the three corners. At tt the bands
 step by 65.9 MHz, 9.60 GHz falls in band 17 at vi 0.616 V and 9.92 GHz in
 band 12 at vi 0.570 V, with Kvi 505 MHz/V and Kvp 284 MHz/V. At ss_125 the
-step is 68.2 MHz, with Kvi 560 MHz/V and Kvp 338 MHz/V (vco bench, CI run of
-d535e2c, schematic). The vco bench at ff_m40 of that run wrote every band deck
-but stopped at its time limit before its target decks.
+step is 68.2 MHz, with Kvi 560 MHz/V and Kvp 338 MHz/V, and at ff_m40
+64.5 MHz, with Kvi 434 MHz/V and Kvp 251 MHz/V (vco bench, CI run of d077948,
+schematic).
 
 .. figure:: figures/vco_tuning.png
 
    Figure 1. Band ends at vi 0.40 and 0.80 V (vp 0.60 V), codes 0 to 31, at
-   tt, ss_125 and ff_m40. vco bench, CI run of d535e2c (unfinished),
-   schematic.
+   tt, ss_125 and ff_m40. vco bench, CI run of d077948, schematic.
 
 6.2 Lock transient
 ------------------
 
 The loop bench compares the phase error of the transistor loop with the
-model's after a 20 ps step. No run on hand has written its traces (the loop
-bench of the CI run of d535e2c did not finish), so the figure is not made.
-The figures of the last runs are in section 5 (model_agreement 8.5 to 12.2 %).
+model's after a 20 ps step from its lock point (Figure 2). The loop settles to
+an error ratio of 0.180, 0.147 and 0.158 at tt, ss_125 and ff_m40, and the
+model follows it within 10.03, 13.72 and 10.21 % (loop bench, CI run of
+d077948, schematic loop and model).
+
+.. figure:: figures/lock_transient.png
+
+   Figure 2. Phase error by reference cycle after the 20 ps step, transistor
+   loop and model, at tt, ss_125 and ff_m40. loop bench, CI run of d077948.
 
 6.3 Layout of div23_hs
 ----------------------
@@ -214,16 +219,17 @@ in two mirrored rows of latch slices about a central clock entry, with the
 followers and gate reference over the output latch. It is DRC clean in the
 kit's deck and matches its schematic (97 devices, 13 ports), and its
 extraction holds 924 fF of wiring on 56 012 µm² (signoff run of
-signoff/div23_hs.toml on commit c7e4dc8). Loaded by a div23_ls and driven
+signoff/div23_hs.toml on commit c7e4dc8; the area is the same in the CI run of
+d077948). Loaded by a div23_ls and driven
 through a copy of the VCO's divider follower at 0.36 V peak-to-peak, it
 divides by 2 and by 3 up to 15.75, 11.75 and 16.5 GHz at tt, ss_125 and
-ff_m40 (divhs bench, 0.25 GHz steps, the last the top of the search), against
-11.5 GHz.
+ff_m40 (divhs bench, 0.25 GHz steps, the last the top of the search, CI run of
+d077948, extracted), against 11.5 GHz.
 
 .. figure:: figures/div23_hs_layout.png
 
-   Figure 2. Layout of div23_hs with its ports, from build/layout/div23_hs.gds
-   of commit c7e4dc8.
+   Figure 3. Layout of div23_hs with its ports, from build/layout/div23_hs.gds
+   of commit d077948.
 
 7 Timing
 ========
@@ -235,8 +241,8 @@ After enable the sequencer settles the bias, starts the oscillator and the
 divider, searches the band, acquires lock, trims the restart delay by short
 standby and wake trials, and then locks. The table gives the entry time of
 each state of a cold start on the 9.60 GHz channel (model bench at tt, CI run
-of d535e2c, logic RTL in Icarus around the model on schematic blocks). The
-9.92 GHz channel enters every state at the same times. Figure 3 shows the
+of d077948, logic RTL in Icarus around the model on schematic blocks). The
+9.92 GHz channel enters every state at the same times. Figure 4 shows the
 same run.
 
 =========  ==============  ============  ============================================
@@ -270,7 +276,7 @@ On wake every enable is asserted at the first clk80 edge. hold opens one
 cycle later and req rises a cycle after that, so the restart cell releases
 the divider and the PFD on the next reference edge. The table gives the
 slowest of the eight relock cases of the model bench at tt (relock_0_vi_low_dn3,
-CI run of d535e2c, model on schematic blocks), timed from the fall of
+CI run of d077948, model on schematic blocks), timed from the fall of
 standby.
 
 ==================================  ===========
@@ -284,61 +290,66 @@ LOCKED                              596.9
 Settled to 1 ppm and 10 ps          790.6
 ==================================  ===========
 
-The first compared error is -1135.5 ps, beyond the 8 ps of the restart
+The first compared error is -1136.6 ps, beyond the 8 ps of the restart
 budget, so the loop must pull in a phase error of about a nanosecond and
 relock takes 790.6 ns against the 500 ns of the specification. If lock is not
 found within 5 µs of wake, the sequencer returns to ACQUIRE.
 
 .. figure:: figures/timing.png
 
-   Figure 3. Sequencer states of the cold start of section 7.1, and the
-   controls of the slowest relock at tt. model bench, CI run of d535e2c
-   (unfinished), logic RTL in Icarus around the model on schematic blocks.
+   Figure 4. Sequencer states of the cold start of section 7.1, and the
+   controls of the slowest relock at tt. model bench, CI run of d077948,
+   logic RTL in Icarus around the model on schematic blocks.
 
 8 Power
 =======
 
-Locked at 9.92 GHz the core and the logic draw 70.1 mW at tt, against 80 mW,
-and 6.82 mW in standby, against 3 mW (power bench at tt, CI run of 7e898ab,
-schematic, logic estimate included). The power bench of the CI run of d535e2c
-stopped in its standby deck before it printed a figure.
+Locked at 9.92 GHz the core and the logic draw 70.20 mW at tt, against 80 mW,
+and 6.14 mW in standby, against 3 mW (power bench at tt, CI run of d077948,
+schematic, logic estimate included). The power bench runs the whole core with
+each block's supply on its own source; the tables give its split by block.
 
-The standby split by block is given below (power bench at tt, CI run of
-7e898ab, schematic).
+==============================  ===========  ============
+Block                           Locked (mW)  Standby (mW)
+==============================  ===========  ============
+divider chain (four 2/3 cells)  25.692       4.101
+VCO                             23.578       0.032
+output buffer                   11.595       0.000
+bias                            3.772        1.239
+cp_prop                         1.748        0.011
+cml2cmos                        0.852        0.000
+pfd                             0.612        0.029
+cp_int                          0.564        0.104
+restart                         0.130        0.127
+vi_mon                          0.070        0.070
+tspc_div4 (both)                0.028        0.014
+phase_flag                      0.019        0.005
+lvlshift                        0.000        0.000
+logic, estimate                 1.542        0.408
+total                           70.202       6.140
+==============================  ===========  ============
 
-==============================  ============
-Block                           Standby (mW)
-==============================  ============
-divider chain (four 2/3 cells)  4.101
-bias                            1.239
-restart                         0.127
-cp_int                          0.104
-vi_mon                          0.070
-vco                             0.032
-pfd                             0.029
-tspc_div4 (both)                0.013
-logic, estimate                 1.105
-==============================  ============
+Against the budget of the plan, the blocks group as below (same run).
 
-The locked power has not been split by block in a recorded run. The table
-gives the budget of each block beside the figures measured on their own.
+=================================================  ===========  ============
+Block                                              Budget (mW)  Locked (mW)
+=================================================  ===========  ============
+VCO core and buffers                               25.0         23.58
+divider chain and cml2cmos                         27.5         26.54
+output buffer                                      12.5         11.60
+bias core and vref                                 1.5          3.77
+pumps, dump and hold buffers, vi_mon               2.0          2.38
+PFD, TSPC dividers, restart, phase flag, logic     1.5          2.33
+total                                              70.0         70.20
+=================================================  ===========  ============
 
-=================================================  ===========  ===================================
-Block                                              Budget (mW)  Measured (mW)
-=================================================  ===========  ===================================
-VCO core                                           15.0
-VCO buffers                                        10.0
-divider chain and cml2cmos                         27.5         26.5 (divider bench at tt, schematic)
-output buffer                                      12.5
-bias core and vref                                 1.5
-pumps, dump and hold buffers, vi_mon               2.0
-PFD, TSPC dividers, restart, logic                 1.5          logic 1.53 (estimate at tt)
-total                                              70.0         70.1 (power bench, 7e898ab)
-=================================================  ===========  ===================================
-
-The logic's figures (1.53 mW locked, 0.40 mW in standby now that clk80 is
-gated) are estimates from its yosys netlist on the typical Liberty by
-OpenSTA, with ideal clocks, no wires and 0.1 toggles a clk80 cycle.
+The bias cell and the logic are over their shares, and the total is within
+the 80 mW of the specification. The logic's figures (1.54 mW locked, 0.41 mW
+in standby now that clk80 is gated) are estimates from its yosys netlist on
+the typical Liberty by OpenSTA, with ideal clocks, no wires and 0.1 toggles a
+clk80 cycle. The routed netlist of the flow reads 2.05 mW locked at tt with
+its clock tree (OpenSTA on the flow's 6_final.v and 6_final.spef at commit
+04d731c, typical Liberty, the same activity).
 
 9 Jitter
 ========
@@ -347,37 +358,34 @@ The integrated jitter from 10 kHz to 100 MHz, reference excluded, is an
 estimate: ngspice has no periodic noise analysis and its devices are silent in
 transient, so each source's noise comes from .noise of the devices at their
 bias points and from simulated sensitivities, carried through the loop
-transfer of the model. The table gives each source at tt and ss_125 (model
-bench, CI run of d535e2c, model on schematic blocks). The model bench at
-ff_m40 of that run did not reach its noise estimate.
+transfer of the model. The table gives each source at each corner (model
+bench, CI run of d077948, model on schematic blocks).
 
-==========================  =========  ==========
-Source                      tt (fs)    ss_125 (fs)
-==========================  =========  ==========
-VCO tank and core           37.59      55.82
-VCO bias ladder             43.21      50.60
-cp_prop                     27.84      48.50
-cp_int                      23.17      32.54
-filter resistor             13.82      19.63
-vref                        24.82      28.52
-divider chain               32.28      44.92
-cml2cmos                    27.49      39.62
-PFD                         17.76      29.43
-Total (root sum square)     86.68      121.41
-==========================  =========  ==========
+==========================  ========  ===========  ===========
+Source                      tt (fs)   ss_125 (fs)  ff_m40 (fs)
+==========================  ========  ===========  ===========
+VCO tank and core           37.60     56.48        31.61
+VCO bias ladder             43.21     50.60        29.90
+cp_prop                     27.84     48.50        15.78
+cp_int                      23.17     32.53        16.63
+filter resistor             13.82     19.63        10.31
+vref                        24.82     28.52        19.06
+divider chain               31.99     44.33        23.19
+cml2cmos                    27.50     39.78        20.38
+PFD                         17.76     29.44        10.83
+Total (root sum square)     86.57     121.55       62.92
+==========================  ========  ===========  ===========
 
-The free-running VCO reads L(1 MHz) = -109.3 dBc/Hz at tt and -105.6 dBc/Hz
-at ss_125 in the same runs. The jitter rows of section 5 carry the figures of
-earlier runs (0.0913 ps at tt), all far inside the 1.5 ps limit and the 1.1 ps
-stretch goal. That run wrote no densities to file, so Figure 4 shows the
-integrated figures alone. The model bench now also writes the output phase
-noise by source (noise_density.txt), which the plot script draws beside them.
+The free-running VCO reads L(1 MHz) = -109.3, -105.4 and -109.9 dBc/Hz at tt,
+ss_125 and ff_m40 in the same run. Every figure is far inside the 1.5 ps limit
+and the 1.1 ps stretch goal at tt. Figure 5 shows the output phase noise by
+source and the integrated figures.
 
 .. figure:: figures/jitter_by_source.png
 
-   Figure 4. Integrated jitter by source at tt and ss_125, reference
-   excluded. model bench's estimate, CI run of d535e2c (unfinished), model
-   on schematic blocks.
+   Figure 5. Output phase noise and integrated jitter by source, reference
+   excluded. model bench's estimate, CI run of d077948, model on schematic
+   blocks.
 
 10 Registers
 ============
@@ -396,24 +404,27 @@ The items below stand open. Each gives the best figure recorded and its run.
 ==================  ==================================================================================
 Row                 Limitation and best figure
 ==================  ==================================================================================
-relock              Relock takes 790.6 ns at tt (CI run of d535e2c, model), 1000 ns at ss_125 and
-                    575 ns at ff_m40 (CI run of 7e898ab, model), against 500 ns. Every case wakes
-                    about -1.13 ns from the lock point with the trim at code 31, because the first
-                    fb edge after a restart comes about 1.1 ns early.
+relock              Relock takes 790.6, 1000 and 571.9 ns at tt, ss_125 and ff_m40 (model bench,
+                    CI run of d077948, model), against 500 ns. Every case wakes about -1.13 ns
+                    from the lock point with the trim at code 31, because the first fb edge after
+                    a restart comes about 1.1 ns early. Two recorded attempts on the restart path;
+                    the second, the chain at N - 1 for the first k cycles, put the edge 33 to
+                    104 ps early at trim 0 at every corner with an ideal modulus source
+                    (scratch latency decks), within the trim's reach, and is not yet built.
 static_offset       The lock point of PFD and pumps sits at +9.45 ps at tt, +10.06 ps at ss_125 and
-                    +7.40 ps at ff_m40 against ±4.5 ps (pump bench, CI run of d535e2c, schematic),
+                    +7.40 ps at ff_m40 against ±4.5 ps (pump bench, CI run of d077948, schematic),
                     and at +12.95 ps at tt on the loop's own edge paths (pump bench, commit
                     ab49f25, schematic). Three recorded attempts.
-restart_frequency   After 100 µs of standby the VCO wakes +15.67 ppm from its frequency before
-                    standby at tt, against ±10 ppm (restart bench, commit c4bbf3f, schematic), and
+restart_frequency   After 100 µs of standby the VCO wakes +14.44 ppm from its frequency before
+                    standby at tt, against ±10 ppm (restart bench, CI run of d077948, schematic), and
                     +55.8 and +181.3 ppm at ss_125 and ff_m40 (CI run of 9a457f1). Seven recorded
                     attempts on the hold step.
-hold_leakage        The held integral node leaks 65.1 pA at tt (restart bench, commit c4bbf3f,
+hold_leakage        The held integral node leaks 65.1 pA at tt (restart bench, CI run of d077948,
                     schematic) and 267.9 pA at ff_m40, 7.4 pA at ss_125 (CI run of 9a457f1),
                     against 30 pA, mostly by gate tunnelling of the thin-oxide integral varactors.
                     Thick-oxide varactors read +1.3, -13.1 and +8.0 pA (commit 20bc2e8) but are
                     out. Two recorded attempts.
-power_standby       Standby draws 6.14 mW at tt against 3 mW (power bench, commit 93507fc,
+power_standby       Standby draws 6.14 mW at tt against 3 mW (power bench, CI run of d077948,
                     schematic), 4.10 mW of it in the divider chain. A gated header on each 2/3
                     cell read 2.077 mW in all (commit 2b19a4f) but was taken out, because the
                     restart edge then no longer followed the trim. Three recorded attempts.
@@ -422,9 +433,12 @@ power_standby       Standby draws 6.14 mW at tt against 3 mW (power bench, commi
 11.2 Parts not yet done
 -----------------------
 
-The release run (signoff run --release on each configuration) is not made,
-and the four rows and parts below stand open with the limitations of
-sections 11.1 and 11.3.
+The release run of signoff/div23_hs.toml (signoff run --release, commit
+db11a75) ended SIGNOFF PASS. The release run of signoff/pll.toml is not made:
+it fails by its rule while any row stands on the pending list, and its five
+faults, the model fault among them, would rerun the vco, pump and model benches
+at three corners after the whole run. The rows and parts of sections 11.1 and
+11.3 stand open.
 
 11.3 Design limitations
 -----------------------
@@ -432,14 +446,16 @@ sections 11.1 and 11.3.
 ==========================  ========================================================================
 Item                        Limitation and best figure
 ==========================  ========================================================================
-restart_latency_range       The first fb edge after a restart comes 1.11 ns before ref_pfd at trim
-                            16 at tt (latency deck, commit 056537a, schematic), beyond the offset
-                            and trim range, so the trim search ends at code 31 and a cold start
-                            ends with cal_fail set. One recorded attempt.
+restart_latency_range       At trim 0 the first fb edge after a restart comes 1273, 1108 and
+                            1343 ps before ref_pfd at tt, ss_125 and ff_m40 (model bench, CI run
+                            of d077948, schematic), beyond the offset and trim range, so the trim
+                            search ends at code 31 and a cold start ends with cal_fail set. Two
+                            recorded attempts; the second shows whole periods taken out by N - 1
+                            cycles after the release on transistors, with an ideal source.
 restart_modulus_offset      The first-cycle modulus offset (m0, m1) is in the logic but not in the
                             divider's mode path on transistors.
 relock_trim_temperature     The restart latency drifts -111.0, -195.7 and -130.8 ps from -40 to
-                            125 °C on the tt, ss and ff process (model bench, CI run of d535e2c,
+                            125 °C on the tt, ss and ff process (model bench, CI run of d077948,
                             schematic), and the reference path holds no replica of the divider and
                             cml2cmos delay. The trim is refreshed at each wake.
 relock_offset_range         The relock cases cover vi near 0.55 and 0.65 V only, with 3 % pump
@@ -453,12 +469,14 @@ vco_start_clamp             The VCO reaches full swing about 2 ns after en_vco w
                             (restart bench, schematic).
 hold_leakage_125            At 125 °C with vi at 0.44 V the held node leaks 469 pA on the tt
                             process, 2979 pA on ff and 60 pA on ss, against the 30 pA of the relock
-                            budget (model bench, CI run of d535e2c, schematic).
+                            budget (model bench, CI run of d077948, schematic).
 cp_int_icp_i                icp_i of the bias cell is sunk by a diode and costs 0.25 mW in run.
 bias_standby                The bias cell draws 1.24 mW in standby at tt against its 0.9 mW budget
-                            (CI run of 7e898ab). A trimmed cell reads 1.07 mW in scratch decks.
-logic_power_estimate        The logic's power (1.53 mW locked, 0.40 mW in standby at tt) is an
-                            OpenSTA estimate until the flow reports its own.
+                            (power bench, CI run of d077948). A trimmed cell reads 1.07 mW in
+                            scratch decks.
+logic_power_estimate        The logic's power (1.54 mW locked, 0.41 mW in standby at tt, power
+                            bench, CI run of d077948) is an OpenSTA estimate; the routed netlist
+                            reads 2.05 mW locked (commit 04d731c).
 ==========================  ========================================================================
 
 11.4 Verification coverage

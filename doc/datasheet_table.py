@@ -171,8 +171,14 @@ def read_values(path, config, corners, specs):
             if corner not in spec.corners:
                 raise TableError(f"{path}:{number}: {spec.name} is not judged at {corner}")
             found.rows.setdefault((spec.name, corner), []).append(
-                Value(entry["where"], entry["value"], value, entry["netlist"], entry.get("run", "")))
+                Value(entry["where"], shown(entry["value"], value), value, entry["netlist"], entry.get("run", "")))
     return found
+
+
+def shown(text, value, places=4):
+    """A value as the values file gives it, or to four decimals where it gives more."""
+    decimals = text.split(".")[1] if "." in text and "e" not in text.lower() else ""
+    return f"{value:.{places}f}" if len(decimals) > places else text
 
 
 def worst(spec, entries):

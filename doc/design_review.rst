@@ -378,12 +378,15 @@ run of .ci/run (commit d535e2c) did not finish inside the working session
        27 but stopped the operating point whenever a div23_ls resets with L3
        set (doc/notes/div-reset-first-count.rst). A first-cycle offset cell
        was drawn and taken out again, because with the all-zero reset it has
-       no effect.
-     - model bench rows relock and cold_lock at every corner (relock
-       793.75 ns at tt, model bench at commit b9061ce, 1000 and 575 ns at
-       ss_125 and ff_m40 in the CI run of 7e898ab, cal_fail set in every cold
-       start); pending keys
-       restart_latency_range, restart_modulus_offset and
+       no effect. The chain at N - 1 for the first k output cycles, with an
+       ideal modulus source, left the edge 57.1, 104.0 and 32.8 ps early at
+       trim 0 (k = 19, 21, 18), within the trim's reach; its counter, pfd_en
+       gate and search of k are not built
+       (doc/notes/restart-latency-range.rst).
+     - model bench rows relock and cold_lock at every corner (relock 790.6,
+       1000 and 571.9 ns, cal_fail set in every cold start, CI run of .ci/run
+       on commit d077948); scratch latency decks from that run for the N - 1
+       cycles; pending keys restart_latency_range, restart_modulus_offset and
        relock_trim_temperature.
    * - W6
      - The tank started about 2 ns after en_vco with start still low, and

@@ -88,6 +88,15 @@ def test_configured_is_the_benchs_own_source(tmp_path):
         rows_of(path)
 
 
+def test_long_values_are_shown_to_four_decimals(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nspur,tt,-60.16,dBc,schematic\n"
+                    "spur,ss_125,-63.943217,dBc,schematic\n")
+    found, _ = rows_of(path)
+    assert found[("spur", "tt")]["measured"] == "-60.16"
+    assert found[("spur", "ss_125")]["measured"] == "-63.9432"
+
+
 def test_run_column_names_each_line(tmp_path):
     typed = tmp_path / "typed.csv"
     typed.write_text("row,where,value,unit,netlist,run\n"

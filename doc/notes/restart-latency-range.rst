@@ -43,3 +43,68 @@ that takes the first cycle's swallows from p in reset gives a first count of
 edge about 400 ps late at tt, and it stopped the latency deck's operating
 point whenever a div23_ls cell resets with L3 set. The first-cycle offset cell
 mod_offset is in the mode path and waits on that reset state.
+
+Second attempt: whole VCO periods by N - 1 cycles
+-------------------------------------------------
+
+Figures of the model bench in the CI run of .ci/run on commit db11a75
+(schematic): at trim 0 the first fb edge comes 1273, 1108 and 1343 ps before
+ref_pfd at tt, ss_125 and ff_m40 (12.6, 11.0 and 13.3 VCO periods at
+9.92 GHz), it drifts 111 to 196 ps from -40 to 125 °C, and the trim step is
+6.33, 6.28 and 6.30 ps, so the 31 codes delay the edge by up to about 195 ps.
+
+Whole VCO periods can be taken out without touching the reset state: the chain
+divides by N - 1 for k output cycles after the release (n0 low for the
+9.92 GHz channel, the p pattern of 29 for the 9.60 GHz one), which is steady
+division. Each such cycle moves every later fb edge one VCO period earlier,
+and the PFD is enabled only after the k-th cycle. The error against the
+reference edge one period before is then e0 + T_REF - k Tvco, and k of 19, 21
+and 18 leaves it 0 to 100 ps early, where the delay trim reaches it.
+
+The latency deck of the model bench at trim 0, with the chain's p0 held low
+from the start to three VCO periods after the k-th falling fb edge (an ideal
+source placed from the trim-0 run's edges), was run at each corner's own
+temperature (scratch copies of the decks of that CI run, 83 ns each, 12 to 15
+CPU-minutes). The errors are taken at 320 MHz / 31 by counting the VCO periods
+from the release, since the decks run open loop on a fixed vi; counted so, e0
+is -1265.5, -1110.5 and -1342.8 ps, which the last column uses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - k
+     - Cycles of 30 seen
+     - Error after them (ps)
+     - e0 + T_REF - k Tvco (ps)
+   * - tt, 27 °C
+     - 19
+     - cycles 2 to 20
+     - -57.1
+     - -55.8
+   * - ss_125
+     - 21
+     - cycles 2 to 22
+     - -104.0
+     - -102.4
+   * - ff_m40
+     - 18
+     - cycles 2 to 19
+     - -32.8
+     - -32.3
+
+The chain counts 30 from its second cycle after reset, exactly k times, and the
+error then holds within 1 ps over the following cycles. Every figure lies
+within the trim's 195 ps, so the restart edge can be brought to the lock point
+at every corner.
+
+Next
+----
+
+Not built: a loadable 5-bit down-counter clocked by fb that holds the chain at
+N - 1 while it is not zero, the restart cell's pfd_en gated by it, a search of
+k in the logic beside the trim's (the drift over temperature is up to two VCO
+periods, about the trim's whole reach, so k is searched again at each wake),
+and k in the model, the latency deck and the logic bench in place of the 0 to
+3 offset. The k cycles add about 60 ns to every relock, open loop on the held
+vi (about 1 ps of phase at 15 ppm).

@@ -19,61 +19,64 @@ beclocksynth is an integer-N LO synthesizer for the IHP SG13G2 SiGe BiCMOS proce
 
 ## 2 Results
 
-The table gives each row's latest figure with the run that made it. Circuit figures are schematic (transistor blocks with junction areas and estimated wire loads), except fmax, which is the drawn div23_hs on its extraction; model rows are the z-domain model on blocks measured at the corner. Every row not met at every corner stands in signoff/pending with its reason and best figure.
+Every figure below comes from one whole run of .ci/run on a clean clone of commit d077948 (env -i, empty HOME, CI=true), which ended with exit 0 in 78.6 minutes: SIGNOFF PASS for div23_hs and SIGNOFF OPEN for pll, whose failed rows all stand in signoff/pending. Circuit figures are schematic (transistor blocks with junction areas and estimated wire loads), except fmax, which is the drawn div23_hs on its extraction; model rows are the z-domain model on blocks measured at the corner in the same run.
 
-| Row | Limit | tt | ss_125 | ff_m40 | Source |
-|---|---|---|---|---|---|
-| lock_tt, lock (err_ratio) | at most 0.5 | 0.162 | 0.248 | 0.052 | tt: loop bench, commit 88dda85, lock point on the edge paths; others: CI run of 7e898ab |
-| model_agreement (%) | at most 20 | 12.24 | 8.48 | 10.08 | as above |
-| wake_first_error (ps, placement of the 20 ps step) | 15 to 25 | 19.93 | 19.95 | 19.94 | as above |
-| coverage_9600 (vi, % of range) | 20 to 80 | 53.90 | 32.39 | 65.1 | vco bench, CI run of d535e2c (ff_m40: CI run of 7e898ab) |
-| coverage_9920 (vi, % of range) | 20 to 80 | 42.60 | 36.94 | 43.6 | as above |
-| band_overlap (%) | at least 30 | 48.47 | 48.42 | 46.2 | as above |
-| divider_range (bands miscounted) | 0 | 0 | 0 | 0 | as above |
-| lo_swing (mV pp differential) | at least 300 | 599.3 | 434.6 | 707 | as above |
-| fmax (GHz, extracted div23_hs loaded by a div23_ls) | at least 11.5 | 15.75 | 11.75 | 16.5 (top of the search) | divhs bench, signoff run of div23_hs.toml on commit c7e4dc8, and SIGNOFF PASS in the CI run of 93c7d0c |
-| spur (dBc, 3 % mismatch inside the pumps) | at most -40 | -60.16 | -63.94 | -58.58 | pump bench, CI run of d535e2c |
-| pump_range (droop, %) | at most 10 | 0.397 | 0.656 | 0.367 | as above |
-| static_offset (ps, worst of 0 and ±3 %), project row | within 4.5 | +9.45, unmet | +10.06, unmet | +7.40, unmet | as above |
-| bandwidth (MHz) | 3 to 8 | 7.46 | 7.74 | 7.18 | model bench, CI run of d535e2c; ss_125 also signoff sim on commit 645a08e (7.74) |
-| phase_margin (deg) | at least 55 | 67.66 | 67.86 | 66.32 | as above |
-| jitter (ps rms, 10 kHz to 100 MHz, estimate) | at most 1.5 (stretch 1.1 at tt) | 0.0913 | 0.121 | 0.065 | tt: commit b9061ce; ss_125: signoff sim on commit 645a08e; ff_m40: CI run of 7e898ab |
-| cold_lock (µs, both channels) | at most 50 | 39.97, cal_fail set | 40.17, cal_fail set | 39.77 | tt: CI run of d535e2c; ss_125: signoff sim on commit 645a08e; ff_m40: CI run of 7e898ab |
-| relock (ns, worst of eight cases) | at most 500 | 790.63, unmet | 1000, unmet | 575, unmet | as above |
-| arbiter_sense (decisions against the sense), project row | 0 | 0 | 0 | 0 | tt: arbiter bench, commit d6cdb5a; ss_125, ff_m40: CI run of d535e2c |
-| phase_flag (wrong decisions), project row | 0 | 0 | 0 | 0 | tt, ss_125: CI run of d535e2c, with the self-test (test_seen 1); ff_m40: flag bench, commit deb828c, before the self-test |
-| bias_wake (ns), project row, judged at tt | at most 25 | 9.8 | 3.3 | 11.1 | tt: restart bench, signoff sim on commit 93507fc; others: CI run of 9a457f1 |
-| restart_frequency (ppm), project row, judged at tt | within 10 | +14.53, unmet | +55.8, unmet | +181.3, unmet | as above |
-| hold_leakage (pA), project row, judged at tt | within 30 | 65.14, unmet | 7.4 | 267.9, unmet | as above |
-| restart_repeat (ps), project row, judged at tt | within 5 | +2.58 | +92.86, unmet | -15.69, unmet | tt as above; others: first cut of the bench |
-| power_locked (mW, logic estimate included) | at most 80 | 70.20 | | | power bench, signoff sim at tt on commit 93507fc |
-| power_standby (mW, logic estimate included) | at most 3 | 6.14, unmet | | | as above (2.077 mW with the divider header, commit 2b19a4f, taken out) |
-| logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | 0, 31, 0 | | | logic bench, CI run of d535e2c |
-| slack_setup, slack_hold (ns), route_violations | at least 0, at least 0, 0 | 4.444, 0.091, 0 | | | flow bench, signoff sim on commit 04d731c, the flow's own slow and fast corners with a 5 % derate |
+| Row | Limit | tt | ss_125 | ff_m40 |
+|---|---|---|---|---|
+| lock_tt, lock (err_ratio) | at most 0.5 | 0.180 | 0.147 | 0.158 |
+| model_agreement (%) | at most 20 | 10.03 | 13.72 | 10.21 |
+| wake_first_error (ps, placement of the 20 ps step), project row | 15 to 25 | 19.94 | 19.94 | 19.92 |
+| coverage_9600 (vi, % of range) | 20 to 80 | 53.91 | 32.39 | 65.12 |
+| coverage_9920 (vi, % of range) | 20 to 80 | 42.60 | 36.93 | 43.61 |
+| band_overlap (%) | at least 30 | 48.47 | 48.42 | 46.19 |
+| divider_range (bands miscounted) | 0 | 0 | 0 | 0 |
+| lo_swing (mV pp differential) | at least 300 | 599.3 | 434.6 | 706.8 |
+| fmax (GHz, extracted div23_hs loaded by a div23_ls) | at least 11.5 | 15.75 | 11.75 | 16.5 (top of the search) |
+| spur (dBc, 3 % mismatch inside the pumps) | at most -40 | -60.16 | -63.94 | -58.58 |
+| pump_range (droop, %) | at most 10 | 0.397 | 0.656 | 0.367 |
+| pump_mismatch (%, mean ± 3 sigma of ten mismatch samples at tt) | within 3 | -2.05 to +2.23 | | |
+| static_offset (ps, worst of 0 and ±3 %), project row | within 4.5 | +9.45, unmet | +10.06, unmet | +7.40, unmet |
+| bandwidth (MHz) | 3 to 8 | 7.46 | 7.74 | 7.18 |
+| phase_margin (deg) | at least 55 | 67.66 | 67.86 | 66.32 |
+| jitter (ps rms, 10 kHz to 100 MHz, estimate) | at most 1.5 (stretch 1.1 at tt) | 0.0866 | 0.1216 | 0.0629 |
+| cold_lock (µs, both channels) | at most 50 | 39.97, cal_fail set | 40.17, cal_fail set | 39.74, cal_fail set |
+| relock (ns, worst of eight cases) | at most 500 | 790.6, unmet | 1000, unmet | 571.9, unmet |
+| arbiter_sense (decisions against the sense), project row | 0 | 0 | 0 | 0 |
+| phase_flag (wrong decisions), project row | 0 | 0 | 0 | 0 |
+| bias_wake (ns), project row, judged at tt | at most 25 | 9.81 | | |
+| restart_frequency (ppm), project row, judged at tt | within 10 | +14.44, unmet | | |
+| hold_leakage (pA), project row, judged at tt | within 30 | 65.14, unmet | | |
+| restart_repeat (ps), project row, judged at tt | within 5 | +2.57 | | |
+| power_locked (mW, logic estimate included) | at most 80 | 70.20 | | |
+| power_standby (mW, logic estimate included) | at most 3 | 6.14, unmet | | |
+| logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | 0, 31, 0 | | |
+| slack_setup, slack_hold (ns), route_violations | at least 0, at least 0, 0 | 4.444, 0.0913, 0 | | |
 
-The first divider cell div23_hs is drawn (layout/div23_hs.py, built by `make layout` from the kit's PCells) in two mirrored rows of latch slices about a central clock entry. signoff/div23_hs.toml signs it off alone: DRC clean in the kit's deck, LVS match, extraction (924 fF of wiring on 56 012 µm²), and the divhs bench, which drives the extracted cell through a copy of the VCO's divider follower at 0.36 V peak-to-peak, loads it with a div23_ls and steps the input by 0.25 GHz. The planted layout fault layout_div23_hs_via is caught by LVS. The benches of pll.toml simulate the schematic cell (pending key div23_hs_in_loop): with the extraction in every bench, the whole-core decks ran 1.6 to 2 times longer (the loop bench's closed run over 53 CPU-minutes at tt against about 28), and the CI run of 93c7d0c passed its time limit. What moved on the extraction is listed with that row: most of all the restart phase, whose first error at tt went from -1108 to -554 ps, and the chain's count at band 0 and vi 0.80 at ss_125, which read 30, 31, 31 (divider_range 1 in the CI run of 93c7d0c) where the schematic counts 31: the 30 is the second output cycle after reset, which starts 0.48 ns later on the extraction, and the chain divides by 31 after it (doc/notes/div-extracted-first-cycles.rst) (doc/design_review.rst, section 5).
+The restart rows are judged at tt alone in CI; their last figures at ss_125 and ff_m40 stand with the pending key restart_corners. doc/datasheet_rows.rst holds every row at every corner with its margin, generated from this run's values.csv by `make datasheet`, which also made the datasheet's figures.
 
-The control logic goes through the stock OpenROAD flow on the kit's standard cells (flow/, `make flow`), with clk80 at 80 MHz and fbclk as a second, asynchronous clock, the Gray-coded crossing as the only path between them and the analog inputs synchronised, timed at the flow's slow and fast corners with a 5 % derate. Its routed netlist reads 2.05 mW at tt against the 1.54 mW estimate that the power bench still uses (pending key logic_power_estimate). The register map (doc/register_map.rst) gives the seven 8-bit registers of pll_ctrl with their fields, access and reset values and the write sequences for cold start, channel change, standby and wake, and the unit tests check it against the RTL in Icarus through cocotb (tests/test_register_map.py, about 2 s). The datasheet (doc/datasheet.rst) gives the pins, operating conditions, every specification row with its margin, source and run, the timing of cold start and relock, power and jitter by source, and the limitations that stand. Its row table is generated by doc/datasheet_table.py from a sign-off run's spec/values.csv and its figures by doc/plots.py and doc/layout_plot.py (`make datasheet`); the committed table still holds the figures copied from this section, because no whole run of the present configuration has finished.
+The first divider cell div23_hs is drawn (layout/div23_hs.py, built by `make layout` from the kit's PCells) in two mirrored rows of latch slices about a central clock entry. signoff/div23_hs.toml signs it off alone: DRC clean in the kit's deck, LVS match, extraction (924 fF of wiring on 56 012 µm² at commit c7e4dc8), and the divhs bench, which drives the extracted cell through a copy of the VCO's divider follower at 0.36 V peak-to-peak, loads it with a div23_ls and steps the input by 0.25 GHz. Its planted layout fault layout_div23_hs_via is caught by LVS, and `signoff run --release` on it ended SIGNOFF PASS (commit db11a75). The benches of pll.toml simulate the schematic cell (pending key div23_hs_in_loop): with the extraction in every bench, the whole-core decks ran 1.6 to 2 times longer (the loop bench's closed run over 53 CPU-minutes at tt against about 28), and the CI run of 93c7d0c passed its time limit. What moved on the extraction is listed with that row: most of all the restart phase, whose first error at tt went from -1108 to -554 ps, and the chain's count at band 0 and vi 0.80 at ss_125, which read 30, 31, 31 where the schematic counts 31: the 30 is the second output cycle after reset, which starts 0.48 ns later on the extraction, and the chain divides by 31 after it (doc/notes/div-extracted-first-cycles.rst).
 
-The restart bench follows the logic's own wake order, which it reads by running pll_seq in Icarus: the pumps come on at wake entry, hold opens a clk80 cycle later and restart_req one cycle after that, and the release comes 34.35 ns after wake. With a 320 MHz reference that keeps running (make restart-wake, a cut-down copy at tt, commit 0477618) the first compared error after a wake is -1135 ps, because the first divider edge after a restart still comes about 1.1 ns early on the schematic cell (doc/notes/div-reset-first-count.rst). The model bench measures the trim step on the latency deck (6.33 ps at tt) and names its slowest relock case: in the run of d535e2c at tt, relock_0_vi_low_dn3 in 790.6 ns, whose first phase error of -1135.5 ps is beyond the 8 ps restart budget with the trim at code 31. A standby header in the 2/3 cells met standby power (2.077 mW at tt), but with it the restart edge no longer followed the trim, so it is out again (doc/notes/div-header-trim.rst).
+The control logic goes through the stock OpenROAD flow on the kit's standard cells (flow/, `make flow`), with clk80 at 80 MHz and fbclk as a second, asynchronous clock, the Gray-coded crossing as the only path between them and the analog inputs synchronised, timed at the flow's slow and fast corners with a 5 % derate. Its routed netlist reads 2.05 mW at tt against the 1.54 mW estimate that the power bench still uses (pending key logic_power_estimate). The register map (doc/register_map.rst) gives the seven 8-bit registers of pll_ctrl with their fields, access and reset values and the write sequences for cold start, channel change, standby and wake, and the unit tests check it against the RTL in Icarus through cocotb (tests/test_register_map.py, about 2 s). The datasheet (doc/datasheet.rst) gives the pins, operating conditions, every specification row with its margin, source and run, the timing of cold start and relock, power by block, jitter by source, and the limitations that stand.
 
-The planted faults in CI are restart_mutex_side (caught by arbiter_sense), logic_lock_vi_ungated (caught by the logic bench) and layout_div23_hs_via (caught by LVS of div23_hs). pump_prop_up_source (caught by spur, and moving the model's proportional response), vco_bank_bit4 (caught by band_overlap) and filter_r_third (caught by phase_margin, 37.66 deg at tt on a patched copy of 8cbb3cb) run at a release only (`release = true`), because each reruns a bench of 15 to 60 minutes at three corners (pending key fault_model_row).
+The restart bench follows the logic's own wake order, which it reads by running pll_seq in Icarus: the pumps come on at wake entry, hold opens a clk80 cycle later and restart_req one cycle after that. The model bench measures the restart on transistors: at trim 0 the first fb edge after a release comes 1273, 1108 and 1343 ps before ref_pfd at tt, ss_125 and ff_m40, beyond the reach of the 6.3 ps trim step over 31 codes, so every cold start ends with cal_fail set and every relock case starts about 1.13 ns from the lock point (slowest case relock_0_vi_low_dn3, 790.6 ns at tt). Scratch copies of those latency decks with the chain's p0 held low for the first k output cycles (k = 19, 21 and 18) counted 30 exactly k times from the second cycle after reset and then left the edge 57.1, 104.0 and 32.8 ps early, within the trim's reach (doc/notes/restart-latency-range.rst); the counter, the pfd_en gate and the logic's search of k that would make this the product's restart are not built. A standby header in the 2/3 cells met standby power (2.077 mW at tt), but with it the restart edge no longer followed the trim, so it is out again (doc/notes/div-header-trim.rst).
 
-The one whole run of .ci/run in this round (clean clone of commit 93c7d0c, env -i, empty HOME) had the extracted div23_hs in every bench of pll.toml. Its signoff run of div23_hs.toml ended SIGNOFF PASS in about 7 minutes (spec 356 s, DRC 27 s), side by side with pll.toml. The benches of pll.toml ran as below, each time from the first to the last file written in its run folder, on the machine's 8 cores with 13 to 17 simulations at a time. The loop bench passed its 110 minute limit at every corner in its closed run, so the signoff run of pll.toml fails and the whole run passed 120 minutes. The model bench's priority was lowered with renice 53 minutes into the run, and the restart and loop benches' raised, as the committed benches now do themselves; the loop's benches were then put back on the schematic div23_hs (commit c32eabb) and the pump fault moved to a release, and that configuration has not been through a whole run. The model bench's figures on the extraction were bandwidth 7.46, 7.74 and 7.18 MHz, phase margin 67.66, 67.86 and 66.32 deg, jitter 0.087, 0.121 and 0.063 ps, cold lock 39.87, 39.99 and 39.74 µs (cal_fail set) and relock 740.6, 884.4 and 590.6 ns at tt, ss_125 and ff_m40.
+The planted faults in CI are restart_mutex_side (caught by arbiter_sense), logic_lock_vi_ungated (caught by the logic bench) and layout_div23_hs_via (caught by LVS of div23_hs); the first two took 503 s after the benches in this run. pump_prop_up_source (caught by spur, and moving the model's proportional response), vco_bank_bit4 (caught by band_overlap) and filter_r_third (caught by phase_margin, 37.66 deg at tt on a patched copy of 8cbb3cb) run at a release only (`release = true`), because each reruns a bench of 15 to 45 minutes at three corners (pending key fault_model_row).
+
+The benches of pll.toml ran as below in that run, each time from the first to the last file written in its run folder, with the CPU time of its ngspice runs (runs.tsv in each run folder) after it. The machine has 8 cores, and signoff runs up to 8 bench runs at a time in the order of the rows; the restart bench, the longest chain of decks, started 37.8 minutes into the run and ended at 70.2. div23_hs.toml ran beside it (spec 293 s, DRC 22 s).
 
 | Bench | tt | ss_125 | ff_m40 |
 |---|---|---|---|
-| vco | 40.8 min | 55.3 min | 52.7 min |
-| pump | 16.9 min | 17.9 min | 21.8 min |
-| pump, each of 10 mismatch samples at tt (DC match alone) | 4 to 12 s | | |
-| loop | stopped at its 110 minute limit | stopped at its 110 minute limit | stopped at its 110 minute limit |
-| model | 81.5 min | 71.6 min | 69.5 min |
-| power | 39.0 min | | |
-| logic | 1.9 min | | |
-| flow | 19.0 min | | |
-| restart | over 40 min, started 77 minutes into the run | | |
-| arbiter | 6.9 min | 8.2 min | 8.1 min |
-| flag | about 12 min | about 12 min | about 12 min |
+| vco | 24.3 min (16.0 CPU) | 23.5 min (15.2) | 26.7 min (18.9) |
+| pump | 17.5 min (8.8) | 18.0 min (9.2) | 8.3 min (7.9) |
+| pump, each of 10 mismatch samples at tt (DC match alone) | about 5 s | | |
+| loop | 69.6 min (69.0) | 41.8 min (41.9) | 59.5 min (60.0) |
+| model | 43.0 min (42.1) | 37.6 min (35.1) | 37.4 min (37.8) |
+| power | 24.3 min (24.0) | | |
+| logic | 0.8 min | | |
+| flow | 9.9 min (two threads of OpenROAD) | | |
+| restart | 32.4 min (32.3) | | |
+| arbiter | 4.9 min (3.8) | 3.5 min (3.3) | 3.4 min (3.0) |
+| flag | 4.5 min (4.0) | 4.4 min (4.0) | 4.4 min (4.0) |
 
 ## 3 Use
 
