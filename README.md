@@ -64,6 +64,8 @@ The planted faults in CI are restart_mutex_side (caught by arbiter_sense), logic
 
 The benches of pll.toml ran as below in that run, each time from the first to the last file written in its run folder, with the CPU time of its ngspice runs (runs.tsv in each run folder) after it. The machine has 8 cores, and signoff runs up to 8 bench runs at a time in the order of the rows; the restart bench, the longest chain of decks, started 37.8 minutes into the run and ended at 70.2. div23_hs.toml ran beside it (spec 293 s, DRC 22 s).
 
+A second whole run of .ci/run, on commit ba9b065 (the results above and the arbiter bench's four cases run side by side), ended with exit 0 in 63.6 minutes with the same values.csv: SIGNOFF PASS for div23_hs and SIGNOFF OPEN for pll. There the restart bench ran from 29.9 to 60.1 minutes (30.1 CPU-minutes), the loop bench at tt ended at 58.4, and the two faults took 212 s against 503 s.
+
 | Bench | tt | ss_125 | ff_m40 |
 |---|---|---|---|
 | vco | 24.3 min (16.0 CPU) | 23.5 min (15.2) | 26.7 min (18.9) |
