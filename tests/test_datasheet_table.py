@@ -22,6 +22,13 @@ spec_loader.loader.exec_module(table)
 FIELDS = ["row", "corner", "limit", "measured", "unit", "margin", "status", "source", "run"]
 
 
+def typed_rows(tmp_path, *lines):
+    """Rows of a values file written with signoff's header and the given lines."""
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n" + "".join(line + "\n" for line in lines))
+    return rows_of(path)[0]
+
+
 def rows_of(values_path):
     config, corners, specs = table.load_config(CONFIG)
     values = table.read_values(values_path, config, corners, specs)
@@ -69,30 +76,21 @@ def test_worst_in_both_orders(tmp_path):
 
 
 def test_empty_netlist_is_shown_as_none(tmp_path):
-    path = tmp_path / "values.csv"
-    path.write_text("row,where,value,unit,netlist\nlogic_cases,tt,31,,\nlogic_bench,tt,2,,\n")
-    found, _ = rows_of(path)
+    found = typed_rows(tmp_path, "logic_cases,tt,31,,", "logic_bench,tt,2,,")
     assert (found[("logic_cases", "tt")]["source"], found[("logic_cases", "tt")]["margin"]) == ("-", "+25")
     assert (found[("logic_bench", "tt")]["status"], found[("logic_bench", "tt")]["margin"]) == ("unmet", "-2")
 
 
 def test_configured_is_the_benchs_own_source(tmp_path):
-    path = tmp_path / "values.csv"
-    path.write_text("row,where,value,unit,netlist\nlogic_cases,tt,31,,configured\n"
-                    "slack_setup,tt,4.4,ns,configured\n")
-    found, _ = rows_of(path)
+    found = typed_rows(tmp_path, "logic_cases,tt,31,,configured", "slack_setup,tt,4.4,ns,configured")
     assert found[("logic_cases", "tt")]["source"] == "rtl"
     assert found[("slack_setup", "tt")]["source"] == "extracted"
-    path.write_text("row,where,value,unit,netlist\nspur,tt,-50,dBc,configured\n")
     with pytest.raises(table.TableError, match="configured"):
-        rows_of(path)
+        typed_rows(tmp_path, "spur,tt,-50,dBc,configured")
 
 
 def test_long_values_are_shown_to_four_decimals(tmp_path):
-    path = tmp_path / "values.csv"
-    path.write_text("row,where,value,unit,netlist\nspur,tt,-60.16,dBc,schematic\n"
-                    "spur,ss_125,-63.943217,dBc,schematic\n")
-    found, _ = rows_of(path)
+    found = typed_rows(tmp_path, "spur,tt,-60.16,dBc,schematic", "spur,ss_125,-63.943217,dBc,schematic")
     assert found[("spur", "tt")]["measured"] == "-60.16"
     assert found[("spur", "ss_125")]["measured"] == "-63.9432"
 
