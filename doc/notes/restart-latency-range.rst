@@ -98,6 +98,56 @@ error then holds within 1 ps over the following cycles. Every figure lies
 within the trim's 195 ps, so the restart edge can be brought to the lock point
 at every corner.
 
+Third attempt: a slip counter on transistors
+--------------------------------------------
+
+A cell slip (branch slip-counter, commit 435e810, not on main) counts the
+rising fb edges after each release in a static ripple counter, compares the
+count with a 5-bit code k and, while they differ, sets the chain to N - 1
+(p0 = n0 XOR slip, p1 low for the 9.60 GHz channel). The count's match is
+taken on the falling fb edge, and the restart cell holds its PFD enable
+flip-flop reset until two flip-flops on the falling ref edge have taken done
+over. With k = 0 done stays high from reset, so the cell slips nothing and the
+PFD is enabled as before.
+
+Scratch copies of the model bench's latency deck with the cell in place were
+run at tt, 27 °C, band 12, vi 0.60 V and trim 16 (schematic, commit 435e810,
+one ngspice thread each). The table gives what they read.
+
+.. list-table::
+   :header-rows: 1
+
+   * - k
+     - VCO periods a cycle after the release
+     - First compared error (ps)
+     - Reference edges to the first comparison
+     - Wall time (s)
+   * - 0
+     - 20, then 31
+     - -1108.7
+     - 1
+     - 169
+   * - 20
+     - 20, twenty cycles of 30, then 31
+     - +3.0
+     - 23
+     - 837
+
+The chain slipped exactly k cycles (cycles 2 to k + 1), every slipped cycle
+moved the fb edge 100.8 ps earlier, the error wrapped from -1512.7 to
++1511.2 ps at the half period, and after the slip it held within 1.5 ps over
+four cycles. With k = 20 the first compared edge at trim 16 lands 3.0 ps from
+ref_pfd, well inside the trim's reach. The slipped cycles and the two
+synchronising flip-flops put the first comparison k + 2 reference cycles later
+than without the cell, about 69 ns for k = 20.
+
+The cell was not taken onto main because the logic does not drive k yet.
+The logic's search of k (a 4-bit search over k = 12 to 27 with the delay
+parked, then the delay, and a carry between the delay and k at each wake's
+refresh), k in the model and the benches, and the extra whole-core run time
+of the cell's 236 transistors in the loop, restart, power and model benches
+were not finished or measured in this round.
+
 Next
 ----
 
