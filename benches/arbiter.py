@@ -126,7 +126,7 @@ rfbn fbns in_n 50
 ven en 0 {vdd}
 vhold hold 0 0
 vpre precharge 0 0
-xrst ref req t0 t1 t2 t3 t4 up dn start div_rst pfd_en early ref_pfd vdd 0 restart
+xrst ref req t0 t1 t2 t3 t4 up dn start div_rst pfd_en early ref_pfd vdd vdd 0 restart
 xcml in_p in_n fb icml vcc vdd 0 cml2cmos
 xfbq fb div_rst fbclk vdd 0 tspc_div4
 xpfd ref_pfd fb pfd_en up upb dn dnb vdd 0 pfd

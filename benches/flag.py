@@ -249,7 +249,7 @@ def body(corner, name, delays, shift, stop, calibration):
         reference = f"""vreq reqs 0 pwl(0 0 {T_REQ:.3e} 0 {T_REQ + 50e-12:.3e} {vdd})
 rreq reqs req 1k
 {trim}
-xrst ref req t0 t1 t2 t3 t4 up dn start div_rst released early ref_pfd vdd 0 restart
+xrst ref req t0 t1 t2 t3 t4 up dn start div_rst released early ref_pfd vdd vdd 0 restart
 vref_copy refcs 0 pwl({square_pwl(rising, 0.0, vdd)})
 rref_copy refcs refc 50
 {driver("refc", "ref_copy", True)}"""

@@ -44,9 +44,9 @@ PROBES  = ["v(ref)", "v(xs.ref_pfd)", "v(xs.fb)", "v(xs.start)", "v(xs.clk_p)", 
            "v(vi)", "v(vp)"]
 FLAG    = "v(wide)"
 
-# synth's ports by role; the modulus offset bits are tied low
+# synth's ports by role; the slip code is tied low
 CONTROLS = {"en_bias": 1, "en_rf": 1, "en_vco": 1, "en_out": 1, "en_cp": 1, "hold": 0, "precharge": 0,
-            "n0": 1, "m0": 0, "m1": 0, "flag_test": 0}
+            "n0": 1, **{f"k{bit}": 0 for bit in range(5)}, "flag_test": 0}
 DRIVEN   = {"ref", "req", "vcc", "vdd", "vss"} | {f"t{k}" for k in range(5)} | {f"b{k}" for k in range(5)}
 OUTPUTS  = {"lo_p", "lo_n", "vp", "vi", "low", "high", "early", "wide", "fbclk", "clk80"}
 

@@ -169,7 +169,7 @@ def body(corner, band, levels, reference, initial, core, sources, analysis):
     trim = {f"t{k}": (16 >> k) & 1 for k in range(5)}
     lines = ["* supplies"] + [f"{net} {net} 0 {{{supply}}}" for net, supply in sources]
     lines += ["", "* controls through 1 kohm"]
-    for signal, level in (bits | trim | {"n0": 1, "m0": 0, "m1": 0, "flag_test": 0} | levels).items():
+    for signal, level in (bits | trim | {"n0": 1, **{f"k{bit}": 0 for bit in range(5)}, "flag_test": 0} | levels).items():
         if isinstance(level, tuple):
             source = f"pwl({restart.control_pwl(*level, corner.vdd)})"
         else:

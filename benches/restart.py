@@ -246,7 +246,7 @@ def reference_held(rising, high, start_high=False):
 def body(corner, band, controls, reference, initial, probes, stop, t_max, options=""):
     bits = {f"b{k}": (band >> k) & 1 for k in range(5)}
     trim = {f"t{k}": (16 >> k) & 1 for k in range(5)}
-    fixed = bits | trim | {"n0": 1, "m0": 0, "m1": 0, "flag_test": 0}
+    fixed = bits | trim | {"n0": 1, **{f"k{bit}": 0 for bit in range(5)}, "flag_test": 0}
     lines = ["* supplies", "vcc vcc 0 {vcc}", "vdd vdd 0 {vdd}", "", "* controls through 1 kohm"]
     for name, level in fixed.items():
         lines += [f"v{name} {name}_s 0 {level * corner.vdd:g}", f"r{name} {name}_s {name} 1k"]
@@ -256,7 +256,7 @@ def body(corner, band, controls, reference, initial, probes, stop, t_max, option
     lines += ["", "* reference through 50 ohm", f"vref ref_s 0 pwl({reference})", "rref ref_s ref 50",
               "", "* LO load", "rlo lo_p lo_n 100", "",
               "xs ref en_bias en_rf en_vco en_out en_cp hold precharge req t0 t1 t2 t3 t4",
-              "+ b0 b1 b2 b3 b4 n0 m0 m1 lo_p lo_n vp vi low high early wide flag_test fbclk clk80 vcc vdd 0 synth",
+              "+ b0 b1 b2 b3 b4 n0 k0 k1 k2 k3 k4 lo_p lo_n vp vi low high early wide flag_test fbclk clk80 vcc vdd 0 synth",
               *initial, options, "",
               ".control", "option klu", "save " + " ".join(probes),
               f"tran 1p {stop:.6e} 0 {t_max:.3e}",

@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------------
 * restart.spice    restart retiming, trimmed release, ref_pfd replica, arbiter
 * ------------------------------------------------------------------------------
-.subckt restart ref req t0 t1 t2 t3 t4 up dn start div_rst pfd_en early ref_pfd vdd vss
+.subckt restart ref req t0 t1 t2 t3 t4 up dn start div_rst pfd_en early ref_pfd done vdd vss
 
 * ------------------------------------------------------------------------------
 * Request synchroniser
@@ -223,6 +223,58 @@ xmn_rd2     rd_out  rd_p    vss     vss  sg13_lv_nmos w=1u    l=0.13u
 * ------------------------------------------------------------------------------
 * PFD enable on the falling ref edge
 * ------------------------------------------------------------------------------
+* done comes from the slip counter in the fb domain, so two flip-flops on the falling
+* ref edge take it over; until the second is set the enable flip-flop is held reset
+xmp_sd_c1   sd_ckb  ref     vdd     vdd  sg13_lv_pmos w=1u    l=0.13u
+xmn_sd_c1   sd_ckb  ref     vss     vss  sg13_lv_nmos w=0.5u  l=0.13u
+xmp_sd_c2   sd_cki  sd_ckb  vdd     vdd  sg13_lv_pmos w=1u    l=0.13u
+xmn_sd_c2   sd_cki  sd_ckb  vss     vss  sg13_lv_nmos w=0.5u  l=0.13u
+xmn_ds1_tm  ds1_m1  sd_cki  done    vss  sg13_lv_nmos w=0.5u  l=0.13u
+xmp_ds1_tm  ds1_m1  sd_ckb  done    vdd  sg13_lv_pmos w=0.5u  l=0.13u
+xmpa_ds1_nm ds1_m2  ds1_m1  vdd     vdd  sg13_lv_pmos w=1u    l=0.13u
+xmpb_ds1_nm ds1_m2  reqn    vdd     vdd  sg13_lv_pmos w=1u    l=0.13u
+xmna_ds1_nm ds1_m2  ds1_m1  ds1_ni  vss  sg13_lv_nmos w=1u    l=0.13u
+xmnb_ds1_nm ds1_ni  reqn    vss     vss  sg13_lv_nmos w=1u    l=0.13u
+xmp_ds1_if  ds1_mf  ds1_m2  vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u
+xmn_ds1_if  ds1_mf  ds1_m2  vss     vss  sg13_lv_nmos w=0.3u  l=0.13u
+xmn_ds1_tf  ds1_m1  sd_ckb  ds1_mf  vss  sg13_lv_nmos w=0.3u  l=0.13u
+xmp_ds1_tf  ds1_m1  sd_cki  ds1_mf  vdd  sg13_lv_pmos w=0.3u  l=0.13u
+xmn_ds1_ts  ds1_s1  sd_ckb  ds1_m2  vss  sg13_lv_nmos w=0.5u  l=0.13u
+xmp_ds1_ts  ds1_s1  sd_cki  ds1_m2  vdd  sg13_lv_pmos w=0.5u  l=0.13u
+xmpa_ds1_ns ds1_si  reqb    vdd     vdd  sg13_lv_pmos w=1u    l=0.13u
+xmpb_ds1_ns sd1     ds1_s1  ds1_si  vdd  sg13_lv_pmos w=1u    l=0.13u
+xmna_ds1_ns sd1     reqb    vss     vss  sg13_lv_nmos w=0.5u  l=0.13u
+xmnb_ds1_ns sd1     ds1_s1  vss     vss  sg13_lv_nmos w=0.5u  l=0.13u
+xmp_ds1_is  ds1_sf  sd1     vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u
+xmn_ds1_is  ds1_sf  sd1     vss     vss  sg13_lv_nmos w=0.3u  l=0.13u
+xmn_ds1_tsf ds1_s1  sd_cki  ds1_sf  vss  sg13_lv_nmos w=0.3u  l=0.13u
+xmp_ds1_tsf ds1_s1  sd_ckb  ds1_sf  vdd  sg13_lv_pmos w=0.3u  l=0.13u
+xmn_ds2_tm  ds2_m1  sd_cki  sd1     vss  sg13_lv_nmos w=0.5u  l=0.13u
+xmp_ds2_tm  ds2_m1  sd_ckb  sd1     vdd  sg13_lv_pmos w=0.5u  l=0.13u
+xmpa_ds2_nm ds2_m2  ds2_m1  vdd     vdd  sg13_lv_pmos w=1u    l=0.13u
+xmpb_ds2_nm ds2_m2  reqn    vdd     vdd  sg13_lv_pmos w=1u    l=0.13u
+xmna_ds2_nm ds2_m2  ds2_m1  ds2_ni  vss  sg13_lv_nmos w=1u    l=0.13u
+xmnb_ds2_nm ds2_ni  reqn    vss     vss  sg13_lv_nmos w=1u    l=0.13u
+xmp_ds2_if  ds2_mf  ds2_m2  vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u
+xmn_ds2_if  ds2_mf  ds2_m2  vss     vss  sg13_lv_nmos w=0.3u  l=0.13u
+xmn_ds2_tf  ds2_m1  sd_ckb  ds2_mf  vss  sg13_lv_nmos w=0.3u  l=0.13u
+xmp_ds2_tf  ds2_m1  sd_cki  ds2_mf  vdd  sg13_lv_pmos w=0.3u  l=0.13u
+xmn_ds2_ts  ds2_s1  sd_ckb  ds2_m2  vss  sg13_lv_nmos w=0.5u  l=0.13u
+xmp_ds2_ts  ds2_s1  sd_cki  ds2_m2  vdd  sg13_lv_pmos w=0.5u  l=0.13u
+xmpa_ds2_ns ds2_si  reqb    vdd     vdd  sg13_lv_pmos w=1u    l=0.13u
+xmpb_ds2_ns sd2     ds2_s1  ds2_si  vdd  sg13_lv_pmos w=1u    l=0.13u
+xmna_ds2_ns sd2     reqb    vss     vss  sg13_lv_nmos w=0.5u  l=0.13u
+xmnb_ds2_ns sd2     ds2_s1  vss     vss  sg13_lv_nmos w=0.5u  l=0.13u
+xmp_ds2_is  ds2_sf  sd2     vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u
+xmn_ds2_is  ds2_sf  sd2     vss     vss  sg13_lv_nmos w=0.3u  l=0.13u
+xmn_ds2_tsf ds2_s1  sd_cki  ds2_sf  vss  sg13_lv_nmos w=0.3u  l=0.13u
+xmp_ds2_tsf ds2_s1  sd_ckb  ds2_sf  vdd  sg13_lv_pmos w=0.3u  l=0.13u
+xmpa_per    pe_rb   reqn    vdd     vdd  sg13_lv_pmos w=1u    l=0.13u
+xmpb_per    pe_rb   sd2     vdd     vdd  sg13_lv_pmos w=1u    l=0.13u
+xmna_per    pe_rb   reqn    per_i   vss  sg13_lv_nmos w=1u    l=0.13u
+xmnb_per    per_i   sd2     vss     vss  sg13_lv_nmos w=1u    l=0.13u
+xmp_pern    pe_rn   pe_rb   vdd     vdd  sg13_lv_pmos w=1u    l=0.13u
+xmn_pern    pe_rn   pe_rb   vss     vss  sg13_lv_nmos w=0.5u  l=0.13u
 xmp_pe_c1   pe_ckb  ref     vdd     vdd  sg13_lv_pmos w=1u    l=0.13u
 xmn_pe_c1   pe_ckb  ref     vss     vss  sg13_lv_nmos w=0.5u  l=0.13u
 xmp_pe_c2   pe_cki  pe_ckb  vdd     vdd  sg13_lv_pmos w=1u    l=0.13u
@@ -230,18 +282,18 @@ xmn_pe_c2   pe_cki  pe_ckb  vss     vss  sg13_lv_nmos w=0.5u  l=0.13u
 xmn_pe_tm   pe_m1   pe_cki  rel     vss  sg13_lv_nmos w=0.5u  l=0.13u
 xmp_pe_tm   pe_m1   pe_ckb  rel     vdd  sg13_lv_pmos w=0.5u  l=0.13u
 xmpa_pe_nm  pe_m2   pe_m1   vdd     vdd  sg13_lv_pmos w=1u    l=0.13u
-xmpb_pe_nm  pe_m2   reqn    vdd     vdd  sg13_lv_pmos w=1u    l=0.13u
+xmpb_pe_nm  pe_m2   pe_rn   vdd     vdd  sg13_lv_pmos w=1u    l=0.13u
 xmna_pe_nm  pe_m2   pe_m1   pe_nm_i vss  sg13_lv_nmos w=1u    l=0.13u
-xmnb_pe_nm  pe_nm_i reqn    vss     vss  sg13_lv_nmos w=1u    l=0.13u
+xmnb_pe_nm  pe_nm_i pe_rn   vss     vss  sg13_lv_nmos w=1u    l=0.13u
 xmp_pe_if   pe_mf   pe_m2   vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u
 xmn_pe_if   pe_mf   pe_m2   vss     vss  sg13_lv_nmos w=0.3u  l=0.13u
 xmn_pe_tf   pe_m1   pe_ckb  pe_mf   vss  sg13_lv_nmos w=0.3u  l=0.13u
 xmp_pe_tf   pe_m1   pe_cki  pe_mf   vdd  sg13_lv_pmos w=0.3u  l=0.13u
 xmn_pe_ts   pe_s1   pe_ckb  pe_m2   vss  sg13_lv_nmos w=0.5u  l=0.13u
 xmp_pe_ts   pe_s1   pe_cki  pe_m2   vdd  sg13_lv_pmos w=0.5u  l=0.13u
-xmpa_pe_ns  pe_ns_i reqb    vdd     vdd  sg13_lv_pmos w=2u    l=0.13u
+xmpa_pe_ns  pe_ns_i pe_rb   vdd     vdd  sg13_lv_pmos w=2u    l=0.13u
 xmpb_pe_ns  pfd_en  pe_s1   pe_ns_i vdd  sg13_lv_pmos w=2u    l=0.13u
-xmna_pe_ns  pfd_en  reqb    vss     vss  sg13_lv_nmos w=0.5u  l=0.13u
+xmna_pe_ns  pfd_en  pe_rb   vss     vss  sg13_lv_nmos w=0.5u  l=0.13u
 xmnb_pe_ns  pfd_en  pe_s1   vss     vss  sg13_lv_nmos w=0.5u  l=0.13u
 xmp_pe_is   pe_sf   pfd_en  vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u
 xmn_pe_is   pe_sf   pfd_en  vss     vss  sg13_lv_nmos w=0.3u  l=0.13u

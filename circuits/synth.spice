@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 
 .subckt synth ref en_bias en_rf en_vco en_out en_cp hold precharge req t0 t1 t2 t3 t4
-+ b0 b1 b2 b3 b4 n0 m0 m1 lo_p lo_n vp vi low high early wide flag_test fbclk clk80 vcc vdd vss
++ b0 b1 b2 b3 b4 n0 k0 k1 k2 k3 k4 lo_p lo_n vp vi low high early wide flag_test fbclk clk80 vcc vdd vss
 
 * ------------------------------------------------------------------------------
 * Enables to 2.5 V
@@ -30,17 +30,18 @@ xout buf_p buf_n en_out_h iout lo_p lo_n vcc vss outbuf
 * ------------------------------------------------------------------------------
 * Feedback divider
 * ------------------------------------------------------------------------------
-* p3..p2..p1 held high: N = 30 + n0
-xdiv clk_p clk_n n0 vdd vdd vdd div_rst fb_p fb_n idiv1 idiv2 idiv3 idiv4 vcc vss divchain
+* p3 and p2 held high: N = 30 + n0, and N - 1 while the slip counter runs
+xdiv clk_p clk_n p0 p1 vdd vdd div_rst fb_p fb_n idiv1 idiv2 idiv3 idiv4 vcc vss divchain
 xcml fb_p fb_n fb icml vcc vdd vss cml2cmos
 xfbq fb div_rst fbclk vdd vss tspc_div4
+xslip fb div_rst k0 k1 k2 k3 k4 n0 p0 p1 done vdd vss slip
 
 * ------------------------------------------------------------------------------
 * Reference path and restart
 * ------------------------------------------------------------------------------
 * The logic clock divider runs free: its phase carries no information.
 xrefq ref vss clk80 vdd vss tspc_div4
-xrst ref req t0 t1 t2 t3 t4 up dn start div_rst pfd_en early ref_pfd vdd vss restart
+xrst ref req t0 t1 t2 t3 t4 up dn start div_rst pfd_en early ref_pfd done vdd vss restart
 
 * ------------------------------------------------------------------------------
 * Phase detector, pumps and filter

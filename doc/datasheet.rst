@@ -39,7 +39,8 @@ schematic blocks at the corner.
   loss-of-lock detection, and a phase flag self-tested before every lock.
 * Standby with the band code, the restart trim and the integral charge held,
   and a restart cell that releases the divider and the PFD on one reference
-  edge, with a 5-bit delay trim and an early/late arbiter.
+  edge, with a 5-bit slip of whole VCO periods, a 5-bit delay trim and an
+  early/late arbiter.
 * CML LO output into 100 Ω differential, 599 mV peak-to-peak at tt and
   435 mV at ss_125 and 707 mV at ff_m40 (vco bench, CI run of d077948, schematic).
 * Supplies 2.5 V (HBT blocks) and 1.2 V (CMOS blocks), each within 5 %, over
@@ -50,7 +51,8 @@ schematic blocks at the corner.
 
 The reference drives the restart cell and the logic clock divider. The
 feedback path runs from the VCO through the divider chain and cml2cmos to the
-PFD, and a second divide-by-4 gives fbclk to the band counter.
+PFD, and a second divide-by-4 gives fbclk to the band counter. After a
+restart the slip cell counts the fb edges and sets the chain's modulus.
 
 ::
 
@@ -61,7 +63,8 @@ PFD, and a second divide-by-4 gives fbclk to the band counter.
                  |     |   +--> outbuf --> lo_p, lo_n (100 ohm)
                  |     +--> div23_hs --> div23_ls x3 --> cml2cmos --+--> pfd
                  |                                                  +--> tspc_div4 --> fbclk
-                 +--> tspc_div4 --> clk80 --> pll_ctrl (band, trim, enables, hold, req)
+                 |                                                  +--> slip --> p0, p1 (N - 1), done
+                 +--> tspc_div4 --> clk80 --> pll_ctrl (band, slip, trim, enables, hold, req)
    bias: bandgap, rppd-referenced currents and vref; lvlshift: 1.2 V enables to 2.5 V
 
 3 Pins
@@ -89,7 +92,7 @@ req            in          restart request, released on a reference edge
 t0 to t4       in          restart delay trim, t0 the LSB
 b0 to b4       in          VCO band code, b0 the LSB (code 0 is the highest band)
 n0             in          channel, 0 for N = 30 (9.60 GHz), 1 for N = 31 (9.92 GHz)
-m0, m1         in          first-cycle modulus offset, not yet wired inside the core
+k0 to k4       in          restart slip, cycles at N - 1 after the first fb edge, k0 the LSB
 lo_p, lo_n     out         CML LO output into 100 Ω differential
 vp, vi         analog      proportional and integral control nodes, for test only
 low, high      out         vi below 0.44 V or above 0.76 V (vi_mon window)
@@ -128,7 +131,7 @@ lost           out         1       loss of lock seen, sticky
 cal_fail       out         1       calibration failed, sticky
 band           out         5       core b4 to b0
 n0             out         1       core n0
-mod_offset     out         2       core m1, m0
+slip           out         5       core k4 to k0
 en_bias        out         1       core en_bias
 en_vco         out         1       core en_vco
 en_div         out         1       core en_rf
@@ -238,12 +241,12 @@ d077948, extracted), against 11.5 GHz.
 --------------
 
 After enable the sequencer settles the bias, starts the oscillator and the
-divider, searches the band, acquires lock, trims the restart delay by short
-standby and wake trials, and then locks. The table gives the entry time of
-each state of a cold start on the 9.60 GHz channel (model bench at tt, CI run
-of d077948, logic RTL in Icarus around the model on schematic blocks). The
-9.92 GHz channel enters every state at the same times. Figure 4 shows the
-same run.
+divider, searches the band, acquires lock, searches the restart slip and
+delay by short standby and wake trials, and then locks. The table gives the
+entry time of each state of a cold start on the 9.60 GHz channel (model bench
+at tt, CI run of d077948, logic RTL in Icarus around the model on schematic
+blocks). The 9.92 GHz channel enters every state at the same times. Figure 4
+shows the same run.
 
 =========  ==============  ============  ============================================
 State      Entered (µs)    Lasts         Core controls asserted
@@ -254,8 +257,8 @@ START      5.066           100 ns        en_bias, precharge, en_vco and en_rf fr
 SEARCH     5.166           29.51 µs      en_bias, en_vco, en_rf, precharge, req
 ACQUIRE    34.678          3.23 µs       en_bias, en_vco, en_rf, en_cp, req,
                                          flag_test for one cycle at entry
-TRIM       37.903          1.36 µs       trials of 15 clk80 cycles, each a held
-                                         standby and a wake
+TRIM       37.903          1.36 µs       nine trials of 20 clk80 cycles, each a
+                                         held standby and a wake
 WAKE       39.266          0.56 µs       as in relock (section 7.2)
 LOCKED     39.828                        every enable (en_out included), req
 =========  ==============  ============  ============================================
@@ -264,6 +267,11 @@ The loop settles to 1 ppm and 10 ps at 39.97 µs, against the 50 µs of the
 specification. ACQUIRE gives up after 10 µs and enters FAIL with cal_fail set.
 In this run the trim search ends at code 31, the end of its range, so
 cal_fail is set although lock is reached (section 11).
+
+The run was made before the slip counter, when TRIM ran seven trials of
+15 clk80 cycles, and its TRIM time is kept in the table. The nine longer
+trials of the slip and delay search make TRIM last longer, so WAKE and LOCKED
+are now entered later than the table gives.
 
 7.2 Standby and relock
 ----------------------
@@ -274,10 +282,24 @@ and the lock detector two cycles after entry. en_bias stays on in standby.
 
 On wake every enable is asserted at the first clk80 edge. hold opens one
 cycle later and req rises a cycle after that, so the restart cell releases
-the divider and the PFD on the next reference edge. The table gives the
-slowest of the eight relock cases of the model bench at tt (relock_0_vi_low_dn3,
-CI run of d077948, model on schematic blocks), timed from the fall of
-standby.
+the divider on the next reference edge.
+
+The first fb edge after the release comes about 1.1 ns early, further than
+the delay trim reaches, so the slip cell takes whole VCO periods out of the
+cycles after it. The cell counts the rising fb edges after the release and,
+while the count differs from the slip k on k0 to k4, sets the divider chain
+to N - 1. Each of the k output cycles after the first fb edge is then one VCO
+period short, about 100.8 ps at 9.92 GHz, and every later fb edge comes k
+periods earlier. done rises on the falling fb edge once the count matches,
+and the restart cell holds the PFD enable until two flip-flops on the falling
+reference edge have taken done over. The first comparison therefore comes
+k + 2 reference cycles later than with no slip. With k = 0, done is high
+through reset and nothing slips. The logic searches the slip and the delay
+trim in TRIM and refreshes them at each wake, as the Register map describes.
+
+The table gives the slowest of the eight relock cases of the model bench at
+tt (relock_0_vi_low_dn3, CI run of d077948, model on schematic blocks), timed
+from the fall of standby. That run was made before the slip counter.
 
 ==================================  ===========
 Event                               Time (ns)
@@ -390,8 +412,8 @@ source and the integrated figures.
 10 Registers
 ============
 
-The registers of pll_ctrl (control, status, band and trim overrides, search
-and lock detector settings) are described in the Register map.
+The registers of pll_ctrl (control, status, band, slip and trim overrides,
+search and lock detector settings) are described in the Register map.
 
 11 Limitations
 ==============
@@ -410,7 +432,8 @@ relock              Relock takes 790.6, 1000 and 571.9 ns at tt, ss_125 and ff_m
                     a restart comes about 1.1 ns early. Two recorded attempts on the restart path;
                     the second, the chain at N - 1 for the first k cycles, put the edge 33 to
                     104 ps early at trim 0 at every corner with an ideal modulus source
-                    (scratch latency decks), within the trim's reach, and is not yet built.
+                    (scratch latency decks), within the trim's reach. It is now built as the
+                    slip counter (section 7.2), and the relock figures predate it.
 static_offset       The lock point of PFD and pumps sits at +9.45 ps at tt, +10.06 ps at ss_125 and
                     +7.40 ps at ff_m40 against ±4.5 ps (pump bench, CI run of d077948, schematic),
                     and at +12.95 ps at tt on the loop's own edge paths (pump bench, commit
@@ -448,12 +471,14 @@ Item                        Limitation and best figure
 ==========================  ========================================================================
 restart_latency_range       At trim 0 the first fb edge after a restart comes 1273, 1108 and
                             1343 ps before ref_pfd at tt, ss_125 and ff_m40 (model bench, CI run
-                            of d077948, schematic), beyond the offset and trim range, so the trim
+                            of d077948, schematic), beyond the trim range, so in that run the trim
                             search ends at code 31 and a cold start ends with cal_fail set. Two
                             recorded attempts; the second shows whole periods taken out by N - 1
                             cycles after the release on transistors, with an ideal source.
-restart_modulus_offset      The first-cycle modulus offset (m0, m1) is in the logic but not in the
-                            divider's mode path on transistors.
+restart_slip_counter        The slip cell (k0 to k4) and the logic's search and refresh of the
+                            slip are built, but every figure of this datasheet comes from runs
+                            made before them, in which only the delay trim moved the first fb
+                            edge.
 relock_trim_temperature     The restart latency drifts -111.0, -195.7 and -130.8 ps from -40 to
                             125 °C on the tt, ss and ff process (model bench, CI run of d077948,
                             schematic), and the reference path holds no replica of the divider and

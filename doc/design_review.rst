@@ -143,10 +143,12 @@ signoff/pending under the key given, with the rule that the part must follow.
      - Four 2/3 cells divide by 16 to 31 only, so N plus an offset wraps at
        31, and an offset set by the 80 MHz logic lasts about four divider
        cycles instead of one.
-     - The logic holds a cell clocked by the divider output that gives N
-       minus the offset from reset for one output cycle, then N. It is not in
-       the divider's mode path on transistors yet.
-     - logic bench case modulus_offset; pending key restart_modulus_offset.
+     - The first-cycle offset is replaced by the slip cell on transistors,
+       which counts the fb edges after the release and holds the chain's own
+       mode inputs at N - 1 for k whole cycles (0 to 31), so nothing wraps and
+       no 80 MHz signal times a divider cycle (doc/notes/restart-latency-range.rst).
+     - logic bench cases trim_carry and trim_end; model bench row
+       restart_phase.
    * - S3
      - The restart trim is taken only at a channel calibration. A 60 C warm-up
        after calibration moves the restart latency by about 20 ps, and relock

@@ -9,7 +9,7 @@ beclocksynth register map
 1 Register interface
 ====================
 
-The control logic pll_ctrl holds its settings and status in seven 8-bit
+The control logic pll_ctrl holds its settings and status in eight 8-bit
 registers on a 4-bit address bus. The bus is synchronous to clk80, the
 320 MHz reference divided by four (12.5 ns). A write takes wdata into the
 addressed register on every rising clk80 edge at which we is high, so one
@@ -89,9 +89,9 @@ Address  Register  Field               Bits  Access  Reset  Meaning
 0x3      LOCK      window_log2         3:0   RW      6      ACQUIRE count window, 2^n clk80 cycles
 0x4      RUN       wake_run_log2       7:4   RW      4      clean run and count window in WAKE, 2^n cycles
 0x4      RUN       acquire_run_log2    3:0   RW      6      clean run in ACQUIRE, 2^n clk80 cycles
-0x5      TRIM      trim_override       7     RW      0      trim search and refresh skipped, values used
-0x5      TRIM      offset_value        6:5   WO      0      first-cycle modulus offset under trim_override
-0x5      TRIM      offset              6:5   RO      0      first-cycle modulus offset in use
+0x5      TRIM      trim_override       7     RW      0      trim search and refresh skipped, slip_value and
+                                                            trim_value used
+0x5      TRIM      reserved            6:5   RO      0
 0x5      TRIM      trim_value          4:0   WO      16     restart delay code under trim_override
 0x5      TRIM      trim                4:0   RO      16     restart delay code in use
 0x6      STATUS    state               7:4   RO      0      sequencer state, coded as in section 2.3
@@ -99,7 +99,11 @@ Address  Register  Field               Bits  Access  Reset  Meaning
 0x6      STATUS    cal_fail            2     RW1C    0      calibration failed
 0x6      STATUS    lost                1     RW1C    0      lock was lost since the flag was cleared
 0x6      STATUS    locked              0     RO      0      sequencer in LOCKED
-0x7-0xF  -         reserved            7:0   RO      0
+0x7      SLIP      reserved            7:5   RO      0
+0x7      SLIP      slip_value          4:0   WO      0      restart slip under trim_override
+0x7      SLIP      slip                4:0   RO      0      restart slip in use, cycles at N - 1 after the
+                                                            first fb edge
+0x8-0xF  -         reserved            7:0   RO      0
 =======  ========  ==================  ====  ======  =====  ===============================================
 
 The search windows are taken when a band search starts and are held to
@@ -114,17 +118,34 @@ windows_needed is.
 The band override takes effect when the next band search starts, that is on
 the START to SEARCH step of a cold start, a recalibration or a channel
 change. Until then BAND reads the code found by the last search. The trim
-override takes effect on the next clk80 cycle and holds the offset and the
-delay at their written values, skips the TRIM state after ACQUIRE and stops
-the trim refresh at each wake. When trim_override is cleared, the codes in
-use are kept until the next trim search.
+override takes effect on the next clk80 cycle and holds the slip and the
+delay at the values written to SLIP and TRIM, skips the TRIM state after
+ACQUIRE and stops the trim refresh at each wake. While it is set, a new
+slip_value or trim_value is taken on the next cycle as well. When
+trim_override is cleared, the codes in use are kept until the next trim
+search.
+
+The slip and the delay code set where the first compared feedback edge
+falls after a restart. For slip k the divider counts N - 1 for the k output
+cycles after the first fb edge, so each unit of slip moves the edge one VCO
+period earlier, which is about 16 delay codes. A higher delay code moves the
+edge later. The trim search of the TRIM state takes nine trials, each a short
+standby and wake of 20 clk80 cycles whose early result decides one bit. With
+the delay parked at code 24, four trials find the slip by successive
+approximation over 12 to 27. Five more then find the delay code, starting
+from 16.
+
+At each wake the trim refresh moves the delay by one code, later when early
+is set and earlier when it is clear. At either end of the delay range it
+carries into the slip instead. An early edge at delay 31 gives slip - 1 and
+delay 15, and a late edge at delay 0 gives slip + 1 and delay 16.
 
 cal_fail is set when ACQUIRE does not lock within 800 clk80 cycles (10 us),
-and in every WAKE or LOCKED cycle in which the delay code in use is 0 or 31
-without trim_override, so a write of 1 does not clear it then. It is also
-cleared on entry to START. lost is set when lock is lost in LOCKED and is
-also cleared on entry to BIAS. A recal written in OFF, BIAS or STANDBY is
-ignored.
+and in every WAKE or LOCKED cycle in which the codes in use stand at an end
+of their joint range, slip 0 with delay 31 or slip 31 with delay 0, without
+trim_override. A write of 1 does not clear it then. It is also cleared on
+entry to START. lost is set when lock is lost in LOCKED and is also cleared
+on entry to BIAS. A recal written in OFF, BIAS or STANDBY is ignored.
 
 2.3 Sequencer states
 --------------------
@@ -139,7 +160,7 @@ Code  State     Meaning
 2     START     oscillator and divider start, 8 cycles
 3     SEARCH    band search, pumps off and vi precharged to vref
 4     ACQUIRE   lock on the found band, at most 800 cycles
-5     TRIM      restart offset and delay search, short standby and wake cycles
+5     TRIM      restart slip and delay search, nine trials of 20 cycles
 6     LOCKED    locked, loss of lock watched
 7     STANDBY   band code and integral charge held, bias on
 8     WAKE      restart and relock, at most 400 cycles, then ACQUIRE
@@ -169,9 +190,9 @@ ones and are normally left alone.
 ------------------
 
 A change between 9.60 and 9.92 GHz is a new calibration of the new channel,
-because the band, offset and delay codes of the old channel are not kept.
+because the band, slip and delay codes of the old channel are not kept.
 Both overrides must be cleared first, or written with the new channel's
-codes, because they apply to either channel.
+codes in BAND, SLIP and TRIM, because they apply to either channel.
 
 1. Write BAND 0x00 and TRIM 0x00 if an override is set.
 2. Write CTRL 0x05 to go from 9.60 to 9.92 GHz, or 0x01 to go back, with
@@ -207,9 +228,9 @@ reference edge and relocks on the held band.
    0x08 more with auto_recal).
 2. Poll STATUS until locked. The specification's relock limit is 500 ns
    (40 clk80 cycles).
-3. Read STATUS once more for cal_fail, which the trim refresh sets when the
-   delay code reaches either end of its range. A recalibration (CTRL with
-   recal) is then needed.
+3. Read STATUS once more for cal_fail, which is set when the trim refresh
+   has carried the slip and delay to an end of their joint range. A
+   recalibration (CTRL with recal) is then needed.
 
 A WAKE that does not lock within 400 cycles passes to ACQUIRE on the held
 band, and from there to LOCKED or FAIL.
@@ -221,11 +242,13 @@ The register block of the plan (beclocksynth architecture, section 5) has
 CTRL, BAND, SEARCH, LOCK, TRIM and STATUS and gives neither addresses nor
 bit positions. The RTL differs from it as follows.
 
-* The RTL has a seventh register, RUN (0x4), with the clean-run lengths of
-  ACQUIRE and WAKE. The plan has no such setting.
+* The RTL has two registers more. RUN (0x4) holds the clean-run lengths of
+  ACQUIRE and WAKE, and SLIP (0x7) the restart slip. The plan has no such
+  settings.
 * CTRL has a recal bit, which the plan does not list.
-* BAND and TRIM read back the codes in use, not the override codes written.
-  The written codes can be seen only once an override has taken effect.
+* BAND, TRIM and SLIP read back the codes in use, not the override codes
+  written. The written codes can be seen only once an override has taken
+  effect.
 * The bias time (400 cycles), the ACQUIRE time-out (800 cycles) and the WAKE
   time-out (400 cycles) are fixed in the RTL and have no register.
 * STATUS reports two states that the plan's sequence does not name, START

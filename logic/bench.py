@@ -35,14 +35,14 @@ def case_list():
         ("flag_low_dead_pump", dict(case="flag_low_dead_pump")),
         ("flag_high_cold", dict(case="flag_high_cold")),
         ("flag_high_wake", dict(case="flag_high_wake")),
-        ("trim_end_high",  dict(case="trim_end", latency=480e-12)),
-        ("trim_end_low",   dict(case="trim_end", latency=-200e-12)),
+        ("trim_end_high",  dict(case="trim_end", latency=-0.35e-9)),
+        ("trim_end_low",   dict(case="trim_end", latency=-2.45e-9)),
         ("slip",           dict(case="slip")),
         ("kick",           dict(case="kick")),
         ("registers",      dict(case="registers")),
         ("channel_change", dict(case="channel_change")),
         ("trim_drift",     dict(case="trim_drift")),
-        ("modulus_offset", dict(case="modulus_offset")),
+        ("trim_carry",     dict(case="trim_carry")),
     ]
     return cases
 
@@ -76,7 +76,7 @@ def main():
 
     try:
         build(folder, "pll_ctrl")
-        build(folder, "mod_offset")
+        build(folder, "trim_search")
         reset = run_reset(folder)
     except SimulationError as error:
         print(f"logic bench: {error}", file=sys.stderr)

@@ -12,7 +12,12 @@ COLD_LIMIT   = 50e-6            # cold lock, enable to 1 ppm and 10 ps
 RELOCK_LIMIT = 500e-9           # relock after standby
 VI_WINDOW    = (0.44, 0.76)
 
-CTRL, BAND, SEARCH, LOCK, RUN, TRIM, STATUS = range(7)
+SLIP_WINDOW  = range(12, 28)    # slips of the trim search
+PARK         = 24               # delay code while the slip is searched
+CARRY        = 16               # delay codes in about one VCO period
+TRIALS       = 9
+
+CTRL, BAND, SEARCH, LOCK, RUN, TRIM, STATUS, SLIP = range(8)
 
 
 def target(params, chan):
@@ -46,6 +51,58 @@ def check_lock(loop, label, since, locked_at, limit, chan):
     loop.check(f"{label}_vi_at_lock", VI_WINDOW[0] < loop.last.vi < VI_WINDOW[1], f"vi {loop.last.vi:.4f} V")
     loop.check(f"{label}_no_cal_fail", loop.out("cal_fail") == 0)
     return True
+
+
+def restart_error(params, chan, slip, trim):
+    """Error of the first compared fb edge after a release, wrapped as the arbiter
+    wraps it, without the wake drift."""
+    period = 1 / params.f_ref
+    vco = period / (params.n_base + chan)
+    error = params.restart_latency + trim * params.trim_step - slip * vco
+    return (error + period / 2) % period - period / 2
+
+
+def crossing(params, chan, trim):
+    """Slip, not rounded, at which the restart error falls through zero nearest the middle
+    of the slip window: the error loses a VCO period a slip and wraps every reference period."""
+    period = 1 / params.f_ref
+    vco = period / (params.n_base + chan)
+    level = params.restart_latency + trim * params.trim_step
+    middle = (SLIP_WINDOW[0] + SLIP_WINDOW[-1]) / 2
+    return (level + round((middle * vco - level) / period) * period) / vco
+
+
+def restart_position(params, chan, slip, trim):
+    """Delay that the slip and trim codes put on the restart edge, without wrapping."""
+    vco = 1 / (params.f_ref * (params.n_base + chan))
+    return trim * params.trim_step - slip * vco
+
+
+def refreshed(slip, trim, early):
+    """Slip and trim after one refresh."""
+    if early:
+        if trim != 31:
+            return slip, trim + 1
+        return (slip - 1, 31 - CARRY) if slip != 0 else (slip, trim)
+    if trim != 0:
+        return slip, trim - 1
+    return (slip + 1, CARRY) if slip != 31 else (slip, trim)
+
+
+def check_decisions(loop, label, trials=None):
+    """Every trim trial and refresh took the early of the model's comparison since
+    the last release, never a stale or missing one."""
+    seen = [item for item in loop.decisions if item[1] == "trial"]
+    stale = [f"{kind} at {when * 1e6:.3f} us saw early {early}, comparison {comparison}"
+             for when, kind, early, comparison in loop.decisions if comparison is None or early != comparison]
+    loop.check(f"{label}_decisions_fresh", loop.decisions and not stale,
+               f"{len(loop.decisions)} decisions" + (f", {stale[0]}" if stale else ""))
+    if trials is not None:
+        loop.check(f"{label}_trials", len(seen) == trials, f"{len(seen)} trials")
+
+
+def codes(loop):
+    return loop.out("slip"), loop.out("trim")
 
 
 def transition(trace, name, level, after):
@@ -109,6 +166,8 @@ async def cold(dut, params, seed, chan=0, tank_shift=0.0, window_phase=0.0, afte
     check_flag_test(loop, "cold", enable, "ACQUIRE")
     await loop.run(after)
     loop.check("cold_held", loop.out("locked") and not loop.out("lost"), f"state {loop.state()}")
+    loop.check("cold_cal_fail_clear", not loop.arrays()["cal_fail"].any(), "slip %d, trim %d" % codes(loop))
+    check_decisions(loop, "cold", TRIALS)
     check_settle(loop, "cold", enable, COLD_LIMIT)
     return loop
 
@@ -120,7 +179,7 @@ async def relock(dut, params, seed, chan=0, standby_us=100.0, tank_shift=0.0, wi
     loop = await cold(dut, params, seed, chan, tank_shift, window_phase, after=locked_for)
     if not loop.out("locked"):
         return loop
-    band, trim = loop.out("band"), loop.out("trim")
+    band, before = loop.out("band"), codes(loop)
 
     # standby: hold first, the pumps and the oscillator a clk80 cycle later
     asleep = loop.time
@@ -163,9 +222,14 @@ async def relock(dut, params, seed, chan=0, standby_us=100.0, tank_shift=0.0, wi
     await loop.run(after)
     loop.check("relock_held", loop.out("locked") and not loop.out("lost") and loop.out("band") == band,
                f"state {loop.state()}, band {loop.out('band')}")
-    loop.check("relock_trim_refresh", abs(loop.out("trim") - trim) == 1 or loop.out("trim") in (0, 31),
-               f"trim {trim} to {loop.out('trim')}")
-    loop.marks["trim_before"] = trim
+    # the cold start's own wake after the trim refreshed once already
+    refreshes = [item for item in loop.decisions if item[1] == "refresh" and item[0] >= asleep]
+    expected = refreshed(*before, refreshes[-1][2]) if refreshes else None
+    loop.check("relock_trim_refresh", len(refreshes) == 1 and codes(loop) == expected,
+               f"{len(refreshes)} refreshes, slip and trim {before} to {codes(loop)}, expected {expected}")
+    check_decisions(loop, "relock", TRIALS)
+    loop.marks["trim_before"] = before[1]
+    loop.marks["slip_before"] = before[0]
     return loop
 
 
@@ -218,25 +282,40 @@ async def dead_pump(dut, params, seed, chan=1, tank_shift=0.0, window_phase=0.0)
     return loop
 
 
-async def trim_end(dut, params, seed, latency=480e-12, chan=1, window_phase=0.0):
-    """A restart latency beyond the reach of offset and delay, or below it."""
+async def trim_end(dut, params, seed, latency=-0.35e-9, chan=1, window_phase=0.0):
+    """A restart latency whose zero crossing lies just beyond the slip window. The search
+    ends at the window's edge with the delay at its end, short of the global end, so the
+    loop locks without cal_fail; the wake after the trim and each later wake carry the
+    codes on by one refresh each."""
     params.restart_latency = latency
+    # beyond the top the last slip is late even with no delay, beyond the bottom the first
+    # is early even with the whole delay
+    high = crossing(params, chan, 0) > SLIP_WINDOW[-1]
+    low = crossing(params, chan, 31) < SLIP_WINDOW[0]
+    searched = (SLIP_WINDOW[-1], 0) if high else (SLIP_WINDOW[0], 31)
+    locked_codes = refreshed(*searched, restart_error(params, chan, *searched) < 0)
     loop = await begin(dut, params, seed, chan, 0.0, window_phase)
-    failed_at = await loop.run_until(lambda item: item.out("cal_fail"), COLD_LIMIT)
-    loop.check("trim_end_cal_fail", failed_at is not None, f"state {loop.state()}")
-    # a late edge ends at the largest offset and the least delay, an early one the other way
-    end = 0 if latency > 0.2e-9 else 31
-    offset = 0 if end else 3
-    loop.check("trim_end_code", loop.out("trim") == end and loop.out("mod_offset") == offset,
-               f"trim {loop.out('trim')}, offset {loop.out('mod_offset')}")
-    locked_at = await wait_lock(loop, 10e-6)
-    loop.check("trim_end_still_locks", locked_at is not None, f"state {loop.state()}")
+    loop.check("trim_end_beyond_window", high != low,
+               f"zero crossing at slip {crossing(params, chan, 0):.1f} with no delay and "
+               f"{crossing(params, chan, 31):.1f} with the whole delay")
+    locked_at = await wait_lock(loop, 80e-6)
+    if not check_lock(loop, "trim_end", loop.pin_time("en", 1), locked_at, COLD_LIMIT, chan):
+        return loop
+    loop.check("trim_end_codes", codes(loop) == locked_codes and not loop.out("cal_fail"),
+               f"slip and trim {codes(loop)}, expected {searched} from the search and {locked_codes} after "
+               f"its wake, cal_fail {loop.out('cal_fail')}")
+    check_decisions(loop, "trim_end", TRIALS)
+
+    # the next wake carries on by one more refresh
+    await loop.run(1e-6)
+    wake = await standby_and_wake(loop)
+    locked_at = await loop.run_until(lambda item: item.out("locked"), 20 * RELOCK_LIMIT)
+    carried = refreshed(*locked_codes, restart_error(params, chan, *locked_codes) < 0)
+    loop.check("trim_end_carry", locked_at is not None and codes(loop) == carried and not loop.out("cal_fail"),
+               f"slip and trim {codes(loop)}, expected {carried}, cal_fail {loop.out('cal_fail')}, "
+               + ("no relock" if locked_at is None else f"relock {(locked_at - wake) * 1e9:.0f} ns"))
     return loop
 
-
-# ------------------------------------------------------------------------------
-# Phase flag stuck
-# ------------------------------------------------------------------------------
 
 async def standby_and_wake(loop, standby=2e-6):
     loop.set_pins(standby=1)
@@ -369,7 +448,7 @@ async def registers(dut, params, seed, window_phase=0.45):
 
     # values after reset
     resets = {CTRL: 0x00, BAND: 0x10, SEARCH: 0x98, LOCK: 0x46, RUN: 0x46, TRIM: 0x10, STATUS: 0x00,
-              0x7: 0x00, 0xF: 0x00}
+              SLIP: 0x00, 0x8: 0x00, 0xF: 0x00}
     read = {address: await loop.read(address) for address in resets}
     loop.check("registers_reset", read == resets, " ".join(f"{a:x}:{v:02x}" for a, v in read.items()))
 
@@ -391,20 +470,29 @@ async def registers(dut, params, seed, window_phase=0.45):
     if not check_lock(loop, "registers", loop.marks["t_enable"], locked_at, COLD_LIMIT, 1):
         return loop
 
-    # overrides and a requested calibration skip the search and the trim
-    band, offset, trim = loop.out("band"), loop.out("mod_offset"), loop.out("trim")
+    # without the override, TRIM and SLIP read the codes in use
+    band, slip, trim = loop.out("band"), loop.out("slip"), loop.out("trim")
+    await loop.write(SLIP, slip ^ 0x1F)
+    await loop.write(TRIM, trim ^ 0x1F)
+    read = (await loop.read(SLIP), await loop.read(TRIM))
+    loop.check("registers_codes_in_use", read == (slip, trim) and codes(loop) == (slip, trim),
+               f"SLIP {read[0]:02x}, TRIM {read[1]:02x} with slip {slip}, trim {trim}")
+
+    # overrides and a requested calibration skip the search and the trim; bits 6:5 of TRIM are ignored
+    slip_code, trim_code = slip ^ 0x01, trim ^ 0x04
     await loop.write(BAND, 0x80 | band)
-    await loop.write(TRIM, 0x80 | offset << 5 | trim)
+    await loop.write(SLIP, 0xE0 | slip_code)
+    await loop.write(TRIM, 0xE0 | trim_code)
     await loop.write(CTRL, 0x15)
     recal = loop.time
     await loop.run_until(lambda item: item.state() == "START", 1e-6)
     locked_at = await wait_lock(loop, 30e-6)
     states = {int(code) for code in loop.arrays()["state"][round(recal * params.f_ref):]}
     loop.check("registers_override", locked_at is not None and loop.out("band") == band and
-               loop.out("trim") == trim and loop.out("mod_offset") == offset and STATES.index("TRIM") not in states,
-               f"band {loop.out('band')}, trim {loop.out('trim')}, states {sorted(states)}")
-    read = (await loop.read(BAND), await loop.read(TRIM))
-    loop.check("registers_override_read", read == (0x80 | band, 0x80 | offset << 5 | trim), f"{read}")
+               codes(loop) == (slip_code, trim_code) and STATES.index("TRIM") not in states,
+               f"band {loop.out('band')}, slip and trim {codes(loop)}, states {sorted(states)}")
+    read = (await loop.read(BAND), await loop.read(TRIM), await loop.read(SLIP))
+    loop.check("registers_override_read", read == (0x80 | band, 0x80 | trim_code, slip_code), f"{read}")
 
     # clearing flags that are clear, then disable from CTRL
     await loop.write(STATUS, 0x06)
@@ -438,14 +526,14 @@ async def channel_change(dut, params, seed, tank_shift=-0.02, window_phase=0.8):
 # Trim refresh across a temperature swing
 # ------------------------------------------------------------------------------
 
-async def trim_drift(dut, params, seed, chan=1, shift=20e-12, wakes=7, standby=2e-6):
+async def trim_drift(dut, params, seed, chan=1, shift=30e-12, wakes=7, standby=2e-6):
     """Trimmed cold, then the restart latency grows by shift; each wake moves the trim a step."""
     loop = await cold(dut, params, seed, chan, 0.0, 0.2, after=2e-6)
     if not loop.out("locked"):
         return loop
-    start = loop.out("trim")
+    start = codes(loop)
     loop.synth.params.restart_latency += shift
-    codes, relocks = [], []
+    steps, relocks = [], []
     for _ in range(wakes):
         loop.set_pins(standby=1)
         await loop.run(standby)
@@ -454,17 +542,21 @@ async def trim_drift(dut, params, seed, chan=1, shift=20e-12, wakes=7, standby=2
         wake = loop.pin_times["standby"][-1][0]
         relocks.append(None if locked_at is None else round((locked_at - wake) * 1e9))
         await loop.run(1e-6)
-        codes.append(loop.out("trim"))
+        steps.append(codes(loop))
     loop.check("drift_relocks", None not in relocks and max(relocks) <= RELOCK_LIMIT * 1e9,
                f"lock flag {relocks} ns after each wake")
-    goal = start - shift / params.trim_step
-    loop.check("drift_trim_follows", abs(codes[-1] - goal) <= 1.5 and loop.out("cal_fail") == 0,
-               f"trim {start} then {codes}, goal about {goal:.1f}")
+
+    # the delay the codes give, so that a carry counts as the period it moves
+    moved = restart_position(params, chan, *steps[-1]) - restart_position(params, chan, *start)
+    loop.check("drift_trim_follows", abs(moved + shift) <= 1.5 * params.trim_step and loop.out("cal_fail") == 0,
+               f"slip and trim {start} then {steps}, delay moved {moved * 1e12:+.1f} ps against "
+               f"{-shift * 1e12:+.1f} ps")
+    check_decisions(loop, "drift", TRIALS)
     return loop
 
 
 # ------------------------------------------------------------------------------
-# First-cycle modulus offset cell
+# Trim search alone
 # ------------------------------------------------------------------------------
 
 class Record:
@@ -473,40 +565,119 @@ class Record:
 
     def check(self, name, passed, detail=""):
         self.checks.append((name, bool(passed), str(detail)))
+        return bool(passed)
 
     def arrays(self):
         return {name: np.zeros(0) for name in ("t", "phase_error", "freq_error_ppm", "vi", "band", "state",
-                                               "locked", "lost", "cal_fail", "trim", "mod_offset")}
+                                               "locked", "lost", "cal_fail", "trim", "slip")}
 
     def times(self):
         return {}
 
 
-async def modulus_offset(dut, params, seed, cycles=4):
-    """The cell against a divider that reads p in the middle of each output cycle."""
+class SearchBench:
+    """trim_search on a 10 ns clock, its inputs set between rising edges."""
+
+    def __init__(self, dut):
+        self.dut = dut
+
+    async def tick(self, **levels):
+        dut = self.dut
+        for name in ("start", "trial", "refresh"):
+            getattr(dut, name).value = levels.get(name, 0)
+        for name in ("early", "override", "override_slip", "override_trim"):
+            if name in levels:
+                getattr(dut, name).value = levels[name]
+        await Timer(5, unit="ns")
+        dut.clk.value = 1
+        await Timer(5, unit="ns")
+        dut.clk.value = 0
+
+    async def override(self, slip, trim):
+        await self.tick(override=1, override_slip=slip, override_trim=trim)
+        await self.tick(override=0)
+
+    def codes(self):
+        return int(self.dut.slip.value), int(self.dut.trim.value)
+
+    def flags(self):
+        return int(self.dut.done.value), int(self.dut.at_end.value)
+
+
+def scripted_early(base, vco, slip, trim, step=6.3e-12):
+    """A monotonic restart error: the delay adds trim steps and each slip takes a VCO
+    period out."""
+    return base + trim * step - slip * vco < 0
+
+
+async def trim_carry(dut, params, seed):
+    """The search against scripted errors, the refresh and its carry, the two global ends
+    and the override."""
     record = Record()
-    vco = 101                   # ps, about 9.9 GHz
-    for n0 in (0, 1):
-        for offset in range(4):
-            dut.n0.value = n0
-            dut.offset.value = offset
-            dut.divclk.value = 0
-            dut.div_rst.value = 1
-            await Timer(5 * vco, unit="ps")
-            in_reset = 16 + int(dut.p.value)
-            dut.div_rst.value = 0
-            counts = []
-            for _ in range(cycles):
-                await Timer(12 * vco, unit="ps")
-                modulus = 16 + int(dut.p.value)
-                counts.append(modulus)
-                await Timer(4 * vco, unit="ps")
-                dut.divclk.value = 0
-                await Timer((modulus - 16) * vco, unit="ps")
-                dut.divclk.value = 1
-            expected = [30 + n0 - offset] + [30 + n0] * (cycles - 1)
-            record.check(f"offset_n0_{n0}_offset_{offset}", in_reset == expected[0] and counts == expected,
-                         f"in reset {in_reset}, cycles {counts}")
+    bench = SearchBench(dut)
+    dut.clk.value = 0
+    for name in ("start", "trial", "refresh", "early", "override", "override_slip", "override_trim"):
+        getattr(dut, name).value = 0
+    dut.rst_n.value = 0
+    await Timer(20, unit="ns")
+    dut.rst_n.value = 1
+    await bench.tick()
+    record.check("carry_reset", bench.codes() == (0, 16) and bench.flags() == (1, 0),
+                 f"codes {bench.codes()}, done and at_end {bench.flags()}")
+
+    # search: the slip window's largest late slip, then the delay's largest early code
+    for base, vco in ((1.855e-9, 100.8e-12), (1.855e-9, 104.17e-12), (1.452e-9, 100.8e-12), (2.503e-9, 100.8e-12),
+                      (0.70e-9, 100.8e-12), (3.30e-9, 104.17e-12), (2.00e-9, 104.17e-12)):
+        slip = max([k for k in SLIP_WINDOW if not scripted_early(base, vco, k, PARK)], default=SLIP_WINDOW[0])
+        trim = max([code for code in range(32) if scripted_early(base, vco, slip, code)], default=0)
+        await bench.tick(start=1)
+        first = bench.codes()
+        trials = []
+        while not bench.flags()[0] and len(trials) < 2 * TRIALS:
+            trials.append(bench.codes())
+            await bench.tick(trial=1, early=int(scripted_early(base, vco, *bench.codes())))
+        label = f"{base * 1e9:.3f}_ns_{vco * 1e12:.0f}_ps"
+        record.check(f"carry_search_{label}", bench.codes() == (slip, trim) and len(trials) == TRIALS and
+                     first == (20, PARK) and trials[4] == (slip, 16),
+                     f"{len(trials)} trials {trials}, ends at {bench.codes()}, expected {(slip, trim)}")
+
+    # a search ignores refreshes, and a finished one ignores trials
+    await bench.tick(start=1)
+    await bench.tick(refresh=1, early=1)
+    searching = bench.codes(), bench.flags()
+    await bench.override(20, 10)
+    await bench.tick(trial=1, early=1)
+    record.check("carry_pulses_ignored", searching == ((20, PARK), (0, 0)) and bench.codes() == (20, 10),
+                 f"refresh in the search left {searching}, trial when done left {bench.codes()}")
+
+    # refresh and carry
+    steps = [((20, 10), 1, (20, 11)), ((20, 10), 0, (20, 9)), ((20, 31), 1, (19, 15)), ((20, 0), 0, (21, 16)),
+             ((1, 31), 1, (0, 15)), ((30, 0), 0, (31, 16)), ((0, 31), 0, (0, 30)), ((31, 0), 1, (31, 1)),
+             ((0, 31), 1, (0, 31)), ((31, 0), 0, (31, 0))]
+    for before, early, after in steps:
+        await bench.override(*before)
+        await bench.tick(refresh=1, early=early)
+        record.check(f"carry_refresh_{before[0]}_{before[1]}_{'early' if early else 'late'}",
+                     bench.codes() == after and bench.codes() == refreshed(*before, early),
+                     f"{before} to {bench.codes()}, expected {after}")
+
+    # at_end only at the two global ends
+    wrong = []
+    for slip in range(32):
+        for trim in range(32):
+            await bench.tick(override=1, override_slip=slip, override_trim=trim)
+            if bench.codes() != (slip, trim) or bench.flags()[1] != ((slip, trim) in ((0, 31), (31, 0))):
+                wrong.append((slip, trim, bench.flags()[1]))
+    record.check("carry_at_end", not wrong, f"{len(wrong)} codes wrong, first {wrong[:3]}")
+
+    # the override holds its codes against every pulse, and they stay when it is cleared
+    await bench.tick(override=1, override_slip=5, override_trim=7)
+    for pulse in ("start", "trial", "refresh"):
+        await bench.tick(**{pulse: 1}, early=1)
+    held = bench.codes(), bench.flags()
+    await bench.tick(override=0)
+    record.check("carry_override", held == ((5, 7), (1, 0)) and bench.codes() == (5, 7),
+                 f"under the override {held}, after it {bench.codes()}")
     return record
 
 
@@ -529,7 +700,7 @@ CASES = {
     "registers": registers,
     "channel_change": channel_change,
     "trim_drift": trim_drift,
-    "modulus_offset": modulus_offset,
+    "trim_carry": trim_carry,
 }
 
-TOPLEVEL = {"modulus_offset": "mod_offset"}
+TOPLEVEL = {"trim_carry": "trim_search"}

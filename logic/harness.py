@@ -34,7 +34,7 @@ class Trace:
     lost: np.ndarray
     cal_fail: np.ndarray
     trim: np.ndarray
-    mod_offset: np.ndarray
+    slip: np.ndarray
     t_enable: float | None = None
     t_wake: float | None = None
     t_locked: float | None = None
@@ -158,6 +158,6 @@ def load(path):
     checks = json.loads(str(data["checks"]))
     times = json.loads(str(data["times"]))
     arrays = {name: data[name] for name in ("t", "phase_error", "freq_error_ppm", "vi", "band", "state",
-                                            "locked", "lost", "cal_fail", "trim", "mod_offset")}
+                                            "locked", "lost", "cal_fail", "trim", "slip")}
     named = {key: times.pop(key, None) for key in ("t_enable", "t_wake", "t_locked")}
     return Trace(**arrays, **named, checks=[tuple(item) for item in checks], marks=times)

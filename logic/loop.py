@@ -15,9 +15,9 @@ RATIO = 4                       # clk80 = ref / 4, fbclk = fb / 4
 STATES = ("OFF", "BIAS", "START", "SEARCH", "ACQUIRE", "TRIM", "LOCKED", "STANDBY", "WAKE", "FAIL")
 
 TRACE_FIELDS = ("t", "phase_error", "freq_error_ppm", "vi", "band", "state", "locked", "lost",
-                "cal_fail", "trim", "mod_offset", "en_vco", "en_cp", "hold", "restart_req", "flag_test", "wide")
+                "cal_fail", "trim", "slip", "en_vco", "en_cp", "hold", "restart_req", "flag_test", "wide")
 
-CONTROL_PINS = ("band", "n0", "mod_offset", "trim", "en_bias", "en_vco", "en_div", "en_cp", "en_out",
+CONTROL_PINS = ("band", "n0", "slip", "trim", "en_bias", "en_vco", "en_div", "en_cp", "en_out",
                 "hold", "precharge", "restart_req")
 
 
@@ -55,6 +55,9 @@ class Loop:
         self.wide_stuck = None
         self.vi_flags = (0, 0)
         self.early = 0
+        self.released_at = None
+        self.comparison = None
+        self.decisions = []
         self.pins = {}
         self.pin_times = {}
         self.trace = {name: [] for name in TRACE_FIELDS}
@@ -105,11 +108,15 @@ class Loop:
 
         controls = self.controls()
         if k % RATIO == 0:
+            self._decision(start)
             dut.clk80.value = 1
 
         cycle = self.synth.step(controls)
         self.last = cycle
         self._record(controls, cycle)
+        if self.synth.released_at is not None and self.synth.released_at != self.released_at:
+            self.comparison = None
+        self.released_at = self.synth.released_at
 
         # feedback divider by 4, held in reset with the 2/3 chain
         if not (controls.en_div and controls.restart_req and controls.en_vco):
@@ -136,6 +143,7 @@ class Loop:
         self.vi_flags = (int(cycle.vi_low), int(cycle.vi_high))
         if cycle.early is not None:
             self.early = int(cycle.early)
+            self.comparison = self.early
 
         end = start + self.period
         while self.queue and self.queue[0][0] < end:
@@ -147,6 +155,14 @@ class Loop:
         await Timer(end - self.now, unit="ps")
         self.now = end
         self.k += 1
+
+    def _decision(self, start):
+        """A trim trial or refresh that the coming clk80 edge takes, with the early it
+        sees and the model's first comparison since the last release."""
+        sequencer = self.dut.sequencer
+        for kind in ("trial", "refresh"):
+            if int(getattr(sequencer, f"trim_{kind}").value):
+                self.decisions.append((start * 1e-12, kind, int(self.dut.early_s.value), self.comparison))
 
     def _record(self, controls, cycle):
         trace = self.trace
@@ -160,7 +176,7 @@ class Loop:
         trace["lost"].append(self.out("lost"))
         trace["cal_fail"].append(self.out("cal_fail"))
         trace["trim"].append(controls.trim)
-        trace["mod_offset"].append(controls.mod_offset)
+        trace["slip"].append(controls.slip)
         trace["en_vco"].append(int(controls.en_vco))
         trace["en_cp"].append(int(controls.en_cp))
         trace["hold"].append(int(controls.hold))

@@ -201,8 +201,8 @@ async def write_read_back(dut):
 
         # trim codes in use follow the override at once
         if stored["trim_override"]:
-            bench.check(level(dut.trim) == stored["trim_value"] and level(dut.mod_offset) == stored["offset_value"],
-                        f"trim {level(dut.trim)}, offset {level(dut.mod_offset)} under trim_override after "
+            bench.check(level(dut.trim) == stored["trim_value"] and level(dut.slip) == stored["slip_value"],
+                        f"trim {level(dut.trim)}, slip {level(dut.slip)} under trim_override after "
                         f"0x{pattern:02X}")
     bench.check(level(dut.band) == table.named("band").reset, f"band moved to {level(dut.band)} with no search")
     bench.finish()
@@ -225,18 +225,18 @@ async def sequences(dut):
         return state, sum(table.named(name).place(value) for name, value in flags.items())
 
     # cold start under both overrides
-    band_code, offset_code, trim_code = 21, 1, 20
+    band_code, slip_code, trim_code = 21, 19, 20
     await bench.write(address("BAND"), table.named("band_override").place(1) | band_code)
-    await bench.write(address("TRIM"), table.named("trim_override").place(1) |
-                      table.named("offset_value").place(offset_code) | trim_code)
+    await bench.write(address("SLIP"), table.named("slip_value").place(slip_code))
+    await bench.write(address("TRIM"), table.named("trim_override").place(1) | table.named("trim_value").place(trim_code))
     await bench.write(address("CTRL"), ctrl(enable=1))
     waited = await bench.wait_state("LOCKED", 2000)
     bench.check(waited is not None, f"no lock after the cold start, STATUS {await bench.status()}")
     bench.check(await bench.status() == status(LOCKED, locked=1) and level(dut.locked) == 1,
                 f"STATUS {await bench.status()} at lock")
     bench.check(level(dut.band) == band_code and level(dut.n0) == 0 and level(dut.trim) == trim_code and
-                level(dut.mod_offset) == offset_code,
-                f"band {level(dut.band)}, n0 {level(dut.n0)}, trim {level(dut.trim)} at lock")
+                level(dut.slip) == slip_code,
+                f"band {level(dut.band)}, n0 {level(dut.n0)}, slip {level(dut.slip)}, trim {level(dut.trim)} at lock")
     band_read = await bench.read(address("BAND"))
     bench.check(band_read == table.named("band_override").place(1) | band_code,
                 f"BAND reads 0x{band_read:02X} under override")

@@ -15,7 +15,7 @@ FBCLK = 12100                   # ps, deliberately not a multiple of clk80
 SETTLE_CYCLES = 3               # reset synchroniser depth plus one
 
 INPUTS = ("en", "standby", "chan", "addr", "wdata", "we", "early", "vi_low", "vi_high", "wide")
-OUTPUTS = ("rdata", "locked", "lost", "cal_fail", "band", "n0", "mod_offset", "en_bias", "en_vco", "en_div",
+OUTPUTS = ("rdata", "locked", "lost", "cal_fail", "band", "n0", "slip", "en_bias", "en_vco", "en_div",
            "en_cp", "en_out", "hold", "precharge", "restart_req", "flag_test",
            "trim")
 

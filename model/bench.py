@@ -11,7 +11,7 @@ from dataclasses import replace
 
 import numpy as np
 
-from benches import loop, spice
+from benches import loop, pump, spice
 from benches.measure import MeasureError
 from benches.restart import slowest
 from model import blocks, gain
@@ -143,7 +143,25 @@ def cold_lock(corner, params_path, params):
         verdicts |= calibrated(f"cold_{chan}", trace, times[chan])
     _, slowest_time = slowest(times)
     return verdicts | {"cold_lock_9600_us": times[0] * 1e6, "cold_lock_9920_us": times[1] * 1e6,
-                       "cold_lock_us": slowest_time * 1e6}
+                       "cold_lock_us": slowest_time * 1e6,
+                       "cold_slip_9920": int(trace.slip[-1]), "cold_trim_9920": int(trace.trim[-1])}
+
+
+def restart_on_transistors(corner, params, measured, cold):
+    """The first compared error after a release on transistors, with the slip and trim that the
+    logic chose in the cold start at 9.92 GHz, beside the model's own for those codes."""
+    slip, trim = cold["cold_slip_9920"], cold["cold_trim_9920"]
+    error, slips = blocks.slipped_latency(corner, measured["band_9920"], pump.VI_MID, slip, trim)
+    period = 1 / params.f_ref
+    lock = params.lock_point(pump.VI_MID)
+    model = params.restart_latency + trim * params.trim_step - slip * period / loop.N
+    model = (model + period / 2) % period - period / 2
+    print(f"# restart with slip {slip} and trim {trim}: {slips} cycles slipped, first compared error "
+          f"{(error - lock) * 1e12:+.2f} ps from the lock point on transistors, {(model - lock) * 1e12:+.2f} ps in the model")
+    if slips != slip:
+        raise BenchError(f"the chain slipped {slips} cycles for a slip code of {slip}")
+    return {"restart_slips": slips, "restart_slip_error_ps": (error - lock) * 1e12,
+            "restart_slip_model_ps": (model - lock) * 1e12}
 
 
 def failures(label, trace):
@@ -157,7 +175,7 @@ def calibrated(label, trace, settle):
     with it and never folded into it."""
     failed = int(np.any(trace.cal_fail))
     print(f"# {label}: settles in {settle * 1e6:.3f} us; logic ends with cal_fail {failed}, "
-          f"locked {int(trace.locked[-1])}, trim {int(trace.trim[-1])}, offset {int(trace.mod_offset[-1])}")
+          f"locked {int(trace.locked[-1])}, trim {int(trace.trim[-1])}, slip {int(trace.slip[-1])}")
     return {f"{label}_cal_fail": failed, f"{label}_locked": int(trace.locked[-1])}
 
 
@@ -269,16 +287,27 @@ def model_bench(corner):
     show(measured)
     show(loop_gains(params))
 
-    # parts built elsewhere: each one that cannot run is a failure, never a skipped figure
-    failed = []
-    for label, job in (("jitter", lambda: jitter(corner, params)),
-                       ("cold_lock", lambda: cold_lock(corner, path, params)),
-                       ("relock", lambda: relock(corner, params, *blocks.trimmed_latency(params, measured)))):
+    # parts built elsewhere: each one that cannot run is a failure, never a skipped figure;
+    # the transistor restart with the cold start's codes runs beside the relock cases
+    failed, cold = [], {}
+
+    def attempt(label, job):
         try:
-            show(job())
-        except (ImportError, AttributeError, MeasureError, ModelError, BenchError, spice.SimulationError) as problem:
+            found = job()
+            show(found)
+            return found
+        except (ImportError, AttributeError, KeyError, MeasureError, ModelError, BenchError,
+                spice.SimulationError) as problem:
             print(f"{label} cannot be measured: {type(problem).__name__}: {problem}", file=sys.stderr)
             failed.append(label)
+            return {}
+
+    attempt("jitter", lambda: jitter(corner, params))
+    cold = attempt("cold_lock", lambda: cold_lock(corner, path, params))
+    with ThreadPoolExecutor(1) as worker:
+        restart = worker.submit(restart_on_transistors, corner, params, measured, cold)
+        attempt("relock", lambda: relock(corner, params, *blocks.trimmed_latency(params, measured)))
+        attempt("restart_slip", restart.result)
     if failed:
         raise BenchError("not measured: " + ", ".join(failed))
 

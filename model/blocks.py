@@ -135,7 +135,7 @@ rfbn fbns in_n 50
 ven en 0 {vdd}
 vhold hold 0 0
 vpre precharge 0 0
-xrst ref req t0 t1 t2 t3 t4 up dn start div_rst pfd_en early ref_pfd vdd 0 restart
+xrst ref req t0 t1 t2 t3 t4 up dn start div_rst pfd_en early ref_pfd vdd vdd 0 restart
 xcml in_p in_n fb icml vcc vdd 0 cml2cmos
 xfbq fb div_rst fbclk vdd 0 tspc_div4
 xpfd ref_pfd fb pfd_en up upb dn dnb vdd 0 pfd
@@ -344,9 +344,10 @@ ENDS = (-40, 125)
 FLAG_STEPS = 11                    # flag decks from 0 to 50 ps, past every threshold seen
 
 
-def latency_deck(corner, name, band, vi, temperature, trim=TRIM):
+def latency_deck(corner, name, band, vi, temperature, trim=TRIM, slip=0, edges=RELEASE_EDGE + 3,
+                 probes=LATENCY_PROBES):
     vdd, vcc = corner.vdd, corner.vcc
-    rising = 1e-9 + T_REF * np.arange(RELEASE_EDGE + 3)
+    rising = 1e-9 + T_REF * np.arange(edges)
     stop = rising[-1] + 0.5e-9
     points = ["0 0"]
     for edge in rising:
@@ -354,6 +355,7 @@ def latency_deck(corner, name, band, vi, temperature, trim=TRIM):
                    f"{edge + T_REF / 2 + EDGE:.6e} 0"]
     bits = "\n".join(f"vb{k} b{k} 0 {vdd if (band >> k) & 1 else 0}" for k in range(5))
     codes = "\n".join(f"vt{k} t{k} 0 {vdd if (trim >> k) & 1 else 0}" for k in range(5))
+    codes += "\n" + "\n".join(f"vk{k} k{k} 0 {vdd if (slip >> k) & 1 else 0}" for k in range(5))
     return f"""
 vdd vdd 0 {vdd}
 vcc vcc 0 {vcc}
@@ -374,17 +376,18 @@ xvco vp vi b0 b1 b2 b3 b4 vcc start ivco coil_p coil_n coil_ct clk_p clk_n buf_p
 xcoil coil_p coil_n coil_ct 0 coil
 xout buf_p buf_n vcc iout lo_p lo_n vcc 0 outbuf
 rlo lo_p lo_n 100
-xdiv clk_p clk_n vdd vdd vdd vdd div_rst fb_p fb_n idiv1 idiv2 idiv3 idiv4 vcc 0 divchain
+xdiv clk_p clk_n p0 p1 vdd vdd div_rst fb_p fb_n idiv1 idiv2 idiv3 idiv4 vcc 0 divchain
 xcml fb_p fb_n fb icml vcc vdd 0 cml2cmos
 xfbq fb div_rst fbclk vdd 0 tspc_div4
-xrst ref req t0 t1 t2 t3 t4 up dn start div_rst pfd_en early ref_pfd vdd 0 restart
+xslip fb div_rst k0 k1 k2 k3 k4 vdd p0 p1 done vdd 0 slip
+xrst ref req t0 t1 t2 t3 t4 up dn start div_rst pfd_en early ref_pfd done vdd 0 restart
 xpfd ref_pfd fb pfd_en up upb dn dnb vdd 0 pfd
 .temp {temperature}
 .options klu
 .control
-save {" ".join(LATENCY_PROBES)}
+save {" ".join(probes)}
 tran 1p {np.ceil(stop / LATENCY_T_MAX) * LATENCY_T_MAX:.4e} 0 {LATENCY_T_MAX}
-wrdata {name}.txt {" ".join(LATENCY_PROBES)}
+wrdata {name}.txt {" ".join(probes)}
 .endc
 """
 
@@ -409,6 +412,50 @@ def first_error(t, ref, ref_pfd, fb, start, tank, level, ratio=31):
     vco = vco[vco > release[0] + 1e-9]
     period = 1 / frequency(vco)
     return float(feedback[0] - compared[0] - (ratio * period - T_REF)), float(1 / period)
+
+
+def compared_error(t, ref_pfd, fb, pfd_en, tank, level, ratio=31):
+    """fb - ref_pfd of the PFD's first comparison after pfd_en rises, as with the VCO at exactly
+    ratio x f_ref, and the cycles at ratio - 1 from the first fb edge to the compared one."""
+    enable = edges(t, pfd_en, level)
+    feedback = edges(t, fb, level)
+    if enable.size == 0 or feedback.size == 0:
+        raise MeasureError("no PFD enable or no fb edge after the release")
+    compared = edges(t, ref_pfd, level)
+    compared = compared[compared > enable[0]]
+    if compared.size == 0:
+        raise MeasureError("no reference edge after the PFD enable")
+    near = np.flatnonzero(np.abs(feedback - compared[0]) <= T_REF / 2)
+    if near.size == 0:
+        raise MeasureError("no fb edge within half a period of the first compared reference edge")
+    index = int(near[np.argmin(np.abs(feedback[near] - compared[0]))])
+    vco = edges(t, tank, 0.0)
+    vco = vco[vco > feedback[0]]
+    period = 1 / frequency(vco)
+
+    # VCO periods from the first fb edge to the compared one, and those missing from whole cycles
+    periods = int(round((feedback[index] - feedback[0]) / period))
+    slips = index * ratio - periods
+    offset = (ratio + periods) * (period - T_REF / ratio)
+    return float(feedback[index] - compared[0] - offset), int(slips)
+
+
+def slipped_latency(corner, band, vi, slip, trim):
+    """Compared error after a release with the given slip and trim codes at the corner's
+    temperature, and the cycles that slipped."""
+    temperature = round(corner.temp)
+    name = f"slipped_{label(temperature)}_k{slip}_trim{trim}"
+    deck = latency_deck(corner, name, band, vi, temperature, trim, slip, RELEASE_EDGE + slip + 7,
+                        LATENCY_PROBES + ["v(pfd_en)"])
+    text = spice.deck(corner, f"model restart with slip {slip} at {temperature} C", deck, ["circuits/divchain.spice"])
+    try:
+        log = spice.run(corner, name, text)
+    except spice.SimulationError:
+        log = spice.run(corner, name, text.replace(".options klu\n", ".options rshunt=1e9 itl1=300\n"))
+    ran_at(log, temperature)
+    t, ref, ref_pfd, fb, start, clk_p, clk_n, pfd_en = spice.columns(corner.folder / f"{name}.txt",
+                                                                     len(LATENCY_PROBES) + 1)
+    return compared_error(t, ref_pfd, fb, pfd_en, clk_p - clk_n, corner.vdd / 2)
 
 
 def restart_latency(corner, band, vi, temperature, trim=TRIM):

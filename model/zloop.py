@@ -86,9 +86,17 @@ class Params:
     leak_vi: list = field(default_factory=lambda: [0.44, 0.60, 0.76])
     hold_step: float = 1.49e-3
     release_step: float = -0.108e-3
-    restart_latency: float = 140e-12
-    trim_step: float = 4e-12
+    restart_latency: float = -1.27e-9
+    trim_step: float = 6.3e-12
     release_edges: int = 3
+
+    # Restart slip (slip cell and restart cell): after the first fb edge the
+    # chain divides by N - 1 for slip cycles, then done rises on the falling fb
+    # edge and the PFD enable takes it on the enable_edges-th falling reference
+    # edge after it (two synchronising flip-flops and the enable's own). With
+    # slip 0 done is high through the release, and the PFD enable rises on the
+    # first falling reference edge (latency deck, tt, schematic).
+    enable_edges: int = 3
 
     # VCO drift after a release, ppm/ns (restart bench, commit 1ef453c, schematic,
     # tt). That bench reads it over 2.7 to 6.7 ns after the releasing edge, and its
@@ -132,6 +140,8 @@ class Params:
             raise ModelError("a band span is not finite")
         if not (np.isfinite(self.wake_drift) and 0 <= self.wake_drift_centre <= self.wake_drift_end):
             raise ModelError("the wake drift needs a finite rate and 0 <= centre <= end")
+        if not (isinstance(self.enable_edges, int) and self.enable_edges >= 1):
+            raise ModelError("enable_edges must be a whole number of at least 1")
         return self
 
     # derived figures
@@ -171,7 +181,7 @@ class Params:
 class Controls:
     band: int = 16
     n0: int = 1
-    mod_offset: int = 0
+    slip: int = 0
     trim: int = 16
     en_bias: bool = False
     en_vco: bool = False
@@ -222,6 +232,9 @@ class Synth:
         self.hold = False
         self.woken_at = None                # release time, until the first comparison
         self.released_at = None
+        self.slip = 0                       # fb cycles at ratio - 1 after the first
+        self.fb_count = 0                   # fb edges since the release
+        self.pfd_from = None                # time the PFD enable rises, once known
 
     # ------------------------------------------------------------------------------
     # VCO and filter between events
@@ -263,10 +276,21 @@ class Synth:
     # One reference cycle
     # ------------------------------------------------------------------------------
 
+    def _modulus(self, ratio):
+        """Cycles to the next fb edge: N - 1 from the first fb edge for slip cycles."""
+        return ratio - 1 if 1 <= self.fb_count <= self.slip else ratio
+
+    def _falling_after(self, when, count):
+        """The count-th falling reference edge after when."""
+        period = 1 / self.params.f_ref
+        first = math.floor(when / period - 0.5) + 1
+        return (first + count - 1 + 0.5) * period
+
     def step(self, controls: Controls) -> Cycle:
         p = self.params
         period = 1 / p.f_ref
-        start = self.k * period
+        index = self.k
+        start = index * period
         end = start + period
         self.k += 1
         ratio = p.n_base + int(controls.n0)
@@ -304,16 +328,20 @@ class Synth:
             self._clear_pfd()
             self.recent = []
             self.woken_at = start
+            self.slip = int(controls.slip)
+            self.fb_count = 0
+            self.pfd_from = start + period / 2 if self.slip == 0 else None
             self.phase = -(p.restart_latency + controls.trim * p.trim_step) * f0
-            self.target = ratio - controls.mod_offset
+            self.target = self._modulus(ratio)
         dividing = self.running and controls.en_div
         pumps = self.running and controls.en_cp
+        enabled = self.running and self.pfd_from is not None and start >= self.pfd_from
 
         # The skew stands for the switches' unequal on-times: a later reference
         # edge at the PFD when positive, a later fb edge when negative.
         skew = p.skew
         events = self.events
-        if self.running and not released:
+        if enabled:
             events.append((start + p.pump_delay + max(skew, 0.0), "ref"))
         fb_edges, wide, gained = [], False, 0.0
         now = start
@@ -340,10 +368,16 @@ class Synth:
                 break
             if kind == "vco":
                 self.phase = 0.0
-                self.target = ratio
                 if dividing:
+                    self.fb_count += 1
                     fb_edges.append(when)
-                    events.append((when + p.pump_delay + max(-skew, 0.0), "fb"))
+                    if self.pfd_from is None and self.fb_count == self.slip + 1:
+                        # done on the falling edge of the first whole cycle
+                        falling = when + ratio / 2 / (f0 + kvi * (self.vi - p.vi_centre))
+                        self.pfd_from = self._falling_after(falling, p.enable_edges)
+                    if self.pfd_from is not None and when >= self.pfd_from:
+                        events.append((when + p.pump_delay + max(-skew, 0.0), "fb"))
+                self.target = self._modulus(ratio)
                 continue
             if kind == "reset":
                 wide |= self._reset(when, pumps, skew)
@@ -364,14 +398,14 @@ class Synth:
         # comparison of this reference edge with its nearest fb edge
         self.recent = [edge for edge in self.recent if edge > start - period] + fb_edges
         phase_error, early = None, None
-        if self.running and not released:
+        if enabled:
             near = [edge for edge in self.recent if abs(edge - start) <= period / 2]
             if near:
                 edge = min(near, key=lambda item: abs(item - start))
                 phase_error = edge - start - p.lock_point(self.vi)
                 if self.woken_at is not None:
-                    # early is 1 when the first fb edge after the release reached
-                    # the PFD before ref_pfd (the feedback edge led)
+                    # early is 1 when the first compared fb edge after the release
+                    # reached the PFD before ref_pfd (the feedback edge led)
                     early = edge < start
                     self.woken_at = None
         freq_error = (gained / period / (ratio * p.f_ref) - 1) * 1e6 if self.running and not released else None

@@ -20,7 +20,7 @@ module pll_ctrl (
 
     output logic [4:0] band,
     output logic       n0,
-    output logic [1:0] mod_offset,
+    output logic [4:0] slip,
     output logic       en_bias,
     output logic       en_vco,
     output logic       en_div,
@@ -49,8 +49,8 @@ module pll_ctrl (
     reset_sync reset_80 (.clk(clk80), .rst_n(rst_n), .rst_n_sync(rst_n_80));
     reset_sync reset_fb (.clk(fbclk), .rst_n(rst_n), .rst_n_sync(rst_n_fb));
 
-    // early is 1 when the first fb edge after the release reached the PFD
-    // before ref_pfd (the feedback edge led)
+    // early is 1 when the first compared fb edge after the release reached the
+    // PFD before ref_pfd (the feedback edge led)
     sync_bit sync_early   (.clk(clk80), .rst_n(rst_n_80), .d(early),   .q(early_s));
     sync_bit sync_vi_low  (.clk(clk80), .rst_n(rst_n_80), .d(vi_low),  .q(vi_low_s));
     sync_bit sync_vi_high (.clk(clk80), .rst_n(rst_n_80), .d(vi_high), .q(vi_high_s));
@@ -70,8 +70,7 @@ module pll_ctrl (
     logic       reg_enable, reg_standby, reg_chan, auto_recal, recal;
     logic       clear_lost, clear_cal_fail;
     logic       band_override, trim_override;
-    logic [4:0] band_value, trim_value;
-    logic [1:0] offset_value;
+    logic [4:0] band_value, slip_value, trim_value;
     logic [3:0] step_log2, near_log2, window_log2, acquire_run_log2, wake_run_log2;
     logic [2:0] windows_needed;
 
@@ -87,7 +86,7 @@ module pll_ctrl (
         .lost             (lost),
         .cal_fail         (cal_fail),
         .band             (band),
-        .offset           (mod_offset),
+        .slip             (slip),
         .trim             (trim),
         .enable           (reg_enable),
         .standby          (reg_standby),
@@ -105,7 +104,7 @@ module pll_ctrl (
         .acquire_run_log2 (acquire_run_log2),
         .wake_run_log2    (wake_run_log2),
         .trim_override    (trim_override),
-        .offset_value     (offset_value),
+        .slip_value       (slip_value),
         .trim_value       (trim_value)
     );
 
@@ -166,19 +165,19 @@ module pll_ctrl (
     logic trim_start, trim_trial, trim_refresh, trim_done, trim_at_end;
 
     trim_search restart_trim (
-        .clk             (clk80),
-        .rst_n           (rst_n_80),
-        .start           (trim_start),
-        .trial           (trim_trial),
-        .refresh         (trim_refresh),
-        .early           (early_s),
-        .override        (trim_override),
-        .override_offset (offset_value),
-        .override_trim   (trim_value),
-        .offset          (mod_offset),
-        .trim            (trim),
-        .done            (trim_done),
-        .at_end          (trim_at_end)
+        .clk           (clk80),
+        .rst_n         (rst_n_80),
+        .start         (trim_start),
+        .trial         (trim_trial),
+        .refresh       (trim_refresh),
+        .early         (early_s),
+        .override      (trim_override),
+        .override_slip (slip_value),
+        .override_trim (trim_value),
+        .slip          (slip),
+        .trim          (trim),
+        .done          (trim_done),
+        .at_end        (trim_at_end)
     );
 
     // ---------------------------------------------------------------------------

@@ -16,7 +16,7 @@ module pll_regs (
     input  logic       lost,
     input  logic       cal_fail,
     input  logic [4:0] band,
-    input  logic [1:0] offset,
+    input  logic [4:0] slip,
     input  logic [4:0] trim,
 
     // controls
@@ -36,7 +36,7 @@ module pll_regs (
     output logic [3:0] acquire_run_log2,
     output logic [3:0] wake_run_log2,
     output logic       trim_override,
-    output logic [1:0] offset_value,
+    output logic [4:0] slip_value,
     output logic [4:0] trim_value
 );
 
@@ -50,6 +50,7 @@ module pll_regs (
     localparam logic [3:0] RUN    = 4'h4;
     localparam logic [3:0] TRIM   = 4'h5;
     localparam logic [3:0] STATUS = 4'h6;
+    localparam logic [3:0] SLIP   = 4'h7;
 
     // ---------------------------------------------------------------------------
     // Writes
@@ -69,7 +70,7 @@ module pll_regs (
             acquire_run_log2 <= 4'd6;
             wake_run_log2    <= 4'd4;
             trim_override    <= 1'b0;
-            offset_value     <= 2'd0;
+            slip_value       <= 5'd0;
             trim_value       <= 5'd16;
         end else begin
             recal          <= 1'b0;
@@ -85,8 +86,9 @@ module pll_regs (
                     SEARCH: {near_log2, step_log2} <= wdata;
                     LOCK:   {windows_needed, window_log2} <= wdata[6:0];
                     RUN:    {wake_run_log2, acquire_run_log2} <= wdata;
-                    TRIM:   {trim_override, offset_value, trim_value} <= wdata;
+                    TRIM:   {trim_override, trim_value} <= {wdata[7], wdata[4:0]};
                     STATUS: {clear_cal_fail, clear_lost} <= wdata[2:1];
+                    SLIP:   slip_value <= wdata[4:0];
                     default: ;
                 endcase
         end
@@ -101,8 +103,9 @@ module pll_regs (
             SEARCH:  rdata = {near_log2, step_log2};
             LOCK:    rdata = {1'b0, windows_needed, window_log2};
             RUN:     rdata = {wake_run_log2, acquire_run_log2};
-            TRIM:    rdata = {trim_override, offset, trim};
+            TRIM:    rdata = {trim_override, 2'b00, trim};
             STATUS:  rdata = {state, 1'b0, cal_fail, lost, locked};
+            SLIP:    rdata = {3'b000, slip};
             default: rdata = 8'h00;
         endcase
 

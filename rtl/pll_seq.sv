@@ -58,15 +58,19 @@ module pll_seq (
     localparam logic [3:0] WAKE    = 4'd8;
     localparam logic [3:0] FAIL    = 4'd9;
 
+    // With slip 31 the first comparison comes 37 reference cycles after
+    // restart_req rises, and early then takes up to three clk80 cycles through its
+    // synchroniser. A trial and a refresh wait for it with a cycle to spare, since
+    // earlier they would take the early of the previous release.
     localparam logic [9:0] BIAS_LAST     = 10'd399;   // 5 us
     localparam logic [9:0] START_LAST    = 10'd7;
     localparam logic [9:0] ACQUIRE_LAST  = 10'd799;   // 10 us
     localparam logic [9:0] SLEEP_LAST    = 10'd3;
-    localparam logic [9:0] TRIAL_LAST    = 10'd14;
+    localparam logic [9:0] TRIAL_LAST    = 10'd19;
     localparam logic [9:0] HOLD_OPEN_AT  = 10'd1;
     localparam logic [9:0] RESTART_AT    = 10'd2;
     localparam logic [9:0] DETECT_FROM   = 10'd6;
-    localparam logic [9:0] REFRESH_AT    = 10'd10;
+    localparam logic [9:0] REFRESH_AT    = 10'd15;
     localparam logic [9:0] WAKE_LAST     = 10'd399;
     localparam logic [9:0] GATE_AFTER    = 10'd2;
 

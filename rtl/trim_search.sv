@@ -1,5 +1,5 @@
 // ------------------------------------------------------------------------------
-// trim_search.sv    restart offset and delay trim, search and refresh
+// trim_search.sv    restart slip and delay trim, search and refresh
 // ------------------------------------------------------------------------------
 
 module trim_search (
@@ -10,57 +10,85 @@ module trim_search (
     input  logic       refresh,
     input  logic       early,
     input  logic       override,
-    input  logic [1:0] override_offset,
+    input  logic [4:0] override_slip,
     input  logic [4:0] override_trim,
-    output logic [1:0] offset,
+    output logic [4:0] slip,
     output logic [4:0] trim,
     output logic       done,
     output logic       at_end
 );
 
-    // The delay is parked at code 28 while the two offset bits are decided, so
-    // the edge is left late by less than one offset step (about 101 ps). The
-    // delay then takes codes 3 to 28, which keeps headroom at both ends for the
-    // refresh at each wake.
-    localparam logic [4:0] PARK = 5'd28;
+    // The arbiter wraps half a reference period from ref. With the error at slip
+    // 0 between about -0.6 and -2.1 ns and the delay parked at code 24, the error
+    // is monotonic over slips 12 to 27, and the slip found leaves the edge late by
+    // less than one VCO period (about 16 codes). The delay then ends between codes
+    // 8 and 24, which keeps headroom at both ends for the refresh at each wake.
+    localparam logic [4:0] PARK      = 5'd24;
+    localparam logic [4:0] SLIP_LOW  = 5'd12;
+    localparam logic [4:0] DELAY_MID = 5'd16;
+    localparam logic [4:0] CARRY     = 5'd16;
+    localparam logic [3:0] SLIP_LAST = 4'd3;
+    localparam logic [3:0] DONE      = 4'd9;
 
-    logic [2:0] step;
-    logic       keep_offset, keep_delay;
+    logic [3:0] step, choice, choice_next;
+    logic [2:0] delay_bit;
+    logic       keep_slip, keep_delay;
 
-    // early means the first feedback edge led: an offset trial advanced it too
-    // far, and a delay trial did not delay it enough
-    assign keep_offset = !early;
-    assign keep_delay  = early;
+    // early means the fb edge led: a slip trial advanced it too far, and a delay
+    // trial did not delay it enough
+    assign keep_slip  = !early;
+    assign keep_delay = early;
 
+    // ---------------------------------------------------------------------------
+    // Trial codes
+    // ---------------------------------------------------------------------------
+    assign choice    = 4'(slip - SLIP_LOW);
+    assign delay_bit = 3'(4'd8 - step);
+
+    always_comb begin
+        choice_next = choice;
+        choice_next[2'd3 - step[1:0]] = keep_slip;
+        if (step != SLIP_LAST) choice_next[2'd2 - step[1:0]] = 1'b1;
+    end
+
+    // ---------------------------------------------------------------------------
+    // Search and refresh
+    // ---------------------------------------------------------------------------
+    // A carry moves the slip by one VCO period, so the delay moves 16 codes back
+    // from the end it reached.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            step   <= 3'd7;
-            offset <= '0;
-            trim   <= 5'd16;
+            step <= DONE;
+            slip <= '0;
+            trim <= DELAY_MID;
         end else if (override) begin
-            step   <= 3'd7;
-            offset <= override_offset;
-            trim   <= override_trim;
+            step <= DONE;
+            slip <= override_slip;
+            trim <= override_trim;
         end else if (start) begin
-            step   <= '0;
-            offset <= 2'b10;
-            trim   <= PARK;
-        end else if (trial && step != 3'd7) begin
+            step <= '0;
+            slip <= SLIP_LOW + 5'd8;
+            trim <= PARK;
+        end else if (trial && !done) begin
             step <= step + 1'b1;
-            case (step)
-                3'd0:    offset <= {keep_offset, 1'b1};
-                3'd1:    begin offset[0] <= keep_offset; trim <= 5'b10000; end
-                default: begin
-                    trim[3'd6 - step] <= keep_delay;
-                    if (step != 3'd6) trim[3'd5 - step] <= 1'b1;
-                end
-            endcase
-        end else if (refresh && step == 3'd7) begin
-            if (early && trim != 5'd31)       trim <= trim + 1'b1;
-            else if (!early && trim != 5'd0)  trim <= trim - 1'b1;
+            if (step <= SLIP_LAST) begin
+                slip <= SLIP_LOW + {1'b0, choice_next};
+                if (step == SLIP_LAST) trim <= DELAY_MID;
+            end else begin
+                trim[delay_bit] <= keep_delay;
+                if (delay_bit != 3'd0) trim[delay_bit - 1'b1] <= 1'b1;
+            end
+        end else if (refresh && done) begin
+            if (early) begin
+                if (trim != 5'd31)     trim <= trim + 1'b1;
+                else if (slip != 5'd0) begin slip <= slip - 1'b1; trim <= 5'd31 - CARRY; end
+            end else begin
+                if (trim != 5'd0)       trim <= trim - 1'b1;
+                else if (slip != 5'd31) begin slip <= slip + 1'b1; trim <= CARRY; end
+            end
         end
 
-    assign done   = step == 3'd7;
-    assign at_end = trim == 5'd0 || trim == 5'd31;
+    assign done   = step == DONE;
+    assign at_end = (trim == 5'd31 && slip == 5'd0) || (trim == 5'd0 && slip == 5'd31);
 
 endmodule

@@ -19,17 +19,17 @@ def params(tmp_path):
     return path
 
 
-def test_offset_cell_case_runs_and_passes(params, tmp_path):
-    trace = run_case("modulus_offset", params, tmp_path)
-    assert len(trace.checks) == 8
+def test_trim_search_case_runs_and_passes(params, tmp_path):
+    trace = run_case("trim_carry", params, tmp_path)
+    assert len(trace.checks) == 21
     assert trace.failed == []
-    assert (tmp_path / "modulus_offset.npz").exists()
+    assert (tmp_path / "trim_carry.npz").exists()
     assert trace.t.size == 0 and trace.t_enable is None
 
 
 def test_missing_parameter_file_fails(tmp_path):
     with pytest.raises(SimulationError):
-        run_case("modulus_offset", tmp_path / "absent.json", tmp_path)
+        run_case("trim_carry", tmp_path / "absent.json", tmp_path)
 
 
 def test_garbled_parameter_file_fails_in_the_simulator(tmp_path):

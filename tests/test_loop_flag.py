@@ -10,7 +10,7 @@ from benches.measure import MeasureError
 
 PORTS_NOW = ("ref en_bias en_rf en_vco en_out en_cp hold precharge req t0 t1 t2 t3 t4 b0 b1 b2 b3 b4 n0 "
              "lo_p lo_n vp vi low high early fbclk clk80 vcc vdd vss").split()
-PORTS_NEXT = ("ref en_bias en_rf en_vco en_out en_cp hold precharge req t0 t1 t2 t3 t4 b0 b1 b2 b3 b4 n0 m0 m1 "
+PORTS_NEXT = ("ref en_bias en_rf en_vco en_out en_cp hold precharge req t0 t1 t2 t3 t4 b0 b1 b2 b3 b4 n0 k0 k1 k2 k3 k4 "
               "lo_p lo_n vp vi low high early wide fbclk clk80 vcc vdd vss").split()
 
 
@@ -72,13 +72,13 @@ def test_instance_follows_the_port_list_and_fails_on_an_unknown_port():
         loop.instance(PORTS_NOW[:-3] + ["vtest", "vcc", "vdd", "vss"])
 
 
-def test_deck_ties_the_modulus_offset_low_and_probes_wide():
+def test_deck_ties_the_slip_code_low_and_probes_wide():
     class Corner:
         vdd = 1.2
 
     deck = loop.body(Corner(), "closed", 12, 0.6, [1e-9, 4.125e-9], 10e-9, False, PORTS_NEXT)
-    assert "vm0 m0_s 0 0" in deck and "vm1 m1_s 0 0" in deck
+    assert all(f"vk{bit} k{bit}_s 0 0" in deck for bit in range(5))
     assert "v(wide)" in deck.split("save", 1)[1].splitlines()[0]
     older = loop.body(Corner(), "closed", 12, 0.6, [1e-9, 4.125e-9], 10e-9, False, PORTS_NOW)
-    assert "m0_s" not in older and "v(wide)" not in older
+    assert "k0_s" not in older and "v(wide)" not in older
     assert "vn0 n0_s 0 1.2" in older

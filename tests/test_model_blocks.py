@@ -222,6 +222,46 @@ def test_first_error_takes_out_the_vco_frequency():
         first_error(t, ref, ref_pfd, fb, np.zeros_like(t), tank, 0.6)
 
 
+def slipped_run(slip, ppm, error, enable_cycle):
+    """Release on reference edge 2, first fb edge 1.1 ns early on edge 3, slip cycles at 30
+    VCO periods and then 31, the VCO ppm fast; the compared fb edge lands error from its
+    reference edge as with the VCO at 31 x f_ref, and pfd_en rises before edge enable_cycle."""
+    step = 1e-12
+    cycles = slip + 8
+    t = np.arange(0, 1e-9 + T_REF * (cycles + 1), step)
+    reference = 1e-9 + T_REF * np.arange(cycles)
+    ideal = T_REF / 31
+    period = ideal / (1 + ppm * 1e-6)
+    counts = np.array([30] * slip + [31] * (cycles - slip))
+    first_edge = reference[3] + 0.3e-9 - 1.1e-9
+    ideal_edges = first_edge + ideal * np.concatenate([[0], np.cumsum(counts)])
+    # the compared edge is the first fb edge that leads its reference edge by less than half a period
+    fb_edges = first_edge + period * np.concatenate([[0], np.cumsum(counts)]) + 31 * (period - ideal)
+    fb_edges = fb_edges + error - (ideal_edges[slip + 1] - reference[slip + 4] - 0.3e-9)
+    tank = np.sin(2 * np.pi * (t - fb_edges[0]) / period)
+    ref_pfd = square(t, reference + 0.3e-9, T_REF / 2)
+    fb = square(t, fb_edges[fb_edges < t[-1] - 2e-9], 1e-9)
+    pfd_en = (t > reference[enable_cycle] - T_REF / 2).astype(float) * 1.2
+    return t, ref_pfd, fb, pfd_en, tank
+
+
+def test_compared_error_reads_the_slipped_edge_and_the_slips():
+    # 1.1 ns early less 11 slips of 100.8 ps leaves the edge 8.9 ps late, far from any wrap
+    for slip, ppm in ((11, 0.0), (11, 200.0), (11, -200.0), (12, 200.0)):
+        t, ref_pfd, fb, pfd_en, tank = slipped_run(slip, ppm, 8.9e-12, slip + 4)
+        error, found = blocks.compared_error(t, ref_pfd, fb, pfd_en, tank, 0.6)
+        assert found == slip
+        assert error == pytest.approx(8.9e-12, abs=0.3e-12)
+
+
+def test_compared_error_fails_without_an_enable_or_a_nearby_fb_edge():
+    t, ref_pfd, fb, pfd_en, tank = slipped_run(11, 0.0, 8.9e-12, 15)
+    with pytest.raises(MeasureError):
+        blocks.compared_error(t, ref_pfd, fb, np.zeros_like(t), tank, 0.6)
+    with pytest.raises(MeasureError):
+        blocks.compared_error(t, ref_pfd, np.zeros_like(t), pfd_en, tank, 0.6)
+
+
 def test_ran_at_reads_the_temperature_of_the_log():
     log = "Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\n"
     ran_at(log, -40)

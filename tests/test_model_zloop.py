@@ -86,21 +86,101 @@ def test_no_fb_edges_while_the_oscillator_is_off():
 # Restart
 # ------------------------------------------------------------------------------
 
-def test_restart_places_the_first_edge_by_latency_trim_and_offset():
+def first_compared(params, controls, cycles=60):
+    """Index and phase error of the first comparison."""
+    synth = Synth(params)
+    for k in range(cycles):
+        cycle = synth.step(controls)
+        if cycle.phase_error is not None:
+            return k, cycle.phase_error
+    raise AssertionError("no comparison")
+
+
+def test_restart_places_the_first_edge_by_latency_trim_and_slip():
     params = replace(centred(Params()), restart_latency=100e-12, trim_step=4e-12)
-    first = errors(Synth(params), running(pumps=False, trim=5), 5)[0]
+    index, first = first_compared(params, running(pumps=False, trim=5))
     lock = params.lock_point(0.6)
     # a larger trim adds delay in the restart cell, so the edge comes later
     assert first + lock == pytest.approx(100e-12 + 5 * 4e-12, abs=1e-15)
-    early = errors(Synth(params), running(pumps=False, trim=5, mod_offset=1), 5)[0]
-    assert first - early == pytest.approx(1 / (31 * F_REF), rel=1e-6)
+    # with slip 0 the PFD compares the reference edge after the releasing one
+    assert index == Params().release_edges
+
+    # each slipped cycle takes a VCO period out and the compared edge comes about a
+    # cycle later; beyond half a reference period early the edge is compared late instead
+    vco = 1 / (31 * F_REF)
+    found = {}
+    for slip in (1, 2, 9, 31):
+        found[slip] = first_compared(params, running(pumps=False, trim=5, slip=slip))
+        expected = (first - slip * vco + lock + T_REF / 2) % T_REF - T_REF / 2 - lock
+        assert found[slip][1] == pytest.approx(expected, abs=1e-15)
+    assert found[31][1] > 0 > first - 30 * vco
+    # done and two more falling edges after the slipped cycles, then each slip a cycle
+    assert found[1][0] - index in (4, 5)
+    assert found[9][0] - found[2][0] == 7
+
+
+def test_pfd_enable_waits_three_falling_edges_after_done():
+    # done falls on the falling fb edge of the first whole cycle; the enable takes it on
+    # the third falling reference edge after it, and the next rising edge is compared
+    params = replace(centred(Params()), restart_latency=100e-12)
+    synth = Synth(params)
+    cycles = [synth.step(running(pumps=False, slip=2)) for _ in range(20)]
+    edges = [edge for cycle in cycles for edge in cycle.fb_edges]
+    falling = edges[2] + 31 / 2 / (31 * F_REF)
+    first = next(k for k, cycle in enumerate(cycles) if cycle.phase_error is not None)
+    enable = (np.floor(falling / T_REF - 0.5) + 1 + 2 + 0.5) * T_REF
+    assert cycles[first].t >= enable > cycles[first - 1].t
+    for count in (1, 5):
+        edged = Synth(replace(params, enable_edges=count))
+        cycles = [edged.step(running(pumps=False, slip=2)) for _ in range(20)]
+        assert next(k for k, cycle in enumerate(cycles) if cycle.phase_error is not None) == first + count - 3
+
+
+def test_slipped_cycles_divide_by_n_minus_one():
+    params = replace(centred(Params()), restart_latency=100e-12)
+    synth = Synth(params)
+    cycles = [synth.step(running(pumps=False, slip=6)) for _ in range(16)]
+    edges = np.array([edge for cycle in cycles for edge in cycle.fb_edges])
+    counts = np.round(np.diff(edges) * 31 * F_REF).astype(int)
+    assert list(counts[:8]) == [30] * 6 + [31] * 2
+
+
+def test_slipped_error_wraps_at_half_a_reference_period():
+    # 1.1 ns early at slip 0 and 15 periods out: the edge leads by 2.61 ns, which the PFD
+    # and the arbiter both take as 0.51 ns late on the next reference edge
+    params = replace(centred(Params()), restart_latency=-1.1e-9 + Params().lock_point(0.6))
+    vco = 1 / (31 * F_REF)
+    _, error = first_compared(params, running(pumps=False, slip=15))
+    assert error == pytest.approx(T_REF - 1.1e-9 - 15 * vco, abs=0.01e-12)
+    synth = Synth(params)
+    cycles = [synth.step(running(slip=15)) for _ in range(40)]
+    compared = [cycle for cycle in cycles if cycle.phase_error is not None]
+    assert compared[0].early is False
+    # up alone for the late edge raises vp, and the error falls
+    assert compared[0].vp > params.vref + 5e-3
+    assert compared[5].phase_error < compared[0].phase_error - 50e-12
+
+
+def test_pfd_ignores_the_cycles_before_its_enable():
+    params = replace(centred(Params()), restart_latency=Params().lock_point(0.6) + 40e-12)
+    synth = Synth(params)
+    cycles = [synth.step(running(slip=20)) for _ in range(40)]
+    compare = next(k for k, cycle in enumerate(cycles) if cycle.phase_error is not None)
+    released = Params().release_edges - 1
+    assert compare >= released + 20 + 2
+    assert all(not cycle.wide for cycle in cycles[:compare])
+    assert all(cycle.vp == pytest.approx(params.vref) and cycle.vi == pytest.approx(0.6) for cycle in cycles[:compare])
+    assert sum(len(cycle.fb_edges) for cycle in cycles[:compare]) >= compare - released - 1
+    assert cycles[compare].early is False
 
 
 def test_release_waits_for_the_set_count_of_reference_edges():
-    synth = Synth(centred(Params()))
-    cycles = [synth.step(running(pumps=False)) for _ in range(6)]
-    released = next(k for k, cycle in enumerate(cycles) if cycle.phase_error is not None) - 1
-    assert released == Params().release_edges - 1
+    # with slip 0 the PFD sees the reference edge after the releasing one
+    for edges in (2, 3):
+        synth = Synth(replace(centred(Params()), release_edges=edges))
+        cycles = [synth.step(running(pumps=False)) for _ in range(10)]
+        released = next(k for k, cycle in enumerate(cycles) if cycle.phase_error is not None) - 1
+        assert released == edges - 1
 
 
 def test_arbiter_reports_the_first_edge_order_once():
@@ -142,6 +222,13 @@ def test_garbled_wake_drift_fails():
         replace(Params(), wake_drift_centre=8e-9, wake_drift_end=6e-9).check()
 
 
+def test_garbled_enable_edges_fail():
+    for changes in (dict(enable_edges=0), dict(enable_edges=2.5)):
+        with pytest.raises(ModelError):
+            replace(Params(), **changes).check()
+    assert replace(Params(), enable_edges=1).check()
+
+
 # ------------------------------------------------------------------------------
 # Closed loop
 # ------------------------------------------------------------------------------
@@ -151,6 +238,7 @@ def test_correction_has_the_right_sign():
     synth = Synth(params)
     cycles = [synth.step(running()) for _ in range(8)]
     compared = [cycle for cycle in cycles if cycle.phase_error is not None]
+    assert len(compared) == 5
     # fb late: vp and vi rise, and the error falls
     assert compared[0].phase_error == pytest.approx(20e-12, abs=0.01e-12)
     assert compared[1].vp > params.vref + 5e-3
@@ -177,8 +265,8 @@ def test_static_offset_from_pump_mismatch_and_trst():
 def test_wide_flags_a_pulse_beyond_reset_and_margin():
     params = replace(centred(Params()), wide_lag=25e-12, wide_lead=25e-12)
     for error, expected in ((15e-12, False), (40e-12, True), (-40e-12, True)):
-        synth = Synth(replace(params, restart_latency=params.lock_point(0.6) + params.skew * 0 + error))
-        cycles = [synth.step(running()) for _ in range(5)]
+        synth = Synth(replace(params, restart_latency=params.lock_point(0.6) + error))
+        cycles = [synth.step(running()) for _ in range(8)]
         compared = [cycle for cycle in cycles if cycle.phase_error is not None]
         assert compared[0].wide is expected
 
@@ -190,7 +278,7 @@ def test_wide_takes_the_margin_of_the_lone_pulse():
         params = replace(centred(Params()), wide_lag=lag, wide_lead=lead)
         for error, flagged in expected.items():
             synth = Synth(replace(params, restart_latency=params.lock_point(0.6) + error))
-            cycles = [synth.step(running()) for _ in range(5)]
+            cycles = [synth.step(running()) for _ in range(8)]
             compared = [cycle for cycle in cycles if cycle.phase_error is not None]
             assert compared[0].wide is flagged
 

@@ -65,6 +65,13 @@ bp fb_p vss v = 1.6 + 0.3*(v(fbd)-0.6)/0.6
 bn fb_n vss v = 1.6 - 0.3*(v(fbd)-0.6)/0.6
 .ends divchain
 
+* the stand-in never slips: the chain keeps N = 30 + n0 and done stays high
+.subckt slip fb rst k0 k1 k2 k3 k4 n0 p0 p1 done vdd vss
+bp0 p0 vss v = v(n0)
+bp1 p1 vss v = v(vdd)
+bdone done vss v = v(vdd)
+.ends slip
+
 .subckt cml2cmos in_p in_n out ibias vcc vdd vss
 bout out vss v = 0.6 + 0.6*tanh(50*v(in_p, in_n))
 .ends cml2cmos
@@ -78,7 +85,7 @@ aout [dout] [out] behav_dac
 * ------------------------------------------------------------------------------
 * Restart, phase detector and pumps
 * ------------------------------------------------------------------------------
-.subckt restart ref req t0 t1 t2 t3 t4 up dn start div_rst pfd_en early ref_pfd vdd vss
+.subckt restart ref req t0 t1 t2 t3 t4 up dn start div_rst pfd_en early ref_pfd done vdd vss
 ain [ref req] [dref dreq] behav_adc
 ainv dref drefb behav_inv
 async1 dreq dref NULL NULL dsync1 nsync1 behav_dff

@@ -111,7 +111,7 @@ The table below lists where each part of the design is kept.
 | benches/ | the command benches vco, pump, loop, restart, power, flag, arbiter, divhs and flow, the Icarus reading of the logic's wake order, and the measurement code they share |
 | layout/ | the klayout.db script that draws div23_hs from the kit's PCells |
 | flow/ | the stock OpenROAD flow's configuration, constraints and final-report hook for pll_ctrl on ihp-sg13g2 |
-| rtl/ | the control logic pll_ctrl in SystemVerilog, one module a file, and the first-cycle modulus offset cell |
+| rtl/ | the control logic pll_ctrl in SystemVerilog, one module a file |
 | logic/ | the logic bench: cocotb cases around pll_ctrl and the loop model on Icarus, the reset test, and the register bench that checks pll_ctrl against the register map |
 | model/ | the sampled z-domain model, its block measurements, loop gain and jitter estimate, and the model bench |
 | crossings/ | the configuration of the corner crossings, run outside CI |
