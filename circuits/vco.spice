@@ -16,7 +16,7 @@
 xrct coil_ct vcc vss rsil w=10u l=1u         $ tap strapped to vcc
 xq1 coil_p base1 tail vss npn13G2 Nx=4      $ 6 mA peak
 xq2 coil_n base2 tail vss npn13G2 Nx=4
-xcfix coil_p coil_n cap_cmim w=13.6u l=13.6u $ 280 fF, fixed share of the tank
+xcfix coil_p coil_n cap_cmim w=13.72u l=13.72u $ 285 fF, fixed share of the tank
 xcc1 coil_n base1 cap_cmim w=10u l=10u      $ 150 fF, about 4x the base input
 xcc2 coil_p base2 cap_cmim w=10u l=10u
 xrb1 vbase base1 vss rppd w=0.5u l=7.9u     $ 4 kohm, light tank load
@@ -68,17 +68,23 @@ xcw_cn coil_n vss cparasitic c=5f
 * ------------------------------------------------------------------------------
 * Start clamp
 * ------------------------------------------------------------------------------
-* start = 0 sinks about 5 mA from coil_p, so coil_p sits below coil_n and the
-* p half of the coil carries a known current. Release lets the tank ring from
-* that current at once, with the pair already balanced. The path is also gated
-* by en to avoid drawing the clamp current in standby.
+* While start is low, steer sits at vcc and xqs takes the whole tail from
+* coil_p, so both core devices are off and the tank cannot ring however long
+* the clamp lasts. The p half of the coil then carries a known current, and the
+* tank rings up from it as soon as steer falls to vfloor.
 xrst vcc startb vss rppd w=0.5u l=98u       $ 50 kohm pull-up
-xmst startb start vss vss sg13_hv_nmos w=2u l=0.45u
-xrclp coil_p clampp vss rppd w=4u l=6.9u    $ 450 ohm, sets the clamp current
-xmclp clampp startb clampe vss sg13_hv_nmos w=20u l=0.45u
-xmcle clampe en vss vss sg13_hv_nmos w=20u l=0.45u
-xrcln coil_n clampn vss rppd w=4u l=6.9u    $ dummy, matches the coil_p load
-xmcln clampn vss vss vss sg13_hv_nmos w=20u l=0.45u
+xmst startb start vss vss sg13_hv_nmos w=8u l=0.45u   $ wide, its gate sees only the 1.2 V start
+xmhp start_h startb vcc vcc sg13_hv_pmos w=8u l=0.45u $ 8 um, drives the release edge
+xmhn start_h startb vss vss sg13_hv_nmos w=1u l=0.45u $ 1 um, clamp side is not timed
+xmtp steer start_h vcc vcc sg13_hv_pmos w=2u l=0.45u  $ 2 um, lifts steer to vcc
+xmtn steer start_h vfloor vss sg13_hv_nmos w=10u l=0.45u  $ empties the xqs base in tens of ps
+xqs coil_p steer tail vss npn13G2 Nx=2      $ 6 mA while clamped
+xqsd coil_n vfloor tail vss npn13G2 Nx=2    $ dummy, same load on coil_n
+
+* run level of steer one Vbe up, so xqs sees less than 0.5 V reverse on its emitter
+xrfl vcc vfloor vss rhigh w=0.5u l=74u      $ 200 kohm, 9 uA
+xqfl vfloor vfloor vss vss npn13G2 Nx=1     $ diode, one Vbe at 9 uA
+xcfl vfloor vss cap_cmim w=26u l=26u        $ 1 pF takes the xqs base charge with 0.1 V
 
 * ------------------------------------------------------------------------------
 * Varactor bias

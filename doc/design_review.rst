@@ -376,20 +376,23 @@ run of .ci/run (commit d535e2c) did not finish inside the working session
        beyond the offset and the trim, and the latency drifts -110 to
        -196 ps over temperature.
      - breaks relock and cold start
-     - Not fixed. A reset state whose first count follows p gave a count of
-       27 but stopped the operating point whenever a div23_ls resets with L3
-       set (doc/notes/div-reset-first-count.rst). A first-cycle offset cell
-       was drawn and taken out again, because with the all-zero reset it has
-       no effect. The chain at N - 1 for the first k output cycles, with an
-       ideal modulus source, left the edge 57.1, 104.0 and 32.8 ps early at
-       trim 0 (k = 19, 21, 18), within the trim's reach; its counter, pfd_en
-       gate and search of k are not built
+     - Built as the slip cell. A reset state whose first count follows p gave
+       a count of 27 but stopped the operating point whenever a div23_ls
+       resets with L3 set (doc/notes/div-reset-first-count.rst), and a
+       first-cycle offset cell had no effect with the all-zero reset. The slip
+       cell holds the chain at N - 1 for k cycles after the first fb edge and
+       the restart cell holds pfd_en until it is done; the logic searches k
+       and the delay and carries between them at each wake. Cold start now
+       ends without cal_fail. The first compared error with the chosen codes
+       still misses its 8 ps, because the delay trim moves the edge only in
+       whole VCO periods while the tank runs before start (W6), and the
+       latency's drift over temperature is not cancelled
        (doc/notes/restart-latency-range.rst).
-     - model bench rows relock and cold_lock at every corner (relock 790.6,
-       1000 and 571.9 ns, cal_fail set in every cold start, CI run of .ci/run
-       on commit d077948); scratch latency decks from that run for the N - 1
-       cycles; pending keys restart_latency_range, restart_modulus_offset and
-       relock_trim_temperature.
+     - model bench rows cold_lock, relock and restart_phase (at tt: cal_fail
+       clear in both cold starts, relock 640.6 ns, restart_phase -73.24 ps,
+       signoff sim of bench model at tt, commit 5ad0381, model on schematic
+       blocks); logic bench cases trim_carry and trim_end; pending keys
+       pll:spec:restart_phase, pll:spec:relock and relock_trim_temperature.
    * - W6
      - The tank started about 2 ns after en_vco with start still low, and
        two identical wakes differed by 90 ps of latency at ss_125.

@@ -58,7 +58,7 @@ def restart_error(params, chan, slip, trim):
     wraps it, without the wake drift."""
     period = 1 / params.f_ref
     vco = period / (params.n_base + chan)
-    error = params.restart_latency + trim * params.trim_step - slip * vco
+    error = params.restart_latency + params.trim_delay(trim) - slip * vco
     return (error + period / 2) % period - period / 2
 
 
@@ -67,7 +67,7 @@ def crossing(params, chan, trim):
     of the slip window: the error loses a VCO period a slip and wraps every reference period."""
     period = 1 / params.f_ref
     vco = period / (params.n_base + chan)
-    level = params.restart_latency + trim * params.trim_step
+    level = params.restart_latency + params.trim_delay(trim)
     middle = (SLIP_WINDOW[0] + SLIP_WINDOW[-1]) / 2
     return (level + round((middle * vco - level) / period) * period) / vco
 
@@ -75,7 +75,7 @@ def crossing(params, chan, trim):
 def restart_position(params, chan, slip, trim):
     """Delay that the slip and trim codes put on the restart edge, without wrapping."""
     vco = 1 / (params.f_ref * (params.n_base + chan))
-    return trim * params.trim_step - slip * vco
+    return params.trim_delay(trim) - slip * vco
 
 
 def refreshed(slip, trim, early):

@@ -14,6 +14,7 @@ import numpy as np
 from benches import loop, pump, spice
 from benches.measure import MeasureError
 from benches.restart import slowest
+from logic.loop import STATES
 from model import blocks, gain
 from model.gain import GainError
 from model.zloop import Controls, ModelError, Synth
@@ -144,24 +145,43 @@ def cold_lock(corner, params_path, params):
     _, slowest_time = slowest(times)
     return verdicts | {"cold_lock_9600_us": times[0] * 1e6, "cold_lock_9920_us": times[1] * 1e6,
                        "cold_lock_us": slowest_time * 1e6,
-                       "cold_slip_9920": int(trace.slip[-1]), "cold_trim_9920": int(trace.trim[-1])}
+                       "cold_slip_9920": int(trace.slip[-1]), "cold_trim_9920": int(trace.trim[-1]),
+                       "cold_wake_error_9920_ps": last_wake_error(trace) * 1e12}
+
+
+def last_wake_error(trace):
+    """The model's first compared error, from the lock point, after the last entry into WAKE."""
+    state = np.asarray(trace.state, dtype=int)
+    entries = np.flatnonzero((state[1:] == STATES.index("WAKE")) & (state[:-1] != STATES.index("WAKE"))) + 1
+    if entries.size == 0:
+        raise MeasureError("the trace never enters WAKE")
+    phase = np.asarray(trace.phase_error, dtype=float)[entries[-1]:]
+    compared = np.flatnonzero(np.isfinite(phase))
+    if compared.size == 0:
+        raise MeasureError("no comparison after the last entry into WAKE")
+    return float(phase[compared[0]])
 
 
 def restart_on_transistors(corner, params, measured, cold):
-    """The first compared error after a release on transistors, with the slip and trim that the
-    logic chose in the cold start at 9.92 GHz, beside the model's own for those codes."""
+    """The first compared error after the cold start's last wake at 9.92 GHz, with the restart
+    path on transistors: the latency deck at the cold start's slip and trim, read as with the VCO
+    at exactly N x f_ref, less the model's figure for the same deck, plus the model's own error
+    at that wake, which holds what the deck leaves out (the held frequency and the wake drift)."""
     slip, trim = cold["cold_slip_9920"], cold["cold_trim_9920"]
     error, slips = blocks.slipped_latency(corner, measured["band_9920"], pump.VI_MID, slip, trim)
     period = 1 / params.f_ref
     lock = params.lock_point(pump.VI_MID)
-    model = params.restart_latency + trim * params.trim_step - slip * period / loop.N
+    model = params.restart_latency + params.trim_delay(trim) - slip * period / loop.N
     model = (model + period / 2) % period - period / 2
-    print(f"# restart with slip {slip} and trim {trim}: {slips} cycles slipped, first compared error "
-          f"{(error - lock) * 1e12:+.2f} ps from the lock point on transistors, {(model - lock) * 1e12:+.2f} ps in the model")
+    wake = cold["cold_wake_error_9920_ps"] * 1e-12
+    print(f"# restart with slip {slip} and trim {trim}: {slips} cycles slipped; at exactly N x f_ref the first "
+          f"compared error is {(error - lock) * 1e12:+.2f} ps from the lock point on transistors and "
+          f"{(model - lock) * 1e12:+.2f} ps in the model, which at the cold start's last wake reads {wake * 1e12:+.2f} ps")
     if slips != slip:
         raise BenchError(f"the chain slipped {slips} cycles for a slip code of {slip}")
-    return {"restart_slips": slips, "restart_slip_error_ps": (error - lock) * 1e12,
-            "restart_slip_model_ps": (model - lock) * 1e12}
+    return {"restart_slips": slips, "restart_deck_error_ps": (error - lock) * 1e12,
+            "restart_deck_model_ps": (model - lock) * 1e12, "restart_wake_model_ps": wake * 1e12,
+            "restart_slip_error_ps": (error - model + wake) * 1e12}
 
 
 def failures(label, trace):

@@ -340,6 +340,7 @@ LATENCY_PROBES = ["v(ref)", "v(ref_pfd)", "v(fb)", "v(start)", "v(clk_p)", "v(cl
 RELEASE_EDGE = 2
 TRIM = 16
 TRIM_LOW = 0                       # second code of the trim step, at the corner's temperature
+TRIM_TABLE = (0, 8, 16, 24, 31)    # codes of the trim's delay table, at the corner's temperature
 ENDS = (-40, 125)
 FLAG_STEPS = 11                    # flag decks from 0 to 50 ps, past every threshold seen
 
@@ -496,6 +497,18 @@ def trim_step(first, second):
 # 1.5 ns of a step of vi or vp, which is what the loop sees from one cycle to
 # the next.
 
+def trim_table(found, codes=TRIM_TABLE):
+    """Delays of the trim codes from code 0, from the first errors of latency decks by code."""
+    if set(found) != set(codes) or not np.all(np.isfinite(list(found.values()))):
+        raise MeasureError(f"the trim table needs finite first errors at codes {codes}")
+    delays = [float(found[code] - found[codes[0]]) for code in codes]
+    # every step must delay the edge, by less than a VCO period a code
+    if np.any(np.diff(delays) <= 0) or np.any(np.diff(delays) / np.diff(codes) >= 20e-12):
+        raise MeasureError("trim delays " + ", ".join(f"{value * 1e12:.1f}" for value in delays)
+                           + " ps are not rising by a step in reason")
+    return delays
+
+
 def lc_table(codes, found, count=32):
     """Band frequencies for every code, with 1/f^2 linear in the five bits of the bank."""
     codes = np.asarray(codes, dtype=int)
@@ -552,7 +565,8 @@ def measure(corner, workers=2, lock_vi=pump.VI_MID, restart=True, lock=None):
         temperatures = sorted({round(corner.temp), *ENDS}) if restart else []
         latency = {temperature: pool.submit(restart_latency, corner, codes[31], lock_vi, temperature)
                    for temperature in temperatures}
-        low = pool.submit(restart_latency, corner, codes[31], lock_vi, round(corner.temp), TRIM_LOW) if restart else None
+        table_jobs = {code: pool.submit(restart_latency, corner, codes[31], lock_vi, round(corner.temp), code)
+                      for code in TRIM_TABLE if code != TRIM} if restart else {}
         thresholds = pool.submit(flag.measured_thresholds, corner, FLAG_STEPS) if restart else None
         lock = lock_job.result() if lock_job else lock
         gains = {ratio: job.result() for ratio, job in gains.items()}
@@ -575,8 +589,13 @@ def measure(corner, workers=2, lock_vi=pump.VI_MID, restart=True, lock=None):
     skew = lock["lock"] - lock["trst"] * (down - up) / min(up, down)
     if round(corner.temp) in missing:
         raise missing[round(corner.temp)]
-    step = trim_step((TRIM, latency[round(corner.temp)][0]), (TRIM_LOW, low.result()[0])) if restart else Params().trim_step
-    trimmed = latency[round(corner.temp)][0] - TRIM * step if restart else Params().restart_latency
+    if restart:
+        found = {code: job.result()[0] for code, job in table_jobs.items()} | {TRIM: latency[round(corner.temp)][0]}
+        table = trim_table(found)
+        step = trim_step((TRIM, found[TRIM]), (TRIM_LOW, found[TRIM_LOW]))
+        trimmed = found[TRIM_LOW]
+    else:
+        table, step, trimmed = [], Params().trim_step, Params().restart_latency
     # the bands were run with vp at VP_MID; the model holds them at vp = vref
     shifted = [float(value) + kvp * (lock["vref"] - pump.VP_MID) * (value / band_hz[gain_band]) ** kvp_exponent
                for value in band_hz]
@@ -586,7 +605,8 @@ def measure(corner, workers=2, lock_vi=pump.VI_MID, restart=True, lock=None):
                     trst=lock["trst"], skew=skew, pump_delay=lock["pump_delay"], vref=lock["vref"], vdd=corner.vdd,
                     hold_leakage=[leakage[level] for level in sorted(leakage)], leak_vi=sorted(leakage),
                     hold_step=hold_step, release_step=release_step,
-                    restart_latency=trimmed, trim_step=step, **flag_margins(thresholds)).check()
+                    restart_latency=trimmed, trim_step=step, trim_codes=list(TRIM_TABLE) if table else [],
+                    trim_delays=table, **flag_margins(thresholds)).check()
     figures = {
         **{f"band_{code:02d}_ghz": value / 1e9 for code, value in zip(BANDS, found)},
         "band_fit_ppm": fit_ppm,
@@ -609,6 +629,7 @@ def measure(corner, workers=2, lock_vi=pump.VI_MID, restart=True, lock=None):
         figures["flag_margin_lag_ps"] = params.wide_lag * 1e12
         figures["flag_margin_lead_ps"] = params.wide_lead * 1e12
         figures["trim_step_ps"] = step * 1e12
+        figures |= {f"trim_delay_{code:02d}_ps": value * 1e12 for code, value in zip(TRIM_TABLE, table)}
     if restart and not missing:
         figures["latency_drift_ps"] = (latency[ENDS[1]][0] - latency[ENDS[0]][0]) * 1e12
     figures["latency_missing"] = {temperature: str(problem) for temperature, problem in missing.items()}
@@ -647,5 +668,5 @@ def trimmed_latency(params, figures):
     if figures["latency_missing"]:
         raise MeasureError("restart latency not measured at " + "; ".join(
             f"{temperature} C ({problem})" for temperature, problem in figures["latency_missing"].items()))
-    offset = TRIM * params.trim_step
+    offset = params.trim_delay(TRIM)
     return tuple(figures[f"latency_{label(temperature)}_ps"] * 1e-12 - offset for temperature in ENDS)

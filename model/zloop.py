@@ -88,6 +88,9 @@ class Params:
     release_step: float = -0.108e-3
     restart_latency: float = -1.27e-9
     trim_step: float = 6.3e-12
+    # delay of the restart trim at these codes from code 0; empty for trim_step a code
+    trim_codes: list = field(default_factory=list)
+    trim_delays: list = field(default_factory=list)
     release_edges: int = 3
 
     # Restart slip (slip cell and restart cell): after the first fb edge the
@@ -140,11 +143,21 @@ class Params:
             raise ModelError("a band span is not finite")
         if not (np.isfinite(self.wake_drift) and 0 <= self.wake_drift_centre <= self.wake_drift_end):
             raise ModelError("the wake drift needs a finite rate and 0 <= centre <= end")
+        if len(self.trim_codes) != len(self.trim_delays) or (self.trim_codes and (
+                self.trim_codes[0] != 0 or self.trim_codes[-1] != 31 or np.any(np.diff(self.trim_codes) <= 0)
+                or not np.all(np.isfinite(self.trim_delays)) or np.any(np.diff(self.trim_delays) <= 0))):
+            raise ModelError("the trim table needs rising delays at rising codes from 0 to 31")
         if not (isinstance(self.enable_edges, int) and self.enable_edges >= 1):
             raise ModelError("enable_edges must be a whole number of at least 1")
         return self
 
     # derived figures
+    def trim_delay(self, code):
+        """Restart delay of a trim code from code 0."""
+        if not self.trim_codes:
+            return code * self.trim_step
+        return float(np.interp(code, self.trim_codes, self.trim_delays))
+
     def ii(self, vi):
         return float(np.interp(vi, self.vi_grid, self.ii_up)), float(np.interp(vi, self.vi_grid, self.ii_dn))
 
@@ -331,7 +344,7 @@ class Synth:
             self.slip = int(controls.slip)
             self.fb_count = 0
             self.pfd_from = start + period / 2 if self.slip == 0 else None
-            self.phase = -(p.restart_latency + controls.trim * p.trim_step) * f0
+            self.phase = -(p.restart_latency + p.trim_delay(controls.trim)) * f0
             self.target = self._modulus(ratio)
         dividing = self.running and controls.en_div
         pumps = self.running and controls.en_cp

@@ -3,14 +3,16 @@
 # ------------------------------------------------------------------------------
 
 from dataclasses import replace
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
 from benches.measure import MeasureError
 from model.blocks import trim_step
-from model.bench import (agreement_pct, from_start, settled_at, slowest_reason, wake_start, worst_range,
-                         write_traces)
+from logic.loop import STATES
+from model.bench import (agreement_pct, from_start, last_wake_error, settled_at, slowest_reason, wake_start,
+                         worst_range, write_traces)
 from model.zloop import Params
 
 T_REF = 1 / 320e6
@@ -171,3 +173,27 @@ def test_trim_step_that_is_garbled_or_of_the_wrong_sign_fails():
         trim_step((16, float("nan")), (0, -680e-12))
     with pytest.raises(MeasureError):
         trim_step((16, -600e-12), (0, -600e-12))
+
+
+# ------------------------------------------------------------------------------
+# Wake error of the cold start
+# ------------------------------------------------------------------------------
+
+def wake_trace(states, errors):
+    return SimpleNamespace(state=np.array([STATES.index(name) for name in states]),
+                           phase_error=np.array([np.nan if value is None else value for value in errors]))
+
+
+def test_last_wake_error_takes_the_first_comparison_after_the_last_wake():
+    states = ["ACQUIRE", "TRIM", "WAKE", "WAKE", "TRIM", "WAKE", "WAKE", "WAKE", "LOCKED"]
+    errors = [1e-12, None, 7e-12, 8e-12, None, None, -3e-12, 2e-12, 1e-12]
+    assert last_wake_error(wake_trace(states, errors)) == pytest.approx(-3e-12)
+    errors[6] = 5e-12
+    assert last_wake_error(wake_trace(states, errors)) == pytest.approx(5e-12)
+
+
+def test_last_wake_error_fails_without_a_wake_or_a_comparison():
+    with pytest.raises(MeasureError):
+        last_wake_error(wake_trace(["ACQUIRE", "LOCKED"], [1e-12, 2e-12]))
+    with pytest.raises(MeasureError):
+        last_wake_error(wake_trace(["TRIM", "WAKE", "WAKE"], [None, None, None]))

@@ -14,7 +14,7 @@ from model import blocks
 from model.blocks import (T_REF, exponential_fit, first_error, impulse_time, lc_table, overlap_width,
                           paired_offsets, ran_at, trimmed_latency)
 from model import blocks
-from model.zloop import Params
+from model.zloop import ModelError, Params
 
 
 def square(t, rising, width, high=1.2, edge=20e-12):
@@ -308,3 +308,30 @@ def test_flag_margins_keep_the_plan_without_decks_and_refuse_garbled_thresholds(
     for garbled in ({"lead": 20e-12}, {"lead": 20e-12, "lag": 1e-12}, {"up": 20e-12, "lag": 30e-12}):
         with pytest.raises(MeasureError):
             blocks.flag_margins(_Done(garbled))
+
+
+# ------------------------------------------------------------------------------
+# Trim table
+# ------------------------------------------------------------------------------
+
+def test_trim_table_reads_delays_from_code_0():
+    found = {0: -1100e-12, 8: -1050e-12, 16: -1003e-12, 24: -969e-12, 31: -940e-12}
+    delays = blocks.trim_table(found)
+    assert delays == pytest.approx([0, 50e-12, 97e-12, 131e-12, 160e-12], abs=1e-15)
+    params = Params(trim_codes=list(blocks.TRIM_TABLE), trim_delays=delays).check()
+    assert params.trim_delay(20) == pytest.approx(114e-12, abs=1e-15)
+    assert params.trim_delay(31) == pytest.approx(160e-12, abs=1e-15)
+    assert Params(trim_step=6e-12).trim_delay(20) == pytest.approx(120e-12)
+
+
+def test_trim_table_fails_on_a_falling_missing_or_huge_step():
+    found = {0: -1100e-12, 8: -1050e-12, 16: -1003e-12, 24: -969e-12, 31: -940e-12}
+    for changes in ({24: -1010e-12}, {8: -900e-12}, {31: np.nan}):
+        with pytest.raises(MeasureError):
+            blocks.trim_table(found | changes)
+    with pytest.raises(MeasureError):
+        blocks.trim_table({code: value for code, value in found.items() if code != 8})
+    with pytest.raises(ModelError):
+        Params(trim_codes=[0, 16, 31], trim_delays=[0, 97e-12, 90e-12]).check()
+    with pytest.raises(ModelError):
+        Params(trim_codes=[0, 16], trim_delays=[0, 97e-12]).check()

@@ -141,20 +141,39 @@ ref_pfd, well inside the trim's reach. The slipped cycles and the two
 synchronising flip-flops put the first comparison k + 2 reference cycles later
 than without the cell, about 69 ns for k = 20.
 
-The cell was not taken onto main because the logic does not drive k yet.
-The logic's search of k (a 4-bit search over k = 12 to 27 with the delay
-parked, then the delay, and a carry between the delay and k at each wake's
-refresh), k in the model and the benches, and the extra whole-core run time
-of the cell's 236 transistors in the loop, restart, power and model benches
-were not finished or measured in this round.
+The slip counter in the product
+-------------------------------
+
+The cell is now in synth between the chain's mode inputs and the logic's
+slip code (k0 to k4), and the restart cell holds pfd_en until done. The logic
+searches the slip over 12 to 27 with the delay parked at code 24, then the
+delay, in nine short standby and wake trials, and each wake's refresh moves the
+delay a code, carrying into the slip at either end of the delay's range. The
+model slips k cycles after the first fb edge and enables its PFD on the third
+falling reference edge after done.
+
+In the model bench at tt (signoff sim of bench model at tt, commit 5ad0381,
+model on schematic blocks) both cold starts end without cal_fail, at slip 19
+and trim 18 for 9.60 GHz and slip 20 and trim 23 for 9.92 GHz, and the slowest
+relock case takes 640.6 ns against 790.6 ns before. Every relock case wakes
+-114 to -134 ps from the lock point, which is the latency's drift from -40 to
+125 °C that the trim taken cold cannot follow until its refresh has run.
+
+The same run released the transistor restart path once more with the 9.92 GHz
+codes (slip 20, trim 23). The chain slipped exactly 20 cycles, and the first
+compared error read -73.24 ps from the lock point, where the model gives
+-27.33 ps for those codes. The release itself moved with the trim (7.664,
+7.762 and 7.791 ns at codes 0, 16 and 23), but the first fb edge moved one
+whole VCO period from code 0 to 16 and 0.3 ps from 16 to 23. The divider
+counts the edges of a tank that already runs before start rises
+(doc/notes/restart-clamp-oscillation.rst), so the delay trim places the edge
+only in whole VCO periods, and the 6.33 ps trim step that the model bench
+reads from codes 0 and 16 is one VCO period over 16 codes. The restart phase
+therefore waits on a start clamp that holds the tank until the release.
 
 Next
 ----
 
-Not built: a loadable 5-bit down-counter clocked by fb that holds the chain at
-N - 1 while it is not zero, the restart cell's pfd_en gated by it, a search of
-k in the logic beside the trim's (the drift over temperature is up to two VCO
-periods, about the trim's whole reach, so k is searched again at each wake),
-and k in the model, the latency deck and the logic bench in place of the 0 to
-3 offset. The k cycles add about 60 ns to every relock, open loop on the held
-vi (about 1 ps of phase at 15 ppm).
+A start clamp that holds the tank quiet until start rises, so that the delay
+trim moves the first fb edge continuously, and a replica of the divider and
+converter delay in the reference path for the drift over temperature.
