@@ -33,9 +33,12 @@ RESTART_PHASE_PS = 8.0          # restart budgets from the lock point
 RESTART_PPM   = 10.0
 
 # VCO drift after a release, ppm/ns: wake_drift_ppm_per_ns of the restart bench
-# (signoff sim of bench restart at commit 1ef453c, schematic). The model bench
-# runs no deck that wakes the oscillator from standby, so it takes these.
-WAKE_DRIFT = {"tt": 8.25, "ss_125": 6.36, "ff_m40": -10.94}
+# with the steering start clamp (signoff sim of bench restart at tt and ff_m40,
+# branch steering-clamp, schematic). The model bench runs no deck that wakes
+# the oscillator from standby, so it takes these. At ss_125 the restart bench
+# stopped in its standby deck on that VCO, so ss_125 keeps the load clamp's
+# figure (commit 1ef453c).
+WAKE_DRIFT = {"tt": -44.85, "ss_125": 6.36, "ff_m40": -63.48}
 
 
 class BenchError(RuntimeError):

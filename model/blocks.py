@@ -341,6 +341,10 @@ RELEASE_EDGE = 2
 TRIM = 16
 TRIM_LOW = 0                       # second code of the trim step, at the corner's temperature
 TRIM_TABLE = (0, 8, 16, 24, 31)    # codes of the trim's delay table, at the corner's temperature
+
+# Slip 1 leaves done low through the release, as every wake after the search
+# does. With done high (slip 0) the release came 5.9 ps later at tt.
+LATENCY_SLIP = 1
 ENDS = (-40, 125)
 FLAG_STEPS = 11                    # flag decks from 0 to 50 ps, past every threshold seen
 
@@ -463,7 +467,7 @@ def restart_latency(corner, band, vi, temperature, trim=TRIM):
     """First error after a release (trim 16 unless given) at one temperature, and the VCO frequency."""
     name = f"latency_{label(temperature)}" + ("" if trim == TRIM else f"_trim{trim}")
     text = spice.deck(corner, f"model restart latency at {temperature} C",
-                      latency_deck(corner, name, band, vi, temperature, trim), ["circuits/divchain.spice"])
+                      latency_deck(corner, name, band, vi, temperature, trim, LATENCY_SLIP), ["circuits/divchain.spice"])
     # Newton misses this deck's operating point at the bias cell's core
     # transistor at some corners (tt at -40 C), so it retries once without KLU,
     # with 1 Gohm from every node to ground and more iterations. The shunt draws
