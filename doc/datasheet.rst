@@ -426,14 +426,16 @@ The items below stand open. Each gives the best figure recorded and its run.
 ==================  ==================================================================================
 Row                 Limitation and best figure
 ==================  ==================================================================================
-relock              Relock takes 790.6, 1000 and 571.9 ns at tt, ss_125 and ff_m40 (model bench,
-                    CI run of d077948, model), against 500 ns. Every case wakes about -1.13 ns
-                    from the lock point with the trim at code 31, because the first fb edge after
-                    a restart comes about 1.1 ns early. Two recorded attempts on the restart path;
-                    the second, the chain at N - 1 for the first k cycles, put the edge 33 to
-                    104 ps early at trim 0 at every corner with an ideal modulus source
-                    (scratch latency decks), within the trim's reach. It is now built as the
-                    slip counter (section 7.2), and the relock figures predate it.
+relock              Relock takes 506.3, 790.6 and 537.5 ns at tt, ss_125 and ff_m40 (model bench,
+                    CI run of 12ee2a4, model on schematic blocks), against 500 ns. Every cold
+                    start ends without cal_fail. The cases wake up to -170 ps from the lock point
+                    at ss_125 and ff_m40, where the restart latency drifts by more than 100 ps
+                    from -40 to 125 °C and the trim taken cold follows it one code a wake.
+restart_phase       The first compared error at the wake after calibration reads -12.20, -16.06
+                    and -10.30 ps from the lock point at tt, ss_125 and ff_m40 (model bench, CI
+                    run of 12ee2a4, restart path on transistors), against ±8 ps. The arbiter and
+                    the trim aim at zero skew of the first edges, while the loop locks at its
+                    static offset.
 static_offset       The lock point of PFD and pumps sits at +9.45 ps at tt, +10.06 ps at ss_125 and
                     +7.40 ps at ff_m40 against ±4.5 ps (pump bench, CI run of d077948, schematic),
                     and at +12.95 ps at tt on the loop's own edge paths (pump bench, commit
@@ -469,18 +471,8 @@ at three corners after the whole run. The rows and parts of sections 11.1 and
 ==========================  ========================================================================
 Item                        Limitation and best figure
 ==========================  ========================================================================
-restart_latency_range       At trim 0 the first fb edge after a restart comes 1273, 1108 and
-                            1343 ps before ref_pfd at tt, ss_125 and ff_m40 (model bench, CI run
-                            of d077948, schematic), beyond the trim range, so in that run the trim
-                            search ends at code 31 and a cold start ends with cal_fail set. Two
-                            recorded attempts; the second shows whole periods taken out by N - 1
-                            cycles after the release on transistors, with an ideal source.
-restart_slip_counter        The slip cell (k0 to k4) and the logic's search and refresh of the
-                            slip are built, but every figure of this datasheet comes from runs
-                            made before them, in which only the delay trim moved the first fb
-                            edge.
-relock_trim_temperature     The restart latency drifts -111.0, -195.7 and -130.8 ps from -40 to
-                            125 °C on the tt, ss and ff process (model bench, CI run of d077948,
+relock_trim_temperature     The restart latency drifts -7.3, -125.4 and -108.0 ps from -40 to
+                            125 °C on the tt, ss and ff process (model bench, CI run of 12ee2a4,
                             schematic), and the reference path holds no replica of the divider and
                             cml2cmos delay. The trim is refreshed at each wake.
 relock_offset_range         The relock cases cover vi near 0.55 and 0.65 V only, with 3 % pump

@@ -384,27 +384,27 @@ run of .ci/run (commit d535e2c) did not finish inside the working session
        the restart cell holds pfd_en until it is done; the logic searches k
        and the delay and carries between them at each wake. Cold start now
        ends without cal_fail. The first compared error with the chosen codes
-       still misses its 8 ps, because the delay trim moves the edge only in
-       whole VCO periods while the tank runs before start (W6), and the
-       latency's drift over temperature is not cancelled
+       still misses its 8 ps by about the static offset, because the trim
+       aims at zero skew, and the latency's drift over temperature is not
+       cancelled
        (doc/notes/restart-latency-range.rst).
-     - model bench rows cold_lock, relock and restart_phase (at tt: cal_fail
-       clear in both cold starts, relock 640.6 ns, restart_phase -73.24 ps,
-       signoff sim of bench model at tt, commit 5ad0381, model on schematic
-       blocks); logic bench cases trim_carry and trim_end; pending keys
+     - model bench rows cold_lock, relock and restart_phase (cal_fail clear
+       in every cold start, relock 506.3, 790.6 and 537.5 ns, restart_phase
+       -12.20, -16.06 and -10.30 ps at tt, ss_125 and ff_m40, CI run of
+       .ci/run on commit 12ee2a4, model on schematic blocks); logic bench cases trim_carry and trim_end; pending keys
        pll:spec:restart_phase, pll:spec:relock and relock_trim_temperature.
    * - W6
      - The tank started about 2 ns after en_vco with start still low, and
        two identical wakes differed by 90 ps of latency at ss_125.
      - breaks the restart's determinism
-     - A steering clamp that takes the whole tail current until start held
-       wakes of different history within 0.01 ps in own decks, but it was
-       taken out with the thick-oxide varactors because whole-core decks then
-       missed their operating point with KLU (doc/notes/vco-steering-clamp.rst).
-     - restart bench project row restart_repeat, judged at tt alone in CI
-       (-0.66 ps at tt, commit 0477618; +92.86 and -15.69 ps at ss_125 and
-       ff_m40 in the first cut of the bench, pending key restart_corners).
-       Not covered yet.
+     - The steering clamp is back in the VCO, with the thin-oxide
+       varactors kept. The tank stays within 0.1 mV until start rises, and
+       the first fb edge follows the trimmed release within 0.2 ps, where it
+       moved in whole VCO periods before (doc/notes/vco-steering-clamp-restart.rst).
+     - restart bench row restart_repeat: -0.06 ps at tt and +0.06 ps at
+       ff_m40 (signoff sim of bench restart, commit 5ad0381 with the clamped
+       VCO, schematic); at ss_125 that bench stopped in its standby deck
+       (pending keys vco_start_clamp and restart_corners).
    * - W7
      - Setting hold stepped vi by 1.5 to 1.9 mV, and the thin-oxide integral
        varactors leak 64 to 474 pA.

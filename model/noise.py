@@ -467,6 +467,8 @@ def forced_body(corner, code, vi, points, indices, nodeset="", operating_point=N
              "hsp np1 0 vfp 1", "hcp np np1 vcp 1",
              "hsn nn1 0 vfn 1", "hcn nn nn1 vcn 1",
              "es1 ns1 0 np 0 1", "es2 ns ns1 nn 0 1", nodeset,
+             # start clamp released; without these the ss_125 operating point was missed
+             f".nodeset v(xvco.startb)=0 v(xvco.start_h)={corner.vcc} v(xvco.steer)=0.78 v(xvco.vfloor)=0.78",
              ".control", "set filetype=ascii"]
     if operating_point:
         return "\n".join(kept + ["op", f"write {operating_point}", ".endc"]) + "\n"

@@ -171,9 +171,60 @@ only in whole VCO periods, and the 6.33 ps trim step that the model bench
 reads from codes 0 and 16 is one VCO period over 16 codes. The restart phase
 therefore waits on a start clamp that holds the tank until the release.
 
+With the steering start clamp back in the VCO the first fb edge follows the
+trim continuously (doc/notes/vco-steering-clamp-restart.rst). The model bench
+now takes the trim's delay at codes 0, 8, 16, 24 and 31 and runs its latency
+decks with slip 1, so that done is low at the release as after every search.
+In the CI run of .ci/run on commit 12ee2a4 (schematic, model on schematic
+blocks) the table gives what the model bench read.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Codes of the 9.92 GHz cold start
+     - Slipped
+     - Deck at N x f_ref (ps)
+     - Model, same codes (ps)
+     - Model at the wake (ps)
+     - restart_phase (ps)
+     - relock (ns)
+   * - tt
+     - k 20, trim 8
+     - 20
+     - -23.46
+     - -21.21
+     - -9.95
+     - -12.20
+     - 506.3
+   * - ss_125
+     - k 22, trim 15
+     - 22
+     - -4.24
+     - -1.69
+     - -13.51
+     - -16.06
+     - 790.6
+   * - ff_m40
+     - k 19, trim 24
+     - 19
+     - -14.08
+     - -12.25
+     - -8.47
+     - -10.30
+     - 537.5
+
+Every figure is from the lock point. The transistor deck and the model agree
+within 2.6 ps at every corner, and every cold start ends without cal_fail.
+What remains of restart_phase is the model's own error at the wake, about
+minus the static offset, because the arbiter and the trim aim at zero skew of
+the first edges. Relock misses most where the latency drifts by more than
+100 ps from -40 to 125 °C (ss and ff process), since every case takes its trim
+cold and wakes hot.
+
 Next
 ----
 
-A start clamp that holds the tank quiet until start rises, so that the delay
-trim moves the first fb edge continuously, and a replica of the divider and
-converter delay in the reference path for the drift over temperature.
+An arbiter skew equal to the static offset, or a smaller static offset, for the
+wake error, and a replica of the divider and converter delay in the reference
+path for the drift over temperature.

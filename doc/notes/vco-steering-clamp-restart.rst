@@ -75,3 +75,23 @@ outside their 10 ppm and 30 pA. The vco bench met every row at tt (signoff
 sim of bench vco at tt, branch steering-clamp, schematic). No deck of the
 three runs missed its operating point. The other corners, and the loop,
 pump and power benches, have not been run on this VCO.
+
+The restart bench was also run at ss_125 and ff_m40 on this VCO (signoff sim
+of bench restart, commit 5ad0381 with the clamped VCO, schematic). At ff_m40
+the two wakes differ by +0.06 ps (-15.69 ps with the load clamp), the
+restart frequency reads +79.88 ppm (+181.3 ppm before), the hold leakage
+291.6 pA and the wake drift -63.48 ppm/ns. At ss_125 the bench stopped in its
+standby deck, 17.8 µs into the 100 µs standby, with Timestep too small at the
+cml2cmos transistor xs.xcml.xqfn, so that corner has no figure on this VCO.
+
+The model bench's restart figures need two more corrections that this VCO
+exposed, both in the model's measurement and not in the circuit. The trim's
+delay is not linear in its code (51.2, 97.4, 140.5 and 176.7 ps at codes 8,
+16, 24 and 31 at tt), so the model now takes a table of five codes. The
+release also comes 5.9 ps earlier when done is low at the release, as at
+every wake after the search, than with slip 0, where done is high; the same
+deck at trim 8 read 7.7267 ns with slip 0 and 7.7209 ns with slip 1 (scratch
+copy of the model bench's latency deck at tt). The likely path is pe_rb, the
+NAND of reqn and the second synchronising flip-flop, whose load on reqn
+changes with that flip-flop's state; it was not traced further. The latency
+decks therefore run with slip 1.

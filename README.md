@@ -19,66 +19,64 @@ beclocksynth is an integer-N LO synthesizer for the IHP SG13G2 SiGe BiCMOS proce
 
 ## 2 Results
 
-Every figure below comes from one whole run of .ci/run on a clean clone of commit d077948 (env -i, empty HOME, CI=true), which ended with exit 0 in 78.6 minutes: SIGNOFF PASS for div23_hs and SIGNOFF OPEN for pll, whose failed rows all stand in signoff/pending. Circuit figures are schematic (transistor blocks with junction areas and estimated wire loads), except fmax, which is the drawn div23_hs on its extraction; model rows are the z-domain model on blocks measured at the corner in the same run.
+Every figure below comes from one whole run of .ci/run on a clean clone of commit 12ee2a4 (env -i, empty HOME, CI=true), which ended with exit 2 in 89.4 minutes: SIGNOFF PASS for div23_hs and SIGNOFF FAIL for pll. The model bench at ss_125 stopped in one noise deck of its jitter estimate, which found no operating point once the VCO's steering start clamp was back, so every model row at ss_125 had no value; its other failed rows all stand in signoff/pending. model/noise.py now gives the clamp's nodes a nodeset in those decks (commit after 12ee2a4), and the model rows at ss_125 below that the bench printed before it stopped are marked. Circuit figures are schematic (transistor blocks with junction areas and estimated wire loads), except fmax, which is the drawn div23_hs on its extraction; model rows are the z-domain model on blocks measured at the corner in the same run.
 
 | Row | Limit | tt | ss_125 | ff_m40 |
 |---|---|---|---|---|
-| lock_tt, lock (err_ratio) | at most 0.5 | 0.180 | 0.147 | 0.158 |
-| model_agreement (%) | at most 20 | 10.03 | 13.72 | 10.21 |
-| wake_first_error (ps, placement of the 20 ps step), project row | 15 to 25 | 19.94 | 19.94 | 19.92 |
-| coverage_9600 (vi, % of range) | 20 to 80 | 53.91 | 32.39 | 65.12 |
-| coverage_9920 (vi, % of range) | 20 to 80 | 42.60 | 36.93 | 43.61 |
-| band_overlap (%) | at least 30 | 48.47 | 48.42 | 46.19 |
+| lock_tt, lock (err_ratio) | at most 0.5 | 0.114 | 0.141 | 0.106 |
+| model_agreement (%) | at most 20 | 14.20 | 12.57 | 17.97 |
+| wake_first_error (ps, placement of the 20 ps step), project row | 15 to 25 | 19.93 | 19.94 | 19.92 |
+| coverage_9600 (vi, % of range) | 20 to 80 | 52.47 | 33.23 | 60.41 |
+| coverage_9920 (vi, % of range) | 20 to 80 | 41.38 | 38.74 | 68.84 |
+| band_overlap (%) | at least 30 | 48.18 | 47.19 | 45.64 |
 | divider_range (bands miscounted) | 0 | 0 | 0 | 0 |
-| lo_swing (mV pp differential) | at least 300 | 599.3 | 434.6 | 706.8 |
+| lo_swing (mV pp differential) | at least 300 | 588.9 | 432.9 | 706.4 |
 | fmax (GHz, extracted div23_hs loaded by a div23_ls) | at least 11.5 | 15.75 | 11.75 | 16.5 (top of the search) |
-| spur (dBc, 3 % mismatch inside the pumps) | at most -40 | -60.16 | -63.94 | -58.58 |
+| spur (dBc, 3 % mismatch inside the pumps) | at most -40 | -60.41 | -64.21 | -58.78 |
 | pump_range (droop, %) | at most 10 | 0.397 | 0.656 | 0.367 |
-| pump_mismatch (%, mean ± 3 sigma of ten mismatch samples at tt) | within 3 | -2.05 to +2.23 | | |
+| pump_mismatch (%, 3 sigma of ten mismatch samples at tt) | within 3 | 2.23 | | |
 | static_offset (ps, worst of 0 and ±3 %), project row | within 4.5 | +9.45, unmet | +10.06, unmet | +7.40, unmet |
-| bandwidth (MHz) | 3 to 8 | 7.46 | 7.74 | 7.18 |
-| phase_margin (deg) | at least 55 | 67.66 | 67.86 | 66.32 |
-| jitter (ps rms, 10 kHz to 100 MHz, estimate) | at most 1.5 (stretch 1.1 at tt) | 0.0866 | 0.1216 | 0.0629 |
-| cold_lock (µs, both channels) | at most 50 | 39.97, cal_fail set | 40.17, cal_fail set | 39.74, cal_fail set |
-| relock (ns, worst of eight cases) | at most 500 | 790.6, unmet | 1000, unmet | 571.9, unmet |
+| bandwidth (MHz) | 3 to 8 | 7.30 | 7.55 (printed, row not judged) | 6.97 |
+| phase_margin (deg) | at least 55 | 67.66 | 67.74 (printed, row not judged) | 66.42 |
+| jitter (ps rms, 10 kHz to 100 MHz, estimate) | at most 1.5 (stretch 1.1 at tt) | 0.0860 | no value (noise deck) | 0.0641 |
+| cold_lock (µs, both channels, no cal_fail at any corner) | at most 50 | 40.58 | 40.67 (printed, row not judged) | 40.54 |
+| relock (ns, worst of eight cases) | at most 500 | 506.3, unmet | 790.6 (printed), unmet | 537.5, unmet |
+| restart_phase (ps, first compared error at the wake after calibration), project row | within 8 | -12.20, unmet | -16.06 (printed), unmet | -10.30, unmet |
 | arbiter_sense (decisions against the sense), project row | 0 | 0 | 0 | 0 |
 | phase_flag (wrong decisions), project row | 0 | 0 | 0 | 0 |
 | bias_wake (ns), project row, judged at tt | at most 25 | 9.81 | | |
-| restart_frequency (ppm), project row, judged at tt | within 10 | +14.44, unmet | | |
-| hold_leakage (pA), project row, judged at tt | within 30 | 65.14, unmet | | |
-| restart_repeat (ps), project row, judged at tt | within 5 | +2.57 | | |
-| power_locked (mW, logic estimate included) | at most 80 | 70.20 | | |
-| power_standby (mW, logic estimate included) | at most 3 | 6.14, unmet | | |
+| restart_frequency (ppm), project row, judged at tt | within 10 | +10.18, unmet | | |
+| hold_leakage (pA), project row, judged at tt | within 30 | 65.13, unmet | | |
+| restart_repeat (ps), project row, judged at tt | within 5 | -0.06 | | |
+| power_locked (mW, logic estimate included) | at most 80 | 70.31 | | |
+| power_standby (mW, logic estimate included) | at most 3 | 6.20, unmet | | |
 | logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | 0, 31, 0 | | |
-| slack_setup, slack_hold (ns), route_violations | at least 0, at least 0, 0 | 4.444, 0.0913, 0 | | |
+| slack_setup, slack_hold (ns), route_violations | at least 0, at least 0, 0 | 4.411, 0.0913, 0 | | |
 
-The restart rows are judged at tt alone in CI; their last figures at ss_125 and ff_m40 stand with the pending key restart_corners. doc/datasheet_rows.rst holds every row at every corner with its margin, generated from this run's values.csv by `make datasheet`, which also made the datasheet's figures.
+The restart rows are judged at tt alone in CI; their last figures at ss_125 and ff_m40 stand with the pending key restart_corners. doc/datasheet_rows.rst, the datasheet's row table and its figures are still those that `make datasheet` generated from the CI run of d077948, because this run's values.csv holds no model row at ss_125; the datasheet's text and limitations give this run's restart and relock figures.
 
 The first divider cell div23_hs is drawn (layout/div23_hs.py, built by `make layout` from the kit's PCells) in two mirrored rows of latch slices about a central clock entry. signoff/div23_hs.toml signs it off alone: DRC clean in the kit's deck, LVS match, extraction (924 fF of wiring on 56 012 µm² at commit c7e4dc8), and the divhs bench, which drives the extracted cell through a copy of the VCO's divider follower at 0.36 V peak-to-peak, loads it with a div23_ls and steps the input by 0.25 GHz. Its planted layout fault layout_div23_hs_via is caught by LVS, and `signoff run --release` on it ended SIGNOFF PASS (commit db11a75). The benches of pll.toml simulate the schematic cell (pending key div23_hs_in_loop): with the extraction in every bench, the whole-core decks ran 1.6 to 2 times longer (the loop bench's closed run over 53 CPU-minutes at tt against about 28), and the CI run of 93c7d0c passed its time limit. What moved on the extraction is listed with that row: most of all the restart phase, whose first error at tt went from -1108 to -554 ps, and the chain's count at band 0 and vi 0.80 at ss_125, which read 30, 31, 31 where the schematic counts 31: the 30 is the second output cycle after reset, which starts 0.48 ns later on the extraction, and the chain divides by 31 after it (doc/notes/div-extracted-first-cycles.rst).
 
-The control logic goes through the stock OpenROAD flow on the kit's standard cells (flow/, `make flow`), with clk80 at 80 MHz and fbclk as a second, asynchronous clock, the Gray-coded crossing as the only path between them and the analog inputs synchronised, timed at the flow's slow and fast corners with a 5 % derate. Its routed netlist reads 2.05 mW at tt against the 1.54 mW estimate that the power bench still uses (pending key logic_power_estimate). The register map (doc/register_map.rst) gives the seven 8-bit registers of pll_ctrl with their fields, access and reset values and the write sequences for cold start, channel change, standby and wake, and the unit tests check it against the RTL in Icarus through cocotb (tests/test_register_map.py, about 2 s). The datasheet (doc/datasheet.rst) gives the pins, operating conditions, every specification row with its margin, source and run, the timing of cold start and relock, power by block, jitter by source, and the limitations that stand.
+The control logic goes through the stock OpenROAD flow on the kit's standard cells (flow/, `make flow`), with clk80 at 80 MHz and fbclk as a second, asynchronous clock, the Gray-coded crossing as the only path between them and the analog inputs synchronised, timed at the flow's slow and fast corners with a 5 % derate. Its routed netlist reads 2.05 mW at tt against the 1.54 mW estimate that the power bench still uses (pending key logic_power_estimate). The register map (doc/register_map.rst) gives the eight 8-bit registers of pll_ctrl with their fields, access and reset values and the write sequences for cold start, channel change, standby and wake, and the unit tests check it against the RTL in Icarus through cocotb (tests/test_register_map.py, about 2 s). The datasheet (doc/datasheet.rst) gives the pins, operating conditions, every specification row with its margin, source and run, the timing of cold start and relock, power by block, jitter by source, and the limitations that stand.
 
-The restart bench follows the logic's own wake order, which it reads by running pll_seq in Icarus: the pumps come on at wake entry, hold opens a clk80 cycle later and restart_req one cycle after that. The model bench measures the restart on transistors: at trim 0 the first fb edge after a release comes 1273, 1108 and 1343 ps before ref_pfd at tt, ss_125 and ff_m40, beyond the reach of the 6.3 ps trim step over 31 codes, so every cold start ends with cal_fail set and every relock case starts about 1.13 ns from the lock point (slowest case relock_0_vi_low_dn3, 790.6 ns at tt). Scratch copies of those latency decks with the chain's p0 held low for the first k output cycles (k = 19, 21 and 18) counted 30 exactly k times from the second cycle after reset and then left the edge 57.1, 104.0 and 32.8 ps early, within the trim's reach (doc/notes/restart-latency-range.rst); the counter, the pfd_en gate and the logic's search of k that would make this the product's restart are not built. A standby header in the 2/3 cells met standby power (2.077 mW at tt), but with it the restart edge no longer followed the trim, so it is out again (doc/notes/div-header-trim.rst).
+The restart bench follows the logic's own wake order, which it reads by running pll_seq in Icarus: the pumps come on at wake entry, hold opens a clk80 cycle later and restart_req one cycle after that. The first fb edge after a release comes about 1.1 to 1.3 ns early, so the slip cell (circuits/slip.spice) holds the divider chain at N - 1 for k output cycles after it, taking k VCO periods out, and the restart cell holds the PFD enable until the count is done. The logic searches k over 12 to 27 and then the 5-bit delay trim in nine short standby and wake trials, and each wake's refresh moves the trim a code, carrying into k at either end. The VCO's steering start clamp keeps the tank quiet until start rises, so the delay trim moves the first edge continuously (doc/notes/vco-steering-clamp-restart.rst). The model bench takes the trim's delay table and the latency from transistor decks in the state that every wake after the search has, and replays the restart on transistors with the slip and trim that its cold start chose: the chain slipped exactly k cycles at every corner, and the deck and the model agree within 2.6 ps (doc/notes/restart-latency-range.rst). Every cold start now ends without cal_fail. Relock still misses 500 ns, most of all where the latency drifts over temperature, and the wake error sits at about minus the static offset, because the trim aims at zero skew. A standby header in the 2/3 cells met standby power (2.077 mW at tt), but with it the restart edge no longer followed the trim, so it is out again (doc/notes/div-header-trim.rst).
 
-The planted faults in CI are restart_mutex_side (caught by arbiter_sense), logic_lock_vi_ungated (caught by the logic bench) and layout_div23_hs_via (caught by LVS of div23_hs); the first two took 503 s after the benches in this run. pump_prop_up_source (caught by spur, and moving the model's proportional response), vco_bank_bit4 (caught by band_overlap) and filter_r_third (caught by phase_margin, 37.66 deg at tt on a patched copy of 8cbb3cb) run at a release only (`release = true`), because each reruns a bench of 15 to 45 minutes at three corners (pending key fault_model_row).
+The planted faults in CI are restart_mutex_side (caught by arbiter_sense), logic_lock_vi_ungated (caught by the logic bench) and layout_div23_hs_via (caught by LVS of div23_hs); the first two took 221 s after the benches in this run. pump_prop_up_source (caught by spur, and moving the model's proportional response), vco_bank_bit4 (caught by band_overlap) and filter_r_third (caught by phase_margin, 37.66 deg at tt on a patched copy of 8cbb3cb) run at a release only (`release = true`), because each reruns a bench of 15 to 45 minutes at three corners (pending key fault_model_row).
 
-The benches of pll.toml ran as below in that run, each time from the first to the last file written in its run folder, with the CPU time of its ngspice runs (runs.tsv in each run folder) after it. The machine has 8 cores, and signoff runs up to 8 bench runs at a time in the order of the rows; the restart bench, the longest chain of decks, started 37.8 minutes into the run and ended at 70.2. div23_hs.toml ran beside it (spec 293 s, DRC 22 s).
-
-A second whole run of .ci/run, on commit ba9b065 (the results above and the arbiter bench's four cases run side by side), ended with exit 0 in 63.6 minutes with the same values.csv: SIGNOFF PASS for div23_hs and SIGNOFF OPEN for pll. There the restart bench ran from 29.9 to 60.1 minutes (30.1 CPU-minutes), the loop bench at tt ended at 58.4, and the two faults took 212 s against 503 s.
+The benches of pll.toml ran as below in the CI run of 12ee2a4, each time from the first to the last file written in its run folder, with the summed CPU time of its ngspice runs (runs.tsv in each run folder) after it. The machine has 8 cores, and signoff runs up to 8 bench runs at a time in the order of the rows. The model bench was the longest chain: after its cold starts it replays the restart on transistors with the chosen codes, one deck of about 14 minutes alone that ran some 25 minutes on the loaded machine, so it ended at about 87 minutes. div23_hs.toml ran beside it, and the two faults in CI took 221 s.
 
 | Bench | tt | ss_125 | ff_m40 |
 |---|---|---|---|
-| vco | 24.3 min (16.0 CPU) | 23.5 min (15.2) | 26.7 min (18.9) |
-| pump | 17.5 min (8.8) | 18.0 min (9.2) | 8.3 min (7.9) |
-| pump, each of 10 mismatch samples at tt (DC match alone) | about 5 s | | |
-| loop | 69.6 min (69.0) | 41.8 min (41.9) | 59.5 min (60.0) |
-| model | 43.0 min (42.1) | 37.6 min (35.1) | 37.4 min (37.8) |
-| power | 24.3 min (24.0) | | |
+| vco | 18.8 min (37.3 CPU) | 19.0 min (37.4) | 21.2 min (41.4) |
+| pump | 10.9 min (19.8) | 12.1 min (21.8) | 8.4 min (15.6) |
+| loop | 47.8 min (55.2) | 45.6 min (53.1) | 64.8 min (72.9) |
+| model | 66.3 min (182.7) | 61.7 min (150.4), stopped in a noise deck | 66.4 min (157.7) |
+| power | 31.1 min (34.7) | | |
 | logic | 0.8 min | | |
-| flow | 9.9 min (two threads of OpenROAD) | | |
-| restart | 32.4 min (32.3) | | |
-| arbiter | 4.9 min (3.8) | 3.5 min (3.3) | 3.4 min (3.0) |
-| flag | 4.5 min (4.0) | 4.4 min (4.0) | 4.4 min (4.0) |
+| flow | 9.4 min (two threads of OpenROAD) | | |
+| restart | 29.9 min (29.9) | | |
+| arbiter | 1.6 min (4.2) | 1.6 min (4.1) | 1.7 min (4.6) |
+| flag | 4.3 min (4.3) | 4.0 min (4.0) | 4.2 min (4.2) |
 
 ## 3 Use
 
