@@ -24,5 +24,7 @@ Fix
 
 model/noise.py gives those nodes a nodeset in every forced-tank deck (startb
 at 0, start_h at vcc, steer and vfloor at 0.78 V). A copy of the failing deck
-with these nodesets ran every noise analysis. The whole bench at ss_125 was
-rerun as signoff sim of bench model at ss_125 (schematic).
+with these nodesets ran every noise analysis. The whole bench at ss_125 then ran
+through (signoff sim of bench model at ss_125, commit 0f10fa3, schematic), with
+jitter 0.1204 ps and the other model rows as the CI run of 12ee2a4 had printed
+them.

@@ -19,7 +19,7 @@ beclocksynth is an integer-N LO synthesizer for the IHP SG13G2 SiGe BiCMOS proce
 
 ## 2 Results
 
-Every figure below comes from one whole run of .ci/run on a clean clone of commit 12ee2a4 (env -i, empty HOME, CI=true), which ended with exit 2 in 89.4 minutes: SIGNOFF PASS for div23_hs and SIGNOFF FAIL for pll. The model bench at ss_125 stopped in one noise deck of its jitter estimate, which found no operating point once the VCO's steering start clamp was back, so every model row at ss_125 had no value; its other failed rows all stand in signoff/pending. model/noise.py now gives the clamp's nodes a nodeset in those decks (commit after 12ee2a4), and the model rows at ss_125 below that the bench printed before it stopped are marked. Circuit figures are schematic (transistor blocks with junction areas and estimated wire loads), except fmax, which is the drawn div23_hs on its extraction; model rows are the z-domain model on blocks measured at the corner in the same run.
+Every figure below comes from one whole run of .ci/run on a clean clone of commit 12ee2a4 (env -i, empty HOME, CI=true), which ended with exit 2 in 89.4 minutes: SIGNOFF PASS for div23_hs and SIGNOFF FAIL for pll. The model bench at ss_125 stopped in one noise deck of its jitter estimate, which found no operating point once the VCO's steering start clamp was back, so every model row at ss_125 had no value; its other failed rows all stand in signoff/pending. model/noise.py now gives the clamp's nodes a nodeset in those decks (commit 0f10fa3), and the model rows at ss_125 below come from signoff sim of bench model at ss_125 on 0f10fa3 (schematic, 31 minutes alone), which met bandwidth, phase_margin, jitter and cold_lock and read relock and restart_phase as the CI run had printed them before it stopped. Circuit figures are schematic (transistor blocks with junction areas and estimated wire loads), except fmax, which is the drawn div23_hs on its extraction; model rows are the z-domain model on blocks measured at the corner in the same run.
 
 | Row | Limit | tt | ss_125 | ff_m40 |
 |---|---|---|---|---|
@@ -36,12 +36,12 @@ Every figure below comes from one whole run of .ci/run on a clean clone of commi
 | pump_range (droop, %) | at most 10 | 0.397 | 0.656 | 0.367 |
 | pump_mismatch (%, 3 sigma of ten mismatch samples at tt) | within 3 | 2.23 | | |
 | static_offset (ps, worst of 0 and ±3 %), project row | within 4.5 | +9.45, unmet | +10.06, unmet | +7.40, unmet |
-| bandwidth (MHz) | 3 to 8 | 7.30 | 7.55 (printed, row not judged) | 6.97 |
-| phase_margin (deg) | at least 55 | 67.66 | 67.74 (printed, row not judged) | 66.42 |
-| jitter (ps rms, 10 kHz to 100 MHz, estimate) | at most 1.5 (stretch 1.1 at tt) | 0.0860 | no value (noise deck) | 0.0641 |
-| cold_lock (µs, both channels, no cal_fail at any corner) | at most 50 | 40.58 | 40.67 (printed, row not judged) | 40.54 |
-| relock (ns, worst of eight cases) | at most 500 | 506.3, unmet | 790.6 (printed), unmet | 537.5, unmet |
-| restart_phase (ps, first compared error at the wake after calibration), project row | within 8 | -12.20, unmet | -16.06 (printed), unmet | -10.30, unmet |
+| bandwidth (MHz) | 3 to 8 | 7.30 | 7.55 | 6.97 |
+| phase_margin (deg) | at least 55 | 67.66 | 67.74 | 66.42 |
+| jitter (ps rms, 10 kHz to 100 MHz, estimate) | at most 1.5 (stretch 1.1 at tt) | 0.0860 | 0.1204 | 0.0641 |
+| cold_lock (µs, both channels, no cal_fail at any corner) | at most 50 | 40.58 | 40.67 | 40.54 |
+| relock (ns, worst of eight cases) | at most 500 | 506.3, unmet | 790.6, unmet | 537.5, unmet |
+| restart_phase (ps, first compared error at the wake after calibration), project row | within 8 | -12.20, unmet | -16.06, unmet | -10.30, unmet |
 | arbiter_sense (decisions against the sense), project row | 0 | 0 | 0 | 0 |
 | phase_flag (wrong decisions), project row | 0 | 0 | 0 | 0 |
 | bias_wake (ns), project row, judged at tt | at most 25 | 9.81 | | |
