@@ -56,10 +56,7 @@ def check_lock(loop, label, since, locked_at, limit, chan):
 def restart_error(params, chan, slip, trim):
     """Error of the first compared fb edge after a release, wrapped as the arbiter
     wraps it, without the wake drift."""
-    period = 1 / params.f_ref
-    vco = period / (params.n_base + chan)
-    error = params.restart_latency + params.trim_delay(trim) - slip * vco
-    return (error + period / 2) % period - period / 2
+    return params.restart_error(slip, trim, params.n_base + chan)
 
 
 def crossing(params, chan, trim):

@@ -172,10 +172,8 @@ def restart_on_transistors(corner, params, measured, cold):
     at that wake, which holds what the deck leaves out (the held frequency and the wake drift)."""
     slip, trim = cold["cold_slip_9920"], cold["cold_trim_9920"]
     error, slips = blocks.slipped_latency(corner, measured["band_9920"], pump.VI_MID, slip, trim)
-    period = 1 / params.f_ref
     lock = params.lock_point(pump.VI_MID)
-    model = params.restart_latency + params.trim_delay(trim) - slip * period / loop.N
-    model = (model + period / 2) % period - period / 2
+    model = params.restart_error(slip, trim, loop.N)
     wake = cold["cold_wake_error_9920_ps"] * 1e-12
     print(f"# restart with slip {slip} and trim {trim}: {slips} cycles slipped; at exactly N x f_ref the first "
           f"compared error is {(error - lock) * 1e12:+.2f} ps from the lock point on transistors and "

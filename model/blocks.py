@@ -452,22 +452,15 @@ def slipped_latency(corner, band, vi, slip, trim):
     name = f"slipped_{label(temperature)}_k{slip}_trim{trim}"
     deck = latency_deck(corner, name, band, vi, temperature, trim, slip, RELEASE_EDGE + slip + 7,
                         LATENCY_PROBES + ["v(pfd_en)"])
-    text = spice.deck(corner, f"model restart with slip {slip} at {temperature} C", deck, ["circuits/divchain.spice"])
-    try:
-        log = spice.run(corner, name, text)
-    except spice.SimulationError:
-        log = spice.run(corner, name, text.replace(".options klu\n", ".options rshunt=1e9 itl1=300\n"))
-    ran_at(log, temperature)
-    t, ref, ref_pfd, fb, start, clk_p, clk_n, pfd_en = spice.columns(corner.folder / f"{name}.txt",
-                                                                     len(LATENCY_PROBES) + 1)
+    t, ref, ref_pfd, fb, start, clk_p, clk_n, pfd_en = latency_columns(
+        corner, name, f"model restart with slip {slip} at {temperature} C", deck, len(LATENCY_PROBES) + 1,
+        temperature)
     return compared_error(t, ref_pfd, fb, pfd_en, clk_p - clk_n, corner.vdd / 2)
 
 
-def restart_latency(corner, band, vi, temperature, trim=TRIM):
-    """First error after a release (trim 16 unless given) at one temperature, and the VCO frequency."""
-    name = f"latency_{label(temperature)}" + ("" if trim == TRIM else f"_trim{trim}")
-    text = spice.deck(corner, f"model restart latency at {temperature} C",
-                      latency_deck(corner, name, band, vi, temperature, trim, LATENCY_SLIP), ["circuits/divchain.spice"])
+def latency_columns(corner, name, title, deck, count, temperature):
+    """Runs a latency deck and returns its probe columns."""
+    text = spice.deck(corner, title, deck, ["circuits/divchain.spice"])
     # Newton misses this deck's operating point at the bias cell's core
     # transistor at some corners (tt at -40 C), so it retries once without KLU,
     # with 1 Gohm from every node to ground and more iterations. The shunt draws
@@ -477,7 +470,15 @@ def restart_latency(corner, band, vi, temperature, trim=TRIM):
     except spice.SimulationError:
         log = spice.run(corner, name, text.replace(".options klu\n", ".options rshunt=1e9 itl1=300\n"))
     ran_at(log, temperature)
-    t, ref, ref_pfd, fb, start, clk_p, clk_n = spice.columns(corner.folder / f"{name}.txt", len(LATENCY_PROBES))
+    return spice.columns(corner.folder / f"{name}.txt", count)
+
+
+def restart_latency(corner, band, vi, temperature, trim=TRIM):
+    """First error after a release (trim 16 unless given) at one temperature, and the VCO frequency."""
+    name = f"latency_{label(temperature)}" + ("" if trim == TRIM else f"_trim{trim}")
+    deck = latency_deck(corner, name, band, vi, temperature, trim, LATENCY_SLIP)
+    t, ref, ref_pfd, fb, start, clk_p, clk_n = latency_columns(
+        corner, name, f"model restart latency at {temperature} C", deck, len(LATENCY_PROBES), temperature)
     return first_error(t, ref, ref_pfd, fb, start, clk_p - clk_n, corner.vdd / 2)
 
 

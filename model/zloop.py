@@ -158,6 +158,14 @@ class Params:
             return code * self.trim_step
         return float(np.interp(code, self.trim_codes, self.trim_delays))
 
+    def restart_error(self, slip, trim, ratio):
+        """First compared error, raw, after a release with the VCO at ratio x f_ref and no
+        drift: latency and trim delay less the slipped VCO periods, wrapped as the PFD and
+        the arbiter wrap it."""
+        period = 1 / self.f_ref
+        error = self.restart_latency + self.trim_delay(trim) - slip * period / ratio
+        return (error + period / 2) % period - period / 2
+
     def ii(self, vi):
         return float(np.interp(vi, self.vi_grid, self.ii_up)), float(np.interp(vi, self.vi_grid, self.ii_dn))
 

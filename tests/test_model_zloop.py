@@ -352,3 +352,13 @@ def test_gains_scale_from_the_gain_band():
     assert kvi == pytest.approx(params.kvi / 2)
     assert kvp == pytest.approx(params.kvp / 2)
     assert params.channel_band(31) == int(np.argmin(np.abs(np.array(table) - 31 * F_REF)))
+
+
+def test_restart_error_wraps_and_takes_the_trim_table():
+    params = replace(Params(), restart_latency=-1.1e-9, trim_step=5e-12)
+    vco = T_REF / 31
+    assert params.restart_error(0, 4, 31) == pytest.approx(-1.1e-9 + 20e-12)
+    # 15 slips put the edge 2.61 ns early, which reads 0.51 ns late
+    assert params.restart_error(15, 0, 31) == pytest.approx(T_REF - 1.1e-9 - 15 * vco)
+    table = replace(params, trim_codes=[0, 16, 31], trim_delays=[0, 90e-12, 150e-12])
+    assert table.restart_error(0, 8, 31) - table.restart_error(0, 0, 31) == pytest.approx(45e-12)
