@@ -171,6 +171,8 @@ module pll_ctrl (
         .trial         (trim_trial),
         .refresh       (trim_refresh),
         .early         (early_s),
+        .wake          (wake),
+        .wide          (wide_s),
         .override      (trim_override),
         .override_slip (slip_value),
         .override_trim (trim_value),

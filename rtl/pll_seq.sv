@@ -60,8 +60,9 @@ module pll_seq (
 
     // With slip 31 the first comparison comes 37 reference cycles after
     // restart_req rises, and early then takes up to three clk80 cycles through its
-    // synchroniser. A trial and a refresh wait for it with a cycle to spare, since
-    // earlier they would take the early of the previous release.
+    // synchroniser. A trial waits for it with a cycle to spare, since earlier it
+    // would take the early of the previous release. The refresh also needs wide
+    // from the flag's flip-flop over two cycles, so it waits one cycle longer.
     localparam logic [9:0] BIAS_LAST     = 10'd399;   // 5 us
     localparam logic [9:0] START_LAST    = 10'd7;
     localparam logic [9:0] ACQUIRE_LAST  = 10'd799;   // 10 us
@@ -70,7 +71,7 @@ module pll_seq (
     localparam logic [9:0] HOLD_OPEN_AT  = 10'd1;
     localparam logic [9:0] RESTART_AT    = 10'd2;
     localparam logic [9:0] DETECT_FROM   = 10'd6;
-    localparam logic [9:0] REFRESH_AT    = 10'd15;
+    localparam logic [9:0] REFRESH_AT    = 10'd16;
     localparam logic [9:0] WAKE_LAST     = 10'd399;
     localparam logic [9:0] GATE_AFTER    = 10'd2;
 

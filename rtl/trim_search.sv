@@ -9,6 +9,8 @@ module trim_search (
     input  logic       trial,
     input  logic       refresh,
     input  logic       early,
+    input  logic       wake,
+    input  logic       wide,
     input  logic       override,
     input  logic [4:0] override_slip,
     input  logic [4:0] override_trim,
@@ -52,23 +54,48 @@ module trim_search (
     end
 
     // ---------------------------------------------------------------------------
+    // Whole slip at a wake
+    // ---------------------------------------------------------------------------
+    // A first edge a whole VCO period off holds wide over several comparisons
+    // while the loop pulls it in, but an error just past the flag's threshold
+    // clears within one clk80 cycle. Only wide in two cycles in a row therefore
+    // takes a whole slip, so that a step of 30 ps is still followed code by code.
+    logic       wide_before, whole, slip_whole;
+    logic [1:0] whole_slips;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)     {wide_before, whole} <= 2'b00;
+        else if (!wake) {wide_before, whole} <= 2'b00;
+        else begin
+            wide_before <= wide;
+            if (wide && wide_before) whole <= 1'b1;
+        end
+
+    assign slip_whole = whole && whole_slips != 2'b11 && (early ? slip != 5'd0 : slip != 5'd31);
+
+    // ---------------------------------------------------------------------------
     // Search and refresh
     // ---------------------------------------------------------------------------
     // A carry moves the slip by one VCO period, so the delay moves 16 codes back
-    // from the end it reached.
+    // from the end it reached. A whole slip keeps the delay. After two whole slips
+    // in a row the next wide wake steps the delay instead, so that an error near
+    // half a period cannot swing from side to side at every wake.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            step <= DONE;
-            slip <= '0;
-            trim <= DELAY_MID;
+            step        <= DONE;
+            slip        <= '0;
+            trim        <= DELAY_MID;
+            whole_slips <= '0;
         end else if (override) begin
-            step <= DONE;
-            slip <= override_slip;
-            trim <= override_trim;
+            step        <= DONE;
+            slip        <= override_slip;
+            trim        <= override_trim;
+            whole_slips <= '0;
         end else if (start) begin
-            step <= '0;
-            slip <= SLIP_LOW + 5'd8;
-            trim <= PARK;
+            step        <= '0;
+            slip        <= SLIP_LOW + 5'd8;
+            trim        <= PARK;
+            whole_slips <= '0;
         end else if (trial && !done) begin
             step <= step + 1'b1;
             if (step <= SLIP_LAST) begin
@@ -79,7 +106,10 @@ module trim_search (
                 if (delay_bit != 3'd0) trim[delay_bit - 1'b1] <= 1'b1;
             end
         end else if (refresh && done) begin
-            if (early) begin
+            whole_slips <= {whole_slips[0], slip_whole};
+            if (slip_whole)
+                slip <= early ? slip - 1'b1 : slip + 1'b1;
+            else if (early) begin
                 if (trim != 5'd31)     trim <= trim + 1'b1;
                 else if (slip != 5'd0) begin slip <= slip - 1'b1; trim <= 5'd31 - CARRY; end
             end else begin
