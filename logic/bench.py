@@ -42,6 +42,8 @@ def case_list():
         ("registers",      dict(case="registers")),
         ("channel_change", dict(case="channel_change")),
         ("trim_drift",     dict(case="trim_drift")),
+        ("slip_wake_late", dict(case="slip_wake", chan=1, periods=1)),
+        ("slip_wake_early", dict(case="slip_wake", chan=0, periods=-1, window_phase=0.65)),
         ("trim_carry",     dict(case="trim_carry")),
     ]
     return cases

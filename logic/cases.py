@@ -75,8 +75,10 @@ def restart_position(params, chan, slip, trim):
     return params.trim_delay(trim) - slip * vco
 
 
-def refreshed(slip, trim, early):
-    """Slip and trim after one refresh."""
+def refreshed(slip, trim, early, whole=False):
+    """Slip and trim after one refresh; whole for wide over two clk80 cycles of the wake."""
+    if whole and (slip != 0 if early else slip != 31):
+        return slip - 1 if early else slip + 1, trim
     if early:
         if trim != 31:
             return slip, trim + 1
@@ -84,6 +86,23 @@ def refreshed(slip, trim, early):
     if trim != 0:
         return slip, trim - 1
     return (slip + 1, CARRY) if slip != 31 else (slip, trim)
+
+
+def wide_twice(loop, decision):
+    """Whether the model's flag, as the flag's flip-flop presents it once a clk80
+    cycle, was high in two cycles in a row from the first comparison of the release
+    before a refresh until three clk80 cycles before it, which the synchroniser and
+    the logic take."""
+    when = decision[0]
+    first = [item[0] for item in loop.first_compares if item[0] < when]
+    if not first:
+        return False
+    trace = loop.arrays()
+    period = 1 / loop.params.f_ref
+    index = np.flatnonzero((trace["t"] >= first[-1] - period / 2) &
+                           (trace["t"] <= when - 3 * RATIO * period + period / 2) & (trace["wide"] == 1))
+    cycles = sorted({int(item) // RATIO for item in np.rint(trace["t"][index] / period) - 2})
+    return any(later - earlier == 1 for earlier, later in zip(cycles, cycles[1:]))
 
 
 def check_decisions(loop, label, trials=None):
@@ -221,7 +240,7 @@ async def relock(dut, params, seed, chan=0, standby_us=100.0, tank_shift=0.0, wi
                f"state {loop.state()}, band {loop.out('band')}")
     # the cold start's own wake after the trim refreshed once already
     refreshes = [item for item in loop.decisions if item[1] == "refresh" and item[0] >= asleep]
-    expected = refreshed(*before, refreshes[-1][2]) if refreshes else None
+    expected = refreshed(*before, refreshes[-1][2], wide_twice(loop, refreshes[-1])) if refreshes else None
     loop.check("relock_trim_refresh", len(refreshes) == 1 and codes(loop) == expected,
                f"{len(refreshes)} refreshes, slip and trim {before} to {codes(loop)}, expected {expected}")
     check_decisions(loop, "relock", TRIALS)
@@ -290,7 +309,6 @@ async def trim_end(dut, params, seed, latency=-0.35e-9, chan=1, window_phase=0.0
     high = crossing(params, chan, 0) > SLIP_WINDOW[-1]
     low = crossing(params, chan, 31) < SLIP_WINDOW[0]
     searched = (SLIP_WINDOW[-1], 0) if high else (SLIP_WINDOW[0], 31)
-    locked_codes = refreshed(*searched, restart_error(params, chan, *searched) < 0)
     loop = await begin(dut, params, seed, chan, 0.0, window_phase)
     loop.check("trim_end_beyond_window", high != low,
                f"zero crossing at slip {crossing(params, chan, 0):.1f} with no delay and "
@@ -298,6 +316,9 @@ async def trim_end(dut, params, seed, latency=-0.35e-9, chan=1, window_phase=0.0
     locked_at = await wait_lock(loop, 80e-6)
     if not check_lock(loop, "trim_end", loop.pin_time("en", 1), locked_at, COLD_LIMIT, chan):
         return loop
+    refreshes = [item for item in loop.decisions if item[1] == "refresh"]
+    locked_codes = refreshed(*searched, restart_error(params, chan, *searched) < 0,
+                             bool(refreshes) and wide_twice(loop, refreshes[-1]))
     loop.check("trim_end_codes", codes(loop) == locked_codes and not loop.out("cal_fail"),
                f"slip and trim {codes(loop)}, expected {searched} from the search and {locked_codes} after "
                f"its wake, cal_fail {loop.out('cal_fail')}")
@@ -307,7 +328,9 @@ async def trim_end(dut, params, seed, latency=-0.35e-9, chan=1, window_phase=0.0
     await loop.run(1e-6)
     wake = await standby_and_wake(loop)
     locked_at = await loop.run_until(lambda item: item.out("locked"), 20 * RELOCK_LIMIT)
-    carried = refreshed(*locked_codes, restart_error(params, chan, *locked_codes) < 0)
+    refreshes = [item for item in loop.decisions if item[1] == "refresh"]
+    carried = refreshed(*locked_codes, restart_error(params, chan, *locked_codes) < 0,
+                        wide_twice(loop, refreshes[-1]))
     loop.check("trim_end_carry", locked_at is not None and codes(loop) == carried and not loop.out("cal_fail"),
                f"slip and trim {codes(loop)}, expected {carried}, cal_fail {loop.out('cal_fail')}, "
                + ("no relock" if locked_at is None else f"relock {(locked_at - wake) * 1e9:.0f} ns"))
@@ -553,6 +576,61 @@ async def trim_drift(dut, params, seed, chan=1, shift=30e-12, wakes=7, standby=2
 
 
 # ------------------------------------------------------------------------------
+# Whole slip at a wake
+# ------------------------------------------------------------------------------
+
+async def slip_wake(dut, params, seed, chan=1, periods=1, window_phase=0.2, standby=2e-6):
+    """Trimmed and settled, then the restart latency moves by a whole VCO period in
+    standby, as when the chain's first counted edge changes with temperature. The
+    refresh at that wake carries a whole slip with the delay kept, and the next
+    wake starts within the trim's reach."""
+    loop = await cold(dut, params, seed, chan, 0.0, window_phase, after=2e-6)
+    if not loop.out("locked"):
+        return loop
+    vco = 1 / (params.f_ref * (params.n_base + chan))
+    reach = 2 * params.trim_step
+
+    async def wake():
+        loop.set_pins(standby=1)
+        await loop.run(standby)
+        loop.set_pins(standby=0)
+        locked_at = await loop.run_until(lambda item: item.out("locked"), 20 * RELOCK_LIMIT)
+        woken = loop.pin_times["standby"][-1][0]
+        await loop.run(1e-6)
+        first = [item for item in loop.first_compares if item[0] > woken]
+        return (None if locked_at is None else locked_at - woken), (first[0] if first else None)
+
+    # one ordinary wake, so that the codes stand where the refresh keeps them
+    await wake()
+    settled = codes(loop)
+
+    # the wake a whole period off
+    loop.synth.params.restart_latency += periods * vco
+    relock, first = await wake()
+    expected = (settled[0] + periods, settled[1])
+    loop.check("slip_wake_first_wide", first is not None and first[2] and abs(first[1]) > vco / 2,
+               "no comparison" if first is None else
+               f"first error {first[1] * 1e12:+.1f} ps, wide {int(first[2])}")
+    loop.check("slip_wake_whole_slip", codes(loop) == expected and not loop.out("cal_fail"),
+               f"slip and trim {settled} to {codes(loop)}, expected {expected}, cal_fail {loop.out('cal_fail')}, "
+               + ("no relock" if relock is None else f"relock {relock * 1e9:.0f} ns"))
+
+    # the next wake is back within the trim's reach and refreshes by one code
+    slipped = codes(loop)
+    relock, first = await wake()
+    loop.check("slip_wake_next_error", first is not None and abs(first[1]) <= reach and not first[2],
+               "no comparison" if first is None else
+               f"first error {first[1] * 1e12:+.1f} ps against {reach * 1e12:.1f} ps, wide {int(first[2])}")
+    refresh = [item for item in loop.decisions if item[1] == "refresh"][-1]
+    loop.check("slip_wake_next_refresh", codes(loop) == refreshed(*slipped, refresh[2]),
+               f"slip and trim {slipped} to {codes(loop)}, expected {refreshed(*slipped, refresh[2])}")
+    loop.check("slip_wake_next_relock", relock is not None and relock <= RELOCK_LIMIT,
+               "no relock" if relock is None else f"{relock * 1e9:.1f} ns")
+    check_decisions(loop, "slip_wake", TRIALS)
+    return loop
+
+
+# ------------------------------------------------------------------------------
 # Trim search alone
 # ------------------------------------------------------------------------------
 
@@ -580,7 +658,7 @@ class SearchBench:
 
     async def tick(self, **levels):
         dut = self.dut
-        for name in ("start", "trial", "refresh"):
+        for name in ("start", "trial", "refresh", "wake", "wide"):
             getattr(dut, name).value = levels.get(name, 0)
         for name in ("early", "override", "override_slip", "override_trim"):
             if name in levels:
@@ -589,6 +667,13 @@ class SearchBench:
         dut.clk.value = 1
         await Timer(5, unit="ns")
         dut.clk.value = 0
+
+    async def wake(self, wide, early):
+        """A wake with wide in the given clk80 cycles, then its refresh."""
+        for level in wide:
+            await self.tick(wake=1, wide=level, early=early)
+        await self.tick(wake=1, refresh=1, early=early)
+        await self.tick()
 
     async def override(self, slip, trim):
         await self.tick(override=1, override_slip=slip, override_trim=trim)
@@ -613,7 +698,7 @@ async def trim_carry(dut, params, seed):
     record = Record()
     bench = SearchBench(dut)
     dut.clk.value = 0
-    for name in ("start", "trial", "refresh", "early", "override", "override_slip", "override_trim"):
+    for name in ("start", "trial", "refresh", "wake", "wide", "early", "override", "override_slip", "override_trim"):
         getattr(dut, name).value = 0
     dut.rst_n.value = 0
     await Timer(20, unit="ns")
@@ -658,6 +743,35 @@ async def trim_carry(dut, params, seed):
                      bench.codes() == after and bench.codes() == refreshed(*before, early),
                      f"{before} to {bench.codes()}, expected {after}")
 
+    # wide in two cycles in a row takes a whole slip, except at the slip's ends
+    steps = [((20, 10), 1, (19, 10)), ((20, 10), 0, (21, 10)), ((20, 31), 1, (19, 31)), ((20, 0), 0, (21, 0)),
+             ((0, 10), 1, (0, 11)), ((31, 10), 0, (31, 9)), ((0, 31), 1, (0, 31)), ((31, 0), 0, (31, 0))]
+    for before, early, after in steps:
+        await bench.override(*before)
+        await bench.wake((0, 1, 1, 0), early)
+        record.check(f"carry_whole_{before[0]}_{before[1]}_{'early' if early else 'late'}",
+                     bench.codes() == after and bench.codes() == refreshed(*before, early, whole=True),
+                     f"{before} to {bench.codes()}, expected {after}")
+
+    # wide in single cycles, or only before the wake's window, steps the delay
+    await bench.override(20, 10)
+    await bench.wake((1, 0, 1, 0, 1), 1)
+    single = bench.codes()
+    await bench.tick(wide=1)
+    await bench.tick(wide=1)
+    await bench.wake((0,), 1)
+    record.check("carry_whole_needs_two_cycles", (single, bench.codes()) == ((20, 11), (20, 12)),
+                 f"single cycles gave {single}, wide outside the wake then {bench.codes()}")
+
+    # after two whole slips in a row the next wide wake steps the delay, and the one after slips again
+    await bench.override(20, 10)
+    seen = []
+    for early in (1, 0, 1, 1):
+        await bench.wake((1, 1), early)
+        seen.append(bench.codes())
+    expected = [(19, 10), (20, 10), (20, 11), (19, 11)]
+    record.check("carry_whole_limit", seen == expected, f"codes {seen}, expected {expected}")
+
     # at_end only at the two global ends
     wrong = []
     for slip in range(32):
@@ -697,6 +811,7 @@ CASES = {
     "registers": registers,
     "channel_change": channel_change,
     "trim_drift": trim_drift,
+    "slip_wake": slip_wake,
     "trim_carry": trim_carry,
 }
 

@@ -57,6 +57,7 @@ class Loop:
         self.early = 0
         self.released_at = None
         self.comparison = None
+        self.first_compares = []
         self.decisions = []
         self.pins = {}
         self.pin_times = {}
@@ -144,6 +145,8 @@ class Loop:
         if cycle.early is not None:
             self.early = int(cycle.early)
             self.comparison = self.early
+            raw = cycle.phase_error + self.synth.params.lock_point(cycle.vi)
+            self.first_compares.append((cycle.t, raw, bool(cycle.wide)))
 
         end = start + self.period
         while self.queue and self.queue[0][0] < end:

@@ -4,8 +4,9 @@
 
 import numpy as np
 
-from logic.cases import check_flag_test, check_order, transition
+from logic.cases import check_flag_test, check_order, transition, wide_twice
 from logic.loop import RATIO, STATES
+from model.zloop import Params
 
 
 class Record:
@@ -75,3 +76,29 @@ def test_flag_test_one_clk80_cycle_ahead_of_the_request():
     # a test after the request, or before the time asked about
     assert not check_flag_test(good, "wake", 0.0, "WAKE", before=4 + RATIO - 1)
     assert not check_flag_test(good, "wake", 10e-9, "WAKE")
+
+
+class Wake(Record):
+    """A release whose first comparison comes at reference cycle 10, refreshed at cycle 40."""
+
+    def __init__(self, wide):
+        period = 1 / Params().f_ref
+        super().__init__(t=np.arange(48) * period, wide=[int(k in wide) for k in range(48)])
+        self.params = Params()
+        self.first_compares = [(10 * period, 100e-12, True)]
+        self.refresh = (40 * period, "refresh", 0, 0)
+
+
+def test_wide_twice_needs_two_clk80_cycles_in_a_row():
+    # the flag's flip-flop takes cycles 4m + 2 to 4m + 5 together
+    assert wide_twice(Wake({13, 14}), Wake({13, 14}).refresh)
+    assert not wide_twice(Wake({10, 11, 12, 13}), Wake({}).refresh)
+    assert not wide_twice(Wake({13, 18}), Wake({}).refresh)
+    assert wide_twice(Wake({10, 14}), Wake({}).refresh)
+
+
+def test_wide_twice_only_between_the_first_comparison_and_the_refresh():
+    # before the release's first comparison, and too close to the refresh for the synchroniser
+    assert not wide_twice(Wake({8, 10}), Wake({}).refresh)
+    assert not wide_twice(Wake({29, 30}), Wake({}).refresh)
+    assert wide_twice(Wake({25, 26}), Wake({}).refresh)

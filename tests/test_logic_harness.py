@@ -21,7 +21,7 @@ def params(tmp_path):
 
 def test_trim_search_case_runs_and_passes(params, tmp_path):
     trace = run_case("trim_carry", params, tmp_path)
-    assert len(trace.checks) == 21
+    assert len(trace.checks) == 31
     assert trace.failed == []
     assert (tmp_path / "trim_carry.npz").exists()
     assert trace.t.size == 0 and trace.t_enable is None
