@@ -59,7 +59,7 @@ The first divider cell div23_hs is drawn (layout/div23_hs.py, built by `make lay
 
 The control logic goes through the stock OpenROAD flow on the kit's standard cells (flow/, `make flow`), with clk80 at 80 MHz and fbclk as a second, asynchronous clock, the Gray-coded crossing as the only path between them and the analog inputs synchronised, timed at the flow's slow and fast corners with a 5 % derate. Its routed netlist reads 2.05 mW at tt against the 1.54 mW estimate that the power bench still uses (pending key logic_power_estimate). The register map (doc/register_map.rst) gives the eight 8-bit registers of pll_ctrl with their fields, access and reset values and the write sequences for cold start, channel change, standby and wake, and the unit tests check it against the RTL in Icarus through cocotb (tests/test_register_map.py, about 2 s). The datasheet (doc/datasheet.rst) gives the pins, operating conditions, every specification row with its margin, source and run, the timing of cold start and relock, power by block, jitter by source, and the limitations that stand.
 
-The restart bench follows the logic's own wake order, which it reads by running pll_seq in Icarus: the pumps come on at wake entry, hold opens a clk80 cycle later and restart_req one cycle after that. The first fb edge after a release comes about 1.1 to 1.3 ns early, so the slip cell (circuits/slip.spice) holds the divider chain at N - 1 for k output cycles after it, taking k VCO periods out, and the restart cell holds the PFD enable until the count is done. The logic searches k over 12 to 27 and then the 5-bit delay trim in nine short standby and wake trials, and each wake's refresh moves the trim a code, carrying into k at either end. The VCO's steering start clamp keeps the tank quiet until start rises, so the delay trim moves the first edge continuously (doc/notes/vco-steering-clamp-restart.rst). The model bench takes the trim's delay table and the latency from transistor decks in the state that every wake after the search has, and replays the restart on transistors with the slip and trim that its cold start chose: the chain slipped exactly k cycles at every corner, and the deck and the model agree within 2.6 ps (doc/notes/restart-latency-range.rst). Every cold start now ends without cal_fail. Relock still misses 500 ns, most of all where the latency drifts over temperature, and the wake error sits at about minus the static offset, because the trim aims at zero skew. A standby header in the 2/3 cells met standby power (2.077 mW at tt), but with it the restart edge no longer followed the trim, so it is out again (doc/notes/div-header-trim.rst).
+The restart bench follows the logic's own wake order, which it reads by running pll_seq in Icarus: the pumps come on at wake entry, hold opens a clk80 cycle later and restart_req one cycle after that. The first fb edge after a release comes about 1.1 to 1.3 ns early, so the slip cell (circuits/slip.spice) holds the divider chain at N - 1 for k output cycles after it, taking k VCO periods out, and the restart cell holds the PFD enable until the count is done. The logic searches k over 12 to 27 and then the 5-bit delay trim in nine short standby and wake trials. Each wake's refresh moves the trim a code, carrying into k at either end. When the phase flag stays wide for two clk80 cycles after the release, as it does when the first edge lands a whole VCO period off, the refresh moves k by one instead and keeps the trim (doc/notes/logic-wake-slip.rst). The VCO's steering start clamp keeps the tank quiet until start rises, so the delay trim moves the first edge continuously (doc/notes/vco-steering-clamp-restart.rst). The model bench takes the trim's delay table and the latency from transistor decks in the state that every wake after the search has, and replays the restart on transistors with the slip and trim that its cold start chose: the chain slipped exactly k cycles at every corner, and the deck and the model agree within 2.6 ps (doc/notes/restart-latency-range.rst). Every cold start now ends without cal_fail. Relock still misses 500 ns, most of all where the latency drifts over temperature, and the wake error sits at about minus the static offset, because the trim aims at zero skew. A standby header in the 2/3 cells met standby power (2.077 mW at tt), but with it the restart edge no longer followed the trim, so it is out again (doc/notes/div-header-trim.rst).
 
 The planted faults in CI are restart_mutex_side (caught by arbiter_sense), logic_lock_vi_ungated (caught by the logic bench) and layout_div23_hs_via (caught by LVS of div23_hs); the first two took 221 s after the benches in this run. pump_prop_up_source (caught by spur, and moving the model's proportional response), vco_bank_bit4 (caught by band_overlap) and filter_r_third (caught by phase_margin, 37.66 deg at tt on a patched copy of 8cbb3cb) run at a release only (`release = true`), because each reruns a bench of 15 to 45 minutes at three corners (pending key fault_model_row).
 
