@@ -449,7 +449,8 @@ further.
 
 The drawn div23_hs, its extraction in the loop's benches and the logic's flow
 were read against their benches. The table gives each finding, the fix and
-the run that covers it.
+the run that covers it. These findings carry ids of their own (D), because L1
+to L7 name the findings on the first loop.
 
 .. list-table::
    :header-rows: 1
@@ -460,7 +461,7 @@ the run that covers it.
      - Severity
      - Fix
      - Covered by
-   * - L1
+   * - D1
      - The first floorplan of div23_hs, one row of latch slices, divided to
        10.0 GHz at tt against 11.5, because its wiring ran the width of a
        180 µm row.
@@ -470,7 +471,7 @@ the run that covers it.
      - divhs bench row fmax: 15.75, 11.75 and 16.5 GHz at tt, ss_125 and
        ff_m40, extracted (signoff run of div23_hs.toml on commit c7e4dc8).
        The margin at ss_125 is one 0.25 GHz step.
-   * - L2
+   * - D2
      - With the extracted cell in the loop, the model bench's latency deck
        at tt and -40 °C found no operating point on either solver.
      - stops the model rows
@@ -478,7 +479,7 @@ the run that covers it.
        from a DC sweep of temperature from 27 °C (doc/notes/bench-op-klu.rst).
      - model bench at tt, signoff sim on commit f09b2b1, and every whole run
        after it.
-   * - L3
+   * - D3
      - With the extracted cell the first fb edge after a restart comes
        -554 ps from ref_pfd at tt and 27 °C against -1108 ps on the
        schematic, so the restart error still lies beyond the trim.
@@ -487,7 +488,7 @@ the run that covers it.
        phase by half a nanosecond, so the schematic cell is no guide to it.
      - model bench latency_27_ps, signoff sim of bench model at tt on commit
        8a41492, extracted div23_hs.
-   * - L4
+   * - D4
      - The logic's clock tree, built by the flow from sg13g2_buf_16, drew
        1.29 of the routed logic's 2.87 mW at tt.
      - raises power
@@ -495,13 +496,13 @@ the run that covers it.
        (doc/notes/flow-clock-power.rst).
      - flow bench, setup slack 4.444 ns, hold slack 0.091 ns, no violation
        (signoff sim of bench flow on commit 04d731c).
-   * - L5
+   * - D5
      - The standby header in the 2/3 cells met standby power (2.077 mW at
        tt), but the restart edge stopped following the trim.
      - breaks relock
      - Header out again (doc/notes/div-header-trim.rst, W8).
      - model bench trim step, signoff sim at tt on commit 2b19a4f.
-   * - L6
+   * - D6
      - With the extracted div23_hs in every bench of pll.toml, the loop
        bench's closed run took over 53 CPU-minutes at tt against about 28 on
        the schematic, and the whole sign-off run passed its time limit.
@@ -510,7 +511,7 @@ the run that covers it.
        signed off alone in div23_hs.toml (pending key div23_hs_in_loop).
      - CI run of .ci/run on commit 93c7d0c; the extracted figures at tt are
        listed with the pending row.
-   * - L7
+   * - D7
      - On the extraction, the vco bench's chain deck at band 0 and vi 0.80
        at ss_125 counted 30, 31, 31, where the schematic counts 31.
      - breaks divider_range on the extraction

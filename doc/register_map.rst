@@ -140,6 +140,11 @@ is set and earlier when it is clear. At either end of the delay range it
 carries into the slip instead. An early edge at delay 31 gives slip - 1 and
 delay 15, and a late edge at delay 0 gives slip + 1 and delay 16.
 
+When the phase flag is high in two clk80 cycles in a row after a wake's first
+comparison, the refresh moves the slip by one instead, down when early is set
+and up when it is clear, and keeps the delay code. This does not apply at
+slip 0 or 31 in that direction, or after two whole slips in a row.
+
 cal_fail is set when ACQUIRE does not lock within 800 clk80 cycles (10 us),
 and in every WAKE or LOCKED cycle in which the codes in use stand at an end
 of their joint range, slip 0 with delay 31 or slip 31 with delay 0, without
