@@ -563,8 +563,8 @@ def measure(corner, workers=2, lock_vi=pump.VI_MID, restart=True, lock=None):
         table = pool.submit(pump_table, corner)
         leakage = pool.submit(hold_leakage, corner)
         steps = pool.submit(hold_steps, corner)
-        found = [job.result() for job in bands]
-        band_hz, fit_ppm = lc_table(BANDS, found)
+        band_found = [job.result() for job in bands]
+        band_hz, fit_ppm = lc_table(BANDS, band_found)
         codes = {ratio: int(np.argmin(np.abs(band_hz - ratio * 320e6))) for ratio in (30, 31)}
         gains = {ratio: pool.submit(channel_gains, corner, code) for ratio, code in codes.items()}
         temperatures = sorted({round(corner.temp), *ENDS}) if restart else []
@@ -595,10 +595,11 @@ def measure(corner, workers=2, lock_vi=pump.VI_MID, restart=True, lock=None):
     if round(corner.temp) in missing:
         raise missing[round(corner.temp)]
     if restart:
-        found = {code: job.result()[0] for code, job in table_jobs.items()} | {TRIM: latency[round(corner.temp)][0]}
-        table = trim_table(found)
-        step = trim_step((TRIM, found[TRIM]), (TRIM_LOW, found[TRIM_LOW]))
-        trimmed = found[TRIM_LOW]
+        first_errors = ({code: job.result()[0] for code, job in table_jobs.items()}
+                        | {TRIM: latency[round(corner.temp)][0]})
+        table = trim_table(first_errors)
+        step = trim_step((TRIM, first_errors[TRIM]), (TRIM_LOW, first_errors[TRIM_LOW]))
+        trimmed = first_errors[TRIM_LOW]
     else:
         table, step, trimmed = [], Params().trim_step, Params().restart_latency
     # the bands were run with vp at VP_MID; the model holds them at vp = vref
@@ -613,7 +614,7 @@ def measure(corner, workers=2, lock_vi=pump.VI_MID, restart=True, lock=None):
                     restart_latency=trimmed, trim_step=step, trim_codes=list(TRIM_TABLE) if table else [],
                     trim_delays=table, **flag_margins(thresholds)).check()
     figures = {
-        **{f"band_{code:02d}_ghz": value / 1e9 for code, value in zip(BANDS, found)},
+        **{f"band_{code:02d}_ghz": value / 1e9 for code, value in zip(BANDS, band_found)},
         "band_fit_ppm": fit_ppm,
         "band_9600": codes[30], "band_9920": codes[31],
         "kvp_mhz_per_v": kvp / 1e6, "kvi_mhz_per_v": kvi / 1e6,

@@ -335,3 +335,60 @@ def test_trim_table_fails_on_a_falling_missing_or_huge_step():
         Params(trim_codes=[0, 16, 31], trim_delays=[0, 97e-12, 90e-12]).check()
     with pytest.raises(ModelError):
         Params(trim_codes=[0, 16], trim_delays=[0, 97e-12]).check()
+
+
+# ------------------------------------------------------------------------------
+# Printed figures of the whole measurement
+# ------------------------------------------------------------------------------
+
+INDUCTANCE, FIXED = 0.5e-9, 450e-15
+UNITS = np.array([6.0, 12.3, 24.5, 49.0, 98.0]) * 1e-15
+
+
+def bank(code):
+    capacitance = FIXED + sum(UNITS[k] for k in range(5) if code >> k & 1)
+    return float(1 / (2 * np.pi * np.sqrt(INDUCTANCE * capacitance)))
+
+
+class MeasuredCorner(FakeCorner):
+    name = "tt"
+    temp = 27.0
+
+
+LOCK = {"lock": 9.4e-12, "integral_slope": 1.9e17, "trst": 150e-12, "vp_area": 5.5, "tau_p": 3.5e-9,
+        "vp_area_lock": 0.1e-12, "pump_delay": 0.42e-9, "vref": 0.6, "spread": 0.4e-12}
+
+
+def stub_decks(monkeypatch, bands=bank):
+    """Every deck of measure() replaced by a known answer: an LC bank, flat pumps, and
+    trim delays of 6 ps a code."""
+    monkeypatch.setattr(blocks.pump, "band_frequency", lambda corner, code: bands(code))
+    grid = [0.0, 0.6, 1.2]
+    monkeypatch.setattr(blocks, "pump_table", lambda corner: (grid, [300e-6] * 3, [301e-6] * 3))
+    monkeypatch.setattr(blocks, "hold_leakage", lambda corner: {0.44: 10e-12, 0.60: 20e-12, 0.76: -30e-12})
+    monkeypatch.setattr(blocks, "hold_steps", lambda corner: (0.3e-3, -0.1e-3))
+    monkeypatch.setattr(blocks, "channel_gains",
+                        lambda corner, code: (280e6 * (1 + code / 100), 500e6 * (1 + code / 50)))
+    monkeypatch.setattr(blocks, "restart_latency",
+                        lambda corner, band, vi, temperature, trim=blocks.TRIM:
+                        (-1100e-12 + 6e-12 * trim - 0.5e-12 * temperature, 9.92e9))
+    monkeypatch.setattr(blocks.flag, "measured_thresholds", lambda corner, steps: {"lead": 20e-12, "lag": 30e-12})
+
+
+def test_printed_band_figures_are_the_band_decks(tmp_path, monkeypatch, capsys):
+    from model.bench import show
+    stub_decks(monkeypatch)
+    _, figures = blocks.measure(MeasuredCorner(tmp_path), workers=1, lock=LOCK)
+    show(figures)
+    printed = dict(re.findall(r"(?m)^(band_\d\d_ghz) = (\S+)$", capsys.readouterr().out))
+    assert printed == {f"band_{code:02d}_ghz": f"{bank(code) / 1e9:.4f}" for code in blocks.BANDS}
+    assert float(printed["band_00_ghz"]) == pytest.approx(10.610, abs=1e-3)
+    assert float(printed["band_31_ghz"]) == pytest.approx(8.898, abs=1e-3)
+    # the trim table's own figures stay beside them
+    assert figures["trim_delay_24_ps"] == pytest.approx(144.0)
+
+
+def test_measure_fails_on_a_band_deck_without_a_frequency(tmp_path, monkeypatch):
+    stub_decks(monkeypatch, bands=lambda code: np.nan if code == 4 else bank(code))
+    with pytest.raises(MeasureError):
+        blocks.measure(MeasuredCorner(tmp_path), workers=1, lock=LOCK)
