@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# bench.py    model and loop benches at one corner
+# bench.py    model, loop and gain benches at one corner
 # ------------------------------------------------------------------------------
 
 import importlib
@@ -27,8 +27,10 @@ STANDBY_US    = 100
 MISMATCH      = 0.03
 AGREE_CYCLES  = 40
 MEASURE_WORKERS = 4             # decks at a time in the block measurement
+GAIN_WORKERS  = 2
 MODEL_NICENESS = 5
 LOOP_NICENESS = -5
+GAIN_NICENESS = 0
 RESTART_PHASE_PS = 8.0          # restart budgets from the lock point
 RESTART_PPM   = 10.0
 
@@ -306,7 +308,6 @@ def model_bench(corner):
     path = corner.folder / "params.json"
     params.to_json(path)
     show(measured)
-    show(loop_gains(params))
 
     # parts built elsewhere: each one that cannot run is a failure, never a skipped figure;
     # the transistor restart with the cold start's codes runs beside the relock cases
@@ -331,6 +332,15 @@ def model_bench(corner):
         attempt("restart_slip", restart.result)
     if failed:
         raise BenchError("not measured: " + ", ".join(failed))
+
+
+def gain_bench(corner):
+    """Open-loop gain at the corner from the band, gain, pump and lock decks alone; the hold,
+    latency, trim and flag decks of the model bench have no part in it."""
+    params, measured = blocks.measure(corner, GAIN_WORKERS, pump.VI_MID, restart=False, hold=False)
+    params.to_json(corner.folder / "params.json")
+    show(measured)
+    show(loop_gains(params))
 
 
 def write_traces(path, transistor, model):
@@ -363,19 +373,25 @@ def loop_bench(corner):
     print(f"bench_minutes = {(time.monotonic() - began) / 60:.2f}")
 
 
+# Of a whole sign-off run's benches the loop bench is the longest and the
+# model bench has the most time to spare, so the model yields the machine and
+# the loop takes more of it where it is allowed to.
+BENCHES = {"model": (model_bench, MODEL_NICENESS),
+           "loop":  (loop_bench, LOOP_NICENESS),
+           "gain":  (gain_bench, GAIN_NICENESS)}
+
+
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "loop"):
-        raise BenchError("usage: python3 -m model.bench model|loop")
+    if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
+        raise BenchError("usage: python3 -m model.bench " + "|".join(BENCHES))
+    bench, niceness = BENCHES[sys.argv[1]]
     corner = spice.Corner()
     corner.folder.mkdir(parents=True, exist_ok=True)
-    # Of a whole sign-off run's benches the loop bench is the longest and the
-    # model bench has the most time to spare, so the model yields the machine
-    # and the loop takes more of it where it is allowed to.
     try:
-        os.nice(MODEL_NICENESS if sys.argv[1] == "model" else LOOP_NICENESS)
+        os.nice(niceness)
     except PermissionError:
         print(f"# {sys.argv[1]} bench: priority left as it was", file=sys.stderr)
-    (model_bench if sys.argv[1] == "model" else loop_bench)(corner)
+    bench(corner)
 
 
 if __name__ == "__main__":

@@ -551,18 +551,20 @@ def channel_gains(corner, code):
 # Every block of the model at the corner
 # ------------------------------------------------------------------------------
 
-def measure(corner, workers=2, lock_vi=pump.VI_MID, restart=True, lock=None):
+def measure(corner, workers=2, lock_vi=pump.VI_MID, restart=True, lock=None, hold=True):
     """Params of the corner and the figures they come from, the lock point taken at lock_vi.
 
     lock takes the figures of lock_point at lock_vi where they are measured already.
-    Without restart the latency decks are left out and the latency stays at its default."""
+    Without restart the latency decks are left out and the latency stays at its default.
+    Without hold the held-node decks are left out and Params keeps its planned hold figures.
+    With neither, only the decks of the open-loop gain run."""
     with ThreadPoolExecutor(workers) as pool:
         # the lock decks run one after another on one worker, beside the rest
         lock_job = pool.submit(lock_point, corner, lock_vi, 1.0, "path", None, 1) if lock is None else None
         bands = [pool.submit(pump.band_frequency, corner, code) for code in BANDS]
         table = pool.submit(pump_table, corner)
-        leakage = pool.submit(hold_leakage, corner)
-        steps = pool.submit(hold_steps, corner)
+        leakage = pool.submit(hold_leakage, corner) if hold else None
+        steps = pool.submit(hold_steps, corner) if hold else None
         band_found = [job.result() for job in bands]
         band_hz, fit_ppm = lc_table(BANDS, band_found)
         codes = {ratio: int(np.argmin(np.abs(band_hz - ratio * 320e6))) for ratio in (30, 31)}
@@ -577,8 +579,8 @@ def measure(corner, workers=2, lock_vi=pump.VI_MID, restart=True, lock=None):
         gains = {ratio: job.result() for ratio, job in gains.items()}
         latency, missing = outcomes(latency)
         vi_grid, ii_up, ii_dn = table.result()
-        leakage = leakage.result()
-        hold_step, release_step = steps.result()
+        leakage = leakage.result() if hold else {}
+        hold_step, release_step = steps.result() if hold else (None, None)
 
     # assembly
     # gains between the channel bands go as a power of the band frequency, from both channels
@@ -605,12 +607,20 @@ def measure(corner, workers=2, lock_vi=pump.VI_MID, restart=True, lock=None):
     # the bands were run with vp at VP_MID; the model holds them at vp = vref
     shifted = [float(value) + kvp * (lock["vref"] - pump.VP_MID) * (value / band_hz[gain_band]) ** kvp_exponent
                for value in band_hz]
+    held, held_figures = {}, {}
+    if hold:
+        held = {"hold_leakage": [leakage[level] for level in sorted(leakage)], "leak_vi": sorted(leakage),
+                "hold_step": hold_step, "release_step": release_step}
+        held_figures = {
+            **{f"hold_leakage_{level * 100:.0f}_pa": value * 1e12 for level, value in leakage.items()},
+            "hold_leakage_pa": max(leakage.values(), key=abs) * 1e12,
+            "hold_step_mv": hold_step * 1e3, "release_step_mv": release_step * 1e3,
+        }
     params = Params(band_hz=shifted, band_span_hz=span, kvi=kvi, kvp=kvp, kvp_exponent=kvp_exponent,
                     gain_band=gain_band, vi_grid=vi_grid, ii_up=ii_up, ii_dn=ii_dn, ci=ci,
                     vp_area=lock["vp_area"], tau_p=lock["tau_p"], vp_area_lock=lock["vp_area_lock"],
                     trst=lock["trst"], skew=skew, pump_delay=lock["pump_delay"], vref=lock["vref"], vdd=corner.vdd,
-                    hold_leakage=[leakage[level] for level in sorted(leakage)], leak_vi=sorted(leakage),
-                    hold_step=hold_step, release_step=release_step,
+                    **held,
                     restart_latency=trimmed, trim_step=step, trim_codes=list(TRIM_TABLE) if table else [],
                     trim_delays=table, **flag_margins(thresholds)).check()
     figures = {
@@ -625,9 +635,7 @@ def measure(corner, workers=2, lock_vi=pump.VI_MID, restart=True, lock=None):
         "vp_area_mvns_per_ps": lock["vp_area"], "vp_area_lock_mvns": lock["vp_area_lock"] * 1e12,
         "tau_p_ns": lock["tau_p"] * 1e9, "pump_delay_ns": lock["pump_delay"] * 1e9,
         "lock_spread_ps": lock["spread"] * 1e12,
-        **{f"hold_leakage_{level * 100:.0f}_pa": value * 1e12 for level, value in leakage.items()},
-        "hold_leakage_pa": max(leakage.values(), key=abs) * 1e12,
-        "hold_step_mv": hold_step * 1e3, "release_step_mv": release_step * 1e3,
+        **held_figures,
         **{f"latency_{label(temperature)}_ps": value[0] * 1e12 for temperature, value in latency.items()},
     }
     if restart:
