@@ -17,6 +17,9 @@ SIGNOFF_WORDS = {"layout": "extracted"}   # signoff's netlist word for a figure 
 # signoff's word for a bench that simulates no corner, by bench: the logic bench
 # runs the RTL, the flow bench times the routed logic on its own extraction
 CONFIGURED = {"logic": "rtl", "flow": "extracted"}
+# benches whose figures come from the z-domain model on blocks measured at the
+# corner, whatever netlist signoff names for them
+MODEL_BENCHES = {"model", "gain"}
 
 
 class TableError(RuntimeError):
@@ -202,7 +205,7 @@ def status(spec, entry):
 def source(spec, entry):
     if entry is None:
         return ""
-    if spec.figure.startswith("model.") or entry.netlist == "model":
+    if spec.figure.split(".")[0] in MODEL_BENCHES or entry.netlist == "model":
         return "model"
     return entry.netlist or "-"
 

@@ -89,6 +89,15 @@ def test_configured_is_the_benchs_own_source(tmp_path):
         typed_rows(tmp_path, "spur,tt,-50,dBc,configured")
 
 
+def test_model_and_gain_benches_are_model_figures(tmp_path):
+    found = typed_rows(tmp_path, "phase_margin,tt,67.66,deg,schematic", "jitter,ss_125,0.12,ps,schematic",
+                       "spur,tt,-60,dBc,schematic", "bandwidth,tt,7.3,MHz,extracted")
+    assert found[("phase_margin", "tt")]["source"] == "model"
+    assert found[("jitter", "ss_125")]["source"] == "model"
+    assert found[("bandwidth", "tt")]["source"] == "model"
+    assert found[("spur", "tt")]["source"] == "schematic"
+
+
 def test_long_values_are_shown_to_four_decimals(tmp_path):
     found = typed_rows(tmp_path, "spur,tt,-60.16,dBc,schematic", "spur,ss_125,-63.943217,dBc,schematic")
     assert found[("spur", "tt")]["measured"] == "-60.16"
