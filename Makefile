@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 
-.PHONY: all setup test unit layout signoff pending loop vco pump restart power model flag arbiter loop-behavioural clean
+.PHONY: all setup test unit layout signoff pending loop vco pump restart power model gain flag arbiter loop-behavioural clean
 
 all: test
 
@@ -72,7 +72,7 @@ datasheet: layout
 # ------------------------------------------------------------------------------
 # One bench at one corner
 # ------------------------------------------------------------------------------
-loop vco pump restart power model flag arbiter:
+loop vco pump restart power model gain flag arbiter:
 	signoff sim signoff/pll.toml $@ --corner $(CORNER)
 
 # Design aid only: the loop bench on the stand-ins of models/behav at typical.
