@@ -337,7 +337,8 @@ def model_bench(corner):
 def gain_bench(corner):
     """Open-loop gain at the corner from the band, gain, pump and lock decks alone; the hold,
     latency, trim and flag decks of the model bench have no part in it."""
-    params, measured = blocks.measure(corner, GAIN_WORKERS, pump.VI_MID, restart=False, hold=False)
+    # the two lock decks run side by side, since they are the bench's longest chain
+    params, measured = blocks.measure(corner, GAIN_WORKERS, pump.VI_MID, restart=False, hold=False, lock_workers=2)
     params.to_json(corner.folder / "params.json")
     show(measured)
     show(loop_gains(params))

@@ -551,7 +551,7 @@ def channel_gains(corner, code):
 # Every block of the model at the corner
 # ------------------------------------------------------------------------------
 
-def measure(corner, workers=2, lock_vi=pump.VI_MID, restart=True, lock=None, hold=True):
+def measure(corner, workers=2, lock_vi=pump.VI_MID, restart=True, lock=None, hold=True, lock_workers=1):
     """Params of the corner and the figures they come from, the lock point taken at lock_vi.
 
     lock takes the figures of lock_point at lock_vi where they are measured already.
@@ -559,8 +559,8 @@ def measure(corner, workers=2, lock_vi=pump.VI_MID, restart=True, lock=None, hol
     Without hold the held-node decks are left out and Params keeps its planned hold figures.
     With neither, only the decks of the open-loop gain run."""
     with ThreadPoolExecutor(workers) as pool:
-        # the lock decks run one after another on one worker, beside the rest
-        lock_job = pool.submit(lock_point, corner, lock_vi, 1.0, "path", None, 1) if lock is None else None
+        # the lock decks run on one worker beside the rest, one after another unless lock_workers allows more
+        lock_job = pool.submit(lock_point, corner, lock_vi, 1.0, "path", None, lock_workers) if lock is None else None
         bands = [pool.submit(pump.band_frequency, corner, code) for code in BANDS]
         table = pool.submit(pump_table, corner)
         leakage = pool.submit(hold_leakage, corner) if hold else None
