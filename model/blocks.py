@@ -346,6 +346,7 @@ TRIM_TABLE = (0, 8, 16, 24, 31)    # codes of the trim's delay table, at the cor
 # does. With done high (slip 0) the release came 5.9 ps later at tt.
 LATENCY_SLIP = 1
 ENDS = (-40, 125)
+COUNT_TEMPERATURES = (-40, 27, 125)   # the first counted tank edge must not move between these
 FLAG_STEPS = 11                    # flag decks from 0 to 50 ps, past every threshold seen
 
 
@@ -419,6 +420,32 @@ def first_error(t, ref, ref_pfd, fb, start, tank, level, ratio=31):
     return float(feedback[0] - compared[0] - (ratio * period - T_REF)), float(1 / period)
 
 
+def restart_count(t, start, fb, tank, level):
+    """Whole VCO periods from the rising start edge to the first fb edge after it, to the nearest."""
+    release = edges(t, start, level)
+    if release.size == 0:
+        raise MeasureError("the restart never released the VCO")
+    feedback = edges(t, fb, level)
+    feedback = feedback[feedback > release[0]]
+    if feedback.size == 0:
+        raise MeasureError("no fb edge after the release")
+    vco = edges(t, tank, 0.0)
+    vco = vco[vco > release[0] + 1e-9]
+    periods = (feedback[0] - release[0]) * frequency(vco)
+    return int(round(periods))
+
+
+def count_spread(counts):
+    """Largest less smallest restart count over COUNT_TEMPERATURES, from counts by temperature."""
+    missing = [temperature for temperature in COUNT_TEMPERATURES if temperature not in counts]
+    if missing:
+        raise MeasureError("no restart count at " + ", ".join(f"{value} C" for value in missing))
+    found = [counts[temperature] for temperature in COUNT_TEMPERATURES]
+    if any(not isinstance(value, (int, np.integer)) or value <= 0 for value in found):
+        raise MeasureError(f"restart counts {found} are not whole positive periods")
+    return int(max(found) - min(found))
+
+
 def compared_error(t, ref_pfd, fb, pfd_en, tank, level, ratio=31):
     """fb - ref_pfd of the PFD's first comparison after pfd_en rises, as with the VCO at exactly
     ratio x f_ref, and the cycles at ratio - 1 from the first fb edge to the compared one."""
@@ -474,12 +501,14 @@ def latency_columns(corner, name, title, deck, count, temperature):
 
 
 def restart_latency(corner, band, vi, temperature, trim=TRIM):
-    """First error after a release (trim 16 unless given) at one temperature, and the VCO frequency."""
+    """First error after a release (trim 16 unless given) at one temperature, the VCO frequency
+    and the whole VCO periods from start to the first fb edge."""
     name = f"latency_{label(temperature)}" + ("" if trim == TRIM else f"_trim{trim}")
     deck = latency_deck(corner, name, band, vi, temperature, trim, LATENCY_SLIP)
     t, ref, ref_pfd, fb, start, clk_p, clk_n = latency_columns(
         corner, name, f"model restart latency at {temperature} C", deck, len(LATENCY_PROBES), temperature)
-    return first_error(t, ref, ref_pfd, fb, start, clk_p - clk_n, corner.vdd / 2)
+    error, found = first_error(t, ref, ref_pfd, fb, start, clk_p - clk_n, corner.vdd / 2)
+    return error, found, restart_count(t, start, fb, clk_p - clk_n, corner.vdd / 2)
 
 
 def trim_step(first, second):
@@ -567,7 +596,7 @@ def measure(corner, workers=2, lock_vi=pump.VI_MID, restart=True, lock=None):
         band_hz, fit_ppm = lc_table(BANDS, found)
         codes = {ratio: int(np.argmin(np.abs(band_hz - ratio * 320e6))) for ratio in (30, 31)}
         gains = {ratio: pool.submit(channel_gains, corner, code) for ratio, code in codes.items()}
-        temperatures = sorted({round(corner.temp), *ENDS}) if restart else []
+        temperatures = sorted({round(corner.temp), *ENDS, *COUNT_TEMPERATURES}) if restart else []
         latency = {temperature: pool.submit(restart_latency, corner, codes[31], lock_vi, temperature)
                    for temperature in temperatures}
         table_jobs = {code: pool.submit(restart_latency, corner, codes[31], lock_vi, round(corner.temp), code)
@@ -637,6 +666,9 @@ def measure(corner, workers=2, lock_vi=pump.VI_MID, restart=True, lock=None):
         figures |= {f"trim_delay_{code:02d}_ps": value * 1e12 for code, value in zip(TRIM_TABLE, table)}
     if restart and not missing:
         figures["latency_drift_ps"] = (latency[ENDS[1]][0] - latency[ENDS[0]][0]) * 1e12
+        counts = {temperature: latency[temperature][2] for temperature in COUNT_TEMPERATURES}
+        figures |= {f"restart_count_{label(temperature)}": value for temperature, value in counts.items()}
+        figures["restart_count_spread"] = count_spread(counts)
     figures["latency_missing"] = {temperature: str(problem) for temperature, problem in missing.items()}
     return params, figures
 

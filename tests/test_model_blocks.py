@@ -222,6 +222,50 @@ def test_first_error_takes_out_the_vco_frequency():
         first_error(t, ref, ref_pfd, fb, np.zeros_like(t), tank, 0.6)
 
 
+def count_run(periods, width=500e-12):
+    """A start edge at 2 ns, a tank at 9.92 GHz from it and the first fb edge the given
+    number of VCO periods later, high for width."""
+    t = np.arange(0, 8e-9, 1e-12)
+    period = 1 / 9.92e9
+    release = 2e-9
+    start = square(t, [release - 10e-12], 10e-9)
+    tank = np.sin(2 * np.pi * (t - release) / period) * (t > release)
+    fb = square(t, [release + periods * period - 10e-12], width)
+    return t, start, fb, tank
+
+
+def test_restart_count_reads_whole_periods_from_start():
+    # the two first edges of the ss process at -40 and 125 C, one period apart
+    assert blocks.restart_count(*count_run(22.97), 0.6) == 23
+    assert blocks.restart_count(*count_run(21.75), 0.6) == 22
+    assert blocks.restart_count(*count_run(11.2), 0.6) == 11
+    # a pulse of 3.5 periods ends on a different count, so the rising edge is the one read
+    t, start, fb, tank = count_run(20.0, 3.5 / 9.92e9)
+    assert blocks.restart_count(t, start, fb, tank, 0.6) == 20
+
+
+def test_restart_count_fails_without_a_release_an_fb_edge_or_a_tank():
+    t, start, fb, tank = count_run(22.0)
+    with pytest.raises(MeasureError):
+        blocks.restart_count(t, np.zeros_like(t), fb, tank, 0.6)
+    with pytest.raises(MeasureError):
+        blocks.restart_count(t, start, np.zeros_like(t), tank, 0.6)
+    with pytest.raises(MeasureError):
+        blocks.restart_count(t, start, fb, np.zeros_like(t), 0.6)
+
+
+def test_count_spread_takes_largest_less_smallest():
+    assert blocks.count_spread({-40: 23, 27: 23, 125: 22}) == 1
+    assert blocks.count_spread({-40: 22, 27: 24, 125: 23}) == 2
+    assert blocks.count_spread({-40: 23, 27: 23, 125: 23, 85: 30}) == 0
+    with pytest.raises(MeasureError):
+        blocks.count_spread({-40: 23, 125: 22})
+    with pytest.raises(MeasureError):
+        blocks.count_spread({-40: 23, 27: 22.6, 125: 22})
+    with pytest.raises(MeasureError):
+        blocks.count_spread({-40: 23, 27: 0, 125: 22})
+
+
 def slipped_run(slip, ppm, error, enable_cycle):
     """Release on reference edge 2, first fb edge 1.1 ns early on edge 3, slip cycles at 30
     VCO periods and then 31, the VCO ppm fast; the compared fb edge lands error from its
