@@ -141,6 +141,34 @@ it). The first fb edge came 19.488 and 19.872 periods after start, which
 round to 19 and 20: the chain's own drift of 0.38 periods is left, and at
 -40 °C the time lies on the rounding boundary.
 
+The same cells on the tt process at 27 °C kept the trim. The table gives
+the rising start edge and the first fb edge by trim code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trim
+     - start (ns)
+     - First fb edge (ns)
+     - Periods from start
+   * - 0
+     - 7.70961
+     - 9.49266
+     - 17.691
+   * - 16
+     - 7.80202
+     - 9.58508
+     - 17.691
+   * - 31
+     - 7.88002
+     - 9.66309
+     - 17.692
+
+From code 0 to 16 start moved by 92.41 ps and the first fb edge by 92.42 ps,
+and from 16 to 31 by 78.00 and 78.01 ps. The chain released ahead of start
+counts its first edge 2.7 periods earlier than the present chain (20.388
+periods at trim 16 on the tt process), which the slip codes would take up.
+
 Fix
 ---
 
