@@ -405,7 +405,7 @@ LOCK = {"lock": 9.4e-12, "integral_slope": 1.9e17, "trst": 150e-12, "vp_area": 5
 
 def stub_decks(monkeypatch, bands=bank):
     """Every deck of measure() replaced by a known answer: an LC bank, flat pumps, and
-    trim delays of 6 ps a code."""
+    trim delays of 6 ps a code, and a first count of 20 periods at every temperature."""
     monkeypatch.setattr(blocks.pump, "band_frequency", lambda corner, code: bands(code))
     grid = [0.0, 0.6, 1.2]
     monkeypatch.setattr(blocks, "pump_table", lambda corner: (grid, [300e-6] * 3, [301e-6] * 3))
@@ -415,7 +415,7 @@ def stub_decks(monkeypatch, bands=bank):
                         lambda corner, code: (280e6 * (1 + code / 100), 500e6 * (1 + code / 50)))
     monkeypatch.setattr(blocks, "restart_latency",
                         lambda corner, band, vi, temperature, trim=blocks.TRIM:
-                        (-1100e-12 + 6e-12 * trim - 0.5e-12 * temperature, 9.92e9))
+                        (-1100e-12 + 6e-12 * trim - 0.5e-12 * temperature, 9.92e9, 20))
     monkeypatch.setattr(blocks.flag, "measured_thresholds", lambda corner, steps: {"lead": 20e-12, "lag": 30e-12})
 
 
