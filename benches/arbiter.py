@@ -26,11 +26,14 @@ PLACEMENT  = 2e-12                 # allowed miss of a placed fb edge at the PFD
 # A placed 20 ps case lands up to PLACEMENT from its aim, so the counted
 # offset sits that far below it; a case at 19.99 ps still counts.
 COUNTED    = 20e-12 - PLACEMENT
+BRACKETS   = (1e-12, 3e-12, 8e-12)  # half-widths tried about the latch estimate of the decision point
+WORKERS    = 2
 
-# offsets of the first fb edge against ref_pfd at the PFD's inputs; negative leads
-CASES = {"fb_lead_20ps": -20e-12, "fb_lag_20ps": 20e-12, "fb_lead_5ps": -5e-12, "fb_lag_5ps": 5e-12}
+# offsets of the first fb edge against the decision point at the PFD's inputs; negative leads
+CASES = {"fb_lead_20ps": -20e-12, "fb_lag_20ps": 20e-12}
 
-PROBES = ["v(ref)", "v(ref_pfd)", "v(fb)", "v(pfd_en)", "v(early)"]
+# up_q and dn_q are the arbiter's latches, set by the first up and dn pulses
+PROBES = ["v(ref)", "v(ref_pfd)", "v(fb)", "v(pfd_en)", "v(early)", "v(xrst.up_q)", "v(xrst.dn_q)"]
 
 
 # ------------------------------------------------------------------------------
@@ -71,18 +74,44 @@ def decision(t, early, since, length, vdd):
     raise MeasureError(f"early is not settled: {level.min():.3f} to {level.max():.3f} V")
 
 
-def sense_errors(results, counted=COUNTED):
-    """Decisions against the defined sense (early = 1 when fb led) among the cases
-    whose offset at the PFD is at least counted."""
+def sense_errors(results, point, counted=COUNTED):
+    """Decisions against the defined sense (early = 1 when fb led the decision point)
+    among the cases whose offset from that point is at least counted."""
     if not results:
         raise MeasureError("no arbiter decision to count")
+    if not np.isfinite(point):
+        raise MeasureError("the decision point is not finite")
     wrong = 0
     for name, (offset, early) in results.items():
-        if early not in (0, 1) or not np.isfinite(offset) or offset == 0:
+        if early not in (0, 1) or not np.isfinite(offset) or offset == point:
             raise MeasureError(f"case {name} has no usable offset or decision")
-        if abs(offset) >= counted:
-            wrong += int(early != int(offset < 0))
+        if abs(offset - point) >= counted:
+            wrong += int(early != int(offset < point))
     return wrong
+
+
+def latch_balance(offset, up_set, down_set):
+    """Offset at which the up and dn latches would be set at the same instant, from the
+    times they were set in one case: each latch follows its own PFD input by a fixed
+    delay, whatever the other does, until the mutex between them decides."""
+    if not np.all(np.isfinite([offset, up_set, down_set])):
+        raise MeasureError("a latch time or the offset is not finite")
+    return float(offset + up_set - down_set)
+
+
+def decision_point(decisions):
+    """Offset at which early changes, the middle of the two nearest cases that decide
+    differently, and the half-width of that bracket. decisions holds (offset, early)."""
+    found = sorted((float(offset), early) for offset, early in decisions)
+    if len(found) < 2 or any(early not in (0, 1) or not np.isfinite(offset) for offset, early in found):
+        raise MeasureError("a decision point needs two or more finite cases decided 0 or 1")
+    changes = [k for k in range(len(found) - 1) if found[k][1] != found[k + 1][1]]
+    if not changes:
+        raise MeasureError("early is the same at every offset tried")
+    if len(changes) > 1:
+        raise MeasureError("early changes more than once over the offsets tried")
+    low, high = found[changes[0]][0], found[changes[0] + 1][0]
+    return (low + high) / 2, (high - low) / 2
 
 
 # ------------------------------------------------------------------------------
@@ -148,14 +177,57 @@ wrdata {name}.txt {" ".join(PROBES)}
 def run_case(corner, name, fb_edge):
     """One release with the first fb source edge at fb_edge; edges at the PFD and early."""
     spice.run(corner, name, spice.deck(corner, f"arbiter {name} at {corner.name}", body(corner, name, fb_edge)))
-    t, ref, ref_pfd, fb, enable, early = spice.columns(corner.folder / f"{name}.txt", len(PROBES))
+    t, ref, ref_pfd, fb, enable, early, up_latch, down_latch = spice.columns(corner.folder / f"{name}.txt",
+                                                                             len(PROBES))
     level = corner.vdd / 2
     rises = edges(t, enable, level)
     if rises.size == 0:
         raise MeasureError(f"pfd_en never rose in {name}")
     compared, first = first_comparison(edges(t, ref_pfd, level), edges(t, fb, level), rises[0])
+    sets = [edges(t, latch, level) for latch in (up_latch, down_latch)]
+    if any(found[found > rises[0]].size == 0 for found in sets):
+        raise MeasureError(f"an arbiter latch was never set in {name}")
+    up_set, down_set = (float(found[found > rises[0]][0]) for found in sets)
     return {"ref_pfd": compared, "fb": first, "offset": first - compared,
+            "balance": latch_balance(first - compared, up_set, down_set),
             "early": decision(t, early, max(compared, first) + SETTLE, SAMPLE, corner.vdd)}
+
+
+def placed_cases(corner, placed, aims, prefix):
+    """Cases with the first fb edge at each aimed offset from the placement's ref_pfd edge,
+    two at a time; each must land within PLACEMENT of its aim."""
+    with ThreadPoolExecutor(WORKERS) as pool:
+        jobs = {name: pool.submit(run_case, corner, f"{prefix}{name}", placed["ref_pfd"] + offset - placed["delay"])
+                for name, offset in aims.items()}
+    found = {name: job.result() for name, job in jobs.items()}
+    for name, offset in aims.items():
+        if abs(found[name]["offset"] - offset) > PLACEMENT:
+            raise MeasureError(f"{name}: fb reached the PFD {found[name]['offset'] * 1e12:.2f} ps from ref_pfd, "
+                               f"aimed at {offset * 1e12:.2f} ps")
+    return found
+
+
+def placement(corner, prefix=""):
+    """The compared ref_pfd edge, the delay from the fb source to the PFD pin, and the
+    latch estimate of the decision point, after the same static history as every case."""
+    guess = T_FIRST + 4 * T_REF + FB_GUESS
+    placed = run_case(corner, f"{prefix}placement", guess)
+    return placed | {"delay": placed["fb"] - guess}
+
+
+def measure_point(corner, placed, prefix=""):
+    """Decision point of the arbiter and its bracket, from cases placed about the latch
+    estimate and widened until early differs at the two ends."""
+    estimate = placed["balance"]
+    for width in BRACKETS:
+        aims = {"low": estimate - width, "high": estimate + width}
+        found = placed_cases(corner, placed, aims, f"{prefix}point_{width * 1e12:.0f}ps_")
+        decisions = [(case["offset"], case["early"]) for case in found.values()]
+        if decisions[0][1] != decisions[1][1]:
+            point, half = decision_point(decisions)
+            return point, half, found
+    raise MeasureError(f"early does not change within {BRACKETS[-1] * 1e12:.0f} ps of the latch estimate "
+                       f"{estimate * 1e12:+.2f} ps")
 
 
 # ------------------------------------------------------------------------------
@@ -166,29 +238,28 @@ def main():
     began = time.monotonic()
     corner = spice.Corner()
 
-    # The placement deck finds the compared ref_pfd edge and the delay from the fb
-    # source to the PFD pin after the same static history as every case.
-    guess = T_FIRST + 4 * T_REF + FB_GUESS
-    placed = run_case(corner, "placement", guess)
-    delay = placed["fb"] - guess
+    # placement and decision point
+    placed = placement(corner)
     print(f"ref_pfd_edge_ns = {placed['ref_pfd'] * 1e9:.4f}")
-    print(f"fb_path_delay_ps = {delay * 1e12:.2f}")
+    print(f"fb_path_delay_ps = {placed['delay'] * 1e12:.2f}")
+    print(f"offset_placement_ps = {placed['offset'] * 1e12:.2f}")
+    print(f"latch_estimate_ps = {placed['balance'] * 1e12:.2f}")
+    point, half, bracket = measure_point(corner, placed)
+    for name, found in bracket.items():
+        print(f"offset_point_{name} = {found['offset'] * 1e12:.2f}")
+        print(f"early_point_{name} = {found['early']}")
+    print(f"decision_point_ps = {point * 1e12:.2f}")
+    print(f"decision_bracket_ps = {half * 1e12:.2f}")
 
-    # the four cases share nothing but the placement, so they run side by side
-    with ThreadPoolExecutor(len(CASES)) as pool:
-        jobs = {name: pool.submit(run_case, corner, name, placed["ref_pfd"] + offset - delay)
-                for name, offset in CASES.items()}
+    # sense 20 ps either side of the decision point
+    found = placed_cases(corner, placed, {name: point + offset for name, offset in CASES.items()}, "")
     results = {}
-    for name, offset in CASES.items():
-        found = jobs[name].result()
-        if abs(found["offset"] - offset) > PLACEMENT:
-            raise MeasureError(f"{name}: fb reached the PFD {found['offset'] * 1e12:.2f} ps from ref_pfd, "
-                               f"aimed at {offset * 1e12:.1f} ps")
-        results[name] = (found["offset"], found["early"])
-        print(f"offset_{name} = {found['offset'] * 1e12:.2f}")
-        print(f"early_{name} = {found['early']}")
+    for name in CASES:
+        results[name] = (found[name]["offset"], found[name]["early"])
+        print(f"offset_{name} = {(found[name]['offset'] - point) * 1e12:.2f}")
+        print(f"early_{name} = {found[name]['early']}")
 
-    print(f"sense_errors = {sense_errors(results)}")
+    print(f"sense_errors = {sense_errors(results, point)}")
     print(f"run_minutes = {(time.monotonic() - began) / 60:.2f}")
 
 

@@ -321,9 +321,21 @@ xmpa_gu     up_sn   up      vdd     vdd  sg13_lv_pmos w=1u    l=0.13u
 xmpb_gu     up_sn   pfd_en  vdd     vdd  sg13_lv_pmos w=1u    l=0.13u
 xmna_gu     up_sn   up      gu_i    vss  sg13_lv_nmos w=1u    l=0.13u
 xmnb_gu     gu_i    pfd_en  vss     vss  sg13_lv_nmos w=1u    l=0.13u
-xmpa_lu1    up_q    up_sn   vdd     vdd  sg13_lv_pmos w=1u    l=0.13u
+* up reaches its latch two delay-line units after dn, so that early changes at the loop's
+* lock point rather than at zero skew, and the skew follows the trim step over corners
+xmp_sku1    up_sk1  up_sn   vdd     vdd  sg13_lv_pmos w=2u    l=0.13u
+xmn_sku1    up_sk1  up_sn   vss     vss  sg13_lv_nmos w=1u    l=0.13u
+xmp_sku2    up_sk   up_sk1  vdd     vdd  sg13_lv_pmos w=4.5u  l=0.13u          $ 1.5 times the line's drive
+xmn_sku2    up_sk   up_sk1  vss     vss  sg13_lv_nmos w=2.25u l=0.13u
+xms_sku0    up_kc0  vdd     up_sk   vss  sg13_lv_nmos w=0.5u  l=0.13u          $ delay-line units, switched in
+xmt_sku0    up_kc0  vss     up_sk   vdd  sg13_lv_pmos w=0.5u  l=0.13u
+xmc_sku0    vss     up_kc0  vss     vss  sg13_lv_nmos w=1.25u l=0.13u
+xms_sku1    up_kc1  vdd     up_sk   vss  sg13_lv_nmos w=0.5u  l=0.13u
+xmt_sku1    up_kc1  vss     up_sk   vdd  sg13_lv_pmos w=0.5u  l=0.13u
+xmc_sku1    vss     up_kc1  vss     vss  sg13_lv_nmos w=1.25u l=0.13u
+xmpa_lu1    up_q    up_sk   vdd     vdd  sg13_lv_pmos w=1u    l=0.13u
 xmpb_lu1    up_q    up_qb   vdd     vdd  sg13_lv_pmos w=1u    l=0.13u
-xmna_lu1    up_q    up_sn   lu1_i   vss  sg13_lv_nmos w=1u    l=0.13u
+xmna_lu1    up_q    up_sk   lu1_i   vss  sg13_lv_nmos w=1u    l=0.13u
 xmnb_lu1    lu1_i   up_qb   vss     vss  sg13_lv_nmos w=1u    l=0.13u
 xmpa_lu2    up_qb   clr_n   vdd     vdd  sg13_lv_pmos w=1u    l=0.13u
 xmpb_lu2    up_qb   up_q    vdd     vdd  sg13_lv_pmos w=1u    l=0.13u
@@ -333,9 +345,18 @@ xmpa_gd     dn_sn   dn      vdd     vdd  sg13_lv_pmos w=1u    l=0.13u
 xmpb_gd     dn_sn   pfd_en  vdd     vdd  sg13_lv_pmos w=1u    l=0.13u
 xmna_gd     dn_sn   dn      gd_i    vss  sg13_lv_nmos w=1u    l=0.13u
 xmnb_gd     gd_i    pfd_en  vss     vss  sg13_lv_nmos w=1u    l=0.13u
-xmpa_ld1    dn_q    dn_sn   vdd     vdd  sg13_lv_pmos w=1u    l=0.13u
+* the same stages on dn, with the units' switches held off and their far side grounded
+xmp_skd1    dn_sk1  dn_sn   vdd     vdd  sg13_lv_pmos w=2u    l=0.13u
+xmn_skd1    dn_sk1  dn_sn   vss     vss  sg13_lv_nmos w=1u    l=0.13u
+xmp_skd2    dn_sk   dn_sk1  vdd     vdd  sg13_lv_pmos w=4.5u  l=0.13u
+xmn_skd2    dn_sk   dn_sk1  vss     vss  sg13_lv_nmos w=2.25u l=0.13u
+xms_skd0    vss     vss     dn_sk   vss  sg13_lv_nmos w=0.5u  l=0.13u
+xmt_skd0    vss     vdd     dn_sk   vdd  sg13_lv_pmos w=0.5u  l=0.13u
+xms_skd1    vss     vss     dn_sk   vss  sg13_lv_nmos w=0.5u  l=0.13u
+xmt_skd1    vss     vdd     dn_sk   vdd  sg13_lv_pmos w=0.5u  l=0.13u
+xmpa_ld1    dn_q    dn_sk   vdd     vdd  sg13_lv_pmos w=1u    l=0.13u
 xmpb_ld1    dn_q    dn_qb   vdd     vdd  sg13_lv_pmos w=1u    l=0.13u
-xmna_ld1    dn_q    dn_sn   ld1_i   vss  sg13_lv_nmos w=1u    l=0.13u
+xmna_ld1    dn_q    dn_sk   ld1_i   vss  sg13_lv_nmos w=1u    l=0.13u
 xmnb_ld1    ld1_i   dn_qb   vss     vss  sg13_lv_nmos w=1u    l=0.13u
 xmpa_ld2    dn_qb   clr_n   vdd     vdd  sg13_lv_pmos w=1u    l=0.13u
 xmpb_ld2    dn_qb   dn_q    vdd     vdd  sg13_lv_pmos w=1u    l=0.13u

@@ -299,6 +299,10 @@ def show(figures):
 
 def model_bench(corner):
     params, measured = blocks.measure(corner, workers=MEASURE_WORKERS)
+    point, half = blocks.arbiter_point(corner)
+    params = replace(params, arbiter_point=point)
+    measured |= {"arbiter_point_ps": point * 1e12, "arbiter_bracket_ps": half * 1e12,
+                 "arbiter_from_lock_ps": (point - params.lock_point(pump.VI_MID)) * 1e12}
     if corner.name not in WAKE_DRIFT:
         raise BenchError(f"no wake drift is known at corner {corner.name}")
     params = replace(params, wake_drift=WAKE_DRIFT[corner.name])

@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from benches import flag, pump, spice
+from benches import arbiter, flag, pump, spice
 from benches.measure import MeasureError, edges, frequency
 from model.zloop import Params
 
@@ -219,6 +219,21 @@ def lock_figures(runs):
             "trst": float(np.mean([found["trst"] for found in runs])), "tau_p": tau, "pump_delay": delay,
             "vref": float(np.mean([found["vref"] for found in runs])),
             "spread": max(found["spread"] for found in runs)}
+
+
+# ------------------------------------------------------------------------------
+# Decision point of the restart arbiter
+# ------------------------------------------------------------------------------
+# The arbiter bench's decks: restart cell and PFD with the loop's loads, and
+# the first fb edge placed either side of the offset at which the arbiter's
+# two latches would be set together, until early differs at the two ends.
+
+def arbiter_point(corner):
+    """fb-minus-ref_pfd offset at the PFD inputs below which the restart arbiter sets
+    early, and the half-width of the bracket that holds it."""
+    placed = arbiter.placement(corner, "arbiter_")
+    point, half, _ = arbiter.measure_point(corner, placed, "arbiter_")
+    return point, half
 
 
 # ------------------------------------------------------------------------------

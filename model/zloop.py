@@ -92,6 +92,9 @@ class Params:
     trim_codes: list = field(default_factory=list)
     trim_delays: list = field(default_factory=list)
     release_edges: int = 3
+    # restart arbiter: fb-minus-ref_pfd offset at the PFD inputs below which early is
+    # set; the arbiter's skew places it on the lock point
+    arbiter_point: float = 0.0
 
     # Restart slip (slip cell and restart cell): after the first fb edge the
     # chain divides by N - 1 for slip cycles, then done rises on the falling fb
@@ -134,7 +137,8 @@ class Params:
             raise ModelError("pump tables differ in length or hold fewer than two points")
         if np.any(np.diff(self.vi_grid) <= 0):
             raise ModelError("the pump table's vi does not rise")
-        values = [self.f_ref, self.kvi, self.kvp, self.ci, self.tau_p, self.vp_area, self.trst, self.trim_step]
+        values = [self.f_ref, self.kvi, self.kvp, self.ci, self.tau_p, self.vp_area, self.trst, self.trim_step,
+                  self.arbiter_point]
         values += list(self.band_hz) + list(self.ii_up) + list(self.ii_dn)
         if not np.all(np.isfinite(values)) or min(self.f_ref, self.kvi, self.kvp, self.ci, self.tau_p,
                                                    self.vp_area, self.trst, self.trim_step) <= 0:
@@ -426,8 +430,8 @@ class Synth:
                 phase_error = edge - start - p.lock_point(self.vi)
                 if self.woken_at is not None:
                     # early is 1 when the first compared fb edge after the release
-                    # reached the PFD before ref_pfd (the feedback edge led)
-                    early = edge < start
+                    # led its place at the arbiter's decision point
+                    early = edge - start < p.arbiter_point
                     self.woken_at = None
         freq_error = (gained / period / (ratio * p.f_ref) - 1) * 1e6 if self.running and not released else None
         vp = p.vref + self.x

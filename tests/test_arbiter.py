@@ -5,7 +5,8 @@
 import numpy as np
 import pytest
 
-from benches.arbiter import T_REF, decision, feedback_pwl, first_comparison, sense_errors
+from benches.arbiter import (T_REF, decision, decision_point, feedback_pwl, first_comparison, latch_balance,
+                             sense_errors)
 from benches.measure import MeasureError
 
 
@@ -61,30 +62,80 @@ def test_decision_refuses_an_unsettled_or_garbled_early():
 # Sense count
 # ------------------------------------------------------------------------------
 
-def test_sense_errors_counts_against_fb_leading():
+def test_sense_errors_counts_against_fb_leading_the_point():
     right = {"lead": (-20e-12, 1), "lag": (20e-12, 0)}
-    assert sense_errors(right) == 0
-    assert sense_errors({"lead": (-20e-12, 0), "lag": (20e-12, 0)}) == 1
-    assert sense_errors({"lag": (20e-12, 0), "lead": (-20e-12, 0)}) == 1
-    assert sense_errors({"lead": (-20e-12, 0), "lag": (20e-12, 1)}) == 2
+    assert sense_errors(right, 0.0) == 0
+    assert sense_errors({"lead": (-20e-12, 0), "lag": (20e-12, 0)}, 0.0) == 1
+    assert sense_errors({"lag": (20e-12, 0), "lead": (-20e-12, 0)}, 0.0) == 1
+    assert sense_errors({"lead": (-20e-12, 0), "lag": (20e-12, 1)}, 0.0) == 2
+    # about a point at +25 ps an fb edge 5 ps after ref_pfd still led
+    assert sense_errors({"lead": (5e-12, 1), "lag": (45e-12, 0)}, 25e-12) == 0
+    assert sense_errors({"lead": (5e-12, 0), "lag": (45e-12, 0)}, 25e-12) == 1
+    # and about a point at -25 ps an edge 5 ps before ref_pfd lagged
+    assert sense_errors({"lead": (-45e-12, 1), "lag": (-5e-12, 0)}, -25e-12) == 0
+    assert sense_errors({"lead": (-45e-12, 1), "lag": (-5e-12, 1)}, -25e-12) == 1
 
 
-def test_sense_errors_leaves_small_offsets_out():
-    assert sense_errors({"lead": (-20e-12, 1), "near": (5e-12, 1)}) == 0
-    assert sense_errors({"lead": (-19.99999e-12, 0)}) == 1
-    assert sense_errors({"lead": (-18.5e-12, 0), "lag": (19.96e-12, 1)}) == 2
-    assert sense_errors({"lag": (17.5e-12, 1), "lead": (-5e-12, 0)}) == 0
+def test_sense_errors_leaves_cases_near_the_point_out():
+    assert sense_errors({"lead": (-20e-12, 1), "near": (5e-12, 1)}, 0.0) == 0
+    assert sense_errors({"lead": (-19.99999e-12, 0)}, 0.0) == 1
+    assert sense_errors({"lead": (-8.5e-12, 0), "lag": (29.96e-12, 1)}, 10e-12) == 2
+    assert sense_errors({"lag": (27.5e-12, 1), "lead": (5e-12, 0)}, 10e-12) == 0
 
 
 def test_sense_errors_refuses_empty_or_garbled_cases():
     with pytest.raises(MeasureError):
-        sense_errors({})
+        sense_errors({}, 0.0)
     with pytest.raises(MeasureError):
-        sense_errors({"lead": (-20e-12, 0.5)})
+        sense_errors({"lead": (-20e-12, 0.5)}, 0.0)
     with pytest.raises(MeasureError):
-        sense_errors({"lead": (np.nan, 1)})
+        sense_errors({"lead": (np.nan, 1)}, 0.0)
     with pytest.raises(MeasureError):
-        sense_errors({"lead": (0.0, 1)})
+        sense_errors({"lead": (10e-12, 1)}, 10e-12)
+    with pytest.raises(MeasureError):
+        sense_errors({"lead": (-20e-12, 1)}, np.nan)
+
+
+# ------------------------------------------------------------------------------
+# Decision point
+# ------------------------------------------------------------------------------
+
+def test_latch_balance_is_the_difference_of_the_two_paths():
+    # ref_pfd at 10 ns, fb 5 ps later; up's latch 300 ps after ref_pfd, dn's 290 ps after fb
+    assert latch_balance(5e-12, 10.3e-9, 10.295e-9) == pytest.approx(10e-12, abs=1e-16)
+    # dn's path the slower by 10 ps puts the point 10 ps before ref_pfd
+    assert latch_balance(5e-12, 10.3e-9, 10.315e-9) == pytest.approx(-10e-12, abs=1e-16)
+    # the same paths seen from a case placed elsewhere give the same point
+    assert latch_balance(-15e-12, 10.3e-9, 10.275e-9) == pytest.approx(10e-12, abs=1e-16)
+
+
+def test_latch_balance_refuses_a_missing_time():
+    with pytest.raises(MeasureError):
+        latch_balance(5e-12, np.nan, 10.295e-9)
+    with pytest.raises(MeasureError):
+        latch_balance(np.inf, 10.3e-9, 10.295e-9)
+
+
+def test_decision_point_is_the_middle_of_the_change():
+    assert decision_point([(-1e-12, 1), (1e-12, 0)]) == pytest.approx((0.0, 1e-12))
+    assert decision_point([(11e-12, 0), (9e-12, 1)]) == pytest.approx((10e-12, 1e-12))
+    # the sense is not assumed: a swapped arbiter changes at the same place
+    assert decision_point([(9e-12, 0), (11e-12, 1)]) == pytest.approx((10e-12, 1e-12))
+    # the nearest pair that differs sets it
+    assert decision_point([(-3e-12, 1), (0.5e-12, 1), (2e-12, 0)]) == pytest.approx((1.25e-12, 0.75e-12))
+
+
+def test_decision_point_refuses_no_change_or_a_garbled_set():
+    with pytest.raises(MeasureError):
+        decision_point([(-1e-12, 1), (1e-12, 1)])
+    with pytest.raises(MeasureError):
+        decision_point([(-1e-12, 1), (0.0, 0), (1e-12, 1)])
+    with pytest.raises(MeasureError):
+        decision_point([(1e-12, 0)])
+    with pytest.raises(MeasureError):
+        decision_point([(-1e-12, 1), (1e-12, 0.5)])
+    with pytest.raises(MeasureError):
+        decision_point([(np.nan, 1), (1e-12, 0)])
 
 
 # ------------------------------------------------------------------------------

@@ -195,6 +195,27 @@ def test_arbiter_reports_the_first_edge_order_once():
     assert flags == [True]
 
 
+def test_arbiter_decides_about_its_decision_point():
+    # the first compared edge 8 ps after the reference edge: late against a point at 0 or
+    # 5 ps, early against one at 12 or 20 ps
+    params = replace(centred(Params()), restart_latency=8e-12)
+    for point, early in ((0.0, False), (5e-12, False), (12e-12, True), (20e-12, True)):
+        synth = Synth(replace(params, arbiter_point=point))
+        flags = [cycle.early for cycle in (synth.step(running(pumps=False)) for _ in range(8)) if cycle.early is not None]
+        assert flags == [early], point
+    # 8 ps before the reference edge is early against a point at 0, late against one at -12 ps
+    lead = replace(params, restart_latency=-8e-12)
+    for point, early in ((0.0, True), (-12e-12, False)):
+        synth = Synth(replace(lead, arbiter_point=point))
+        flags = [cycle.early for cycle in (synth.step(running(pumps=False)) for _ in range(8)) if cycle.early is not None]
+        assert flags == [early], point
+
+
+def test_arbiter_point_must_be_finite():
+    with pytest.raises(ModelError):
+        replace(Params(), arbiter_point=float("nan")).check()
+
+
 def test_wake_drift_ramps_through_the_window_centre_and_then_holds():
     params = replace(centred(Params(), wake_drift=10.0), wake_drift_centre=4e-9, wake_drift_end=8e-9)
     assert params.drift(4e-9) == pytest.approx(0.0, abs=1e-15)
