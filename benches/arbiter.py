@@ -21,12 +21,16 @@ CML_LOW    = 0.45
 FB_GUESS   = 0.3e-9                # fb source edge after the reference edge, placement deck
 FB_CYCLES  = 2
 SETTLE     = 1.0e-9                # compared edges to the start of the early sample
+# A case within a picosecond of the decision point leaves the mutex near balance,
+# and at ss_125 early settled 1.07 ns after the edges; the logic samples it
+# clk80 cycles later.
+POINT_SETTLE = 3.0e-9
 SAMPLE     = 1.0e-9
 PLACEMENT  = 2e-12                 # allowed miss of a placed fb edge at the PFD
 # A placed 20 ps case lands up to PLACEMENT from its aim, so the counted
 # offset sits that far below it; a case at 19.99 ps still counts.
 COUNTED    = 20e-12 - PLACEMENT
-BRACKETS   = (1e-12, 3e-12, 8e-12)  # half-widths tried about the latch estimate of the decision point
+BRACKETS   = (1e-12, 1e-12, 2e-12, 4e-12)   # half-widths of the cases tried about each estimate
 WORKERS    = 2
 
 # offsets of the first fb edge against the decision point at the PFD's inputs; negative leads
@@ -99,6 +103,22 @@ def latch_balance(offset, up_set, down_set):
     return float(offset + up_set - down_set)
 
 
+def balance_root(cases):
+    """Offset at which a case's latch balance equals its own offset, from the line through
+    two cases given as (offset, balance). The balance moves a little with the offset,
+    because the loaded up and dn edges couple, so one case far from the point misses it."""
+    if len(cases) != 2:
+        raise MeasureError(f"the balance line needs two cases, not {len(cases)}")
+    (first, first_balance), (second, second_balance) = cases
+    if not np.all(np.isfinite([first, first_balance, second, second_balance])) or first == second:
+        raise MeasureError("the balance line needs two finite cases at different offsets")
+    slope = ((second_balance - second) - (first_balance - first)) / (second - first)
+    # the balance itself would have to move as fast as the offset to leave this range
+    if not -2 < slope < -0.5:
+        raise MeasureError(f"the latch balance moves {slope + 1:+.2f} ps a ps of offset, out of reason")
+    return float(first - (first_balance - first) / slope)
+
+
 def decision_point(decisions):
     """Offset at which early changes, the middle of the two nearest cases that decide
     differently, and the half-width of that bracket. decisions holds (offset, early)."""
@@ -128,12 +148,12 @@ def feedback_pwl(first, high, low):
     return " ".join(f"{t:.6e} {v:g}" for t, v in points)
 
 
-def body(corner, name, fb_edge):
+def body(corner, name, fb_edge, settle=SETTLE):
     vdd, vcc = corner.vdd, corner.vcc
     width = T_REF / 2 - EDGE
     high, low = vcc - CML_HIGH, vcc - CML_LOW
     trim = "\n".join(f"vt{k} t{k} 0 {vdd if (16 >> k) & 1 else 0}" for k in range(5))
-    stop = fb_edge + SETTLE + SAMPLE
+    stop = fb_edge + settle + SAMPLE
 
     # icml feeds cml2cmos here, so its dummy load goes
     supplies = "\n".join(line for line in pump.supplies(corner).splitlines() if line != "rload_icml icml 0 5k")
@@ -174,9 +194,9 @@ wrdata {name}.txt {" ".join(PROBES)}
 """
 
 
-def run_case(corner, name, fb_edge):
+def run_case(corner, name, fb_edge, settle=SETTLE):
     """One release with the first fb source edge at fb_edge; edges at the PFD and early."""
-    spice.run(corner, name, spice.deck(corner, f"arbiter {name} at {corner.name}", body(corner, name, fb_edge)))
+    spice.run(corner, name, spice.deck(corner, f"arbiter {name} at {corner.name}", body(corner, name, fb_edge, settle)))
     t, ref, ref_pfd, fb, enable, early, up_latch, down_latch = spice.columns(corner.folder / f"{name}.txt",
                                                                              len(PROBES))
     level = corner.vdd / 2
@@ -190,15 +210,15 @@ def run_case(corner, name, fb_edge):
     up_set, down_set = (float(found[found > rises[0]][0]) for found in sets)
     return {"ref_pfd": compared, "fb": first, "offset": first - compared,
             "balance": latch_balance(first - compared, up_set, down_set),
-            "early": decision(t, early, max(compared, first) + SETTLE, SAMPLE, corner.vdd)}
+            "early": decision(t, early, max(compared, first) + settle, SAMPLE, corner.vdd)}
 
 
-def placed_cases(corner, placed, aims, prefix):
+def placed_cases(corner, placed, aims, prefix, settle=SETTLE):
     """Cases with the first fb edge at each aimed offset from the placement's ref_pfd edge,
     two at a time; each must land within PLACEMENT of its aim."""
     with ThreadPoolExecutor(WORKERS) as pool:
-        jobs = {name: pool.submit(run_case, corner, f"{prefix}{name}", placed["ref_pfd"] + offset - placed["delay"])
-                for name, offset in aims.items()}
+        jobs = {name: pool.submit(run_case, corner, f"{prefix}{name}", placed["ref_pfd"] + offset - placed["delay"],
+                                  settle) for name, offset in aims.items()}
     found = {name: job.result() for name, job in jobs.items()}
     for name, offset in aims.items():
         if abs(found[name]["offset"] - offset) > PLACEMENT:
@@ -216,18 +236,20 @@ def placement(corner, prefix=""):
 
 
 def measure_point(corner, placed, prefix=""):
-    """Decision point of the arbiter and its bracket, from cases placed about the latch
-    estimate and widened until early differs at the two ends."""
+    """Decision point of the arbiter and its bracket: a pair of cases about the latch
+    estimate, and while early is the same at both, a new pair about the root of their
+    balance line."""
     estimate = placed["balance"]
-    for width in BRACKETS:
+    for attempt, width in enumerate(BRACKETS):
         aims = {"low": estimate - width, "high": estimate + width}
-        found = placed_cases(corner, placed, aims, f"{prefix}point_{width * 1e12:.0f}ps_")
+        found = placed_cases(corner, placed, aims, f"{prefix}point{attempt}_", POINT_SETTLE)
         decisions = [(case["offset"], case["early"]) for case in found.values()]
         if decisions[0][1] != decisions[1][1]:
             point, half = decision_point(decisions)
             return point, half, found
-    raise MeasureError(f"early does not change within {BRACKETS[-1] * 1e12:.0f} ps of the latch estimate "
-                       f"{estimate * 1e12:+.2f} ps")
+        estimate = balance_root([(case["offset"], case["balance"]) for case in found.values()])
+    raise MeasureError(f"early did not change between a pair of cases in {len(BRACKETS)} rounds; "
+                       f"last estimate {estimate * 1e12:+.2f} ps")
 
 
 # ------------------------------------------------------------------------------

@@ -12,8 +12,8 @@ import numpy as np
 # Design centre at tt: band table of the vco bench (mid-points of its vi = 0.40
 # and 0.80 V runs, at 0.85 ps, so about 230 ppm low), gains at band 12, pump
 # currents, proportional area and lock point of the pump bench, hold figures of
-# the restart bench, R Cp, Ci and trst of the loop plan, and the pump delay of
-# the model bench at tt.
+# the restart bench, R Cp, Ci and trst of the loop plan, the pump delay of the
+# model bench and the arbiter's decision point of the arbiter bench at tt.
 _BAND_ENDS_TT = (
     (10.79192e9, 11.00735e9), (10.71212e9, 10.92602e9), (10.62368e9, 10.83563e9), (10.54747e9, 10.75763e9),
     (10.45202e9, 10.65975e9), (10.37928e9, 10.58498e9), (10.29850e9, 10.50189e9), (10.22883e9, 10.43009e9),
@@ -94,7 +94,7 @@ class Params:
     release_edges: int = 3
     # restart arbiter: fb-minus-ref_pfd offset at the PFD inputs below which early is
     # set; the arbiter's skew places it on the lock point
-    arbiter_point: float = 0.0
+    arbiter_point: float = 9.28e-12
 
     # Restart slip (slip cell and restart cell): after the first fb edge the
     # chain divides by N - 1 for slip cycles, then done rises on the falling fb

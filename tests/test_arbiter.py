@@ -5,8 +5,8 @@
 import numpy as np
 import pytest
 
-from benches.arbiter import (T_REF, decision, decision_point, feedback_pwl, first_comparison, latch_balance,
-                             sense_errors)
+from benches.arbiter import (T_REF, balance_root, decision, decision_point, feedback_pwl, first_comparison,
+                             latch_balance, sense_errors)
 from benches.measure import MeasureError
 
 
@@ -114,6 +114,29 @@ def test_latch_balance_refuses_a_missing_time():
         latch_balance(5e-12, np.nan, 10.295e-9)
     with pytest.raises(MeasureError):
         latch_balance(np.inf, 10.3e-9, 10.295e-9)
+
+
+def test_balance_root_finds_where_the_balance_meets_the_offset():
+    # a balance of 10 ps at 10 ps that falls 0.2 ps a ps of offset
+    def balance(offset):
+        return 10e-12 - 0.2 * (offset - 10e-12)
+
+    for first, second in ((23e-12, 25e-12), (25e-12, 23e-12), (-3e-12, 1e-12)):
+        assert balance_root([(first, balance(first)), (second, balance(second))]) == pytest.approx(10e-12, abs=1e-16)
+    # a point at -6 ps is found from either side
+    cases = [(offset, -6e-12 - 0.1 * (offset + 6e-12)) for offset in (2e-12, 4e-12)]
+    assert balance_root(cases) == pytest.approx(-6e-12, abs=1e-16)
+
+
+def test_balance_root_refuses_a_flat_or_garbled_line():
+    with pytest.raises(MeasureError):
+        balance_root([(1e-12, 1e-12), (3e-12, 3e-12)])
+    with pytest.raises(MeasureError):
+        balance_root([(1e-12, 5e-12), (1e-12, 6e-12)])
+    with pytest.raises(MeasureError):
+        balance_root([(1e-12, np.nan), (3e-12, 6e-12)])
+    with pytest.raises(MeasureError):
+        balance_root([(1e-12, 5e-12)])
 
 
 def test_decision_point_is_the_middle_of_the_change():
