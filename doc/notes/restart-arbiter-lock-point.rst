@@ -101,9 +101,16 @@ arbiter_bracket_ps          1.00
 arbiter_from_lock_ps        -0.18
 trim_step_ps                5.77
 cold_wake_error_9920_ps     -3.22
-restart_slip_error_ps       SLIP_ERROR
+restart_slip_error_ps       -5.35
 relock_ns                   490.6
 ==========================  ==========
+
+restart_phase (restart_slip_error_ps) is the transistor deck's error at the
+cold start's codes (slip 20, trim 9), -17.80 ps, less the model's -15.68 ps
+for the same deck, plus the model's -3.22 ps at the wake. The run took 63.4
+minutes on a loaded machine and 75.2 CPU-minutes of ngspice, of which the
+arbiter's three decks took 2.1. ss_125 and ff_m40 were not run on the model
+bench.
 
 Limitations
 -----------
