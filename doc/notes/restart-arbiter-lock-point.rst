@@ -112,6 +112,13 @@ minutes on a loaded machine and 75.2 CPU-minutes of ngspice, of which the
 arbiter's three decks took 2.1. ss_125 and ff_m40 were not run on the model
 bench.
 
+The planted fault restart_mutex_side, which takes early from the reference
+side of the mutex, still applies with its hunk moved to the mutex's new
+lines. On a patched copy of commit 5f2cc1a the arbiter bench at tt found the
+decision point at the same +9.28 ps with early inverted, and sense_errors
+read 2 (signoff sim of bench arbiter at tt, schematic). ss_125 and ff_m40
+were not run with the fault.
+
 Limitations
 -----------
 
