@@ -114,7 +114,7 @@ bench.
 
 The planted fault restart_mutex_side, which takes early from the reference
 side of the mutex, still applies with its hunk moved to the mutex's new
-lines. On a patched copy of commit 5f2cc1a the arbiter bench at tt found the
+lines. On a patched copy of commit be66dff the arbiter bench at tt found the
 decision point at the same +9.28 ps with early inverted, and sense_errors
 read 2 (signoff sim of bench arbiter at tt, schematic). ss_125 and ff_m40
 were not run with the fault.
