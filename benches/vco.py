@@ -174,7 +174,7 @@ def testbench(corner, code, vi, vp, chain, stop, step=STEP):
                 f"vp0 p0s 0 {corner.vdd}\nrp0 p0s p0 100\n{reset}")
     elif "div23_hs" in cells:
         # Dividing by 2 with p low; min is tied to the cell's own mout for CML levels.
-        load = ("xdiv out_div_p out_div_n mout_p mout_n 0 rst mout_p mout_n out_p out_n idiv1 vcc 0 div23_hs\n"
+        load = ("xdiv out_div_p out_div_n mout_p mout_n 0 rst mout_p mout_n out_p out_n idiv1 en vcc 0 div23_hs\n"
                 + "\n".join(f"rload_{name} {name} 0 5k" for name in ("idiv2", "idiv3", "idiv4")) + f"\n{reset}")
     else:
         raise BenchError("div23_hs is not in the netlist, so the VCO has no divider load")
