@@ -176,9 +176,10 @@ xrfrcpb frcp vss  vss  rppd w=1u         l=199.7u   $ frcp high at 0.76 vcc with
 * Divides by 2 and 3 up to 14 GHz at ss_125 with 0.36 V p-p a side (cell alone).
 * Least latch tail for 11.5 GHz at ss_125 is 0.25 mA, so the tails carry 2x margin.
 * Vce stays below 1.6 V at every corner, highest in the clock pair.
-* Thin-oxide devices see at most vdd (the rst and p switches), the clock bias
+* In operation thin-oxide devices see at most vdd (the rst and p switches), the clock bias
 * drain 1.17 V at ff_m40.
 * clk level: AC-coupled, self-biased at vcc - Vbe - 0.35 V, 0.4 to 0.6 V p-p.
 * frc: 0.75 vcc in reset, about 0.95 V in operation (tt).
+* In standby (en low) the cell draws about 2 uA from vcc, most of it the vcb feed.
 
 .ends div23_hs

@@ -174,6 +174,7 @@ xrfrcpb frcp vss  vss  rppd w=1u         l=199.7u   $ frcp high at 0.76 vcc with
 * followers, 0.5 mA of bias and control, 0.05 mA for vcu, 0.07 mA of bleeds).
 * clk comes from the previous cell at vcc - Vbe, 0.3 V swing per side.
 * Vce stays below 1.6 V at every corner.
-* Thin-oxide devices see at most vdd (the rst and p switches).
+* In operation thin-oxide devices see at most vdd (the rst and p switches).
+* In standby (en low) the cell draws about 2 uA from vcc, most of it the vcb feed.
 
 .ends div23_ls
