@@ -17,7 +17,6 @@ xmref ibias ibias vss vss sg13_lv_nmos w=4.00u l=0.5u ng=1   $ takes ibias (100 
 * stay on vcc, so the release of reset is the same as without the switch.
 xmenp enb   en    vcc vcc sg13_hv_pmos w=4u    l=0.45u
 xmenn enb   en    vss vss sg13_hv_nmos w=2u    l=0.45u
-xrenb enb   vcc   vss     rhigh w=0.5u l=200u            $ DC path for the gate node under gmin stepping, idle in standby
 xmsw  vcs   enb   vcc vcc sg13_hv_pmos w=320u  l=0.45u ng=16   $ about 10 mV at 0.4 mA
 
 * In standby vcb would float up and drive the emitter bleeds harder than in

@@ -563,11 +563,6 @@ for x, y, channel in ((74.0, Y_SWITCH + 3.0, "standby"), (57.0, Y_SWITCH - 5.0, 
     ntap(x, y, channel)
 stub(ptap(84.0, Y_SWITCH + 3.0), "", "standby", "vss")
 
-# The gate node's resistor hangs at the end of the bank.
-resistor("xrenb", 128.0, Y_BANK - 0.28 - 200.0, 0.5, 200.0, pcell="rhigh")
-stub("xrenb", "top", "row_bottom", "vcc")
-stub("xrenb", "bottom", "bank", "enb")
-
 # ------------------------------------------------------------------------------
 # Links
 # ------------------------------------------------------------------------------
