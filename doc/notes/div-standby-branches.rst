@@ -25,15 +25,17 @@ The table lists the devices added to div23_hs and div23_ls.
    * - xmenp, xmenn
      - hv PMOS 4/0.45 µm, hv NMOS 2/0.45 µm
      - inverter from en to the switch gate enb
-   * - xrenb
-     - rhigh 0.5/200 µm, enb to vcc
-     - DC path for enb under gmin stepping (doc/notes/div-header-gate.rst), idle in standby
    * - xmsw
      - hv PMOS 320/0.45 µm, 16 fingers
      - vcc to vcs, 7 mV drop at tt in operation
    * - xmsf
      - hv PMOS 0.3/40 µm, gate on en
      - holds vcb in standby with about 0.4 µA, off in operation
+
+A resistor from enb to vcc was tried and taken out again
+(doc/notes/div-switch-gate-op.rst). The figures below were taken with it in
+place; it carries no current in standby and leaves the switch on in
+operation.
 
 In standby vcs, vcu, frc, frcp and sw sit within 6 mV of vss through their
 own dividers and the clamp, and the feed holds vcb at 0.62 to 0.88 V, so the

@@ -94,5 +94,7 @@ a44da43, schematic, standby deck 217.5 CPU-seconds). The bench itself stopped
 at its 60-minute limit in the locked deck, after its start1 operating point
 had needed the sparse solver alone (1260 CPU-seconds in five tries), so these
 figures were taken from its standby deck with the bench's own functions and
-the locked power was not measured in that run.
+the locked power was not measured in that run. The start1 deck's trouble came
+from a resistor on the switch gate, which is out of the cells again
+(doc/notes/div-switch-gate-op.rst), and the bench was not rerun after that.
 
