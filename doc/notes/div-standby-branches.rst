@@ -48,8 +48,8 @@ row, between the bank channel and a channel of their own, in one well with
 four taps, in space the cell already had, so it keeps its 56 012 µm². It
 passes DRC and LVS (``signoff run signoff/div23_hs.toml --only drc,lvs`` on
 commit 0d9d3af), and the divhs bench on its extraction reads fmax 15.75 GHz
-at tt against 11.5 GHz (signoff sim of bench divhs at tt on commit a44da43,
-89.7 CPU-seconds in eight runs).
+at tt against 11.5 GHz (signoff sim of bench divhs at tt on commit 0d9d3af,
+128.6 CPU-seconds in eight runs).
 
 Results
 -------

@@ -30,5 +30,9 @@ Fix
 
 The resistor is out of both cells and of the layout. Without it the chain's
 operating points in standby and in operation converge at tt, ss_125, ff_m40,
-ss_125_bcs and ss_m40 (scratch decks, schematic), and the vco bench was rerun
-at tt. The power bench was not rerun with this change.
+ss_125_bcs and ss_m40 (scratch decks, schematic), and the vco bench at tt
+meets every row with the figures it read with the resistor: coverage 52.48
+and 41.39 %, band_overlap 48.18 %, divider_range 0, lo_swing 588.8 mV, all 74
+operating points by dynamic gmin stepping (signoff sim of bench vco at tt on
+commit 0d9d3af, schematic, 1027.8 CPU-seconds in 75 runs). The power bench was
+not rerun with this change.
