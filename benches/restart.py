@@ -18,6 +18,8 @@ N = loop.N
 EDGE = 30e-12
 RAMP = 50e-12                      # control edges, as in the loop bench
 T_MAX = 2e-12                      # run and wake decks, about 50 steps a VCO cycle
+T_MAX_QUIET = 20e-12               # wake decks while the clamp holds the tank
+QUIET_UNTIL = 2e-9                 # before the releasing edge, where the 2 ps part begins
 T_MAX_STANDBY = 200e-9
 C_INTEGRAL = 15e-12
 STANDBY = 100e-6
@@ -243,7 +245,30 @@ def reference_held(rising, high, start_high=False):
     return " ".join(f"{t:.6e} {v:g}" for t, v in points)
 
 
-def body(corner, band, controls, reference, initial, probes, stop, t_max, options=""):
+def pwl_since(text, since):
+    """The PWL text as seen from time since, which becomes its zero. The level at since
+    is interpolated, so a ramp cut there continues exactly."""
+    if since <= 0:
+        return text
+    values = [float(value) for value in text.split()]
+    times, levels = values[0::2], values[1::2]
+    if len(times) != len(levels) or not times or any(b < a for a, b in zip(times, times[1:])):
+        raise MeasureError("a PWL needs pairs of time and level with times that never fall")
+    points = [(0.0, float(np.interp(since, times, levels)))]
+    points += [(when - since, level) for when, level in zip(times, levels) if when > since]
+    return " ".join(f"{when:.6e} {level:g}" for when, level in points)
+
+
+def spliced(first, second):
+    """Two traces of one run, the second starting on the last point of the first."""
+    if set(first) != set(second):
+        raise MeasureError("the two traces hold different probes")
+    if second["t"].size < 2 or second["t"][1] <= first["t"][-1]:
+        raise MeasureError("the second trace does not follow the first")
+    return {name: np.concatenate([first[name], second[name][1:]]) for name in first}
+
+
+def body(corner, band, controls, reference, initial, probes, stop, t_max, options="", since=0.0):
     bits = {f"b{k}": (band >> k) & 1 for k in range(5)}
     trim = {f"t{k}": (16 >> k) & 1 for k in range(5)}
     fixed = bits | trim | {"n0": 1, **{f"k{bit}": 0 for bit in range(5)}, "flag_test": 0}
@@ -251,15 +276,15 @@ def body(corner, band, controls, reference, initial, probes, stop, t_max, option
     for name, level in fixed.items():
         lines += [f"v{name} {name}_s 0 {level * corner.vdd:g}", f"r{name} {name}_s {name} 1k"]
     for name, (level, changes) in controls.items():
-        lines += [f"v{name} {name}_s 0 pwl({control_pwl(level, changes, corner.vdd)})",
+        lines += [f"v{name} {name}_s 0 pwl({pwl_since(control_pwl(level, changes, corner.vdd), since)})",
                   f"r{name} {name}_s {name} 1k"]
-    lines += ["", "* reference through 50 ohm", f"vref ref_s 0 pwl({reference})", "rref ref_s ref 50",
+    lines += ["", "* reference through 50 ohm", f"vref ref_s 0 pwl({pwl_since(reference, since)})", "rref ref_s ref 50",
               "", "* LO load", "rlo lo_p lo_n 100", "",
               "xs ref en_bias en_rf en_vco en_out en_cp hold precharge req t0 t1 t2 t3 t4",
               "+ b0 b1 b2 b3 b4 n0 k0 k1 k2 k3 k4 lo_p lo_n vp vi low high early wide flag_test fbclk clk80 vcc vdd 0 synth",
               *initial, options, "",
               ".control", "option klu", "save " + " ".join(probes),
-              f"tran 1p {stop:.6e} 0 {t_max:.3e}",
+              f"tran 1p {stop - since:.6e} 0 {t_max:.3e}",
               "wrdata trace.txt " + " ".join(probes), "wrnodev state.txt", ".endc"]
     return "\n".join(lines)
 
@@ -277,15 +302,15 @@ def carried_state(path):
     return lines
 
 
-def simulate(corner, name, band, controls, reference, initial, probes, stop, t_max, options=""):
+def simulate(corner, name, band, controls, reference, initial, probes, stop, t_max, options="", since=0.0):
     text = spice.deck(corner, f"restart {name} at {corner.name}",
-                      body(corner, band, controls, reference, initial, probes, stop, t_max, options),
+                      body(corner, band, controls, reference, initial, probes, stop, t_max, options, since),
                       loop.parents(corner))
     spice.run(corner, name, text)
-    trace = spice.columns(corner.folder / "trace.txt", len(probes))
+    t, *trace = spice.columns(corner.folder / "trace.txt", len(probes))
     (corner.folder / "trace.txt").rename(corner.folder / f"{name}.txt")
     (corner.folder / "state.txt").rename(corner.folder / f"{name}_state.txt")
-    return dict(zip(["t"] + [label(probe) for probe in probes], trace)), \
+    return dict(zip(["t"] + [label(probe) for probe in probes], [np.asarray(t) + since, *trace])), \
         carried_state(corner.folder / f"{name}_state.txt")
 
 
@@ -360,9 +385,18 @@ def wake_deck(corner, band, state, name, wake, entry=None):
         controls = joined(controls, *entry, stop)
         standby_from = last_change(controls) + RAMP / 2
         stop = last_change(controls) + RAMP + T_QUIET
-    trace, state = simulate(corner, name, band, controls, reference_held(rising, corner.vdd, start_high=True),
-                            state, PROBES, stop, T_MAX)
-    return trace, state, released, standby_from
+    reference = reference_held(rising, corner.vdd, start_high=True)
+
+    # The clamp holds the tank still until the release, so the 2 ps step that
+    # the running tank needs starts shortly before the releasing edge. The quiet
+    # part ends on a whole step, as a run that ends between two largest steps
+    # can fail on its final point.
+    quiet_until = np.floor((released - QUIET_UNTIL) / T_MAX_QUIET) * T_MAX_QUIET
+    quiet, state = simulate(corner, f"{name}_quiet", band, controls, reference, state, PROBES, quiet_until,
+                            T_MAX_QUIET)
+    trace, state = simulate(corner, name, band, controls, reference, state, PROBES, stop, T_MAX,
+                            since=quiet_until)
+    return spliced(quiet, trace), state, released, standby_from
 
 
 def closed_wake_deck(corner, band, state, wake):

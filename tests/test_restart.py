@@ -11,7 +11,8 @@ from benches import restart, wake_order
 from benches.measure import MeasureError
 from benches.restart import (CLK80_DELAY, T_CLK80, T_REF, carried_state, change_over, comparisons, control_pwl,
                              drift, final_levels, frequency_drift, frequency_error_ppm, joined, label, placed,
-                             reference_held, release_time, releasing_edge, restart_latency, settling_time, slowest)
+                             pwl_since, reference_held, release_time, releasing_edge, restart_latency, settling_time,
+                             slowest, spliced)
 from benches.spice import SimulationError
 
 CASES = Path(__file__).parent / "cases"
@@ -303,3 +304,64 @@ def test_wake_deck_drives_each_control_from_one_source():
     names = [line.split()[0] for line in text.splitlines() if line[:1] in ("v", "r", "x")]
     assert len(names) == len(set(names))
     assert "ven_bias" in names and "vprecharge" in names and "vflag_test" in names
+
+
+# ------------------------------------------------------------------------------
+# Wake decks in two parts
+# ------------------------------------------------------------------------------
+
+def test_pwl_since_continues_a_ramp_where_it_is_cut():
+    text = "0.000000e+00 0 1.000000e-09 0 1.050000e-09 1.2 3.000000e-09 1.2"
+    points = [float(value) for value in pwl_since(text, 1.025e-9).split()]
+    assert points[:2] == [0.0, pytest.approx(0.6)]
+    assert points[2:] == [pytest.approx(0.025e-9), 1.2, pytest.approx(1.975e-9), 1.2]
+    assert pwl_since(text, 0.0) == text
+
+
+def test_pwl_since_after_the_last_point_holds_its_level():
+    assert pwl_since("0 0 1e-9 1.2", 5e-9) == "0.000000e+00 1.2"
+
+
+def test_pwl_since_refuses_odd_or_falling_points():
+    with pytest.raises(MeasureError):
+        pwl_since("0 0 1e-9", 0.5e-9)
+    with pytest.raises(MeasureError):
+        pwl_since("0 0 2e-9 1 1e-9 0", 0.5e-9)
+
+
+def test_spliced_drops_the_repeated_point():
+    first = {"t": np.array([0.0, 1.0, 2.0]), "vi": np.array([0.5, 0.6, 0.7])}
+    second = {"t": np.array([2.0, 2.5, 3.0]), "vi": np.array([0.7, 0.75, 0.8])}
+    joined_trace = spliced(first, second)
+    assert list(joined_trace["t"]) == [0.0, 1.0, 2.0, 2.5, 3.0]
+    assert list(joined_trace["vi"]) == [0.5, 0.6, 0.7, 0.75, 0.8]
+
+
+def test_spliced_refuses_traces_that_do_not_follow():
+    first = {"t": np.array([0.0, 1.0, 2.0]), "vi": np.zeros(3)}
+    with pytest.raises(MeasureError):
+        spliced(first, {"t": np.array([0.5, 1.0, 1.5]), "vi": np.zeros(3)})
+    with pytest.raises(MeasureError):
+        spliced(first, {"t": np.array([2.0, 3.0]), "vp": np.zeros(2)})
+
+
+def test_wake_deck_runs_the_quiet_part_then_the_release_from_its_state(monkeypatch):
+    class DeckCorner:
+        name, vdd = "tt", 1.2
+
+    calls = []
+
+    def fake(corner, name, band, controls, reference, initial, probes, stop, t_max, options="", since=0.0):
+        calls.append((name, initial, stop, t_max, since))
+        t = np.linspace(since, stop, 5)
+        return {"t": t, **{label(probe): np.zeros(5) for probe in probes}}, [f"after {name}"]
+
+    monkeypatch.setattr(restart, "simulate", fake)
+    trace, state, released, _ = restart.wake_deck(DeckCorner(), 12, ["start"], "wake2", WAKE)
+    quiet, main = calls
+    assert (quiet[0], quiet[1], quiet[3], quiet[4]) == ("wake2_quiet", ["start"], restart.T_MAX_QUIET, 0.0)
+    assert (main[0], main[1], main[3]) == ("wake2", ["after wake2_quiet"], restart.T_MAX)
+    since = main[4]
+    assert since == quiet[2] and since / restart.T_MAX_QUIET == pytest.approx(round(since / restart.T_MAX_QUIET))
+    assert restart.QUIET_UNTIL <= released - since < restart.QUIET_UNTIL + restart.T_MAX_QUIET
+    assert trace["t"].size == 9 and trace["t"][-1] == main[2] and state == ["after wake2"]
