@@ -278,8 +278,8 @@ def body(corner, band, controls, reference, initial, probes, stop, t_max, option
     for name, (level, changes) in controls.items():
         lines += [f"v{name} {name}_s 0 pwl({pwl_since(control_pwl(level, changes, corner.vdd), since)})",
                   f"r{name} {name}_s {name} 1k"]
-    lines += ["", "* reference through 50 ohm", f"vref ref_s 0 pwl({pwl_since(reference, since)})", "rref ref_s ref 50",
-              "", "* LO load", "rlo lo_p lo_n 100", "",
+    lines += ["", "* reference through 50 ohm", f"vref ref_s 0 pwl({pwl_since(reference, since)})",
+              "rref ref_s ref 50", "", "* LO load", "rlo lo_p lo_n 100", "",
               "xs ref en_bias en_rf en_vco en_out en_cp hold precharge req t0 t1 t2 t3 t4",
               "+ b0 b1 b2 b3 b4 n0 k0 k1 k2 k3 k4 lo_p lo_n vp vi low high early wide flag_test fbclk clk80 vcc vdd 0 synth",
               *initial, options, "",
