@@ -47,6 +47,17 @@ at the operating point. The decks are listed below.
      - the same wake from the same standby state with a running reference,
        through 21 comparisons
 
+Each wake deck runs in two parts. Until 2 ns before the releasing edge the
+start clamp holds the tank still, and that part (NAME_quiet) runs at a largest
+step of 20 ps; from there the deck runs at 2 ps from the quiet part's final
+state, with every source's PWL taken up at the same instant, and the bench
+joins the two traces. The first wake at ss_125 was run both ways from one
+settle state on one set of cells: whole at 2 ps in signoff sim of bench restart
+on commit ea6a288, and split in a scratch run of this bench's wake deck from
+that run's settle state (schematic). The two gave the same run window to
+0.04 ppm of frequency, 0.001 ps of restart latency and 0.7 µV of vi and vp, and
+the split deck took 781 CPU-seconds (167 quiet, 614 released) against 1145.
+
 Both open wake decks run the same stimulus from the same kind of state, so the
 two run windows share their history (the VCO's self-heating, the varactor bias
 taps) and differ only by what 100 µs of standby did. Both use the same largest
@@ -161,8 +172,83 @@ The bench prints the figures below, each as name = value.
    * - run_minutes
      - wall time of the bench
 
-4 Results
----------
+4 Results at the three corners
+------------------------------
+
+The project rows below are judged at tt, ss_125 and ff_m40. The tt and ff_m40
+figures were printed by signoff sim of bench restart on commit d667f4b (wake
+decks in two parts), and the ss_125 figures by signoff sim on commit ba2be34
+(the same cells, wake decks whole at 2 ps); all are schematic. CPU time is the
+sum of the ngspice runs in the run folder's runs.tsv, and wall time is the
+bench's run_minutes, on the shared machine with a load of about 14 on 8 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_125
+     - ff_m40
+   * - bias_settle_ns (bias_wake)
+     - at most 25
+     - 9.806
+     - 3.348
+     - 11.126
+   * - freq_error_ppm (restart_frequency)
+     - within 10
+     - +10.15, unmet
+     - -13.62, unmet
+     - +80.05, unmet
+   * - hold_leakage_pa (hold_leakage)
+     - within 30
+     - 65.13, unmet
+     - 8.49
+     - 291.62, unmet
+   * - latency_shift_ps (restart_repeat)
+     - within 5
+     - -0.06
+     - -0.02
+     - +0.06
+   * - band, preset_vi (V)
+     -
+     - 12, 0.594
+     - 7, 0.561
+     - 18, 0.603
+   * - restart_latency_ps
+     -
+     - -558.63
+     - -199.12
+     - -857.36
+   * - vi_step_mv
+     -
+     - +0.160
+     - -0.251
+     - +1.772
+   * - standby_power_mw
+     -
+     - 5.632
+     - 4.415
+     - 7.439
+   * - CPU time (min)
+     -
+     - 21.1
+     - 38.6
+     - 24.5
+   * - wall time (min)
+     -
+     - 27.5
+     - 53.4
+     - 24.7
+
+At tt the decks took 23 s (bias_wake), 35 s (settle), 130 and 436 s (wake1
+quiet and released), 333 s (standby), 108 and 201 s (wake2 quiet and
+released). At ff_m40 they took 18, 32, 62 and 605, 438, 75 and 238 s. At
+ss_125 with whole wake decks they took 26, 48, 1248, 352 and 645 s. The CI run of commit 12ee2a4, with whole wake decks and the earlier
+cml2cmos, read +10.18 ppm, 65.13 pA and -0.06 ps at tt.
+
+5 Results at commit 0477618
+---------------------------
 
 The figures below were printed by signoff sim of bench restart at tt at commit
 0477618 (schematic), in the wake order read from pll_seq at that commit. They
@@ -225,7 +311,7 @@ the closed wake of 109.7 ns takes about 42 min, so the bench takes about
 step, which are longer than before by the logic's 34 ns from wake to the
 release and by the clk80 cycle of the standby entry.
 
-5 First-cut results
+6 First-cut results
 -------------------
 
 The figures below were printed by signoff sim of bench restart at commit
