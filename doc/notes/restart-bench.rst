@@ -175,10 +175,10 @@ The bench prints the figures below, each as name = value.
 4 Results at the three corners
 ------------------------------
 
-The project rows below are judged at tt, ss_125 and ff_m40. The tt and ff_m40
-figures were printed by signoff sim of bench restart on commit d667f4b (wake
-decks in two parts), and the ss_125 figures by signoff sim on commit ba2be34
-(the same cells, wake decks whole at 2 ps); all are schematic. CPU time is the
+The project rows below are judged at tt, ss_125 and ff_m40. The figures were
+printed by signoff sim of bench restart on commit d667f4b at tt and ff_m40 and
+on commit 9c649d7 (the same bench and cells) at ss_125, with the wake decks in
+two parts; all are schematic. CPU time is the
 sum of the ngspice runs in the run folder's runs.tsv, and wall time is the
 bench's run_minutes, on the shared machine with a load of about 14 on 8 cores.
 
@@ -198,7 +198,7 @@ bench's run_minutes, on the shared machine with a load of about 14 on 8 cores.
    * - freq_error_ppm (restart_frequency)
      - within 10
      - +10.15, unmet
-     - -13.62, unmet
+     - -13.51, unmet
      - +80.05, unmet
    * - hold_leakage_pa (hold_leakage)
      - within 30
@@ -223,7 +223,7 @@ bench's run_minutes, on the shared machine with a load of about 14 on 8 cores.
    * - vi_step_mv
      -
      - +0.160
-     - -0.251
+     - -0.250
      - +1.772
    * - standby_power_mw
      -
@@ -233,18 +233,21 @@ bench's run_minutes, on the shared machine with a load of about 14 on 8 cores.
    * - CPU time (min)
      -
      - 21.1
-     - 38.6
+     - 22.9
      - 24.5
    * - wall time (min)
      -
      - 27.5
-     - 53.4
+     - 23.0
      - 24.7
 
 At tt the decks took 23 s (bias_wake), 35 s (settle), 130 and 436 s (wake1
 quiet and released), 333 s (standby), 108 and 201 s (wake2 quiet and
-released). At ff_m40 they took 18, 32, 62 and 605, 438, 75 and 238 s. At
-ss_125 with whole wake decks they took 26, 48, 1248, 352 and 645 s. The CI run of commit 12ee2a4, with whole wake decks and the earlier
+released). At ff_m40 they took 18, 32, 62 and 605, 438, 75 and 238 s, and at
+ss_125 20, 39, 108 and 425, 427, 122 and 231 s. At ss_125 with whole wake
+decks (signoff sim on commit ba2be34, the same cells) the bench read -13.62 ppm,
+8.49 pA, -0.02 ps and 3.348 ns, and its decks took 26, 48, 1248, 352 and 645 s,
+38.6 CPU-minutes and 53.4 minutes of wall time on the then more loaded machine. The CI run of commit 12ee2a4, with whole wake decks and the earlier
 cml2cmos, read +10.18 ppm, 65.13 pA and -0.06 ps at tt.
 
 5 Results at commit 0477618
