@@ -247,7 +247,8 @@ released). At ff_m40 they took 18, 32, 62 and 605, 438, 75 and 238 s, and at
 ss_125 20, 39, 108 and 425, 427, 122 and 231 s. At ss_125 with whole wake
 decks (signoff sim on commit ba2be34, the same cells) the bench read -13.62 ppm,
 8.49 pA, -0.02 ps and 3.348 ns, and its decks took 26, 48, 1248, 352 and 645 s,
-38.6 CPU-minutes and 53.4 minutes of wall time on the then more loaded machine. The CI run of commit 12ee2a4, with whole wake decks and the earlier
+38.6 CPU-minutes and 53.4 minutes of wall time on the then more loaded
+machine. The CI run of commit 12ee2a4, with whole wake decks and the earlier
 cml2cmos, read +10.18 ppm, 65.13 pA and -0.06 ps at tt.
 
 5 Results at commit 0477618
