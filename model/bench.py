@@ -32,15 +32,6 @@ LOOP_NICENESS = -5
 RESTART_PHASE_PS = 8.0          # restart budgets from the lock point
 RESTART_PPM   = 10.0
 
-# VCO drift after a release, ppm/ns: wake_drift_ppm_per_ns of the restart bench
-# with the steering start clamp (signoff sim of bench restart at tt and ff_m40,
-# branch steering-clamp, schematic). The model bench runs no deck that wakes
-# the oscillator from standby, so it takes these. At ss_125 the restart bench
-# stopped in its standby deck on that VCO, so ss_125 keeps the load clamp's
-# figure (commit 1ef453c).
-WAKE_DRIFT = {"tt": -44.85, "ss_125": 6.36, "ff_m40": -63.48}
-
-
 class BenchError(RuntimeError):
     pass
 
@@ -101,7 +92,7 @@ def from_start(params, band, vi, residual_ppm, first_raw, cycles=AGREE_CYCLES + 
     period = 1 / params.f_ref
     latency = first_raw - (ratio / running - period)
     # the loop deck starts with every block on, so its oscillator has no wake to drift from
-    model = replace(params, band_hz=table, restart_latency=latency, wake_drift=0.0)
+    model = replace(params, band_hz=table, restart_latency=latency, drift_times=[], drift_offsets=[])
     synth = Synth(model)
     synth.vi = vi
     controls = Controls(band=band, n0=ratio - params.n_base, trim=0, en_bias=True, en_vco=True, en_div=True,
@@ -219,10 +210,20 @@ def relock_cases(params):
     return cases
 
 
+def drift_course(params):
+    """A line giving the measured wake drift: ppm from the settled frequency by ns after the
+    releasing edge."""
+    if len(params.drift_times) < 2:
+        raise BenchError("the model holds no measured wake drift")
+    points = ", ".join(f"{elapsed * 1e9:.1f} {offset * 1e6:+.1f}"
+                       for elapsed, offset in zip(params.drift_times, params.drift_offsets))
+    return f"wake drift, ns after the releasing edge and ppm from the settled frequency: {points}"
+
+
 def wake_start(trace, params, standby_us=STANDBY_US):
-    """A wake's start: the first compared phase error (s), the held frequency error (ppm: vi's
-    change over standby through the band's Kvi, and the offset the wake drift holds), vi at the
-    wake and the trim code."""
+    """A wake's start: the first compared phase error (s), the held frequency error (ppm, vi's
+    change over standby through the band's Kvi), vi at the wake and the trim code. The wake
+    drift settles back to the frequency that the loop left, so it holds no offset."""
     t = np.asarray(trace.t, dtype=float)
     if trace.t_wake is None or not t[0] + standby_us * 1e-6 <= trace.t_wake <= t[-1]:
         raise MeasureError("the trace holds no wake after a whole standby")
@@ -235,7 +236,7 @@ def wake_start(trace, params, standby_us=STANDBY_US):
         raise MeasureError("no comparison after the wake")
     band = int(trace.band[woken])
     kvi, _ = params.gains(band)
-    held = (kvi * (trace.vi[woken] - trace.vi[asleep]) / params.band_hz[band] + params.drift(1.0)) * 1e6
+    held = (kvi * (trace.vi[woken] - trace.vi[asleep]) / params.band_hz[band]) * 1e6
     return float(phase[compared[0]]), float(held), float(trace.vi[woken]), int(trace.trim[woken])
 
 
@@ -299,10 +300,7 @@ def show(figures):
 
 def model_bench(corner):
     params, measured = blocks.measure(corner, workers=MEASURE_WORKERS)
-    if corner.name not in WAKE_DRIFT:
-        raise BenchError(f"no wake drift is known at corner {corner.name}")
-    params = replace(params, wake_drift=WAKE_DRIFT[corner.name])
-    print(f"# wake drift {params.wake_drift:+.2f} ppm/ns, the restart bench's figure at {corner.name}")
+    print(f"# {drift_course(params)}")
     path = corner.folder / "params.json"
     params.to_json(path)
     show(measured)

@@ -350,10 +350,10 @@ FLAG_STEPS = 11                    # flag decks from 0 to 50 ps, past every thre
 
 
 def latency_deck(corner, name, band, vi, temperature, trim=TRIM, slip=0, edges=RELEASE_EDGE + 3,
-                 probes=LATENCY_PROBES):
+                 probes=LATENCY_PROBES, after=0.0):
     vdd, vcc = corner.vdd, corner.vcc
     rising = 1e-9 + T_REF * np.arange(edges)
-    stop = rising[-1] + 0.5e-9
+    stop = max(rising[-1] + 0.5e-9, rising[RELEASE_EDGE] + after)
     points = ["0 0"]
     for edge in rising:
         points += [f"{edge:.6e} 0", f"{edge + EDGE:.6e} {vdd}", f"{edge + T_REF / 2:.6e} {vdd}",
@@ -473,13 +473,28 @@ def latency_columns(corner, name, title, deck, count, temperature):
     return spice.columns(corner.folder / f"{name}.txt", count)
 
 
-def restart_latency(corner, band, vi, temperature, trim=TRIM):
-    """First error after a release (trim 16 unless given) at one temperature, and the VCO frequency."""
+def restart_latency(corner, band, vi, temperature, trim=TRIM, course=False):
+    """First error after a release (trim 16 unless given) at one temperature, and the VCO frequency.
+
+    With course the deck runs on to COURSE_AFTER past the releasing edge, and the
+    VCO's frequency course after the release (wake_course) comes third."""
     name = f"latency_{label(temperature)}" + ("" if trim == TRIM else f"_trim{trim}")
-    deck = latency_deck(corner, name, band, vi, temperature, trim, LATENCY_SLIP)
+    deck = latency_deck(corner, name, band, vi, temperature, trim, LATENCY_SLIP, after=COURSE_AFTER if course else 0.0)
     t, ref, ref_pfd, fb, start, clk_p, clk_n = latency_columns(
         corner, name, f"model restart latency at {temperature} C", deck, len(LATENCY_PROBES), temperature)
-    return first_error(t, ref, ref_pfd, fb, start, clk_p - clk_n, corner.vdd / 2)
+
+    # the first error reads the VCO's period over the short deck's span, as at every other code
+    short = t <= latency_stop()
+    found = first_error(t[short], ref[short], ref_pfd[short], fb[short], start[short],
+                        clk_p[short] - clk_n[short], corner.vdd / 2)
+    if not course:
+        return found
+    return found + (wake_course(t, ref, start, clk_p - clk_n, corner.vdd / 2),)
+
+
+def latency_stop(edges=RELEASE_EDGE + 3):
+    """End of a latency deck that does not run on."""
+    return np.ceil((1e-9 + T_REF * (edges - 1) + 0.5e-9) / LATENCY_T_MAX) * LATENCY_T_MAX
 
 
 def trim_step(first, second):
@@ -492,6 +507,77 @@ def trim_step(first, second):
     if not 0 < step < 20e-12:
         raise MeasureError(f"a trim step of {step * 1e12:.2f} ps is out of reason")
     return float(step)
+
+
+# ------------------------------------------------------------------------------
+# VCO frequency after a release
+# ------------------------------------------------------------------------------
+# The latency deck at the corner's temperature runs on past its first error
+# with vi and vp on ideal sources, so its tank shows the course of a wake on a
+# held vi. At 2 ps the trapezoidal tank runs about 1300 ppm slow, so the course
+# is read against the same deck's settled end and never against the band decks.
+
+COURSE_AFTER   = 32e-9             # releasing edge to the end of the course
+COURSE_WINDOW  = 1e-9              # one point of the course a window
+COURSE_END     = 6e-9              # span at the end taken as the settled frequency
+COURSE_SETTLED = 1e-6              # largest change between the halves of that span
+
+
+def fitted_frequency(times):
+    """Frequency of a run of edges of one direction, by a least-squares line through them."""
+    times = np.asarray(times, dtype=float)
+    frequency(times)
+    slope = np.polyfit(np.arange(times.size), times, 1)[0]
+    return float(1 / slope)
+
+
+def wake_course(t, ref, start, tank, level, after=COURSE_AFTER, window=COURSE_WINDOW, end=COURSE_END,
+                settled=COURSE_SETTLED):
+    """Times after the releasing edge (s) and the VCO's relative frequency offset at each.
+
+    Each point is a window of tank crossings from the release on; the last point
+    lies at the centre of the end span, whose frequency the offsets are taken
+    from, and reads zero. Fails when the deck stops short of after or when the
+    end span has not settled."""
+    reference = edges(t, ref, level)
+    release = edges(t, start, level)
+    if release.size == 0:
+        raise MeasureError("the restart never released the VCO")
+    earlier = reference[reference < release[0]]
+    if earlier.size == 0 or release[0] - earlier[-1] > T_REF / 2:
+        raise MeasureError("no reference edge just before the release")
+    releasing = earlier[-1]
+    stop = releasing + after
+    if t[-1] < stop:
+        raise MeasureError(f"the deck ends {(t[-1] - releasing) * 1e9:.2f} ns after the releasing edge, "
+                           f"short of {after * 1e9:g} ns")
+    crossings = edges(t, tank, 0.0)
+    crossings = crossings[(crossings > release[0]) & (crossings <= stop)]
+
+    # settled end
+    last = crossings[crossings >= stop - end]
+    half = last.size // 2
+    if half < 3:
+        raise MeasureError(f"too few tank crossings in the last {end * 1e9:g} ns")
+    steady = fitted_frequency(last)
+    change = fitted_frequency(last[half:]) / fitted_frequency(last[:half + 1]) - 1
+    if abs(change) > settled:
+        raise MeasureError(f"the VCO has not settled {after * 1e9:g} ns after the release: its frequency moves "
+                           f"{change * 1e6:+.2f} ppm over the last {end * 1e9:g} ns")
+
+    # course
+    times, offsets = [], []
+    for begin in np.arange(crossings[0], stop - end, window):
+        inside = crossings[(crossings >= begin) & (crossings <= begin + window)]
+        if inside.size < 3:
+            raise MeasureError(f"too few tank crossings {(begin - releasing) * 1e9:.2f} ns after the release")
+        times.append(float((inside[0] + inside[-1]) / 2 - releasing))
+        offsets.append(fitted_frequency(inside) / steady - 1)
+    if len(times) < 2:
+        raise MeasureError("the course holds fewer than two windows")
+    times.append(float((last[0] + last[-1]) / 2 - releasing))
+    offsets.append(0.0)
+    return times, offsets
 
 
 # ------------------------------------------------------------------------------
@@ -555,7 +641,8 @@ def measure(corner, workers=2, lock_vi=pump.VI_MID, restart=True, lock=None):
     """Params of the corner and the figures they come from, the lock point taken at lock_vi.
 
     lock takes the figures of lock_point at lock_vi where they are measured already.
-    Without restart the latency decks are left out and the latency stays at its default."""
+    Without restart the latency decks are left out, the latency stays at its default and the
+    VCO has no wake drift."""
     with ThreadPoolExecutor(workers) as pool:
         # the lock decks run one after another on one worker, beside the rest
         lock_job = pool.submit(lock_point, corner, lock_vi, 1.0, "path", None, 1) if lock is None else None
@@ -568,7 +655,8 @@ def measure(corner, workers=2, lock_vi=pump.VI_MID, restart=True, lock=None):
         codes = {ratio: int(np.argmin(np.abs(band_hz - ratio * 320e6))) for ratio in (30, 31)}
         gains = {ratio: pool.submit(channel_gains, corner, code) for ratio, code in codes.items()}
         temperatures = sorted({round(corner.temp), *ENDS}) if restart else []
-        latency = {temperature: pool.submit(restart_latency, corner, codes[31], lock_vi, temperature)
+        latency = {temperature: pool.submit(restart_latency, corner, codes[31], lock_vi, temperature, TRIM,
+                                            temperature == round(corner.temp))
                    for temperature in temperatures}
         table_jobs = {code: pool.submit(restart_latency, corner, codes[31], lock_vi, round(corner.temp), code)
                       for code in TRIM_TABLE if code != TRIM} if restart else {}
@@ -599,8 +687,10 @@ def measure(corner, workers=2, lock_vi=pump.VI_MID, restart=True, lock=None):
         table = trim_table(found)
         step = trim_step((TRIM, found[TRIM]), (TRIM_LOW, found[TRIM_LOW]))
         trimmed = found[TRIM_LOW]
+        drift_times, drift_offsets = latency[round(corner.temp)][2]
     else:
         table, step, trimmed = [], Params().trim_step, Params().restart_latency
+        drift_times, drift_offsets = [], []
     # the bands were run with vp at VP_MID; the model holds them at vp = vref
     shifted = [float(value) + kvp * (lock["vref"] - pump.VP_MID) * (value / band_hz[gain_band]) ** kvp_exponent
                for value in band_hz]
@@ -611,7 +701,8 @@ def measure(corner, workers=2, lock_vi=pump.VI_MID, restart=True, lock=None):
                     hold_leakage=[leakage[level] for level in sorted(leakage)], leak_vi=sorted(leakage),
                     hold_step=hold_step, release_step=release_step,
                     restart_latency=trimmed, trim_step=step, trim_codes=list(TRIM_TABLE) if table else [],
-                    trim_delays=table, **flag_margins(thresholds)).check()
+                    trim_delays=table, drift_times=drift_times, drift_offsets=drift_offsets,
+                    **flag_margins(thresholds)).check()
     figures = {
         **{f"band_{code:02d}_ghz": value / 1e9 for code, value in zip(BANDS, found)},
         "band_fit_ppm": fit_ppm,

@@ -101,14 +101,11 @@ class Params:
     # first falling reference edge (latency deck, tt, schematic).
     enable_edges: int = 3
 
-    # VCO drift after a release, ppm/ns (restart bench, commit 1ef453c, schematic,
-    # tt). That bench reads it over 2.7 to 6.7 ns after the releasing edge, and its
-    # frequency error over the same window, so the ramp passes through the held
-    # frequency at the window's centre. Beyond the window the drift is not
-    # measured, and the offset reached there is held.
-    wake_drift: float = 8.25
-    wake_drift_centre: float = 4.7e-9
-    wake_drift_end: float = 6.7e-9
+    # VCO frequency after a release: offset from the settled frequency against
+    # time after the releasing edge, interpolated and held at its last point,
+    # where the measured course has settled. Empty for no drift.
+    drift_times: list = field(default_factory=list)
+    drift_offsets: list = field(default_factory=list)
 
     vi_low_level: float = 0.44
     vi_high_level: float = 0.76
@@ -141,8 +138,10 @@ class Params:
             raise ModelError("a parameter is not finite or not positive")
         if not np.all(np.isfinite(list(self.band_span_hz))):
             raise ModelError("a band span is not finite")
-        if not (np.isfinite(self.wake_drift) and 0 <= self.wake_drift_centre <= self.wake_drift_end):
-            raise ModelError("the wake drift needs a finite rate and 0 <= centre <= end")
+        if len(self.drift_times) != len(self.drift_offsets) or (len(self.drift_times) and (
+                len(self.drift_times) < 2 or self.drift_times[0] < 0 or np.any(np.diff(self.drift_times) <= 0)
+                or not np.all(np.isfinite(list(self.drift_times) + list(self.drift_offsets))))):
+            raise ModelError("the wake drift needs finite offsets at two or more rising times from 0")
         if len(self.trim_codes) != len(self.trim_delays) or (self.trim_codes and (
                 self.trim_codes[0] != 0 or self.trim_codes[-1] != 31 or np.any(np.diff(self.trim_codes) <= 0)
                 or not np.all(np.isfinite(self.trim_delays)) or np.any(np.diff(self.trim_delays) <= 0))):
@@ -176,7 +175,9 @@ class Params:
 
     def drift(self, elapsed):
         """Relative VCO frequency offset at elapsed seconds after the releasing edge."""
-        return self.wake_drift * 1e3 * (min(max(elapsed, 0.0), self.wake_drift_end) - self.wake_drift_centre)
+        if len(self.drift_times) == 0:
+            return 0.0
+        return float(np.interp(elapsed, self.drift_times, self.drift_offsets))
 
     def lock_point(self, vi):
         """Settled fb-minus-ref offset at vi: the skew, and the pump mismatch over trst."""

@@ -11,8 +11,8 @@ import pytest
 from benches.measure import MeasureError
 from model.blocks import trim_step
 from logic.loop import STATES
-from model.bench import (agreement_pct, from_start, last_wake_error, settled_at, slowest_reason, wake_start,
-                         worst_range, write_traces)
+from model.bench import (BenchError, agreement_pct, drift_course, from_start, last_wake_error, settled_at,
+                         slowest_reason, wake_start, worst_range, write_traces)
 from model.zloop import Params
 
 T_REF = 1 / 320e6
@@ -116,15 +116,23 @@ class Woken:
 
 
 def test_wake_start_takes_the_first_comparison_and_the_held_frequency():
-    params = replace(Params(), wake_drift=0.0)
+    params = Params()
     standby = 5 * T_REF * 1e6
     phase, ppm, vi, trim = wake_start(Woken(), params, standby)
     assert phase == pytest.approx(-12e-12) and vi == pytest.approx(0.601) and trim == 20
     kvi, _ = params.gains(12)
     assert ppm == pytest.approx(kvi * 1e-3 / params.band_hz[12] * 1e6, rel=1e-9)
     assert 40 < ppm < 60
-    drifted = replace(params, wake_drift=10.0, wake_drift_centre=4e-9, wake_drift_end=8e-9)
-    assert wake_start(Woken(), drifted, standby)[1] == pytest.approx(ppm + 40.0)
+    drifted = replace(params, drift_times=[1e-9, 30e-9], drift_offsets=[-200e-6, 0.0])
+    assert wake_start(Woken(), drifted, standby)[1] == pytest.approx(ppm, rel=1e-9)
+
+
+def test_drift_course_prints_the_measured_table():
+    params = replace(Params(), drift_times=[1.04e-9, 5e-9, 29e-9], drift_offsets=[-151.26e-6, 12.3e-6, 0.0])
+    line = drift_course(params)
+    assert line.endswith("1.0 -151.3, 5.0 +12.3, 29.0 +0.0")
+    with pytest.raises(BenchError):
+        drift_course(Params())
 
 
 def test_wake_start_without_a_wake_or_a_comparison_fails():

@@ -335,3 +335,50 @@ def test_trim_table_fails_on_a_falling_missing_or_huge_step():
         Params(trim_codes=[0, 16, 31], trim_delays=[0, 97e-12, 90e-12]).check()
     with pytest.raises(ModelError):
         Params(trim_codes=[0, 16], trim_delays=[0, 97e-12]).check()
+
+
+# ------------------------------------------------------------------------------
+# VCO frequency after a release
+# ------------------------------------------------------------------------------
+
+def woken_tank(ppm=-300.0, tau=4e-9, stop=42e-9, ramp=0.0):
+    """A latency deck's reference, start and tank: released 0.5 ns after reference edge 2,
+    the VCO ppm off at the release and settling with tau, plus ramp ppm/ns throughout."""
+    t = np.arange(0, stop, 1e-12)
+    reference = 1e-9 + T_REF * np.arange(5)
+    release = reference[2] + 0.5e-9
+    f_vco = 31 * 320e6
+    after = np.clip(t - release, 0, None)
+    cycles = f_vco * (after + ppm * 1e-6 * tau * (1 - np.exp(-after / tau)) + ramp * 1e-6 / 2e-9 * after ** 2)
+    tank = np.where(t > release, np.sin(2 * np.pi * cycles), 0.0)
+    start = (t > release).astype(float) * 1.2
+    return t, square(t, reference, T_REF / 2), start, tank, reference[2]
+
+
+def test_wake_course_reads_the_offset_from_the_settled_end():
+    t, ref, start, tank, releasing = woken_tank()
+    times, offsets = blocks.wake_course(t, ref, start, tank, 0.6)
+    assert times[0] == pytest.approx(1.0e-9, abs=0.05e-9)
+    assert np.all(np.diff(times) > 0) and times[-1] == pytest.approx(29e-9, abs=0.1e-9)
+    assert offsets[-1] == 0.0
+    for elapsed, offset in zip(times[:-1], offsets[:-1]):
+        expected = -300e-6 * (np.exp(-(elapsed - 0.5e-9) / 4e-9) - np.exp(-28.5e-9 / 4e-9))
+        assert offset == pytest.approx(expected, abs=2e-6 + 0.03 * abs(expected))
+
+    _, upward = blocks.wake_course(*woken_tank(ppm=150.0)[:4], 0.6)
+    assert upward[0] == pytest.approx(150e-6 * np.exp(-0.5e-9 / 4e-9), rel=0.05)
+
+
+def test_wake_course_fails_short_unsettled_or_garbled():
+    t, ref, start, tank, _ = woken_tank()
+    short = t < 36e-9
+    with pytest.raises(MeasureError):
+        blocks.wake_course(t[short], ref[short], start[short], tank[short], 0.6)
+    with pytest.raises(MeasureError):
+        blocks.wake_course(*woken_tank(ramp=5.0)[:4], 0.6)
+    with pytest.raises(MeasureError):
+        blocks.wake_course(t, ref, np.zeros_like(t), tank, 0.6)
+    garbled = tank.copy()
+    garbled[30000] = np.nan
+    with pytest.raises(MeasureError):
+        blocks.wake_course(t, ref, start, garbled, 0.6)

@@ -19,12 +19,12 @@ def flat(params, up, down):
     return replace(params, ii_up=[up] * len(params.vi_grid), ii_dn=[down] * len(params.vi_grid))
 
 
-def centred(params, band=12, ratio=31, offset_ppm=0.0, vi=0.6, wake_drift=0.0):
+def centred(params, band=12, ratio=31, offset_ppm=0.0, vi=0.6, drift=((), ())):
     """Params whose band runs at ratio x f_ref (1 + offset) at vi, by default without wake drift."""
     table = list(params.band_hz)
     kvi, _ = params.gains(band)
     table[band] = ratio * F_REF * (1 + offset_ppm * 1e-6) - kvi * (vi - params.vi_centre)
-    return replace(params, band_hz=table, wake_drift=wake_drift)
+    return replace(params, band_hz=table, drift_times=list(drift[0]), drift_offsets=list(drift[1]))
 
 
 def running(band=12, pumps=True, **changes):
@@ -195,20 +195,30 @@ def test_arbiter_reports_the_first_edge_order_once():
     assert flags == [True]
 
 
-def test_wake_drift_ramps_through_the_window_centre_and_then_holds():
-    params = replace(centred(Params(), wake_drift=10.0), wake_drift_centre=4e-9, wake_drift_end=8e-9)
-    assert params.drift(4e-9) == pytest.approx(0.0, abs=1e-15)
-    assert params.drift(0.0) == pytest.approx(-40e-6)
-    assert params.drift(6e-9) == pytest.approx(20e-6)
-    assert params.drift(1e-6) == pytest.approx(40e-6)
-    assert replace(params, wake_drift=-10.0).drift(1e-6) == pytest.approx(-40e-6)
+COURSE = ([1e-9, 3e-9, 10e-9, 30e-9], [-100e-6, -40e-6, -5e-6, 0.0])
 
-    # open loop, the frequency error settles to the held offset once the ramp is over
+
+def test_wake_drift_follows_its_table_and_holds_the_settled_end():
+    params = centred(Params(), drift=COURSE)
+    assert params.drift(2e-9) == pytest.approx(-70e-6)
+    assert params.drift(6.5e-9) == pytest.approx(-22.5e-6)
+    assert params.drift(0.0) == pytest.approx(-100e-6)
+    assert params.drift(1e-6) == 0.0
+    rising = centred(Params(), drift=(COURSE[0], [-value for value in COURSE[1]]))
+    assert rising.drift(2e-9) == pytest.approx(70e-6)
+    assert centred(Params()).drift(2e-9) == 0.0
+
+    # open loop, each cycle's frequency error is the course at the cycle's centre
     synth = Synth(params)
-    ppm = [cycle.freq_error_ppm for cycle in (synth.step(running(pumps=False)) for _ in range(12))
-           if cycle.freq_error_ppm is not None]
-    assert ppm[0] < ppm[1] < ppm[2]
-    assert ppm[-1] == pytest.approx(40.0, abs=0.05)
+    cycles = [synth.step(running(pumps=False)) for _ in range(16)]
+    released = synth.released_at
+    for cycle in cycles:
+        if cycle.freq_error_ppm is not None:
+            expected = params.drift(cycle.t + T_REF / 2 - released) * 1e6
+            assert cycle.freq_error_ppm == pytest.approx(expected, abs=0.05)
+    ppm = [cycle.freq_error_ppm for cycle in cycles if cycle.freq_error_ppm is not None]
+    assert ppm[0] == pytest.approx(-31.56, abs=0.05) and ppm[0] < ppm[1] < ppm[2]
+    assert ppm[-1] == pytest.approx(0.0, abs=0.05)
     flat_synth = Synth(centred(Params()))
     still = [cycle.freq_error_ppm for cycle in (flat_synth.step(running(pumps=False)) for _ in range(12))
              if cycle.freq_error_ppm is not None]
@@ -216,10 +226,12 @@ def test_wake_drift_ramps_through_the_window_centre_and_then_holds():
 
 
 def test_garbled_wake_drift_fails():
-    with pytest.raises(ModelError):
-        replace(Params(), wake_drift=float("nan")).check()
-    with pytest.raises(ModelError):
-        replace(Params(), wake_drift_centre=8e-9, wake_drift_end=6e-9).check()
+    times, offsets = COURSE
+    for garbled in ((times, offsets[:-1]), (times[::-1], offsets), ([-1e-9] + times[1:], offsets),
+                    (times[:1], offsets[:1]), (times, offsets[:-1] + [float("nan")])):
+        with pytest.raises(ModelError):
+            replace(Params(), drift_times=list(garbled[0]), drift_offsets=list(garbled[1])).check()
+    assert replace(Params(), drift_times=times, drift_offsets=offsets).check()
 
 
 def test_garbled_enable_edges_fail():
