@@ -514,31 +514,44 @@ def trim_step(first, second):
 # ------------------------------------------------------------------------------
 # The latency deck at the corner's temperature runs on past its first error
 # with vi and vp on ideal sources, so its tank shows the course of a wake on a
-# held vi. At 2 ps the trapezoidal tank runs about 1300 ppm slow, so the course
-# is read against the same deck's settled end and never against the band decks.
+# held vi. The varactor bias taps recover from the wake for some hundreds of
+# nanoseconds, so a second deck, the VCO with its bias cell alone released from
+# its start clamp, runs on until the frequency has settled; the latency deck's
+# course is joined onto it where the latency deck ends. Each deck's course is
+# read against its own end, because the trapezoidal tank at 2 ps runs
+# about 1300 ppm slow, so no frequency is compared across decks or steps.
 
-COURSE_AFTER   = 32e-9             # releasing edge to the end of the course
-COURSE_WINDOW  = 1e-9              # one point of the course a window
-COURSE_END     = 6e-9              # span at the end taken as the settled frequency
-COURSE_SETTLED = 1e-6              # largest change between the halves of that span
-
-
-def fitted_frequency(times):
-    """Frequency of a run of edges of one direction, by a least-squares line through them."""
-    times = np.asarray(times, dtype=float)
-    frequency(times)
-    slope = np.polyfit(np.arange(times.size), times, 1)[0]
-    return float(1 / slope)
+COURSE_AFTER   = 32e-9             # releasing edge to the end of the latency deck's course
+COURSE_FROM    = 1e-9              # start edge to the first window, past the tank's build-up
+COURSE_STOP    = 600e-9            # the tail deck's length
+COURSE_STEP    = 2e-12             # the tail deck's largest step, as in the latency deck
+COURSE_SETTLED = 1.5e-6            # largest change between the tail deck's last runs and those before
+SETTLED_RUNS   = 4
 
 
-def wake_course(t, ref, start, tank, level, after=COURSE_AFTER, window=COURSE_WINDOW, end=COURSE_END,
-                settled=COURSE_SETTLED):
-    """Times after the releasing edge (s) and the VCO's relative frequency offset at each.
+def course_windows(crossings, begin, stop, count=31):
+    """Centres and frequencies of consecutive runs of count tank periods from begin to stop,
+    each by a least-squares line through its crossings.
 
-    Each point is a window of tank crossings from the release on; the last point
-    lies at the centre of the end span, whose frequency the offsets are taken
-    from, and reads zero. Fails when the deck stops short of after or when the
-    end span has not settled."""
+    31 periods hold one whole divider cycle, so the load that the chain puts on
+    the tank is the same in each run."""
+    crossings = np.asarray(crossings, dtype=float)
+    crossings = crossings[(crossings >= begin) & (crossings <= stop)]
+    centres, found = [], []
+    for first in range(0, crossings.size - count, count):
+        run = crossings[first:first + count + 1]
+        frequency(run)
+        centres.append(float(np.mean(run)))
+        found.append(float(1 / np.polyfit(np.arange(count + 1), run, 1)[0]))
+    if len(centres) < 2:
+        raise MeasureError(f"a course needs two runs of {count} tank periods or more")
+    return np.array(centres), np.array(found)
+
+
+def wake_course(t, ref, start, tank, level, after=COURSE_AFTER):
+    """The latency deck's course: window centres after the releasing edge (s), the VCO's
+    relative frequency offset there from its last window, and the release's delay after
+    the releasing edge. Fails when the deck stops short of after."""
     reference = edges(t, ref, level)
     release = edges(t, start, level)
     if release.size == 0:
@@ -551,33 +564,76 @@ def wake_course(t, ref, start, tank, level, after=COURSE_AFTER, window=COURSE_WI
     if t[-1] < stop:
         raise MeasureError(f"the deck ends {(t[-1] - releasing) * 1e9:.2f} ns after the releasing edge, "
                            f"short of {after * 1e9:g} ns")
-    crossings = edges(t, tank, 0.0)
-    crossings = crossings[(crossings > release[0]) & (crossings <= stop)]
+    centres, found = course_windows(edges(t, tank, 0.0), release[0] + COURSE_FROM, stop)
+    return list(centres - releasing), list(found / found[-1] - 1), float(release[0] - releasing)
 
-    # settled end
-    last = crossings[crossings >= stop - end]
-    half = last.size // 2
-    if half < 3:
-        raise MeasureError(f"too few tank crossings in the last {end * 1e9:g} ns")
-    steady = fitted_frequency(last)
-    change = fitted_frequency(last[half:]) / fitted_frequency(last[:half + 1]) - 1
+
+def tail_course(t, start, tank, level, settled=COURSE_SETTLED, runs=SETTLED_RUNS):
+    """The tail deck's course: run centres after the start edge (s) and the relative frequency
+    offset there from the mean of the last runs, which must differ from the mean of the runs
+    before them by no more than settled. The last runs make one point, at offset zero."""
+    release = edges(t, start, level)
+    if release.size == 0:
+        raise MeasureError("the tail deck never released the VCO")
+    centres, found = course_windows(edges(t, tank, 0.0), release[0] + COURSE_FROM, t[-1])
+    if centres.size < 2 * runs + 1:
+        raise MeasureError(f"the tail deck holds {centres.size} runs, too few to judge its end")
+    steady = np.mean(found[-runs:])
+    change = steady / np.mean(found[-2 * runs:-runs]) - 1
     if abs(change) > settled:
-        raise MeasureError(f"the VCO has not settled {after * 1e9:g} ns after the release: its frequency moves "
-                           f"{change * 1e6:+.2f} ppm over the last {end * 1e9:g} ns")
+        raise MeasureError(f"the VCO has not settled {(centres[-1] - release[0]) * 1e9:.0f} ns after the release: "
+                           f"its last {runs} runs differ from the {runs} before by {change * 1e6:+.2f} ppm")
+    times = list(centres[:-runs] - release[0]) + [float(np.mean(centres[-runs:]) - release[0])]
+    return times, list(found[:-runs] / steady - 1) + [0.0]
 
-    # course
-    times, offsets = [], []
-    for begin in np.arange(crossings[0], stop - end, window):
-        inside = crossings[(crossings >= begin) & (crossings <= begin + window)]
-        if inside.size < 3:
-            raise MeasureError(f"too few tank crossings {(begin - releasing) * 1e9:.2f} ns after the release")
-        times.append(float((inside[0] + inside[-1]) / 2 - releasing))
-        offsets.append(fitted_frequency(inside) / steady - 1)
-    if len(times) < 2:
-        raise MeasureError("the course holds fewer than two windows")
-    times.append(float((last[0] + last[-1]) / 2 - releasing))
-    offsets.append(0.0)
-    return times, offsets
+
+def joined_course(early, tail):
+    """The whole course after the releasing edge from the settled frequency: the latency
+    deck's (times, offsets, release delay) carried onto the tail deck's (times, offsets) at
+    the latency deck's last window, and the tail beyond it."""
+    times, offsets, delay = early
+    tail_times = np.asarray(tail[0]) + delay
+    if not (len(times) == len(offsets) >= 2 and len(tail[0]) == len(tail[1]) >= 2):
+        raise MeasureError("a course to join needs two points or more, each with an offset")
+    if not tail_times[0] <= times[-1] < tail_times[-1]:
+        raise MeasureError("the tail deck does not span the end of the latency deck's course")
+    level = float(np.interp(times[-1], tail_times, tail[1]))
+    later = tail_times > times[-1]
+    return (list(times) + [float(value) for value in tail_times[later]],
+            [offset + level for offset in offsets] + [float(value) for value in np.asarray(tail[1])[later]])
+
+
+def tail_deck(corner, name, band, vi, stop=COURSE_STOP):
+    """The VCO with coil and bias cell, released from its start clamp at 0.2 ns."""
+    vdd, vcc = corner.vdd, corner.vcc
+    bits = "\n".join(f"vb{k} b{k} 0 {vdd if (band >> k) & 1 else 0}" for k in range(5))
+    return pump.supplies(corner) + f"""
+rload_icp_p icp_p 0 5k
+rload_icp_i icp_i 0 5k
+rload_ihold ihold 0 5k
+vvi vi 0 {vi}
+vvp vp 0 {0.6}
+vstart start 0 pwl(0 0 0.2n 0 0.23n {vdd})
+{bits}
+xvco vp vi b0 b1 b2 b3 b4 vcc start ivco coil_p coil_n coil_ct odp odn obp obn vcc 0 vco
+xcoil coil_p coil_n coil_ct 0 coil
+cdp odp 0 20f
+cdn odn 0 20f
+cbp obp 0 20f
+cbn obn 0 20f
+.control
+save v(start) v(coil_p) v(coil_n)
+tran 1p {stop} 0 {COURSE_STEP}
+wrdata {name}.txt v(start) v(coil_p)-v(coil_n)
+.endc
+"""
+
+
+def drift_tail(corner, band, vi, name="course_tail"):
+    """The tail deck's course at the corner's temperature."""
+    spice.run(corner, name, spice.deck(corner, "model wake drift tail", tail_deck(corner, name, band, vi)))
+    t, start, tank = spice.columns(corner.folder / f"{name}.txt", 2)
+    return tail_course(t, start, tank, corner.vdd / 2)
 
 
 # ------------------------------------------------------------------------------
@@ -654,6 +710,8 @@ def measure(corner, workers=2, lock_vi=pump.VI_MID, restart=True, lock=None):
         band_hz, fit_ppm = lc_table(BANDS, found)
         codes = {ratio: int(np.argmin(np.abs(band_hz - ratio * 320e6))) for ratio in (30, 31)}
         gains = {ratio: pool.submit(channel_gains, corner, code) for ratio, code in codes.items()}
+        # the tail deck is the longest, so it starts early
+        tail = pool.submit(drift_tail, corner, codes[31], lock_vi) if restart else None
         temperatures = sorted({round(corner.temp), *ENDS}) if restart else []
         latency = {temperature: pool.submit(restart_latency, corner, codes[31], lock_vi, temperature, TRIM,
                                             temperature == round(corner.temp))
@@ -687,7 +745,7 @@ def measure(corner, workers=2, lock_vi=pump.VI_MID, restart=True, lock=None):
         table = trim_table(found)
         step = trim_step((TRIM, found[TRIM]), (TRIM_LOW, found[TRIM_LOW]))
         trimmed = found[TRIM_LOW]
-        drift_times, drift_offsets = latency[round(corner.temp)][2]
+        drift_times, drift_offsets = joined_course(latency[round(corner.temp)][2], tail.result())
     else:
         table, step, trimmed = [], Params().trim_step, Params().restart_latency
         drift_times, drift_offsets = [], []

@@ -341,44 +341,78 @@ def test_trim_table_fails_on_a_falling_missing_or_huge_step():
 # VCO frequency after a release
 # ------------------------------------------------------------------------------
 
-def woken_tank(ppm=-300.0, tau=4e-9, stop=42e-9, ramp=0.0):
-    """A latency deck's reference, start and tank: released 0.5 ns after reference edge 2,
-    the VCO ppm off at the release and settling with tau, plus ramp ppm/ns throughout."""
+def woken_tank(ppm=-300.0, tau=4e-9, stop=42e-9, ramp=0.0, release=7.75e-9):
+    """Reference, start and tank of a deck released at release, 0.5 ns after reference edge 2
+    by default: the VCO ppm off at the release and settling with tau, plus ramp ppm/ns."""
     t = np.arange(0, stop, 1e-12)
     reference = 1e-9 + T_REF * np.arange(5)
-    release = reference[2] + 0.5e-9
     f_vco = 31 * 320e6
     after = np.clip(t - release, 0, None)
     cycles = f_vco * (after + ppm * 1e-6 * tau * (1 - np.exp(-after / tau)) + ramp * 1e-6 / 2e-9 * after ** 2)
     tank = np.where(t > release, np.sin(2 * np.pi * cycles), 0.0)
     start = (t > release).astype(float) * 1.2
-    return t, square(t, reference, T_REF / 2), start, tank, reference[2]
+    return t, square(t, reference, T_REF / 2), start, tank
 
 
-def test_wake_course_reads_the_offset_from_the_settled_end():
-    t, ref, start, tank, releasing = woken_tank()
-    times, offsets = blocks.wake_course(t, ref, start, tank, 0.6)
-    assert times[0] == pytest.approx(1.0e-9, abs=0.05e-9)
-    assert np.all(np.diff(times) > 0) and times[-1] == pytest.approx(29e-9, abs=0.1e-9)
-    assert offsets[-1] == 0.0
-    for elapsed, offset in zip(times[:-1], offsets[:-1]):
-        expected = -300e-6 * (np.exp(-(elapsed - 0.5e-9) / 4e-9) - np.exp(-28.5e-9 / 4e-9))
-        assert offset == pytest.approx(expected, abs=2e-6 + 0.03 * abs(expected))
-
-    _, upward = blocks.wake_course(*woken_tank(ppm=150.0)[:4], 0.6)
-    assert upward[0] == pytest.approx(150e-6 * np.exp(-0.5e-9 / 4e-9), rel=0.05)
+def settling(ppm, tau, elapsed):
+    """Relative offset of woken_tank's VCO at elapsed after its release."""
+    return ppm * 1e-6 * np.exp(-np.asarray(elapsed) / tau)
 
 
-def test_wake_course_fails_short_unsettled_or_garbled():
-    t, ref, start, tank, _ = woken_tank()
+def test_wake_course_reads_the_offset_from_the_last_window():
+    t, ref, start, tank = woken_tank()
+    times, offsets, delay = blocks.wake_course(t, ref, start, tank, 0.6)
+    assert delay == pytest.approx(0.49e-9, abs=2e-12)
+    assert times[0] == pytest.approx(0.5e-9 + 1e-9 + T_REF / 2, abs=0.06e-9)
+    assert np.allclose(np.diff(times), T_REF, atol=0.01e-9)
+    assert times[-1] <= 32e-9 and offsets[-1] == 0.0
+    last = settling(-300, 4e-9, times[-1] - delay)
+    for elapsed, offset in zip(times, offsets):
+        expected = settling(-300, 4e-9, elapsed - delay) - last
+        assert offset == pytest.approx(expected, abs=1e-6 + 0.03 * abs(expected))
+    assert offsets[0] < -100e-6
+    _, upward, _ = blocks.wake_course(*woken_tank(ppm=150.0), 0.6)
+    assert upward[0] == pytest.approx(-offsets[0] / 2, rel=0.03)
+
+
+def test_wake_course_fails_short_or_garbled():
+    t, ref, start, tank = woken_tank()
     short = t < 36e-9
     with pytest.raises(MeasureError):
         blocks.wake_course(t[short], ref[short], start[short], tank[short], 0.6)
-    with pytest.raises(MeasureError):
-        blocks.wake_course(*woken_tank(ramp=5.0)[:4], 0.6)
     with pytest.raises(MeasureError):
         blocks.wake_course(t, ref, np.zeros_like(t), tank, 0.6)
     garbled = tank.copy()
     garbled[30000] = np.nan
     with pytest.raises(MeasureError):
         blocks.wake_course(t, ref, start, garbled, 0.6)
+
+
+def test_tail_course_needs_a_settled_end():
+    t, _, start, tank = woken_tank(ppm=200.0, tau=5e-9, stop=80e-9, release=0.2e-9)
+    times, offsets = blocks.tail_course(t, start, tank, 0.6)
+    assert times[0] == pytest.approx(1e-9 + T_REF / 2, abs=0.06e-9)
+    assert offsets[-1] == 0.0
+    for elapsed, offset in zip(times, offsets):
+        assert offset == pytest.approx(settling(200, 5e-9, elapsed), abs=1e-6 + 0.03 * settling(200, 5e-9, elapsed))
+    drifting, _, start, tank = woken_tank(ramp=-2.0, stop=80e-9, release=0.2e-9)
+    with pytest.raises(MeasureError):
+        blocks.tail_course(drifting, start, tank, 0.6)
+    with pytest.raises(MeasureError):
+        blocks.tail_course(t, np.zeros_like(t), tank, 0.6)
+
+
+def test_joined_course_carries_the_latency_deck_onto_the_tail():
+    early = ([3e-9, 6e-9, 30e-9], [50e-6, 20e-6, 0.0], 0.5e-9)
+    tail = ([1e-9, 10e-9, 29.5e-9, 100e-9, 300e-9], [300e-6, 100e-6, 40e-6, 10e-6, 0.0])
+    times, offsets = blocks.joined_course(early, tail)
+    assert times == pytest.approx([3e-9, 6e-9, 30e-9, 100.5e-9, 300.5e-9])
+    assert offsets == pytest.approx([90e-6, 60e-6, 40e-6, 10e-6, 0.0])
+    falling = blocks.joined_course(early, (tail[0], [-value for value in tail[1]]))[1]
+    assert falling == pytest.approx([10e-6, -20e-6, -40e-6, -10e-6, 0.0])
+    with pytest.raises(MeasureError):
+        blocks.joined_course(early, (tail[0][:2], tail[1][:2]))
+    with pytest.raises(MeasureError):
+        blocks.joined_course(early, (tail[0], tail[1][:-1]))
+    params = Params(drift_times=times, drift_offsets=offsets).check()
+    assert params.drift(1e-6) == 0.0 and params.drift(18e-9) == pytest.approx(50e-6)
