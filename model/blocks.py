@@ -479,7 +479,8 @@ def restart_latency(corner, band, vi, temperature, trim=TRIM, course=False):
     With course the deck runs on to COURSE_AFTER past the releasing edge, and the
     VCO's frequency course after the release (wake_course) comes third."""
     name = f"latency_{label(temperature)}" + ("" if trim == TRIM else f"_trim{trim}")
-    deck = latency_deck(corner, name, band, vi, temperature, trim, LATENCY_SLIP, after=COURSE_AFTER if course else 0.0)
+    deck = latency_deck(corner, name, band, vi, temperature, trim, LATENCY_SLIP,
+                        after=COURSE_AFTER if course else 0.0)
     t, ref, ref_pfd, fb, start, clk_p, clk_n = latency_columns(
         corner, name, f"model restart latency at {temperature} C", deck, len(LATENCY_PROBES), temperature)
 
@@ -522,7 +523,7 @@ def trim_step(first, second):
 # about 1300 ppm slow, so no frequency is compared across decks or steps.
 
 COURSE_AFTER   = 32e-9             # releasing edge to the end of the latency deck's course
-COURSE_FROM    = 1e-9              # start edge to the first window, past the tank's build-up
+COURSE_FROM    = 1e-9              # start edge to the first run, past the tank's build-up
 COURSE_STOP    = 600e-9            # the tail deck's length
 COURSE_STEP    = 2e-12             # the tail deck's largest step, as in the latency deck
 COURSE_SETTLED = 1.5e-6            # largest change between the tail deck's last runs and those before
@@ -549,8 +550,8 @@ def course_windows(crossings, begin, stop, count=31):
 
 
 def wake_course(t, ref, start, tank, level, after=COURSE_AFTER):
-    """The latency deck's course: window centres after the releasing edge (s), the VCO's
-    relative frequency offset there from its last window, and the release's delay after
+    """The latency deck's course: run centres after the releasing edge (s), the VCO's
+    relative frequency offset there from its last run, and the release's delay after
     the releasing edge. Fails when the deck stops short of after."""
     reference = edges(t, ref, level)
     release = edges(t, start, level)
@@ -590,7 +591,7 @@ def tail_course(t, start, tank, level, settled=COURSE_SETTLED, runs=SETTLED_RUNS
 def joined_course(early, tail):
     """The whole course after the releasing edge from the settled frequency: the latency
     deck's (times, offsets, release delay) carried onto the tail deck's (times, offsets) at
-    the latency deck's last window, and the tail beyond it."""
+    the latency deck's last run, and the tail beyond it."""
     times, offsets, delay = early
     tail_times = np.asarray(tail[0]) + delay
     if not (len(times) == len(offsets) >= 2 and len(tail[0]) == len(tail[1]) >= 2):
@@ -605,7 +606,7 @@ def joined_course(early, tail):
 
 def tail_deck(corner, name, band, vi, stop=COURSE_STOP):
     """The VCO with coil and bias cell, released from its start clamp at 0.2 ns."""
-    vdd, vcc = corner.vdd, corner.vcc
+    vdd = corner.vdd
     bits = "\n".join(f"vb{k} b{k} 0 {vdd if (band >> k) & 1 else 0}" for k in range(5))
     return pump.supplies(corner) + f"""
 rload_icp_p icp_p 0 5k
