@@ -353,7 +353,7 @@ def latency_deck(corner, name, band, vi, temperature, trim=TRIM, slip=0, edges=R
                  probes=LATENCY_PROBES, after=0.0):
     vdd, vcc = corner.vdd, corner.vcc
     rising = 1e-9 + T_REF * np.arange(edges)
-    stop = max(rising[-1] + 0.5e-9, rising[RELEASE_EDGE] + after)
+    stop = max(rising[-1], rising[RELEASE_EDGE] + after) + 0.5e-9
     points = ["0 0"]
     for edge in rising:
         points += [f"{edge:.6e} 0", f"{edge + EDGE:.6e} {vdd}", f"{edge + T_REF / 2:.6e} {vdd}",

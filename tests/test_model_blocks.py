@@ -416,3 +416,12 @@ def test_joined_course_carries_the_latency_deck_onto_the_tail():
         blocks.joined_course(early, (tail[0], tail[1][:-1]))
     params = Params(drift_times=times, drift_offsets=offsets).check()
     assert params.drift(1e-6) == 0.0 and params.drift(18e-9) == pytest.approx(50e-6)
+
+
+def test_latency_deck_runs_past_the_course():
+    corner = type("Corner", (), {"vdd": 1.2, "vcc": 2.5})()
+    found = re.search(r"tran 1p (\S+) 0", blocks.latency_deck(corner, "course", 12, 0.6, 27, after=blocks.COURSE_AFTER))
+    releasing = 1e-9 + T_REF * blocks.RELEASE_EDGE + blocks.EDGE
+    assert float(found.group(1)) >= releasing + blocks.COURSE_AFTER + 0.4e-9
+    short = re.search(r"tran 1p (\S+) 0", blocks.latency_deck(corner, "short", 12, 0.6, 27))
+    assert float(short.group(1)) == pytest.approx(blocks.latency_stop())
