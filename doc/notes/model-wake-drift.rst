@@ -100,3 +100,66 @@ buffer loads, which read about 25 % more drift at 9 ns than the latency deck
 (scratch decks above, each against its own value at 37 ns). A course that ends
 at 600 ns still leaves the taps about 0.1 mV from their level, about 10 ppm by
 the sensitivity above.
+
+Results
+-------
+
+The model bench at tt (signoff sim of bench model at tt on commit 1b072b8,
+model on schematic blocks) ran every deck of its block measurement and then
+stopped: its latency deck at 27 °C ended 31.99 ns after the releasing edge,
+10 ps short of the course, because the deck's stop was set from the PWL edge
+and the course from its 50 % crossing. The deck now runs 0.5 ns past the
+course (commit fbb3370). The figures below were rebuilt from that run's own
+deck outputs with the bench's code, the latency course read to 31.9 ns, and
+the cold starts and relock cases were run on the rebuilt parameters (scratch
+rerun, same commit, model on schematic blocks).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time after the releasing edge (ns)
+     - Offset from the settled frequency (ppm)
+   * - 3.2
+     - +516.9
+   * - 9.5
+     - +408.8
+   * - 31.4
+     - +319.1
+   * - 100.6
+     - +182.0
+   * - 201.2
+     - +89.4
+   * - 301.8
+     - +44.9
+   * - 500.0
+     - +7.8
+   * - 592.8
+     - 0.0
+
+The table below compares the model's figures with the last ones, which held
+-89.7 ppm from 6.7 ns on (CI run of .ci/run on commit 12ee2a4).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typed-in ramp
+     - Measured course
+   * - relock_ns
+     - 506.3
+     - 753.1
+   * - cold_lock_us
+     - 40.58
+     - 40.88
+
+The slowest case is relock_0_vi_high_dn3, which wakes -23.4 ps from the lock
+point with +18.6 ppm held. The eight cases wake -29.4 to -10.6 ps and +18.6 to
++103.4 ppm from lock and relock within 743.8 to 753.1 ns, so the course, not
+the start, sets the relock time. Both cold starts end without cal_fail. At the design centre the
+same case relocked in 406.2 ns without drift and 815.6 ns with a course built
+from the scratch decks above.
+
+The course is taken at the corner's temperature (27 °C at tt), while the
+relock cases wake with the restart latency at 125 °C. The bench's measurement
+took 68.3 CPU-minutes on a loaded machine, of which 16.1 went to the tail deck
+and 10.8 to the latency deck at 27 °C, which took 2.8 without the course.
