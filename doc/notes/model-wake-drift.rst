@@ -111,8 +111,9 @@ stopped: its latency deck at 27 °C ended 31.99 ns after the releasing edge,
 and the course from its 50 % crossing. The deck now runs 0.5 ns past the
 course (commit fbb3370). The figures below were rebuilt from that run's own
 deck outputs with the bench's code, the latency course read to 31.9 ns, and
-the cold starts and relock cases were run on the rebuilt parameters (scratch
-rerun, same commit, model on schematic blocks).
+the cold starts, relock cases and the restart on transistors at slip 20 and
+trim 13 were run on the rebuilt parameters (scratch rerun, same commit, model
+on schematic blocks).
 
 .. list-table::
    :header-rows: 1
@@ -151,6 +152,9 @@ The table below compares the model's figures with the last ones, which held
    * - cold_lock_us
      - 40.58
      - 40.88
+   * - restart_slip_error_ps
+     - -12.20
+     - -13.56
 
 The slowest case is relock_0_vi_high_dn3, which wakes -23.4 ps from the lock
 point with +18.6 ppm held. The eight cases wake -29.4 to -10.6 ps and +18.6 to
