@@ -366,10 +366,10 @@ FLAG_STEPS = 11                    # flag decks from 0 to 50 ps, past every thre
 
 
 def latency_deck(corner, name, band, vi, temperature, trim=TRIM, slip=0, edges=RELEASE_EDGE + 3,
-                 probes=LATENCY_PROBES):
+                 probes=LATENCY_PROBES, after=0.0):
     vdd, vcc = corner.vdd, corner.vcc
     rising = 1e-9 + T_REF * np.arange(edges)
-    stop = rising[-1] + 0.5e-9
+    stop = max(rising[-1], rising[RELEASE_EDGE] + after) + 0.5e-9
     points = ["0 0"]
     for edge in rising:
         points += [f"{edge:.6e} 0", f"{edge + EDGE:.6e} {vdd}", f"{edge + T_REF / 2:.6e} {vdd}",
@@ -515,15 +515,31 @@ def latency_columns(corner, name, title, deck, count, temperature):
     return spice.columns(corner.folder / f"{name}.txt", count)
 
 
-def restart_latency(corner, band, vi, temperature, trim=TRIM):
+def restart_latency(corner, band, vi, temperature, trim=TRIM, course=False):
     """First error after a release (trim 16 unless given) at one temperature, the VCO frequency
-    and the whole VCO periods from start to the first fb edge."""
+    and the whole VCO periods from start to the first fb edge.
+
+    With course the deck runs on to COURSE_AFTER past the releasing edge, and the
+    VCO's frequency course after the release (wake_course) comes fourth."""
     name = f"latency_{label(temperature)}" + ("" if trim == TRIM else f"_trim{trim}")
-    deck = latency_deck(corner, name, band, vi, temperature, trim, LATENCY_SLIP)
+    deck = latency_deck(corner, name, band, vi, temperature, trim, LATENCY_SLIP,
+                        after=COURSE_AFTER if course else 0.0)
     t, ref, ref_pfd, fb, start, clk_p, clk_n = latency_columns(
         corner, name, f"model restart latency at {temperature} C", deck, len(LATENCY_PROBES), temperature)
-    error, found = first_error(t, ref, ref_pfd, fb, start, clk_p - clk_n, corner.vdd / 2)
-    return error, found, restart_count(t, start, fb, clk_p - clk_n, corner.vdd / 2)
+
+    # the first error reads the VCO's period over the short deck's span, as at every other code
+    short = t <= latency_stop()
+    error, found = first_error(t[short], ref[short], ref_pfd[short], fb[short], start[short],
+                               clk_p[short] - clk_n[short], corner.vdd / 2)
+    count = restart_count(t, start, fb, clk_p - clk_n, corner.vdd / 2)
+    if not course:
+        return error, found, count
+    return error, found, count, wake_course(t, ref, start, clk_p - clk_n, corner.vdd / 2)
+
+
+def latency_stop(edges=RELEASE_EDGE + 3):
+    """End of a latency deck that does not run on."""
+    return np.ceil((1e-9 + T_REF * (edges - 1) + 0.5e-9) / LATENCY_T_MAX) * LATENCY_T_MAX
 
 
 def trim_step(first, second):
@@ -536,6 +552,133 @@ def trim_step(first, second):
     if not 0 < step < 20e-12:
         raise MeasureError(f"a trim step of {step * 1e12:.2f} ps is out of reason")
     return float(step)
+
+
+# ------------------------------------------------------------------------------
+# VCO frequency after a release
+# ------------------------------------------------------------------------------
+# The latency deck at the corner's temperature runs on past its first error
+# with vi and vp on ideal sources, so its tank shows the course of a wake on a
+# held vi. The varactor bias taps recover from the wake for some hundreds of
+# nanoseconds, so a second deck, the VCO with its bias cell alone released from
+# its start clamp, runs on until the frequency has settled; the latency deck's
+# course is joined onto it where the latency deck ends. Each deck's course is
+# read against its own end, because the trapezoidal tank at 2 ps runs
+# about 1300 ppm slow, so no frequency is compared across decks or steps.
+
+COURSE_AFTER   = 32e-9             # releasing edge to the end of the latency deck's course
+COURSE_FROM    = 1e-9              # start edge to the first run, past the tank's build-up
+COURSE_STOP    = 600e-9            # the tail deck's length
+COURSE_STEP    = 2e-12             # the tail deck's largest step, as in the latency deck
+COURSE_SETTLED = 1.5e-6            # largest change between the tail deck's last runs and those before
+SETTLED_RUNS   = 4
+
+
+def course_windows(crossings, begin, stop, count=31):
+    """Centres and frequencies of consecutive runs of count tank periods from begin to stop,
+    each by a least-squares line through its crossings.
+
+    31 periods hold one whole divider cycle, so the load that the chain puts on
+    the tank is the same in each run."""
+    crossings = np.asarray(crossings, dtype=float)
+    crossings = crossings[(crossings >= begin) & (crossings <= stop)]
+    centres, found = [], []
+    for first in range(0, crossings.size - count, count):
+        run = crossings[first:first + count + 1]
+        frequency(run)
+        centres.append(float(np.mean(run)))
+        found.append(float(1 / np.polyfit(np.arange(count + 1), run, 1)[0]))
+    if len(centres) < 2:
+        raise MeasureError(f"a course needs two runs of {count} tank periods or more")
+    return np.array(centres), np.array(found)
+
+
+def wake_course(t, ref, start, tank, level, after=COURSE_AFTER):
+    """The latency deck's course: run centres after the releasing edge (s), the VCO's
+    relative frequency offset there from its last run, and the release's delay after
+    the releasing edge. Fails when the deck stops short of after."""
+    reference = edges(t, ref, level)
+    release = edges(t, start, level)
+    if release.size == 0:
+        raise MeasureError("the restart never released the VCO")
+    earlier = reference[reference < release[0]]
+    if earlier.size == 0 or release[0] - earlier[-1] > T_REF / 2:
+        raise MeasureError("no reference edge just before the release")
+    releasing = earlier[-1]
+    stop = releasing + after
+    if t[-1] < stop:
+        raise MeasureError(f"the deck ends {(t[-1] - releasing) * 1e9:.2f} ns after the releasing edge, "
+                           f"short of {after * 1e9:g} ns")
+    centres, found = course_windows(edges(t, tank, 0.0), release[0] + COURSE_FROM, stop)
+    return list(centres - releasing), list(found / found[-1] - 1), float(release[0] - releasing)
+
+
+def tail_course(t, start, tank, level, settled=COURSE_SETTLED, runs=SETTLED_RUNS):
+    """The tail deck's course: run centres after the start edge (s) and the relative frequency
+    offset there from the mean of the last runs, which must differ from the mean of the runs
+    before them by no more than settled. The last runs make one point, at offset zero."""
+    release = edges(t, start, level)
+    if release.size == 0:
+        raise MeasureError("the tail deck never released the VCO")
+    centres, found = course_windows(edges(t, tank, 0.0), release[0] + COURSE_FROM, t[-1])
+    if centres.size < 2 * runs + 1:
+        raise MeasureError(f"the tail deck holds {centres.size} runs, too few to judge its end")
+    steady = np.mean(found[-runs:])
+    change = steady / np.mean(found[-2 * runs:-runs]) - 1
+    if abs(change) > settled:
+        raise MeasureError(f"the VCO has not settled {(centres[-1] - release[0]) * 1e9:.0f} ns after the release: "
+                           f"its last {runs} runs differ from the {runs} before by {change * 1e6:+.2f} ppm")
+    times = list(centres[:-runs] - release[0]) + [float(np.mean(centres[-runs:]) - release[0])]
+    return times, list(found[:-runs] / steady - 1) + [0.0]
+
+
+def joined_course(early, tail):
+    """The whole course after the releasing edge from the settled frequency: the latency
+    deck's (times, offsets, release delay) carried onto the tail deck's (times, offsets) at
+    the latency deck's last run, and the tail beyond it."""
+    times, offsets, delay = early
+    tail_times = np.asarray(tail[0]) + delay
+    if not (len(times) == len(offsets) >= 2 and len(tail[0]) == len(tail[1]) >= 2):
+        raise MeasureError("a course to join needs two points or more, each with an offset")
+    if not tail_times[0] <= times[-1] < tail_times[-1]:
+        raise MeasureError("the tail deck does not span the end of the latency deck's course")
+    level = float(np.interp(times[-1], tail_times, tail[1]))
+    later = tail_times > times[-1]
+    return (list(times) + [float(value) for value in tail_times[later]],
+            [offset + level for offset in offsets] + [float(value) for value in np.asarray(tail[1])[later]])
+
+
+def tail_deck(corner, name, band, vi, stop=COURSE_STOP):
+    """The VCO with coil and bias cell, released from its start clamp at 0.2 ns."""
+    vdd = corner.vdd
+    bits = "\n".join(f"vb{k} b{k} 0 {vdd if (band >> k) & 1 else 0}" for k in range(5))
+    return pump.supplies(corner) + f"""
+rload_icp_p icp_p 0 5k
+rload_icp_i icp_i 0 5k
+rload_ihold ihold 0 5k
+vvi vi 0 {vi}
+vvp vp 0 {0.6}
+vstart start 0 pwl(0 0 0.2n 0 0.23n {vdd})
+{bits}
+xvco vp vi b0 b1 b2 b3 b4 vcc start ivco coil_p coil_n coil_ct odp odn obp obn vcc 0 vco
+xcoil coil_p coil_n coil_ct 0 coil
+cdp odp 0 20f
+cdn odn 0 20f
+cbp obp 0 20f
+cbn obn 0 20f
+.control
+save v(start) v(coil_p) v(coil_n)
+tran 1p {stop} 0 {COURSE_STEP}
+wrdata {name}.txt v(start) v(coil_p)-v(coil_n)
+.endc
+"""
+
+
+def drift_tail(corner, band, vi, name="course_tail"):
+    """The tail deck's course at the corner's temperature."""
+    spice.run(corner, name, spice.deck(corner, "model wake drift tail", tail_deck(corner, name, band, vi)))
+    t, start, tank = spice.columns(corner.folder / f"{name}.txt", 2)
+    return tail_course(t, start, tank, corner.vdd / 2)
 
 
 # ------------------------------------------------------------------------------
@@ -599,9 +742,9 @@ def measure(corner, workers=2, lock_vi=pump.VI_MID, restart=True, lock=None, hol
     """Params of the corner and the figures they come from, the lock point taken at lock_vi.
 
     lock takes the figures of lock_point at lock_vi where they are measured already.
-    Without restart the latency decks are left out and the latency stays at its default.
-    Without hold the held-node decks are left out and Params keeps its planned hold figures.
-    With neither, only the decks of the open-loop gain run."""
+    Without restart the latency decks are left out, the latency stays at its default and the
+    VCO has no wake drift. Without hold the held-node decks are left out and Params keeps its
+    planned hold figures. With neither, only the decks of the open-loop gain run."""
     with ThreadPoolExecutor(workers) as pool:
         # the lock decks run on one worker beside the rest, one after another unless lock_workers allows more
         lock_job = pool.submit(lock_point, corner, lock_vi, 1.0, "path", None, lock_workers) if lock is None else None
@@ -613,8 +756,11 @@ def measure(corner, workers=2, lock_vi=pump.VI_MID, restart=True, lock=None, hol
         band_hz, fit_ppm = lc_table(BANDS, band_found)
         codes = {ratio: int(np.argmin(np.abs(band_hz - ratio * 320e6))) for ratio in (30, 31)}
         gains = {ratio: pool.submit(channel_gains, corner, code) for ratio, code in codes.items()}
+        # the tail deck is the longest, so it starts early
+        tail = pool.submit(drift_tail, corner, codes[31], lock_vi) if restart else None
         temperatures = sorted({round(corner.temp), *ENDS, *COUNT_TEMPERATURES}) if restart else []
-        latency = {temperature: pool.submit(restart_latency, corner, codes[31], lock_vi, temperature)
+        latency = {temperature: pool.submit(restart_latency, corner, codes[31], lock_vi, temperature, TRIM,
+                                            temperature == round(corner.temp))
                    for temperature in temperatures}
         table_jobs = {code: pool.submit(restart_latency, corner, codes[31], lock_vi, round(corner.temp), code)
                       for code in TRIM_TABLE if code != TRIM} if restart else {}
@@ -646,8 +792,10 @@ def measure(corner, workers=2, lock_vi=pump.VI_MID, restart=True, lock=None, hol
         table = trim_table(first_errors)
         step = trim_step((TRIM, first_errors[TRIM]), (TRIM_LOW, first_errors[TRIM_LOW]))
         trimmed = first_errors[TRIM_LOW]
+        drift_times, drift_offsets = joined_course(latency[round(corner.temp)][3], tail.result())
     else:
         table, step, trimmed = [], Params().trim_step, Params().restart_latency
+        drift_times, drift_offsets = [], []
     # the bands were run with vp at VP_MID; the model holds them at vp = vref
     shifted = [float(value) + kvp * (lock["vref"] - pump.VP_MID) * (value / band_hz[gain_band]) ** kvp_exponent
                for value in band_hz]
@@ -666,7 +814,8 @@ def measure(corner, workers=2, lock_vi=pump.VI_MID, restart=True, lock=None, hol
                     trst=lock["trst"], skew=skew, pump_delay=lock["pump_delay"], vref=lock["vref"], vdd=corner.vdd,
                     **held,
                     restart_latency=trimmed, trim_step=step, trim_codes=list(TRIM_TABLE) if table else [],
-                    trim_delays=table, **flag_margins(thresholds)).check()
+                    trim_delays=table, drift_times=drift_times, drift_offsets=drift_offsets,
+                    **flag_margins(thresholds)).check()
     figures = {
         **{f"band_{code:02d}_ghz": value / 1e9 for code, value in zip(BANDS, band_found)},
         "band_fit_ppm": fit_ppm,
