@@ -28,7 +28,7 @@ MISMATCH      = 0.03
 AGREE_CYCLES  = 40
 MEASURE_WORKERS = 4             # decks at a time in the block measurement
 GAIN_WORKERS  = 2
-MODEL_NICENESS = 5
+MODEL_NICENESS = -5
 LOOP_NICENESS = -5
 GAIN_NICENESS = 0
 RESTART_PHASE_PS = 8.0          # restart budgets from the lock point
@@ -329,8 +329,11 @@ def model_bench(corner):
             failed.append(label)
             return {}
 
-    attempt("jitter", lambda: jitter(corner, params))
-    cold = attempt("cold_lock", lambda: cold_lock(corner, path, params))
+    # the noise decks run beside the cold starts, which hold one core in the logic simulator
+    with ThreadPoolExecutor(1) as side:
+        noise = side.submit(jitter, corner, params)
+        cold = attempt("cold_lock", lambda: cold_lock(corner, path, params))
+        attempt("jitter", noise.result)
     with ThreadPoolExecutor(1) as worker:
         restart = worker.submit(restart_on_transistors, corner, params, measured, cold)
         attempt("relock", lambda: relock(corner, params, *blocks.trimmed_latency(params, measured)))
@@ -379,9 +382,8 @@ def loop_bench(corner):
     print(f"bench_minutes = {(time.monotonic() - began) / 60:.2f}")
 
 
-# Of a whole sign-off run's benches the loop bench is the longest and the
-# model bench has the most time to spare, so the model yields the machine and
-# the loop takes more of it where it is allowed to.
+# Of a whole sign-off run's benches the model and loop benches are the longest
+# chains, so both take more of the machine where they are allowed to.
 BENCHES = {"model": (model_bench, MODEL_NICENESS),
            "loop":  (loop_bench, LOOP_NICENESS),
            "gain":  (gain_bench, GAIN_NICENESS)}
