@@ -90,37 +90,42 @@ xcfl vfloor vss cap_cmim w=26u l=26u        $ 1 pF takes the xqs base charge wit
 * Varactor bias
 * ------------------------------------------------------------------------------
 * A high-ohmic divider on vcc so that standby costs only about 12 uA.
-xrta vcc  vg115 vss rppd w=0.5u l=212u
-xrtb vg115 vg100 vss rppd w=0.5u l=23.6u
-xrtc vg100 vg085 vss rppd w=0.5u l=23.6u
-xrtd vg085 vbank vss rppd w=0.5u l=78.6u
-xrte vbank vss vss rppd w=0.5u l=55u
+xrta vcc   vg145 vss rppd w=0.5u l=164.9u
+xrtb vg145 vg130 vss rppd w=0.5u l=23.6u
+xrtc vg130 vg115 vss rppd w=0.5u l=23.6u
+xrtd vg115 vg100 vss rppd w=0.5u l=23.6u
+xrte vg100 vbank vss rppd w=0.5u l=102.1u
+xrtf vbank vss   vss rppd w=0.5u l=55u
+xct145 vg145 vss cap_cmim w=15u l=15u
+xct130 vg130 vss cap_cmim w=15u l=15u
 xct115 vg115 vss cap_cmim w=15u l=15u
 xct100 vg100 vss cap_cmim w=15u l=15u
-xct085 vg085 vss cap_cmim w=15u l=15u
 xctbk  vbank vss cap_cmim w=15u l=15u
 
 * ------------------------------------------------------------------------------
 * Integral varactor, staggered gate bias
 * ------------------------------------------------------------------------------
+* Thick oxide, because vi is held through standby and thin-oxide gates on it
+* leak 60 to 500 pA. The hv threshold sits 0.30 V above the lv one, so the taps
+* are 0.30 V higher than the lv design needed.
 xcip1 coil_p gip1 cap_cmim w=11.5u l=11.5u
 xcip2 coil_p gip2 cap_cmim w=11.5u l=11.5u
 xcip3 coil_p gip3 cap_cmim w=11.5u l=11.5u
 xcin1 coil_n gin1 cap_cmim w=11.5u l=11.5u
 xcin2 coil_n gin2 cap_cmim w=11.5u l=11.5u
 xcin3 coil_n gin3 cap_cmim w=11.5u l=11.5u
-xrip1 gip1 vg115 vss rppd w=0.5u l=39.3u
-xrip2 gip2 vg100 vss rppd w=0.5u l=39.3u
-xrip3 gip3 vg085 vss rppd w=0.5u l=39.3u
-xrin1 gin1 vg115 vss rppd w=0.5u l=39.3u
-xrin2 gin2 vg100 vss rppd w=0.5u l=39.3u
-xrin3 gin3 vg085 vss rppd w=0.5u l=39.3u
-xmip1 vi gip1 vi vi sg13_lv_nmos w=11.5u l=0.3u ng=10 rfmode=1
-xmip2 vi gip2 vi vi sg13_lv_nmos w=11.5u l=0.3u ng=10 rfmode=1
-xmip3 vi gip3 vi vi sg13_lv_nmos w=11.5u l=0.3u ng=10 rfmode=1
-xmin1 vi gin1 vi vi sg13_lv_nmos w=11.5u l=0.3u ng=10 rfmode=1
-xmin2 vi gin2 vi vi sg13_lv_nmos w=11.5u l=0.3u ng=10 rfmode=1
-xmin3 vi gin3 vi vi sg13_lv_nmos w=11.5u l=0.3u ng=10 rfmode=1
+xrip1 gip1 vg145 vss rppd w=0.5u l=39.3u
+xrip2 gip2 vg130 vss rppd w=0.5u l=39.3u
+xrip3 gip3 vg115 vss rppd w=0.5u l=39.3u
+xrin1 gin1 vg145 vss rppd w=0.5u l=39.3u
+xrin2 gin2 vg130 vss rppd w=0.5u l=39.3u
+xrin3 gin3 vg115 vss rppd w=0.5u l=39.3u
+xmip1 vi gip1 vi vi sg13_hv_nmos w=19u l=0.6u ng=10 rfmode=1   $ C-V of the lv 11.5/0.3 section within 0.4 fF
+xmip2 vi gip2 vi vi sg13_hv_nmos w=19u l=0.6u ng=10 rfmode=1
+xmip3 vi gip3 vi vi sg13_hv_nmos w=19u l=0.6u ng=10 rfmode=1
+xmin1 vi gin1 vi vi sg13_hv_nmos w=19u l=0.6u ng=10 rfmode=1
+xmin2 vi gin2 vi vi sg13_hv_nmos w=19u l=0.6u ng=10 rfmode=1
+xmin3 vi gin3 vi vi sg13_hv_nmos w=19u l=0.6u ng=10 rfmode=1
 
 * ------------------------------------------------------------------------------
 * Proportional varactor

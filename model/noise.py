@@ -40,7 +40,8 @@ VI_HOLD_OHMS  = 10e6
 TAP_CURRENT   = 2e-6
 VP_STEP       = 0.05
 VI_STEP       = 0.02
-TAPS          = ("vg115", "vg100", "vg085", "vbank")
+TAPS          = ("vg145", "vg130", "vg115", "vg100", "vbank")
+INTEGRAL_TAPS = ("vg145", "vg130", "vg115")
 GAIN_STOP     = 3.0e-9
 GAIN_WINDOW   = 1.2e-9
 CONTROL_SWEEP = "dec 10 1e3 1e9"
@@ -647,15 +648,14 @@ def gate_gains(gains):
     """Gain (Hz/V) of each varactor gate, each pair sharing its tap's gain equally.
 
     The proportional gates take exactly the opposite of the vp gain between
-    them, because their varactors see only the gate-to-vp voltage. The rest
-    of the 1.0 V tap's gain is the second integral section's. The bank's off
+    them, because their varactors see only the gate-to-vp voltage. The 1.0 V
+    tap feeds only those gates, so its own gain is not used. The bank's off
     nodes follow vbank, whose gain is taken at the tap itself."""
     kvp = gains["vp"]
     gates = {"gpp": -kvp / 2, "gpn": -kvp / 2}
-    for tap, section in zip(TAPS, ("1", "2", "3")):
-        share = gains[tap] + (kvp if tap == "vg100" else 0.0)
-        gates[f"gip{section}"] = share / 2
-        gates[f"gin{section}"] = share / 2
+    for tap, section in zip(INTEGRAL_TAPS, ("1", "2", "3")):
+        gates[f"gip{section}"] = gains[tap] / 2
+        gates[f"gin{section}"] = gains[tap] / 2
     gates["vbank"] = gains["vbank"]
     return gates
 

@@ -342,12 +342,18 @@ def test_lock_band_is_the_nearest_band():
 
 
 def test_gate_gains_split_each_tap():
-    gates = gate_gains({"vg115": -80e6, "vg100": -440e6, "vg085": -180e6, "vbank": 5e6, "vp": 300e6})
+    gates = gate_gains({"vg145": -80e6, "vg130": -140e6, "vg115": -180e6, "vg100": -290e6, "vbank": 5e6,
+                        "vp": 300e6})
     assert gates["gpp"] == gates["gpn"] == pytest.approx(-150e6)
     assert gates["gip2"] == gates["gin2"] == pytest.approx(-70e6)
     assert gates["gip1"] == pytest.approx(-40e6) and gates["gin3"] == pytest.approx(-90e6)
     assert gates["vbank"] == pytest.approx(5e6)
-    assert sum(gates.values()) == pytest.approx(-80e6 - 440e6 - 180e6 + 5e6)
+    assert sum(gates.values()) == pytest.approx(-80e6 - 140e6 - 180e6 - 300e6 + 5e6)
+
+
+def test_gate_gains_need_every_integral_tap():
+    with pytest.raises(KeyError):
+        gate_gains({"vg115": -80e6, "vg100": -440e6, "vg085": -180e6, "vbank": 5e6, "vp": 300e6})
 
 
 # ------------------------------------------------------------------------------
@@ -393,3 +399,4 @@ def test_densities_garbled_fail(tmp_path, text):
 def test_densities_missing_fail(tmp_path):
     with pytest.raises(NoiseError):
         read_densities(tmp_path / "noise_density.txt")
+
