@@ -80,7 +80,7 @@ xhk1n      ha     hb     vss    vss  sg13_lv_nmos w=0.5u l=0.13u       $ weak pa
 xhk1p      ha     hb     vdd    vdd  sg13_lv_pmos w=1u   l=0.13u
 xhk2n      hb     ha     vss    vss  sg13_lv_nmos w=0.5u l=0.13u
 xhk2p      hb     ha     vdd    vdd  sg13_lv_pmos w=1u   l=0.13u
-xhgn       holdb  ha     vss    vss  sg13_lv_nmos w=4u   l=0.13u       $ drives the 40 um xhn
+xhgn       holdb  ha     vss    vss  sg13_lv_nmos w=4u   l=0.13u       $ fast edge on xhn
 xhgp       holdb  ha     vdd    vdd  sg13_lv_pmos w=8u   l=0.13u
 xhpn       holdp  hb     vss    vss  sg13_lv_nmos w=4u   l=0.13u       $ equal to xhgn, so both gates switch alike
 xhpp       holdp  hb     vdd    vdd  sg13_lv_pmos w=8u   l=0.13u
@@ -94,8 +94,13 @@ xbootn     boot   bootb  vss    vss  sg13_lv_nmos w=0.5u l=0.13u
 xbootp     boot   bootb  vdd    vdd  sg13_lv_pmos w=1u   l=0.13u
 * The hold PMOS has its own n-well on po, so in hold both of its junctions see
 * only the dump buffer offset instead of vdd.
-xhn        vi     holdb  po     vss  sg13_lv_nmos w=40u  l=0.13u ng=4   $ about 100 ohm with xhp at mid-range
-xhp        vi     holdp  po     po   sg13_lv_pmos w=38u  l=0.13u ng=4   $ balances the charge of xhn when both open together
+* The switch is kept narrow because its gate overlap on vi tunnels through
+* standby, about 2 pA a micrometre at 125 C on the ff process. It then measures
+* 0.2 to 1.7 kohm over the integral range. A thick-oxide switch of 80 um was
+* 2 to 4.5 kohm at mid-range, and its well loaded po enough to step vi by 1 mV
+* at release.
+xhn        vi     holdb  po     vss  sg13_lv_nmos w=6u   l=0.13u         $ 13 pA at 0.76 V, 125 C, ff
+xhp        vi     holdp  po     po   sg13_lv_pmos w=3.5u l=0.13u         $ trades the set step against the release step
 xbn        dump   boot   po     vss  sg13_lv_nmos w=2u   l=0.13u
 xbp        dump   bootb  po     vdd  sg13_lv_pmos w=4u   l=0.13u
 
@@ -109,10 +114,11 @@ xbp        dump   bootb  po     vdd  sg13_lv_pmos w=4u   l=0.13u
 * nodes exchange no charge with vi. Feedback enters on the diode side.
 * The input selector is a pass gate. An NMOS alone is in weak inversion near
 * vi = 0.8 V, where a kick on bin took microseconds to decay. The PMOS n-well is
-* on bin, so its junctions see no voltage.
-xmn        bin    preb   vi     vss  sg13_lv_nmos w=1u   l=0.13u
-xmp        bin    precharge vi  bin  sg13_lv_pmos w=2u   l=0.13u
-xmrn       bin    precharge vref vss sg13_lv_nmos w=1u   l=0.13u
+* on bin, so its junctions see no voltage. The selector is thick oxide, because
+* its thin gates on vi tunnelled 20 to 50 pA at 125 C.
+xmn        bin    preb   vi     vss  sg13_hv_nmos w=4u   l=0.45u         $ tens of kohm at mid-range, enough for a gate
+xmp        bin    precharge vi  bin  sg13_hv_pmos w=8u   l=0.45u
+xmrn       bin    precharge vref vss sg13_hv_nmos w=4u   l=0.45u
 xt1        ts     vbn    vss    vss  sg13_lv_nmos w=8u   l=2u            $ 20 uA tail
 xa1        da     dump   ts     vss  sg13_lv_nmos w=20u  l=1u ng=2       $ NMOS pair, Vgs near 0.25 V covers 0.4 V
 xa2        o1     bin    ts     vss  sg13_lv_nmos w=20u  l=1u ng=2

@@ -24,11 +24,14 @@ xenp       enb    en     vdd    vdd  sg13_lv_pmos w=1u  l=0.13u
 * Comparator low
 * ------------------------------------------------------------------------------
 * NMOS pairs, whose Vgs of about 0.25 V leaves the tail in saturation at 0.44 V.
+* The inputs on vi are 0.5 um long, half the gate area of the first cut,
+* because their thin oxide leaks into the held vi. A thick-oxide pair needs
+* 0.65 to 0.71 V of Vgs at 5 uA and leaves the low comparator's tail no headroom.
 * The cross pair, slightly wider than the diode loads, gives 2 to 4 mV of
 * hysteresis. Thresholds at tt are 0.441 and 0.759 V.
 xclt       cls    vbn    vss    vss  sg13_lv_nmos w=2u    l=2u   $ 10 uA tail
-xcla       clxn   thlo   cls    vss  sg13_lv_nmos w=4u    l=1u
-xclb       clxp   vi     cls    vss  sg13_lv_nmos w=4u    l=1u
+xcla       clxn   thlo   cls    vss  sg13_lv_nmos w=4u    l=0.5u
+xclb       clxp   vi     cls    vss  sg13_lv_nmos w=4u    l=0.5u
 xclla      clxn   clxn   vdd    vdd  sg13_lv_pmos w=2u    l=0.5u
 xcllb      clxp   clxp   vdd    vdd  sg13_lv_pmos w=2u    l=0.5u
 xclka      clxn   clxp   vdd    vdd  sg13_lv_pmos w=2.1u l=0.5u   $ cross pair sets the hysteresis
@@ -46,8 +49,8 @@ xclnn2     low    enb    vss    vss  sg13_lv_nmos w=0.5u  l=0.13u
 * Comparator high
 * ------------------------------------------------------------------------------
 xcht       chs    vbn    vss    vss  sg13_lv_nmos w=2u    l=2u
-xcha       chxn   vi     chs    vss  sg13_lv_nmos w=4u    l=1u
-xchb       chxp   thhi   chs    vss  sg13_lv_nmos w=4u    l=1u
+xcha       chxn   vi     chs    vss  sg13_lv_nmos w=4u    l=0.5u
+xchb       chxp   thhi   chs    vss  sg13_lv_nmos w=4u    l=0.5u
 xchla      chxn   chxn   vdd    vdd  sg13_lv_pmos w=2u    l=0.5u
 xchlb      chxp   chxp   vdd    vdd  sg13_lv_pmos w=2u    l=0.5u
 xchka      chxn   chxp   vdd    vdd  sg13_lv_pmos w=2.1u l=0.5u
