@@ -95,12 +95,13 @@ xbootp     boot   bootb  vdd    vdd  sg13_lv_pmos w=1u   l=0.13u
 * The hold PMOS has its own n-well on po, so in hold both of its junctions see
 * only the dump buffer offset instead of vdd.
 * The switch is kept narrow because its gate overlap on vi tunnels through
-* standby, about 2 pA a micrometre at 125 C on the ff process. It then measures
-* 0.2 to 1.7 kohm over the integral range. A thick-oxide switch of 80 um was
-* 2 to 4.5 kohm at mid-range, and its well loaded po enough to step vi by 1 mV
-* at release.
-xhn        vi     holdb  po     vss  sg13_lv_nmos w=6u   l=0.13u         $ 13 pA at 0.76 V, 125 C, ff
-xhp        vi     holdp  po     po   sg13_lv_pmos w=3.5u l=0.13u         $ trades the set step against the release step
+* standby, about 2 pA a micrometre at 125 C on the ff process. At 10 and 7 um
+* the up current still moves by less than 6 % over the integral range at
+* ss_125, where 6 and 3.5 um let it fall by 19 %. A thick-oxide switch of 80 um
+* was 2 to 4.5 kohm at mid-range, and its well loaded po enough to step vi by
+* 1 mV at release.
+xhn        vi     holdb  po     vss  sg13_lv_nmos w=10u  l=0.13u          $ between hold leakage and pump range
+xhp        vi     holdp  po     po   sg13_lv_pmos w=7u   l=0.13u          $ trades the set step against the release step
 xbn        dump   boot   po     vss  sg13_lv_nmos w=2u   l=0.13u
 xbp        dump   bootb  po     vdd  sg13_lv_pmos w=4u   l=0.13u
 
