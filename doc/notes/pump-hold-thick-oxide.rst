@@ -86,37 +86,72 @@ the thresholds hold at DC but the comparator is slow.
 3 Fix
 -----
 
-The hold switch stays in thin oxide and is narrowed so that its gate current
-fits the budget: xhn 6 um and xhp 3.5 um, both 0.13 um long. The ratio of the
-two widths trades the set step against the release step, as it did at 40 um.
-The input selector of the dump buffer (xmn 4 um, xmp 8 um, xmrn 4 um) is thick
-oxide, 0.45 um long. It drives only the gate of the buffer's input device, so
-its resistance of tens of kilohms at mid-range does no harm. vi_mon's input
-pairs are 0.5 um long instead of 1 um, which halves their gate area. Their
-thresholds at tt stay at 0.441 and 0.759 V (DC sweep of vi_mon alone).
+The hold switch stays in thin oxide and is narrowed until its gate current fits
+the budget with the rest of the node: xhn 10 um and xhp 7 um, both 0.13 um
+long. The ratio of the two widths trades the set step against the release
+step, as it did at 40 um. The input selector of the dump buffer (xmn 4 um,
+xmp 8 um, xmrn 4 um) is thick oxide, 0.45 um long. It drives only the gate of
+the buffer's input device, so its resistance of tens of kilohms at mid-range
+does no harm. vi_mon's input pairs are 0.5 um long instead of 1 um, which
+halves their gate area. Their thresholds at tt stay at 0.441 and 0.759 V (DC
+sweep of vi_mon alone, scratch deck).
 
-The narrow switch measures 0.2 to 1.7 kohm over the integral range, against 27
-to 165 ohm before (table below, same scratch deck). The pump's pulses therefore
-move po further before they reach vi. The pump bench checks the effect on the
-static offset and the mismatch.
+The switch was first narrowed to 6 and 3.5 um, which met the leakage with more
+margin (+20.3, -1.4 and -21.1 pA on the ff process). It measures 0.2 to
+1.7 kohm over the integral range, and the pump bench's current sweep, which
+holds vi with a source so that the whole pump current crosses the switch, read
+an up current falling by 19.4 % over the range at ss_125 against the 10 % of
+pump_range, and a mismatch of -7.4 % at mid-range (benches.pump.pump_currents
+in a scratch bench on commit ae5c550, schematic). The table below gives the
+up current's change over the range at ss_125 for each width tried, with the
+widths edited into the same netlist. The mismatch is nominal, at mid-range.
+
+.. list-table::
+   :header-rows: 1
+
+   * - xhn, xhp
+     - Up current change
+     - Mismatch
+   * - 40, 38 um (first cut)
+     - 1.36 %
+     - -0.09 %
+   * - 16, 12 um
+     - 1.81 %
+     - -0.06 %
+   * - 10, 7 um (kept)
+     - 5.62 %
+     - -0.28 %
+   * - 10, 5.5 um
+     - 9.82 %
+     - -0.76 %
+   * - 8, 5.5 um
+     - 9.60 %
+     - -0.93 %
+   * - 6, 3.5 um
+     - 19.43 %
+     - -7.39 %
+
+At tt and ff_m40 the kept switch moves the up current by 0.70 and 0.26 % (same
+scratch bench, commit 2eb768c). The kept switch measures, at 0.4, 0.5, 0.6,
+0.7 and 0.8 V:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - xhn 6 um, xhp 3.5 um at 0.4, 0.5, 0.6, 0.7 and 0.8 V
+     - xhn 10 um, xhp 7 um
    * - tt
-     - 279, 454, 818, 1227, 1075 ohm
+     - 155, 244, 416, 606, 543 ohm
    * - ss_125
-     - 446, 789, 1477, 1744, 1368 ohm
+     - 245, 415, 732, 870, 692 ohm
    * - ff_m40
-     - 191, 275, 425, 657, 760 ohm
+     - 108, 151, 224, 331, 380 ohm
 
 4 Results
 ---------
 
-The leakage of the held node is given below (model/blocks.hold_leakage, scratch
-bench on commit ae5c550, schematic). Positive current flows into vi.
+The leakage of the held node is given below (model/blocks.hold_leakage in a
+scratch bench on commit 2eb768c, schematic). Positive current flows into vi.
 
 .. list-table::
    :header-rows: 1
@@ -126,17 +161,21 @@ bench on commit ae5c550, schematic). Positive current flows into vi.
      - vi = 0.60 V
      - vi = 0.76 V
    * - tt
-     - +1.28 pA
-     - -3.81 pA
-     - -8.87 pA
+     - +2.10 pA
+     - -4.61 pA
+     - -11.48 pA
    * - ss
-     - -1.60 pA
-     - -3.16 pA
-     - -4.87 pA
+     - -2.29 pA
+     - -4.45 pA
+     - -6.86 pA
    * - ff
-     - +20.26 pA
-     - -1.39 pA
-     - -21.09 pA
+     - +27.58 pA
+     - +0.52 pA
+     - -25.66 pA
+
+On the ff process the margin is about 2 pA. Most of what remains is the gate
+overlap of the thin-oxide hold switch, which a thick-oxide device cannot
+replace at this gate drive.
 
 The model's hold deck gives the steps below at vi = 0.60 V (model/blocks.hold_steps,
 same commit, schematic). The set step includes the drift of vi through
@@ -150,20 +189,20 @@ standby, which follows the dump node's transients at standby entry and wake.
      - Release step
      - Net step
    * - tt
-     - -0.243 mV
-     - +0.136 mV
-     - -0.107 mV
+     - -0.288 mV
+     - +0.200 mV
+     - -0.088 mV
    * - ss_125
-     - -0.183 mV
-     - +0.108 mV
-     - -0.075 mV
+     - -0.223 mV
+     - +0.156 mV
+     - -0.067 mV
    * - ff_m40
-     - -0.328 mV
-     - +0.351 mV
-     - +0.023 mV
+     - -0.384 mV
+     - +0.447 mV
+     - +0.063 mV
 
 The two steps are about as large as with the 40 um switch, because a good part
 of each comes from the dump buffer and not from the switch. Its input node
 swings by up to 23 mV while the pumps stop and wake, and dump is still about
-30 mV below vi when hold is released. A buffer that settles within the 15 ns before
-the release would shrink both steps.
+30 mV below vi when hold is released. A buffer that settles within the 15 ns
+before the release would shrink both steps.
