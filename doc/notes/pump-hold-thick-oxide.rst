@@ -206,3 +206,39 @@ of each comes from the dump buffer and not from the switch. Its input node
 swings by up to 23 mV while the pumps stop and wake, and dump is still about
 30 mV below vi when hold is released. A buffer that settles within the 15 ns
 before the release would shrink both steps.
+
+The restart bench at tt gives the figures below (signoff sim of bench restart
+at tt on commit 2eb768c, schematic, 33.3 minutes and 32.7 CPU-minutes on a
+shared machine), beside those of the CI run of commit 12ee2a4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Commit 12ee2a4
+     - Commit 2eb768c
+   * - freq_error_ppm
+     - +10.18
+     - -1.81
+   * - hold_leakage_pa
+     - 65.13
+     - -0.76
+   * - vi_step_mv
+     -
+     - -0.0289
+   * - vi_release_mv
+     -
+     - +0.2140
+   * - dump_offset_mv
+     -
+     - -30.30
+   * - wake_drift_ppm_per_ns
+     -
+     - -50.11
+   * - standby_power_mw
+     -
+     - 5.605
+
+model/bench.py takes a wake drift of -44.85 ppm/ns at tt from an earlier run of
+the restart bench with the thin-oxide varactors, so its table must follow.
+ss_125 and ff_m40 were not run on the restart bench.
