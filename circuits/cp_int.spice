@@ -100,8 +100,8 @@ xbootp     boot   bootb  vdd    vdd  sg13_lv_pmos w=1u   l=0.13u
 * ss_125, where 6 and 3.5 um let it fall by 19 %. A thick-oxide switch of 80 um
 * was 2 to 4.5 kohm at mid-range, and its well loaded po enough to step vi by
 * 1 mV at release.
-xhn        vi     holdb  po     vss  sg13_lv_nmos w=10u  l=0.13u          $ between hold leakage and pump range
-xhp        vi     holdp  po     po   sg13_lv_pmos w=7u   l=0.13u          $ trades the set step against the release step
+xhn        vi     holdb  po     vss  sg13_lv_nmos w=10u  l=0.13u       $ between hold leakage and pump range
+xhp        vi     holdp  po     po   sg13_lv_pmos w=7u   l=0.13u       $ trades the set step against the release step
 xbn        dump   boot   po     vss  sg13_lv_nmos w=2u   l=0.13u
 xbp        dump   bootb  po     vdd  sg13_lv_pmos w=4u   l=0.13u
 
