@@ -242,3 +242,20 @@ shared machine), beside those of the CI run of commit 12ee2a4.
 model/bench.py takes a wake drift of -44.85 ppm/ns at tt from an earlier run of
 the restart bench with the thin-oxide varactors, so its table must follow.
 ss_125 and ff_m40 were not run on the restart bench.
+
+5 Open
+------
+
+The narrow switch costs static offset. The pump bench at tt (signoff sim of
+bench pump at tt on commit 2eb768c, schematic, 9.7 CPU-minutes) met spur
+(-55.97 dBc), pump_range (0.703 %) and pump_mismatch (2.25 %, 3 sigma of 10
+samples), and read static_offset_worst_ps = 12.178 at -3 % (8.815 ps at 0 %,
+5.490 ps at +3 %), against +9.45 ps in the CI run of commit d077948. The same
+two lock decks at -3 % with xhn and xhp widened back to 40 and 38 um read
+9.578 ps (scratch bench on commit 2eb768c with the widths edited), so the
+switch adds about 2.6 ps. The pump bench's Kvi reads 416.1 MHz/V at tt, against
+457.9 MHz/V with the thin-oxide varactors (restart-hold-leakage.rst).
+
+A switch that both leaks little and passes the pump current needs more gate
+drive than vdd gives, for example a thick-oxide NMOS whose gate swings to vcc,
+with a dummy that cancels its charge.
