@@ -244,7 +244,7 @@ the restart bench with the thin-oxide varactors, so its table must follow.
 ss_125 and ff_m40 were not run on the restart bench.
 
 The vco bench at tt met every row with the thick-oxide varactors (signoff sim
-of bench vco at tt on commit 7ec095f, schematic, 20.2 CPU-minutes): coverage
+of bench vco at tt on commit 559f11a, schematic, 20.2 CPU-minutes): coverage
 54.42 % at 9.60 GHz and 42.73 % at 9.92 GHz, band_overlap 46.12 %,
 divider_range 0, lo_swing 583.7 mV, Kvi 483.6 MHz/V and Kvp 284.0 MHz/V.
 ss_125 and ff_m40 were not run on the vco bench.
