@@ -523,3 +523,122 @@ to L7 name the findings on the first loop.
      - vco bench miscount_bands 1 at ss_125, CI run of .ci/run on commit
        93c7d0c; the chain deck on the extraction, scratch copy from the CI
        run of commit db11a75.
+
+6 Findings on the restart as built
+==================================
+
+The restart as built was reviewed after the slip cell and the steering start
+clamp were in: the restart, slip, divider and pump cells, the logic, the
+model and their notes, with the model's latency decks probed at -40 and
+125 °C, model relock cases run with one start error removed at a time, and a
+whole-core deck run on the schematic and on the extraction of div23_hs. The
+table gives each finding, the fix and the run that covers it. Figures are
+schematic, or model on schematic blocks, each with the run that made it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - On the ss process the chain's first counted tank edge after a release
+       moves by a whole VCO period between -40 and 125 °C, because the
+       first counted crossing is the first one after div23_hs leaves reset,
+       and that moves about 350 ps with temperature.
+     - voids relock at ss_125 and ff_m40
+     - Not yet fixed. A chain released a reference cycle ahead of start
+       oscillates on its quiet AC-coupled clock, and a static clock offset
+       that holds it needs the drawn div23_hs redrawn (three recorded
+       attempts in doc/notes/restart-first-count.rst). The logic now
+       carries a whole slip at a wake whose phase flag stays wide for two
+       clk80 cycles (doc/notes/logic-wake-slip.rst).
+     - model bench figures restart_count_m40, restart_count_27,
+       restart_count_125 and project row restart_count at every corner
+       (pending, 20/20/20, 23/22/22 and 19/18/18 periods on the tt, ss and
+       ff process in scratch latency decks on commit ea6a288); logic bench
+       cases slip_wake_late and slip_wake_early.
+   * - T2
+     - The arbiter and the trim converge on zero skew of the first edges
+       while the loop settles at its static offset, so every wake starts
+       about one offset from lock.
+     - voids relock and restart_phase
+     - The arbiter's up input reaches its latch two delay-line units after
+       dn, which puts its decision point on the lock point and tracks it
+       over corners (+9.28, +13.15 and +6.04 ps at tt, ss_125 and ff_m40).
+       The model bench measures the point on transistors and the model
+       decides early about it (doc/notes/restart-arbiter-lock-point.rst).
+       A fixed skew cannot follow the 6 ps that 3 % pump mismatch moves the
+       lock point.
+     - arbiter bench row arbiter_sense, 20 ps either side of the measured
+       point, at every corner; model bench figures arbiter_point_ps and
+       arbiter_from_lock_ps and row restart_phase (-5.35 ps at tt, signoff
+       sim of bench model on commit be66dff); pending keys
+       pll:spec:restart_phase and relock_offset_range.
+   * - T3
+     - The model held its wake-drift ramp at the end value of a short
+       window for the whole relock, from figures typed in from another run.
+     - the relock row's evidence could not be trusted
+     - The model bench measures the VCO's course after a wake at the
+       corner: the latency deck runs on to 32 ns after the release and a
+       deck of the VCO and bias cell runs to 600 ns, each read against its
+       own settled end, and the model follows the joined course. It showed
+       a drift of +517 ppm at 3.2 ns settling over 600 ns, from the
+       varactor bias taps (doc/notes/model-wake-drift.rst).
+     - model bench, printed course and row relock (753.1 ns at tt on the
+       rebuilt figures of the signoff sim on commit 1b072b8); pending keys
+       pll:spec:relock and vco_wake_drift.
+   * - T4
+     - The hold step and the thin-oxide varactors' gate leakage put the
+       held frequency off by up to 80 ppm, and the held node leaked up to
+       3 nA at 125 °C.
+     - leaves restart_frequency and hold_leakage unmet
+     - Thick-oxide integral varactors on taps 0.3 V higher, a 10 and 7 µm
+       thin-oxide hold switch with a thick-oxide input selector, and
+       vi_mon's input pair at half its gate area. A thick-oxide switch and
+       input pair did not work at 1.2 V of gate drive
+       (doc/notes/pump-hold-thick-oxide.rst).
+     - restart bench rows restart_frequency (-1.81 ppm) and hold_leakage
+       (-0.76 pA) at tt (signoff sim on commit 2eb768c), now at every
+       corner; hold leakage at 125 °C within 27.6 pA on every process
+       (model/blocks.hold_leakage on the same commit).
+   * - T5
+     - In standby each 2/3 cell drew about 410 µA in branches that hold no
+       state.
+     - voids power_standby
+     - The reset clamp feed, level dividers and the emitter bleeds' bias
+       hang from a rail switched by the divider's enable in every cell,
+       drawn in div23_hs, and the restart edge follows the trim as before,
+       within 0.03 ps (doc/notes/div-standby-branches.rst).
+     - power bench row power_standby (2.115 mW at tt in the bench's own
+       standby deck on commit a44da43); signoff run of div23_hs.toml on
+       the redrawn cell (DRC, LVS, fmax 11.75 GHz at ss_125).
+   * - T6
+     - The extraction of div23_hs costs no CPU in a whole-core deck, so the
+       reason for simulating its schematic in the loop's benches does not
+       hold.
+     - the drawn cell is not back in the loop
+     - Not yet done (pending key div23_hs_in_loop).
+     - none yet.
+   * - T7
+     - Gates were eased for time: circuit faults at a release only, the
+       model-row fault at a release only, the restart rows at tt alone, and
+       the restart bench stopped at ss_125.
+     - CI no longer checked what it had checked
+     - cml2cmos parks its level shift and lower nodes when icml is off, so
+       the restart bench runs at every corner, and its wake decks run at a
+       20 ps step until 2 ns before the release
+       (doc/notes/cml2cmos-standby-levels.rst, doc/notes/restart-bench.rst).
+       filter_r_third runs in CI on the short gain bench. vco_bank_bit4
+       and pump_prop_up_source still run at a release only.
+     - restart rows at every corner in CI; gain bench rows bandwidth and
+       phase_margin; pending key fault_model_row.
+   * - T8
+     - The model bench printed its band frequencies as 0.0000 GHz.
+     - misleads a figure
+     - Distinct names for the band list and the trim table
+       (doc/notes/model-band-figures.rst).
+     - unit test of the printed figures on a known band table.
