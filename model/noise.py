@@ -660,7 +660,7 @@ def gate_gains(gains):
     return gates
 
 
-def control_body(corner, params, code, vi, state, gates):
+def control_body(corner, params, code, vi, state, gates, nodeset=""):
     """Bias, both pumps held on or off, filter and VCO, with the frequency deviation as output.
 
     vi has no DC path of its own, so a noiseless 10 Mohm from the lock level
@@ -688,6 +688,7 @@ xcoil coil_p coil_n coil_ct 0 coil
 vvi vis 0 dc {vi:.6f} ac 1
 rvi vis vi {VI_HOLD_OHMS:g} noisy=0
 bfdev fdev 0 v = {" ".join(terms)}
+{nodeset}
 .control
 set filetype=ascii
 {chr(10).join(noise_lines("v(fdev)", "vvi", CONTROL_SWEEP, f"noise_control_{state}.raw"))}
@@ -718,12 +719,18 @@ hi ii 0 vvi 1
 """ + "\n".join(lines + [".endc"]) + "\n"
 
 
-def start_control(corner, params, code, vi, gates, pool):
+def start_control(corner, params, code, vi, gates, pool, nodeset):
+    """The control-side .noise decks with the pumps on and off, and the pump's own.
+
+    At ss_125 Newton lost the bandgap in the deck with the pumps off, so both
+    start the bias cell from the VCO decks' bias point (nodeset, a future)."""
     parents = vco_parents(corner)
-    futures = [pool.submit(run, corner, f"noise_control_{state}",
-                           noise_deck(corner, f"noise noise_control_{state}",
-                                      control_body(corner, params, code, vi, state, gates), parents))
-               for state in ("on", "off")]
+
+    def control(state):
+        body = control_body(corner, params, code, vi, state, gates, nodeset.result())
+        run(corner, f"noise_control_{state}", noise_deck(corner, f"noise noise_control_{state}", body, parents))
+
+    futures = [pool.submit(control, state) for state in ("on", "off")]
     pumps = noise_deck(corner, "noise noise_pump", pump_body(corner, vi))
     futures.append(pool.submit(run, corner, "noise_pump", pumps))
     return futures
@@ -963,9 +970,9 @@ def estimate(corner, params, closed_loop):
         taps = start_taps(corner, code, vi, pool)
         gains = tap_gains(taps)
         gates = gate_gains(gains)
-        control_runs = start_control(corner, params, code, vi, gates, pool)
         isf, thetas, points, kick_figures = impulse_sensitivity(plan)
         phase_runs = start_phases(corner, plan, points, pool)
+        control_runs = start_control(corner, params, code, vi, gates, pool, phase_runs[0])
         edge_runs = start_edges(corner, carrier, f_ref, pool)
         for future in edge_runs + control_runs + phase_runs:
             future.result()
