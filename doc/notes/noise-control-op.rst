@@ -1,9 +1,5 @@
-.. ------------------------------------------------------------------------------
-.. noise-control-op.rst    control-side noise deck loses the bandgap at ss_125
-.. ------------------------------------------------------------------------------
-
 Noise: the control deck with the pumps off finds no operating point at ss_125
-===========================================================================
+=============================================================================
 
 Seen
 ----
