@@ -135,8 +135,8 @@ vrst rsts 0 pwl(0 {corner.vdd} {RELEASE} {corner.vdd} {RELEASE + 30e-12} 0)
 rrst rsts rst 100
 vp ps 0 {corner.vdd}
 rp ps p 100
-xhs clk_p clk_n mod_p mod_n p rst mout_p mout_n o_p o_n ib1 vcc vcc 0 div23_hs
-xls o_p o_n vcc l_n p rst mod_p mod_n l_p l_n ib2 vcc vcc 0 div23_ls
+xhs clk_p clk_n mod_p mod_n p rst mout_p mout_n o_p o_n ib1 vcc 0 div23_hs
+xls o_p o_n vcc l_n p rst mod_p mod_n l_p l_n ib2 vcc 0 div23_ls
 .options method=trap klu
 .control
 save v(o_p) v(o_n)

@@ -170,11 +170,11 @@ def testbench(corner, code, vi, vp, chain, stop, step=STEP):
     # single operating point.
     reset = f"vrst rsts 0 pwl(0 {corner.vdd} 0.8n {corner.vdd} 0.83n 0)\nrrst rsts rst 100"
     if chain:
-        load = (f"xdiv out_div_p out_div_n p0 p0 p0 p0 rst fb_p fb_n idiv1 idiv2 idiv3 idiv4 en vcc 0 divchain\n"
+        load = (f"xdiv out_div_p out_div_n p0 p0 p0 p0 rst fb_p fb_n idiv1 idiv2 idiv3 idiv4 vcc 0 divchain\n"
                 f"vp0 p0s 0 {corner.vdd}\nrp0 p0s p0 100\n{reset}")
     elif "div23_hs" in cells:
         # Dividing by 2 with p low; min is tied to the cell's own mout for CML levels.
-        load = ("xdiv out_div_p out_div_n mout_p mout_n 0 rst mout_p mout_n out_p out_n idiv1 en vcc 0 div23_hs\n"
+        load = ("xdiv out_div_p out_div_n mout_p mout_n 0 rst mout_p mout_n out_p out_n idiv1 vcc 0 div23_hs\n"
                 + "\n".join(f"rload_{name} {name} 0 5k" for name in ("idiv2", "idiv3", "idiv4")) + f"\n{reset}")
     else:
         raise BenchError("div23_hs is not in the netlist, so the VCO has no divider load")
@@ -221,7 +221,7 @@ vclkn clk_n 0 1.6
 vp p 0 {corner.vdd}
 vrst rst 0 {corner.vdd}
 {bias}
-xdiv clk_p clk_n p p p p rst fb_p fb_n ib1 ib2 ib3 ib4 vcc vcc 0 divchain
+xdiv clk_p clk_n p p p p rst fb_p fb_n ib1 ib2 ib3 ib4 vcc 0 divchain
 xcml fb_p fb_n fb ib5 vcc vdd 0 cml2cmos
 .control
 op

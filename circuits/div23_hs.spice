@@ -2,27 +2,12 @@
 * div23_hs.spice    first 2/3 divider cell, HBT CML
 * ------------------------------------------------------------------------------
 
-.subckt div23_hs clk_p clk_n min_p min_n p rst mout_p mout_n out_p out_n ibias en vcc vss
+.subckt div23_hs clk_p clk_n min_p min_n p rst mout_p mout_n out_p out_n ibias vcc vss
 
 * ------------------------------------------------------------------------------
 * Bias
 * ------------------------------------------------------------------------------
 xmref ibias ibias vss vss sg13_lv_nmos w=4.00u l=0.5u ng=1   $ takes ibias (100 uA) at about 0.65 V
-
-* ------------------------------------------------------------------------------
-* Standby switch
-* ------------------------------------------------------------------------------
-* Only the branches that hold no state run from vcs: the reset feed, the vcu,
-* frc and frcp dividers and the clock bias. The latches, loads and followers
-* stay on vcc, so the release of reset is the same as without the switch.
-xmenp enb   en    vcc vcc sg13_hv_pmos w=4u    l=0.45u
-xmenn enb   en    vss vss sg13_hv_nmos w=2u    l=0.45u
-xmsw  vcs   enb   vcc vcc sg13_hv_pmos w=320u  l=0.45u ng=16   $ about 10 mV at 0.4 mA
-
-* In standby vcb would float up and drive the emitter bleeds harder than in
-* operation. This feed alone holds it, so the bleeds, the vcb network and the
-* frc cascodes share at most its current.
-xmsf  vcb   en    vcc vcc sg13_hv_pmos w=0.3u  l=40u    $ about 0.4 uA in standby, off in operation
 
 * ------------------------------------------------------------------------------
 * Prescaler latches
@@ -111,7 +96,7 @@ xmbf4 uf4  vcb  vss  vss  sg13_hv_nmos w=0.3u l=3u   $ 2 to 7 uA, hv for a drain
 * The xqu bases sit 0.3 V below vcc, level with their collectors in reset. Tied
 * to vcc they saturated in reset, and under gmin stepping their collector
 * junctions conducted from the rail, so decks with the VCO found no operating point.
-xrcua vcs  vcu  vss      rppd w=1u l=23u    $ vcu = 0.88 vcc, 50 uA
+xrcua vcc  vcu  vss      rppd w=1u l=23u    $ vcu = 0.88 vcc, 50 uA
 xrcub vcu  vss  vss      rppd w=1u l=169u   $ vcu = 0.88 vcc, 50 uA
 xccu  vcu  vcc  cap_cmim w=10u l=10u        $ 0.15 pF, holds vcu against the collector swing
 
@@ -135,7 +120,7 @@ xmson nsn    ibias vss        vss  sg13_lv_nmos w=16.00u l=0.5u ng=3   $ 0.4 mA 
 * ------------------------------------------------------------------------------
 * Clock bias
 * ------------------------------------------------------------------------------
-xqcb  vcs   vcs   vcd      vss   npn13G2      Nx=1
+xqcb  vcc   vcc   vcd      vss   npn13G2      Nx=1
 xrcb1 vcd   vcb   vss      rppd  w=1u         l=26.96u   $ vcb = vcc - Vbe - 0.35 V
 xrcbd vcb   vcbd  vss rppd w=1u l=26.96u   $ 0.35 V keeps the drain below 1.2 V
 xmcb  vcbd  ibias vss      vss   sg13_lv_nmos w=2.00u  l=0.5u ng=1   $ 50 uA
@@ -147,7 +132,7 @@ xrbcn vcb   ckn   vss      rppd  w=1u         l=19.18u   $ corner of 100 MHz wit
 * ------------------------------------------------------------------------------
 * Reset and modulus control
 * ------------------------------------------------------------------------------
-xrs1    vcs  sw   vss  rppd w=1u         l=65.88u   $ about 90 uA into the diode
+xrs1    vcc  sw   vss  rppd w=1u         l=65.88u   $ about 90 uA into the diode
 xqsd    sw   sw   e_sd vss  npn13G2      Nx=1
 xrsd    e_sd vss  vss  rppd w=1u         l=9.46u   $ matches the pull-down sources
 xmrst   sw   rst  vss  vss  sg13_lv_nmos w=2u      l=0.13u   $ clamps sw while rst is high
@@ -155,7 +140,7 @@ xqk1    frc  vcb  x1   vss  npn13G2      Nx=1
 xqs1    x1   sw   e_s1 vss  npn13G2      Nx=1
 xrs1e   e_s1 vss  vss  rppd w=1u         l=9.46u   $ 90 uA pulls frc down 1 V
 xrx1    x1   vss  vss  rppd w=0.5u       l=200u   $ 100 kohm bleed, x1 keeps a path in reset
-xrfrca  vcs  frc  vss  rppd w=1u         l=54.20u   $ frc high at 0.76 vcc with the x1 bleed
+xrfrca  vcc  frc  vss  rppd w=1u         l=54.20u   $ frc high at 0.76 vcc with the x1 bleed
 xrfrcb  frc  vss  vss  rppd w=1u         l=199.7u   $ frc high at 0.76 vcc with the x1 bleed
 xqk2    frcp vcb  x2   vss  npn13G2      Nx=1
 xqs2    x2   sw   e_s2 vss  npn13G2      Nx=1
@@ -163,7 +148,7 @@ xrs2e   e_s2 y2   vss  rppd w=1u         l=9.46u   $ 90 uA pulls frcp down 1 V
 xmp     y2   p    vss  vss  sg13_lv_nmos w=2u      l=0.13u   $ p = 0 keeps L4 forced
 xrx2    x2   vss  vss  rppd w=0.5u       l=200u   $ 100 kohm bleed, as x1
 xry2    y2   vss  vss  rppd w=0.5u       l=200u   $ 100 kohm, y2 keeps a path while p = 0
-xrfrcpa vcs  frcp vss  rppd w=1u         l=54.20u   $ frcp high at 0.76 vcc with the x2 bleed
+xrfrcpa vcc  frcp vss  rppd w=1u         l=54.20u   $ frcp high at 0.76 vcc with the x2 bleed
 xrfrcpb frcp vss  vss  rppd w=1u         l=199.7u   $ frcp high at 0.76 vcc with the x2 bleed
 
 * ------------------------------------------------------------------------------
@@ -175,10 +160,9 @@ xrfrcpb frcp vss  vss  rppd w=1u         l=199.7u   $ frcp high at 0.76 vcc with
 * Divides by 2 and 3 up to 14 GHz at ss_125 with 0.36 V p-p a side (cell alone).
 * Least latch tail for 11.5 GHz at ss_125 is 0.25 mA, so the tails carry 2x margin.
 * Vce stays below 1.6 V at every corner, highest in the clock pair.
-* In operation thin-oxide devices see at most vdd (the rst and p switches), the clock bias
+* Thin-oxide devices see at most vdd (the rst and p switches), the clock bias
 * drain 1.17 V at ff_m40.
 * clk level: AC-coupled, self-biased at vcc - Vbe - 0.35 V, 0.4 to 0.6 V p-p.
 * frc: 0.75 vcc in reset, about 0.95 V in operation (tt).
-* In standby (en low) the cell draws about 2 uA from vcc, most of it the vcb feed.
 
 .ends div23_hs

@@ -31,7 +31,7 @@ xout buf_p buf_n en_out_h iout lo_p lo_n vcc vss outbuf
 * Feedback divider
 * ------------------------------------------------------------------------------
 * p3 and p2 held high: N = 30 + n0, and N - 1 while the slip counter runs
-xdiv clk_p clk_n p0 p1 vdd vdd div_rst fb_p fb_n idiv1 idiv2 idiv3 idiv4 en_rf_h vcc vss divchain
+xdiv clk_p clk_n p0 p1 vdd vdd div_rst fb_p fb_n idiv1 idiv2 idiv3 idiv4 vcc vss divchain
 xcml fb_p fb_n fb icml vcc vdd vss cml2cmos
 xfbq fb div_rst fbclk vdd vss tspc_div4
 xslip fb div_rst k0 k1 k2 k3 k4 n0 p0 p1 done vdd vss slip

@@ -19,7 +19,7 @@ OUT = os.path.join(ROOT, "build", "layout", "div23_hs.gds")
 # Layers
 # ------------------------------------------------------------------------------
 LAYERS = {
-    "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "thickox": (44, 0), "nwell": (31, 0),
+    "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "thickox": (44, 0),
     "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0),
     "metal3": (30, 0), "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0),
     "metal5": (67, 0), "topvia1": (125, 0), "topmetal1": (126, 0),
@@ -93,12 +93,12 @@ def npn(name, x, y, nx=1, sign=1):
     place(name, "npn13G2", {"Nx": nx}, x, y, sign)
 
 
-def nmos(name, x, y, w, l, ng, thick=False, sign=1, kind=None):
+def nmos(name, x, y, w, l, ng, thick=False, sign=1):
     """An NMOS with its gates strapped beyond the fingers, contact left of the active."""
     def local(layer, x0, dy0, x1, dy1):
         box(layer, x0, y + sign * dy0, x1, y + sign * dy1)
 
-    pcell = kind or ("nmosHV" if thick else "nmos")
+    pcell = "nmosHV" if thick else "nmos"
     place(name, pcell, {"w": "%gu" % w, "l": "%gu" % l, "ng": ng}, x, y, sign)
     if thick:
         # Gate contact below the channel, S and D pads outside the active.
@@ -127,20 +127,8 @@ def nmos(name, x, y, w, l, ng, thick=False, sign=1, kind=None):
             local("metal2", xs[0], dy - WIRE / 2, xs[-1], dy + WIRE / 2)
 
 
-def switch(name, x, y, w, l, ng, pmos):
-    """A thick-oxide MOS strapped as nmos() draws it, with the thick oxide, and
-    for a PMOS its well, grown to cover the gate strap."""
-    nmos(name, x, y, w, l, ng, kind="pmosHV" if pmos else "nmosHV")
-    devices[name] = ("switch",) + devices[name][1:]
-    finger = round(w / ng, 2)
-    right = x + 0.30 + ng * (l + 0.38) + 0.62
-    box("thickox", x - 0.9, y - 0.8, right, y + finger + 0.9)
-    if pmos:
-        box("nwell", x - 0.9, y - 0.8, right, y + finger + 0.9)
-
-
-def resistor(name, x, y, w, l, sign=1, pcell="rppd"):
-    place(name, pcell, {"w": "%gu" % w, "l": "%gu" % l}, x, y, sign)
+def resistor(name, x, y, w, l, sign=1):
+    place(name, "rppd", {"w": "%gu" % w, "l": "%gu" % l}, x, y, sign)
 
 
 def mim(name, x, y, size):
@@ -164,15 +152,15 @@ def pin(name, terminal):
     elif pcell == "nmosHV":
         dx, dy, metal = {"s": (-0.02, 0.15, 1), "d": (3.70, 0.15, 1),
                          "g": (1.84, -0.395, 1)}[terminal]
-    elif pcell in ("nmos", "switch"):
+    elif pcell == "nmos":
         w, l, ng = float(params["w"][:-1]), float(params["l"][:-1]), params["ng"]
         finger = round(w / ng, 2)
         dx, dy, metal = {"s": (0.15, 0.3, 2), "d": (0.15 + l + 0.38, finger - 0.3, 2),
                          "g": (-0.45, finger + 0.365, 1)}[terminal]
-    elif pcell in ("rppd", "rhigh"):
+    elif pcell == "rppd":
         w, l = float(params["w"][:-1]), float(params["l"][:-1])
         dx, dy, metal = {"bottom": (w / 2, -0.28, 1), "top": (w / 2, l + 0.28, 1)}[terminal]
-    elif pcell in ("ptap1", "ntap1"):
+    elif pcell == "ptap1":
         dx, dy, metal = 0.5, 0.5, 1
     else:
         raise KeyError(name)
@@ -306,12 +294,11 @@ CHANNELS = {
     "over_high":  (92.5, 0.8, ["vref", "vcc"]),
     "row_top":    (MISC - 2.0, -0.8, ["vcc", "sw", "frc", "x1", "frcp", "x2", "ibias",
                                       "vcbd", "y2", "rst", "p", "e_sd", "e_s1", "e_s2",
-                                      "vcu", "vcs"]),
+                                      "vcu"]),
     "row_bottom": (MISC - 38.0, -0.8, ["vcc", "sw", "vcb", "vcd", "e_sd", "x1", "e_s1",
                                        "x2", "e_s2", "vss", "y2", "frc", "frcp", "vcu",
-                                       "vcbd", "vcs"]),
-    "bank":       (MISC - 119.5, -0.8, ["vcc", "vcb", "vcs", "enb", "en"]),
-    "standby":    (MISC - 155.5, -0.8, ["vcc", "vss"]),
+                                       "vcbd"]),
+    "bank":       (MISC - 119.5, -0.8, ["vcc", "vcb"]),
     "far":        (MISC - 254.0, -0.8, ["vss"]),
 }
 for row, (origin_y, sign) in ROWS.items():
@@ -469,7 +456,7 @@ link("vref", 89.0, "over_high", "A.middle", "B.middle")
 # down. Resistors: top up, bottom down.
 Y_ROW = MISC - 21.0
 ROW_NPN = [
-    ("xqcb", 24.0, "vcs", "vcs", "vcd"), ("xqsd", 31.1, "sw", "sw", "e_sd"),
+    ("xqcb", 24.0, "vcc", "vcc", "vcd"), ("xqsd", 31.1, "sw", "sw", "e_sd"),
     ("xqk1", 38.2, "frc", "vcb", "x1"), ("xqs1", 45.3, "x1", "sw", "e_s1"),
     ("xqk2", 52.4, "frcp", "vcb", "x2"), ("xqs2", 59.5, "x2", "sw", "e_s2"),
 ]
@@ -510,12 +497,12 @@ capacitor("xccu", 75.0, Y_ROW - 9.0, 10.0, "vcu", "vcc", "row_top", "row_bottom"
 Y_BANK = MISC - 51.5
 BANK = [
     # name      w    l       top     bottom
-    ("xrs1",    1.0, 65.88,  "sw",   "vcs"),
-    ("xrfrca",  1.0, 54.20,  "frc",  "vcs"),
-    ("xrfrcpa", 1.0, 54.20,  "frcp", "vcs"),
+    ("xrs1",    1.0, 65.88,  "sw",   "vcc"),
+    ("xrfrca",  1.0, 54.20,  "frc",  "vcc"),
+    ("xrfrcpa", 1.0, 54.20,  "frcp", "vcc"),
     ("xrcb1",   1.0, 26.96,  "vcd",  "vcb"),
     ("xrcbd",   1.0, 26.96,  "vcbd", "vcb"),
-    ("xrcua",   1.0, 23.00,  "vcu",  "vcs"),
+    ("xrcua",   1.0, 23.00,  "vcu",  "vcc"),
     ("xrx1",    0.5, 200.0,  "x1",   "vss"),
     ("xrx2",    0.5, 200.0,  "x2",   "vss"),
     ("xry2",    0.5, 200.0,  "y2",   "vss"),
@@ -527,41 +514,6 @@ for position, (name, w, l, upper, lower) in enumerate(BANK):
     resistor(name, 92.0 + 3.0 * position, Y_BANK - 0.28 - l, w, l)
     stub(name, "top", "row_bottom", upper)
     stub(name, "bottom", "far" if lower == "vss" else "bank", lower)
-
-# ------------------------------------------------------------------------------
-# Standby switch under the bias row
-# ------------------------------------------------------------------------------
-# The switch and the inverter sit between the bank channel, which takes their
-# drains and gates, and a channel of their own for the sources. The PMOS wells
-# are one well, tied to vcc by its own tap.
-Y_SWITCH = MISC - 144.5
-SWITCHES = [
-    # name     x     y                w      l     ng  pmos   drain   gate   source
-    ("xmsw",  52.0, Y_SWITCH,        320.0, 0.45, 16, True,  "vcs",  "enb", "vcc"),
-    ("xmenp", 69.0, Y_SWITCH + 10.0, 4.0,   0.45, 1,  True,  "enb",  "en",  "vcc"),
-    ("xmenn", 80.0, Y_SWITCH + 10.0, 2.0,   0.45, 1,  False, "enb",  "en",  "vss"),
-    ("xmsf",  50.0, Y_SWITCH - 7.0,  0.3,   40.0, 1,  True,  "vcb",  "en",  "vcc"),
-]
-for name, x, y, w, l, ng, pmos, drain, gate, source in SWITCHES:
-    switch(name, x, y, w, l, ng, pmos)
-    stub(name, "d", "bank", drain)
-    stub(name, "g", "bank", gate)
-    stub(name, "s", "standby", source)
-box("nwell", 49.1, Y_SWITCH - 7.8, 75.2, Y_SWITCH + 20.9)
-box("nwell", 49.1, Y_SWITCH - 7.8, 91.3, Y_SWITCH - 3.5)
-
-
-def ntap(x, y, channel):
-    """A well tap; every P+ active in the well must lie within 20 um of one."""
-    name = "ntap_%g_%g" % (x, y)
-    place(name, "ntap1", {"w": "1u", "l": "1u"}, x, y)
-    stub(name, "", channel, "vcc")
-
-
-for x, y, channel in ((74.0, Y_SWITCH + 3.0, "standby"), (57.0, Y_SWITCH - 5.0, "standby"),
-                      (88.0, Y_SWITCH - 5.0, "standby"), (66.7, Y_SWITCH + 15.0, "bank")):
-    ntap(x, y, channel)
-stub(ptap(84.0, Y_SWITCH + 3.0), "", "standby", "vss")
 
 # ------------------------------------------------------------------------------
 # Links
@@ -584,9 +536,6 @@ LINKS = [
     ("e_sd",  26.5, "row_top", "row_bottom"),
     ("e_s1",  27.5, "row_top", "row_bottom"),
     ("e_s2",  28.5, "row_top", "row_bottom"),
-    ("vcs",   46.0, "row_top", "row_bottom", "bank"),
-    ("vcc",   47.0, "bank", "standby"),
-    ("vss",   48.0, "standby", "far"),
 ]
 for net, x, *channels in LINKS:
     link(net, x, *channels)
@@ -598,7 +547,7 @@ draw_tracks()
 # ------------------------------------------------------------------------------
 PORTS = [
     ("mout_p", "B.middle"), ("mout_n", "B.middle"), ("min_n", "B.middle"),
-    ("p", "row_top"), ("rst", "row_top"), ("ibias", "row_top"), ("en", "bank"),
+    ("p", "row_top"), ("rst", "row_top"), ("ibias", "row_top"),
     ("out_p", "over_bottom"), ("out_n", "over_bottom"),
     ("vcc", "A.top"), ("vss", "A.bottom"),
 ]

@@ -397,7 +397,7 @@ xvco vp vi b0 b1 b2 b3 b4 vcc start ivco coil_p coil_n coil_ct clk_p clk_n buf_p
 xcoil coil_p coil_n coil_ct 0 coil
 xout buf_p buf_n vcc iout lo_p lo_n vcc 0 outbuf
 rlo lo_p lo_n 100
-xdiv clk_p clk_n p0 p1 vdd vdd div_rst fb_p fb_n idiv1 idiv2 idiv3 idiv4 vcc vcc 0 divchain
+xdiv clk_p clk_n p0 p1 vdd vdd div_rst fb_p fb_n idiv1 idiv2 idiv3 idiv4 vcc 0 divchain
 xcml fb_p fb_n fb icml vcc vdd 0 cml2cmos
 xfbq fb div_rst fbclk vdd 0 tspc_div4
 xslip fb div_rst k0 k1 k2 k3 k4 vdd p0 p1 done vdd 0 slip

@@ -816,7 +816,7 @@ rclkn clkns clk_n 50
 {reset}
 rrst rsts rst 100
 vp0 p0 0 {vdd}
-xdiv clk_p clk_n p0 p0 p0 p0 rst fb_p fb_n idiv1 idiv2 idiv3 idiv4 vcc vcc 0 divchain
+xdiv clk_p clk_n p0 p0 p0 p0 rst fb_p fb_n idiv1 idiv2 idiv3 idiv4 vcc 0 divchain
 xcml fb_p fb_n fb icml vcc vdd 0 cml2cmos
 {reference}
 rrin refs ref 50

@@ -79,22 +79,3 @@ cp_int 0.104, vi_mon 0.070, divider chain 0.039 and the logic's estimate
 0.408 mW. The cells are back without the header, so the power bench reads
 6.14 mW (signoff sim of bench power at tt on commit 93507fc, schematic), of
 which the divider chain draws 4.10 mW.
-
-Fix
----
-
-The cells now switch only the branches that hold no state (reset feed, vcu,
-frc and frcp dividers, clock bias), behind one hv PMOS in each cell that the
-divider enable turns on, with the latches and loads left on vcc
-(doc/notes/div-standby-branches.rst). The power bench's standby deck at tt
-reads 2.115 mW in all: analog 1.678 mW (bias 1.239, restart 0.134, cp_int
-0.104, vi_mon 0.070, vco 0.050, pfd 0.029, divider chain 0.020) and the
-logic's estimate 0.438 mW (signoff sim of bench power at tt on commit
-a44da43, schematic, standby deck 217.5 CPU-seconds). The bench itself stopped
-at its 60-minute limit in the locked deck, after its start1 operating point
-had needed the sparse solver alone (1260 CPU-seconds in five tries), so these
-figures were taken from its standby deck with the bench's own functions and
-the locked power was not measured in that run. The start1 deck's trouble came
-from a resistor on the switch gate, which is out of the cells again
-(doc/notes/div-switch-gate-op.rst), and the bench was not rerun after that.
-

@@ -56,7 +56,7 @@ rn lo_n vss 1k
 * ------------------------------------------------------------------------------
 * Dividers
 * ------------------------------------------------------------------------------
-.subckt divchain clk_p clk_n p0 p1 p2 p3 rst fb_p fb_n idiv1 idiv2 idiv3 idiv4 en vcc vss
+.subckt divchain clk_p clk_n p0 p1 p2 p3 rst fb_p fb_n idiv1 idiv2 idiv3 idiv4 vcc vss
 bdiff diff vss v = 0.6 + 2*v(clk_p, clk_n)
 aclk [diff] [dclk] behav_adc
 adiv dclk dout behav_div31
