@@ -79,3 +79,32 @@ cp_int 0.104, vi_mon 0.070, divider chain 0.039 and the logic's estimate
 0.408 mW. The cells are back without the header, so the power bench reads
 6.14 mW (signoff sim of bench power at tt on commit 93507fc, schematic), of
 which the divider chain draws 4.10 mW.
+
+Fourth attempt
+--------------
+
+The cells then switched only the branches that hold no state (reset feed,
+vcu, frc and frcp dividers, clock bias), behind one hv PMOS in each cell that
+the divider enable turns on, with the latches and loads left on vcc
+(doc/notes/div-standby-branches.rst). The power bench's standby deck at tt
+read 2.115 mW in all: analog 1.678 mW (bias 1.239, restart 0.134, cp_int
+0.104, vi_mon 0.070, vco 0.050, pfd 0.029, divider chain 0.020) and the
+logic's estimate 0.438 mW (signoff sim of bench power at tt on commit
+a44da43, schematic, standby deck 217.5 CPU-seconds), and the restart edge
+followed the trim within 0.03 ps.
+
+It is out of the design again. In the CI run of .ci/run on commit dc3cc56,
+with the cml2cmos standby levels (doc/notes/cml2cmos-standby-levels.rst) and
+the thick-oxide integral varactors and narrow hold switch in the same cells,
+the settle deck of the restart bench stopped at every corner and that of the
+power bench at tt, each with "timestep too small" in a 2/3 cell's clock or
+output pair 17.6 to 21.6 ns into the deck, as the divider enters standby.
+Copies of those decks ran through with the old cml2cmos (tt, ff_m40), with the
+old vco, cp_int and vi_mon together (tt, ff_m40), and with the old 2/3 cells,
+divchain and synth at all three corners, but not with any one of vco, cp_int
+or vi_mon taken back alone (scratch copies of the CI run's settle decks,
+schematic). The failure therefore moves with small edits of the matrix, the
+syndrome of a node that the switch leaves without a firm level while the
+rail collapses. No cause was found in the time left, so the switched cells
+wait for a standby entry that keeps every node of the switched branches
+defined while vcs falls.
