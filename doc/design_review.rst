@@ -609,13 +609,15 @@ schematic, or model on schematic blocks, each with the run that made it.
      - In standby each 2/3 cell drew about 410 µA in branches that hold no
        state.
      - voids power_standby
-     - The reset clamp feed, level dividers and the emitter bleeds' bias
-       hang from a rail switched by the divider's enable in every cell,
-       drawn in div23_hs, and the restart edge follows the trim as before,
-       within 0.03 ps (doc/notes/div-standby-branches.rst).
-     - power bench row power_standby (2.115 mW at tt in the bench's own
-       standby deck on commit a44da43); signoff run of div23_hs.toml on
-       the redrawn cell (DRC, LVS, fmax 11.75 GHz at ss_125).
+     - Switched stateless branches were built and drawn in every cell. They
+       met standby power in the bench's standby deck and the restart edge
+       followed the trim within 0.03 ps, but beside the new cml2cmos, cp_int,
+       vi_mon and VCO the restart and power benches' settle decks stopped at
+       standby entry, so the cells are back without the switch (fourth
+       recorded attempt, doc/notes/restart-standby-power.rst).
+     - power bench row power_standby, pending (2.115 mW at tt in the
+       bench's own standby deck on commit a44da43 with the switch; the CI
+       run of .ci/run on commit dc3cc56 for the settle decks that stopped).
    * - T6
      - The extraction of div23_hs costs no CPU in a whole-core deck, so the
        reason for simulating its schematic in the loop's benches does not
