@@ -47,7 +47,7 @@ LEAD = 2.7e-9                      # release edge to window start: flip-flop del
 WINDOW = 4e-9
 T_HOLD_AFTER = 0.3e-9              # window end to the clk80 edge that enters standby
 T_QUIET = 2e-9                     # last standby change to the end of the deck
-PRIORITY = -5                      # niceness of the bench and its ngspice runs
+PRIORITY = 0                       # niceness of the bench and its ngspice runs
 COMPARISONS = 5                    # 20 would double the closed wake; the loop bench covers settling
 PULSE_CLEAR = 0.8e-9               # later edge of a comparison to the end of its pump pulses
 BEFORE = 0.5e-9                    # vi and vp are read over this time before the first comparison
@@ -458,9 +458,9 @@ def bias_wake(corner):
 # ------------------------------------------------------------------------------
 
 def main():
-    # The decks run one after another for most of an hour, the longest chain of
-    # a whole sign-off run, so the bench takes a larger share of a loaded
-    # machine where it is allowed to.
+    # The bench keeps its share of a loaded machine at the ordinary level,
+    # because the model and loop benches are the longest chains of a whole
+    # sign-off run and take more where they are allowed to.
     try:
         os.nice(PRIORITY)
     except PermissionError:

@@ -29,7 +29,7 @@ AGREE_CYCLES  = 40
 MEASURE_WORKERS = 4             # decks at a time in the block measurement
 GAIN_WORKERS  = 2
 MODEL_NICENESS = -5
-LOOP_NICENESS = -5
+LOOP_NICENESS = -2
 GAIN_NICENESS = 0
 RESTART_PHASE_PS = 8.0          # restart budgets from the lock point
 RESTART_PPM   = 10.0
@@ -382,8 +382,9 @@ def loop_bench(corner):
     print(f"bench_minutes = {(time.monotonic() - began) / 60:.2f}")
 
 
-# Of a whole sign-off run's benches the model and loop benches are the longest
-# chains, so both take more of the machine where they are allowed to.
+# Of a whole sign-off run's benches the model bench ends last, though it starts
+# about half an hour after the loop bench, so it takes the largest share of the
+# machine and the loop bench a smaller one.
 BENCHES = {"model": (model_bench, MODEL_NICENESS),
            "loop":  (loop_bench, LOOP_NICENESS),
            "gain":  (gain_bench, GAIN_NICENESS)}
