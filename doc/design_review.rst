@@ -558,9 +558,9 @@ schematic, or model on schematic blocks, each with the run that made it.
        clk80 cycles (doc/notes/logic-wake-slip.rst).
      - model bench figures restart_count_m40, restart_count_27,
        restart_count_125 and project row restart_count at every corner
-       (pending, 20/20/20, 23/22/22 and 19/18/18 periods on the tt, ss and
-       ff process in scratch latency decks on commit ea6a288); logic bench
-       cases slip_wake_late and slip_wake_early.
+       (pending: 20/20/20, 23/23/22 and 19/18/18 periods at -40, 27 and
+       125 °C at tt, ss_125 and ff_m40 in the CI run of .ci/run on commit
+       dc3cc56); logic bench cases slip_wake_late and slip_wake_early.
    * - T2
      - The arbiter and the trim converge on zero skew of the first edges
        while the loop settles at its static offset, so every wake starts
@@ -575,8 +575,9 @@ schematic, or model on schematic blocks, each with the run that made it.
        lock point.
      - arbiter bench row arbiter_sense, 20 ps either side of the measured
        point, at every corner; model bench figures arbiter_point_ps and
-       arbiter_from_lock_ps and row restart_phase (-5.35 ps at tt, signoff
-       sim of bench model on commit be66dff); pending keys
+       arbiter_from_lock_ps and row restart_phase (-7.62, +0.57 and
+       -9.69 ps at tt, ss_125 and ff_m40 in the CI run of .ci/run on commit
+       dc3cc56, model on schematic blocks); pending keys
        pll:spec:restart_phase and relock_offset_range.
    * - T3
      - The model held its wake-drift ramp at the end value of a short
@@ -588,9 +589,11 @@ schematic, or model on schematic blocks, each with the run that made it.
        own settled end, and the model follows the joined course. It showed
        a drift of +517 ppm at 3.2 ns settling over 600 ns, from the
        varactor bias taps (doc/notes/model-wake-drift.rst).
-     - model bench, printed course and row relock (753.1 ns at tt on the
-       rebuilt figures of the signoff sim on commit 1b072b8); pending keys
-       pll:spec:relock and vco_wake_drift.
+     - model bench, printed course and row relock (821.9, 1009.4 and
+       806.3 ns at tt, ss_125 and ff_m40 in the CI run of .ci/run on commit
+       dc3cc56); pending keys pll:spec:relock and vco_wake_drift. A divider
+       at a quarter of its impedance with about 39 pF on each tap is the
+       next attempt (doc/notes/vco-bias-taps.rst).
    * - T4
      - The hold step and the thin-oxide varactors' gate leakage put the
        held frequency off by up to 80 ppm, and the held node leaked up to

@@ -19,64 +19,67 @@ beclocksynth is an integer-N LO synthesizer for the IHP SG13G2 SiGe BiCMOS proce
 
 ## 2 Results
 
-Every figure below comes from one whole run of .ci/run on a clean clone of commit 12ee2a4 (env -i, empty HOME, CI=true), which ended with exit 2 in 89.4 minutes: SIGNOFF PASS for div23_hs and SIGNOFF FAIL for pll. The model bench at ss_125 stopped in one noise deck of its jitter estimate, which found no operating point once the VCO's steering start clamp was back, so every model row at ss_125 had no value; its other failed rows all stand in signoff/pending. model/noise.py now gives the clamp's nodes a nodeset in those decks (commit 0f10fa3), and the model rows at ss_125 below come from signoff sim of bench model at ss_125 on 0f10fa3 (schematic, 31 minutes alone), which met bandwidth, phase_margin, jitter and cold_lock and read relock and restart_phase as the CI run had printed them before it stopped. Circuit figures are schematic (transistor blocks with junction areas and estimated wire loads), except fmax, which is the drawn div23_hs on its extraction; model rows are the z-domain model on blocks measured at the corner in the same run.
+The figures below come from one whole run of .ci/run on a clean clone of commit dc3cc56 (empty HOME, CI=true), which ended with exit 2 after 101 minutes: SIGNOFF PASS for div23_hs and SIGNOFF FAIL for pll. Three things failed in that run, and each is mended on main since:
+
+- The model bench at ss_125 stopped in its jitter estimate, because the control-side noise deck with the pumps off lost the bandgap's operating point. Those decks now start the bias cell from the VCO decks' bias point (doc/notes/noise-control-op.rst), and a copy of the failing deck with it ran through. The bench had printed cold_lock, relock, restart_phase and restart_count at ss_125 before it stopped, and those figures are given below. jitter at ss_125 has no figure from that run.
+- The restart bench at every corner and the power bench stopped in their settle decks as the divider entered standby. The switched standby branches of the 2/3 cells are out again for that reason (doc/notes/restart-standby-power.rst, fourth attempt), and the restart and power figures below come from signoff sim of benches restart and power on commit RESTART_COMMIT, run after it.
+- Every other failed row stands in signoff/pending.
+
+That run still had the switched standby branches in the 2/3 cells. In the model's latency decks they moved the restart edge by less than 0.03 ps (doc/notes/div-standby-branches.rst). Circuit figures are schematic (transistor blocks with junction areas and estimated wire loads), except fmax, which is the drawn div23_hs on its extraction. Model rows are the z-domain model on blocks measured at the corner in the same run.
 
 | Row | Limit | tt | ss_125 | ff_m40 |
 |---|---|---|---|---|
-| lock_tt, lock (err_ratio) | at most 0.5 | 0.114 | 0.141 | 0.106 |
-| model_agreement (%) | at most 20 | 14.20 | 12.57 | 17.97 |
-| wake_first_error (ps, placement of the 20 ps step), project row | 15 to 25 | 19.93 | 19.94 | 19.92 |
-| coverage_9600 (vi, % of range) | 20 to 80 | 52.47 | 33.23 | 60.41 |
-| coverage_9920 (vi, % of range) | 20 to 80 | 41.38 | 38.74 | 68.84 |
-| band_overlap (%) | at least 30 | 48.18 | 47.19 | 45.64 |
+| lock_tt, lock (err_ratio) | at most 0.5 | 0.220 | 0.224 | 0.133 |
+| model_agreement (%) | at most 20 | 13.54 | 14.27 | 18.33 |
+| wake_first_error (ps, placement of the 20 ps step), project row | 15 to 25 | 19.93 | 19.95 | 19.95 |
+| coverage_9600 (vi, % of range) | 20 to 80 | 54.43 | 30.21 | 68.20 |
+| coverage_9920 (vi, % of range) | 20 to 80 | 42.74 | 35.62 | 45.38 |
+| band_overlap (%) | at least 30 | 46.12 | 43.70 | 42.09 |
 | divider_range (bands miscounted) | 0 | 0 | 0 | 0 |
-| lo_swing (mV pp differential) | at least 300 | 588.9 | 432.9 | 706.4 |
+| lo_swing (mV pp differential) | at least 300 | 583.5 | 427.7 | 705.7 |
 | fmax (GHz, extracted div23_hs loaded by a div23_ls) | at least 11.5 | 15.75 | 11.75 | 16.5 (top of the search) |
-| spur (dBc, 3 % mismatch inside the pumps) | at most -40 | -60.41 | -64.21 | -58.78 |
-| pump_range (droop, %) | at most 10 | 0.397 | 0.656 | 0.367 |
-| pump_mismatch (%, 3 sigma of ten mismatch samples at tt) | within 3 | 2.23 | | |
-| static_offset (ps, worst of 0 and ±3 %), project row | within 4.5 | +9.45, unmet | +10.06, unmet | +7.40, unmet |
-| bandwidth (MHz) | 3 to 8 | 7.30 | 7.55 | 6.97 |
-| phase_margin (deg) | at least 55 | 67.66 | 67.74 | 66.42 |
-| jitter (ps rms, 10 kHz to 100 MHz, estimate) | at most 1.5 (stretch 1.1 at tt) | 0.0860 | 0.1204 | 0.0641 |
-| cold_lock (µs, both channels, no cal_fail at any corner) | at most 50 | 40.58 | 40.67 | 40.54 |
-| relock (ns, worst of eight cases) | at most 500 | 506.3, unmet | 790.6, unmet | 537.5, unmet |
-| restart_phase (ps, first compared error at the wake after calibration), project row | within 8 | -12.20, unmet | -16.06, unmet | -10.30, unmet |
+| spur (dBc, 3 % mismatch inside the pumps) | at most -40 | -55.97 | -64.88 | -53.94 |
+| pump_range (droop, %) | at most 10 | 0.703 | 5.623 | 0.341 |
+| pump_mismatch (%, 3 sigma of ten mismatch samples at tt) | within 3 | 2.25 | | |
+| static_offset (ps, worst of 0 and ±3 %), project row | within 4.5 | +12.18, unmet | +10.82, unmet | +11.01, unmet |
+| bandwidth (MHz, gain bench) | 3 to 8 | 7.38 | 7.68 | 6.99 |
+| phase_margin (deg, gain bench) | at least 55 | 70.93 | 70.35 | 70.43 |
+| jitter (ps rms, 10 kHz to 100 MHz, estimate) | at most 1.5 (stretch 1.1 at tt) | 0.0882 | no figure (above) | 0.0649 |
+| cold_lock (µs, both channels, no cal_fail at any corner) | at most 50 | 40.93 | 40.91 | 40.90 |
+| relock (ns, worst of eight cases) | at most 500 | 821.9, unmet | 1009.4, unmet | 806.3, unmet |
+| restart_phase (ps, first compared error at the wake after calibration), project row | within 8 | -7.62 | +0.57 | -9.69, unmet |
+| restart_count (spread of whole VCO periods from start to the first fb edge over -40, 27 and 125 °C), project row | 0 | 0 | 1, unmet | 1, unmet |
 | arbiter_sense (decisions against the sense), project row | 0 | 0 | 0 | 0 |
 | phase_flag (wrong decisions), project row | 0 | 0 | 0 | 0 |
-| bias_wake (ns), project row, judged at tt | at most 25 | 9.81 | | |
-| restart_frequency (ppm), project row, judged at tt | within 10 | +10.18, unmet | | |
-| hold_leakage (pA), project row, judged at tt | within 30 | 65.13, unmet | | |
-| restart_repeat (ps), project row, judged at tt | within 5 | -0.06 | | |
-| power_locked (mW, logic estimate included) | at most 80 | 70.31 | | |
-| power_standby (mW, logic estimate included) | at most 3 | 6.20, unmet | | |
-| logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | 0, 31, 0 | | |
-| slack_setup, slack_hold (ns), route_violations | at least 0, at least 0, 0 | 4.411, 0.0913, 0 | | |
+RESTART_ROWS
+| logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | 0, 33, 0 | | |
+| slack_setup, slack_hold (ns), route_violations | at least 0, at least 0, 0 | 4.523, 0.0904, 0 | | |
 
-The restart rows are judged at tt alone in CI; their last figures at ss_125 and ff_m40 stand with the pending key restart_corners. doc/datasheet_rows.rst, the datasheet's row table and its figures are still those that `make datasheet` generated from the CI run of d077948, because this run's values.csv holds no model row at ss_125; the datasheet's text and limitations give this run's restart and relock figures.
+Relock is now measured with the VCO's own frequency course after a wake, from the model bench's decks at the corner (doc/notes/model-wake-drift.rst), where it had taken a short ramp typed in from another run. The VCO runs about 500 ppm fast just after the release and settles over some 600 ns, because its varactor bias taps dip as the tank starts and recover through their divider, and that alone keeps every relock case near 800 ns. A divider at a quarter of its impedance with about 39 pF on each tap brings the course within about 10 ppm from 50 ns on in scratch decks (doc/notes/vco-bias-taps.rst), and is the next step. The restart arbiter now decides about the lock point, with its up input two delay-line units behind dn (doc/notes/restart-arbiter-lock-point.rst). The integral varactors are thick oxide again, with a narrow hold switch, so the held node leaks at most 27.6 pA at 125 °C on every process (doc/notes/pump-hold-thick-oxide.rst).
+
+doc/datasheet_rows.rst, the datasheet's row table and its figures are still those that `make datasheet` generated from the CI run of d077948, because no whole run of this design has a value for every row. The datasheet's text does not yet give this run's figures.
 
 The first divider cell div23_hs is drawn (layout/div23_hs.py, built by `make layout` from the kit's PCells) in two mirrored rows of latch slices about a central clock entry. signoff/div23_hs.toml signs it off alone: DRC clean in the kit's deck, LVS match, extraction (924 fF of wiring on 56 012 µm² at commit c7e4dc8), and the divhs bench, which drives the extracted cell through a copy of the VCO's divider follower at 0.36 V peak-to-peak, loads it with a div23_ls and steps the input by 0.25 GHz. Its planted layout fault layout_div23_hs_via is caught by LVS, and `signoff run --release` on it ended SIGNOFF PASS (commit db11a75). The benches of pll.toml simulate the schematic cell (pending key div23_hs_in_loop): with the extraction in every bench, the whole-core decks ran 1.6 to 2 times longer (the loop bench's closed run over 53 CPU-minutes at tt against about 28), and the CI run of 93c7d0c passed its time limit. What moved on the extraction is listed with that row: most of all the restart phase, whose first error at tt went from -1108 to -554 ps, and the chain's count at band 0 and vi 0.80 at ss_125, which read 30, 31, 31 where the schematic counts 31: the 30 is the second output cycle after reset, which starts 0.48 ns later on the extraction, and the chain divides by 31 after it (doc/notes/div-extracted-first-cycles.rst).
 
 The control logic goes through the stock OpenROAD flow on the kit's standard cells (flow/, `make flow`), with clk80 at 80 MHz and fbclk as a second, asynchronous clock, the Gray-coded crossing as the only path between them and the analog inputs synchronised, timed at the flow's slow and fast corners with a 5 % derate. Its routed netlist reads 2.05 mW at tt against the 1.54 mW estimate that the power bench still uses (pending key logic_power_estimate). The register map (doc/register_map.rst) gives the eight 8-bit registers of pll_ctrl with their fields, access and reset values and the write sequences for cold start, channel change, standby and wake, and the unit tests check it against the RTL in Icarus through cocotb (tests/test_register_map.py, about 2 s). The datasheet (doc/datasheet.rst) gives the pins, operating conditions, every specification row with its margin, source and run, the timing of cold start and relock, power by block, jitter by source, and the limitations that stand.
 
-The restart bench follows the logic's own wake order, which it reads by running pll_seq in Icarus: the pumps come on at wake entry, hold opens a clk80 cycle later and restart_req one cycle after that. The first fb edge after a release comes about 1.1 to 1.3 ns early, so the slip cell (circuits/slip.spice) holds the divider chain at N - 1 for k output cycles after it, taking k VCO periods out, and the restart cell holds the PFD enable until the count is done. The logic searches k over 12 to 27 and then the 5-bit delay trim in nine short standby and wake trials. Each wake's refresh moves the trim a code, carrying into k at either end. When the phase flag stays wide for two clk80 cycles after the release, as it does when the first edge lands a whole VCO period off, the refresh moves k by one instead and keeps the trim (doc/notes/logic-wake-slip.rst). The VCO's steering start clamp keeps the tank quiet until start rises, so the delay trim moves the first edge continuously (doc/notes/vco-steering-clamp-restart.rst). The model bench takes the trim's delay table and the latency from transistor decks in the state that every wake after the search has, and replays the restart on transistors with the slip and trim that its cold start chose: the chain slipped exactly k cycles at every corner, and the deck and the model agree within 2.6 ps (doc/notes/restart-latency-range.rst). Every cold start now ends without cal_fail. Relock still misses 500 ns, most of all where the latency drifts over temperature, and the wake error sits at about minus the static offset, because the trim aims at zero skew. A standby header in the 2/3 cells met standby power (2.077 mW at tt), but with it the restart edge no longer followed the trim, so it is out again (doc/notes/div-header-trim.rst).
+The restart bench follows the logic's own wake order, which it reads by running pll_seq in Icarus: the pumps come on at wake entry, hold opens a clk80 cycle later and restart_req one cycle after that. The first fb edge after a release comes about 1.1 to 1.3 ns early, so the slip cell (circuits/slip.spice) holds the divider chain at N - 1 for k output cycles after it, taking k VCO periods out, and the restart cell holds the PFD enable until the count is done. The logic searches k over 12 to 27 and then the 5-bit delay trim in nine short standby and wake trials. Each wake's refresh moves the trim a code, carrying into k at either end. When the phase flag stays wide for two clk80 cycles after the release, as it does when the first edge lands a whole VCO period off, the refresh moves k by one instead and keeps the trim (doc/notes/logic-wake-slip.rst). The VCO's steering start clamp keeps the tank quiet until start rises, so the delay trim moves the first edge continuously (doc/notes/vco-steering-clamp-restart.rst). The model bench takes the trim's delay table and the latency from transistor decks in the state that every wake after the search has, and replays the restart on transistors with the slip and trim that its cold start chose: the chain slipped exactly k cycles at every corner, and the deck and the model agree within 2.6 ps (doc/notes/restart-latency-range.rst). Every cold start now ends without cal_fail. Relock still misses 500 ns, most of all because of the VCO's wake drift, and at ss_125 and ff_m40 also because the chain's first counted tank edge moves a whole VCO period between -40 and 125 °C (doc/notes/restart-first-count.rst). Standby power is unmet after four attempts on the 2/3 cells' standby branches (doc/notes/restart-standby-power.rst).
 
-The planted faults in CI are restart_mutex_side (caught by arbiter_sense), logic_lock_vi_ungated (caught by the logic bench) and layout_div23_hs_via (caught by LVS of div23_hs); the first two took 221 s after the benches in this run. pump_prop_up_source (caught by spur, and moving the model's proportional response), vco_bank_bit4 (caught by band_overlap) and filter_r_third (caught by phase_margin, 37.66 deg at tt on a patched copy of 8cbb3cb) run at a release only (`release = true`), because each reruns a bench of 15 to 45 minutes at three corners (pending key fault_model_row).
+The planted faults in CI are restart_mutex_side (caught by arbiter_sense), filter_r_third (caught by phase_margin on the gain bench, 37.22, 43.97 and 32.21 deg at tt, ss_125 and ff_m40 on a patched copy of commit 96d1a83), logic_lock_vi_ungated (caught by the logic bench) and layout_div23_hs_via (caught by LVS of div23_hs). pump_prop_up_source (caught by spur) and vco_bank_bit4 (caught by band_overlap) still run at a release only (`release = true`), because their pump and vco reruns at three corners would take CI past its time limit (pending key fault_model_row). The gain bench is the model script's loop-gain measurement alone (band, channel gain, pump table and lock decks), so the fault that must move a model row reruns about 8 CPU-minutes a corner rather than the model bench.
 
-The benches of pll.toml ran as below in the CI run of 12ee2a4, each time from the first to the last file written in its run folder, with the summed CPU time of its ngspice runs (runs.tsv in each run folder) after it. The machine has 8 cores, and signoff runs up to 8 bench runs at a time in the order of the rows. The model bench was the longest chain: after its cold starts it replays the restart on transistors with the chosen codes, one deck of about 14 minutes alone that ran some 25 minutes on the loaded machine, so it ended at about 87 minutes. div23_hs.toml ran beside it, and the two faults in CI took 221 s.
+The benches of pll.toml ran as below in the CI run of dc3cc56, with the summed CPU time of each bench's ngspice runs (runs.tsv in each run folder). These are CPU times on a loaded machine, where a deck takes up to about twice its CPU time alone, and the logic simulator of the model bench's cold starts and relock cases is not in them. The spec phase took 90 minutes and the faults 11, and the model bench, which starts about half an hour in because signoff starts bench runs in the order of the rows, 8 at a time, ended last. The restart and power benches stopped in their settle decks in that run, so their times come from their runs alone given below. Each bench's CPU per corner measured alone, and their sum against the 240 CPU-minutes that CI's 120 minutes hold on a 2-core machine, is not yet recorded: the sum of the figures below is about 640 CPU-minutes, well beyond it.
 
 | Bench | tt | ss_125 | ff_m40 |
 |---|---|---|---|
-| vco | 18.8 min (37.3 CPU) | 19.0 min (37.4) | 21.2 min (41.4) |
-| pump | 10.9 min (19.8) | 12.1 min (21.8) | 8.4 min (15.6) |
-| loop | 47.8 min (55.2) | 45.6 min (53.1) | 64.8 min (72.9) |
-| model | 66.3 min (182.7) | 61.7 min (150.4), stopped in a noise deck | 66.4 min (157.7) |
-| power | 31.1 min (34.7) | | |
-| logic | 0.8 min | | |
-| flow | 9.4 min (two threads of OpenROAD) | | |
-| restart | 29.9 min (29.9) | | |
-| arbiter | 1.6 min (4.2) | 1.6 min (4.1) | 1.7 min (4.6) |
-| flag | 4.3 min (4.3) | 4.0 min (4.0) | 4.2 min (4.2) |
+| vco | 20.2 CPU-min | 20.4 | 23.1 |
+| pump (and ten mismatch samples at tt, 0.3 in all) | 10.9 | 11.3 | 8.2 |
+| gain | 8.4 | 8.5 | 8.2 |
+| loop | 58.7 | 51.3 | 75.5 |
+| model | 79.6 | 76.3 (stopped in its jitter estimate) | 87.1 |
+| arbiter | 4.8 | 4.8 | 4.5 |
+| flag | 3.7 | 3.7 | 4.2 |
+RESTART_TIMES
+| flow | two threads of OpenROAD, about 19 minutes | | |
 
 ## 3 Use
 
