@@ -22,7 +22,7 @@ beclocksynth is an integer-N LO synthesizer for the IHP SG13G2 SiGe BiCMOS proce
 The figures below come from one whole run of .ci/run on a clean clone of commit dc3cc56 (empty HOME, CI=true), which ended with exit 2 after 101 minutes: SIGNOFF PASS for div23_hs and SIGNOFF FAIL for pll. Three things failed in that run, and each is mended on main since:
 
 - The model bench at ss_125 stopped in its jitter estimate, because the control-side noise deck with the pumps off lost the bandgap's operating point. Those decks now start the bias cell from the VCO decks' bias point (doc/notes/noise-control-op.rst), and a copy of the failing deck with it ran through. The bench had printed cold_lock, relock, restart_phase and restart_count at ss_125 before it stopped, and those figures are given below. jitter at ss_125 has no figure from that run.
-- The restart bench at every corner and the power bench stopped in their settle decks as the divider entered standby. The switched standby branches of the 2/3 cells are out again for that reason (doc/notes/restart-standby-power.rst, fourth attempt), and the restart and power figures below come from signoff sim of benches restart and power on commit RESTART_COMMIT, run after it.
+- The restart bench at every corner and the power bench stopped in their settle decks as the divider entered standby. The switched standby branches of the 2/3 cells are out again for that reason (doc/notes/restart-standby-power.rst, fourth attempt), and the restart and power figures below come from signoff sim of benches restart and power on commit bb9055c, run after it.
 - Every other failed row stands in signoff/pending.
 
 That run still had the switched standby branches in the 2/3 cells. In the model's latency decks they moved the restart edge by less than 0.03 ps (doc/notes/div-standby-branches.rst). Circuit figures are schematic (transistor blocks with junction areas and estimated wire loads), except fmax, which is the drawn div23_hs on its extraction. Model rows are the z-domain model on blocks measured at the corner in the same run.
@@ -51,7 +51,12 @@ That run still had the switched standby branches in the 2/3 cells. In the model'
 | restart_count (spread of whole VCO periods from start to the first fb edge over -40, 27 and 125 °C), project row | 0 | 0 | 1, unmet | 1, unmet |
 | arbiter_sense (decisions against the sense), project row | 0 | 0 | 0 | 0 |
 | phase_flag (wrong decisions), project row | 0 | 0 | 0 | 0 |
-RESTART_ROWS
+| bias_wake (ns), project row | at most 25 | 9.81 | 3.35 | 11.13 |
+| restart_frequency (ppm), project row | within 10 | -1.63 | -2.90 | +0.01 |
+| hold_leakage (pA), project row | within 30 | -0.76 | -3.48 | -0.97 |
+| restart_repeat (ps), project row | within 5 | -0.08 | -0.00 | -0.07 |
+| power_locked (mW, logic estimate included) | at most 80 | 70.42 | | |
+| power_standby (mW, logic estimate included) | at most 3 | 6.24, unmet | | |
 | logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | 0, 33, 0 | | |
 | slack_setup, slack_hold (ns), route_violations | at least 0, at least 0, 0 | 4.523, 0.0904, 0 | | |
 
@@ -67,7 +72,7 @@ The restart bench follows the logic's own wake order, which it reads by running 
 
 The planted faults in CI are restart_mutex_side (caught by arbiter_sense), filter_r_third (caught by phase_margin on the gain bench, 37.22, 43.97 and 32.21 deg at tt, ss_125 and ff_m40 on a patched copy of commit 96d1a83), logic_lock_vi_ungated (caught by the logic bench) and layout_div23_hs_via (caught by LVS of div23_hs). pump_prop_up_source (caught by spur) and vco_bank_bit4 (caught by band_overlap) still run at a release only (`release = true`), because their pump and vco reruns at three corners would take CI past its time limit (pending key fault_model_row). The gain bench is the model script's loop-gain measurement alone (band, channel gain, pump table and lock decks), so the fault that must move a model row reruns about 8 CPU-minutes a corner rather than the model bench.
 
-The benches of pll.toml ran as below in the CI run of dc3cc56, with the summed CPU time of each bench's ngspice runs (runs.tsv in each run folder). These are CPU times on a loaded machine, where a deck takes up to about twice its CPU time alone, and the logic simulator of the model bench's cold starts and relock cases is not in them. The spec phase took 90 minutes and the faults 11, and the model bench, which starts about half an hour in because signoff starts bench runs in the order of the rows, 8 at a time, ended last. The restart and power benches stopped in their settle decks in that run, so their times come from their runs alone given below. Each bench's CPU per corner measured alone, and their sum against the 240 CPU-minutes that CI's 120 minutes hold on a 2-core machine, is not yet recorded: the sum of the figures below is about 640 CPU-minutes, well beyond it.
+The benches of pll.toml ran as below in the CI run of dc3cc56, with the summed CPU time of each bench's ngspice runs (runs.tsv in each run folder). These are CPU times on a loaded machine, where a deck takes up to about twice its CPU time alone, and the logic simulator of the model bench's cold starts and relock cases is not in them. The spec phase took 90 minutes and the faults 11, and the model bench, which starts about half an hour in because signoff starts bench runs in the order of the rows, 8 at a time, ended last. The restart and power benches stopped in their settle decks in that run, so their times come from their runs alone given below. Each bench's CPU per corner measured alone, and their sum against the 240 CPU-minutes that CI's 120 minutes hold on a 2-core machine, is not yet recorded: the sum of the figures below is about 650 CPU-minutes, well beyond it.
 
 | Bench | tt | ss_125 | ff_m40 |
 |---|---|---|---|
@@ -78,7 +83,8 @@ The benches of pll.toml ran as below in the CI run of dc3cc56, with the summed C
 | model | 79.6 | 76.3 (stopped in its jitter estimate) | 87.1 |
 | arbiter | 4.8 | 4.8 | 4.5 |
 | flag | 3.7 | 3.7 | 4.2 |
-RESTART_TIMES
+| restart (signoff sim on bb9055c, three corners side by side with the power bench) | 16.9 | 18.1 | 18.0 |
+| power (the same) | 23.5 | | |
 | flow | two threads of OpenROAD, about 19 minutes | | |
 
 ## 3 Use
