@@ -413,15 +413,22 @@ wrdata {name}.txt {" ".join(probes)}
 """
 
 
-def first_error(t, ref, ref_pfd, fb, start, tank, level, ratio=31):
-    """fb - ref_pfd of the first comparison after the release, less ratio VCO periods against T_REF."""
+def releasing_edge(t, ref, start, level):
+    """Reference edges before the release, the last being the one that released it, and the
+    release edges. Fails without a release or without a reference edge just before it."""
     reference = edges(t, ref, level)
     release = edges(t, start, level)
     if release.size == 0:
         raise MeasureError("the restart never released the VCO")
-    edge = reference[reference < release[0]]
-    if edge.size == 0 or release[0] - edge[-1] > T_REF / 2:
+    earlier = reference[reference < release[0]]
+    if earlier.size == 0 or release[0] - earlier[-1] > T_REF / 2:
         raise MeasureError("no reference edge just before the release")
+    return earlier, release
+
+
+def first_error(t, ref, ref_pfd, fb, start, tank, level, ratio=31):
+    """fb - ref_pfd of the first comparison after the release, less ratio VCO periods against T_REF."""
+    edge, release = releasing_edge(t, ref, start, level)
     # the PFD is enabled on the falling edge after the release, so it first compares edge r + 1
     compared = edges(t, ref_pfd, level)
     compared = compared[compared > edge[-1] + T_REF / 2]
@@ -597,13 +604,7 @@ def wake_course(t, ref, start, tank, level, after=COURSE_AFTER):
     """The latency deck's course: run centres after the releasing edge (s), the VCO's
     relative frequency offset there from its last run, and the release's delay after
     the releasing edge. Fails when the deck stops short of after."""
-    reference = edges(t, ref, level)
-    release = edges(t, start, level)
-    if release.size == 0:
-        raise MeasureError("the restart never released the VCO")
-    earlier = reference[reference < release[0]]
-    if earlier.size == 0 or release[0] - earlier[-1] > T_REF / 2:
-        raise MeasureError("no reference edge just before the release")
+    earlier, release = releasing_edge(t, ref, start, level)
     releasing = earlier[-1]
     stop = releasing + after
     if t[-1] < stop:
