@@ -180,6 +180,9 @@ ff_m40     ff       1.26      2.625     -40    bcs            12
 5 Specification
 ===============
 
+The table below is from the CI run of d077948; section 11 gives the rows
+measured since.
+
 .. include:: datasheet_rows.rst
 
 6 Typical characteristics
@@ -193,7 +196,8 @@ step by 65.9 MHz, 9.60 GHz falls in band 17 at vi 0.616 V and 9.92 GHz in
 band 12 at vi 0.570 V, with Kvi 505 MHz/V and Kvp 284 MHz/V. At ss_125 the
 step is 68.2 MHz, with Kvi 560 MHz/V and Kvp 338 MHz/V, and at ff_m40
 64.5 MHz, with Kvi 434 MHz/V and Kvp 251 MHz/V (vco bench, CI run of d077948,
-schematic).
+schematic). Coverage gives vi as a share of the integral control range, 0.40 to
+0.80 V.
 
 .. figure:: figures/vco_tuning.png
 
@@ -426,11 +430,12 @@ The items below stand open. Each gives the best figure recorded and its run.
 ==================  ==================================================================================
 Row                 Limitation and best figure
 ==================  ==================================================================================
-relock              Relock takes 506.3, 790.6 and 537.5 ns at tt, ss_125 and ff_m40 (model bench,
-                    CI run of 12ee2a4, model on schematic blocks), against 500 ns. Every cold
-                    start ends without cal_fail. The cases wake up to -170 ps from the lock point
-                    at ss_125 and ff_m40, where the restart latency drifts by more than 100 ps
-                    from -40 to 125 °C and the trim taken cold follows it one code a wake.
+relock              Relock takes 821.9, 1009.4 and 806.3 ns at tt, ss_125 and ff_m40 (model bench,
+                    CI run of dc3cc56, model on schematic blocks), against 500 ns. Every cold
+                    start ends without cal_fail. The VCO's wake drift holds every case near 800 ns,
+                    and at ss_125 and ff_m40 the first counted tank edge also moves a whole VCO
+                    period with temperature. In that run the 2/3 cells had switched standby
+                    branches, since taken out, which moved the restart edge by under 0.03 ps.
 restart_phase       The first compared error at the wake after calibration reads -12.20, -16.06
                     and -10.30 ps from the lock point at tt, ss_125 and ff_m40 (model bench, CI
                     run of 12ee2a4, restart path on transistors), against ±8 ps. The arbiter and

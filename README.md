@@ -25,7 +25,7 @@ The figures below come from one whole run of .ci/run on a clean clone of commit 
 - The restart bench at every corner and the power bench stopped in their settle decks as the divider entered standby. The switched standby branches of the 2/3 cells are out again for that reason (doc/notes/restart-standby-power.rst, fourth attempt), and the restart and power figures below come from signoff sim of benches restart and power on commit bb9055c, run after it.
 - Every other failed row stands in signoff/pending.
 
-That run still had the switched standby branches in the 2/3 cells. In the model's latency decks they moved the restart edge by less than 0.03 ps (doc/notes/div-standby-branches.rst). Circuit figures are schematic (transistor blocks with junction areas and estimated wire loads), except fmax, which is the drawn div23_hs on its extraction. Model rows are the z-domain model on blocks measured at the corner in the same run.
+That run still had the switched standby branches in the 2/3 cells. In the model's latency decks they moved the restart edge by less than 0.03 ps (doc/notes/div-standby-branches.rst). Circuit figures are schematic (transistor blocks with junction areas and estimated wire loads), except fmax, which is the drawn div23_hs on its extraction. Model rows are the z-domain model on blocks measured at the corner in the same run. Coverage gives vi as a share of the integral control range, 0.40 to 0.80 V.
 
 | Row | Limit | tt | ss_125 | ff_m40 |
 |---|---|---|---|---|
