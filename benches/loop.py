@@ -30,9 +30,10 @@ T_REQ        = 0.1e-9
 T_FIRST_EDGE = 1.0e-9
 RELEASE_EDGE = 2
 
-# open-loop preset: first band and vi from earlier runs of this deck, one
+# open-loop preset: first band and vi from earlier runs of this deck (the
+# corrected runs at tt and ff_m40 of signoff sim on commit 19ccdd4), one
 # correction at a nominal Kvi, and a window that starts once vp and vref rest
-GUESS        = {"tt": (12, 0.594), "ss_125": (7, 0.5612), "ff_m40": (18, 0.6033)}
+GUESS        = {"tt": (12, 0.597657), "ss_125": (7, 0.5612), "ff_m40": (18, 0.613496)}
 KVI          = 480e6
 BAND_STEP_HZ = 65e6
 PRESET_PPM   = 200
@@ -207,15 +208,16 @@ def in_parallel(jobs):
 
 
 def preset(corner):
-    """Band, vi, open run and the lock figures at that vi: at most two open runs, the second
-    beside the lock decks."""
+    """Band, vi, open run and the lock figures at that vi: at most two open runs, each beside
+    the lock decks at its own vi, so a first guess that holds costs no lock decks after it."""
     band, vi = GUESS.get(corner.name, (12, 0.6))
-    first = free_running(corner, "preset0", band, vi)
+    first, lock = in_parallel([lambda: free_running(corner, "preset0", band, vi),
+                               lambda: blocks.lock_point(corner, vi)])
     if abs(ppm(first["f"])) <= PRESET_PPM / 4:
-        return band, vi, first, blocks.lock_point(corner, vi), 1
+        return band, vi, first, lock, 1
     band, vi = correction(band, vi, first["f"])
     second, lock = in_parallel([lambda: free_running(corner, "preset1", band, vi),
-                                lambda: blocks.lock_point(corner, vi, workers=1)])
+                                lambda: blocks.lock_point(corner, vi, prefix="path_preset1", workers=1)])
     if abs(ppm(second["f"])) > PRESET_PPM:
         raise MeasureError(f"preset {ppm(second['f']):+.0f} ppm after two runs, {PRESET_PPM} ppm allowed")
     return band, vi, second, lock, 2
@@ -299,22 +301,22 @@ def report(corner, band, vi, open_run, lock, runs, closed, began):
     errors = closed["errors"]
     np.savetxt(corner.folder / "phase_error.txt", np.column_stack([errors, errors - lock]) * 1e12, fmt="%.4f",
                header=f"phase error by cycle, ps: at the PFD inputs, and from the lock point {lock * 1e12:.3f} ps")
-    print(f"preset_band = {band}")
-    print(f"preset_vi = {vi:.4f}")
-    print(f"preset_runs = {runs}")
-    print(f"preset_ppm = {ppm(open_run['f']):.1f}")
-    print(f"lock_point_ps = {lock * 1e12:.3f}")
-    print(f"first_error_ps = {(errors[0] - lock) * 1e12:.3f}")
-    print(f"settled_error_ps = {float(np.mean(errors[CYCLES - TAIL_CYCLES:CYCLES]) - lock) * 1e12:.3f}")
-    print(f"closed_ppm = {closed['closed_ppm']:.1f}")
-    print(f"vp_end = {closed['vp_end']:.4f}")
-    print(f"vi_end = {closed['vi_end']:.4f}")
-    print(f"err_ratio = {error_ratio(errors, STEP, lock):.4f}")
+    spice.say(f"preset_band = {band}")
+    spice.say(f"preset_vi = {vi:.4f}")
+    spice.say(f"preset_runs = {runs}")
+    spice.say(f"preset_ppm = {ppm(open_run['f']):.1f}")
+    spice.say(f"lock_point_ps = {lock * 1e12:.3f}")
+    spice.say(f"first_error_ps = {(errors[0] - lock) * 1e12:.3f}")
+    spice.say(f"settled_error_ps = {float(np.mean(errors[CYCLES - TAIL_CYCLES:CYCLES]) - lock) * 1e12:.3f}")
+    spice.say(f"closed_ppm = {closed['closed_ppm']:.1f}")
+    spice.say(f"vp_end = {closed['vp_end']:.4f}")
+    spice.say(f"vi_end = {closed['vi_end']:.4f}")
+    spice.say(f"err_ratio = {error_ratio(errors, STEP, lock):.4f}")
     if closed["wide_cycles"] is None:
         print("# wide_cycles: synth has no port wide yet, so the phase flag is not read", file=sys.stderr)
     else:
-        print(f"wide_cycles = {closed['wide_cycles']}")
-    print(f"run_minutes = {(time.monotonic() - began) / 60:.2f}")
+        spice.say(f"wide_cycles = {closed['wide_cycles']}")
+    spice.say(f"run_minutes = {(time.monotonic() - began) / 60:.2f}")
     sys.stdout.flush()
 
 

@@ -7,6 +7,7 @@ mode and reads back the columns that the deck wrote with wrdata."""
 import os
 import re
 import subprocess
+import sys
 import threading
 import time
 from pathlib import Path
@@ -27,6 +28,13 @@ TEMP_STEP = 15.0
 
 class SimulationError(RuntimeError):
     pass
+
+
+def say(line):
+    """One line on stdout in a single write, so that lines printed from a bench's threads
+    never run into each other; a figure line cut by another would be lost."""
+    sys.stdout.write(line + "\n")
+    sys.stdout.flush()
 
 
 # ------------------------------------------------------------------------------
@@ -197,15 +205,14 @@ def run(corner, name, text):
         if point is not None:
             source = f"the last point of a temperature sweep from {NOMINAL_TEMP:g} C" if swept \
                 else "the sparse solver's operating point"
-            print(f"# {name}: no operating point with KLU, run again with {source} as .nodeset", flush=True)
+            say(f"# {name}: no operating point with KLU, run again with {source} as .nodeset")
             status, output = _ngspice(corner, path, log, with_nodesets(text, point))
         sparse = without_klu(text)
         if point is not None and (status != 0 or ERROR.search(output)):
-            print(f"# {name}: no operating point with KLU, run again on the sparse solver with those nodesets",
-                  flush=True)
+            say(f"# {name}: no operating point with KLU, run again on the sparse solver with those nodesets")
             status, output = _ngspice(corner, path, log, with_nodesets(sparse, point))
         if point is None or ((status != 0 or ERROR.search(output)) and not swept):
-            print(f"# {name}: no operating point, run again on the sparse solver alone", flush=True)
+            say(f"# {name}: no operating point, run again on the sparse solver alone")
             status, output = _ngspice(corner, path, log, sparse)
         problem = ERROR.search(output)
     if status != 0 or problem:
@@ -234,7 +241,7 @@ def _swept_point(corner, name, text, temperature):
     try:
         return nodesets(last_point(raw.read_text(errors="replace"), temperature))
     except SimulationError as problem:
-        print(f"# {name}: temperature sweep not used: {problem}", flush=True)
+        say(f"# {name}: temperature sweep not used: {problem}")
         return None
 
 

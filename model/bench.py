@@ -168,7 +168,7 @@ def restart_on_transistors(corner, params, measured, cold):
     lock = params.lock_point(pump.VI_MID)
     model = params.restart_error(slip, trim, loop.N)
     wake = cold["cold_wake_error_9920_ps"] * 1e-12
-    print(f"# restart with slip {slip} and trim {trim}: {slips} cycles slipped; at exactly N x f_ref the first "
+    spice.say(f"# restart with slip {slip} and trim {trim}: {slips} cycles slipped; at exactly N x f_ref the first "
           f"compared error is {(error - lock) * 1e12:+.2f} ps from the lock point on transistors and "
           f"{(model - lock) * 1e12:+.2f} ps in the model, which at the cold start's last wake reads {wake * 1e12:+.2f} ps")
     if slips != slip:
@@ -188,7 +188,7 @@ def calibrated(label, trace, settle):
     The settling time stands on the loop's phase and frequency alone, so the verdict is printed
     with it and never folded into it."""
     failed = int(np.any(trace.cal_fail))
-    print(f"# {label}: settles in {settle * 1e6:.3f} us; logic ends with cal_fail {failed}, "
+    spice.say(f"# {label}: settles in {settle * 1e6:.3f} us; logic ends with cal_fail {failed}, "
           f"locked {int(trace.locked[-1])}, trim {int(trace.trim[-1])}, slip {int(trace.slip[-1])}")
     return {f"{label}_cal_fail": failed, f"{label}_locked": int(trace.locked[-1])}
 
@@ -279,10 +279,10 @@ def relock(corner, params, cold, hot):
         verdicts |= calibrated(name, trace, times[name])
         starts[name] = wake_start(trace, edited)
         phase, ppm, held, _ = starts[name]
-        print(f"# {name}: vi {held:.4f} V at the wake, first error {phase * 1e12:+.1f} ps, held frequency "
+        spice.say(f"# {name}: vi {held:.4f} V at the wake, first error {phase * 1e12:+.1f} ps, held frequency "
               f"{ppm:+.1f} ppm, relock {times[name] * 1e9:.1f} ns")
     _, slowest_time = slowest(times)
-    print(f"# {slowest_reason(times, starts)}")
+    spice.say(f"# {slowest_reason(times, starts)}")
     return verdicts | {f"{name}_ns": value * 1e9 for name, value in times.items()} | {"relock_ns": slowest_time * 1e9}
 
 
@@ -294,9 +294,9 @@ def show(figures):
     for name, value in figures.items():
         if isinstance(value, dict):
             for key, problem in value.items():
-                print(f"# {name} {key}: {problem}")
+                spice.say(f"# {name} {key}: {problem}")
         else:
-            print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+            spice.say(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     sys.stdout.flush()
 
 
@@ -309,7 +309,7 @@ def model_bench(corner):
     params = replace(params, arbiter_point=point)
     measured |= {"arbiter_point_ps": point * 1e12, "arbiter_bracket_ps": half * 1e12,
                  "arbiter_from_lock_ps": (point - params.lock_point(pump.VI_MID)) * 1e12}
-    print(f"# {drift_course(params)}")
+    spice.say(f"# {drift_course(params)}")
     path = corner.folder / "params.json"
     params.to_json(path)
     show(measured)
@@ -329,14 +329,15 @@ def model_bench(corner):
             failed.append(label)
             return {}
 
-    # the noise decks run beside the cold starts, which hold one core in the logic simulator
-    with ThreadPoolExecutor(1) as side:
+    # the noise decks run beside the cold starts, which hold one core in the logic simulator;
+    # the restart deck, the bench's longest, starts as soon as the cold start has chosen its
+    # codes, beside the noise decks and the relock cases
+    with ThreadPoolExecutor(2) as side:
         noise = side.submit(jitter, corner, params)
         cold = attempt("cold_lock", lambda: cold_lock(corner, path, params))
-        attempt("jitter", noise.result)
-    with ThreadPoolExecutor(1) as worker:
-        restart = worker.submit(restart_on_transistors, corner, params, measured, cold)
+        restart = side.submit(restart_on_transistors, corner, params, measured, cold)
         attempt("relock", lambda: relock(corner, params, *blocks.trimmed_latency(params, measured)))
+        attempt("jitter", noise.result)
         attempt("restart_slip", restart.result)
     if failed:
         raise BenchError("not measured: " + ", ".join(failed))
@@ -378,8 +379,8 @@ def loop_bench(corner):
     model = from_start(params, band, vi, loop.ppm(open_run["f"]), errors[0])
     write_traces(corner.folder / "model_phase_error.txt", errors, model)
     show(measured)
-    print(f"agree_pct = {agreement_pct(model, errors):.2f}")
-    print(f"bench_minutes = {(time.monotonic() - began) / 60:.2f}")
+    spice.say(f"agree_pct = {agreement_pct(model, errors):.2f}")
+    spice.say(f"bench_minutes = {(time.monotonic() - began) / 60:.2f}")
 
 
 # Of a whole sign-off run's benches the model bench ends last, though it starts

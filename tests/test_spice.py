@@ -240,3 +240,26 @@ def test_each_ngspice_run_adds_its_deck_and_times_to_the_folders_table(tmp_path)
     assert status == 0 and [row[0] for row in rows] == ["rc", "bad"]
     cpu, wall = float(rows[0][1]), float(rows[0][2])
     assert 0 < cpu <= wall + 0.2 and wall < 60
+
+
+# ------------------------------------------------------------------------------
+# Printed lines
+# ------------------------------------------------------------------------------
+
+class CountingOut:
+    def __init__(self):
+        self.writes = []
+
+    def write(self, text):
+        self.writes.append(text)
+
+    def flush(self):
+        pass
+
+
+def test_say_writes_a_whole_line_in_one_write(monkeypatch):
+    out = CountingOut()
+    monkeypatch.setattr(spice.sys, "stdout", out)
+    spice.say("relock_ns = 821.9000")
+    spice.say("# a note")
+    assert out.writes == ["relock_ns = 821.9000\n", "# a note\n"]
