@@ -29,7 +29,7 @@ AGREE_CYCLES  = 40
 MEASURE_WORKERS = 4             # decks at a time in the block measurement
 GAIN_WORKERS  = 2
 MODEL_NICENESS = -5
-LOOP_NICENESS = -2
+LOOP_NICENESS = -10
 GAIN_NICENESS = 0
 RESTART_PHASE_PS = 8.0          # restart budgets from the lock point
 RESTART_PPM   = 10.0
@@ -383,9 +383,13 @@ def loop_bench(corner):
     spice.say(f"bench_minutes = {(time.monotonic() - began) / 60:.2f}")
 
 
-# Of a whole sign-off run's benches the model bench ends last, though it starts
-# about half an hour after the loop bench, so it takes the largest share of the
-# machine and the loop bench a smaller one.
+# The loop bench's closed runs are the longest single decks of a whole sign-off
+# run (about 37, 34 and 52 CPU-minutes at tt, ss_125 and ff_m40 alone), one
+# thread each, so the loop bench comes first. The model bench, which starts
+# about half an hour in and ends last, comes next, and the gain bench shares
+# the machine with the block benches. With the model bench above the loop bench,
+# its fifteen decks left the closed runs about a quarter of a core each (CI
+# run of commit 44911b9, stopped after 58 minutes).
 BENCHES = {"model": (model_bench, MODEL_NICENESS),
            "loop":  (loop_bench, LOOP_NICENESS),
            "gain":  (gain_bench, GAIN_NICENESS)}
