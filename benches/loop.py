@@ -31,9 +31,10 @@ T_FIRST_EDGE = 1.0e-9
 RELEASE_EDGE = 2
 
 # open-loop preset: first band and vi from earlier runs of this deck (the
-# corrected runs at tt and ff_m40 of signoff sim on commit 19ccdd4), one
-# correction at a nominal Kvi, and a window that starts once vp and vref rest
-GUESS        = {"tt": (12, 0.597657), "ss_125": (7, 0.5612), "ff_m40": (18, 0.613496)}
+# corrected run at tt of signoff sim on commit 19ccdd4, -0.3 ppm, and at ff_m40
+# of the CI run of commit a360cd3, -4.7 ppm), one correction at a nominal Kvi,
+# and a window that starts once vp and vref rest
+GUESS        = {"tt": (12, 0.597657), "ss_125": (7, 0.5612), "ff_m40": (18, 0.614708)}
 KVI          = 480e6
 BAND_STEP_HZ = 65e6
 PRESET_PPM   = 200
