@@ -169,8 +169,8 @@ def restart_on_transistors(corner, params, measured, cold):
     model = params.restart_error(slip, trim, loop.N)
     wake = cold["cold_wake_error_9920_ps"] * 1e-12
     spice.say(f"# restart with slip {slip} and trim {trim}: {slips} cycles slipped; at exactly N x f_ref the first "
-          f"compared error is {(error - lock) * 1e12:+.2f} ps from the lock point on transistors and "
-          f"{(model - lock) * 1e12:+.2f} ps in the model, which at the cold start's last wake reads {wake * 1e12:+.2f} ps")
+              f"compared error is {(error - lock) * 1e12:+.2f} ps from the lock point on transistors and "
+              f"{(model - lock) * 1e12:+.2f} ps in the model, which at the cold start's last wake reads {wake * 1e12:+.2f} ps")
     if slips != slip:
         raise BenchError(f"the chain slipped {slips} cycles for a slip code of {slip}")
     return {"restart_slips": slips, "restart_deck_error_ps": (error - lock) * 1e12,
@@ -189,7 +189,7 @@ def calibrated(label, trace, settle):
     with it and never folded into it."""
     failed = int(np.any(trace.cal_fail))
     spice.say(f"# {label}: settles in {settle * 1e6:.3f} us; logic ends with cal_fail {failed}, "
-          f"locked {int(trace.locked[-1])}, trim {int(trace.trim[-1])}, slip {int(trace.slip[-1])}")
+              f"locked {int(trace.locked[-1])}, trim {int(trace.trim[-1])}, slip {int(trace.slip[-1])}")
     return {f"{label}_cal_fail": failed, f"{label}_locked": int(trace.locked[-1])}
 
 
@@ -280,7 +280,7 @@ def relock(corner, params, cold, hot):
         starts[name] = wake_start(trace, edited)
         phase, ppm, held, _ = starts[name]
         spice.say(f"# {name}: vi {held:.4f} V at the wake, first error {phase * 1e12:+.1f} ps, held frequency "
-              f"{ppm:+.1f} ppm, relock {times[name] * 1e9:.1f} ns")
+                  f"{ppm:+.1f} ppm, relock {times[name] * 1e9:.1f} ns")
     _, slowest_time = slowest(times)
     spice.say(f"# {slowest_reason(times, starts)}")
     return verdicts | {f"{name}_ns": value * 1e9 for name, value in times.items()} | {"relock_ns": slowest_time * 1e9}
@@ -384,8 +384,9 @@ def loop_bench(corner):
 
 
 # The loop bench's closed runs are the longest single decks of a whole sign-off
-# run (about 37, 34 and 52 CPU-minutes at tt, ss_125 and ff_m40 alone), one
-# thread each, so the loop bench comes first. The model bench, which starts
+# run (37, 34 and 52 CPU-minutes at tt, ss_125 and ff_m40, signoff sim with
+# up to three other benches beside it), one thread each, so the loop bench
+# comes first. The model bench, which starts
 # about half an hour in and ends last, comes next, and the gain bench shares
 # the machine with the block benches. With the model bench above the loop bench,
 # its fifteen decks left the closed runs about a quarter of a core each (CI

@@ -87,7 +87,7 @@ The benches of pll.toml ran as below in the CI run of dc3cc56, with the summed C
 | power (the same) | 23.5 | | |
 | flow | two threads of OpenROAD, about 19 minutes | | |
 
-Run side by side on this 8-core machine, four benches at a time at most (signoff sim on commit 19ccdd4, schematic), the loop bench took 58.4, 49.2 and 76.2 ngspice CPU-minutes at tt, ss_125 and ff_m40 (its closed run 36.9, 33.9 and 52.2) in 49.8, 45.6 and 68.4 minutes, and the model bench 85.1 CPU-minutes in 36.4 minutes at tt. Two changes since shorten the benches' longest chains without changing a deck. The loop bench runs its lock decks beside its first preset run, and its first guesses at tt and ff_m40 are the corrected presets of those runs, so each corner needs one preset run; at tt the closed deck is the same, byte for byte. The model bench starts its restart deck as soon as the cold start has chosen its codes, beside the noise decks: at tt it took 31.9 minutes against 36.4, with the same figures (80.5 CPU-minutes, signoff sim, same load). The loop bench now runs at a higher priority than the model bench (niceness -10 against -5): in the CI run of commit 44911b9, the model benches' fifteen decks left the three closed runs about a quarter of a core each, and that run was stopped after 58 minutes. The CI run of commit a360cd3, with that priority (clean clone, empty HOME, CI=true), ended with exit 0 after 103 minutes (704 CPU-minutes in all): SIGNOFF PASS for div23_hs, and SIGNOFF OPEN for pll, spec 89 minutes and faults 14 (3 of 3 caught), with every row measured at every corner and the five missed rows those of signoff/pending (relock 806.3 to 1009.4 ns, static_offset 10.82 to 12.18 ps, restart_phase -9.72 ps at ff_m40, restart_count 1 at ss_125, power_standby 6.24 mW). Its benches' ngspice CPU-minutes at tt, ss_125 and ff_m40, side by side: vco 16.9, 16.6, 19.6; pump 8.4, 8.7, 8.2; gain 8.3, 8.9, 8.8; loop 49.3, 49.8, 79.7; model 77.4, 77.8, 89.2; restart 20.6, 21.1, 22.2; arbiter 4.7, 4.7, 4.6; flag 3.9, 3.9, 4.1; power 19.2 at tt. In that run the loop bench at ff_m40 still took two preset runs (its first guess read -58.7 ppm against 50 allowed); its first guess is now that run's corrected preset (-4.7 ppm), which no whole run has used yet. Each bench's CPU at every corner run alone is still not recorded.
+Run side by side on this 8-core machine, four benches at a time at most (signoff sim on commit 19ccdd4, schematic), the loop bench took 58.4, 49.2 and 76.2 ngspice CPU-minutes at tt, ss_125 and ff_m40 (its closed run 36.9, 33.9 and 52.2) in 49.8, 45.6 and 68.4 minutes, and the model bench 85.1 CPU-minutes in 36.4 minutes at tt. Two changes since shorten the benches' longest chains without changing a deck. The loop bench runs its lock decks beside its first preset run, and its first guesses at tt and ff_m40 are the corrected presets of those runs, so each corner needs one preset run; at tt the closed deck is the same, byte for byte. The model bench starts its restart deck as soon as the cold start has chosen its codes, beside the noise decks: at tt it took 31.9 minutes against 36.4, with the same figures (80.5 CPU-minutes, signoff sim, same load). The loop bench now runs at a higher priority than the model bench (niceness -10 against -5): in the CI run of commit 44911b9, the model benches' fifteen decks left the three closed runs about a quarter of a core each, and that run was stopped after 58 minutes. The CI run of commit a360cd3, with that priority (clean clone, empty HOME, CI=true), ended with exit 0 after 103 minutes (704 CPU-minutes in all): SIGNOFF PASS for div23_hs, and SIGNOFF OPEN for pll, spec 89 minutes and faults 14 (3 of 3 caught), with every row measured at every corner (circuit rows on schematic blocks, model rows on the model of blocks measured in the same run) and the five missed rows those of signoff/pending (relock 806.3 to 1009.4 ns, static_offset 10.82 to 12.18 ps, restart_phase -9.72 ps at ff_m40, restart_count 1 at ss_125, power_standby 6.24 mW). Its benches' ngspice CPU-minutes at tt, ss_125 and ff_m40, side by side: vco 16.9, 16.6, 19.6; pump 8.4, 8.7, 8.2; gain 8.3, 8.9, 8.8; loop 49.3, 49.8, 79.7; model 77.4, 77.8, 89.2; restart 20.6, 21.1, 22.2; arbiter 4.7, 4.7, 4.6; flag 3.9, 3.9, 4.1; power 19.2 at tt. In that run the loop bench at ff_m40 still took two preset runs (its first guess read -58.7 ppm against 50 allowed); its first guess is now that run's corrected preset (-4.7 ppm), which no whole run has used yet. Each bench's CPU at every corner run alone is still not recorded.
 
 ## 3 Use
 
